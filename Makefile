@@ -1,0 +1,40 @@
+# 1-5 GHz wideband LNA in IHP SG13G2: set-up, the amplifier at typical, the tests and the sign-off.
+#   make typical   the whole amplifier at typical (tt, 1.2 V, 27 C, schematic): every bench, figures printed
+#   make test      measurement and budget tests (pytest), then `signoff run` on each configuration
+#   make budget    the error budget at every locked corner
+# Both main targets run `make setup` first, which installs what the project imports and checks the tools.
+
+PYTHON  ?= python3
+CONFIGS := signoff/lna.toml
+BENCHES := ac noise sp startup power tran off enable
+
+.PHONY: setup tools typical test pytest signoff budget clean
+
+setup: tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# The machine's tools that no registry serves: a missing one stops the run here, with its name.
+tools:
+	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: PDK_ROOT/ihp-sg13g2 (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
+
+# One bench at a time at typical; startup takes the 10 us ramp of its row.
+typical: setup
+	@set -e; for b in $(BENCHES); do \
+	  at=""; [ $$b = startup ] && at="--at tramp=1e-5"; \
+	  signoff sim signoff/lna.toml $$b --corner tt --samples 0 $$at | grep -E "^$$b tt" ; \
+	done
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do signoff run $$c; done
+
+budget: setup
+	$(PYTHON) -m budget
+
+clean:
+	rm -rf build

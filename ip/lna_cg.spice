@@ -1,0 +1,20 @@
+* lna_cg: common-gate input stage. Its input resistance 1/gm1, in parallel with Ls1 (off-core, RFIN to VSS)
+* and Cgs1, gives the wideband 50 ohm match; RD1 (rppd) is its drain load.
+* Ports: rfin d1 ib1 enb vdd vss.
+* Unit device: one finger of 4 um / 0.13 um. M1 = 24 units, M1R = 1 unit fed with IB1, so I1 = 24 IB1.
+.subckt lna_cg rfin d1 ib1 enb vdd vss
+* M1: 96 um / 0.13 um, 24 fingers, about 2 mA at gm/Id near 10: gm1 of about 22 mS, 1/gm1 with ro near 50 ohm.
+XM1   d1  g1  rfin vss sg13_lv_nmos w=96u l=0.13u ng=24
+* RD1: about 250 ohm; I1*RD1 near 0.5 V leaves M1 saturated at 1.08 V with the hot, low-R current rise.
+XRD1  vdd d1  vss rppd w=4u l=3.6u
+* M1R: replica diode, 1/24 of M1, same finger.
+XM1R  ib1 ib1 sr  vss sg13_lv_nmos w=4u l=0.13u ng=1
+* RR1: 24 x R(Ls1) = 24 x 22.6 ohm in M1R's source, so M1R's VGS equals M1's, whose source sits I1*R(Ls1) up.
+XRR1  sr  vss vss rppd w=1u l=2.88u
+* RB1 and CB1: bias feed to G1 and its RF ground. 9.4 kohm with 3.75 pF filters the replica's noise above
+* 5 MHz; CB1's 8.5 ohm at 5 GHz keeps G1 an AC ground against Cgs1.
+XRB1  ib1 g1  vss rppd w=0.5u l=18u
+XCB1  g1  vss cap_cmim w=50u l=50u
+* Power-down: ENB high grounds G1.
+XMEN  g1  enb vss vss sg13_lv_nmos w=1u l=0.13u
+.ends lna_cg

@@ -1,0 +1,75 @@
+"""Transient figures: time-weighted window means, and the tone phasor of a record.
+
+The phasor of x at f over a window of whole periods, sampled uniformly at t_k:
+    X(f) = (2/N) sum_k x(t_k) exp(-j 2 pi f t_k)
+"""
+import numpy as np
+
+from .errors import MeasurementError, SweepError
+from .wrdata import read, vector
+
+POINTS_PER_PERIOD = 64
+N_PERIODS = 10
+F_TONE = 3e9
+POWER_WINDOW = 1e-6      # s, the mean supply power is taken over the last 1 us
+OFF_WINDOW = 100e-9      # s, the off current over the last 100 ns
+
+
+def window_mean(t, y, width):
+    """Time-weighted (trapezoidal) mean of y over the last `width` seconds of a non-uniform record."""
+    t_start = t[-1] - width
+    if t_start < t[0] - 1e-9 * width:
+        raise SweepError(f"record of {(t[-1] - t[0]) * 1e9:.6g} ns is shorter than the "
+                         f"{width * 1e9:.6g} ns averaging window")
+    tt = np.concatenate(([t_start], t[t > t_start]))
+    yy = np.interp(tt, t, y)
+    return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2) / width)
+
+
+def last_window(t, x, span, n):
+    """n uniform samples (spline-interpolated) of the record's last `span` seconds, end excluded."""
+    from scipy.interpolate import CubicSpline   # imported here: only the tone figures need it
+    tk = t[-1] - span + np.arange(n) * span / n
+    return tk, CubicSpline(t, x)(tk)
+
+
+def dft(tk, xk, f):
+    """Complex amplitude at f of uniform samples spanning whole periods of f."""
+    return 2 / len(tk) * np.sum(xk * np.exp(-2j * np.pi * f * tk))
+
+
+def phasor(t, x, f, n_periods=N_PERIODS, points=POINTS_PER_PERIOD):
+    """Complex amplitude of x at f over the record's last n_periods periods."""
+    span = n_periods / f
+    if t[-1] - t[0] < span * (1 - 1e-9):
+        raise SweepError(f"record of {(t[-1] - t[0]) * 1e9:.6g} ns is shorter than {n_periods} "
+                         f"periods of {f / 1e9:.6g} GHz ({span * 1e9:.6g} ns)")
+    return dft(*last_window(t, x, span, n_periods * points), f)
+
+
+def tone_gain_db(t, vin, vout, f=F_TONE):
+    """20 log10 |Vout(f) / Vin(f)| over the last 10 periods of the tone."""
+    xin, xout = phasor(t, vin, f), phasor(t, vout, f)
+    if abs(xin) == 0 or abs(xout) == 0:
+        raise MeasurementError(f"tran: no {f / 1e9:.6g} GHz tone at the "
+                               f"{'input' if abs(xin) == 0 else 'output'}")
+    return float(20 * np.log10(abs(xout) / abs(xin)))
+
+
+def tran_figures(run, f=F_TONE):
+    d = read(run / "tran.dat")
+    return {"gain_db": tone_gain_db(d.scale, vector(d, "vin"), vector(d, "vout"), f)}
+
+
+def power_figures(run):
+    d = read(run / "power.dat")
+    p = window_mean(d.scale, vector(d, "vdd") * vector(d, "idd"), POWER_WINDOW)
+    if p <= 0:
+        raise MeasurementError(f"power: mean vdd*idd = {p:.6g} W is not positive: idd must be "
+                               "the current drawn from the supply")
+    return {"pdc_mw": p * 1e3}
+
+
+def off_figures(run):
+    d = read(run / "off.dat")
+    return {"idd_off_ua": window_mean(d.scale, vector(d, "idd") - vector(d, "iload"), OFF_WINDOW) * 1e6}
