@@ -14,7 +14,7 @@ Xdut rfin out en vdd 0 lna
 Rl   out 0 2k
 Cl   out 0 200f
 * Forces the loop on for the reference sweep only (a .nodeset is a first guess of the .dc solution).
-.nodeset v(xdut.xbias.nb)=0.55 v(xdut.xbias.pb)=0.55 v(xdut.xbias.su)=0
+.nodeset v(xdut.xbias.nb)=0.55 v(xdut.xbias.nd)=0.55 v(xdut.xbias.pb)=0.5 v(xdut.xbias.su)=0
 .control
 set wr_singlescale
 set wr_vecnames

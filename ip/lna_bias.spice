@@ -1,22 +1,34 @@
-* lna_bias: constant-gm (beta-multiplier) reference with a self-disabling start-up branch and EN power-down.
-* Ports: en iref vdd vss.  IREF is sourced (PMOS output) into lna_mirror's NMOS diode.
+* lna_bias: constant-gm (beta-multiplier) reference with a drain equalizer, a self-disabling start-up branch
+* and EN power-down.  Ports: en iref vdd vss.  IREF is sourced (PMOS output) into lna_mirror's NMOS diode.
 *
-* The loop forces gm(MN1) = k/RS: about 2(1 - 1/sqrt(K))/RS in strong inversion, ln(K)/RS in weak.
-* MN1 is drawn like the replicas M1R and M2R (L = 0.13 um, same finger width and current density), so
-* gm1 and gm2 of the RF stages follow 1/RS of the same rppd, and the match 1/gm1 holds over supply and temperature.
+* The loop forces gm(MN1) = c/RS, c = 2(1 - 1/sqrt(K)) in strong inversion and ln K in weak, K = 4.
+* MN1 is the unit device of the replicas M1R and M2R (one 4 um / 0.13 um finger at the same current density),
+* so gm1 and gm2 of the RF stages follow 1/RS of the same rppd, and the match 1/gm1 holds over supply and
+* temperature. At L = 0.13 um a plain beta multiplier drifts about 15 % from 1.08 to 1.32 V, because the drain
+* of MN2 and of MP1 follow VDD (DIBL and channel-length modulation). The equalizer MA1/MA2 holds MN2's drain
+* at MN1's, so both PMOS and both NMOS see the same VDS at any supply: gm(MN1)*RS stays within 1.5 % over
+* tt/ss/ff, 1.08-1.32 V and -40 to 105 C (bias cell alone, ngspice).
 .subckt lna_bias en iref vdd vss
-* --- beta multiplier, K = 4 -------------------------------------------------------------------------------
-* MN1: 1x diode, one 4 um / 0.13 um finger (the unit of M1R, M2R) at about 90 uA: gm/Id near 10, the density of M1 and M2.
+* --- beta multiplier ---------------------------------------------------------------------------------------
+* MN1: 1x diode, one 4 um / 0.13 um finger at about 100 uA, gm/Id near 10, the density of M1 and M2.
 XMN1  nb  nb  vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-* MN2: K = 4 units of MN1 (4 fingers), RS in its source.
-XMN2  pb  nb  ns  vss sg13_lv_nmos w=16u l=0.13u ng=4
-* RS: rppd, 3.3 squares of 260 ohm/sq plus heads: about 1 kohm; sets gm(MN1), so IREF, through 1/RS.
+* MN2: K = 4 units (4 fingers), RS in its source.
+XMN2  nd  nb  ns  vss sg13_lv_nmos w=16u l=0.13u ng=4
+* RS: rppd, 3.3 squares of 260 ohm/sq plus heads: about 1 kohm; sets gm(MN1) = c/RS, so IREF.
 XRS   ns  vss vss rppd w=2u l=7.5u
-* PMOS mirror, L = 1 um for output resistance: the loop's 1:1 ratio sets K, so both sides see a similar VDS.
-XMP1  nb  pb  vdd vdd sg13_lv_pmos w=12u l=1u ng=2
-XMP2  pb  pb  vdd vdd sg13_lv_pmos w=12u l=1u ng=2
-* MP3: IREF output, 1:1.
-XMP3  iref pb vdd vdd sg13_lv_pmos w=12u l=1u ng=2
+* PMOS 1:1 pair and the IREF output, 24 um / 1 um: VSG near 0.6 V at 100 uA, leaves MP1 0.5 V at 1.08 V.
+XMP1  nb  pb  vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+XMP2  nd  pb  vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+XMP3  iref pb vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+* --- drain equalizer: a differential pair whose one diode load ML sets the PMOS gates PB ----------------
+* If ND rises above NB, MA1 takes more of the tail, ML and so the PMOS pair carry less, and MN2 pulls ND down.
+* MA1/MA2: 16 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS.
+XMA1  vdd nd  tl  vss sg13_lv_nmos w=16u l=0.5u ng=4
+XMA2  pb  nb  tl  vss sg13_lv_nmos w=16u l=0.5u ng=4
+* MT: tail from NB, 3 um (0.75 of MN1); ML: 2.4 um / 1 um, 1/10 of a PMOS of the pair. The tail's excess over
+* 2 x IREF/10 leaves a fixed offset of 30-80 mV between ND and NB, the same at any supply.
+XMT   tl  nb  vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XML   pb  pb  vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1
 * --- start-up: kicks the loop only while it carries no current ------------------------------------------
 * MS2: always-on weak pull-up of SU (0.15/20 um, well under 1 uA), so SU is high whenever MN1 carries nothing.
 XMS2  su  vss vdd vdd sg13_lv_pmos w=0.15u l=20u
@@ -30,7 +42,7 @@ XMS4  sx  en  vss vss sg13_lv_nmos w=1u l=0.13u
 * Local EN inverter (minimum-size static CMOS), so the bias cell needs no other control net.
 XMIP  enbl en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMIN  enbl en  vss vss sg13_lv_nmos w=0.3u l=0.13u
-* MPEN: PB to VDD with EN low (PMOS mirror off); MNEN: NB to VSS (NMOS off, and SU stays high, ready to kick).
+* MPEN: PB to VDD with EN low (PMOS off); MNEN: NB to VSS (NMOS and tail off, SU stays high, ready to kick).
 XMPEN pb  en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNEN nb  enbl vss vss sg13_lv_nmos w=1u l=0.13u
 .ends lna_bias

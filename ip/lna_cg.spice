@@ -3,9 +3,10 @@
 * Ports: rfin d1 ib1 enb vdd vss.
 * Unit device: one finger of 4 um / 0.13 um. M1 = 24 units, M1R = 1 unit fed with IB1, so I1 = 24 IB1.
 .subckt lna_cg rfin d1 ib1 enb vdd vss
-* M1: 96 um / 0.13 um, 24 fingers, about 2 mA at gm/Id near 10: gm1 of about 22 mS, 1/gm1 with ro near 50 ohm.
+* M1: 96 um / 0.13 um, 24 fingers, about 2.4 mA at gm/Id near 10: gm1 near 23 mS; with ro and gmb, Re Zin
+* near 50 ohm.
 XM1   d1  g1  rfin vss sg13_lv_nmos w=96u l=0.13u ng=24
-* RD1: about 250 ohm; I1*RD1 near 0.5 V leaves M1 saturated at 1.08 V with the hot, low-R current rise.
+* RD1: about 250 ohm; I1*RD1 near 0.6 V (0.57 V at the hot, low-R corner) leaves M1 0.4 V of VDS at 1.08 V.
 XRD1  vdd d1  vss rppd w=4u l=3.6u
 * M1R: replica diode, 1/24 of M1, same finger.
 XM1R  ib1 ib1 sr  vss sg13_lv_nmos w=4u l=0.13u ng=1

@@ -7,16 +7,17 @@
 * EN inverter making ENB for the RF stages' gate pull-downs.
 XMIP  enb  en  vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMIN  enb  en  vss vss sg13_lv_nmos w=0.5u l=0.13u
-* NMOS input diode and its 1:1 copy, 8 um / 1 um: VGS near 0.55 V at 100 uA, well inside a 1.08 V supply.
-XMNI  iref iref vss vss sg13_lv_nmos w=8u l=1u ng=2
-XMNO  pd   iref vss vss sg13_lv_nmos w=8u l=1u ng=2
-* PMOS diode, 12 um / 1 um per 100 uA unit, as the bias cell's mirror.
-XMPD  pd   pd   vdd vdd sg13_lv_pmos w=12u l=1u ng=2
-* Outputs: IB1 = 1 unit (100 uA), IB2 = 1 unit (100 uA), IBC = 0.5 unit (50 uA). Separate instances, not m,
+* NMOS input diode and its 1:1 copy, 16 um / 1 um: VGS near 0.5 V at 100 uA, well inside a 1.08 V supply.
+XMNI  iref iref vss vss sg13_lv_nmos w=16u l=1u ng=4
+XMNO  pd   iref vss vss sg13_lv_nmos w=16u l=1u ng=4
+* PMOS diode, 24 um / 1 um per 100 uA unit as in the bias cell: VSG under 0.75 V at the hot, low-R corner's
+* 130 uA, so MNO stays saturated at 1.08 V.
+XMPD  pd   pd   vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+* Outputs: IB1 = 1 unit (100 uA), IB2 = 2 units (200 uA), IBC = 0.5 unit (50 uA). Separate instances, not m,
 * so that each draws its own mismatch.
-XMP1  ib1  pd   vdd vdd sg13_lv_pmos w=12u l=1u ng=2
-XMP2  ib2  pd   vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-XMPC  ibc  pd   vdd vdd sg13_lv_pmos w=6u l=1u ng=1
+XMP1  ib1  pd   vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+XMP2  ib2  pd   vdd vdd sg13_lv_pmos w=48u l=1u ng=8
+XMPC  ibc  pd   vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 * Power-down: EN low lifts PD to VDD (PMOS outputs off) and grounds IREF's diode (NMOS pair off).
 XMPEN pd   en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNEN iref enb  vss vss sg13_lv_nmos w=1u l=0.13u

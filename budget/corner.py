@@ -1,0 +1,148 @@
+"""The budget of one corner: its two ngspice runs, then every figure from the equations of model.py.
+
+Conventions: gm' = gm + gmb; device capacitances are the PSP103 intrinsic ones plus overlaps
+(Cgs = cgs + cgsol, Cgd = cgd + cgdol) and junctions (Cdb = cjd + cdb, Csb = cjs + csb).
+Channel noise is the model's own: sid = 4kT gamma gd0 at the corner temperature, with gd0 the gds of the
+same device at VDS = 0 and the same VGS; gamma = sid / (4kT gd0) and alpha = gm / gd0 are printed.
+"""
+from types import SimpleNamespace
+
+import numpy as np
+
+from . import model as m
+from . import spice
+from .errors import BudgetError
+
+FREQS = (1e9, 3e9, 5e9)
+R_LOAD, C_LOAD = 2e3, 200e-15   # the stated next stage at OUT
+GM1_TARGET, GM1_TOL = 20e-3, 0.10
+MARGIN_V = 0.1                  # kept above Vdsat on each RF stage's output device
+
+
+def simulate(d, s, c):
+    """Both runs of a corner: bias of the whole lna, then M1 and M2 alone at their budget currents."""
+    deck, names = spice.bias_deck(d, c)
+    b = spice.run(deck, names)
+    i1 = s["N1"] * b["mp1_ids"]                               # I1 = N1 IB1
+    vd1 = c["vdd"] - i1 * b["r_rd1"]                          # M1 drain at VDD - I1 RD1
+    deck, names = spice.device_deck(d, c, i1, i1 * s["R_Ls1"], vd1, b["m2_ids"], b["v_x"])
+    return b, spice.run(deck, names)
+
+
+def caps(p, pre):
+    """Cgs, Cgd, Cdb, Csb of one probed device (intrinsic + overlap / junction)."""
+    return (p[f"{pre}_cgs"] + p[f"{pre}_cgsol"], p[f"{pre}_cgd"] + p[f"{pre}_cgdol"],
+            p[f"{pre}_cjd"] + p[f"{pre}_cdb"], p[f"{pre}_cjs"] + p[f"{pre}_csb"])
+
+
+def small_signal(s, c, b, t):
+    """The circuit's small-signal values at this corner, by name (SI units)."""
+    n = SimpleNamespace(T=c["temp"] + 273.15, vdd=c["vdd"], rd1=b["r_rd1"], rd2=b["r_rd2"], rr1=b["r_rr1"],
+                        cc=b["c_cc"], cb1=b["c_cb1"], i1=s["N1"] * b["mp1_ids"])
+    n.gm1, n.gmb1, n.gds1, n.gd0_1, n.sid1 = t["m1_gm"], t["m1_gmb"], t["m1_gds"], t["m1z_gds"], t["m1_sid"]
+    n.gm1_, n.vdsat1 = n.gm1 + n.gmb1, t["m1_vdss"]
+    n.cgs1, n.cgd1, n.cdb1, n.csb1 = caps(t, "m1")
+    n.gm2, n.gds2, n.gd0_2, n.sid2 = t["m2_gm"], t["m2_gds"], t["m2z_gds"], t["m2_sid"]
+    n.cgs2, n.cgd2, n.cdb2, _ = caps(t, "m2")
+    n.gm3_, n.gds3, n.sid3 = b["m3_gm"] + b["m3_gmb"], b["m3_gds"], b["m3_sid"]
+    n.cgs3, n.cgd3, n.cdb3, n.csb3 = caps(b, "m3")
+    n.r_out = 1 / (1 / (n.rd2 + s["R_LD2"]) + 1 / R_LOAD)     # OUT at low frequency: (RD2 + R_LD2) || R_load
+    n.a2 = n.gm2 / (m.y_cg(n.gm3_, n.gds3, n.r_out).real + n.gds2)   # Miller gain G2 -> x: gm2 / (Y_in3 + gds2)
+    n.c_g2 = n.cgs2 + t["m2_cgb"] + (1 + n.a2) * n.cgd2       # C_G2 = Cgs2 + Cgb2 + (1 + A) Cgd2
+    n.c_s = n.csb1 + s["Cw_rfin"]                             # RFIN besides Cgs1: Csb1 + wiring
+    n.c_d = n.cdb1 + s["Cw_d1"] + n.cc * n.c_g2 / (n.cc + n.c_g2)   # D1 besides Cgd1; C_G2 through CC
+    n.c_x = n.cdb2 + n.cgs3 + n.csb3                          # cascode node
+    n.c_out = C_LOAD + n.cdb3 + n.cgd3 + s["Cw_out"]
+    return n
+
+
+def bias_figures(s, c, b, n):
+    ib1, ib2, ibc, iref = b["mp1_ids"], b["mp2_ids"], b["mpc_ids"], b["mref_ids"]
+    i2 = b["m2_ids"]
+    return dict(vdd=c["vdd"], temp=c["temp"], iref=iref, ib1=ib1, ib2=ib2, ibc=ibc, ib1_ratio=ib1 / iref,
+                ib2_ratio=ib2 / iref, ibc_ratio=ibc / iref, i1=n.i1, i1_circuit=b["i_ls1"],
+                i1_track=b["i_ls1"] / n.i1 - 1, i2=i2, i2_replica=s["N2"] * ib2, i2_track=i2 / (s["N2"] * ib2) - 1,
+                i_ld2=b["i_ld2"], rsh=(b["r_sb"] - b["r_sa"]) * 4e-6 / (spice.L_SHEET[1] - spice.L_SHEET[0]),
+                rd1=n.rd1, rd1_circuit=(c["vdd"] - b["v_d1"]) / b["m1_ids"], rd2=n.rd2, rr1=n.rr1,
+                r_ls1=s["R_Ls1"], r_ld2=s["R_LD2"], cc=n.cc, cb1=n.cb1)
+
+
+def device_figures(n):
+    return dict(gm1=n.gm1, gmb1=n.gmb1, gds1=n.gds1, gd0_1=n.gd0_1, ro1=1 / n.gds1, vdsat1=n.vdsat1,
+                gamma1=n.sid1 / m.thermal(n.T, n.gd0_1), alpha1=n.gm1 / n.gd0_1, ga1=n.sid1 / m.thermal(n.T, n.gm1),
+                gm2=n.gm2, gds2=n.gds2, gamma2=n.sid2 / m.thermal(n.T, n.gd0_2), alpha2=n.gm2 / n.gd0_2,
+                cgs1=n.cgs1, cgd1=n.cgd1, cdb1=n.cdb1, csb1=n.csb1, c_s=n.c_s + n.cgs1, cgs2=n.cgs2, cgd2=n.cgd2,
+                a2=n.a2, c_g2=n.c_g2, c_d1=n.c_d + n.cgd1, c_x=n.c_x, c_out=n.c_out,
+                f_m1_text=m.f_m1_textbook(n.T, n.sid1, n.gm1_), f_rd1_text=m.f_rd1_textbook(n.T, n.rd1, n.gm1_))
+
+
+def match_figures(s, b, n):
+    """gm1 and its flag, the low-frequency input resistance, and the replica's VGS error through R(Ls1)."""
+    return dict(gm1_flag=bool(abs(n.gm1 / GM1_TARGET - 1) > GM1_TOL), inv_gm1=1 / n.gm1, inv_gm1_=1 / n.gm1_,
+                re_zin_dc=m.re_zin_dc(n.gm1_, 1 / n.gds1, n.rd1), rout_cg=1 / n.gds1 + m.Z0 * (1 + n.gm1_ / n.gds1),
+                dvgs=b["mp1_ids"] * n.rr1 - n.i1 * s["R_Ls1"],       # VGS(M1) - VGS(M1R) = IB1 RR1 - I1 R(Ls1)
+                dvgs_circuit=b["m1_vgs"] - b["m1r_vgs"])
+
+
+def at_frequency(s, n, f):
+    """Match, gain, noise and the Friis split at one frequency; keys end in _1g, _3g or _5g."""
+    gs, S, D = 1 / m.Z0, 0, 1
+    y_ls = m.y_ind(f, s["Ls1"], s["R_Ls1"])
+    c_d1 = n.c_d + n.cgd1
+    # match and Av1 with G1 grounded: the closed forms
+    zin = m.zin(f, s["Ls1"], s["R_Ls1"], n.gm1_, n.c_s + n.cgs1, n.gds1, 1 / (1 / n.rd1 + 1j * m.w(f) * c_d1))
+    av1_g = m.av_cg(f, n.gm1_, n.gds1, 1 / n.rd1, c_d1)
+    # stage 1 as its nodal matrix with CB1: Zin, Av1 and the noise terms
+    Y = m.y_cg_stage(f, gs, y_ls, n.c_s, n.gm1, n.gmb1, n.gds1, 1 / n.rd1, n.c_d, n.cgs1, n.cgd1, n.cb1)
+    z_ss, z_ds, z_dd = m.transimpedance(Y, S, S), m.transimpedance(Y, D, S), m.transimpedance(Y, D, D)
+    zin_n = 1 / (1 / z_ss - gs)                               # the source's Gs taken back out
+    av1 = z_ds / z_ss                                         # v(D1) / v(RFIN)
+    terms = m.noise_terms(Y, D, (S, None, m.thermal(m.T0, gs)), {
+        "M1": (S, D, n.sid1),                                 # channel noise, drain to source
+        "RD1": (D, None, m.thermal(n.T, 1 / n.rd1)),
+        "Ls1": (S, None, m.thermal(n.T, np.real(y_ls)))})     # the loss of Ls1
+    # stage 2 and the coupling
+    kcc = m.coupling(n.cc, n.c_g2)
+    z_ser = m.z_series_load(f, n.rd2, s["R_LD2"], s["LD2"], s["Cw_pk"])
+    z_out = m.z_out(f, z_ser, R_LOAD, n.c_out)
+    beta3 = m.cascode_share(f, m.y_cg(n.gm3_, n.gds3, z_out), n.gds2, n.c_x)
+    av2 = n.gm2 * beta3 * z_out
+    vn2 = m.vn2_cs(f, n.T, n.gm2, n.sid2, n.sid3, beta3, z_ser)
+    f_st2 = vn2 / (abs(z_ds * kcc) ** 2 * m.thermal(m.T0, gs))  # stage 2 referred to the source
+    # Friis: F1 of stage 1, its available gain, F2 of stage 2 driven from stage 1's output impedance
+    F1 = 1 + sum(terms.values())
+    G1 = m.available_gain(z_ds, gs, z_dd)
+    F2 = 1 + m.excess_vn(vn2 / kcc ** 2, z_dd)
+    F = m.friis(F1, G1, F2)
+    if not np.isclose(F, F1 + f_st2, rtol=1e-9):
+        raise BudgetError(f"Friis split {F} disagrees with the term sum {F1 + f_st2} at {f:g} Hz")
+    ys = gs + y_ls + 1j * m.w(f) * (n.c_s + n.cgs1)
+    r = dict(zin_re=zin.real, zin_im=zin.imag, s11_db=m.db20(m.s11(zin)),
+             zin_n_re=zin_n.real, zin_n_im=zin_n.imag, s11_n_db=m.db20(m.s11(zin_n)), ys_re=ys.real, ys_im=ys.imag,
+             f_m1=terms["M1"], f_rd1=terms["RD1"], f_ls1=terms["Ls1"], f_st2=f_st2,
+             F1=F1, G1_db=m.db10(G1), F2=F2, nf1_db=m.db10(F1), nf2_db=m.db10(F2), nf_db=m.db10(F),
+             av1g_db=m.db20(av1_g), cb1_db=m.db20(av1 / av1_g), av1_db=m.db20(av1), beta3_db=m.db20(beta3),
+             av2_db=m.db20(av2), gain_db=m.db20(av1 * kcc * av2))
+    tag = f"_{f / 1e9:g}g"
+    return {k + tag: float(v) for k, v in r.items()}
+
+
+def headroom_figures(s, b, n):
+    """Margins at the corner's supply (V): stage outputs keep 0.1 V over Vdsat; current sources stay saturated."""
+    vdd = n.vdd
+    return dict(hr_stage1=m.margin(vdd, n.i1 * n.rd1, n.i1 * s["R_Ls1"], n.vdsat1, MARGIN_V),
+                hr_stage2=m.margin(vdd, b["i_ld2"] * (n.rd2 + s["R_LD2"]), b["v_x"], b["m3_vdss"], MARGIN_V),
+                hr_m2=b["v_x"] - b["m2_vdss"],
+                hr_ib1=m.margin(vdd, b["v_ib1"], b["mp1_vdss"]), hr_ib2=m.margin(vdd, b["v_ib2"], b["mp2_vdss"]),
+                hr_ibc=m.margin(vdd, b["v_ibc"], b["mpc_vdss"]), hr_iref=m.margin(vdd, b["v_iref"], b["mref_vdss"]),
+                v_d1=vdd - n.i1 * n.rd1, v_x=b["v_x"], v_out=b["v_out"])
+
+
+def budget(s, c, b, t):
+    """All figures of one corner as a flat dict (SI units; per-frequency keys end in _1g, _3g, _5g)."""
+    n = small_signal(s, c, b, t)
+    r = {**bias_figures(s, c, b, n), **device_figures(n), **match_figures(s, b, n), **headroom_figures(s, b, n),
+         "kcc_db": float(m.db20(m.coupling(n.cc, n.c_g2)))}
+    for f in FREQS:
+        r.update(at_frequency(s, n, f))
+    return r

@@ -1,0 +1,137 @@
+"""Tables of the budget, one per topic, corners as columns; flags name each figure outside its bar."""
+from .corner import FREQS, GM1_TARGET, GM1_TOL
+
+LABEL = 54
+COL = 11
+
+
+def _fmt(x, scale=1.0, nd=2):
+    if isinstance(x, str):
+        return x
+    return f"{x * scale:.{nd}f}"
+
+
+def row(label, results, key, scale=1.0, nd=2):
+    """One line: the label, then key from each corner's results (a callable key computes from the dict)."""
+    cells = [_fmt(key(r) if callable(key) else r[key], scale, nd) for r in results.values()]
+    return f"  {label:<{LABEL}}" + "".join(f"{c:>{COL}}" for c in cells)
+
+
+def table(title, results, rows, flags):
+    head = f"{title:<{LABEL + 2}}" + "".join(f"{n:>{COL}}" for n in results)
+    lines = ["", head, "-" * len(head)]
+    for spec in rows:
+        lines.append(spec if isinstance(spec, str) else row(*spec[:1], results, *spec[1:]))
+    lines += [f"  OVER BUDGET: {f}" for f in flags]
+    return "\n".join(lines)
+
+
+def tags():
+    return [(f"{f / 1e9:g} GHz", f"_{f / 1e9:g}g") for f in FREQS]
+
+
+def bias(res, s):
+    return table("0. Bias (.op of the whole lna; M1, M2 alone)", res, [
+        ("VDD [V]", "vdd"), ("temperature [C]", "temp", 1, 0),
+        ("IREF [uA]", "iref", 1e6, 1),
+        (f"IB1 / IREF (drawn {s['ib1_ratio']:.2f})", "ib1_ratio", 1, 3),
+        (f"IB2 / IREF (drawn {s['ib2_ratio']:.2f})", "ib2_ratio", 1, 3),
+        (f"IBC / IREF (drawn {s['ibc_ratio']:.2f})", "ibc_ratio", 1, 3),
+        (f"I1 = N1 IB1 [mA] (N1 = {s['N1']:g})", "i1", 1e3, 3),
+        ("I1 in circuit vs N1 IB1 [%]", "i1_track", 100, 1),
+        ("I2 = M2 drain in circuit [mA]", "i2", 1e3, 3),
+        (f"I2 vs N2 IB2 (N2 = {s['N2']:g}) [%]", "i2_track", 100, 1),
+        ("I(LD2) [mA]", "i_ld2", 1e3, 3),
+        ("rppd sheet, per drawn square [ohm]", "rsh", 1, 1),
+        ("RD1 [ohm]", "rd1", 1, 1), ("RD2 [ohm]", "rd2", 1, 1),
+        ("RR1 [ohm]", "rr1", 1, 1),
+        (f"N1 R(Ls1) [ohm] (R(Ls1) = {s['R_Ls1']:.2f} ohm)", lambda r: s["N1"] * r["r_ls1"], 1, 1),
+        ("CC [pF]", "cc", 1e12, 3), ("CB1 [pF]", "cb1", 1e12, 3),
+    ], [])
+
+
+def match(res, lim):
+    flags = [f"gm1 at {n} = {r['gm1'] * 1e3:.2f} mS, outside {GM1_TARGET * 1e3:g} mS +-{GM1_TOL * 100:g} %"
+             for n, r in res.items() if r["gm1_flag"]]
+    flags += [f"S11 at {n}, {lab} = {r['s11_db' + t]:.1f} dB, over {lim['s11_max']:g} dB"
+              for n, r in res.items() for lab, t in tags() if r["s11_db" + t] > lim["s11_max"]]
+    rows = [("gm1 [mS] (target 20 +-10 %)", "gm1", 1e3), ("gmb1 [mS]", "gmb1", 1e3),
+            ("gds1 [mS]", "gds1", 1e3), ("1/gm1 [ohm]", "inv_gm1", 1, 1), ("1/(gm1 + gmb1) [ohm]", "inv_gm1_", 1, 1),
+            ("Re Zin low f = (ro + RD1)/(1 + gm' ro) [ohm]", "re_zin_dc", 1, 1),
+            ("Rout CG = ro + Rs (1 + gm' ro) [ohm]", "rout_cg", 1, 0),
+            ("Cgs1 [fF]", "cgs1", 1e15, 1), ("C_S = Cgs1 + Csb1 + wiring [fF]", "c_s", 1e15, 1),
+            ("VGS(M1) - VGS(M1R) = IB1 RR1 - I1 R(Ls1) [mV]", "dvgs", 1e3, 1),
+            ("the same in circuit (its own I1) [mV]", "dvgs_circuit", 1e3, 1)]
+    for lab, t in tags():
+        rows.append((f"Zin {lab}, G1 grounded [ohm]",
+                     lambda r, t=t: f"{r['zin_re' + t]:.1f}{r['zin_im' + t]:+.1f}j"))
+    rows += [(f"S11 {lab}, G1 grounded [dB]", "s11_db" + t, 1, 1) for lab, t in tags()]
+    rows += [(f"S11 {lab}, with CB1 (nodal) [dB]", "s11_n_db" + t, 1, 1) for lab, t in tags()]
+    return table("1. Match", res, rows, flags)
+
+
+def noise(res, lim):
+    flags = [f"NF at {n}, {lab} = {r['nf_db' + t]:.2f} dB, over {lim['nf_max']:g} dB"
+             for n, r in res.items() for lab, t in tags() if r["nf_db" + t] > lim["nf_max"]]
+    rows = ["  gamma, alpha from the PSP103 channel noise sid = 4kT gamma gd0, gd0 = gds at VDS = 0",
+            ("gamma1 = sid1 / (4kT gd0)", "gamma1", 1, 3), ("alpha1 = gm1 / gd0", "alpha1", 1, 3),
+            ("gamma1 / alpha1", "ga1", 1, 3),
+            ("gamma2 (M2)", "gamma2", 1, 3), ("alpha2 (M2)", "alpha2", 1, 3),
+            ("matched limit F_M1 = sid1 / (4kT0 gm'^2 Rs)", "f_m1_text", 1, 3),
+            ("matched limit F_RD1 = (T/T0)(Rs/RD1)(1 + 1/gm'Rs)^2", "f_rd1_text", 1, 3)]
+    for lab, t in tags():
+        rows += [f"  at {lab}: F = 1 + F_M1 + F_RD1 + F_Ls1 + F_stage2",
+                 ("Ys = Gs + Y_Ls1 + jw C_S [mS]", lambda r, t=t: f"{r['ys_re' + t] * 1e3:.1f}{r['ys_im' + t] * 1e3:+.1f}j"),
+                 ("F_M1", "f_m1" + t, 1, 3), ("F_RD1", "f_rd1" + t, 1, 3), ("F_Ls1", "f_ls1" + t, 1, 3),
+                 ("F_stage2 (M2, M3, RD2 + R(LD2))", "f_st2" + t, 1, 3), (f"NF {lab} [dB]", "nf_db" + t)]
+    return table("2. Noise", res, rows, flags)
+
+
+def gain(res, lim, spread):
+    flags = [f"gain at {n}, {lab} = {r['gain_db' + t]:.2f} dB, under {lim['gain_min']:g} dB"
+             for n, r in res.items() for lab, t in tags() if r["gain_db" + t] < lim["gain_min"]]
+    if spread > lim["spread_max"]:
+        flags.append(f"3 GHz gain spread over the corners = {spread:.2f} dB, over {lim['spread_max']:g} dB")
+    rows = [("C_D1 = Cdb1 + Cgd1 + wire + (CC series C_G2) [fF]", "c_d1", 1e15, 1),
+            ("C_G2 = Cgs2 + Cgb2 + (1 + A) Cgd2 [fF]", "c_g2", 1e15, 1), ("A = gm2 / (Y_in3 + gds2)", "a2", 1, 2),
+            ("C_x (cascode node) [fF]", "c_x", 1e15, 1), ("C_out = 200 fF + Cdb3 + Cgd3 + wiring [fF]", "c_out", 1e15, 1),
+            ("gm2 [mS]", "gm2", 1e3), ("CC / (CC + C_G2) [dB]", "kcc_db")]
+    for lab, t in tags():
+        rows += [f"  at {lab}", ("Av1 = (gm1 + gmb1 + gds1) Z_D1, G1 grounded [dB]", "av1g_db" + t),
+                 ("CB1: G1 not a perfect ground [dB]", "cb1_db" + t), ("Av1 [dB]", "av1_db" + t),
+                 ("cascode share beta3 [dB]", "beta3_db" + t), ("Av2 = gm2 beta3 Z_out [dB]", "av2_db" + t),
+                 (f"gain {lab} [dB]", "gain_db" + t)]
+    rows.append(f"  3 GHz gain spread, max - min over these corners: {spread:.2f} dB (bar {lim['spread_max']:g} dB)")
+    return table("3. Gain (RFIN pin to OUT)", res, rows, flags)
+
+
+HEADROOM = [("stage 1: VDD-I1(RD1+R_Ls1)-Vdsat1-0.1 V", "hr_stage1"),
+            ("stage 2: VDD-I(LD2)(RD2+R_LD2)-Vds2-Vdsat3-0.1 V", "hr_stage2"),
+            ("M2: V(x) - Vdsat2", "hr_m2"),
+            ("IB1 source: VDD - V(ib1) - Vdsat(PMOS)", "hr_ib1"), ("IB2 source: VDD - V(ib2) - Vdsat(PMOS)", "hr_ib2"),
+            ("IBC source: VDD - V(ibc) - Vdsat(PMOS)", "hr_ibc"), ("IREF source: VDD - V(iref) - Vdsat(PMOS)", "hr_iref")]
+
+
+def headroom(res):
+    flags = [f"{lab.split(':')[0]} at {n}: {r[k] * 1e3:.0f} mV" for lab, k in HEADROOM
+             for n, r in res.items() if r[k] < 0]
+    rows = [("VDD [V]", "vdd")] + [(f"{lab} [mV]", k, 1e3, 0) for lab, k in HEADROOM]
+    return table("4. Headroom at each corner's supply", res, rows, flags)
+
+
+def friis(res):
+    rows = []
+    for lab, t in tags():
+        rows += [f"  at {lab}", ("F1 = 1 + F_M1 + F_RD1 + F_Ls1 [dB]", "nf1_db" + t),
+                 ("G1, available gain of stage 1 [dB]", "G1_db" + t), ("F2 from stage 1's Z_out [dB]", "nf2_db" + t),
+                 ("F = F1 + (F2 - 1)/G1 [dB]", "nf_db" + t)]
+    return table("5. Friis split", res, rows, [])
+
+
+def render(res, s, lim, spread):
+    return "\n".join([bias(res, s), match(res, lim), noise(res, lim), gain(res, lim, spread),
+                      headroom(res), friis(res)])
+
+
+def flags(text):
+    return [line.strip() for line in text.splitlines() if line.strip().startswith("OVER BUDGET")]

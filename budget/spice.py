@@ -1,0 +1,157 @@
+"""The two small ngspice runs of each corner, both at .op (one ac point sizes the two cmim capacitors).
+
+bias deck:    the whole lna at .op with the stated load: IREF, IB1, IB2, IBC, I1, I(LD2), node voltages and
+              the in-circuit M3 and PMOS current sources; and the kit's rppd and cmim at the drawn sizes.
+device deck:  M1 alone at I1 = N1 IB1 (source at I1 R(Ls1), drain at VDD - I1 RD1) and M2 alone at I2, the
+              circuit's M2 drain current, with its drain at the circuit's V(x) (the replica M2R does not sit
+              at M2's VDS, so N2 IB2 is only printed beside it); each gate is servoed to its current, and a
+              copy of each device at VDS = 0 on the same gate gives gd0.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .errors import NetlistError, SimulationError
+
+NMOS = ("ids", "vgs", "vds", "vsb", "vdss", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol",
+        "cdb", "cjd", "csb", "cjs", "sid")
+PMOS = ("ids", "vds", "vdss")
+R_TEST = 0.1          # volts across each stand-alone rppd
+L_SHEET = (10e-6, 20e-6)   # two lengths at 4 um for the sheet resistance (per drawn square)
+F_CAP = 1e9           # the one ac point that sizes CC and CB1
+_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
+
+
+def kit():
+    """The kit's ngspice folder under $PDK_ROOT; raise if it is not there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    ng = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (ng / "models" / "cornerMOSlv.lib").is_file():
+        raise SimulationError(f"no IHP SG13G2 ngspice models under {ng}")
+    return ng
+
+
+def spiceinit():
+    osdi = kit() / "osdi"
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck",
+                      f"osdi '{osdi / 'psp103.osdi'}'", f"osdi '{osdi / 'r3_cmc.osdi'}'", ""])
+
+
+def header(title, c):
+    m = kit() / "models"
+    return "\n".join([f"* budget: {title}, corner {c['name']}",
+                      f".lib {m / 'cornerMOSlv.lib'} mos_{c['process']}",
+                      f".lib {m / 'cornerRES.lib'} res_{c['res']}",
+                      f".lib {m / 'cornerCAP.lib'} cap_{c['cap']}",
+                      f".temp {c['temp']}", ".options reltol=1e-4", ""])
+
+
+def probes(prefix, path, params):
+    """'let' lines naming each operating-point probe of one device: prefix_param."""
+    return [f"let {prefix}_{p} = @{path}[{p}]" for p in params]
+
+
+def control(lets, extra=""):
+    names = [line.split()[1] for line in lets]
+    body = lets + [f"print {n}" for n in names]
+    return "\n".join([".control", "op", *body, extra, ".endc", ".end", ""])
+
+
+def num(x):
+    return f"{x:.9g}"
+
+
+def bias_deck(d, c):
+    """The whole lna at .op, and the stand-alone passives of the corner."""
+    top = {inst.model: inst.name.lower() for inst in d.cells["lna"].values()}
+    for cell in ("lna_bias", "lna_mirror", "lna_cg", "lna_cs"):
+        if cell not in top:
+            raise NetlistError(f"lna has no instance of {cell}")
+    x = lambda cell, dev, kind="nmos": f"n.xdut.{top[cell]}.{dev.lower()}.nsg13_lv_{kind}"
+    rd1, rd2, rr1 = d.dev("lna_cg", "XRD1"), d.dev("lna_cs", "XRD2"), d.dev("lna_cg", "XRR1")
+    cc, cb1 = d.dev("lna_cs", "XCC"), d.dev("lna_cg", "XCB1")
+    ls1, ld2 = d.dev("lna", "XLs1").name.lower(), d.dev("lna", "XLD2").name.lower()
+    cs = top["lna_cs"]
+    lines = [header("bias of the whole lna and the kit passives", c),
+             *[f".include {p}" for p in d.files()],
+             f"Vdd vdd 0 {num(c['vdd'])}", "Ren vdd en 1k", "Xdut rfin out en vdd 0 lna",
+             "Rl out 0 2k", "Cl out 0 200f",
+             "* rppd at the drawn sizes of RD1, RD2, RR1, and two lengths at W = 4 um for the sheet resistance",
+             f"Vt_rd1 t_rd1 0 {R_TEST}", rd1.spice("Xt_rd1", ["t_rd1", "0", "0"]),
+             f"Vt_rd2 t_rd2 0 {R_TEST}", rd2.spice("Xt_rd2", ["t_rd2", "0", "0"]),
+             f"Vt_rr1 t_rr1 0 {R_TEST}", rr1.spice("Xt_rr1", ["t_rr1", "0", "0"]),
+             f"Vt_sa t_sa 0 {R_TEST}", f"Xt_sa t_sa 0 0 rppd w=4u l={num(L_SHEET[0])}",
+             f"Vt_sb t_sb 0 {R_TEST}", f"Xt_sb t_sb 0 0 rppd w=4u l={num(L_SHEET[1])}",
+             "* CC and CB1 at their drawn sizes, sized by one ac point",
+             "Vt_cc t_cc 0 dc 0 ac 1", cc.spice("Xt_cc", ["t_cc", "0"]),
+             "Vt_cb1 t_cb1 0 dc 0 ac 1", cb1.spice("Xt_cb1", ["t_cb1", "0"]), ""]
+    lets = [f"let v_{n} = v({p})" for n, p in (
+        ("out", "out"), ("d1", "xdut.d1"), ("iref", "xdut.iref"), ("ib1", "xdut.ib1"), ("ib2", "xdut.ib2"),
+        ("ibc", "xdut.ibc"), ("x", f"xdut.{cs}.x"))]
+    lets += [f"let i_ls1 = i(l.xdut.{ls1}.lser)", f"let i_ld2 = i(l.xdut.{ld2}.lser)"]
+    lets += [f"let r_{n} = {R_TEST}/(-i(vt_{n}))" for n in ("rd1", "rd2", "rr1", "sa", "sb")]
+    lets += probes("m1", x("lna_cg", "XM1"), ("ids", "vgs"))
+    lets += probes("m1r", x("lna_cg", "XM1R"), ("vgs",))
+    lets += probes("m2", x("lna_cs", "XM2"), ("ids", "vds", "vdss"))
+    lets += probes("m3", x("lna_cs", "XM3"), NMOS)
+    for dev, name in (("XMP1", "mp1"), ("XMP2", "mp2"), ("XMPC", "mpc")):
+        d.dev("lna_mirror", dev)
+        lets += probes(name, x("lna_mirror", dev, "pmos"), PMOS)
+    d.dev("lna_bias", "XMP3")
+    lets += probes("mref", x("lna_bias", "XMP3", "pmos"), PMOS)
+    caps = [f"let c_{n} = -imag(i(vt_{n}))/(2*pi*{F_CAP:g})\nprint c_{n}" for n in ("cc", "cb1")]
+    ac = "\n".join([f"ac lin 1 {F_CAP:g} {F_CAP:g}", *caps])
+    return "\n".join(lines) + control(lets, ac), [line.split()[1] for line in lets] + ["c_cc", "c_cb1"]
+
+
+def device_deck(d, c, i1, vs1, vd1, i2, vd2):
+    """M1 and M2 alone, each at a forced drain current: Iset into the gate and F drawing Id out of it,
+    so KCL at the gate holds Id = Iset; a copy at VDS = 0 on the same gate gives gd0."""
+    m1, m2 = d.dev("lna_cg", "XM1"), d.dev("lna_cs", "XM2")
+    lines = [header("M1 and M2 alone at their budget currents", c),
+             "* M1: source at I1 R(Ls1), drain at VDD - I1 RD1, Id = I1",
+             f"Vs1 s1 0 {num(vs1)}", f"Vd1 d1 0 {num(vd1)}", "Vm1 d1 d1m 0",
+             m1.spice("Xm1", ["d1m", "g1", "s1", "0"]), f"Iset1 0 g1 {num(i1)}", "Fsrv1 g1 0 Vm1 1",
+             m1.spice("Xm1z", ["s1", "g1", "s1", "0"]),
+             "* M2: source at VSS, drain at the circuit's V(x), Id = I2",
+             f"Vd2 d2 0 {num(vd2)}", "Vm2 d2 d2m 0",
+             m2.spice("Xm2", ["d2m", "g2", "0", "0"]), f"Iset2 0 g2 {num(i2)}", "Fsrv2 g2 0 Vm2 1",
+             m2.spice("Xm2z", ["0", "g2", "0", "0"]),
+             ".nodeset v(g1)=0.65 v(g2)=0.55", ""]
+    lets = probes("m1", "n.xm1.nsg13_lv_nmos", NMOS) + probes("m1z", "n.xm1z.nsg13_lv_nmos", ("gds",))
+    lets += probes("m2", "n.xm2.nsg13_lv_nmos", NMOS) + probes("m2z", "n.xm2z.nsg13_lv_nmos", ("gds",))
+    return "\n".join(lines) + control(lets), [line.split()[1] for line in lets]
+
+
+def run(deck, names, timeout=60):
+    """Run one deck in its own temporary folder; return {name: value} for every name, or raise."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SimulationError("ngspice is not on PATH")
+    with tempfile.TemporaryDirectory(prefix="budget_") as tmp:
+        Path(tmp, ".spiceinit").write_text(spiceinit())
+        Path(tmp, "deck.sp").write_text(deck)
+        try:
+            p = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"ngspice ran over {timeout} s: {deck.splitlines()[0]}") from None
+    vals, wanted = {}, set(names)
+    for line in p.stdout.splitlines():
+        m = _LINE.match(line)
+        if m and m.group(1).lower() in wanted:
+            try:
+                vals[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                raise SimulationError(f"unparsed ngspice line: {line!r}") from None
+    missing = [n for n in names if n not in vals or not math.isfinite(vals[n])]
+    if p.returncode != 0 or missing:
+        tail = "\n".join((p.stdout + p.stderr).splitlines()[-15:])
+        raise SimulationError(f"{deck.splitlines()[0]}: ngspice exit {p.returncode}, "
+                              f"missing {missing[:6]}{'...' if len(missing) > 6 else ''}\n{tail}")
+    return {n: vals[n] for n in names}
