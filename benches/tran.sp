@@ -19,13 +19,13 @@ tran 16.7p 1.51334u 1.49u 16.7p uic
 let vin = v(rfin)
 let vout = v(out)
 wrdata tran.dat vin vout
-let n = length(time) - 1
-let i1_t = i(l.xdut.xls1.lser)
-let i2_t = i(l.xdut.xld2.lser)
+* Bias currents as their means over the tone's last 10 periods (the tone rides on both).
+meas tran i1_m avg i(l.xdut.xls1.lser) from=1.51001u to=1.51334u
+meas tran i2_m avg i(l.xdut.xld2.lser) from=1.51001u to=1.51334u
 set tp = $curplot
 setplot new
-let i1 = {$tp}.i1_t[{$tp}.n]
-let i2 = {$tp}.i2_t[{$tp}.n]
+let i1 = {$tp}.i1_m
+let i2 = {$tp}.i2_m
 wrdata bias.dat i1 i2
 .endc
 .end

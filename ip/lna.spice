@@ -6,12 +6,17 @@ Xmir  en iref ib1 ib2 ibc enb vdd vss lna_mirror
 Xcg   rfin d1 ib1 enb vdd vss lna_cg
 Xcs   d1 out pk ib2 ibc enb vdd vss lna_cs
 * Off-core inductors (lumped models, Q = 10 at 3 GHz).
-* Ls1: 12 nH (22.6 ohm) resonates Cgs1 and the RFIN wiring near 4 GHz and keeps S11 low at 1 GHz.
+* Ls1: 18 nH (33.9 ohm): its susceptance at 1 GHz (-j7 mS) leaves S11 near -16 dB and NF low at 1 GHz; it
+* resonates Cgs1, Csb1 and the RFIN wiring (about 120 fF) near 3.4 GHz.
 XLs1  rfin vss lna_ind l=18n
-* LD2: 3 nH with RD2 and the 0.2 pF load: shunt peaking, m = L/(R^2 C) near 0.5.
+* LD2: 5 nH with RD2 (150 ohm) and about 0.27 pF at OUT: shunt peaking, m = L/(R^2 C) near 0.8, which also
+* makes up part of the D1 pole at 5 GHz.
 XLD2  vdd pk lna_ind l=5n
 * --- estimated wire loads on the inter-block nets (to VSS) ----------------------------------------------
 * RF nets: short wide upper-metal runs, about 0.1 fF/um. Bias nets: thin runs of about 100 um.
+* These stand for the wiring between the cells, which no cell's extraction holds: they stay after the cells are
+* drawn, with values from a drawn placement of lna_cg, lna_cs and lna_mirror. Only a load standing for wiring
+* inside an extracted cell goes when that cell is drawn.
 Cw_rfin rfin vss 20f
 Cw_d1   d1   vss 10f
 Cw_out  out  vss 10f

@@ -10,7 +10,8 @@ XM1   d1  g1  rfin vss sg13_lv_nmos w=96u l=0.13u ng=24
 XRD1  vdd d1  vss rppd w=4u l=3.6u
 * M1R: replica diode, 1/24 of M1, same finger.
 XM1R  ib1 ib1 sr  vss sg13_lv_nmos w=4u l=0.13u ng=1
-* RR1: 24 x R(Ls1) = 24 x 22.6 ohm in M1R's source, so M1R's VGS equals M1's, whose source sits I1*R(Ls1) up.
+* RR1: 24 x R(Ls1) = 24 x 33.9 ohm (about 810 ohm) in M1R's source, so M1R's VGS equals M1's, whose source
+* sits I1*R(Ls1) up.
 XRR1  sr  vss vss rppd w=1u l=2.88u
 * RB1 and CB1: bias feed to G1 and its RF ground. 9.4 kohm with 3.75 pF filters the replica's noise above
 * 5 MHz; CB1's 8.5 ohm at 5 GHz keeps G1 an AC ground against Cgs1.

@@ -20,7 +20,8 @@ XM2   x   g2  vss vss sg13_lv_nmos w=80u l=0.13u ng=20
 XM3   out ibc x   vss sg13_lv_nmos w=96u l=0.13u ng=24
 * RD2: about 150 ohm, in series with LD2 (shunt peaking with the 0.2 pF load).
 XRD2  pk  out vss rppd w=4u l=2.1u
-* G3 = IBC node: IBC (50 uA) into a unit diode MG3 over RG3 (about 5 kohm): near 0.8 V, M2 VDS near 0.25 V.
+* G3 = IBC node: IBC (up to 50 uA) into a unit diode MG3 over RG3 (about 10 kohm): near 0.95 V at tt, M2 VDS
+* near 0.34 V. IBC's PMOS runs out of saturation here (error budget), so G3 also follows VDD: to be re-sized.
 XMG3  ibc ibc r3  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XRG3  r3  vss vss rppd w=0.5u l=20u
 XCB3  ibc vss cap_cmim w=30u l=30u
