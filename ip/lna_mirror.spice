@@ -13,10 +13,10 @@ XMNO  pd   iref vss vss sg13_lv_nmos w=16u l=1u ng=4
 * PMOS diode, 24 um / 1 um per 100 uA unit as in the bias cell: VSG under 0.75 V at the hot, low-R corner's
 * 130 uA, so MNO stays saturated at 1.08 V.
 XMPD  pd   pd   vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-* Outputs: IB1 = 1 unit (100 uA), IB2 = 2 units (200 uA), IBC = 0.5 unit (50 uA). Separate instances, not m,
-* so that each draws its own mismatch.
-XMP1  ib1  pd   vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-XMP2  ib2  pd   vdd vdd sg13_lv_pmos w=48u l=1u ng=8
+* Outputs: IB1 = 4 units (400 uA), IB2 = 4 units (400 uA), IBC = 0.5 unit (50 uA). Separate instances, not m,
+* so that each draws its own mismatch. The replicas take 4 units each for their own matching (lna_cg, lna_cs).
+XMP1  ib1  pd   vdd vdd sg13_lv_pmos w=96u l=1u ng=16
+XMP2  ib2  pd   vdd vdd sg13_lv_pmos w=96u l=1u ng=16
 XMPC  ibc  pd   vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 * Power-down: EN low lifts PD to VDD (PMOS outputs off) and grounds IREF's diode (NMOS pair off).
 XMPEN pd   en   vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -29,20 +29,20 @@ fixed-seed mismatch samples at each corner for the 3 GHz gain. No figure here co
 | S11, 1-5 GHz | <= -9 dB | -14.8 dB (ff_cold) | -16.7 dB | met, schematic |
 | voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 15.2 dB (ss_hot) | 18.0 dB | met, schematic |
 | noise figure, 1-5 GHz | <= 6.5 dB | 5.83 dB (ss_hot_bcs) | 4.65 dB | met, schematic |
-| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.25 dB | met, schematic |
-| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.6 dB (ss_hot) | 21.2 dB | met, schematic |
-| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 6.41 dB | | **missed** (pending) |
-| Rollett K, 0.1-20 GHz | > 1 | 134 (ff_cold) | 143 (mu 1.03) | met, schematic |
-| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.41 us (tt, 1 us ramp) | | met, schematic |
-| supply power, 1.2 V, 27 C | <= 13 mW | | 7.00 mW | met, schematic |
-| transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.8 dB (ss_hot) | 21.0 dB | met, schematic |
+| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.26 dB | met, schematic |
+| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.7 dB (ss_hot) | 21.2 dB | met, schematic |
+| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 5.85 dB | | **missed** (pending) |
+| Rollett K, 0.1-20 GHz | > 1 | 134 (ff_cold) | 144 (mu 1.03) | met, schematic |
+| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.32 us (ss_cold, 1 us ramp) | | met, schematic |
+| supply power, 1.2 V, 27 C | <= 13 mW | | 8.57 mW | met, schematic |
+| transient gain of a 3 GHz tone after power-up | >= 14 dB | 18.4 dB (ss_hot) | 21.0 dB | met, schematic |
 | IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | | | not built (pending) |
 | model against extracted transistors, gain at 3 GHz | <= 1 dB | | | not built (pending) |
-| own: IP current with EN low | <= 1 uA | 0.069 uA | 0.014 uA | met, schematic |
-| own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 1.12 uA | | **missed** (pending) |
-| own: start-up branch current once settled | <= 2 % of IREF | 0.49 % | | met, schematic |
+| own: IP current with EN low | <= 1 uA | 0.083 uA (ss_hot_bcs) | | met, schematic |
+| own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 1.23 uA | | **missed** (pending) |
+| own: start-up branch current once settled | <= 2 % of the bias core | 0.12 % | | met, schematic |
 | own: I1, I2 after each EN rise, supply steady | within 2 % | 0.002 % | | met, schematic |
-| own: IP current after each EN fall, supply steady | <= 1 uA | 0.069 uA | | met, schematic |
+| own: IP current after each EN fall, supply steady | <= 1 uA | 0.084 uA | | met, schematic |
 
 Everything not yet met or built is listed in `signoff/pending`, which CI prints.
 

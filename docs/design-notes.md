@@ -44,18 +44,31 @@ without MS1. With VDD steady, a rise of EN left I1 at 4 nA. Fix: the `enable` be
 the supply steady) and its rows; the planted fault `tests/faults/no_startup_kick.patch` is aimed at
 `enable_restart` and fails it (100 % error), and the kick is what passes it.
 
+## 8. Mismatch alone spread the 3 GHz gain by 2.4 dB at tt (signoff sim ac, 10 samples)
+Cause: one-unit devices (0.52 um^2) in the bias pair MN1/MN2, whose threshold mismatch adds directly to
+I*RS (about 0.1 V), and in the replicas M1R and M2R; I1 varied with a sigma of 8.5 %. Fix: the bias core made of
+four unit cells in parallel (IREF taken out at a quarter), M1R and M2R four units each with IB1 = IB2 = 4 IREF.
+Gain sigma 0.79 to 0.52 dB, I1 sigma 8.5 to 4.5 % (10 samples at tt); supply power 7.0 to 8.6 mW.
+
 ## Open
-- **3 GHz gain spread 6.41 dB** over corners and mismatch (signoff run, 2026-12-23) against 2.5 dB. Corners alone
-  give 4.5 dB in the error budget (19.2 dB at ss_hot to 23.7 dB at ff_cold); the one-unit replicas and the
-  one-unit bias pair add about 2 dB of mismatch spread (10 samples at tt spanned 1.9 dB in the first cut).
-  Causes found so far: M1's VDS follows VDD (0.42 V at ss_hot_bcs to 0.61 V at ff_cold) while M1R's is its VGS,
-  so I1 runs from 19.5 to 25 x IB1; gm2 at ff_cold is 8 % above 20 c/RS. To do with the corners: a replica
-  load for M1R, larger replica and bias pair areas, then the spread again.
-- **Own row idd_off_hot, 1.12 uA** at ff, 1.32 V, 105 C (signoff run): M1 (96 um) leaks 0.5 uA at VGS = 0 with its
-  drain at VDD; M2/M3 0.09 uA. One attempt so far (this one).
+- **3 GHz gain spread 5.85 dB** over corners and mismatch (signoff run, 2026-12-23) against 2.5 dB; two design
+  attempts so far (notes 4-6 and note 8). Corners alone give 4.47 dB in the error budget (19.2 dB at ss_hot to
+  23.7 dB at ff_cold); mismatch adds about 1.5 dB over 10 samples. Found since, not yet fixed:
+  - the mirror's ratio IB1/IREF runs from 3.72 (ss_hot_bcs) to 4.33 (ff_cold) against 4: MNO's drain sits at
+    VDD - VSG(MPD) and MNI's at its VGS, and the output PMOS drains likewise differ from the diode's. Longer
+    devices (L = 4 um NMOS, 2 um PMOS) moved it by under 1 % (scratch run): the drains must be equalized, as
+    in the bias cell;
+  - M1's VDS follows VDD (0.42 V at ss_hot_bcs to 0.61 V at ff_cold) while M1R's is its VGS: I1 is 10.8 %
+    under 6 IB1 at ss_hot_bcs (budget);
+  - the bias pair's threshold mismatch still moves IREF by about 4 % (one sigma).
+- **Own row idd_off_hot, 1.23 uA** at ff, 1.32 V, 105 C (signoff run): M1 (96 um) leaks 0.5 uA at VGS = 0 with its
+  drain at VDD, M2/M3 0.09 uA, the PMOS of bias and mirror about 0.16 uA. No attempt at it yet.
 - **IBC source in triode**: the error budget finds VDD - V(ibc) below the PMOS's saturation voltage at every corner
   (IBC at 0.3 to 0.5 of IREF, not 0.5). The cascode gate then rides on the PMOS drop; to be re-sized with the
   cascode gate's headroom at 1.08 V.
 - **gm1 above 20 mS +-10 %** at tt (24 mS; budget): with M1's ro and gmb, Re Zin is still 48.7 ohm at tt and
   S11 -16.7 dB, so the target of the plan (1/gm1 alone) is not the one that sets the match; to be restated in the
   budget with ro.
+- **Stage 1 headroom at ss_hot_bcs**: 9 mV over Vdsat + 0.1 V (budget); IB1's PMOS 5 mV short of its margin.
+- **Bias loop stability**: the drain equalizer is a feedback loop; after each EN rise I1 settles with no
+  overshoot at the five corners (enable bench records), but its loop gain and phase margin are not simulated yet.
