@@ -50,25 +50,34 @@ I*RS (about 0.1 V), and in the replicas M1R and M2R; I1 varied with a sigma of 8
 four unit cells in parallel (IREF taken out at a quarter), M1R and M2R four units each with IB1 = IB2 = 4 IREF.
 Gain sigma 0.79 to 0.52 dB, I1 sigma 8.5 to 4.5 % (10 samples at tt); supply power 7.0 to 8.6 mW.
 
+## 9. The mirror's ratio moved with the supply (corners, error budget and scratch)
+Cause: MNO's drain sat at VDD - VSG(MPD) while MNI's sits at its VGS; IB1/IREF ran from 3.72 (ss_hot_bcs) to 4.33
+(ff_cold) against 4. Longer devices (L = 4 um NMOS, 2 um PMOS) moved it by under 1 % (scratch run): channel-length
+modulation at L = 1 um was not the cause that counted, the drain voltage was. Fix: the same drain equalizer as in
+the bias cell (MA1/MA2, tail MT, load ML) sets the PMOS gates so that MNO's drain sits at MNI's. IB1/IREF 3.86
+to 4.03 (budget); the 3 GHz gain's corner spread fell from 4.47 to 3.41 dB (budget), the whole spread with
+mismatch from 5.85 to 4.54 dB (signoff run), and the gain's mismatch sigma at tt from 0.52 to 0.39 dB.
+
 ## Open
-- **3 GHz gain spread 5.85 dB** over corners and mismatch (signoff run, 2026-12-23) against 2.5 dB; two design
-  attempts so far (notes 4-6 and note 8). Corners alone give 4.47 dB in the error budget (19.2 dB at ss_hot to
-  23.7 dB at ff_cold); mismatch adds about 1.5 dB over 10 samples. Found since, not yet fixed:
-  - the mirror's ratio IB1/IREF runs from 3.72 (ss_hot_bcs) to 4.33 (ff_cold) against 4: MNO's drain sits at
-    VDD - VSG(MPD) and MNI's at its VGS, and the output PMOS drains likewise differ from the diode's. Longer
-    devices (L = 4 um NMOS, 2 um PMOS) moved it by under 1 % (scratch run): the drains must be equalized, as
-    in the bias cell;
-  - M1's VDS follows VDD (0.42 V at ss_hot_bcs to 0.61 V at ff_cold) while M1R's is its VGS: I1 is 10.8 %
-    under 6 IB1 at ss_hot_bcs (budget);
+- **3 GHz gain spread 4.54 dB** over corners and mismatch (signoff run, 2026-12-23) against 2.5 dB; three design
+  changes aimed at it so far (notes 4-6, 8 and 9). Corners alone give 3.41 dB in the error budget (19.5 dB at
+  ss_hot to 22.9 dB at ff_cold); mismatch adds about 1.1 dB over 10 samples (sigma 0.39 dB at tt). Found, not yet
+  fixed:
+  - M1's VDS follows VDD (near 0.4 V at ss_hot_bcs, 0.6 V at ff_cold) while M1R's is its VGS, so I1 against
+    6 IB1 moves with the supply (budget, table 0);
   - the bias pair's threshold mismatch still moves IREF by about 4 % (one sigma).
-- **Own row idd_off_hot, 1.23 uA** at ff, 1.32 V, 105 C (signoff run): M1 (96 um) leaks 0.5 uA at VGS = 0 with its
-  drain at VDD, M2/M3 0.09 uA, the PMOS of bias and mirror about 0.16 uA. No attempt at it yet.
-- **IBC source in triode**: the error budget finds VDD - V(ibc) below the PMOS's saturation voltage at every corner
-  (IBC at 0.3 to 0.5 of IREF, not 0.5). The cascode gate then rides on the PMOS drop; to be re-sized with the
-  cascode gate's headroom at 1.08 V.
-- **gm1 above 20 mS +-10 %** at tt (24 mS; budget): with M1's ro and gmb, Re Zin is still 48.7 ohm at tt and
-  S11 -16.7 dB, so the target of the plan (1/gm1 alone) is not the one that sets the match; to be restated in the
+- **Stage 1 headroom at ss_hot_bcs**: with the mirror now delivering its full current there, M1 has 44 mV of VDS
+  over its Vdsat (budget: -56 mV against the 0.1 V margin of the plan), and IB1's PMOS is 34 mV short of its
+  margin. Every row is met there (NF 5.72 dB is its worst); to be restored with the corners (design review R1).
+- **IBC source in triode**: the error budget finds VDD - V(ibc) below the PMOS's saturation voltage at four
+  corners (IBC at 0.3 to 0.5 of IREF, not 0.5). The cascode gate then rides on the PMOS drop; to be re-sized with
+  the cascode gate's headroom at 1.08 V.
+- **gm1 above 20 mS +-10 %** at tt (23.9 mS; budget): with M1's ro and gmb, Re Zin is still near 49 ohm at tt and
+  S11 -16.7 dB, so the plan's target (1/gm1 alone) is not the one that sets the match; to be restated in the
   budget with ro.
-- **Stage 1 headroom at ss_hot_bcs**: 9 mV over Vdsat + 0.1 V (budget); IB1's PMOS 5 mV short of its margin.
-- **Bias loop stability**: the drain equalizer is a feedback loop; after each EN rise I1 settles with no
-  overshoot at the five corners (enable bench records), but its loop gain and phase margin are not simulated yet.
+- **Own row idd_off_hot** met at 0.92 uA (ff, 1.32 V, 105 C) against 1 uA, with little margin: M1 (96 um) alone
+  leaks 0.5 uA at VGS = 0 with its drain at VDD.
+- **Bias loop stability**: the two drain equalizers are feedback loops; after each EN rise I1 settles within 1 %
+  in 190 to 330 ns with no overshoot at the five corners (enable bench records), but their loop gain and phase
+  margin are not simulated yet. I(LD2) does overshoot to about 6 mA for some 30 ns at each turn-on (the stage
+  charging its cascode and coupling nodes), in the design before this change as well.
