@@ -6,13 +6,13 @@
 * so gm1 and gm2 of the RF stages follow 1/RS of the same rppd, and the match 1/gm1 holds over supply and
 * temperature. At L = 0.13 um a plain beta multiplier drifts about 15 % from 1.08 to 1.32 V, because the drain
 * of MN2 and of MP1 follow VDD (DIBL and channel-length modulation). The equalizer MA1/MA2 holds MN2's drain
-* at MN1's, so both PMOS and both NMOS see the same VDS at any supply: gm(MN1)*RS stays within 1.5 % over
-* tt/ss/ff, 1.08-1.32 V and -40 to 105 C (bias cell alone, ngspice).
+* at MN1's, so both PMOS and both NMOS see the same VDS at any supply: gm(MN1)*RS stayed within 1.5 % over
+* tt/ss/ff, 1.08-1.32 V and -40 to 105 C (a one-unit version of this cell alone, ngspice).
 .subckt lna_bias en iref vdd vss
 * --- beta multiplier, four unit cells in parallel ------------------------------------------------------------
 * The loop's current follows I*RS = VGS1 - VGS2, near 0.1 V, so the MN1/MN2 threshold mismatch moves it
 * directly: with one unit each, 10 samples at tt spread the 3 GHz gain by 2.4 dB; four units (4x the area, 4x
-* the current at the same density) bring it to about 1.8 dB, and IREF is taken out at a quarter.
+* the current at the same density), with four-unit replicas, brought it to 1.9 dB. IREF is taken out at a quarter.
 * MN1: 1x diode, 4 fingers of 4 um / 0.13 um at about 100 uA each, gm/Id near 10, the density of M1 and M2.
 XMN1  nb  nb  vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * MN2: K = 4 times MN1 (16 fingers), RS in its source.

@@ -7,7 +7,8 @@
 * M1: 96 um / 0.13 um, 24 fingers, about 2.4 mA at gm/Id near 10: gm1 near 23 mS; with ro and gmb, Re Zin
 * near 50 ohm.
 XM1   d1  g1  rfin vss sg13_lv_nmos w=96u l=0.13u ng=24
-* RD1: about 250 ohm; I1*RD1 near 0.6 V (0.57 V at the hot, low-R corner) leaves M1 0.4 V of VDS at 1.08 V.
+* RD1: about 250 ohm; I1*RD1 near 0.6 V at tt and at the hot, low-R corner, where M1 keeps about 0.38 V of VDS
+* at 1.08 V, only some 45 mV over its saturation voltage (error budget).
 XRD1  vdd d1  vss rppd w=4u l=3.6u
 * M1R: replica diode, 1/6 of M1, same finger; four units, not one, for its threshold mismatch against M1
 * (one unit: I1 sigma 8.5 % over 10 samples at tt; four: about 4.5 % with the larger bias cell).

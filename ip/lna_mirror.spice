@@ -1,8 +1,8 @@
 * lna_mirror: distributes IREF to the replica diodes of both RF stages and to the cascode bias.
 * Ports: en iref ib1 ib2 ibc enb vdd vss.
 * IREF (about 100 uA) enters the NMOS diode MNI; MNO turns it into the PMOS input MPD's current, and the PMOS
-* outputs source IB1 (CG replica), IB2 (CS replica) and IBC (cascode gate). L = 1 um everywhere for output
-* resistance and matching; the mirror pairs are sampled in the mismatch run of the 3 GHz gain.
+* outputs source IB1 (CG replica), IB2 (CS replica) and IBC (cascode gate). L = 1 um in the mirror devices for
+* output resistance and matching; the mirror pairs are sampled in the mismatch run of the 3 GHz gain.
 .subckt lna_mirror en iref ib1 ib2 ibc enb vdd vss
 * EN inverter making ENB for the RF stages' gate pull-downs.
 XMIP  enb  en  vdd vdd sg13_lv_pmos w=1u l=0.13u
