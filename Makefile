@@ -2,13 +2,14 @@
 #   make typical   the whole amplifier at typical (tt, 1.2 V, 27 C, schematic): every bench, figures printed
 #   make test      measurement and budget tests (pytest), then `signoff run` on each configuration
 #   make budget    the error budget at every locked corner
+#   make crossings the short benches at the crossings of the ranges (outside CI), recorded in doc/crossings.md
 # Both main targets run `make setup` first, which installs what the project imports and checks the tools.
 
 PYTHON  ?= python3
 CONFIGS := signoff/lna.toml
 BENCHES := ac noise sp startup power tran off enable
 
-.PHONY: setup tools typical test pytest signoff budget clean
+.PHONY: setup tools typical test pytest signoff budget crossings clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,6 +36,11 @@ signoff:
 
 budget: setup
 	$(PYTHON) -m budget
+
+# Slow and cold, fast and hot, passives against transistors, each at 1.08 and 1.32 V (crossings/corners.toml):
+# ac, noise, sp, off, power, enable and startup (1 us ramp) through signoff sim; failures are recorded too.
+crossings: setup
+	$(PYTHON) -m crossings
 
 clean:
 	rm -rf build
