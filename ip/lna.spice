@@ -5,6 +5,8 @@ Xbias en iref vdd vss lna_bias
 Xmir  en iref ib1 ib2 ibc enb vdd vss lna_mirror
 Xcg   rfin d1 ib1 enb vdd vss lna_cg
 Xcs   d1 out pk ib2 ibc enb vdd vss lna_cs
+* The IP's own supply decoupling, damped against the package loop (pkg bench): 22 pF plus 29 pF with 4.2 ohm.
+Xdec  vdd vss lna_decap
 * Off-core inductors (lumped models, Q = 10 at 3 GHz).
 * Ls1: 18 nH (33.9 ohm): its susceptance at 1 GHz (-j7 mS) leaves S11 near -16 dB and NF low at 1 GHz; it
 * resonates Cgs1, Csb1 and the RFIN wiring (about 120 fF) near 3.4 GHz.

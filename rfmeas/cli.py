@@ -10,7 +10,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import ac, enable, noise, sparam, startup, timedomain
+from . import ac, enable, noise, package, sparam, startup, timedomain
 from .bias import check_bias, read_bias
 from .errors import MeasurementError
 
@@ -23,6 +23,7 @@ BENCHES = {
     "tran": lambda run, tone: timedomain.tran_figures(run, tone),
     "off": lambda run, tone: timedomain.off_figures(run),
     "enable": lambda run, tone: enable.figures(run),
+    "pkg": lambda run, tone: package.figures(run),
 }
 # Benches whose record has no single enabled operating point: off keeps the IP powered down, and enable
 # holds its own forced-on reference (ref.dat) against the currents after each EN edge.
