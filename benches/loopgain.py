@@ -6,8 +6,10 @@
 A command bench (signoff): it reads the cells from $SIGNOFF_NETLIST (schematic or extracted), and in a copy of
 them, never in the product cell, splits the gate line in two: the driving side a keeps every terminal but the
 gates of the MOS whose drain is not the line itself (ML's diode, MA2's drain, the EN pull-up and, in lna_bias,
-the start-up kick stay on a; extracted capacitance on the line stays on a too), and the driven side b takes
-those gates. Between them a series probe source, 0 V DC, and into a a shunt one, 0 A DC, so the operating point
+the start-up kick stay on a; extracted capacitance on the line stays on a too, which does not change T: a shunt
+load counts the same on either side of the break), and the driven side b takes those gates. Devices are found
+by their terminals (d g s b) and model, not by name, so an extracted cell with renamed devices splits the same
+way; a line cut into RC pieces (NET__*) is refused. Between them a series probe source, 0 V DC, and into a a shunt one, 0 A DC, so the operating point
 is the closed loop's. Two AC runs of the whole LNA as the ac bench has it (50 ohm source AC-coupled, the stated
 load, EN through 1 kohm, the ideal supply): run V with 1 V in the series source, run I with 1 A in the shunt one.
 rfmeas.loopgain turns them into T (Tian's formula) and its margins.
@@ -107,6 +109,10 @@ def split_cell(netlist_text, cell, node):
         raise BenchError(f"netlist: net {node} not found in .subckt {cell}")
     if b in nets:
         raise BenchError(f"netlist: net {b} already exists in .subckt {cell}")
+    pieces = sorted(n for n in nets if n.startswith(f"{node}__"))
+    if pieces:                                 # an RC extraction cuts the line into pieces: no single break
+        raise BenchError(f"netlist: {node} is cut into pieces {pieces[:3]} (RC extraction); the break needs "
+                         "one node (extract capacitance only)")
     if not any("pmos" in m for _, m in moved):
         raise BenchError(f"netlist: no PMOS gate on {node} in .subckt {cell} to drive beyond the break")
     if not driving:

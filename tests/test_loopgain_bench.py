@@ -76,6 +76,7 @@ def test_extracted_style_netlist_splits_the_same_way():
      "lna_mirror", "pg", "nothing drives"),
     (EXTRACTED.replace(".ENDS lna_mirror", ""), "lna_mirror", "pg", "no .ends"),
     (EXTRACTED.replace("C1 pg vss", "C1 pg_lgb vss"), "lna_mirror", "pg", "already exists"),
+    (EXTRACTED.replace("X1 pd pg", "X1 pd pg__2"), "lna_mirror", "pg", "cut into pieces"),
 ])
 def test_netlist_that_cannot_be_split_fails(text, cell, node, message):
     with pytest.raises(bench.BenchError, match=message):

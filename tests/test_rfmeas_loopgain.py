@@ -35,6 +35,12 @@ def test_tian_gives_the_true_loop_gain_whatever_the_loads_either_side():
     t = tian(runs["V"][0], runs["V"][1], runs["I"][2])
     exact = gm1 * gm2 / (yn * (ya + yb))
     np.testing.assert_allclose(t, exact, rtol=1e-9)
+    # a shunt load moved across the break leaves T as it was
+    y = 3e-5 + 1j * w * 1e-12
+    for ya2, yb2 in ((ya + y, yb), (ya, yb + y)):
+        moved = probe_runs(F[::40], gm1, gm2, ya2, yb2, yn)
+        np.testing.assert_allclose(tian(moved["V"][0], moved["V"][1], moved["I"][2]),
+                                   gm1 * gm2 / (yn * (ya + yb + y)), rtol=1e-9)
     # the voltage ratio alone (an ideal break) reads the load yb as gain: not the loop
     tv = -runs["V"][0] / runs["V"][1]
     assert np.max(np.abs(tv / exact - 1)) > 0.1
