@@ -1,0 +1,366 @@
+"""Draws the LNA's core cells lna_cg, lna_cs and lna_mirror from IHP SG13G2's PCells (library SG13_dev).
+
+Run as `$PYTHON_EXE layout/draw.py [CELL ...]` from the project's root; writes build/gds/CELL.gds, and the
+placement of the three cells side by side (build/gds/lna_core_place.gds, not a listed cell).
+Every device's w, l and ng (rppd and cap_cmim: w, l) is read from ip/CELL.spice when the script runs, and each
+cell places its devices relative to each other's bounding boxes, so a resize needs no edit here.
+Wiring is hand-written: straight metal segments and via stacks, nets named beside them.
+Layers: Metal1 device straps and the VSS rail, Metal2 and Metal3 bias nets, Metal4 the VSS spine, Metal5 and
+TopMetal1 the RF nets (RFIN, D1, G2, X, OUT, PK) and the MIM plates.
+"""
+import os
+import re
+import sys
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [PDK, PDK + "/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+         "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+         "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+VIAS = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4", "M5": "TV1"}   # the via above each metal
+# Via size, space and the margin kept inside a pad on either side (covers every enclosure and end cap).
+# Via2 to Via4 keep the 0.29 um space of arrays over 3 x 3 (V2.b1) everywhere.
+VIA_RULE = {"V1": (0.19, 0.22, 0.05), "V2": (0.19, 0.29, 0.05), "V3": (0.19, 0.29, 0.05),
+            "V4": (0.19, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42)}
+MIN_W = {"M1": 0.16, "M2": 0.2, "M3": 0.2, "M4": 0.2, "M5": 0.2, "TM1": 1.64}
+G = 0.005   # drawing grid, um
+
+
+def snap(v):
+    return round(v / G) * G
+
+
+# --- the schematic --------------------------------------------------------------------------------------
+def read_devices(cell):
+    """{instance: (nets, model, {param: value string})} from ip/CELL.spice's subcircuit CELL."""
+    devs, inside = {}, False
+    for raw in open(os.path.join(ROOT, "ip", cell + ".spice")):
+        line = raw.split("$")[0].strip()
+        low = line.lower()
+        if low.startswith(".subckt") and low.split()[1] == cell:
+            inside = True
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low.startswith("x"):
+            tok = line.split()
+            par = dict(t.split("=", 1) for t in tok if "=" in t)
+            pos = [t for t in tok[1:] if "=" not in t]
+            devs[tok[0]] = (pos[:-1], pos[-1], par)
+    if not devs:
+        raise SystemExit("no devices read for %s from ip/%s.spice" % (cell, cell))
+    return devs
+
+
+class Cell:
+    """One drawn cell: its klayout cell, its schematic devices and the drawing helpers."""
+
+    def __init__(self, layout, name):
+        self.ly, self.name = layout, name
+        self.c = layout.create_cell(name)
+        self.devs = read_devices(name)
+        self.L = {k: layout.layer(*v) for k, v in LAYER.items()}
+        self.pin = {m: layout.layer(LAYER[m][0], 2) for m in METALS}
+
+    # plain shapes, in um
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.c.shapes(self.L[layer]).insert(db.DBox(x1, y1, x2, y2))
+        return db.DBox(x1, y1, x2, y2)
+
+    def wire(self, layer, x1, y1, x2, y2, w=None):
+        """A straight segment (horizontal or vertical) of width w, squared off by w/2 at both ends."""
+        w = w or MIN_W[layer]
+        h = w / 2
+        if abs(y1 - y2) < 1e-9:
+            return self.box(layer, min(x1, x2) - h, y1 - h, max(x1, x2) + h, y1 + h)
+        if abs(x1 - x2) < 1e-9:
+            return self.box(layer, x1 - h, min(y1, y2) - h, x1 + h, max(y1, y2) + h)
+        raise ValueError("segments are straight")
+
+    def vias(self, via, b, my=None):
+        """Fill the box b (um) with the via's array, inside its margin (my: a smaller one at top and bottom,
+        for a Metal1 gate bar whose end caps run along it)."""
+        s, sp, m = VIA_RULE[via]
+        my = m if my is None else my
+        x1, y1, x2, y2 = b.left + m, b.bottom + my, b.right - m, b.top - my
+        nx, ny = int((x2 - x1 + sp + 1e-6) // (s + sp)), int((y2 - y1 + sp + 1e-6) // (s + sp))
+        if nx < 1 or ny < 1:
+            raise ValueError("%s does not fit in %s (cell %s)" % (via, b, self.name))
+        ox = x1 + (x2 - x1 - (nx * s + (nx - 1) * sp)) / 2
+        oy = y1 + (y2 - y1 - (ny * s + (ny - 1) * sp)) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.box(via, ox + i * (s + sp), oy + j * (s + sp), ox + i * (s + sp) + s, oy + j * (s + sp) + s)
+
+    def stack(self, b, lo, hi):
+        """Metal lo up to metal hi over box b, with every via between; b must suit the widest rule used."""
+        i, j = METALS.index(lo), METALS.index(hi)
+        for k in range(i, j + 1):
+            m = METALS[k]
+            bb = b
+            if m == "TM1" or (k < j and METALS[k + 1] == "TM1"):
+                pass
+            self.box(m, bb.left, bb.bottom, bb.right, bb.top)
+            if k < j:
+                self.vias(VIAS[m], b)
+
+    def label(self, metal, b, text):
+        """A port: a pin box on the metal's pin layer (x/2) with its text, over drawn metal."""
+        self.c.shapes(self.pin[metal]).insert(b)
+        self.c.shapes(self.pin[metal]).insert(db.DText(text, db.DTrans(b.center().x, b.center().y)))
+
+    # devices
+    def pcell(self, inst, x, y, rot=0):
+        """Places the schematic instance inst's PCell with its bounding box's lower left at (x, y)."""
+        nets, model, p = self.devs[inst]
+        if model.startswith("sg13_lv_"):
+            pc = self.ly.create_cell(model[8:12], "SG13_dev", {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
+        elif model == "rppd":
+            pc = self.ly.create_cell("rppd", "SG13_dev", {"w": p["w"], "l": p["l"], "b": "0"})
+        elif model == "cap_cmim":
+            pc = self.ly.create_cell("cmim", "SG13_dev", {"w": p["w"], "l": p["l"]})
+        else:
+            raise SystemExit("no PCell for %s (%s)" % (inst, model))
+        t = db.DCplxTrans(1, rot, False, 0, 0)
+        bb = pc.dbbox().transformed(t)
+        t = db.DCplxTrans(1, rot, False, snap(x - bb.left), snap(y - bb.bottom))
+        d = Dev(self, inst, pc, t)
+        d.ref = self.c.insert(db.DCellInstArray(pc.cell_index(), t))
+        return d
+
+
+class Dev:
+    """A placed PCell, with its shapes' boxes in cell coordinates."""
+
+    def __init__(self, cell, inst, pc, t):
+        self.cell, self.inst, self.pc, self.t = cell, inst, pc, t
+        self.nets, self.model, self.p = cell.devs[inst]
+        self.bb = pc.dbbox().transformed(t)
+
+    def move(self, dx, dy):
+        """Shifts a placed device (before anything is wired to it)."""
+        self.t = db.DCplxTrans(snap(dx), snap(dy)) * self.t
+        self.ref.dcplx_trans = self.t
+        self.bb = self.pc.dbbox().transformed(self.t)
+
+    def shapes(self, layer):
+        li = self.cell.ly.layer(*LAYER[layer])
+        return sorted((s.dbbox().transformed(self.t) for s in self.pc.shapes(li).each() if s.is_box()),
+                      key=lambda b: (b.left, b.bottom))
+
+
+class Mos(Dev):
+    """A MOS PCell with its gate strap on top (poly bar, contacts, Metal1 bar), its even S/D strips joined
+    by a Metal1 bar below (net 'a'), and its odd strips joined by a Metal2 bar across the middle (net 'b')."""
+
+    def __init__(self, cell, inst, pc, t, abar=0.4, bbar=None, bvia=None):
+        super().__init__(cell, inst, pc, t)
+        act = max(self.shapes("Activ"), key=lambda b: b.area())
+        self.act = act
+        strips = {}
+        for b in self.shapes("M1"):
+            if b.height() > act.height() * 0.9:
+                strips[round(b.center().x, 3)] = b
+        self.strips = [strips[k] for k in sorted(strips)]
+        self.gates = [b for b in self.shapes("GatPoly") if b.height() > act.height()]
+        gx = sorted({round(b.center().x, 3) for b in self.gates})
+        lg = self.gates[0].width()
+        c = self.cell
+        # gate: poly bar 0.18 above Activ, one contact over each finger, Metal1 bar over the contacts
+        yb = act.top + 0.18
+        px1 = min(gx) - max(lg / 2, 0.15)
+        px2 = max(gx) + max(lg / 2, 0.15)
+        c.box("GatPoly", px1, yb, px2, yb + 0.30)
+        for x in gx:
+            c.box("Cont", x - 0.08, yb + 0.07, x + 0.08, yb + 0.23)
+        self.g = c.box("M1", min(gx) - 0.13, yb + 0.02, max(gx) + 0.13, yb + 0.28)
+        # a: even strips down to a Metal1 bar, 0.26 below Activ
+        ya = act.bottom - 0.26
+        ev = self.strips[0::2]
+        for s in ev:
+            c.box("M1", s.left, ya, s.right, act.bottom)
+        self.a = c.box("M1", ev[0].left, ya - abar, ev[-1].right, ya)
+        # b: odd strips, a Metal1 pad 0.29 wide on each and a Metal2 bar over them all
+        od = self.strips[1::2]
+        h = bbar or min(1.0, max(0.5, act.height() - 0.2))
+        ym = act.center().y if bvia is None else bvia
+        self.b = c.box("M2", od[0].center().x - 0.145, ym - h / 2, od[-1].center().x + 0.145, ym + h / 2)
+        for s in od:
+            pad = c.box("M1", s.center().x - 0.145, ym - h / 2, s.center().x + 0.145, ym + h / 2)
+            c.vias("V1", pad)
+        self.right = max(self.bb.right, self.a.right, self.g.right)
+
+    def diode(self):
+        """Gate to the b net: a Metal2 stub from the b bar up to the gate bar, over the first odd strip."""
+        s = self.strips[1]
+        x1, x2 = s.center().x - 0.145, s.center().x + 0.145
+        c = self.cell
+        c.box("M2", x1, self.b.bottom, x2, self.g.top)
+        c.vias("V1", db.DBox(x1, self.g.bottom, x2, self.g.top), my=0.035)
+
+
+def mos(cell, inst, x, y, **kw):
+    """Places a MOS with its Activ's lower left at (x, y)."""
+    nets, model, p = cell.devs[inst]
+    pc = cell.ly.create_cell(model[8:12], "SG13_dev", {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
+    li = cell.ly.layer(*LAYER["Activ"])
+    act = max((s.dbbox() for s in pc.shapes(li).each()), key=lambda b: b.area())
+    t = db.DCplxTrans(1, 0, False, snap(x - act.left), snap(y - act.bottom))
+    cell.c.insert(db.DCellInstArray(pc.cell_index(), t))
+    return Mos(cell, inst, pc, t, **kw)
+
+
+def ptap(cell, x1, y1, x2, y2):
+    """Substrate tie strip: p+ Activ under pSD, a row of contacts, Metal1 over it (VSS)."""
+    cell.box("Activ", x1, y1, x2, y2)
+    cell.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    n = int((x2 - x1 - 0.14 + 0.18) // 0.34)
+    ox = x1 + (x2 - x1 - (n * 0.16 + (n - 1) * 0.18)) / 2
+    yc = (y1 + y2) / 2
+    for i in range(n):
+        cell.box("Cont", ox + i * 0.34, yc - 0.08, ox + i * 0.34 + 0.16, yc + 0.08)
+    return cell.box("M1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+def ntap(cell, x1, y1, x2, y2):
+    """N-well tie strip: n+ Activ (no pSD) with contacts and Metal1, inside NWell drawn by the caller."""
+    cell.box("Activ", x1, y1, x2, y2)
+    n = int((x2 - x1 - 0.14 + 0.18) // 0.34)
+    ox = x1 + (x2 - x1 - (n * 0.16 + (n - 1) * 0.18)) / 2
+    yc = (y1 + y2) / 2
+    for i in range(n):
+        cell.box("Cont", ox + i * 0.34, yc - 0.08, ox + i * 0.34 + 0.16, yc + 0.08)
+    return cell.box("M1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+def term(dev):
+    """The two Metal1 terminal pads of an rppd, lower (or left) first."""
+    pads = [b for b in dev.shapes("M1")]
+    return sorted(pads, key=lambda b: (b.bottom, b.left))
+
+
+def pads(dev):
+    """The two Metal1 terminal pads of an rppd, lower (or, laid flat, left) first."""
+    p = dev.shapes("M1")
+    flat = dev.bb.width() > dev.bb.height()
+    return sorted(p, key=lambda b: b.center().x if flat else b.center().y)
+
+
+def pad_ext(c, pad, side, length=0.5):
+    """A Metal1 extension of an rppd pad away from the body, long enough for a via array."""
+    if side == "down":
+        return c.box("M1", pad.left, pad.bottom - length, pad.right, pad.top)
+    if side == "up":
+        return c.box("M1", pad.left, pad.bottom, pad.right, pad.top + length)
+    if side == "left":
+        return c.box("M1", pad.left - length, pad.bottom, pad.right, pad.top)
+    return c.box("M1", pad.left, pad.bottom, pad.right + length, pad.top)
+
+
+GAP = 1.5      # between devices
+RAIL = 0.6     # VSS rail (ptap strip) height
+
+
+# --- lna_cg ---------------------------------------------------------------------------------------------
+def draw_cg(ly):
+    """RD1 | M1 | M1R | RR1 | MEN in one row on the VSS rail, RB1 laid flat above it, CB1 on top."""
+    c = Cell(ly, "lna_cg")
+    rd1 = c.pcell("XRD1", 0, -0.61)                        # body from y = 0, beside M1
+    m1 = mos(c, "XM1", rd1.bb.right + GAP, 0, abar=1.0)      # RFIN bar 1 um tall: 2.4 mA on Metal1
+    m1r = mos(c, "XM1R", m1.right + GAP, 0)                 # replica beside M1, same finger, same way up
+    rr1 = c.pcell("XRR1", m1r.right + GAP, -0.61)
+    men = mos(c, "XMEN", rr1.bb.right + GAP, 0)
+    m1r.diode()
+    ybot = min(m1.a.bottom, rd1.bb.bottom) - 0.5
+    x0, x1 = -2.5, men.right + 2.0
+    vss = ptap(c, x0, ybot - RAIL, x1, ybot)
+    c.label("M1", vss, "vss")
+    # RFIN: M1's source bar taken up to Metal5, wide
+    c.stack(m1.a, "M1", "M5")
+    c.label("M5", m1.a, "rfin")
+    # D1: M1's drain bar up to Metal5, over to RD1's lower pad
+    c.stack(m1.b, "M2", "M5")
+    rlo, rhi = pads(rd1)
+    dpad = pad_ext(c, rlo, "down", 0.4)
+    c.stack(dpad, "M1", "M5")
+    c.box("M5", dpad.left, m1.b.bottom, m1.b.right, m1.b.top)
+    c.box("M5", dpad.left, dpad.bottom, dpad.right, m1.b.top)
+    c.label("M5", m1.b, "d1")
+    # VDD: RD1's upper pad
+    vpad = pad_ext(c, rhi, "up", 0.4)
+    c.label("M1", vpad, "vdd")
+    # VSS: MEN's source bar and RR1's lower pad down to the rail
+    c.box("M1", men.a.left, vss.top, men.a.right, men.a.bottom)
+    slo, shi = pads(rr1)
+    c.box("M1", slo.left, vss.top, slo.right, slo.top)
+    # SR: M1R's source bar out to the right, up on Metal2 to RR1's upper pad
+    sp = pad_ext(c, shi, "up", 0.4)
+    xs = m1r.right + 0.6
+    c.box("M1", m1r.a.left, m1r.a.bottom, xs + 0.2, m1r.a.top)
+    c.box("M2", xs - 0.2, m1r.a.bottom, xs + 0.2, sp.top)
+    c.vias("V1", db.DBox(xs - 0.2, m1r.a.bottom, xs + 0.2, m1r.a.top))
+    c.box("M2", xs - 0.2, sp.bottom, sp.right, sp.top)
+    c.vias("V1", sp)
+    # G1: gate bars and MEN's drain join a Metal2 line above the row
+    yg = max(m1.g.top, m1r.g.top) + 0.5
+    c.box("M2", m1.g.left, m1.g.bottom, m1.g.right, yg + 0.4)
+    c.vias("V1", m1.g, my=0.035)
+    c.box("M2", men.b.left, men.b.bottom, men.b.right, yg + 0.4)
+    gl = c.box("M2", x0 + 0.3, yg, men.b.right, yg + 0.4)
+    # ENB: MEN's gate bar out to the left (its drain rises on the right), Metal3 down past the rail
+    eg = c.box("M1", men.g.left - 0.6, men.g.bottom, men.g.right, men.g.top)
+    ev = db.DBox(eg.left, eg.bottom, eg.left + 0.4, eg.top + 0.14)
+    c.box("M1", ev.left, ev.bottom, ev.right, ev.top)
+    c.stack(ev, "M1", "M3")
+    e = c.box("M3", ev.left, vss.bottom - 1.0, ev.right, ev.top)
+    c.label("M3", db.DBox(e.left, e.bottom, e.right, e.bottom + 0.4), "enb")
+    # RB1 laid flat above the G1 line: its left pad on G1, its right pad over M1R's drain bar (IB1)
+    rb1 = c.pcell("XRB1", 0, yg + 1.0, rot=90)
+    bl, br = pads(rb1)
+    rb1.move(m1r.b.right - br.right, 0)
+    bl, br = pads(rb1)
+    gp = pad_ext(c, bl, "left", 0.3)
+    c.box("M2", gp.left, gl.bottom, gp.left + 0.4, gp.top)
+    c.vias("V1", db.DBox(gp.left, gp.bottom, gp.left + 0.4, gp.top))
+    # IB1: RB1's right pad down to M1R's drain bar on Metal4 (over the G1 line)
+    ip = pad_ext(c, br, "right", 0.3)
+    c.stack(ip, "M1", "M4")
+    c.stack(m1r.b, "M2", "M4")
+    c.box("M4", ip.right - 0.6, m1r.b.bottom, ip.right, ip.top)
+    c.label("M4", m1r.b, "ib1")
+    # CB1 on top: TopMetal1 plate (G1) from a stack at the G1 line's left end; Metal5 plate (VSS) down a
+    # Metal4 spine at the left edge to the rail
+    cb1 = c.pcell("XCB1", x0 + 2.0, max(rb1.bb.top, gl.bottom + 1.64) + 1.5)
+    tp = cb1.shapes("TM1")[0]
+    gs = db.DBox(tp.left, gl.bottom, tp.left + 1.64, gl.bottom + 1.64)   # flush with the top plate
+    c.stack(gs, "M2", "TM1")
+    c.box("TM1", gs.left, gs.bottom, gs.right, tp.bottom + 1.0)
+    p5 = c.box("M5", x0, cb1.bb.bottom, cb1.bb.left + 0.3, cb1.bb.bottom + 1.0)
+    c.stack(db.DBox(x0, p5.bottom, x0 + 1.0, p5.top), "M4", "M5")
+    c.box("M4", x0, vss.bottom, x0 + 1.0, p5.top)
+    c.stack(db.DBox(x0, vss.bottom, x0 + 1.0, vss.top), "M1", "M4")
+    return c
+
+
+def main(argv):
+    os.makedirs(OUT, exist_ok=True)
+    draw = {"lna_cg": draw_cg}
+    for name in argv or list(draw):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        c = draw[name](ly)
+        ly.write(os.path.join(OUT, name + ".gds"))
+        b = c.c.dbbox()
+        print("%s: %.2f x %.2f um" % (name, b.width(), b.height()))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
