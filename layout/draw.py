@@ -350,9 +350,153 @@ def draw_cg(ly):
     return c
 
 
+def act_size(cell, inst):
+    """Width and height of a MOS instance's Activ, before it is placed."""
+    nets, model, p = cell.devs[inst]
+    pc = cell.ly.create_cell(model[8:12], "SG13_dev", {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
+    li = cell.ly.layer(*LAYER["Activ"])
+    act = max((s.dbbox() for s in pc.shapes(li).each()), key=lambda b: b.area())
+    return act.width(), act.height()
+
+
+def gate_stack(c, m, side, hi, w=0.7):
+    """The gate bar of m carried out at one end (left or right) to a via stack from Metal1 up to hi."""
+    if side == "left":
+        b = db.DBox(m.act.left - 0.3 - w, m.g.bottom, m.act.left - 0.3, m.g.bottom + 0.7)
+        c.box("M1", b.left, m.g.bottom, m.g.left, m.g.top)
+    else:
+        b = db.DBox(m.act.right + 0.3, m.g.bottom, m.act.right + 0.3 + w, m.g.bottom + 0.7)
+        c.box("M1", m.g.right, m.g.bottom, b.right, m.g.top)
+    c.stack(b, "M1", hi)
+    return b
+
+
+def risers(c, lo, bar, strips):
+    """Metal2 risers from a drain bar lo (Metal2) up to a source bar (Metal1) above, one over each strip."""
+    for s in strips:
+        x = s.center().x
+        c.box("M2", x - 0.145, lo.bottom, x + 0.145, bar.top)
+        c.vias("V1", db.DBox(x - 0.145, bar.bottom, x + 0.145, bar.top))
+
+
+# --- lna_cs ---------------------------------------------------------------------------------------------
+def draw_cs(ly):
+    """CC on the left; MEN2 | M2 | M2R | MG3 | MEN3 on the VSS rail, M3 over M2 and M3R over M2R (each
+    cascode's source bar fed from the device under it by Metal2 risers: node X and its replica XR); RD2
+    over M3; RB2 and RG3 laid flat under the rail; CB3 on the right."""
+    c = Cell(ly, "lna_cs")
+    cc = c.pcell("XCC", 0, 0)
+    men2 = mos(c, "XMEN2", cc.bb.right + 2.0, 0)
+    m2 = mos(c, "XM2", men2.right + GAP + 1.0, 0)
+    w3 = act_size(c, "XM3")[0]
+    xrep = max(m2.right, m2.act.left + w3) + GAP
+    m2r = mos(c, "XM2R", xrep, 0)
+    mg3 = mos(c, "XMG3", m2r.right + GAP + 1.0, 0)
+    men3 = mos(c, "XMEN3", mg3.right + GAP + 1.0, 0)
+    mg3.diode()
+    # cascodes one row up: source bar (1 um, X carries I2) 0.3 over the gate bars below
+    y3 = max(m2.g.top, m2r.g.top) + 0.3 + 1.0 + 0.26
+    m3 = mos(c, "XM3", m2.act.left, y3, abar=1.0)
+    m3r = mos(c, "XM3R", m2r.act.left, y3)
+    risers(c, m2.b, m3.a, m2.strips[1::2])                 # X
+    risers(c, m2r.b, m3r.a, m2r.strips[1:2])               # XR
+    s3 = m2r.strips[3] if len(m2r.strips) > 3 else m2r.strips[-1]
+    c.box("M2", s3.center().x - 0.145, m2r.g.bottom, s3.center().x + 0.145, m3r.b.top)   # IB2: M2R's gate
+    c.vias("V1", db.DBox(s3.center().x - 0.145, m2r.g.bottom, s3.center().x + 0.145, m2r.g.top), my=0.035)
+    # VSS rail under row 1; M2, M2R sources onto it
+    ybot = m2.a.bottom - 0.5
+    x0 = cc.bb.right + 0.5
+    vss = ptap(c, x0, ybot - RAIL, men3.right + 1.5, ybot)
+    for m in (men2, m2, m2r, men3):
+        c.box("M1", m.a.left, vss.top, m.a.right, m.a.bottom)
+    # G2: M2's gate bar out to the left, up to Metal5 and over to CC's bottom plate; MEN2's drain joins
+    g2 = gate_stack(c, m2, "left", "M5")
+    c.box("M2", men2.b.left, men2.b.bottom, men2.b.right, g2.top)
+    c.box("M2", men2.b.left, g2.bottom, g2.right, g2.top)
+    c.box("M5", cc.bb.right - 1.0, g2.bottom, g2.right, g2.top + 0.6)
+    # IN: CC's top plate
+    c.label("TM1", cc.shapes("TM1")[0], "in")
+    # IBC: the cascodes' gate bars joined on Metal1, out on the right to Metal3
+    c.box("M1", m3.g.left, m3.g.bottom, m3r.g.right, m3.g.top)
+    ib = gate_stack(c, m3r, "right", "M3")
+    # MG3 diode (gate and drain IBC), MEN3's drain: Metal2 across at MG3's gate bar
+    gm = gate_stack(c, mg3, "right", "M3")
+    c.box("M3", ib.left, ib.bottom, gm.right, ib.top)
+    c.box("M3", gm.left, gm.bottom, gm.right, ib.top)
+    c.box("M2", men3.b.left, men3.b.bottom, men3.b.right, gm.top)
+    c.box("M2", gm.left, gm.bottom, men3.b.right, gm.top)
+    c.label("M3", ib, "ibc")
+    # CB3 right of the row: TopMetal1 plate from IBC, Metal5 plate down to the rail
+    cb3 = c.pcell("XCB3", men3.right + 3.0, vss.bottom)
+    tp = cb3.shapes("TM1")[0]
+    ts = db.DBox(tp.left - 3.0, ib.top + 1.0, tp.left + 1.64, ib.top + 2.64)
+    c.stack(db.DBox(ts.left, ts.bottom, ts.left + 1.64, ts.top), "M3", "TM1")
+    c.box("TM1", ts.left, ts.bottom, ts.right, ts.top)
+    c.box("M3", ib.left, ib.bottom, ib.right, ts.top)
+    c.box("M3", ib.left, ts.bottom, ts.left + 1.64, ts.top)
+    p5 = cb3.shapes("M5")[0]
+    c.stack(db.DBox(p5.left, vss.bottom, p5.left + 1.2, vss.top), "M1", "M5")
+    c.box("M1", vss.right - 0.5, vss.bottom, p5.left + 1.2, vss.top)
+    # OUT: M3's drain bar up to Metal5, to RD2's lower pad; PK: RD2's upper pad
+    c.stack(m3.b, "M2", "M5")
+    rd2 = c.pcell("XRD2", m3.act.left, m3.g.top + 1.2)
+    lo, hi = pads(rd2)
+    c.stack(lo, "M1", "M5") if lo.height() >= 0.4 else None
+    lo = pad_ext(c, lo, "down", 0.3)
+    c.stack(lo, "M1", "M5")
+    c.box("M5", lo.left, m3.b.bottom, lo.right, lo.top)
+    c.label("M5", m3.b, "out")
+    hi = pad_ext(c, hi, "up", 0.3)
+    c.stack(hi, "M1", "M5")
+    c.label("M5", hi, "pk")
+    # RB2 (G2 to IB2) and RG3 (R3 to VSS) laid flat under the rail, wired up on Metal3; ENB on Metal2
+    ye = vss.bottom - 0.6
+    en = c.box("M2", men2.act.left - 1.2, ye - 0.4, men3.right + 0.5, ye)
+    c.label("M2", db.DBox(en.left, en.bottom, en.left + 0.5, en.top), "enb")
+    for m in (men2, men3):
+        eg = c.box("M1", m.g.left - 0.6, m.g.bottom, m.g.right, m.g.top)
+        ev = db.DBox(eg.left, eg.bottom, eg.left + 0.4, eg.top + 0.14)
+        c.box("M1", ev.left, ev.bottom, ev.right, ev.top)
+        c.stack(ev, "M1", "M3")
+        c.box("M3", ev.left, en.bottom, ev.right, ev.top)
+        c.stack(db.DBox(ev.left, en.bottom, ev.right, en.top), "M2", "M3")
+    yr = en.bottom - 1.5
+    ibs = gate_stack(c, m2r, "right", "M3")
+    rb2 = c.pcell("XRB2", 0, 0, rot=90)
+    rb2.move(ibs.right - rb2.bb.right, yr - rb2.bb.top)
+    bl, br = pads(rb2)
+    br = pad_ext(c, br, "right", 0.3)
+    c.stack(br, "M1", "M3")
+    c.box("M3", br.right - 0.5, br.bottom, br.right, ibs.top)
+    c.box("M3", ibs.left, ibs.bottom, br.right, ibs.top)
+    c.label("M3", ibs, "ib2")
+    bl = pad_ext(c, bl, "left", 0.3)
+    c.stack(bl, "M1", "M3")
+    c.box("M3", bl.left, bl.bottom, g2.right, bl.top)
+    c.box("M3", g2.left, bl.bottom, g2.right, g2.top)
+    rg3 = c.pcell("XRG3", 0, 0, rot=90)
+    rg3.move(mg3.a.left - rg3.bb.left, yr - rg3.bb.top)
+    gl, gr = pads(rg3)
+    gl = pad_ext(c, gl, "left", 0.3)
+    c.stack(gl, "M1", "M3")
+    c.box("M3", gl.left, gl.bottom, gl.left + 0.5, mg3.a.top)
+    c.stack(db.DBox(gl.left, mg3.a.bottom, gl.left + 0.5, mg3.a.top), "M1", "M3")
+    gr = pad_ext(c, gr, "right", 0.3)
+    c.stack(gr, "M1", "M3")
+    c.box("M3", gr.right - 0.5, gr.bottom, gr.right, vss.top)
+    c.stack(db.DBox(gr.right - 0.5, vss.bottom, gr.right, vss.top), "M1", "M3")
+    c.box("M1", vss.right - 0.5, vss.bottom, gr.right, vss.top)        # the rail carried on under CB3
+    # VDD: no device of this cell uses it (LD2 is off-core); a labelled strip over the top for the level above
+    top = max(rd2.bb.top, hi.top) + 1.0
+    v = c.box("M2", x0, top, cb3.bb.right, top + 0.6)
+    c.label("M2", v, "vdd")
+    c.label("M1", vss, "vss")
+    return c
+
+
 def main(argv):
     os.makedirs(OUT, exist_ok=True)
-    draw = {"lna_cg": draw_cg}
+    draw = {"lna_cg": draw_cg, "lna_cs": draw_cs}
     for name in argv or list(draw):
         ly = db.Layout()
         ly.dbu = 0.001
