@@ -203,6 +203,7 @@ class Mos(Dev):
         s = self.strips[1]
         x1, x2 = s.center().x - 0.145, s.center().x + 0.145
         c = self.cell
+        c.box("M1", min(self.g.left, x1), self.g.bottom, max(self.g.right, x2), self.g.top)
         c.box("M2", x1, self.b.bottom, x2, self.g.top)
         c.vias("V1", db.DBox(x1, self.g.bottom, x2, self.g.top), my=0.035)
 
@@ -494,9 +495,206 @@ def draw_cs(ly):
     return c
 
 
+# --- lna_mirror -----------------------------------------------------------------------------------------
+# The PMOS outputs and the input MPD in one row of shared-diffusion fingers, in pairs that share a drain:
+# A = MP1 (IB1), B = MP2 (IB2), P = MPD (PD), C = MPC (IBC); mirror-symmetric about the centre (common
+# centroid), a dummy finger at each end with gate, source and drain on VDD.
+PAIR_ORDER = "ABBAABBA"          # one half, outside in; then P, C at the centre, and the mirror image
+
+
+def cc_sequence(pairs):
+    """The pair sequence for {letter: pairs}: A and B alternate in ABBA groups outside, P then C in the middle."""
+    half = {k: v / 2 for k, v in pairs.items()}
+    if any(v != int(v) for k, v in half.items() if k != "C") or pairs["C"] % 2 != 1 and pairs["C"] != 2:
+        raise SystemExit("mirror array: pair counts %s do not split into two halves" % pairs)
+    ab = []
+    na, nb = int(half["A"]), int(half["B"])
+    while na or nb:
+        for k in "ABBA":
+            if k == "A" and na:
+                ab.append("A")
+                na -= 1
+            elif k == "B" and nb:
+                ab.append("B")
+                nb -= 1
+    left = ab + ["P"] * int(half["P"])
+    mid = ["C"] * pairs["C"]
+    return left + mid + left[::-1]
+
+
+def pmos_array(c, members, x, y):
+    """members: {letter: instance}. Draws the finger row; returns its boxes: vdd bar, gate bar, drain tracks."""
+    wf = {k: float(c.devs[v][2]["w"].rstrip("u")) / int(c.devs[v][2]["ng"]) for k, v in members.items()}
+    ls = {c.devs[v][2]["l"] for v in members.values()}
+    if len(set(wf.values())) != 1 or len(ls) != 1:
+        raise SystemExit("mirror array: the members' finger widths or lengths differ: %s %s" % (wf, ls))
+    pairs = {k: int(c.devs[v][2]["ng"]) // 2 for k, v in members.items()}
+    for k, v in members.items():
+        if int(c.devs[v][2]["ng"]) % 2:
+            raise SystemExit("mirror array: %s has an odd finger count" % v)
+    seq = cc_sequence(pairs)
+    ng = 2 * len(seq) + 2
+    w = list(wf.values())[0]
+    pc = c.ly.create_cell("pmos", "SG13_dev", {"w": "%gu" % (w * ng), "l": ls.pop(), "ng": str(ng)})
+    li = c.ly.layer(*LAYER["Activ"])
+    act0 = max((sh.dbbox() for sh in pc.shapes(li).each()), key=lambda b: b.area())
+    t = db.DCplxTrans(1, 0, False, snap(x - act0.left), snap(y - act0.bottom))
+    c.c.insert(db.DCellInstArray(pc.cell_index(), t))
+    d = Dev.__new__(Dev)
+    d.cell, d.pc, d.t, d.bb = c, pc, t, pc.dbbox().transformed(t)
+    act = max(d.shapes("Activ"), key=lambda b: b.area())
+    strips = {}
+    for b in d.shapes("M1"):
+        if b.height() > act.height() * 0.9:
+            strips[round(b.center().x, 3)] = b
+    strips = [strips[k] for k in sorted(strips)]
+    gx = sorted({round(b.center().x, 3) for b in d.shapes("GatPoly") if b.height() > act.height()})
+    lg = [b for b in d.shapes("GatPoly") if b.height() > act.height()][0].width()
+    # gate bar over the real fingers 1 .. ng-2; the two end dummies' gates go down to the VDD bar
+    yb = act.top + 0.18
+    c.box("GatPoly", gx[1] - lg / 2, yb, gx[-2] + lg / 2, yb + 0.30)
+    for xg in gx[1:-1]:
+        c.box("Cont", xg - 0.08, yb + 0.07, xg + 0.08, yb + 0.23)
+    g = c.box("M1", gx[1] - lg / 2, yb + 0.02, gx[-2] + lg / 2, yb + 0.28)
+    for xg in (gx[0], gx[-1]):
+        c.box("GatPoly", xg - lg / 2, act.bottom - 0.48, xg + lg / 2, act.bottom - 0.18)
+        c.box("Cont", xg - 0.08, act.bottom - 0.41, xg + 0.08, act.bottom - 0.25)
+    vb = c.box("M1", strips[0].left, act.bottom - 1.4, strips[-1].right, act.bottom - 0.2)
+    src = [0] + list(range(1, ng, 2)) + [ng]
+    for k in src:
+        c.box("M1", strips[k].left, act.bottom - 0.2, strips[k].right, act.bottom)
+    # drain tracks on Metal2, lowest first: P (pd), C (ibc), B (ib2), A (ib1), each with a via on its drains
+    tracks = {}
+    xl = act.left - 2.5
+    for n, k in enumerate("PCBA"):
+        yt = act.bottom + 0.6 + n * (act.height() - 1.2) / 3
+        tracks[k] = c.box("M2", xl if k == "P" else xl + 1.0, yt - 0.25, strips[-2].right, yt + 0.25)
+    for i, k in enumerate(seq):
+        sd = strips[2 * i + 2]
+        tr = tracks[k]
+        pad = c.box("M1", sd.center().x - 0.145, tr.bottom, sd.center().x + 0.145, tr.top)
+        c.vias("V1", pad)
+    nw = d.shapes("NWell")[0]
+    return {"vdd": vb, "g": g, "tracks": tracks, "act": act, "nwell": nw, "seq": seq, "bb": d.bb}
+
+
+def riser_g(c, m, ytop, side="left"):
+    """An NMOS gate bar out at one end and up (or a PMOS one down) on Metal2 to the track at ytop."""
+    if side == "left":
+        e = c.box("M1", m.g.left - 0.6, m.g.bottom, m.g.right, m.g.top)
+        v = db.DBox(e.left, e.bottom, e.left + 0.29, e.top)
+    else:
+        e = c.box("M1", m.g.left, m.g.bottom, m.g.right + 1.0, m.g.top)   # clear of the drain riser
+        v = db.DBox(e.right - 0.29, e.bottom, e.right, e.top)
+    c.vias("V1", v, my=0.035)
+    return riser(c, v.left, v.right, v.bottom, v.top, ytop)
+
+
+def riser(c, x1, x2, y1, y2, yt):
+    """A Metal2 riser over x1..x2 from the box y1..y2 to the Metal3 track centred at yt (0.4 tall), with Via2."""
+    c.box("M2", x1, min(y1, yt - 0.2), x2, max(y2, yt + 0.2))
+    c.vias("V2", db.DBox(x1, yt - 0.2, x2, yt + 0.2))
+
+
+def riser_b(c, m, yt, k=1):
+    s = m.strips[k]
+    return riser(c, s.center().x - 0.145, s.center().x + 0.145, m.b.bottom, m.b.top, yt)
+
+
+def draw_mirror(ly):
+    """NMOS row on the VSS rail (MNI MNO | MT MA2 MA1 | MNEN MIN), a channel of Metal3 tracks over it, and the
+    PMOS row in one N-well over the channel: the common-centroid output array, then ML, MPEN, MIP."""
+    c = Cell(ly, "lna_mirror")
+    # NMOS row
+    row, x = {}, 0.0
+    for inst in ("XMNI", "XMNO", "XMT", "XMA2", "XMA1", "XMNEN", "XMIN"):
+        row[inst] = mos(c, inst, x + 0.8, 0)
+        x = row[inst].right + GAP
+    n = row
+    ytop_n = max(m.g.top for m in n.values())
+    ybot = min(m.a.bottom for m in n.values()) - 0.5
+    # TL: MA2 and MA1 sources joined on Metal1; MT's drain down on Metal2 onto them
+    ma2, ma1, mt = n["XMA2"], n["XMA1"], n["XMT"]
+    c.box("M1", ma2.a.left, ma2.a.bottom, ma1.a.right, ma2.a.top)
+    st = mt.strips[-1] if len(mt.strips) % 2 == 0 else mt.strips[-2]
+    c.box("M2", st.center().x - 0.145, ma2.a.bottom, st.center().x + 0.145, mt.b.top)
+    c.box("M2", st.center().x - 0.145, ma2.a.bottom, ma2.a.left + 0.6, ma2.a.top)
+    c.vias("V1", db.DBox(ma2.a.left + 0.05, ma2.a.bottom, ma2.a.left + 0.6, ma2.a.top))
+    # VSS rail; every other NMOS source onto it
+    vss = ptap(c, -2.0, ybot - RAIL, x + 1.0, ybot)
+    c.label("M1", vss, "vss")
+    for k, m in n.items():
+        if k not in ("XMA2", "XMA1"):
+            c.box("M1", m.a.left, vss.top, m.a.right, m.a.bottom)
+    # channel: Metal3 tracks
+    names = ["iref", "pd", "pg", "vdd", "en", "enb"]
+    y0 = ytop_n + 0.8
+    yt = {nm: y0 + 0.9 * i for i, nm in enumerate(names)}
+    # PMOS row over the channel (its N-well 1.5 um clear of the top track)
+    yp = yt["enb"] + 0.2 + 1.5 + 1.4 + 0.4
+    arr = pmos_array(c, {"A": "XMP1", "B": "XMP2", "P": "XMPD", "C": "XMPC"}, 0.8, yp)
+    px = arr["act"].right + GAP + 0.6
+    p = {}
+    for inst in ("XML", "XMPEN", "XMIP"):
+        p[inst] = mos(c, inst, px, yp)
+        px = p[inst].right + GAP + 0.8
+    xr = px
+    xl = arr["tracks"]["P"].left
+    tr = {nm: c.box("M3", xl, y - 0.2, xr, y + 0.2) for nm, y in yt.items()}
+    for nm in ("iref", "en", "enb"):
+        c.label("M3", db.DBox(xl, tr[nm].bottom, xl + 0.5, tr[nm].top), nm)
+    # VDD bar under the whole PMOS row, an N-tap strip under the array, one N-well over it all
+    vb = arr["vdd"]
+    vdd = c.box("M1", vb.left, vb.bottom, xr - 0.5, vb.top)
+    for m in p.values():
+        c.box("M1", m.a.left, vb.top, m.a.right, m.a.bottom)
+    nt = ntap(c, vb.left + 0.5, vb.bottom + 0.1, arr["act"].right - 0.5, arr["act"].bottom - 0.65)
+    c.box("NWell", vb.left - 0.6, vb.bottom - 0.4, xr, max(arr["nwell"].top, max(m.bb.top for m in p.values())))
+    c.label("M1", vdd, "vdd")
+    # port tracks of the array, labelled at its left end
+    for k, nm in (("A", "ib1"), ("B", "ib2"), ("C", "ibc")):
+        t = arr["tracks"][k]
+        c.label("M2", db.DBox(t.left, t.bottom, t.left + 0.5, t.top), nm)
+    # PD: down from the array's lowest track at its left end to the channel
+    t = arr["tracks"]["P"]
+    riser(c, t.left, t.left + 0.4, t.bottom, t.top, yt["pd"])
+    # NMOS pins up into the channel
+    riser_b(c, n["XMNI"], yt["iref"])
+    riser_g(c, n["XMNI"], yt["iref"])
+    riser_b(c, n["XMNO"], yt["pd"])
+    riser_g(c, n["XMNO"], yt["iref"])
+    riser_g(c, n["XMT"], yt["iref"])
+    riser_g(c, n["XMA2"], yt["iref"])
+    riser_b(c, n["XMA2"], yt["pg"])
+    riser_g(c, n["XMA1"], yt["pd"])
+    riser_b(c, n["XMA1"], yt["vdd"])
+    riser_b(c, n["XMNEN"], yt["iref"])
+    riser_g(c, n["XMNEN"], yt["enb"])
+    riser_b(c, n["XMIN"], yt["enb"])
+    riser_g(c, n["XMIN"], yt["en"])
+    # VDD track up to the VDD bar, right of the NMOS row
+    xv = x + 0.5
+    c.box("M2", xv, yt["vdd"] - 0.2, xv + 0.4, vdd.top)
+    c.vias("V2", db.DBox(xv, yt["vdd"] - 0.2, xv + 0.4, yt["vdd"] + 0.2))
+    c.vias("V1", db.DBox(xv, vdd.bottom, xv + 0.4, vdd.top))
+    # PG: the array's gate bar over to ML's (a diode) and down on Metal2 to the channel with MPEN's drain
+    ml, mpen, mip = p["XML"], p["XMPEN"], p["XMIP"]
+    ml.diode()
+    g = arr["g"]
+    xg = ml.g.center().x
+    c.box("M1", g.right - 0.3, g.bottom, xg + 0.13, g.top)
+    c.box("M1", xg - 0.13, ml.g.bottom, xg + 0.13, g.top)
+    riser_b(c, ml, yt["pg"])
+    riser_b(c, mpen, yt["pg"])
+    riser_g(c, mpen, yt["en"], side="right")
+    riser_b(c, mip, yt["enb"])
+    riser_g(c, mip, yt["en"], side="right")
+    return c
+
+
 def main(argv):
     os.makedirs(OUT, exist_ok=True)
-    draw = {"lna_cg": draw_cg, "lna_cs": draw_cs}
+    draw = {"lna_cg": draw_cg, "lna_cs": draw_cs, "lna_mirror": draw_mirror}
     for name in argv or list(draw):
         ly = db.Layout()
         ly.dbu = 0.001
