@@ -692,6 +692,85 @@ def draw_mirror(ly):
     return c
 
 
+# --- placement of the three cells and the inter-block wire loads -------------------------------------------
+# Metal capacitance to the substrate from the kit's Magic extraction rules (libs.tech/magic/
+# ihp-sg13g2-extract.tech, default style): area cap in aF/um^2 and edge (perimeter) cap in aF/um, so a wire
+# of width w has (area * w + 2 * edge) aF per um of length. Coupling to other wires is not counted.
+CAP = {"M2": (18.180, 34.798), "M3": (11.994, 31.352), "M4": (8.948, 29.083), "M5": (7.136, 27.527),
+       "TM1": (5.649, 37.383)}
+# net: (metal, width um, pins as (cell, label)); the first pin is the trunk's start. Off-core ends: the core's
+# edge ("edge", side) for RFIN (pad and Ls1), OUT (next stage) and PK (LD2); ("bias", "iref") for lna_bias,
+# which is not drawn and is taken as abutting the mirror's left side.
+ROUTES = {
+    "rfin": ("M5", 2.0, [("lna_cg", "rfin"), ("edge", "left")]),
+    "d1": ("M5", 2.0, [("lna_cg", "d1"), ("lna_cs", "in")]),
+    "out": ("M5", 2.0, [("lna_cs", "out"), ("edge", "right")]),
+    "pk": ("M5", 2.0, [("lna_cs", "pk"), ("edge", "top")]),
+    "iref": ("M3", 0.4, [("lna_mirror", "iref"), ("bias", "iref")]),
+    "ib1": ("M3", 0.4, [("lna_mirror", "ib1"), ("lna_cg", "ib1")]),
+    "ib2": ("M3", 0.4, [("lna_mirror", "ib2"), ("lna_cs", "ib2")]),
+    "ibc": ("M3", 0.4, [("lna_mirror", "ibc"), ("lna_cs", "ibc")]),
+    "enb": ("M3", 0.4, [("lna_mirror", "enb"), ("lna_cg", "enb"), ("lna_cs", "enb")]),
+    "vdd": ("M4", 2.0, [("lna_mirror", "vdd"), ("lna_cg", "vdd"), ("lna_cs", "vdd")]),
+    "vss": ("M4", 2.0, [("lna_mirror", "vss"), ("lna_cg", "vss"), ("lna_cs", "vss")]),
+}
+
+
+def draw_place(ly):
+    """lna_cg and lna_cs side by side (D1 between them), lna_mirror under them; each inter-block net drawn as
+    an L of two straight segments from its trunk's start to each other pin. Returns the cell and the table."""
+    top = ly.create_cell("lna_core_place")
+    cells, pins = {}, {}
+    for n in ("lna_cg", "lna_cs", "lna_mirror"):
+        tmp = db.Layout()
+        tmp.read(os.path.join(OUT, n + ".gds"))
+        src = tmp.cell(n)
+        c = ly.create_cell(n)
+        c.copy_tree(src)
+        cells[n] = c
+        pins[n] = {}
+        for m in METALS:
+            li = ly.layer(LAYER[m][0], 2)
+            for sh in c.shapes(li).each():
+                if sh.is_text():
+                    pins[n][sh.text_string] = db.DPoint(0, 0) + sh.dtext.trans.disp
+    bb = {n: c.dbbox() for n, c in cells.items()}
+    at = {"lna_cg": db.DVector(-bb["lna_cg"].left, -bb["lna_cg"].bottom)}
+    at["lna_cs"] = db.DVector(bb["lna_cg"].width() + 4.0 - bb["lna_cs"].left, -bb["lna_cs"].bottom)
+    at["lna_mirror"] = db.DVector(-bb["lna_mirror"].left, -6.0 - bb["lna_mirror"].top)
+    for n, c in cells.items():
+        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(at[n])))
+    core = top.dbbox()
+    edge = {"left": lambda p: db.DPoint(core.left, p.y), "right": lambda p: db.DPoint(core.right, p.y),
+            "top": lambda p: db.DPoint(p.x, core.top)}
+
+    def where(cell, name, start=None):
+        if cell == "edge":
+            return edge[name](start)
+        if cell == "bias":
+            p = pins["lna_mirror"]["iref"] + at["lna_mirror"]
+            return db.DPoint(core.left - 10.0, p.y)
+        return pins[cell][name] + at[cell]
+
+    table = []
+    for net, (metal, w, ends) in ROUTES.items():
+        p0 = where(*ends[0])
+        length = 0.0
+        li = ly.layer(*LAYER[metal])
+        for e in ends[1:]:
+            p1 = where(*e, start=p0)
+            corner = db.DPoint(p1.x, p0.y)
+            for a, b in ((p0, corner), (corner, p1)):
+                seg = db.DPath([a, b], w)
+                if a.distance(b) > 0:
+                    top.shapes(li).insert(seg)
+                length += a.distance(b)
+        area, edge_c = CAP[metal]
+        c_um = (area * w + 2 * edge_c) * 1e-3
+        table.append((net, metal, w, length, c_um, length * c_um))
+    return top, table
+
+
 def main(argv):
     os.makedirs(OUT, exist_ok=True)
     draw = {"lna_cg": draw_cg, "lna_cs": draw_cs, "lna_mirror": draw_mirror}
@@ -702,6 +781,16 @@ def main(argv):
         ly.write(os.path.join(OUT, name + ".gds"))
         b = c.c.dbbox()
         print("%s: %.2f x %.2f um" % (name, b.width(), b.height()))
+    if not argv:
+        ly = db.Layout()
+        ly.dbu = 0.001
+        top, table = draw_place(ly)
+        ly.write(os.path.join(OUT, "lna_core_place.gds"))
+        b = top.dbbox()
+        print("lna_core_place: %.2f x %.2f um; inter-block routes (L-shaped, pin to pin):" % (b.width(), b.height()))
+        print("  net    metal  w_um  length_um  fF_per_um  C_fF")
+        for net, metal, w, length, c_um, cap in table:
+            print("  %-6s %-5s %5.1f %10.1f %10.4f %6.1f" % (net, metal, w, length, c_um, cap))
 
 
 if __name__ == "__main__":
