@@ -17,6 +17,9 @@ sys.path[:0] = [PDK, PDK + "/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import plan  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
 
@@ -37,25 +40,10 @@ def snap(v):
     return round(v / G) * G
 
 
-# --- the schematic --------------------------------------------------------------------------------------
+# --- the schematic (layout/plan.py reads it) ----------------------------------------------------------------
 def read_devices(cell):
     """{instance: (nets, model, {param: value string})} from ip/CELL.spice's subcircuit CELL."""
-    devs, inside = {}, False
-    for raw in open(os.path.join(ROOT, "ip", cell + ".spice")):
-        line = raw.split("$")[0].strip()
-        low = line.lower()
-        if low.startswith(".subckt") and low.split()[1] == cell:
-            inside = True
-        elif low.startswith(".ends"):
-            inside = False
-        elif inside and low.startswith("x"):
-            tok = line.split()
-            par = dict(t.split("=", 1) for t in tok if "=" in t)
-            pos = [t for t in tok[1:] if "=" not in t]
-            devs[tok[0]] = (pos[:-1], pos[-1], par)
-    if not devs:
-        raise SystemExit("no devices read for %s from ip/%s.spice" % (cell, cell))
-    return devs
+    return plan.read_devices(os.path.join(ROOT, "ip", cell + ".spice"), cell)
 
 
 class Cell:
@@ -499,27 +487,6 @@ def draw_cs(ly):
 # The PMOS outputs and the input MPD in one row of shared-diffusion fingers, in pairs that share a drain:
 # A = MP1 (IB1), B = MP2 (IB2), P = MPD (PD), C = MPC (IBC); mirror-symmetric about the centre (common
 # centroid), a dummy finger at each end with gate, source and drain on VDD.
-PAIR_ORDER = "ABBAABBA"          # one half, outside in; then P, C at the centre, and the mirror image
-
-
-def cc_sequence(pairs):
-    """The pair sequence for {letter: pairs}: A and B alternate in ABBA groups outside, P then C in the middle."""
-    half = {k: v / 2 for k, v in pairs.items()}
-    if any(v != int(v) for k, v in half.items() if k != "C") or pairs["C"] % 2 != 1 and pairs["C"] != 2:
-        raise SystemExit("mirror array: pair counts %s do not split into two halves" % pairs)
-    ab = []
-    na, nb = int(half["A"]), int(half["B"])
-    while na or nb:
-        for k in "ABBA":
-            if k == "A" and na:
-                ab.append("A")
-                na -= 1
-            elif k == "B" and nb:
-                ab.append("B")
-                nb -= 1
-    left = ab + ["P"] * int(half["P"])
-    mid = ["C"] * pairs["C"]
-    return left + mid + left[::-1]
 
 
 def pmos_array(c, members, x, y):
@@ -532,7 +499,7 @@ def pmos_array(c, members, x, y):
     for k, v in members.items():
         if int(c.devs[v][2]["ng"]) % 2:
             raise SystemExit("mirror array: %s has an odd finger count" % v)
-    seq = cc_sequence(pairs)
+    seq = plan.cc_sequence(pairs)
     ng = 2 * len(seq) + 2
     w = list(wf.values())[0]
     pc = c.ly.create_cell("pmos", "SG13_dev", {"w": "%gu" % (w * ng), "l": ls.pop(), "ng": str(ng)})
@@ -693,11 +660,6 @@ def draw_mirror(ly):
 
 
 # --- placement of the three cells and the inter-block wire loads -------------------------------------------
-# Metal capacitance to the substrate from the kit's Magic extraction rules (libs.tech/magic/
-# ihp-sg13g2-extract.tech, default style): area cap in aF/um^2 and edge (perimeter) cap in aF/um, so a wire
-# of width w has (area * w + 2 * edge) aF per um of length. Coupling to other wires is not counted.
-CAP = {"M2": (18.180, 34.798), "M3": (11.994, 31.352), "M4": (8.948, 29.083), "M5": (7.136, 27.527),
-       "TM1": (5.649, 37.383)}
 # net: (metal, width um, pins as (cell, label)); the first pin is the trunk's start. Off-core ends: the core's
 # edge ("edge", side) for RFIN (pad and Ls1), OUT (next stage) and PK (LD2); ("bias", "iref") for lna_bias,
 # which is not drawn and is taken as abutting the mirror's left side.
@@ -755,18 +717,15 @@ def draw_place(ly):
     table = []
     for net, (metal, w, ends) in ROUTES.items():
         p0 = where(*ends[0])
-        length = 0.0
+        pts = [p0] + [where(*e, start=p0) for e in ends[1:]]
         li = ly.layer(*LAYER[metal])
-        for e in ends[1:]:
-            p1 = where(*e, start=p0)
+        for p1 in pts[1:]:
             corner = db.DPoint(p1.x, p0.y)
             for a, b in ((p0, corner), (corner, p1)):
-                seg = db.DPath([a, b], w)
                 if a.distance(b) > 0:
-                    top.shapes(li).insert(seg)
-                length += a.distance(b)
-        area, edge_c = CAP[metal]
-        c_um = (area * w + 2 * edge_c) * 1e-3
+                    top.shapes(li).insert(db.DPath([a, b], w))
+        length = plan.trunk_length([(p.x, p.y) for p in pts])
+        c_um = plan.cap_per_um(metal, w)
         table.append((net, metal, w, length, c_um, length * c_um))
     return top, table
 

@@ -1,0 +1,86 @@
+"""The layout's plain-Python parts, importable without KLayout (so that pytest can test them): the schematic
+reader that gives the drawing its device sizes, the common-centroid order of the mirror's finger pairs, and the
+inter-block wire-load arithmetic."""
+import os
+
+MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}   # model: number of nets
+
+
+def read_devices(path, cell):
+    """{instance: (nets, model, {param: value string})} of subcircuit CELL in the SPICE file at path.
+    Fails on a missing file, a missing subcircuit, an unknown model, a wrong net count or a missing w or l."""
+    devs, inside, found = {}, False, False
+    with open(path) as f:
+        lines = f.read().splitlines()
+    for raw in lines:
+        line = raw.split("$")[0].strip()
+        low = line.lower()
+        if low.startswith(".subckt") and len(low.split()) > 1 and low.split()[1] == cell:
+            inside = found = True
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low.startswith("x"):
+            tok = line.split()
+            par = dict(t.split("=", 1) for t in tok if "=" in t)
+            pos = [t for t in tok[1:] if "=" not in t]
+            model = pos[-1] if pos else ""
+            if model not in MODELS:
+                raise ValueError("%s: %s has no known model (%r)" % (path, tok[0], model))
+            if len(pos) - 1 != MODELS[model] or "w" not in par or "l" not in par:
+                raise ValueError("%s: %s is garbled: %s" % (path, tok[0], line))
+            devs[tok[0]] = (pos[:-1], model, par)
+    if not found or not devs:
+        raise ValueError("%s: no devices of subcircuit %s" % (path, cell))
+    return devs
+
+
+def cc_sequence(pairs):
+    """Common-centroid order of finger pairs, {letter: pairs} with A, B (the two big outputs), P (the input)
+    and C (the small output): A and B alternate in ABBA groups outside, P next, C in the middle, and the
+    right half mirrors the left. A, B and P must split into two equal halves; C stands in the middle."""
+    for k in ("A", "B", "P"):
+        if pairs[k] % 2:
+            raise ValueError("pair count of %s (%d) does not split into two halves" % (k, pairs[k]))
+    na, nb = pairs["A"] // 2, pairs["B"] // 2
+    ab = []
+    while na or nb:
+        for k in "ABBA":
+            if k == "A" and na:
+                ab.append("A")
+                na -= 1
+            elif k == "B" and nb:
+                ab.append("B")
+                nb -= 1
+    left = ab + ["P"] * (pairs["P"] // 2)
+    return left + ["C"] * pairs["C"] + left[::-1]
+
+
+# Metal capacitance to the substrate, from the kit's Magic extraction rules ($PDK_ROOT/ihp-sg13g2/libs.tech/
+# magic/ihp-sg13g2-extract.tech, its first (default) style): area cap in aF/um^2 (defaultareacap) and edge
+# cap in aF/um (defaultperimeter, equal to its sideoverlap to pwell). Coupling between wires is not counted.
+CAP = {"M2": (18.180, 34.798), "M3": (11.994, 31.352), "M4": (8.948, 29.083), "M5": (7.136, 27.527),
+       "TM1": (5.649, 37.383)}
+
+
+def cap_per_um(metal, width):
+    """fF per um of a straight wire of the given width (um) on metal, to the substrate."""
+    area, edge = CAP[metal]
+    if width <= 0:
+        raise ValueError("width must be positive")
+    return (area * width + 2 * edge) * 1e-3
+
+
+def l_length(p0, p1):
+    """Length of the L route (horizontal, then vertical) between two points (x, y) in um."""
+    return abs(p1[0] - p0[0]) + abs(p1[1] - p0[1])
+
+
+def trunk_length(pins):
+    """Length of the net drawn as an L from its first pin to each other pin."""
+    if len(pins) < 2:
+        raise ValueError("a net needs two pins")
+    return sum(l_length(pins[0], p) for p in pins[1:])
+
+
+def root():
+    return os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

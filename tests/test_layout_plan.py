@@ -1,0 +1,75 @@
+"""Tests of layout/plan.py: the schematic reader that sizes the drawing, the mirror's common-centroid order,
+and the inter-block wire-load arithmetic."""
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import plan  # noqa: E402
+
+
+def test_reads_the_cg_stage_sizes():
+    d = plan.read_devices(os.path.join(ROOT, "ip", "lna_cg.spice"), "lna_cg")
+    nets, model, p = d["XM1"]
+    assert model == "sg13_lv_nmos" and len(nets) == 4
+    assert p["l"] == "0.13u" and int(p["ng"]) >= 1 and p["w"].endswith("u")
+    assert d["XCB1"][1] == "cap_cmim" and len(d["XCB1"][0]) == 2
+    assert d["XRD1"][1] == "rppd" and d["XRD1"][0][2] == "vss"
+
+
+def test_missing_file_or_cell_fails(tmp_path):
+    with pytest.raises(OSError):
+        plan.read_devices(str(tmp_path / "none.spice"), "lna_cg")
+    with pytest.raises(ValueError):
+        plan.read_devices(os.path.join(ROOT, "ip", "lna_cg.spice"), "lna_nothing")
+
+
+@pytest.mark.parametrize("line", ["XM1 d g s sg13_lv_nmos w=1u l=0.13u",      # a net missing
+                                  "XM1 d g s b sg13_lv_nmos w=1u",              # no l
+                                  "XM1 d g s b nmos_typo w=1u l=0.13u"])        # unknown model
+def test_garbled_device_fails(tmp_path, line):
+    f = tmp_path / "bad.spice"
+    f.write_text(".subckt bad d g s b\n%s\n.ends bad\n" % line)
+    with pytest.raises(ValueError):
+        plan.read_devices(str(f), "bad")
+
+
+def test_common_centroid_order():
+    pairs = {"A": 8, "B": 8, "P": 2, "C": 1}
+    seq = plan.cc_sequence(pairs)
+    assert seq == seq[::-1]                                   # mirror-symmetric
+    assert {k: seq.count(k) for k in pairs} == pairs
+    mid = (len(seq) - 1) / 2
+    for k in pairs:                                           # every member's centroid on the centre
+        pos = [i for i, x in enumerate(seq) if x == k]
+        assert sum(pos) / len(pos) == pytest.approx(mid)
+    assert seq[len(seq) // 2] == "C" and seq[0] == "A"
+
+
+def test_common_centroid_refuses_odd_halves():
+    with pytest.raises(ValueError):
+        plan.cc_sequence({"A": 7, "B": 8, "P": 2, "C": 1})
+    with pytest.raises(ValueError):
+        plan.cc_sequence({"A": 8, "B": 8, "P": 3, "C": 1})
+
+
+def test_wire_cap_known_answer():
+    # Metal5, 2 um: 7.136 aF/um^2 * 2 um + 2 * 27.527 aF/um = 69.33 aF/um
+    assert plan.cap_per_um("M5", 2.0) == pytest.approx(0.06933, abs=2e-5)
+    # Metal3, 0.4 um: 11.994 * 0.4 + 2 * 31.352 = 67.50 aF/um; wider is more
+    assert plan.cap_per_um("M3", 0.4) == pytest.approx(0.06750, abs=2e-5)
+    assert plan.cap_per_um("M3", 0.8) > plan.cap_per_um("M3", 0.4)
+    with pytest.raises(KeyError):
+        plan.cap_per_um("M9", 1.0)
+    with pytest.raises(ValueError):
+        plan.cap_per_um("M3", 0)
+
+
+def test_route_lengths():
+    assert plan.l_length((0, 0), (3, -4)) == pytest.approx(7)
+    assert plan.l_length((3, -4), (0, 0)) == pytest.approx(7)
+    assert plan.trunk_length([(0, 0), (10, 0), (0, 5)]) == pytest.approx(15)
+    with pytest.raises(ValueError):
+        plan.trunk_length([(0, 0)])
