@@ -1,0 +1,756 @@
+"""Draws the LNA's core cells lna_cg, lna_cs and lna_mirror from IHP SG13G2's PCells (library SG13_dev).
+
+Run as `$PYTHON_EXE layout/draw.py [CELL ...]` from the project's root; writes build/gds/CELL.gds, and the
+placement of the three cells side by side (build/gds/lna_core_place.gds, not a listed cell).
+Every device's w, l and ng (rppd and cap_cmim: w, l) is read from ip/CELL.spice when the script runs, and each
+cell places its devices relative to each other's bounding boxes, so a resize needs no edit here.
+Wiring is hand-written: straight metal segments and via stacks, nets named beside them.
+Layers: Metal1 device straps and the VSS rail, Metal2 and Metal3 bias nets, Metal4 the VSS spine, Metal5 and
+TopMetal1 the RF nets (RFIN, D1, G2, X, OUT, PK) and the MIM plates.
+"""
+import os
+import re
+import sys
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [PDK, PDK + "/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import plan  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+         "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+         "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+VIAS = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4", "M5": "TV1"}   # the via above each metal
+# Via size, space and the margin kept inside a pad on either side (covers every enclosure and end cap).
+# Via2 to Via4 keep the 0.29 um space of arrays over 3 x 3 (V2.b1) everywhere.
+VIA_RULE = {"V1": (0.19, 0.22, 0.05), "V2": (0.19, 0.29, 0.05), "V3": (0.19, 0.29, 0.05),
+            "V4": (0.19, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42)}
+MIN_W = {"M1": 0.16, "M2": 0.2, "M3": 0.2, "M4": 0.2, "M5": 0.2, "TM1": 1.64}
+G = 0.005   # drawing grid, um
+
+
+def snap(v):
+    return round(v / G) * G
+
+
+# --- the schematic (layout/plan.py reads it) ----------------------------------------------------------------
+def read_devices(cell):
+    """{instance: (nets, model, {param: value string})} from ip/CELL.spice's subcircuit CELL."""
+    return plan.read_devices(os.path.join(ROOT, "ip", cell + ".spice"), cell)
+
+
+class Cell:
+    """One drawn cell: its klayout cell, its schematic devices and the drawing helpers."""
+
+    def __init__(self, layout, name):
+        self.ly, self.name = layout, name
+        self.c = layout.create_cell(name)
+        self.devs = read_devices(name)
+        self.L = {k: layout.layer(*v) for k, v in LAYER.items()}
+        self.pin = {m: layout.layer(LAYER[m][0], 2) for m in METALS}
+
+    # plain shapes, in um
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.c.shapes(self.L[layer]).insert(db.DBox(x1, y1, x2, y2))
+        return db.DBox(x1, y1, x2, y2)
+
+    def wire(self, layer, x1, y1, x2, y2, w=None):
+        """A straight segment (horizontal or vertical) of width w, squared off by w/2 at both ends."""
+        w = w or MIN_W[layer]
+        h = w / 2
+        if abs(y1 - y2) < 1e-9:
+            return self.box(layer, min(x1, x2) - h, y1 - h, max(x1, x2) + h, y1 + h)
+        if abs(x1 - x2) < 1e-9:
+            return self.box(layer, x1 - h, min(y1, y2) - h, x1 + h, max(y1, y2) + h)
+        raise ValueError("segments are straight")
+
+    def vias(self, via, b, my=None):
+        """Fill the box b (um) with the via's array, inside its margin (my: a smaller one at top and bottom,
+        for a Metal1 gate bar whose end caps run along it)."""
+        s, sp, m = VIA_RULE[via]
+        my = m if my is None else my
+        x1, y1, x2, y2 = b.left + m, b.bottom + my, b.right - m, b.top - my
+        nx, ny = int((x2 - x1 + sp + 1e-6) // (s + sp)), int((y2 - y1 + sp + 1e-6) // (s + sp))
+        if nx < 1 or ny < 1:
+            raise ValueError("%s does not fit in %s (cell %s)" % (via, b, self.name))
+        ox = x1 + (x2 - x1 - (nx * s + (nx - 1) * sp)) / 2
+        oy = y1 + (y2 - y1 - (ny * s + (ny - 1) * sp)) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.box(via, ox + i * (s + sp), oy + j * (s + sp), ox + i * (s + sp) + s, oy + j * (s + sp) + s)
+
+    def stack(self, b, lo, hi):
+        """Metal lo up to metal hi over box b, with every via between; b must suit the widest rule used."""
+        i, j = METALS.index(lo), METALS.index(hi)
+        for k in range(i, j + 1):
+            m = METALS[k]
+            bb = b
+            if m == "TM1" or (k < j and METALS[k + 1] == "TM1"):
+                pass
+            self.box(m, bb.left, bb.bottom, bb.right, bb.top)
+            if k < j:
+                self.vias(VIAS[m], b)
+
+    def label(self, metal, b, text):
+        """A port: a pin box on the metal's pin layer (x/2) with its text, over drawn metal."""
+        self.c.shapes(self.pin[metal]).insert(b)
+        self.c.shapes(self.pin[metal]).insert(db.DText(text, db.DTrans(b.center().x, b.center().y)))
+
+    # devices
+    def pcell(self, inst, x, y, rot=0):
+        """Places the schematic instance inst's PCell with its bounding box's lower left at (x, y)."""
+        nets, model, p = self.devs[inst]
+        if model.startswith("sg13_lv_"):
+            pc = self.ly.create_cell(model[8:12], "SG13_dev", {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
+        elif model == "rppd":
+            pc = self.ly.create_cell("rppd", "SG13_dev", {"w": p["w"], "l": p["l"], "b": "0"})
+        elif model == "cap_cmim":
+            pc = self.ly.create_cell("cmim", "SG13_dev", {"w": p["w"], "l": p["l"]})
+        else:
+            raise SystemExit("no PCell for %s (%s)" % (inst, model))
+        t = db.DCplxTrans(1, rot, False, 0, 0)
+        bb = pc.dbbox().transformed(t)
+        t = db.DCplxTrans(1, rot, False, snap(x - bb.left), snap(y - bb.bottom))
+        d = Dev(self, inst, pc, t)
+        d.ref = self.c.insert(db.DCellInstArray(pc.cell_index(), t))
+        return d
+
+
+class Dev:
+    """A placed PCell, with its shapes' boxes in cell coordinates."""
+
+    def __init__(self, cell, inst, pc, t):
+        self.cell, self.inst, self.pc, self.t = cell, inst, pc, t
+        self.nets, self.model, self.p = cell.devs[inst]
+        self.bb = pc.dbbox().transformed(t)
+
+    def move(self, dx, dy):
+        """Shifts a placed device (before anything is wired to it)."""
+        self.t = db.DCplxTrans(snap(dx), snap(dy)) * self.t
+        self.ref.dcplx_trans = self.t
+        self.bb = self.pc.dbbox().transformed(self.t)
+
+    def shapes(self, layer):
+        li = self.cell.ly.layer(*LAYER[layer])
+        return sorted((s.dbbox().transformed(self.t) for s in self.pc.shapes(li).each() if s.is_box()),
+                      key=lambda b: (b.left, b.bottom))
+
+
+class Mos(Dev):
+    """A MOS PCell with its gate strap on top (poly bar, contacts, Metal1 bar), its even S/D strips joined
+    by a Metal1 bar below (net 'a'), and its odd strips joined by a Metal2 bar across the middle (net 'b')."""
+
+    def __init__(self, cell, inst, pc, t, abar=0.4, bbar=None, bvia=None):
+        super().__init__(cell, inst, pc, t)
+        act = max(self.shapes("Activ"), key=lambda b: b.area())
+        self.act = act
+        strips = {}
+        for b in self.shapes("M1"):
+            if b.height() > act.height() * 0.9:
+                strips[round(b.center().x, 3)] = b
+        self.strips = [strips[k] for k in sorted(strips)]
+        self.gates = [b for b in self.shapes("GatPoly") if b.height() > act.height()]
+        gx = sorted({round(b.center().x, 3) for b in self.gates})
+        lg = self.gates[0].width()
+        c = self.cell
+        # gate: poly bar 0.18 above Activ, one contact over each finger, Metal1 bar over the contacts
+        yb = act.top + 0.18
+        px1 = min(gx) - max(lg / 2, 0.15)
+        px2 = max(gx) + max(lg / 2, 0.15)
+        c.box("GatPoly", px1, yb, px2, yb + 0.30)
+        for x in gx:
+            c.box("Cont", x - 0.08, yb + 0.07, x + 0.08, yb + 0.23)
+        self.g = c.box("M1", min(gx) - 0.13, yb + 0.02, max(gx) + 0.13, yb + 0.28)
+        # a: even strips down to a Metal1 bar, 0.26 below Activ
+        ya = act.bottom - 0.26
+        ev = self.strips[0::2]
+        for s in ev:
+            c.box("M1", s.left, ya, s.right, act.bottom)
+        self.a = c.box("M1", ev[0].left, ya - abar, ev[-1].right, ya)
+        # b: odd strips, a Metal1 pad 0.29 wide on each and a Metal2 bar over them all
+        od = self.strips[1::2]
+        h = bbar or min(1.0, max(0.5, act.height() - 0.2))
+        ym = act.center().y if bvia is None else bvia
+        self.b = c.box("M2", od[0].center().x - 0.145, ym - h / 2, od[-1].center().x + 0.145, ym + h / 2)
+        for s in od:
+            pad = c.box("M1", s.center().x - 0.145, ym - h / 2, s.center().x + 0.145, ym + h / 2)
+            c.vias("V1", pad)
+        self.right = max(self.bb.right, self.a.right, self.g.right)
+
+    def diode(self):
+        """Gate to the b net: a Metal2 stub from the b bar up to the gate bar, over the first odd strip."""
+        s = self.strips[1]
+        x1, x2 = s.center().x - 0.145, s.center().x + 0.145
+        c = self.cell
+        c.box("M1", min(self.g.left, x1), self.g.bottom, max(self.g.right, x2), self.g.top)
+        c.box("M2", x1, self.b.bottom, x2, self.g.top)
+        c.vias("V1", db.DBox(x1, self.g.bottom, x2, self.g.top), my=0.035)
+
+
+def mos(cell, inst, x, y, **kw):
+    """Places a MOS with its Activ's lower left at (x, y)."""
+    nets, model, p = cell.devs[inst]
+    pc = cell.ly.create_cell(model[8:12], "SG13_dev", {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
+    li = cell.ly.layer(*LAYER["Activ"])
+    act = max((s.dbbox() for s in pc.shapes(li).each()), key=lambda b: b.area())
+    t = db.DCplxTrans(1, 0, False, snap(x - act.left), snap(y - act.bottom))
+    cell.c.insert(db.DCellInstArray(pc.cell_index(), t))
+    return Mos(cell, inst, pc, t, **kw)
+
+
+def ptap(cell, x1, y1, x2, y2):
+    """Substrate tie strip: p+ Activ under pSD, a row of contacts, Metal1 over it (VSS)."""
+    cell.box("Activ", x1, y1, x2, y2)
+    cell.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    n = int((x2 - x1 - 0.14 + 0.18) // 0.34)
+    ox = x1 + (x2 - x1 - (n * 0.16 + (n - 1) * 0.18)) / 2
+    yc = (y1 + y2) / 2
+    for i in range(n):
+        cell.box("Cont", ox + i * 0.34, yc - 0.08, ox + i * 0.34 + 0.16, yc + 0.08)
+    return cell.box("M1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+def ntap(cell, x1, y1, x2, y2):
+    """N-well tie strip: n+ Activ (no pSD) with contacts and Metal1, inside NWell drawn by the caller."""
+    cell.box("Activ", x1, y1, x2, y2)
+    n = int((x2 - x1 - 0.14 + 0.18) // 0.34)
+    ox = x1 + (x2 - x1 - (n * 0.16 + (n - 1) * 0.18)) / 2
+    yc = (y1 + y2) / 2
+    for i in range(n):
+        cell.box("Cont", ox + i * 0.34, yc - 0.08, ox + i * 0.34 + 0.16, yc + 0.08)
+    return cell.box("M1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+def term(dev):
+    """The two Metal1 terminal pads of an rppd, lower (or left) first."""
+    pads = [b for b in dev.shapes("M1")]
+    return sorted(pads, key=lambda b: (b.bottom, b.left))
+
+
+def pads(dev):
+    """The two Metal1 terminal pads of an rppd, lower (or, laid flat, left) first."""
+    p = dev.shapes("M1")
+    flat = dev.bb.width() > dev.bb.height()
+    return sorted(p, key=lambda b: b.center().x if flat else b.center().y)
+
+
+def pad_ext(c, pad, side, length=0.5):
+    """A Metal1 extension of an rppd pad away from the body, long enough for a via array."""
+    if side == "down":
+        return c.box("M1", pad.left, pad.bottom - length, pad.right, pad.top)
+    if side == "up":
+        return c.box("M1", pad.left, pad.bottom, pad.right, pad.top + length)
+    if side == "left":
+        return c.box("M1", pad.left - length, pad.bottom, pad.right, pad.top)
+    return c.box("M1", pad.left, pad.bottom, pad.right + length, pad.top)
+
+
+GAP = 1.5      # between devices
+RAIL = 0.6     # VSS rail (ptap strip) height
+
+
+# --- lna_cg ---------------------------------------------------------------------------------------------
+def draw_cg(ly):
+    """RD1 | M1 | M1R | RR1 | MEN in one row on the VSS rail, RB1 laid flat above it, CB1 on top."""
+    c = Cell(ly, "lna_cg")
+    rd1 = c.pcell("XRD1", 0, -0.61)                        # body from y = 0, beside M1
+    m1 = mos(c, "XM1", rd1.bb.right + GAP, 0, abar=1.0)      # RFIN bar 1 um tall: 2.4 mA on Metal1
+    m1r = mos(c, "XM1R", m1.right + GAP, 0)                 # replica beside M1, same finger, same way up
+    rr1 = c.pcell("XRR1", m1r.right + GAP, -0.61)
+    men = mos(c, "XMEN", rr1.bb.right + GAP, 0)
+    m1r.diode()
+    ybot = min(m1.a.bottom, rd1.bb.bottom) - 0.5
+    x0, x1 = -2.5, men.right + 2.0
+    vss = ptap(c, x0, ybot - RAIL, x1, ybot)
+    c.label("M1", vss, "vss")
+    # RFIN: M1's source bar taken up to Metal5, wide
+    c.stack(m1.a, "M1", "M5")
+    c.label("M5", m1.a, "rfin")
+    # D1: M1's drain bar up to Metal5, over to RD1's lower pad
+    c.stack(m1.b, "M2", "M5")
+    rlo, rhi = pads(rd1)
+    dpad = pad_ext(c, rlo, "down", 0.4)
+    c.stack(dpad, "M1", "M5")
+    c.box("M5", dpad.left, m1.b.bottom, m1.b.right, m1.b.top)
+    c.box("M5", dpad.left, dpad.bottom, dpad.right, m1.b.top)
+    c.label("M5", m1.b, "d1")
+    # VDD: RD1's upper pad
+    vpad = pad_ext(c, rhi, "up", 0.4)
+    c.label("M1", vpad, "vdd")
+    # VSS: MEN's source bar and RR1's lower pad down to the rail
+    c.box("M1", men.a.left, vss.top, men.a.right, men.a.bottom)
+    slo, shi = pads(rr1)
+    c.box("M1", slo.left, vss.top, slo.right, slo.top)
+    # SR: M1R's source bar out to the right, up on Metal2 to RR1's upper pad
+    sp = pad_ext(c, shi, "up", 0.4)
+    xs = m1r.right + 0.6
+    c.box("M1", m1r.a.left, m1r.a.bottom, xs + 0.2, m1r.a.top)
+    c.box("M2", xs - 0.2, m1r.a.bottom, xs + 0.2, sp.top)
+    c.vias("V1", db.DBox(xs - 0.2, m1r.a.bottom, xs + 0.2, m1r.a.top))
+    c.box("M2", xs - 0.2, sp.bottom, sp.right, sp.top)
+    c.vias("V1", sp)
+    # G1: gate bars and MEN's drain join a Metal2 line above the row
+    yg = max(m1.g.top, m1r.g.top) + 0.5
+    c.box("M2", m1.g.left, m1.g.bottom, m1.g.right, yg + 0.4)
+    c.vias("V1", m1.g, my=0.035)
+    c.box("M2", men.b.left, men.b.bottom, men.b.right, yg + 0.4)
+    gl = c.box("M2", x0 + 0.3, yg, men.b.right, yg + 0.4)
+    # ENB: MEN's gate bar out to the left (its drain rises on the right), Metal3 down past the rail
+    eg = c.box("M1", men.g.left - 0.6, men.g.bottom, men.g.right, men.g.top)
+    ev = db.DBox(eg.left, eg.bottom, eg.left + 0.4, eg.top + 0.14)
+    c.box("M1", ev.left, ev.bottom, ev.right, ev.top)
+    c.stack(ev, "M1", "M3")
+    e = c.box("M3", ev.left, vss.bottom - 1.0, ev.right, ev.top)
+    c.label("M3", db.DBox(e.left, e.bottom, e.right, e.bottom + 0.4), "enb")
+    # RB1 laid flat above the G1 line: its left pad on G1, its right pad over M1R's drain bar (IB1)
+    rb1 = c.pcell("XRB1", 0, yg + 1.0, rot=90)
+    bl, br = pads(rb1)
+    rb1.move(m1r.b.right - br.right, 0)
+    bl, br = pads(rb1)
+    gp = pad_ext(c, bl, "left", 0.3)
+    c.box("M2", gp.left, gl.bottom, gp.left + 0.4, gp.top)
+    c.vias("V1", db.DBox(gp.left, gp.bottom, gp.left + 0.4, gp.top))
+    # IB1: RB1's right pad down to M1R's drain bar on Metal4 (over the G1 line)
+    ip = pad_ext(c, br, "right", 0.3)
+    c.stack(ip, "M1", "M4")
+    c.stack(m1r.b, "M2", "M4")
+    c.box("M4", ip.right - 0.6, m1r.b.bottom, ip.right, ip.top)
+    c.label("M4", m1r.b, "ib1")
+    # CB1 on top: TopMetal1 plate (G1) from a stack at the G1 line's left end; Metal5 plate (VSS) down a
+    # Metal4 spine at the left edge to the rail
+    cb1 = c.pcell("XCB1", x0 + 2.0, max(rb1.bb.top, gl.bottom + 1.64) + 1.5)
+    tp = cb1.shapes("TM1")[0]
+    gs = db.DBox(tp.left, gl.bottom, tp.left + 1.64, gl.bottom + 1.64)   # flush with the top plate
+    c.stack(gs, "M2", "TM1")
+    c.box("TM1", gs.left, gs.bottom, gs.right, tp.bottom + 1.0)
+    p5 = c.box("M5", x0, cb1.bb.bottom, cb1.bb.left + 0.3, cb1.bb.bottom + 1.0)
+    c.stack(db.DBox(x0, p5.bottom, x0 + 1.0, p5.top), "M4", "M5")
+    c.box("M4", x0, vss.bottom, x0 + 1.0, p5.top)
+    c.stack(db.DBox(x0, vss.bottom, x0 + 1.0, vss.top), "M1", "M4")
+    return c
+
+
+def act_size(cell, inst):
+    """Width and height of a MOS instance's Activ, before it is placed."""
+    nets, model, p = cell.devs[inst]
+    pc = cell.ly.create_cell(model[8:12], "SG13_dev", {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
+    li = cell.ly.layer(*LAYER["Activ"])
+    act = max((s.dbbox() for s in pc.shapes(li).each()), key=lambda b: b.area())
+    return act.width(), act.height()
+
+
+def gate_stack(c, m, side, hi, w=0.7):
+    """The gate bar of m carried out at one end (left or right) to a via stack from Metal1 up to hi."""
+    if side == "left":
+        b = db.DBox(m.act.left - 0.3 - w, m.g.bottom, m.act.left - 0.3, m.g.bottom + 0.7)
+        c.box("M1", b.left, m.g.bottom, m.g.left, m.g.top)
+    else:
+        b = db.DBox(m.act.right + 0.3, m.g.bottom, m.act.right + 0.3 + w, m.g.bottom + 0.7)
+        c.box("M1", m.g.right, m.g.bottom, b.right, m.g.top)
+    c.stack(b, "M1", hi)
+    return b
+
+
+def risers(c, lo, bar, strips):
+    """Metal2 risers from a drain bar lo (Metal2) up to a source bar (Metal1) above, one over each strip."""
+    for s in strips:
+        x = s.center().x
+        c.box("M2", x - 0.145, lo.bottom, x + 0.145, bar.top)
+        c.vias("V1", db.DBox(x - 0.145, bar.bottom, x + 0.145, bar.top))
+
+
+# --- lna_cs ---------------------------------------------------------------------------------------------
+def draw_cs(ly):
+    """CC on the left; MEN2 | M2 | M2R | MG3 | MEN3 on the VSS rail, M3 over M2 and M3R over M2R (each
+    cascode's source bar fed from the device under it by Metal2 risers: node X and its replica XR); RD2
+    over M3; RB2 and RG3 laid flat under the rail; CB3 on the right."""
+    c = Cell(ly, "lna_cs")
+    cc = c.pcell("XCC", 0, 0)
+    men2 = mos(c, "XMEN2", cc.bb.right + 2.0, 0)
+    m2 = mos(c, "XM2", men2.right + GAP + 1.0, 0)
+    w3 = act_size(c, "XM3")[0]
+    xrep = max(m2.right, m2.act.left + w3) + GAP
+    m2r = mos(c, "XM2R", xrep, 0)
+    mg3 = mos(c, "XMG3", m2r.right + GAP + 1.0, 0)
+    men3 = mos(c, "XMEN3", mg3.right + GAP + 1.0, 0)
+    mg3.diode()
+    # cascodes one row up: source bar (1 um, X carries I2) 0.3 over the gate bars below
+    y3 = max(m2.g.top, m2r.g.top) + 0.3 + 1.0 + 0.26
+    m3 = mos(c, "XM3", m2.act.left, y3, abar=1.0)
+    m3r = mos(c, "XM3R", m2r.act.left, y3)
+    risers(c, m2.b, m3.a, m2.strips[1::2])                 # X
+    risers(c, m2r.b, m3r.a, m2r.strips[1:2])               # XR
+    s3 = m2r.strips[3] if len(m2r.strips) > 3 else m2r.strips[-1]
+    c.box("M2", s3.center().x - 0.145, m2r.g.bottom, s3.center().x + 0.145, m3r.b.top)   # IB2: M2R's gate
+    c.vias("V1", db.DBox(s3.center().x - 0.145, m2r.g.bottom, s3.center().x + 0.145, m2r.g.top), my=0.035)
+    # VSS rail under row 1; M2, M2R sources onto it
+    ybot = m2.a.bottom - 0.5
+    x0 = cc.bb.right + 0.5
+    vss = ptap(c, x0, ybot - RAIL, men3.right + 1.5, ybot)
+    for m in (men2, m2, m2r, men3):
+        c.box("M1", m.a.left, vss.top, m.a.right, m.a.bottom)
+    # G2: M2's gate bar out to the left, up to Metal5 and over to CC's bottom plate; MEN2's drain joins
+    g2 = gate_stack(c, m2, "left", "M5")
+    c.box("M2", men2.b.left, men2.b.bottom, men2.b.right, g2.top)
+    c.box("M2", men2.b.left, g2.bottom, g2.right, g2.top)
+    c.box("M5", cc.bb.right - 1.0, g2.bottom, g2.right, g2.top + 0.6)
+    # IN: CC's top plate
+    c.label("TM1", cc.shapes("TM1")[0], "in")
+    # IBC: the cascodes' gate bars joined on Metal1, out on the right to Metal3
+    c.box("M1", m3.g.left, m3.g.bottom, m3r.g.right, m3.g.top)
+    ib = gate_stack(c, m3r, "right", "M3")
+    # MG3 diode (gate and drain IBC), MEN3's drain: Metal2 across at MG3's gate bar
+    gm = gate_stack(c, mg3, "right", "M3")
+    c.box("M3", ib.left, ib.bottom, gm.right, ib.top)
+    c.box("M3", gm.left, gm.bottom, gm.right, ib.top)
+    c.box("M2", men3.b.left, men3.b.bottom, men3.b.right, gm.top)
+    c.box("M2", gm.left, gm.bottom, men3.b.right, gm.top)
+    c.label("M3", ib, "ibc")
+    # CB3 right of the row: TopMetal1 plate from IBC, Metal5 plate down to the rail
+    cb3 = c.pcell("XCB3", men3.right + 3.0, vss.bottom)
+    tp = cb3.shapes("TM1")[0]
+    ts = db.DBox(tp.left - 3.0, ib.top + 1.0, tp.left + 1.64, ib.top + 2.64)
+    c.stack(db.DBox(ts.left, ts.bottom, ts.left + 1.64, ts.top), "M3", "TM1")
+    c.box("TM1", ts.left, ts.bottom, ts.right, ts.top)
+    c.box("M3", ib.left, ib.bottom, ib.right, ts.top)
+    c.box("M3", ib.left, ts.bottom, ts.left + 1.64, ts.top)
+    p5 = cb3.shapes("M5")[0]
+    c.stack(db.DBox(p5.left, vss.bottom, p5.left + 1.2, vss.top), "M1", "M5")
+    c.box("M1", vss.right - 0.5, vss.bottom, p5.left + 1.2, vss.top)
+    # OUT: M3's drain bar up to Metal5, to RD2's lower pad; PK: RD2's upper pad
+    c.stack(m3.b, "M2", "M5")
+    rd2 = c.pcell("XRD2", m3.act.left, m3.g.top + 1.2)
+    lo, hi = pads(rd2)
+    c.stack(lo, "M1", "M5") if lo.height() >= 0.4 else None
+    lo = pad_ext(c, lo, "down", 0.3)
+    c.stack(lo, "M1", "M5")
+    c.box("M5", lo.left, m3.b.bottom, lo.right, lo.top)
+    c.label("M5", m3.b, "out")
+    hi = pad_ext(c, hi, "up", 0.3)
+    c.stack(hi, "M1", "M5")
+    c.label("M5", hi, "pk")
+    # RB2 (G2 to IB2) and RG3 (R3 to VSS) laid flat under the rail, wired up on Metal3; ENB on Metal2
+    ye = vss.bottom - 0.6
+    en = c.box("M2", men2.act.left - 1.2, ye - 0.4, men3.right + 0.5, ye)
+    c.label("M2", db.DBox(en.left, en.bottom, en.left + 0.5, en.top), "enb")
+    for m in (men2, men3):
+        eg = c.box("M1", m.g.left - 0.6, m.g.bottom, m.g.right, m.g.top)
+        ev = db.DBox(eg.left, eg.bottom, eg.left + 0.4, eg.top + 0.14)
+        c.box("M1", ev.left, ev.bottom, ev.right, ev.top)
+        c.stack(ev, "M1", "M3")
+        c.box("M3", ev.left, en.bottom, ev.right, ev.top)
+        c.stack(db.DBox(ev.left, en.bottom, ev.right, en.top), "M2", "M3")
+    yr = en.bottom - 1.5
+    ibs = gate_stack(c, m2r, "right", "M3")
+    rb2 = c.pcell("XRB2", 0, 0, rot=90)
+    rb2.move(ibs.right - rb2.bb.right, yr - rb2.bb.top)
+    bl, br = pads(rb2)
+    br = pad_ext(c, br, "right", 0.3)
+    c.stack(br, "M1", "M3")
+    c.box("M3", br.right - 0.5, br.bottom, br.right, ibs.top)
+    c.box("M3", ibs.left, ibs.bottom, br.right, ibs.top)
+    c.label("M3", ibs, "ib2")
+    bl = pad_ext(c, bl, "left", 0.3)
+    c.stack(bl, "M1", "M3")
+    c.box("M3", bl.left, bl.bottom, g2.right, bl.top)
+    c.box("M3", g2.left, bl.bottom, g2.right, g2.top)
+    rg3 = c.pcell("XRG3", 0, 0, rot=90)
+    rg3.move(mg3.a.left - rg3.bb.left, yr - rg3.bb.top)
+    gl, gr = pads(rg3)
+    gl = pad_ext(c, gl, "left", 0.3)
+    c.stack(gl, "M1", "M3")
+    c.box("M3", gl.left, gl.bottom, gl.left + 0.5, mg3.a.top)
+    c.stack(db.DBox(gl.left, mg3.a.bottom, gl.left + 0.5, mg3.a.top), "M1", "M3")
+    gr = pad_ext(c, gr, "right", 0.3)
+    c.stack(gr, "M1", "M3")
+    c.box("M3", gr.right - 0.5, gr.bottom, gr.right, vss.top)
+    c.stack(db.DBox(gr.right - 0.5, vss.bottom, gr.right, vss.top), "M1", "M3")
+    c.box("M1", vss.right - 0.5, vss.bottom, gr.right, vss.top)        # the rail carried on under CB3
+    # VDD: no device of this cell uses it (LD2 is off-core); a labelled strip over the top for the level above
+    top = max(rd2.bb.top, hi.top) + 1.0
+    v = c.box("M2", x0, top, cb3.bb.right, top + 0.6)
+    c.label("M2", v, "vdd")
+    c.label("M1", vss, "vss")
+    return c
+
+
+# --- lna_mirror -----------------------------------------------------------------------------------------
+# The PMOS outputs and the input MPD in one row of shared-diffusion fingers, in pairs that share a drain:
+# A = MP1 (IB1), B = MP2 (IB2), P = MPD (PD), C = MPC (IBC); mirror-symmetric about the centre (common
+# centroid), a dummy finger at each end with gate, source and drain on VDD.
+
+
+def pmos_array(c, members, x, y):
+    """members: {letter: instance}. Draws the finger row; returns its boxes: vdd bar, gate bar, drain tracks."""
+    wf = {k: float(c.devs[v][2]["w"].rstrip("u")) / int(c.devs[v][2]["ng"]) for k, v in members.items()}
+    ls = {c.devs[v][2]["l"] for v in members.values()}
+    if len(set(wf.values())) != 1 or len(ls) != 1:
+        raise SystemExit("mirror array: the members' finger widths or lengths differ: %s %s" % (wf, ls))
+    pairs = {k: int(c.devs[v][2]["ng"]) // 2 for k, v in members.items()}
+    for k, v in members.items():
+        if int(c.devs[v][2]["ng"]) % 2:
+            raise SystemExit("mirror array: %s has an odd finger count" % v)
+    seq = plan.cc_sequence(pairs)
+    ng = 2 * len(seq) + 2
+    w = list(wf.values())[0]
+    pc = c.ly.create_cell("pmos", "SG13_dev", {"w": "%gu" % (w * ng), "l": ls.pop(), "ng": str(ng)})
+    li = c.ly.layer(*LAYER["Activ"])
+    act0 = max((sh.dbbox() for sh in pc.shapes(li).each()), key=lambda b: b.area())
+    t = db.DCplxTrans(1, 0, False, snap(x - act0.left), snap(y - act0.bottom))
+    c.c.insert(db.DCellInstArray(pc.cell_index(), t))
+    d = Dev.__new__(Dev)
+    d.cell, d.pc, d.t, d.bb = c, pc, t, pc.dbbox().transformed(t)
+    act = max(d.shapes("Activ"), key=lambda b: b.area())
+    strips = {}
+    for b in d.shapes("M1"):
+        if b.height() > act.height() * 0.9:
+            strips[round(b.center().x, 3)] = b
+    strips = [strips[k] for k in sorted(strips)]
+    gx = sorted({round(b.center().x, 3) for b in d.shapes("GatPoly") if b.height() > act.height()})
+    lg = [b for b in d.shapes("GatPoly") if b.height() > act.height()][0].width()
+    # gate bar over the real fingers 1 .. ng-2; the two end dummies' gates go down to the VDD bar
+    yb = act.top + 0.18
+    c.box("GatPoly", gx[1] - lg / 2, yb, gx[-2] + lg / 2, yb + 0.30)
+    for xg in gx[1:-1]:
+        c.box("Cont", xg - 0.08, yb + 0.07, xg + 0.08, yb + 0.23)
+    g = c.box("M1", gx[1] - lg / 2, yb + 0.02, gx[-2] + lg / 2, yb + 0.28)
+    for xg in (gx[0], gx[-1]):
+        c.box("GatPoly", xg - lg / 2, act.bottom - 0.48, xg + lg / 2, act.bottom - 0.18)
+        c.box("Cont", xg - 0.08, act.bottom - 0.41, xg + 0.08, act.bottom - 0.25)
+    vb = c.box("M1", strips[0].left, act.bottom - 1.4, strips[-1].right, act.bottom - 0.2)
+    src = [0] + list(range(1, ng, 2)) + [ng]
+    for k in src:
+        c.box("M1", strips[k].left, act.bottom - 0.2, strips[k].right, act.bottom)
+    # drain tracks on Metal2, lowest first: P (pd), C (ibc), B (ib2), A (ib1), each with a via on its drains
+    tracks = {}
+    xl = act.left - 2.5
+    for n, k in enumerate("PCBA"):
+        yt = act.bottom + 0.6 + n * (act.height() - 1.2) / 3
+        tracks[k] = c.box("M2", xl if k == "P" else xl + 1.0, yt - 0.25, strips[-2].right, yt + 0.25)
+    for i, k in enumerate(seq):
+        sd = strips[2 * i + 2]
+        tr = tracks[k]
+        pad = c.box("M1", sd.center().x - 0.145, tr.bottom, sd.center().x + 0.145, tr.top)
+        c.vias("V1", pad)
+    nw = d.shapes("NWell")[0]
+    return {"vdd": vb, "g": g, "tracks": tracks, "act": act, "nwell": nw, "seq": seq, "bb": d.bb}
+
+
+def riser_g(c, m, ytop, side="left"):
+    """An NMOS gate bar out at one end and up (or a PMOS one down) on Metal2 to the track at ytop."""
+    if side == "left":
+        e = c.box("M1", m.g.left - 0.6, m.g.bottom, m.g.right, m.g.top)
+        v = db.DBox(e.left, e.bottom, e.left + 0.29, e.top)
+    else:
+        e = c.box("M1", m.g.left, m.g.bottom, m.g.right + 1.0, m.g.top)   # clear of the drain riser
+        v = db.DBox(e.right - 0.29, e.bottom, e.right, e.top)
+    c.vias("V1", v, my=0.035)
+    return riser(c, v.left, v.right, v.bottom, v.top, ytop)
+
+
+def riser(c, x1, x2, y1, y2, yt):
+    """A Metal2 riser over x1..x2 from the box y1..y2 to the Metal3 track centred at yt (0.4 tall), with Via2."""
+    c.box("M2", x1, min(y1, yt - 0.2), x2, max(y2, yt + 0.2))
+    c.vias("V2", db.DBox(x1, yt - 0.2, x2, yt + 0.2))
+
+
+def riser_b(c, m, yt, k=1):
+    s = m.strips[k]
+    return riser(c, s.center().x - 0.145, s.center().x + 0.145, m.b.bottom, m.b.top, yt)
+
+
+def draw_mirror(ly):
+    """NMOS row on the VSS rail (MNI MNO | MT MA2 MA1 | MNEN MIN), a channel of Metal3 tracks over it, and the
+    PMOS row in one N-well over the channel: the common-centroid output array, then ML, MPEN, MIP."""
+    c = Cell(ly, "lna_mirror")
+    # NMOS row
+    row, x = {}, 0.0
+    for inst in ("XMNI", "XMNO", "XMT", "XMA2", "XMA1", "XMNEN", "XMIN"):
+        row[inst] = mos(c, inst, x + 0.8, 0)
+        x = row[inst].right + GAP
+    n = row
+    ytop_n = max(m.g.top for m in n.values())
+    ybot = min(m.a.bottom for m in n.values()) - 0.5
+    # TL: MA2 and MA1 sources joined on Metal1; MT's drain down on Metal2 onto them
+    ma2, ma1, mt = n["XMA2"], n["XMA1"], n["XMT"]
+    c.box("M1", ma2.a.left, ma2.a.bottom, ma1.a.right, ma2.a.top)
+    st = mt.strips[-1] if len(mt.strips) % 2 == 0 else mt.strips[-2]
+    c.box("M2", st.center().x - 0.145, ma2.a.bottom, st.center().x + 0.145, mt.b.top)
+    c.box("M2", st.center().x - 0.145, ma2.a.bottom, ma2.a.left + 0.6, ma2.a.top)
+    c.vias("V1", db.DBox(ma2.a.left + 0.05, ma2.a.bottom, ma2.a.left + 0.6, ma2.a.top))
+    # VSS rail; every other NMOS source onto it
+    vss = ptap(c, -2.0, ybot - RAIL, x + 1.0, ybot)
+    c.label("M1", vss, "vss")
+    for k, m in n.items():
+        if k not in ("XMA2", "XMA1"):
+            c.box("M1", m.a.left, vss.top, m.a.right, m.a.bottom)
+    # channel: Metal3 tracks
+    names = ["iref", "pd", "pg", "vdd", "en", "enb"]
+    y0 = ytop_n + 0.8
+    yt = {nm: y0 + 0.9 * i for i, nm in enumerate(names)}
+    # PMOS row over the channel (its N-well 1.5 um clear of the top track)
+    yp = yt["enb"] + 0.2 + 1.5 + 1.4 + 0.4
+    arr = pmos_array(c, {"A": "XMP1", "B": "XMP2", "P": "XMPD", "C": "XMPC"}, 0.8, yp)
+    px = arr["act"].right + GAP + 0.6
+    p = {}
+    for inst in ("XML", "XMPEN", "XMIP"):
+        p[inst] = mos(c, inst, px, yp)
+        px = p[inst].right + GAP + 0.8
+    xr = px
+    xl = arr["tracks"]["P"].left
+    tr = {nm: c.box("M3", xl, y - 0.2, xr, y + 0.2) for nm, y in yt.items()}
+    for nm in ("iref", "en", "enb"):
+        c.label("M3", db.DBox(xl, tr[nm].bottom, xl + 0.5, tr[nm].top), nm)
+    # VDD bar under the whole PMOS row, an N-tap strip under the array, one N-well over it all
+    vb = arr["vdd"]
+    vdd = c.box("M1", vb.left, vb.bottom, xr - 0.5, vb.top)
+    for m in p.values():
+        c.box("M1", m.a.left, vb.top, m.a.right, m.a.bottom)
+    nt = ntap(c, vb.left + 0.5, vb.bottom + 0.1, arr["act"].right - 0.5, arr["act"].bottom - 0.65)
+    c.box("NWell", vb.left - 0.6, vb.bottom - 0.4, xr, max(arr["nwell"].top, max(m.bb.top for m in p.values())))
+    c.label("M1", vdd, "vdd")
+    # port tracks of the array, labelled at its left end
+    for k, nm in (("A", "ib1"), ("B", "ib2"), ("C", "ibc")):
+        t = arr["tracks"][k]
+        c.label("M2", db.DBox(t.left, t.bottom, t.left + 0.5, t.top), nm)
+    # PD: down from the array's lowest track at its left end to the channel
+    t = arr["tracks"]["P"]
+    riser(c, t.left, t.left + 0.4, t.bottom, t.top, yt["pd"])
+    # NMOS pins up into the channel
+    riser_b(c, n["XMNI"], yt["iref"])
+    riser_g(c, n["XMNI"], yt["iref"])
+    riser_b(c, n["XMNO"], yt["pd"])
+    riser_g(c, n["XMNO"], yt["iref"])
+    riser_g(c, n["XMT"], yt["iref"])
+    riser_g(c, n["XMA2"], yt["iref"])
+    riser_b(c, n["XMA2"], yt["pg"])
+    riser_g(c, n["XMA1"], yt["pd"])
+    riser_b(c, n["XMA1"], yt["vdd"])
+    riser_b(c, n["XMNEN"], yt["iref"])
+    riser_g(c, n["XMNEN"], yt["enb"])
+    riser_b(c, n["XMIN"], yt["enb"])
+    riser_g(c, n["XMIN"], yt["en"])
+    # VDD track up to the VDD bar, right of the NMOS row
+    xv = x + 0.5
+    c.box("M2", xv, yt["vdd"] - 0.2, xv + 0.4, vdd.top)
+    c.vias("V2", db.DBox(xv, yt["vdd"] - 0.2, xv + 0.4, yt["vdd"] + 0.2))
+    c.vias("V1", db.DBox(xv, vdd.bottom, xv + 0.4, vdd.top))
+    # PG: the array's gate bar over to ML's (a diode) and down on Metal2 to the channel with MPEN's drain
+    ml, mpen, mip = p["XML"], p["XMPEN"], p["XMIP"]
+    ml.diode()
+    g = arr["g"]
+    xg = ml.g.center().x
+    c.box("M1", g.right - 0.3, g.bottom, xg + 0.13, g.top)
+    c.box("M1", xg - 0.13, ml.g.bottom, xg + 0.13, g.top)
+    riser_b(c, ml, yt["pg"])
+    riser_b(c, mpen, yt["pg"])
+    riser_g(c, mpen, yt["en"], side="right")
+    riser_b(c, mip, yt["enb"])
+    riser_g(c, mip, yt["en"], side="right")
+    return c
+
+
+# --- placement of the three cells and the inter-block wire loads -------------------------------------------
+# net: (metal, width um, pins as (cell, label)); the first pin is the trunk's start. Off-core ends: the core's
+# edge ("edge", side) for RFIN (pad and Ls1), OUT (next stage) and PK (LD2); ("bias", "iref") for lna_bias,
+# which is not drawn and is taken as abutting the mirror's left side.
+ROUTES = {
+    "rfin": ("M5", 2.0, [("lna_cg", "rfin"), ("edge", "left")]),
+    "d1": ("M5", 2.0, [("lna_cg", "d1"), ("lna_cs", "in")]),
+    "out": ("M5", 2.0, [("lna_cs", "out"), ("edge", "right")]),
+    "pk": ("M5", 2.0, [("lna_cs", "pk"), ("edge", "top")]),
+    "iref": ("M3", 0.4, [("lna_mirror", "iref"), ("bias", "iref")]),
+    "ib1": ("M3", 0.4, [("lna_mirror", "ib1"), ("lna_cg", "ib1")]),
+    "ib2": ("M3", 0.4, [("lna_mirror", "ib2"), ("lna_cs", "ib2")]),
+    "ibc": ("M3", 0.4, [("lna_mirror", "ibc"), ("lna_cs", "ibc")]),
+    "enb": ("M3", 0.4, [("lna_mirror", "enb"), ("lna_cg", "enb"), ("lna_cs", "enb")]),
+    "vdd": ("M4", 2.0, [("lna_mirror", "vdd"), ("lna_cg", "vdd"), ("lna_cs", "vdd")]),
+    "vss": ("M4", 2.0, [("lna_mirror", "vss"), ("lna_cg", "vss"), ("lna_cs", "vss")]),
+}
+
+
+def draw_place(ly):
+    """lna_cg and lna_cs side by side (D1 between them), lna_mirror under them; each inter-block net drawn as
+    an L of two straight segments from its trunk's start to each other pin. Returns the cell and the table."""
+    top = ly.create_cell("lna_core_place")
+    cells, pins = {}, {}
+    for n in ("lna_cg", "lna_cs", "lna_mirror"):
+        tmp = db.Layout()
+        tmp.read(os.path.join(OUT, n + ".gds"))
+        src = tmp.cell(n)
+        c = ly.create_cell(n)
+        c.copy_tree(src)
+        cells[n] = c
+        pins[n] = {}
+        for m in METALS:
+            li = ly.layer(LAYER[m][0], 2)
+            for sh in c.shapes(li).each():
+                if sh.is_text():
+                    pins[n][sh.text_string] = db.DPoint(0, 0) + sh.dtext.trans.disp
+    bb = {n: c.dbbox() for n, c in cells.items()}
+    at = {"lna_cg": db.DVector(-bb["lna_cg"].left, -bb["lna_cg"].bottom)}
+    at["lna_cs"] = db.DVector(bb["lna_cg"].width() + 4.0 - bb["lna_cs"].left, -bb["lna_cs"].bottom)
+    at["lna_mirror"] = db.DVector(-bb["lna_mirror"].left, -6.0 - bb["lna_mirror"].top)
+    for n, c in cells.items():
+        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(at[n])))
+    core = top.dbbox()
+    edge = {"left": lambda p: db.DPoint(core.left, p.y), "right": lambda p: db.DPoint(core.right, p.y),
+            "top": lambda p: db.DPoint(p.x, core.top)}
+
+    def where(cell, name, start=None):
+        if cell == "edge":
+            return edge[name](start)
+        if cell == "bias":
+            p = pins["lna_mirror"]["iref"] + at["lna_mirror"]
+            return db.DPoint(core.left - 10.0, p.y)
+        return pins[cell][name] + at[cell]
+
+    table = []
+    for net, (metal, w, ends) in ROUTES.items():
+        p0 = where(*ends[0])
+        pts = [p0] + [where(*e, start=p0) for e in ends[1:]]
+        li = ly.layer(*LAYER[metal])
+        for p1 in pts[1:]:
+            corner = db.DPoint(p1.x, p0.y)
+            for a, b in ((p0, corner), (corner, p1)):
+                if a.distance(b) > 0:
+                    top.shapes(li).insert(db.DPath([a, b], w))
+        length = plan.trunk_length([(p.x, p.y) for p in pts])
+        c_um = plan.cap_per_um(metal, w)
+        table.append((net, metal, w, length, c_um, length * c_um))
+    return top, table
+
+
+def main(argv):
+    os.makedirs(OUT, exist_ok=True)
+    draw = {"lna_cg": draw_cg, "lna_cs": draw_cs, "lna_mirror": draw_mirror}
+    for name in argv or list(draw):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        c = draw[name](ly)
+        ly.write(os.path.join(OUT, name + ".gds"))
+        b = c.c.dbbox()
+        print("%s: %.2f x %.2f um" % (name, b.width(), b.height()))
+    if not argv:
+        ly = db.Layout()
+        ly.dbu = 0.001
+        top, table = draw_place(ly)
+        ly.write(os.path.join(OUT, "lna_core_place.gds"))
+        b = top.dbbox()
+        print("lna_core_place: %.2f x %.2f um; inter-block routes (L-shaped, pin to pin):" % (b.width(), b.height()))
+        print("  net    metal  w_um  length_um  fF_per_um  C_fF")
+        for net, metal, w, length, c_um, cap in table:
+            print("  %-6s %-5s %5.1f %10.1f %10.4f %6.1f" % (net, metal, w, length, c_um, cap))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
