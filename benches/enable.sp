@@ -12,7 +12,7 @@ Cblk a rfin 10p
 Xdut rfin out en vdd 0 lna
 Rl   out 0 2k
 Cl   out 0 200f
-.nodeset v(xdut.xbias.nb)=0.55 v(xdut.xbias.nd)=0.55 v(xdut.xbias.pb)=0.5 v(xdut.xbias.su)=0
+.nodeset v(xdut.xbias.nb)=0.55 v(xdut.xbias.nd)=0.55 v(xdut.xbias.pb)=0.42 v(xdut.xbias.ns)=0.07 v(xdut.xbias.tl)=0.2 v(xdut.xbias.su)=0
 .control
 set wr_singlescale
 set wr_vecnames

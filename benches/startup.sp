@@ -14,7 +14,7 @@ Xdut rfin out en vdd 0 lna
 Rl   out 0 2k
 Cl   out 0 200f
 * Forces the loop on for the reference sweep only (a .nodeset is a first guess of the .dc solution).
-.nodeset v(xdut.xbias.nb)=0.55 v(xdut.xbias.nd)=0.55 v(xdut.xbias.pb)=0.5 v(xdut.xbias.su)=0
+.nodeset v(xdut.xbias.nb)=0.55 v(xdut.xbias.nd)=0.55 v(xdut.xbias.pb)=0.42 v(xdut.xbias.ns)=0.07 v(xdut.xbias.tl)=0.2 v(xdut.xbias.su)=0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -25,18 +25,18 @@ let i1 = i(l.xdut.xls1.lser)
 let i2 = i(l.xdut.xld2.lser)
 wrdata ref.dat i1 i2
 * Power-up transient from all nodes at 0 V.
-save v(vdd) l.xdut.xls1.lser#branch l.xdut.xld2.lser#branch @n.xdut.xbias.xms4.nsg13_lv_nmos[ids] @n.xdut.xbias.xms2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+save v(vdd) l.xdut.xls1.lser#branch l.xdut.xld2.lser#branch @n.xdut.xbias.xms4.nsg13_lv_nmos[ids] @n.xdut.xbias.xms2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn1a.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn1b.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn1c.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn1d.nsg13_lv_nmos[ids]
 tran $&tmax $&tstop 0 $&tmax uic
 let vdd = v(vdd)
 let i1 = i(l.xdut.xls1.lser)
 let i2 = i(l.xdut.xld2.lser)
 wrdata startup.dat vdd i1 i2
 * The start-up branch's current once settled (the kick through its EN switch MS4, and the pull-up MS2),
-* against IREF (MN1),
+* against the bias core's branch current (MN1, its four units),
 * and the bias currents, all at the last time point, written from a plot of their own.
 let n = length(time) - 1
 let isu_t = abs(@n.xdut.xbias.xms4.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xms2.nsg13_lv_pmos[ids])
-let iref_t = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+let iref_t = @n.xdut.xbias.xmn1a.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn1b.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn1c.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn1d.nsg13_lv_nmos[ids]
 set tp = $curplot
 setplot new
 let i1 = {$tp}.i1[{$tp}.n]

@@ -11,9 +11,10 @@ Xdec  vdd vss lna_decap
 * Ls1: 18 nH (33.9 ohm): its susceptance at 1 GHz (-j7 mS) leaves S11 near -16 dB and NF low at 1 GHz; it
 * resonates Cgs1, Csb1 and the RFIN wiring (about 120 fF) near 3.4 GHz.
 XLs1  rfin vss lna_ind l=18n
-* LD2: 5 nH with RD2 (150 ohm) and about 0.27 pF at OUT: shunt peaking, m = L/(R^2 C) near 0.8, which also
-* makes up part of the D1 pole at 5 GHz.
-XLD2  vdd pk lna_ind l=5n
+* LD2: 2.8 nH with RD2 (100 ohm) and about 0.28 pF at OUT: shunt peaking, m = L/(R^2 C) near 1, lifting the
+* top of the band against the D1 pole; a lower L than the first build's 5 nH, so that the 3 GHz gain follows
+* RD2 (design notes: the corner spread of the 3 GHz gain).
+XLD2  vdd pk lna_ind l=2.8n
 * --- estimated wire loads on the inter-block nets (to VSS) ----------------------------------------------
 * RF nets: short wide upper-metal runs, about 0.1 fF/um. Bias nets: thin runs of about 100 um.
 * These stand for the wiring between the cells, which no cell's extraction holds: they stay after the cells are

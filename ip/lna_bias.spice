@@ -1,24 +1,45 @@
 * lna_bias: constant-gm (beta-multiplier) reference with a drain equalizer, a self-disabling start-up branch
 * and EN power-down.  Ports: en iref vdd vss.  IREF is sourced (PMOS output) into lna_mirror's NMOS diode.
 *
-* The loop forces gm(MN1) = c/RS, c = 2(1 - 1/sqrt(K)) in strong inversion and ln K in weak, K = 4.
-* MN1 is made of the unit device of the replicas M1R and M2R (4 um / 0.13 um fingers at the same current density),
-* so gm1 and gm2 of the RF stages follow 1/RS of the same rppd, and the match 1/gm1 holds over supply and
-* temperature. At L = 0.13 um a plain beta multiplier drifts about 15 % from 1.08 to 1.32 V, because the drain
+* The loop forces gm(MN1) = c/RS, c = 2(1 - 1/sqrt(K)) in strong inversion and ln K in weak, K = 16.
+* MN1 is four unit cells of 4.92 um / 0.16 um; the RF stages' units are 4 um / 0.13 um (same W/L). The small
+* step in L is the bias's temperature trim: with both at 0.13 um the 3 GHz gain fell 1.06 dB from -40 to 105 C
+* (the stages lose ro and gm when hot), at 0.18 um it rose 0.65 dB, at 0.16 um it moves 0.06 dB (ac bench at tt,
+* design notes). gm1 and gm2 still follow 1/RS of the same rppd, so the match 1/gm1 holds over the corners.
+* At L = 0.13 um a plain beta multiplier drifts about 15 % from 1.08 to 1.32 V, because the drain
 * of MN2 and of MP1 follow VDD (DIBL and channel-length modulation). The equalizer MA1/MA2 holds MN2's drain
-* at MN1's, so both PMOS and both NMOS see the same VDS at any supply: gm(MN1)*RS stayed within 1.5 % over
-* tt/ss/ff, 1.08-1.32 V and -40 to 105 C (a one-unit version of this cell alone, ngspice).
+* at MN1's, so both PMOS and both NMOS see the same VDS at any supply.
 .subckt lna_bias en iref vdd vss
-* --- beta multiplier, four unit cells in parallel ------------------------------------------------------------
-* The loop's current follows I*RS = VGS1 - VGS2, near 0.1 V, so the MN1/MN2 threshold mismatch moves it
-* directly: with one unit each, 10 samples at tt spread the 3 GHz gain by 2.4 dB; four units (4x the area, 4x
-* the current at the same density), with four-unit replicas, brought it to 1.9 dB. IREF is taken out at a quarter.
-* MN1: 1x diode, 4 fingers of 4 um / 0.13 um at about 100 uA each, gm/Id near 10, the density of M1 and M2.
-XMN1  nb  nb  vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-* MN2: K = 4 times MN1 (16 fingers), RS in its source.
-XMN2  nd  nb  ns  vss sg13_lv_nmos w=64u l=0.13u ng=16
-* RS: rppd, 0.94 squares of 260 ohm/sq plus heads: about 250 ohm; sets gm(MN1) = c/RS, so IREF.
-XRS   ns  vss vss rppd w=8u l=7.5u
+* --- beta multiplier -------------------------------------------------------------------------------------------
+* The loop's current follows I*RS = VGS1 - VGS2, so the MN1/MN2 threshold and length mismatch moves it directly.
+* Each unit is its own instance: the kit draws one length error (2 nm, not scaled by area) per instance, so
+* one 4-finger instance carried the whole error; four instances halve it. K = 16 (not 4) widens VGS1 - VGS2 from
+* half to three quarters of MN1's overdrive and puts 16x MN1's area in MN2, at no extra current. With both,
+* the 3 GHz gain's mismatch sigma from this cell alone fell from 0.46 to about 0.2 dB (10 samples, tt).
+* MN1: 1x diode, four units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
+XMN1a nb  nb  vss vss sg13_lv_nmos w=4.92u l=0.16u ng=1
+XMN1b nb  nb  vss vss sg13_lv_nmos w=4.92u l=0.16u ng=1
+XMN1c nb  nb  vss vss sg13_lv_nmos w=4.92u l=0.16u ng=1
+XMN1d nb  nb  vss vss sg13_lv_nmos w=4.92u l=0.16u ng=1
+* MN2: K = 16 times MN1, 64 units as 16 instances of 4 fingers, RS in its source.
+XMN2a nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2b nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2c nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2d nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2e nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2f nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2g nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2h nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2i nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2j nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2k nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2l nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2m nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2n nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2o nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+XMN2p nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
+* RS: rppd, 8 um x 12.6 um, about 410 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF.
+XRS   ns  vss vss rppd w=8u l=12.6u
 * PMOS 1:1 pair, 96 um / 1 um (VSG near 0.6 V at 400 uA, leaves MP1 0.5 V at 1.08 V); IREF output at 1/4.
 XMP1  nb  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
 XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
@@ -32,11 +53,20 @@ XMA2  pb  nb  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 * 2/10 of the pair's current leaves a fixed offset of 30-80 mV between ND and NB, the same at any supply.
 XMT   tl  nb  vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 XML   pb  pb  vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
+* CPB: makes PB the equalizer loop's dominant pole (phase margin 15 to 48 deg without it on the first build,
+* 41 deg at ff_cold with 14.7 pF on this one, lg_bias bench); to VSS, so that a supply ramp finds the PMOS
+* turned on rather than held off. Four 70 um tiles, 29.4 pF.
+XCPB1 pb  vss cap_cmim w=70u l=70u
+XCPB2 pb  vss cap_cmim w=70u l=70u
+XCPB3 pb  vss cap_cmim w=70u l=70u
+XCPB4 pb  vss cap_cmim w=70u l=70u
 * --- start-up: kicks the loop only while it carries no current ------------------------------------------
 * MS2: always-on weak pull-up of SU (0.15/20 um, well under 1 uA), so SU is high whenever MN1 carries nothing.
 XMS2  su  vss vdd vdd sg13_lv_pmos w=0.15u l=20u
-* MS3: releases the kick once the loop conducts: NB near 0.5 V pulls SU to VSS.
-XMS3  su  nb  vss vss sg13_lv_nmos w=1u l=0.5u
+* MS3: releases the kick once the loop conducts: ND near 0.5 V pulls SU to VSS. It senses ND, not NB: with
+* mismatch an .op found a state with NB at 0.48 V and ND at 33 mV (MN2 in triode, the equalizer railed, I1 at
+* a tenth), which NB did not see and ND does (design notes).
+XMS3  su  nd  vss vss sg13_lv_nmos w=1u l=0.5u
 * MS1 + MS4: the kick, sinking current from PB while SU is high; MS4 in series lets it act only with EN high,
 * so a low EN never fights the power-down pull-up MPEN.
 XMS1  pb  su  sx  vss sg13_lv_nmos w=1u l=0.5u
@@ -45,7 +75,9 @@ XMS4  sx  en  vss vss sg13_lv_nmos w=1u l=0.13u
 * Local EN inverter (minimum-size static CMOS), so the bias cell needs no other control net.
 XMIP  enbl en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMIN  enbl en  vss vss sg13_lv_nmos w=0.3u l=0.13u
-* MPEN: PB to VDD with EN low (PMOS off); MNEN: NB to VSS (NMOS and tail off, SU stays high, ready to kick).
+* MPEN: PB to VDD with EN low (PMOS off); MNEN: NB to VSS (NMOS and tail off); MNED: ND to VSS, so that
+* MS3 is off and SU high, ready to kick at the next rise of EN.
 XMPEN pb  en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNEN nb  enbl vss vss sg13_lv_nmos w=1u l=0.13u
+XMNED nd  enbl vss vss sg13_lv_nmos w=1u l=0.13u
 .ends lna_bias

@@ -21,6 +21,9 @@ XMA1  vdd  pd   tl  vss sg13_lv_nmos w=16u l=0.5u ng=4
 XMA2  pg   iref tl  vss sg13_lv_nmos w=16u l=0.5u ng=4
 XMT   tl   iref vss vss sg13_lv_nmos w=12u l=1u ng=3
 XML   pg   pg   vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1
+* CPG: PG made the mirror equalizer's dominant pole (phase margin 33 to 43 deg without it, lg_mirror bench);
+* one 70 um tile, 7.35 pF, to VSS like CPB in lna_bias.
+XCPG  pg   vss  cap_cmim w=70u l=70u
 * Outputs: IB1 = 4 units (400 uA), IB2 = 4 units (400 uA), IBC = 0.5 unit (50 uA). Separate instances, not m,
 * so that each draws its own mismatch. The replicas take 4 units each for their own matching (lna_cg, lna_cs).
 XMP1  ib1  pg   vdd vdd sg13_lv_pmos w=96u l=1u ng=16
