@@ -11,7 +11,7 @@ PYTHON  ?= python3
 # The layout scripts need the klayout module, which the machine's $PYTHON_EXE has.
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml
-BENCHES := ac noise sp startup power tran off enable
+BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror
 
 .PHONY: setup tools typical test pytest signoff budget crossings layout layout-png clean
 

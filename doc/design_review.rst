@@ -1,0 +1,150 @@
+Design review table
+===================
+
+Each finding of the reviews of the plan (R1 to R10), of its second review (S1, S2), of the first build (B1 to B9)
+and of the plan's revision (V1 to V4), with its failing case, severity, the fix or the reason for none, and the
+test or run that covers it, with its result. Unless a row says otherwise, results are from the schematic (no
+extracted cell is simulated in the whole amplifier yet) of the second build: ``signoff sim signoff/lna.toml BENCH
+--corner C`` at the five locked corners, and ``signoff run`` on each configuration in CI, 2026-12-23.
+"Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second
+build's changes (W1 to W6) closes the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - shown by, and result
+   * - R1
+     - constant-gm current rises hot and with low-R passives; M1 in triode at 105 C, 1.08 V
+     - high
+     - ss_hot_bcs among the locked corners; headroom table in the budget
+     - every row at ss_hot_bcs met (NF 5.73 dB, least gain 16.5 dB); budget headroom table: see W-rows and
+       ``doc/budget.txt`` for the margins still short
+   * - R2
+     - 3 GHz gain not ratiometric: above the D1 pole it follows 1/RS
+     - high
+     - lower-Q CS load, bias temperature trim, one instance a unit (design notes 10, 12, 13)
+     - goal gain3_spread_db: 4.54 dB (first build) to about 3.0 dB (second build, corners alone 1.78 dB);
+       **missed**, in ``signoff/pending``
+   * - R3
+     - M1 and M1R do not share a VGS (R of Ls1 at DC)
+     - high
+     - RR1 = 6 R(Ls1) in M1R's source; AC-coupled source in every bench
+     - i1_ma of every bench within half to twice design (rfmeas check); S11 worst -16.2 dB (ff_cold)
+   * - R4
+     - NF at 5 GHz when hot
+     - high
+     - budget F(f) at 1, 3, 5 GHz; D1 pole and M2 sized together
+     - noise bench, worst 5.81 dB (ss_hot) against 6.5 dB: met
+   * - R5
+     - NF at 1 GHz through Ls1's susceptance
+     - medium
+     - Ls1 = 18 nH; Ys(f) in the budget
+     - same bench, in the 5.81 dB worst: met
+   * - R6
+     - a dead operating point passes
+     - high
+     - every bench prints I1, I2 from Ls1 and LD2; rfmeas gives no figure outside half to twice design
+     - tests ``test_dead_bias_fails_every_bench`` pass; the check caught the low bias state of W-row note 14
+       (design notes 14)
+   * - R7
+     - sp bench's ports collapse the output bias
+     - high
+     - DC blocks at both ports
+     - i2_ma 3.253 mA in sp and ac at tt
+   * - R8
+     - start-up judged against itself
+     - high
+     - reference .dc from 1.08 V with a forced-on .nodeset; no figure on a dead reference
+     - startup row met, 0.22 us worst (ff_cold, 1 us ramp); the .nodeset moved with the bias (design notes 14)
+   * - R9
+     - power-down and start-up branch at their limits
+     - medium
+     - own off bench (IP current less the load's) also at ff, 1.32 V, 105 C; startup_branch row
+     - idd_off_hot 0.97 uA against 1 uA (met, little margin; an 8-unit bias core was dropped for it, design
+       notes 13); startup_branch 0.14 % worst
+   * - R10
+     - the model hides a mismatched input; a3 <= 0 passes
+     - high
+     - model takes the transistors' input admittance; fit fails on a3 <= 0
+     - intercept tests pass; the model itself is not built (pending, next work)
+   * - S1
+     - no bench switches EN at a steady supply
+     - high
+     - enable bench, rows enable_restart and enable_off; planted fault no_startup_kick
+     - restart error under 0.001 % at five corners; the fault fails enable_restart
+   * - S2
+     - inter-block wire loads dropped once cells are extracted
+     - medium
+     - inter-block loads stay in ``ip/lna.spice``, valued from a drawn placement
+     - placement measured (``layout/draw.py``, placement cell); values in ``ip/lna.spice`` with the method beside
+       them
+   * - B1
+     - CS load's S = 0.03 at 3 GHz: Av2 carries the whole passive spread
+     - high
+     - LD2 2.8 nH, RD2 100 ohm, M2/M3 1.5x wider (design notes 10)
+     - passive corner alone moves Av2 0.72 dB (was 1.41); budget S2 line
+   * - B2
+     - IBC's PMOS out of saturation: the cascode gate follows VDD
+     - medium
+     - none yet: a PMOS source feeding a 0.95 V gate cannot keep 0.1 V over Vdsat at 1.08 V; listed
+     - budget headroom table (IBC source) still short: in ``signoff/pending`` (headroom-margins)
+   * - B3
+     - M1 at the edge of triode at ss_hot_bcs
+     - medium
+     - second build runs I1 2.54 mA there (was 2.69)
+     - budget headroom table; every row at ss_hot_bcs met
+   * - B4
+     - no decoupling inside the IP: K -0.46 with 1 nH in each rail
+     - high
+     - ``lna_decap``, damped (design notes 16)
+     - pkg bench: K at least 2.68, ripple at most 0.27 dB, five corners, 0.5 and 2 nH
+   * - B5
+     - drain equalizers' stability not shown
+     - high
+     - double-injection loop-gain benches; CPB and CPG (design notes 15)
+     - lg_bias: 54 to 79 deg, 21 to 26 dB; lg_mirror: 58 to 67 deg, 31 to 34 dB (five corners)
+   * - B6
+     - gate resistance missing; rfmode=1 not the answer
+     - medium
+     - drawn gates' resistance by hand, one run (``doc/gate-resistance.md``)
+     - M1 3.9 ohm one end, 1.2 ohm both ends; NF +0.13 dB at tt, +0.18 dB at ss_hot (first build)
+   * - B7
+     - planted fault's header claimed the start-up row fails
+     - low
+     - header says what it does and what catches it
+     - ``tests/faults/no_startup_kick.patch``; caught by enable_restart in the faults check
+   * - B8
+     - review table not where the specification puts it
+     - low
+     - this file; ``docs/`` merged into ``doc/``
+     - this file
+   * - B9
+     - the gain follows the supply
+     - high
+     - G3 and stage 1 supply terms (design notes 11): regulation loop tried and reverted
+     - 3 GHz gain moves about 0.8 dB from 1.08 to 1.32 V at tt; budget supply lines; open
+   * - V1
+     - the spread recipe does not close the row
+     - high
+     - tally in the budget held to 1.5 dB; S1, S2, mismatch sized together
+     - budget tally (``doc/budget.txt``); the goal is still missed (R2)
+   * - V2
+     - decap resonance on the wrong inductance; the ac bench cannot see ripple
+     - high
+     - damped over the 1 to 4 nH loop; ripple measured in the pkg bench
+     - pkg_ripple at most 0.27 dB (ff_cold, 2 nH)
+   * - V3
+     - a single-node break misreads an equalizer's margin
+     - high
+     - Tian's double injection at the gate line, DC kept
+     - lg benches; their tests (two-pole and three-pole loops with known margins) pass
+   * - V4
+     - gain buy-back limited by headroom, not power
+     - medium
+     - M2 widened at constant density
+     - budget headroom of stage 2; supply power 8.72 mW at tt

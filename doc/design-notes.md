@@ -58,6 +58,69 @@ the bias cell (MA1/MA2, tail MT, load ML) sets the PMOS gates so that MNO's drai
 to 4.03 (budget); the 3 GHz gain's corner spread fell from 4.47 to 3.41 dB (budget), the whole spread with
 mismatch from 5.85 to 4.54 dB (signoff run), and the gain's mismatch sigma at tt from 0.52 to 0.39 dB.
 
+## 10. The 3 GHz gain followed the CS load's passive corner (second build, scratch `signoff sim` runs)
+Cause: with LD2 = 5 nH and RD2 = 150 ohm the load at 3 GHz was mostly wLD2 against about 0.27 pF, so Av2
+followed gm2 (1/RS) alone; a stage-by-stage ac probe (v(d1), v(g2), v(out) at 1, 3 and 5 GHz) gave Av2 from
+8.93 dB (ss_hot) to 11.38 dB (ff_cold) at 3 GHz, 2.45 dB of the 3.27 dB corner spread. Fix: LD2 2.8 nH, RD2
+100 ohm (8 um wide), M2 120 um and M3 144 um at the same current per finger. The passive corner alone (tt with
+wcs against bcs passives) then moves Av2 by 0.72 dB instead of 1.41 dB, and the corner spread of the 3 GHz gain
+fell from 3.27 to 2.61 dB (the load alone, first build's bias). The gain at 3 GHz falls by 2.3 dB; the
+least in-band gain stays over 14 dB through LD2's peaking at 5 GHz (2.0 nH gave 14.0 dB at ss_hot, 2.8 nH
+14.8 dB, at a corner spread of 1.62 and 1.75 dB).
+
+## 11. Stage 1's gain followed the supply through M1's drain (scratch)
+Cause: D1 = VDD - I1 RD1 moves 1:1 with VDD and the kit's 0.13 um device has a low output resistance (at
+VGS = 0.6 V its current rose 12.8 % from VDS = 0.4 to 0.6 V, one-device deck), so I1 rose 7.3 % and Av1 0.52 dB
+from 1.08 to 1.32 V at tt. Shown by a diagnostic copy with RD1 fed from a fixed 1.2 V source: I1 then moved
+0.9 % and Av1 0.05 dB. Tried, not kept: (a) M1 and M1R at L = 0.18 um: the current moved as much (the halo
+implant keeps the output conductance of longer devices low: at the same VGS and W/L the 0.18 um device carries
+twice the 0.13 um one's current) and the temperature drift doubled; (b) a regulation loop replacing M1R (an OTA
+holding the drop across the upper half of RD1 against a replica of 24 x that half carrying a sink current from
+the mirror): the sink needed a cascode (an L = 1 um NMOS copy moved 7 % from 0.7 to 1.0 V of drain), and with
+the OTA's low gain I1 still moved 4 % over the supply while the passive sensitivity of Av1 grew from 0.13 to
+0.59 dB; reverted. Open: the supply still moves the 3 GHz gain by about 0.8 dB at tt.
+
+## 12. The 3 GHz gain fell 1.06 dB from -40 to 105 C at tt (scratch)
+Cause: hot, the constant-gm current rises (I ~ 1/(mu RS^2)), the drops grow, ro falls, and gm1 and gm2 themselves
+fall about 3 % (stage gains 0.51 and 0.38 dB). Fix: the bias units at 4.92 um / 0.16 um against the stages'
+4 um / 0.13 um (same W/L): the 0.16 um unit's gm has a slightly different temperature law, which trims the
+drift to 0.06 dB (0.18 um gave +0.65 dB, over-trimmed). Process alone (ss against ff at 27 C, 1.2 V) moves the
+3 GHz gain by 0.02 dB at 0.16 um.
+
+## 13. The bias pair carried most of the gain's mismatch (signoff sim ac, 10 samples, tt)
+Cause: with mismatch left on in one block at a time (mm_ok=0 on the others' MOS), the 3 GHz gain's sigma was
+0.49 dB from lna_bias, 0.14 from lna_mirror, 0.15 from lna_cs, 0.09 from lna_cg, and 0.46 dB from MN1/MN2 alone.
+The kit draws one length error (2 nm, not scaled by area) and one threshold error per instance, whatever its
+fingers, so one 4-finger MN1 carried a whole 1.5 % length error. Fix: one instance a unit in MN1, MN2, M1R,
+M2R, M3R and a few instances each for M1, M2, M3 (MN1/MN2 alone: 0.46 to 0.25 dB), then K = 16 for the bias
+pair (VGS1 - VGS2 from a half to three quarters of MN1's overdrive, and 64 units in MN2 at no extra current).
+Tried, not kept: an 8-unit bias core (gain sigma near 0.15 dB at tt) pushed the power-down current at ff,
+1.32 V, 105 C from 0.97 to 1.06 uA (the 192 um PMOS pair's leakage) over the own row's 1 uA.
+
+## 14. With mismatch, an .op found the bias in a low state (signoff sim ac, ss_cold, one sample of ten)
+Cause: NB at 0.48 V, ND at 33 mV: MN2 in triode, the equalizer railed (MA1 off), I1 at a tenth of its value; the
+start-up release MS3 sensed NB, which looked on. Fix: MS3 senses ND, and MNED pulls ND to VSS with EN low so the
+kick is armed at the next rise of EN (without MNED the restart failed: en_ierr_pct 100 %). The startup and enable
+benches' .nodeset was brought to the new bias voltages (PB 0.42 V, with NS and TL), since the old one let the
+reference sweep find the off state at ss_cold.
+
+## 15. Both drain equalizers had too little phase margin (lg_bias, lg_mirror benches)
+Cause: the PMOS gate lines PB and PG were not the loops' dominant poles; first build: bias 15 to 71 deg (25 deg at
+tt, a 2 uA step into PB rang at 180 MHz), mirror 33 to 43 deg. Fix: CPB (29.4 pF) on PB and CPG (7.35 pF) on PG,
+to VSS so that a supply ramp finds the PMOS on (the same caps to VDD made start-up at ss_hot take 0.97 us).
+With K = 16 a 14.7 pF CPB left 41 deg at ff_cold; 29.4 pF gives 54 to 79 deg and 21 to 26 dB of gain margin.
+
+## 16. No decoupling inside the IP (package bench)
+Cause: with 1 nH in VDD and VSS K fell to -0.46 at tt; an undamped 20 pF rings with the package loop in the
+band. Fix: `lna_decap`, 22 pF undamped beside 29.4 pF in series with 4.2 ohm (K at least 2.68 and ripple at most
+0.27 dB over the five corners with 0.5 and 2 nH in each wire, second build).
+
+## 17. The first drawn cells cost 1.7 dB of gain at 5 GHz (extracted, ss_hot)
+Cause: wiring capacitance on the RF nets of the first layout: CC's bottom plate on G2 (13.6 fF to VSS), OUT to X
+(12 fF) in lna_cs, D1 to RFIN (13 fF) in lna_cg, and the extraction's one device a finger. gain_min_db fell from
+15.6 to 13.84 dB at ss_hot, under the 14 dB row. The second build is redrawn; its extracted figures are in the
+README.
+
 ## Open
 - **3 GHz gain spread 4.54 dB** over corners and mismatch (signoff run, 2026-12-23) against 2.5 dB; three design
   changes aimed at it so far (notes 4-6, 8 and 9). Corners alone give 3.41 dB in the error budget (19.5 dB at
