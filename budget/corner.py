@@ -15,8 +15,13 @@ from .errors import BudgetError
 
 FREQS = (1e9, 3e9, 5e9)
 R_LOAD, C_LOAD = 2e3, 200e-15   # the stated next stage at OUT
-GM1_TARGET, GM1_TOL = 20e-3, 0.10
-MARGIN_V = 0.1                  # kept above Vdsat on each RF stage's output device
+GM1_TARGET, GM1_TOL = 20e-3, 0.10   # the plan's first gm1 window, now printed as information only
+# The match window. 1/gm1 alone is not what meets 50 ohm: with M1's ro (under 1 kohm at L = 0.13 um) and its
+# body effect, the CG's input resistance at low frequency is (ro + RD1)/(1 + gm' ro), gm' = gm1 + gmb1. The
+# plan's 1/gm1 window (45 to 56 ohm, 20 mS +-10 %) is held on that resistance instead.
+RIN_WINDOW = (45.0, 56.0)
+MARGIN_V = 0.1                  # every device of the headroom table keeps this over its Vdsat
+S_STEP = 1e-3                   # relative step of RD1, RD2 for S1, S2 (central difference)
 
 
 def simulate(d, s, c):
@@ -78,8 +83,9 @@ def device_figures(n):
 
 def match_figures(s, b, n):
     """gm1 and its flag, the low-frequency input resistance, and the replica's VGS error through R(Ls1)."""
+    rin = m.re_zin_dc(n.gm1_, 1 / n.gds1, n.rd1)
     return dict(gm1_flag=bool(abs(n.gm1 / GM1_TARGET - 1) > GM1_TOL), inv_gm1=1 / n.gm1, inv_gm1_=1 / n.gm1_,
-                re_zin_dc=m.re_zin_dc(n.gm1_, 1 / n.gds1, n.rd1), rout_cg=1 / n.gds1 + m.Z0 * (1 + n.gm1_ / n.gds1),
+                re_zin_dc=rin, rin_flag=bool(not RIN_WINDOW[0] <= rin <= RIN_WINDOW[1]), rout_cg=1 / n.gds1 + m.Z0 * (1 + n.gm1_ / n.gds1),
                 dvgs=b["mp1_ids"] * n.rr1 - n.i1 * s["R_Ls1"],       # VGS(M1) - VGS(M1R) = IB1 RR1 - I1 R(Ls1)
                 dvgs_circuit=b["m1_vgs"] - b["m1r_vgs"])
 
@@ -107,6 +113,10 @@ def at_frequency(s, n, f):
     z_out = m.z_out(f, z_ser, R_LOAD, n.c_out)
     beta3 = m.cascode_share(f, m.y_cg(n.gm3_, n.gds3, z_out), n.gds2, n.c_x)
     av2 = n.gm2 * beta3 * z_out
+    # S1, S2: how |Z| of each stage's load follows its rppd, by a small step of the resistor alone
+    s1 = m.sensitivity(lambda r: m.z_d1(f, r, n.gds1, c_d1), n.rd1, S_STEP)
+    s2 = m.sensitivity(lambda r: m.z_out(f, m.z_series_load(f, r, s["R_LD2"], s["LD2"], s["Cw_pk"]), R_LOAD,
+                                         n.c_out), n.rd2, S_STEP)
     vn2 = m.vn2_cs(f, n.T, n.gm2, n.sid2, n.sid3, beta3, z_ser)
     f_st2 = vn2 / (abs(z_ds * kcc) ** 2 * m.thermal(m.T0, gs))  # stage 2 referred to the source
     # Friis: F1 of stage 1, its available gain, F2 of stage 2 driven from stage 1's output impedance
@@ -122,19 +132,23 @@ def at_frequency(s, n, f):
              f_m1=terms["M1"], f_rd1=terms["RD1"], f_ls1=terms["Ls1"], f_st2=f_st2,
              F1=F1, G1_db=m.db10(G1), F2=F2, nf1_db=m.db10(F1), nf2_db=m.db10(F2), nf_db=m.db10(F),
              av1g_db=m.db20(av1_g), cb1_db=m.db20(av1 / av1_g), av1_db=m.db20(av1), beta3_db=m.db20(beta3),
-             av2_db=m.db20(av2), gain_db=m.db20(av1 * kcc * av2))
+             av2_db=m.db20(av2), gain_db=m.db20(av1 * kcc * av2), s1=s1, s2=s2,
+             zd1_abs=abs(m.z_d1(f, n.rd1, n.gds1, c_d1)), zout_abs=abs(z_out))
     tag = f"_{f / 1e9:g}g"
     return {k + tag: float(v) for k, v in r.items()}
 
 
 def headroom_figures(s, b, n):
-    """Margins at the corner's supply (V): stage outputs keep 0.1 V over Vdsat; current sources stay saturated."""
+    """Each device's VDS over its Vdsat at the corner's supply (V); the bar is MARGIN_V for every one.
+    M1 and M3 from the budget's drops (I1 = N1 IB1 through RD1 and R(Ls1); I(LD2) through RD2 and R(LD2)); the
+    others from the in-circuit .op (PMOS as magnitudes)."""
     vdd = n.vdd
-    return dict(hr_stage1=m.margin(vdd, n.i1 * n.rd1, n.i1 * s["R_Ls1"], n.vdsat1, MARGIN_V),
-                hr_stage2=m.margin(vdd, b["i_ld2"] * (n.rd2 + s["R_LD2"]), b["v_x"], b["m3_vdss"], MARGIN_V),
+    return dict(hr_m1=m.margin(vdd, n.i1 * n.rd1, n.i1 * s["R_Ls1"], n.vdsat1),
+                hr_m3=m.margin(vdd, b["i_ld2"] * (n.rd2 + s["R_LD2"]), b["v_x"], b["m3_vdss"]),
                 hr_m2=b["v_x"] - b["m2_vdss"],
                 hr_ib1=m.margin(vdd, b["v_ib1"], b["mp1_vdss"]), hr_ib2=m.margin(vdd, b["v_ib2"], b["mp2_vdss"]),
                 hr_ibc=m.margin(vdd, b["v_ibc"], b["mpc_vdss"]), hr_iref=m.margin(vdd, b["v_iref"], b["mref_vdss"]),
+                **{f"hr_{k}": b[f"{k}_vds"] - b[f"{k}_vdss"] for k in spice.HEADROOM_DEVICES},
                 v_d1=vdd - n.i1 * n.rd1, v_x=b["v_x"], v_out=b["v_out"])
 
 

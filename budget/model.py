@@ -161,3 +161,54 @@ def coupling(cc, c_g2):
 def margin(vdd, *drops):
     """What is left of the supply after the listed drops (V)."""
     return vdd - sum(drops)
+
+
+# --- 5. the 3 GHz spread: resistor sensitivity and the tally ----------------------------------------------
+
+def z_d1(f, rd1, gds1, c_d1):
+    """The D1 node: Z_D1 = RD1 || ro1 || 1/(jw C_D1), the impedance in Av1 = (gm1 + gmb1 + gds1) Z_D1."""
+    return 1 / (1 / rd1 + gds1 + 1j * w(f) * c_d1)
+
+
+def sensitivity(z_of_r, r, h=1e-3):
+    """S = d ln|Z| / d ln R by a central difference in the model's equations:
+    S = (ln|Z(R(1+h))| - ln|Z(R(1-h))|) / (ln(1+h) - ln(1-h)).
+    A gain gm |Z| with gm ~ 1/R (constant-gm bias, the same rppd) then follows R^(S - 1): S = 1 is a ratio."""
+    if not 0 < h < 0.1:
+        raise ValueError(f"relative step {h} outside (0, 0.1)")
+    up, dn = abs(z_of_r(r * (1 + h))), abs(z_of_r(r * (1 - h)))
+    return float((np.log(up) - np.log(dn)) / (np.log1p(h) - np.log1p(-h)))
+
+
+def spread_db(values):
+    """max - min of a set of figures in dB."""
+    v = [float(x) for x in values]
+    if not v or not all(np.isfinite(v)):
+        raise ValueError(f"no finite figures to spread: {values!r}")
+    return max(v) - min(v)
+
+
+def ratio_db(values):
+    """20 log10(highest / lowest) of a set of positive values (the rppd sheet over the corners)."""
+    v = [float(x) for x in values]
+    if not v or min(v) <= 0 or not all(np.isfinite(v)):
+        raise ValueError(f"not a set of positive values: {values!r}")
+    return float(db20(max(v) / min(v)))
+
+
+def passive_part(s1, s2, rsh, rsh_ref):
+    """What the rppd sheet does to a gain gm1 |Z_D1| gm2 |Z_out| with gm ~ 1/R: (S1 + S2 - 2) 20 log(Rsh/Rref) dB."""
+    return (s1 + s2 - 2) * float(db20(rsh / rsh_ref))
+
+
+def tally(s1, s2, passive_db, cascode_db, residue_db, sigma_db, k_sigma=4.0):
+    """The 3 GHz spread as a sum of ranges (dB): |1 - S1 + 1 - S2| x passive spread + cascode share's spread
+    + supply and temperature residue + k_sigma x mismatch sigma. Returns the terms and their 'total'.
+    (A resonant load can have S < 0 or S1 + S2 > 2: the range is the magnitude.)"""
+    t = {"passive": abs(2 - s1 - s2) * passive_db, "cascode": cascode_db, "residue": residue_db,
+         "mismatch": k_sigma * sigma_db}
+    for k, v in t.items():
+        if not np.isfinite(v) or v < 0:
+            raise ValueError(f"tally term {k} = {v}: not a finite range")
+    t["total"] = sum(t.values())
+    return t

@@ -2,7 +2,13 @@
 
 Every value the budget needs is parsed from the circuit as drawn; a missing cell, instance or
 parameter raises NetlistError, so the budget never runs on a stale size.
+
+A device of the budget (M1, M1R, M2, ...) is the parallel group of its instances: the instance name plus one
+letter, a contiguous run from a (XM1a..XM1f), each its own mismatch draw as drawn; or the bare name alone, one
+instance. Its members must share nodes, model, L, finger width and every other parameter; the group then stands
+for one equivalent device of the total W and fingers at the same L (Group.equivalent).
 """
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -12,7 +18,7 @@ from .errors import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
 IP = ROOT / "ip"
-CELLS = ("lna_ind", "lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna")
+CELLS = ("lna_ind", "lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap", "lna")
 SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
@@ -41,6 +47,89 @@ class Instance:
     def spice(self, name, nodes):
         """The same device on new nodes: its model and every parameter as drawn."""
         return " ".join([name, *nodes, self.model, *(f"{k}={v}" for k, v in self.params.items())])
+
+
+@dataclass
+class Group:
+    """A budget device as its parallel instances: members share nodes, model, l and finger width."""
+    name: str
+    members: list
+
+    @property
+    def nodes(self):
+        return self.members[0].nodes
+
+    @property
+    def model(self):
+        return self.members[0].model
+
+    @property
+    def params(self):
+        """The equivalent device's parameters (text): total w and ng, the members' l and the rest."""
+        return self.equivalent().params
+
+    def num(self, key):
+        return self.equivalent().num(key)
+
+    def names(self):
+        return [i.name for i in self.members]
+
+    def total(self, key, default=None):
+        """Sum over the members of m x key (m = 1 where not given)."""
+        out = 0.0
+        for i in self.members:
+            mult = si(i.params["m"]) if "m" in i.params else 1.0
+            if key not in i.params and default is None:
+                raise NetlistError(f"{i.name}: no {key}= on its line")
+            out += mult * (si(i.params[key]) if key in i.params else default)
+        return out
+
+    def equivalent(self):
+        """One instance of the group's total w and ng at its l, named after the group (no m)."""
+        p = {k: v for k, v in self.members[0].params.items() if k != "m"}
+        p["w"] = f"{self.total('w'):.6g}"
+        p["ng"] = f"{self.total('ng', 1.0):.6g}"
+        return Instance(self.name, self.nodes, self.model, p, f"{self.name}: equivalent of {'/'.join(self.names())}")
+
+    def spice(self, name, nodes):
+        return self.equivalent().spice(name, nodes)
+
+
+def group(body, name, where="netlist"):
+    """The parallel group NAME in a subckt's instances (lowercase keys): NAME alone, or NAMEa, NAMEb, ...
+    Raises NetlistError if it is missing, if both forms are there, if the letters skip, or if the members
+    differ in nodes, model, l, finger width (w/ng) or any other parameter."""
+    key = name.lower()
+    lettered = sorted((k for k in body if len(k) == len(key) + 1 and k.startswith(key) and k[-1].isalpha()),
+                      key=lambda k: k[-1])
+    if key in body and lettered:
+        raise NetlistError(f"{where}: both {name} and {name}{lettered[0][-1]}.. present: which is the device?")
+    if key in body:
+        return Group(body[key].name, [body[key]])
+    if not lettered:
+        raise NetlistError(f"{where}: no instance {name} (nor {name}a, {name}b, ...)")
+    letters = "".join(k[-1] for k in lettered)
+    if letters != "abcdefghijklmnopqrstuvwxyz"[:len(letters)]:
+        raise NetlistError(f"{where}: the instances of {name} are {name}[{letters}], not a run from a")
+    members = [body[k] for k in lettered]
+    first = members[0]
+    for i in members[1:]:
+        if [n.lower() for n in i.nodes] != [n.lower() for n in first.nodes]:
+            raise NetlistError(f"{where}: {i.name} is not in parallel with {first.name} "
+                               f"({' '.join(i.nodes)} against {' '.join(first.nodes)})")
+        if i.model.lower() != first.model.lower():
+            raise NetlistError(f"{where}: {i.name} is a {i.model}, {first.name} a {first.model}")
+        if not math.isclose(i.num("l"), first.num("l"), rel_tol=1e-9):
+            raise NetlistError(f"{where}: {i.name} has l={i.params['l']}, {first.name} l={first.params['l']}: "
+                               f"a group of unequal lengths is no one device")
+        fw = lambda d: d.num("w") / (si(d.params["ng"]) if "ng" in d.params else 1.0)
+        if not math.isclose(fw(i), fw(first), rel_tol=1e-9):
+            raise NetlistError(f"{where}: {i.name} has a finger of {fw(i) * 1e6:g} um, {first.name} "
+                               f"{fw(first) * 1e6:g} um")
+        rest = lambda d: {k: v.lower() for k, v in d.params.items() if k not in ("w", "ng", "m", "l")}
+        if rest(i) != rest(first):
+            raise NetlistError(f"{where}: {i.name} and {first.name} differ in {rest(i)} against {rest(first)}")
+    return Group(name, members)
 
 
 def logical_lines(text):
@@ -95,6 +184,12 @@ class Design:
             raise NetlistError(f"{cell}: no instance {name} in {self.ip / (cell + '.spice')}")
         return inst
 
+    def group(self, cell, name):
+        """The budget device NAME of CELL as its parallel group of instances (see group())."""
+        if cell not in self.cells:
+            raise NetlistError(f"no cell {cell} read")
+        return group(self.cells[cell], name, str(self.ip / (cell + ".spice")))
+
     def files(self):
         return [self.ip / f"{c}.spice" for c in CELLS]
 
@@ -107,30 +202,37 @@ class Design:
 
 
 def ratio(a, b):
-    """Current ratio of two like devices from their drawn size: (m W / L)_a / (m W / L)_b."""
-    size = lambda d: (si(d.params["m"]) if "m" in d.params else 1.0) * d.num("w") / d.num("l")
+    """Current ratio of two like devices (instances or groups) from their drawn size: (m W / L)_a / (m W / L)_b."""
+    size = lambda d: (d.total("w") if isinstance(d, Group) else
+                      (si(d.params["m"]) if "m" in d.params else 1.0) * d.num("w")) / d.num("l")
     return size(a) / size(b)
 
 
 def sizes(d):
-    """Everything the budget reads from the drawn circuit, as numbers (SI units)."""
+    """Everything the budget reads from the drawn circuit, as numbers (SI units). Transistors are read as
+    groups (Design.group), so a device drawn as several instances counts its total width."""
     k = d.ind_r_per_h()
-    m1, m1r, m2, m2r = d.dev("lna_cg", "XM1"), d.dev("lna_cg", "XM1R"), d.dev("lna_cs", "XM2"), d.dev("lna_cs", "XM2R")
-    mni, mno, mpd = d.dev("lna_mirror", "XMNI"), d.dev("lna_mirror", "XMNO"), d.dev("lna_mirror", "XMPD")
-    bp2, bp3 = d.dev("lna_bias", "XMP2"), d.dev("lna_bias", "XMP3")
+    g = d.group
+    m1, m1r, m2, m2r = g("lna_cg", "XM1"), g("lna_cg", "XM1R"), g("lna_cs", "XM2"), g("lna_cs", "XM2R")
+    m3, m3r = g("lna_cs", "XM3"), g("lna_cs", "XM3R")
+    mni, mno, mpd = g("lna_mirror", "XMNI"), g("lna_mirror", "XMNO"), g("lna_mirror", "XMPD")
+    bp2, bp3 = g("lna_bias", "XMP2"), g("lna_bias", "XMP3")
     front = ratio(mno, mni)
     s = {
-        "N1": ratio(m1, m1r), "N2": ratio(m2, m2r),
+        "N1": ratio(m1, m1r), "N2": ratio(m2, m2r), "N3": ratio(m3, m3r),
+        "K": ratio(g("lna_bias", "XMN2"), g("lna_bias", "XMN1")),       # the beta multiplier's ratio
         "iref_ratio": ratio(bp3, bp2),                                  # IREF / I(MP2 branch)
-        "ib1_ratio": front * ratio(d.dev("lna_mirror", "XMP1"), mpd),   # IB1 / IREF
-        "ib2_ratio": front * ratio(d.dev("lna_mirror", "XMP2"), mpd),
-        "ibc_ratio": front * ratio(d.dev("lna_mirror", "XMPC"), mpd),
+        "ib1_ratio": front * ratio(g("lna_mirror", "XMP1"), mpd),       # IB1 / IREF
+        "ib2_ratio": front * ratio(g("lna_mirror", "XMP2"), mpd),
+        "ibc_ratio": front * ratio(g("lna_mirror", "XMPC"), mpd),
         "Ls1": d.dev("lna", "XLs1").num("l"), "LD2": d.dev("lna", "XLD2").num("l"), "r_per_h": k,
         "Cw_rfin": si(d.dev("lna", "Cw_rfin").model), "Cw_d1": si(d.dev("lna", "Cw_d1").model),
         "Cw_out": si(d.dev("lna", "Cw_out").model), "Cw_pk": si(d.dev("lna", "Cw_pk").model),
+        "instances": {n: len(x.members) for n, x in (("M1", m1), ("M1R", m1r), ("M2", m2), ("M2R", m2r), ("M3", m3),
+                                                 ("M3R", m3r))},
     }
     s["R_Ls1"], s["R_LD2"] = k * s["Ls1"], k * s["LD2"]
-    for name in ("XM3", "XRD2", "XCC"):
+    for name in ("XRD2", "XCC"):
         d.dev("lna_cs", name)
     for name in ("XRD1", "XRR1"):
         d.dev("lna_cg", name)

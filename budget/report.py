@@ -1,5 +1,6 @@
 """Tables of the budget, one per topic, corners as columns; flags name each figure outside its bar."""
-from .corner import FREQS, GM1_TARGET, GM1_TOL
+from .corner import FREQS, GM1_TARGET, GM1_TOL, MARGIN_V, RIN_WINDOW
+from .spice import HEADROOM_DEVICES
 
 LABEL = 54
 COL = 11
@@ -37,6 +38,8 @@ def bias(res, s):
         (f"IB1 / IREF (drawn {s['ib1_ratio']:.2f})", "ib1_ratio", 1, 3),
         (f"IB2 / IREF (drawn {s['ib2_ratio']:.2f})", "ib2_ratio", 1, 3),
         (f"IBC / IREF (drawn {s['ibc_ratio']:.2f})", "ibc_ratio", 1, 3),
+        f"  drawn: K = {s['K']:g} (MN2 : MN1); instances a device: "
+        + ", ".join(f"{k} {v}" for k, v in s["instances"].items()),
         (f"I1 = N1 IB1 [mA] (N1 = {s['N1']:g})", "i1", 1e3, 3),
         ("I1 in circuit vs N1 IB1 [%]", "i1_track", 100, 1),
         ("I2 = M2 drain in circuit [mA]", "i2", 1e3, 3),
@@ -51,13 +54,17 @@ def bias(res, s):
 
 
 def match(res, lim):
-    flags = [f"gm1 at {n} = {r['gm1'] * 1e3:.2f} mS, outside {GM1_TARGET * 1e3:g} mS +-{GM1_TOL * 100:g} %"
-             for n, r in res.items() if r["gm1_flag"]]
+    lo, hi = RIN_WINDOW
+    flags = [f"Re Zin at low frequency at {n} = {r['re_zin_dc']:.1f} ohm, outside {lo:g} to {hi:g} ohm"
+             for n, r in res.items() if r["rin_flag"]]
     flags += [f"S11 at {n}, {lab} = {r['s11_db' + t]:.1f} dB, over {lim['s11_max']:g} dB"
               for n, r in res.items() for lab, t in tags() if r["s11_db" + t] > lim["s11_max"]]
-    rows = [("gm1 [mS] (target 20 +-10 %)", "gm1", 1e3), ("gmb1 [mS]", "gmb1", 1e3),
+    rows = ["  the match window is held on Re Zin, not on 1/gm1: M1's ro and gmb move the input resistance",
+            (f"Re Zin low f = (ro + RD1)/(1 + gm' ro), {lo:g}-{hi:g} [ohm]", "re_zin_dc", 1, 1),
+            (f"gm1 [mS] (information: the plan's {GM1_TARGET * 1e3:g} +-{GM1_TOL * 100:g} %)", "gm1", 1e3),
+            ("gm1 in the plan's window (information)", lambda r: "no" if r["gm1_flag"] else "yes"),
+            ("gmb1 [mS]", "gmb1", 1e3),
             ("gds1 [mS]", "gds1", 1e3), ("1/gm1 [ohm]", "inv_gm1", 1, 1), ("1/(gm1 + gmb1) [ohm]", "inv_gm1_", 1, 1),
-            ("Re Zin low f = (ro + RD1)/(1 + gm' ro) [ohm]", "re_zin_dc", 1, 1),
             ("Rout CG = ro + Rs (1 + gm' ro) [ohm]", "rout_cg", 1, 0),
             ("Cgs1 [fF]", "cgs1", 1e15, 1), ("C_S = Cgs1 + Csb1 + wiring [fF]", "c_s", 1e15, 1),
             ("VGS(M1) - VGS(M1R) = IB1 RR1 - I1 R(Ls1) [mV]", "dvgs", 1e3, 1),
@@ -100,22 +107,29 @@ def gain(res, lim, spread):
         rows += [f"  at {lab}", ("Av1 = (gm1 + gmb1 + gds1) Z_D1, G1 grounded [dB]", "av1g_db" + t),
                  ("CB1: G1 not a perfect ground [dB]", "cb1_db" + t), ("Av1 [dB]", "av1_db" + t),
                  ("cascode share beta3 [dB]", "beta3_db" + t), ("Av2 = gm2 beta3 Z_out [dB]", "av2_db" + t),
-                 (f"gain {lab} [dB]", "gain_db" + t)]
+                 (f"gain {lab} [dB]", "gain_db" + t),
+                 ("|Z_D1| = |RD1 || ro1 || C_D1| [ohm]", "zd1_abs" + t, 1, 1),
+                 ("S1 = d ln|Z_D1| / d ln RD1", "s1" + t, 1, 3),
+                 ("|Z_out| = |(RD2 + LD2 || Cpk) || 2k || C_out| [ohm]", "zout_abs" + t, 1, 1),
+                 ("S2 = d ln|Z_out| / d ln RD2", "s2" + t, 1, 3)]
     rows.append(f"  3 GHz gain spread, max - min over these corners: {spread:.2f} dB (bar {lim['spread_max']:g} dB)")
     return table("3. Gain (RFIN pin to OUT)", res, rows, flags)
 
 
-HEADROOM = [("stage 1: VDD-I1(RD1+R_Ls1)-Vdsat1-0.1 V", "hr_stage1"),
-            ("stage 2: VDD-I(LD2)(RD2+R_LD2)-Vds2-Vdsat3-0.1 V", "hr_stage2"),
+HEADROOM = [("M1: VDD - I1(RD1 + R_Ls1) - Vdsat1", "hr_m1"),
+            ("M3: VDD - I(LD2)(RD2 + R_LD2) - V(x) - Vdsat3", "hr_m3"),
             ("M2: V(x) - Vdsat2", "hr_m2"),
             ("IB1 source: VDD - V(ib1) - Vdsat(PMOS)", "hr_ib1"), ("IB2 source: VDD - V(ib2) - Vdsat(PMOS)", "hr_ib2"),
             ("IBC source: VDD - V(ibc) - Vdsat(PMOS)", "hr_ibc"), ("IREF source: VDD - V(iref) - Vdsat(PMOS)", "hr_iref")]
+HEADROOM += [(f"{what}: VDS - Vdsat in circuit", f"hr_{k}") for k, (_, _, _, what) in HEADROOM_DEVICES.items()]
 
 
 def headroom(res):
-    flags = [f"{lab.split(':')[0]} at {n}: {r[k] * 1e3:.0f} mV" for lab, k in HEADROOM
-             for n, r in res.items() if r[k] < 0]
-    rows = [("VDD [V]", "vdd")] + [(f"{lab} [mV]", k, 1e3, 0) for lab, k in HEADROOM]
+    bar = MARGIN_V * 1e3
+    flags = [f"{lab.split(':')[0]} at {n}: {r[k] * 1e3:.0f} mV over Vdsat, under {bar:.0f} mV"
+             for lab, k in HEADROOM for n, r in res.items() if r[k] < MARGIN_V]
+    rows = [("VDD [V]", "vdd"), f"  each device's VDS over its Vdsat; bar +{bar:.0f} mV for every row"]
+    rows += [(f"{lab} [mV]", k, 1e3, 0) for lab, k in HEADROOM]
     return table("4. Headroom at each corner's supply", res, rows, flags)
 
 
@@ -128,9 +142,44 @@ def friis(res):
     return table("5. Friis split", res, rows, [])
 
 
-def render(res, s, lim, spread):
+def spread_tally(res, tl, source):
+    """Table 6: the 3 GHz gain at both supply ends, S1, S2 and the tally per corner, against its bar."""
+    per = tl["per_corner"]
+    lo, hi = next(iter(per.values()))["vdd_lo"], next(iter(per.values()))["vdd_hi"]
+    bar = tl["bar_db"]
+    flags = [f"3 GHz tally at {n} = {p['t_total']:.2f} dB, over {bar:g} dB" for n, p in per.items() if p["over"]]
+    flags += [f"3 GHz tally incomplete: {why}" for why in tl["missing"]]
+    rows = [("S1 at 3 GHz (D1 node)", "s1", 1, 3), ("S2 at 3 GHz (CS load)", "s2", 1, 3),
+            (f"gain 3 GHz at {lo:g} V [dB]", "g_lo"), (f"gain 3 GHz at {hi:g} V [dB]", "g_hi"),
+            (f"gain 3 GHz, {hi:g} V less {lo:g} V [dB]", "g_supply"),
+            ("  of which cascode share beta3 [dB]", "beta3_supply"),
+            f"  tally = |1 - S1 + 1 - S2| x passive + cascode + supply + temperature + {tl['k_sigma']:g} sigma [dB]",
+            ("|1 - S1 + 1 - S2| x passive spread", "t_passive"),
+            ("cascode share's spread", "t_cascode"),
+            ("supply: |d(gain - beta3)| over the supply range", "t_supply"),
+            ("temperature: |d(gain - beta3 - sheet part)|, pair", "t_temperature"),
+            (f"mismatch, {tl['k_sigma']:g} x {tl['sigma_db']:.2f} dB", "t_mismatch"),
+            (f"tally [dB] (bar {bar:g} dB)", "t_total")]
+    temp = "; ".join(f"{a} against {b}: {d:.2f} dB" for a, b, d in tl["temp_pairs"]) or "none among these corners"
+    head = [f"  passive spread: rppd sheet {tl['rsh_lo']:.1f} to {tl['rsh_hi']:.1f} ohm over these corners = "
+            f"{tl['passive_db']:.2f} dB",
+            f"  cascode share beta3's spread over the corners and both supply ends: {tl['cascode_db']:.2f} dB "
+            f"(locked corners alone {tl['cascode_locked_db']:.2f} dB)",
+            f"  temperature pairs (process, supply and passives equal): {temp}",
+            f"  mismatch sigma {tl['sigma_db']:.2f} dB ({source})"]
+    head += [f"  passive pair {a} against {b}: gain {dg:+.2f} dB, of which the passive term's "
+             f"(S1 + S2 - 2) 20 log(Rsh) predicts {dp:+.2f} dB" for a, b, dg, dp in tl["passive_pairs"]]
+    head += [f"  the model's own 3 GHz spread: {tl['model_spread_locked_db']:.2f} dB over the locked corners, "
+             f"{tl['model_spread_db']:.2f} dB with both supply ends (no mismatch); tally, worst corner "
+             f"{tl['worst_db']:.2f} dB"]
+    body = table(f"6. 3 GHz gain spread tally (bar {bar:g} dB, mismatch included)", per, rows, flags)
+    first, rest = body.split("\n", 3)[:3], body.split("\n", 3)[3]
+    return "\n".join(first + head + [rest])
+
+
+def render(res, s, lim, spread, tl, source):
     return "\n".join([bias(res, s), match(res, lim), noise(res, lim), gain(res, lim, spread),
-                      headroom(res), friis(res)])
+                      headroom(res), friis(res), spread_tally(res, tl, source)])
 
 
 def flags(text):

@@ -2,7 +2,7 @@
 
 bias deck:    the whole lna at .op with the stated load: IREF, IB1, IB2, IBC, I1, I(LD2), node voltages and
               the in-circuit M3 and PMOS current sources; and the kit's rppd and cmim at the drawn sizes.
-device deck:  M1 alone at I1 = N1 IB1 (source at I1 R(Ls1), drain at VDD - I1 RD1) and M2 alone at I2, the
+device deck:  M1 alone (one device of M1's total width and fingers, its L) at I1 = N1 IB1 (source at I1 R(Ls1), drain at VDD - I1 RD1) and M2 alone at I2, the
               circuit's M2 drain current, with its drain at the circuit's V(x) (the replica M2R does not sit
               at M2's VDS, so N2 IB2 is only printed beside it); each gate is servoed to its current, and a
               copy of each device at VDS = 0 on the same gate gives gd0.
@@ -20,6 +20,20 @@ from .errors import NetlistError, SimulationError
 NMOS = ("ids", "vgs", "vds", "vsb", "vdss", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol",
         "cdb", "cjd", "csb", "cjs", "sid")
 PMOS = ("ids", "vds", "vdss")
+# Of a parallel group, these add (currents, conductances, capacitances, noise); the rest (voltages) are one
+# member's, the same for all at .op (no mismatch is drawn in these decks).
+SUMMED = {"ids", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cdb", "cjd", "csb", "cjs", "sid"}
+# Devices whose in-circuit VDS - Vdsat the headroom table prints beside the stages and sources:
+# key: (cell, device (group), kind, what it is)
+HEADROOM_DEVICES = {
+    "m2r": ("lna_cs", "XM2R", "nmos", "M2R, CS replica"),
+    "m3r": ("lna_cs", "XM3R", "nmos", "M3R, replica cascode"),
+    "mno": ("lna_mirror", "XMNO", "nmos", "MNO, mirror NMOS copy"),
+    "mpd": ("lna_mirror", "XMPD", "pmos", "MPD, mirror PMOS input"),
+    "mn2": ("lna_bias", "XMN2", "nmos", "MN2, bias Kx device"),
+    "bp1": ("lna_bias", "XMP1", "pmos", "MP1, bias PMOS (NB side)"),
+    "bp2": ("lna_bias", "XMP2", "pmos", "MP2, bias PMOS (ND side)"),
+}
 R_TEST = 0.1          # volts across each stand-alone rppd
 L_SHEET = (10e-6, 20e-6)   # two lengths at 4 um for the sheet resistance (per drawn square)
 F_CAP = 1e9           # the one ac point that sizes CC and CB1
@@ -53,8 +67,13 @@ def header(title, c):
 
 
 def probes(prefix, path, params):
-    """'let' lines naming each operating-point probe of one device: prefix_param."""
-    return [f"let {prefix}_{p} = @{path}[{p}]" for p in params]
+    """'let' lines naming each operating-point probe of one device: prefix_param. path may be a list, the
+    paths of a parallel group's members: then SUMMED parameters are the members' sum, the others the first's."""
+    paths = [path] if isinstance(path, str) else list(path)
+    if not paths:
+        raise NetlistError(f"{prefix}: a group with no members")
+    return [f"let {prefix}_{p} = " + (" + ".join(f"@{q}[{p}]" for q in paths) if p in SUMMED else f"@{paths[0]}[{p}]")
+            for p in params]
 
 
 def control(lets, extra=""):
@@ -70,10 +89,12 @@ def num(x):
 def bias_deck(d, c):
     """The whole lna at .op, and the stand-alone passives of the corner."""
     top = {inst.model: inst.name.lower() for inst in d.cells["lna"].values()}
-    for cell in ("lna_bias", "lna_mirror", "lna_cg", "lna_cs"):
+    for cell in ("lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap"):
         if cell not in top:
             raise NetlistError(f"lna has no instance of {cell}")
-    x = lambda cell, dev, kind="nmos": f"n.xdut.{top[cell]}.{dev.lower()}.nsg13_lv_{kind}"
+    # the in-circuit paths of a budget device: one for each member of its parallel group
+    x = lambda cell, dev, kind="nmos": [f"n.xdut.{top[cell]}.{n.lower()}.nsg13_lv_{kind}"
+                                        for n in d.group(cell, dev).names()]
     rd1, rd2, rr1 = d.dev("lna_cg", "XRD1"), d.dev("lna_cs", "XRD2"), d.dev("lna_cg", "XRR1")
     cc, cb1 = d.dev("lna_cs", "XCC"), d.dev("lna_cg", "XCB1")
     ls1, ld2 = d.dev("lna", "XLs1").name.lower(), d.dev("lna", "XLD2").name.lower()
@@ -101,10 +122,10 @@ def bias_deck(d, c):
     lets += probes("m2", x("lna_cs", "XM2"), ("ids", "vds", "vdss"))
     lets += probes("m3", x("lna_cs", "XM3"), NMOS)
     for dev, name in (("XMP1", "mp1"), ("XMP2", "mp2"), ("XMPC", "mpc")):
-        d.dev("lna_mirror", dev)
         lets += probes(name, x("lna_mirror", dev, "pmos"), PMOS)
-    d.dev("lna_bias", "XMP3")
     lets += probes("mref", x("lna_bias", "XMP3", "pmos"), PMOS)
+    for key, (cell, dev, kind, _) in HEADROOM_DEVICES.items():
+        lets += probes(key, x(cell, dev, kind), ("vds", "vdss"))
     caps = [f"let c_{n} = -imag(i(vt_{n}))/(2*pi*{F_CAP:g})\nprint c_{n}" for n in ("cc", "cb1")]
     ac = "\n".join([f"ac lin 1 {F_CAP:g} {F_CAP:g}", *caps])
     return "\n".join(lines) + control(lets, ac), [line.split()[1] for line in lets] + ["c_cc", "c_cb1"]
@@ -113,7 +134,7 @@ def bias_deck(d, c):
 def device_deck(d, c, i1, vs1, vd1, i2, vd2):
     """M1 and M2 alone, each at a forced drain current: Iset into the gate and F drawing Id out of it,
     so KCL at the gate holds Id = Iset; a copy at VDS = 0 on the same gate gives gd0."""
-    m1, m2 = d.dev("lna_cg", "XM1"), d.dev("lna_cs", "XM2")
+    m1, m2 = d.group("lna_cg", "XM1"), d.group("lna_cs", "XM2")   # each as one equivalent device
     lines = [header("M1 and M2 alone at their budget currents", c),
              "* M1: source at I1 R(Ls1), drain at VDD - I1 RD1, Id = I1",
              f"Vs1 s1 0 {num(vs1)}", f"Vd1 d1 0 {num(vd1)}", "Vm1 d1 d1m 0",
@@ -129,18 +150,17 @@ def device_deck(d, c, i1, vs1, vd1, i2, vd2):
     return "\n".join(lines) + control(lets), [line.split()[1] for line in lets]
 
 
-def run(deck, names, timeout=60):
-    """Run one deck in its own temporary folder; return {name: value} for every name, or raise."""
+def run(deck, names):
+    """Run one deck in its own temporary folder; return {name: value} for every name, or raise.
+    No wall-clock limit: each .op is bounded by ngspice's own iteration counts (itl1, gmin and source
+    stepping), so a run ends the same way on a loaded machine as on an idle one."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise SimulationError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory(prefix="budget_") as tmp:
         Path(tmp, ".spiceinit").write_text(spiceinit())
         Path(tmp, "deck.sp").write_text(deck)
-        try:
-            p = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"ngspice ran over {timeout} s: {deck.splitlines()[0]}") from None
+        p = subprocess.run([exe, "-b", "deck.sp"], cwd=tmp, capture_output=True, text=True)
     vals, wanted = {}, set(names)
     for line in p.stdout.splitlines():
         m = _LINE.match(line)

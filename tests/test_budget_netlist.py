@@ -30,9 +30,14 @@ def test_si_numbers():
 
 
 def test_missing_xm1_raises(tmp_path):
+    """Every instance of the M1 group taken out (XM1a..XM1f; the replica XM1R.. stays): sizes must fail on XM1."""
     d = ip_copy(tmp_path)
     p = d / "lna_cg.spice"
-    p.write_text("\n".join(l for l in p.read_text().splitlines() if not l.upper().startswith("XM1 ")))
+    lines = p.read_text().splitlines()
+    kept = [l for l in lines if not (l.upper().startswith("XM1") and l.split()[0][3:4].islower()
+                                     and not l.upper().startswith("XM1R"))]
+    assert len(lines) - len(kept) == 6
+    p.write_text("\n".join(kept) + "\n")
     with pytest.raises(NetlistError, match="XM1"):
         netlist.sizes(netlist.Design(d))
 
@@ -45,9 +50,10 @@ def test_cli_exits_nonzero_on_a_parse_failure(tmp_path, capsys):
 
 
 def test_sizes_follow_the_netlist(tmp_path):
-    m1 = netlist.Design(netlist.IP).dev("lna_cg", "XM1")
-    half = f"w={netlist.si(m1.params['w']) / 2 * 1e6:g}u"
-    d = ip_copy(tmp_path, ("lna_cg", f"w={m1.params['w']}", half))
+    """Halving every M1 instance's width (fingers kept) halves N1."""
+    m1 = netlist.Design(netlist.IP).group("lna_cg", "XM1").members[0]
+    half = f"w={netlist.si(m1.params['w']) / 2 * 1e6:g}u l={m1.params['l']} ng={m1.params['ng']}"
+    d = ip_copy(tmp_path, ("lna_cg", f"w={m1.params['w']} l={m1.params['l']} ng={m1.params['ng']}", half))
     s = netlist.sizes(netlist.Design(d))
     assert s["N1"] == pytest.approx(netlist.sizes(netlist.Design(netlist.IP))["N1"] / 2)
 
