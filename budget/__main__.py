@@ -14,8 +14,8 @@ from .errors import BudgetError
 WORKERS = 2   # ngspice processes at once, one thread each
 # The gain's mismatch sigma at 3 GHz, when not given: the last measured value and where it came from.
 SIGMA_DB = 0.30
-SIGMA_SOURCE = ("last measured at tt on the second build, `signoff sim signoff/lna.toml ac --corner tt "
-                "--samples 10` (10 fixed-seed samples); not rerun by the budget")
+SIGMA_SOURCE = ("the last measured, at tt on the second build by `signoff sim signoff/lna.toml ac --corner tt "
+                "--samples 10`; not rerun here")
 
 
 def run(corner_names=None, ip=netlist.IP):
@@ -90,7 +90,7 @@ def main(argv=None):
                     help=f"the 3 GHz gain's mismatch sigma for the tally (default {SIGMA_DB:.2f} dB, {SIGMA_SOURCE})")
     a = ap.parse_args(argv)
     if a.mismatch_sigma_db is None:
-        sigma, source = SIGMA_DB, f"default: {SIGMA_SOURCE}"
+        sigma, source = SIGMA_DB, f"the default: {SIGMA_SOURCE}"
     else:
         sigma, source = a.mismatch_sigma_db, "given on the command line (--mismatch-sigma-db)"
     try:

@@ -1,7 +1,9 @@
 """The budget of one corner: its two ngspice runs, then every figure from the equations of model.py.
 
 Conventions: gm' = gm + gmb; device capacitances are the PSP103 intrinsic ones plus overlaps
-(Cgs = cgs + cgsol, Cgd = cgd + cgdol) and junctions (Cdb = cjd + cdb, Csb = cjs + csb).
+(Cgs = cgs + cgsol, Cgd = cgd + cgdol) and junctions (Cdb = cjd + cdb, Csb = cjs + csb). M1 and M2 come from
+one equivalent device each (total width and fingers), except their junctions, which are the sum over the drawn
+instances in the whole lna: six instances carry ten more outer diffusions than one device of the same fingers.
 Channel noise is the model's own: sid = 4kT gamma gd0 at the corner temperature, with gd0 the gds of the
 same device at VDS = 0 and the same VGS; gamma = sid / (4kT gd0) and alpha = gm / gd0 are printed.
 """
@@ -40,15 +42,22 @@ def caps(p, pre):
             p[f"{pre}_cjd"] + p[f"{pre}_cdb"], p[f"{pre}_cjs"] + p[f"{pre}_csb"])
 
 
+def junctions(p, pre):
+    """Cdb, Csb of one probed device or group: junction plus the model's intrinsic bulk share."""
+    return p[f"{pre}_cjd"] + p[f"{pre}_cdb"], p[f"{pre}_cjs"] + p[f"{pre}_csb"]
+
+
 def small_signal(s, c, b, t):
     """The circuit's small-signal values at this corner, by name (SI units)."""
     n = SimpleNamespace(T=c["temp"] + 273.15, vdd=c["vdd"], rd1=b["r_rd1"], rd2=b["r_rd2"], rr1=b["r_rr1"],
                         cc=b["c_cc"], cb1=b["c_cb1"], i1=s["N1"] * b["mp1_ids"])
     n.gm1, n.gmb1, n.gds1, n.gd0_1, n.sid1 = t["m1_gm"], t["m1_gmb"], t["m1_gds"], t["m1z_gds"], t["m1_sid"]
     n.gm1_, n.vdsat1 = n.gm1 + n.gmb1, t["m1_vdss"]
-    n.cgs1, n.cgd1, n.cdb1, n.csb1 = caps(t, "m1")
+    n.cgs1, n.cgd1, n.cdb1_eq, n.csb1_eq = caps(t, "m1")
+    n.cdb1, n.csb1 = junctions(b, "m1j")                      # as drawn: the group's sum in circuit
     n.gm2, n.gds2, n.gd0_2, n.sid2 = t["m2_gm"], t["m2_gds"], t["m2z_gds"], t["m2_sid"]
-    n.cgs2, n.cgd2, n.cdb2, _ = caps(t, "m2")
+    n.cgs2, n.cgd2, n.cdb2_eq, _ = caps(t, "m2")
+    n.cdb2, _ = junctions(b, "m2j")
     n.gm3_, n.gds3, n.sid3 = b["m3_gm"] + b["m3_gmb"], b["m3_gds"], b["m3_sid"]
     n.cgs3, n.cgd3, n.cdb3, n.csb3 = caps(b, "m3")
     n.r_out = 1 / (1 / (n.rd2 + s["R_LD2"]) + 1 / R_LOAD)     # OUT at low frequency: (RD2 + R_LD2) || R_load
@@ -76,7 +85,8 @@ def device_figures(n):
     return dict(gm1=n.gm1, gmb1=n.gmb1, gds1=n.gds1, gd0_1=n.gd0_1, ro1=1 / n.gds1, vdsat1=n.vdsat1,
                 gamma1=n.sid1 / m.thermal(n.T, n.gd0_1), alpha1=n.gm1 / n.gd0_1, ga1=n.sid1 / m.thermal(n.T, n.gm1),
                 gm2=n.gm2, gds2=n.gds2, gamma2=n.sid2 / m.thermal(n.T, n.gd0_2), alpha2=n.gm2 / n.gd0_2,
-                cgs1=n.cgs1, cgd1=n.cgd1, cdb1=n.cdb1, csb1=n.csb1, c_s=n.c_s + n.cgs1, cgs2=n.cgs2, cgd2=n.cgd2,
+                cgs1=n.cgs1, cgd1=n.cgd1, cdb1=n.cdb1, csb1=n.csb1, cdb1_eq=n.cdb1_eq, csb1_eq=n.csb1_eq,
+                cdb2=n.cdb2, cdb2_eq=n.cdb2_eq, c_s=n.c_s + n.cgs1, cgs2=n.cgs2, cgd2=n.cgd2,
                 a2=n.a2, c_g2=n.c_g2, c_d1=n.c_d + n.cgd1, c_x=n.c_x, c_out=n.c_out,
                 f_m1_text=m.f_m1_textbook(n.T, n.sid1, n.gm1_), f_rd1_text=m.f_rd1_textbook(n.T, n.rd1, n.gm1_))
 

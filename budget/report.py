@@ -2,7 +2,7 @@
 from .corner import FREQS, GM1_TARGET, GM1_TOL, MARGIN_V, RIN_WINDOW
 from .spice import HEADROOM_DEVICES
 
-LABEL = 54
+LABEL = 64
 COL = 11
 
 
@@ -60,13 +60,16 @@ def match(res, lim):
     flags += [f"S11 at {n}, {lab} = {r['s11_db' + t]:.1f} dB, over {lim['s11_max']:g} dB"
               for n, r in res.items() for lab, t in tags() if r["s11_db" + t] > lim["s11_max"]]
     rows = ["  the match window is held on Re Zin, not on 1/gm1: M1's ro and gmb move the input resistance",
-            (f"Re Zin low f = (ro + RD1)/(1 + gm' ro), {lo:g}-{hi:g} [ohm]", "re_zin_dc", 1, 1),
-            (f"gm1 [mS] (information: the plan's {GM1_TARGET * 1e3:g} +-{GM1_TOL * 100:g} %)", "gm1", 1e3),
+            (f"Re Zin low f = (ro+RD1)/(1+gm' ro): sets the match, {lo:g}-{hi:g} [ohm]", "re_zin_dc", 1, 1),
+            (f"gm1 [mS] (information: the plan's {GM1_TARGET * 1e3:g} +-{GM1_TOL * 100:g} %, ro left out)", "gm1", 1e3),
             ("gm1 in the plan's window (information)", lambda r: "no" if r["gm1_flag"] else "yes"),
             ("gmb1 [mS]", "gmb1", 1e3),
             ("gds1 [mS]", "gds1", 1e3), ("1/gm1 [ohm]", "inv_gm1", 1, 1), ("1/(gm1 + gmb1) [ohm]", "inv_gm1_", 1, 1),
             ("Rout CG = ro + Rs (1 + gm' ro) [ohm]", "rout_cg", 1, 0),
-            ("Cgs1 [fF]", "cgs1", 1e15, 1), ("C_S = Cgs1 + Csb1 + wiring [fF]", "c_s", 1e15, 1),
+            ("Cgs1 [fF]", "cgs1", 1e15, 1),
+            ("Csb1, the six instances in circuit [fF]", "csb1", 1e15, 1),
+            ("Csb1 of one equivalent device (information) [fF]", "csb1_eq", 1e15, 1),
+            ("C_S = Cgs1 + Csb1 + wiring [fF]", "c_s", 1e15, 1),
             ("VGS(M1) - VGS(M1R) = IB1 RR1 - I1 R(Ls1) [mV]", "dvgs", 1e3, 1),
             ("the same in circuit (its own I1) [mV]", "dvgs_circuit", 1e3, 1)]
     for lab, t in tags():
@@ -101,6 +104,8 @@ def gain(res, lim, spread):
         flags.append(f"3 GHz gain spread over the corners = {spread:.2f} dB, over {lim['spread_max']:g} dB")
     rows = [("C_D1 = Cdb1 + Cgd1 + wire + (CC series C_G2) [fF]", "c_d1", 1e15, 1),
             ("C_G2 = Cgs2 + Cgb2 + (1 + A) Cgd2 [fF]", "c_g2", 1e15, 1), ("A = gm2 / (Y_in3 + gds2)", "a2", 1, 2),
+            ("Cdb1 in circuit / of one equivalent device [fF]", lambda r: f"{r['cdb1'] * 1e15:.1f}/{r['cdb1_eq'] * 1e15:.1f}"),
+            ("Cdb2 in circuit / of one equivalent device [fF]", lambda r: f"{r['cdb2'] * 1e15:.1f}/{r['cdb2_eq'] * 1e15:.1f}"),
             ("C_x (cascode node) [fF]", "c_x", 1e15, 1), ("C_out = 200 fF + Cdb3 + Cgd3 + wiring [fF]", "c_out", 1e15, 1),
             ("gm2 [mS]", "gm2", 1e3), ("CC / (CC + C_G2) [dB]", "kcc_db")]
     for lab, t in tags():
@@ -116,12 +121,12 @@ def gain(res, lim, spread):
     return table("3. Gain (RFIN pin to OUT)", res, rows, flags)
 
 
-HEADROOM = [("M1: VDD - I1(RD1 + R_Ls1) - Vdsat1", "hr_m1"),
+HEADROOM = [("M1 at I1 = N1 IB1: VDD - I1(RD1 + R_Ls1) - Vdsat1", "hr_m1"),
             ("M3: VDD - I(LD2)(RD2 + R_LD2) - V(x) - Vdsat3", "hr_m3"),
             ("M2: V(x) - Vdsat2", "hr_m2"),
             ("IB1 source: VDD - V(ib1) - Vdsat(PMOS)", "hr_ib1"), ("IB2 source: VDD - V(ib2) - Vdsat(PMOS)", "hr_ib2"),
             ("IBC source: VDD - V(ibc) - Vdsat(PMOS)", "hr_ibc"), ("IREF source: VDD - V(iref) - Vdsat(PMOS)", "hr_iref")]
-HEADROOM += [(f"{what}: VDS - Vdsat in circuit", f"hr_{k}") for k, (_, _, _, what) in HEADROOM_DEVICES.items()]
+HEADROOM += [(f"{what}, in circuit: VDS - Vdsat", f"hr_{k}") for k, (_, _, _, what) in HEADROOM_DEVICES.items()]
 
 
 def headroom(res):
@@ -166,12 +171,12 @@ def spread_tally(res, tl, source):
             f"  cascode share beta3's spread over the corners and both supply ends: {tl['cascode_db']:.2f} dB "
             f"(locked corners alone {tl['cascode_locked_db']:.2f} dB)",
             f"  temperature pairs (process, supply and passives equal): {temp}",
-            f"  mismatch sigma {tl['sigma_db']:.2f} dB ({source})"]
-    head += [f"  passive pair {a} against {b}: gain {dg:+.2f} dB, of which the passive term's "
-             f"(S1 + S2 - 2) 20 log(Rsh) predicts {dp:+.2f} dB" for a, b, dg, dp in tl["passive_pairs"]]
+            f"  mismatch sigma {tl['sigma_db']:.2f} dB,", f"    {source}"]
+    head += [f"  passive pair (only the passive corner differs), {a} less {b}: gain {dg:+.2f} dB, where "
+             f"(S1 + S2 - 2) 20 log(Rsh) alone gives {dp:+.2f} dB" for a, b, dg, dp in tl["passive_pairs"]]
     head += [f"  the model's own 3 GHz spread: {tl['model_spread_locked_db']:.2f} dB over the locked corners, "
-             f"{tl['model_spread_db']:.2f} dB with both supply ends (no mismatch); tally, worst corner "
-             f"{tl['worst_db']:.2f} dB"]
+             f"{tl['model_spread_db']:.2f} dB with both supply ends (no mismatch)",
+             f"  tally at its worst corner: {tl['worst_db']:.2f} dB against {bar:g} dB"]
     body = table(f"6. 3 GHz gain spread tally (bar {bar:g} dB, mismatch included)", per, rows, flags)
     first, rest = body.split("\n", 3)[:3], body.split("\n", 3)[3]
     return "\n".join(first + head + [rest])

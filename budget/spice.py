@@ -20,19 +20,21 @@ from .errors import NetlistError, SimulationError
 NMOS = ("ids", "vgs", "vds", "vsb", "vdss", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol",
         "cdb", "cjd", "csb", "cjs", "sid")
 PMOS = ("ids", "vds", "vdss")
+JUNCTIONS = ("cjd", "cdb", "cjs", "csb")
 # Of a parallel group, these add (currents, conductances, capacitances, noise); the rest (voltages) are one
 # member's, the same for all at .op (no mismatch is drawn in these decks).
 SUMMED = {"ids", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cdb", "cjd", "csb", "cjs", "sid"}
 # Devices whose in-circuit VDS - Vdsat the headroom table prints beside the stages and sources:
 # key: (cell, device (group), kind, what it is)
 HEADROOM_DEVICES = {
+    "m1c": ("lna_cg", "XM1", "nmos", "M1"),
     "m2r": ("lna_cs", "XM2R", "nmos", "M2R, CS replica"),
     "m3r": ("lna_cs", "XM3R", "nmos", "M3R, replica cascode"),
     "mno": ("lna_mirror", "XMNO", "nmos", "MNO, mirror NMOS copy"),
     "mpd": ("lna_mirror", "XMPD", "pmos", "MPD, mirror PMOS input"),
     "mn2": ("lna_bias", "XMN2", "nmos", "MN2, bias Kx device"),
-    "bp1": ("lna_bias", "XMP1", "pmos", "MP1, bias PMOS (NB side)"),
-    "bp2": ("lna_bias", "XMP2", "pmos", "MP2, bias PMOS (ND side)"),
+    "bp1": ("lna_bias", "XMP1", "pmos", "MP1, bias PMOS at NB"),
+    "bp2": ("lna_bias", "XMP2", "pmos", "MP2, bias PMOS at ND"),
 }
 R_TEST = 0.1          # volts across each stand-alone rppd
 L_SHEET = (10e-6, 20e-6)   # two lengths at 4 um for the sheet resistance (per drawn square)
@@ -118,6 +120,9 @@ def bias_deck(d, c):
     lets += [f"let i_ls1 = i(l.xdut.{ls1}.lser)", f"let i_ld2 = i(l.xdut.{ld2}.lser)"]
     lets += [f"let r_{n} = {R_TEST}/(-i(vt_{n}))" for n in ("rd1", "rd2", "rr1", "sa", "sb")]
     lets += probes("m1", x("lna_cg", "XM1"), ("ids", "vgs"))
+    # junctions of M1 and M2 as drawn (six instances: twelve outer diffusions, against two in one device of
+    # 24 or 30 fingers), summed over each group; the stand-alone runs give everything else
+    lets += probes("m1j", x("lna_cg", "XM1"), JUNCTIONS) + probes("m2j", x("lna_cs", "XM2"), JUNCTIONS)
     lets += probes("m1r", x("lna_cg", "XM1R"), ("vgs",))
     lets += probes("m2", x("lna_cs", "XM2"), ("ids", "vds", "vdss"))
     lets += probes("m3", x("lna_cs", "XM3"), NMOS)

@@ -23,7 +23,7 @@ def test_whole_budget_at_tt(tmp_path):
     assert p.returncode == 0, p.stderr
     for title in ("0. Bias", "1. Match", "2. Noise", "3. Gain", "4. Headroom", "5. Friis", "6. 3 GHz gain spread"):
         assert title in p.stdout
-    assert "mismatch sigma 0.30 dB (default: last measured" in p.stdout
+    assert "mismatch sigma 0.30 dB," in p.stdout and "the default: the last measured" in p.stdout
     j = json.loads(out.read_text())
     r = j["corners"]["tt"]
     assert set(j["supply_ends"]["tt"]) == {"1.08", "1.32"}
