@@ -179,3 +179,16 @@ def test_each_headroom_row_is_held_to_its_bar(margin, flagged):
         assert len(lines) == 1 and "M2 at y" in lines[0]
     else:
         assert lines == []
+
+
+@pytest.mark.parametrize("s_a, s_c", [(0.2, 0.8), (0.8, 0.2)])
+def test_worst_corner_is_the_highest_tally_in_either_order(s_a, s_c):
+    res, ends, rows = case()
+    for n, s1 in (("a", s_a), ("c", s_c)):
+        for r in [res[n], *ends[n].values()]:
+            r["s1_3g"] = s1
+    tl = tally.figures(res, ends, rows, 0.2)
+    totals = {n: p["t_total"] for n, p in tl["per_corner"].items()}
+    assert totals["a"] != pytest.approx(totals["c"])
+    assert tl["worst_db"] == max(totals.values())
+    assert max(totals, key=totals.get) == ("a" if s_a < s_c else "c")     # the lower S carries more sheet
