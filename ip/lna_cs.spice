@@ -36,8 +36,8 @@ XM3d  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 XM3e  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 XM3f  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 * RD2: about 100 ohm (8 um wide, so the heads are a small share), in series with LD2 (2.8 nH, 53 ohm at
-* 3 GHz): with about 0.28 pF at OUT the load's |Z| follows RD2 with S = d ln|Z| / d ln RD2 near 0.5 at 3 GHz
-* (first build: LD2 5 nH, RD2 150 ohm, S = 0.03), and LD2 still peaks the top of the band.
+* 3 GHz): with about 0.28 pF at OUT the load's |Z| follows RD2 with S2 = d ln|Z| / d ln RD2 of 0.34 to 0.35 at
+* 3 GHz (error budget; first build: LD2 5 nH, RD2 150 ohm, S = 0.03), and LD2 still peaks the top of the band.
 XRD2  pk  out vss rppd w=8u l=2.6u
 * G3 = IBC node: IBC (up to 50 uA) into a unit diode MG3 over RG3 (about 10 kohm): near 0.95 V at tt, M2 VDS
 * near 0.34 V. IBC's PMOS runs out of saturation here (error budget), so G3 also follows VDD: to be re-sized.
