@@ -148,3 +148,39 @@ build's changes (W1 to W6) closes the table.
      - medium
      - M2 widened at constant density
      - budget headroom of stage 2; supply power 8.72 mW at tt
+   * - W1
+     - review of the second build's changes: the lower-Q load alone (S2 0.34 to 0.41 at 3 GHz) leaves a passive
+       term near 1.5 dB, the whole budget, before supply and mismatch
+     - high
+     - accepted: the goal stays in ``signoff/pending`` with its best figure; proposed for the next attempt: give
+       each stage's gm a passive exponent near its S (for example M2R fed a current that goes as 1/R)
+     - budget tally 4.8 to 5.6 dB against 1.5 dB (``doc/budget.txt``); gain3_spread_db 2.97 dB (signoff run)
+   * - W2
+     - the supply term is untouched: M1's drain follows VDD, M1R's does not (I1 +7.6 % from 1.08 to 1.32 V)
+     - high
+     - open; a cascode on M1 and M1R with a shared gate needs about 0.2 V that stage 1 does not have at 1.08 V
+       (design notes 11); the regulation loop tried was reverted
+     - budget, 3 GHz gain at both supply ends: 0.40 to 1.38 dB
+   * - W3
+     - change 3's mismatch gain is lost if extraction merges the parallel instances back into one
+     - medium
+     - each instance is drawn as its own device; the extracted netlist is read for its device count
+     - see the layout record in the design notes (extracted whole amplifier not yet simulated in lna.toml)
+   * - W4
+     - the bias and mirrors draw about 1.6 mA against the plan's 0.4 mA
+     - low
+     - the plan's 0.4 mA target is outgrown (four-unit replicas and the K = 16 core for matching); supply power is
+       held by its row instead
+     - supply power 8.72 mW at tt against 13 mW
+   * - W5
+     - the power-down current at ff, 1.32 V, 105 C has 30 nA of margin; mismatch may push it over 1 uA
+     - low
+     - open; the row runs without mismatch samples, as the plan asks; the 8-unit core was dropped for this margin
+       (design notes 13)
+     - idd_off_hot 0.970 uA (signoff run)
+   * - W6
+     - decap damping not shown for a 4 nH loop or uneven rails
+     - low
+     - the pkg bench runs 0.5 and 2 nH in each rail (1 and 4 nH loops); uneven pairs are listed in
+       ``signoff/pending``
+     - pkg_k at least 2.68, ripple at most 0.27 dB at the 4 nH loop (2 nH in each)

@@ -9,71 +9,65 @@ temperature; mirrors with an enable and a drain equalizer of their own distribut
 drawn core. The technique follows the 1-5 GHz common-gate and cascode UWB LNA with two inductors (0.18 um CMOS).
 
 ```
- VDD ──────────┬──────────────────────────┬───────────────┐
-               RD1 (rppd)                 LD2 (off-core model)
-               │                          PK
+ VDD ──────────┬──────────────────────────┬───────────────┬──────────────┐
+               RD1 (rppd)                 LD2 (off-core model)           lna_decap (22 pF || 29 pF + 4.2 ohm)
+               │                          PK                             │
  RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
        │   G1: replica M1R via RB1       G2: cascode replica M2R/M3R via RB2     G3 = IBC node (MG3 + RG3)
       Ls1 (off-core model) to VSS         each bias node RF-grounded by a cap_cmim
- lna_bias (beta multiplier, drain equalizer, start-up, EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
+ lna_bias (beta multiplier K = 16, drain equalizer, start-up, EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
 ```
 
 ## Results
 
-Schematic transistors (no layout yet), `signoff run signoff/lna.toml` on 2026-12-23, over the five locked
-corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
-fixed-seed mismatch samples at each corner for the 3 GHz gain. No figure here comes from a layout or the model.
+Second build, schematic transistors, `signoff run signoff/lna.toml` on 2026-12-23 (RESULTS_RUN), over the five
+locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
+fixed-seed mismatch samples at each corner for the 3 GHz gain. The three core cells are drawn and pass DRC, LVS and
+their own block row extracted (`signoff/lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`), but the whole amplifier
+below is still simulated on the schematic: EXTRACTED_NOTE No figure here comes from the model.
 
 | row | limit | worst (corner) | typical (tt) | status |
 |---|---|---|---|---|
-| S11, 1-5 GHz | <= -9 dB | -15.4 dB (ff_cold) | -16.7 dB | met, schematic |
-| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 15.6 dB (ss_hot) | 17.9 dB | met, schematic |
-| noise figure, 1-5 GHz | <= 6.5 dB | 5.72 dB (ss_hot_bcs) | 4.66 dB | met, schematic |
-| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.27 dB | met, schematic |
-| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 18.3 dB (ss_hot) | 21.1 dB | met, schematic |
-| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 4.54 dB | | **missed** (pending) |
-| Rollett K, 0.1-20 GHz | > 1 | 117 (ss_hot_bcs) | 147 (mu 1.03) | met, schematic |
-| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.33 us (ss_cold, 1 us ramp) | | met, schematic |
-| supply power, 1.2 V, 27 C | <= 13 mW | | 8.59 mW | met, schematic |
-| transient gain of a 3 GHz tone after power-up | >= 14 dB | 18.8 dB (ss_hot) | 20.9 dB | met, schematic |
-| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | | | not built (pending) |
-| model against extracted transistors, gain at 3 GHz | <= 1 dB | | | not built (pending) |
-| own: IP current with EN low | <= 1 uA | 0.054 uA (ss_hot_bcs) | 0.012 uA | met, schematic |
-| own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 0.92 uA | | met, schematic |
-| own: start-up branch current once settled | <= 2 % of the bias core | 0.12 % | | met, schematic |
-| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.001 % | | met, schematic |
-| own: IP current after each EN fall, supply steady | <= 1 uA | 0.054 uA | | met, schematic |
+RESULTS_TABLE
 
-Everything not yet met or built is listed in `signoff/pending`, which CI prints.
+Everything not yet met or built is listed in `signoff/pending`, which CI prints. The crossings of the ranges
+(slow and cold, fast and hot, passives against transistors, at 1.08 and 1.32 V) are recorded in
+`doc/crossings.md` (`make crossings`, outside CI); the error budget in `doc/budget.txt` (`make budget`).
 
 ## Set-up and use
 
-On a fresh machine of this project's kind (ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`):
+On a fresh machine of this project's kind (ngspice 45, KLayout's Python module in `$PYTHON_EXE`, Magic and
+Netgen, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`):
 
     make typical    # the whole amplifier at typical (tt, 1.2 V, 27 C), every bench, its figures printed
-    make test       # the tests: pytest (measurement code, error budget), then signoff run on each configuration
+    make test       # the tests: pytest, then the layout from source and signoff run on each configuration
 
 Both install the Python packages first (`requirements.txt`: numpy, scipy, scikit-rf, pytest) and stop with the
-tool's name if ngspice, signoff or the kit is missing. `make budget` prints the error budget at every corner.
-`.ci/run` runs `make test` and prints `signoff/pending`.
+tool's name if ngspice, signoff or the kit is missing. `.ci/run` runs `make test` and prints `signoff/pending`.
+Other targets: `make budget` (the error budget at every corner, kept in `doc/budget.txt`), `make layout` (the drawn
+cells into `build/gds/`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the short benches at
+the crossings of the ranges, outside CI, recorded in `doc/crossings.md`).
 
 The project needs the machine's sign-off command, **`signoff`** (`signoff help`). It simulates the benches at the
-locked corners with the kit's models and holds each figure to the specification. Its last line is the verdict:
-only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that fails is on the pending list; `SIGNOFF FAIL`
-and `SIGNOFF ERROR` fail CI. While designing, `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` runs
-one bench at one corner.
+locked corners with the kit's models and holds each figure to the specification; for a drawn cell it also runs
+DRC, LVS and extraction. Its last line is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that all that fails is on the pending list; `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI. While designing,
+`signoff sim signoff/lna.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 The LNA has no clocked or synthesised logic (EN is a static CMOS input), so no OpenROAD flow, logic bench or
-reset test applies.
+reset test applies. `lna_bias` and `lna_decap` stay schematic (not drawn); `lna_cg`, `lna_cs` and `lna_mirror`
+are drawn by `layout/draw.py`.
 
 ## Files
 
 | folder | holds |
 |---|---|
-| `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and wire loads) |
-| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable` |
-| `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept), run as `python3 -m rfmeas BENCH` after each deck |
-| `budget/` | the error budget: match, noise term by term, gain, headroom and Friis split at every corner (`python3 -m budget`) |
-| `signoff/` | `lna.toml` (benches, own rows, planted fault), copies of the locked limits and corners, `pending` |
+| `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads) |
+| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out` |
+| `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, package ripple, loop gain and margins), run as `python3 -m rfmeas BENCH` after each deck |
+| `budget/` | the error budget: match, noise term by term, gain with S1/S2, the 3 GHz tally against 1.5 dB and the gain at both supply ends, headroom and Friis split at every corner (`python3 -m budget`; output in `doc/budget.txt`) |
+| `layout/` | `draw.py` (klayout.db, IHP PCells: the three drawn cells and their placement), `plan.py` (its pure parts), `png.py` (the pictures) |
+| `crossings/` | the runner of `make crossings` and its corners |
+| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted fault), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
-| `docs/` | `design-notes.md` (each design failure with cause and fix), `review.md` (each review finding and what shows it) |
+| `doc/` | `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `budget.txt`, `crossings.md`, `gate-resistance.md`, layout pictures |
