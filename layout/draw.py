@@ -9,7 +9,6 @@ Layers: Metal1 device straps and the VSS rail, Metal2 and Metal3 bias nets, Meta
 TopMetal1 the RF nets (RFIN, D1, G2, X, OUT, PK) and the MIM plates.
 """
 import os
-import re
 import sys
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
@@ -34,6 +33,7 @@ VIA_RULE = {"V1": (0.19, 0.22, 0.05), "V2": (0.19, 0.29, 0.05), "V3": (0.19, 0.2
             "V4": (0.19, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42)}
 MIN_W = {"M1": 0.16, "M2": 0.2, "M3": 0.2, "M4": 0.2, "M5": 0.2, "TM1": 1.64}
 G = 0.005   # drawing grid, um
+PAD_W = 0.21   # Metal1 pad of a via column on a 0.16 um S/D strip: Via1 0.19 with 0.01 enclosure
 
 
 def snap(v):
@@ -73,12 +73,14 @@ class Cell:
             return self.box(layer, x1 - h, min(y1, y2) - h, x1 + h, max(y1, y2) + h)
         raise ValueError("segments are straight")
 
-    def vias(self, via, b, my=None):
+    def vias(self, via, b, my=None, mx=None):
         """Fill the box b (um) with the via's array, inside its margin (my: a smaller one at top and bottom,
-        for a Metal1 gate bar whose end caps run along it)."""
+        for a Metal1 gate bar whose end caps run along it; mx: a smaller one at the sides, for a column of
+        vias in a strip pad whose end caps run along it)."""
         s, sp, m = VIA_RULE[via]
         my = m if my is None else my
-        x1, y1, x2, y2 = b.left + m, b.bottom + my, b.right - m, b.top - my
+        mx = m if mx is None else mx
+        x1, y1, x2, y2 = b.left + mx, b.bottom + my, b.right - mx, b.top - my
         nx, ny = int((x2 - x1 + sp + 1e-6) // (s + sp)), int((y2 - y1 + sp + 1e-6) // (s + sp))
         if nx < 1 or ny < 1:
             raise ValueError("%s does not fit in %s (cell %s)" % (via, b, self.name))
@@ -176,14 +178,16 @@ class Mos(Dev):
         for s in ev:
             c.box("M1", s.left, ya, s.right, act.bottom)
         self.a = c.box("M1", ev[0].left, ya - abar, ev[-1].right, ya)
-        # b: odd strips, a Metal1 pad 0.29 wide on each and a Metal2 bar over them all
+        # b: odd strips, a Metal1 pad on each (a column of Via1, 0.21 wide: 0.01 each side of the via, end caps
+        # along the strip) and a Metal2 bar over them all; a pad no wider than it must be keeps the strips'
+        # coupling to their neighbours (D1 to RFIN, OUT to X) near that of the bare strips
         od = self.strips[1::2]
         h = bbar or min(1.0, max(0.5, act.height() - 0.2))
         ym = act.center().y if bvia is None else bvia
         self.b = c.box("M2", od[0].center().x - 0.145, ym - h / 2, od[-1].center().x + 0.145, ym + h / 2)
         for s in od:
-            pad = c.box("M1", s.center().x - 0.145, ym - h / 2, s.center().x + 0.145, ym + h / 2)
-            c.vias("V1", pad)
+            pad = c.box("M1", s.center().x - PAD_W / 2, ym - h / 2, s.center().x + PAD_W / 2, ym + h / 2)
+            c.vias("V1", pad, mx=0.01)
         self.right = max(self.bb.right, self.a.right, self.g.right)
 
     def diode(self):
@@ -205,6 +209,43 @@ def mos(cell, inst, x, y, **kw):
     t = db.DCplxTrans(1, 0, False, snap(x - act.left), snap(y - act.bottom))
     cell.c.insert(db.DCellInstArray(pc.cell_index(), t))
     return Mos(cell, inst, pc, t, **kw)
+
+
+class Group:
+    """A matched device drawn as its schematic units (XM1a, XM1b, ...: one PCell each, so that each keeps its
+    own device and mismatch draw), side by side in one orientation, Activ edges UNIT_GAP apart. Their gate
+    bars are joined on Metal1, their a bars (even strips) on Metal1 and their b bars (odd strips) on Metal2;
+    the joined boxes stand in for a single device's a, b and g."""
+
+    def __init__(self, cell, base, x, y, **kw):
+        names = units(cell, base)
+        self.base, self.names, self.u = base, names, []
+        for n in names:
+            m = mos(cell, n, x, y, **kw)
+            self.u.append(m)
+            x = m.act.right + UNIT_GAP
+        f, l = self.u[0], self.u[-1]
+        self.a = cell.box("M1", f.a.left, f.a.bottom, l.a.right, f.a.top)
+        self.b = cell.box("M2", f.b.left, f.b.bottom, l.b.right, f.b.top)
+        self.g = cell.box("M1", f.g.left, f.g.bottom, l.g.right, f.g.top)
+        self.act = db.DBox(f.act.left, f.act.bottom, l.act.right, l.act.top)
+        self.strips = [s for m in self.u for s in m.strips]
+        self.odd = [s for m in self.u for s in m.strips[1::2]]
+        self.even = [s for m in self.u for s in m.strips[0::2]]
+        self.bb = db.DBox(f.bb.left, f.bb.bottom, l.bb.right, l.bb.top)
+        self.right = max(m.right for m in self.u)
+
+    def diode(self):
+        for m in self.u:
+            m.diode()
+
+
+def units(cell, base):
+    """The schematic's unit instances of a matched device: base followed by one lower-case letter."""
+    try:
+        return plan.units(cell.devs, base)
+    except ValueError as e:
+        raise SystemExit("%s: %s" % (cell.name, e))
 
 
 def ptap(cell, x1, y1, x2, y2):
@@ -255,75 +296,82 @@ def pad_ext(c, pad, side, length=0.5):
 
 
 GAP = 1.5      # between devices
+UNIT_GAP = 0.5  # between the units of one matched device (Activ to Activ)
 RAIL = 0.6     # VSS rail (ptap strip) height
 
 
 # --- lna_cg ---------------------------------------------------------------------------------------------
 def draw_cg(ly):
-    """RD1 | M1 | M1R | RR1 | MEN in one row on the VSS rail, RB1 laid flat above it, CB1 on top."""
+    """MEN | RR1 | M1R (4 units) | M1 (6 units) | RD1 (laid flat) in one row on the VSS rail; RB1 laid flat
+    above the G1 line, CB1 on top. RFIN leaves M1 at its left end and D1 at its right end (RD1's pad), so the
+    two RF nets meet only inside M1; along M1, RFIN is its Metal1/Metal2 source bar under the Activ, D1 its
+    Metal2 drain bar across the middle, and neither is stacked higher over the device."""
     c = Cell(ly, "lna_cg")
-    rd1 = c.pcell("XRD1", 0, -0.61)                        # body from y = 0, beside M1
-    m1 = mos(c, "XM1", rd1.bb.right + GAP, 0, abar=1.0)      # RFIN bar 1 um tall: 2.4 mA on Metal1
-    m1r = mos(c, "XM1R", m1.right + GAP, 0)                 # replica beside M1, same finger, same way up
-    rr1 = c.pcell("XRR1", m1r.right + GAP, -0.61)
-    men = mos(c, "XMEN", rr1.bb.right + GAP, 0)
+    men = mos(c, "XMEN", 0, 0)
+    rr1 = c.pcell("XRR1", men.right + GAP, -0.61)
+    m1r = Group(c, "XM1R", rr1.bb.right + GAP + 0.6, 0)   # replica beside M1, same finger, same way up
+    m1 = Group(c, "XM1", m1r.right + GAP, 0, abar=1.0)     # RFIN bar 1 um tall: 2.2 mA on Metal1
+    rd1 = c.pcell("XRD1", 0, 0, rot=90)
+    dl, dr = pads(rd1)
+    rd1.move(m1.right + GAP + 0.6 - rd1.bb.left, m1.act.bottom - dl.bottom)
     m1r.diode()
-    ybot = min(m1.a.bottom, rd1.bb.bottom) - 0.5
-    x0, x1 = -2.5, men.right + 2.0
+    ybot = min(m1.a.bottom, rd1.bb.bottom, rr1.bb.bottom) - 0.5
+    x0, x1 = -2.5, rd1.bb.right + 1.5
     vss = ptap(c, x0, ybot - RAIL, x1, ybot)
     c.label("M1", vss, "vss")
-    # RFIN: M1's source bar taken up to Metal5, wide
-    c.stack(m1.a, "M1", "M5")
-    c.label("M5", m1.a, "rfin")
-    # D1: M1's drain bar up to Metal5, over to RD1's lower pad
-    c.stack(m1.b, "M2", "M5")
-    rlo, rhi = pads(rd1)
-    dpad = pad_ext(c, rlo, "down", 0.4)
-    c.stack(dpad, "M1", "M5")
-    c.box("M5", dpad.left, m1.b.bottom, m1.b.right, m1.b.top)
-    c.box("M5", dpad.left, dpad.bottom, dpad.right, m1.b.top)
-    c.label("M5", m1.b, "d1")
-    # VDD: RD1's upper pad
-    vpad = pad_ext(c, rhi, "up", 0.4)
-    c.label("M1", vpad, "vdd")
+    # RFIN: M1's source bar doubled on Metal2, up to Metal5 at its left end only
+    c.box("M2", m1.a.left, m1.a.bottom, m1.a.right, m1.a.top)
+    c.vias("V1", m1.a)
+    rs = db.DBox(m1.a.left, m1.a.bottom, m1.a.left + 1.6, m1.a.top)
+    c.stack(rs, "M2", "M5")
+    c.label("M5", rs, "rfin")
+    # D1: M1's drain bar (Metal2) straight on to RD1's left pad, up to Metal5 there only
+    dl, dr = pads(rd1)
+    dp = pad_ext(c, dl, "left", 0.6)
+    c.box("M2", m1.b.left, m1.b.bottom, dp.right, m1.b.top)
+    c.stack(dp, "M1", "M5")
+    c.label("M5", dp, "d1")
+    # VDD: RD1's right pad
+    vp = pad_ext(c, dr, "right", 0.4)
+    c.label("M1", vp, "vdd")
     # VSS: MEN's source bar and RR1's lower pad down to the rail
     c.box("M1", men.a.left, vss.top, men.a.right, men.a.bottom)
     slo, shi = pads(rr1)
     c.box("M1", slo.left, vss.top, slo.right, slo.top)
-    # SR: M1R's source bar out to the right, up on Metal2 to RR1's upper pad
+    # SR: M1R's source bar out to the left, up on Metal2 to RR1's upper pad
     sp = pad_ext(c, shi, "up", 0.4)
-    xs = m1r.right + 0.6
-    c.box("M1", m1r.a.left, m1r.a.bottom, xs + 0.2, m1r.a.top)
+    xs = m1r.act.left - 0.6
+    c.box("M1", xs - 0.2, m1r.a.bottom, m1r.a.right, m1r.a.top)
     c.box("M2", xs - 0.2, m1r.a.bottom, xs + 0.2, sp.top)
     c.vias("V1", db.DBox(xs - 0.2, m1r.a.bottom, xs + 0.2, m1r.a.top))
-    c.box("M2", xs - 0.2, sp.bottom, sp.right, sp.top)
+    c.box("M2", sp.left, sp.bottom, xs + 0.2, sp.top)
     c.vias("V1", sp)
-    # G1: gate bars and MEN's drain join a Metal2 line above the row
+    # G1: M1's gate bars and MEN's drain join a Metal2 line above the row
     yg = max(m1.g.top, m1r.g.top) + 0.5
     c.box("M2", m1.g.left, m1.g.bottom, m1.g.right, yg + 0.4)
     c.vias("V1", m1.g, my=0.035)
     c.box("M2", men.b.left, men.b.bottom, men.b.right, yg + 0.4)
-    gl = c.box("M2", x0 + 0.3, yg, men.b.right, yg + 0.4)
-    # ENB: MEN's gate bar out to the left (its drain rises on the right), Metal3 down past the rail
+    gl = c.box("M2", x0 + 0.3, yg, m1.g.right, yg + 0.4)
+    # ENB: MEN's gate bar out to the left, Metal3 down past the rail
     eg = c.box("M1", men.g.left - 0.6, men.g.bottom, men.g.right, men.g.top)
     ev = db.DBox(eg.left, eg.bottom, eg.left + 0.4, eg.top + 0.14)
     c.box("M1", ev.left, ev.bottom, ev.right, ev.top)
     c.stack(ev, "M1", "M3")
     e = c.box("M3", ev.left, vss.bottom - 1.0, ev.right, ev.top)
     c.label("M3", db.DBox(e.left, e.bottom, e.right, e.bottom + 0.4), "enb")
-    # RB1 laid flat above the G1 line: its left pad on G1, its right pad over M1R's drain bar (IB1)
+    # RB1 laid flat above the G1 line: its left pad over M1R's drain bar (IB1), its right pad on G1
     rb1 = c.pcell("XRB1", 0, yg + 1.0, rot=90)
     bl, br = pads(rb1)
-    rb1.move(m1r.b.right - br.right, 0)
+    rb1.move(m1r.b.left - bl.left, 0)
     bl, br = pads(rb1)
-    gp = pad_ext(c, bl, "left", 0.3)
-    c.box("M2", gp.left, gl.bottom, gp.left + 0.4, gp.top)
-    c.vias("V1", db.DBox(gp.left, gp.bottom, gp.left + 0.4, gp.top))
-    # IB1: RB1's right pad down to M1R's drain bar on Metal4 (over the G1 line)
-    ip = pad_ext(c, br, "right", 0.3)
+    gp = pad_ext(c, br, "right", 0.3)
+    c.box("M2", gp.right - 0.4, gl.bottom, gp.right, gp.top)
+    c.vias("V1", db.DBox(gp.right - 0.4, gp.bottom, gp.right, gp.top))
+    # IB1: RB1's left pad down to M1R's drain bar on Metal4 (over the G1 line)
+    ip = pad_ext(c, bl, "left", 0.3)
     c.stack(ip, "M1", "M4")
     c.stack(m1r.b, "M2", "M4")
-    c.box("M4", ip.right - 0.6, m1r.b.bottom, ip.right, ip.top)
+    c.box("M4", ip.left, m1r.b.bottom, ip.left + 0.6, ip.top)
     c.label("M4", m1r.b, "ib1")
     # CB1 on top: TopMetal1 plate (G1) from a stack at the G1 line's left end; Metal5 plate (VSS) down a
     # Metal4 spine at the left edge to the rail
@@ -361,7 +409,11 @@ def gate_stack(c, m, side, hi, w=0.7):
 
 
 def risers(c, lo, bar, strips):
-    """Metal2 risers from a drain bar lo (Metal2) up to a source bar (Metal1) above, one over each strip."""
+    """Metal2 risers from a drain bar lo (Metal2) up to a source bar (Metal1) above, one over each strip; the
+    source bar is carried on under the outermost risers if they lie past its ends."""
+    x1 = min(s.center().x for s in strips) - 0.145
+    x2 = max(s.center().x for s in strips) + 0.145
+    c.box("M1", min(x1, bar.left), bar.bottom, max(x2, bar.right), bar.top)
     for s in strips:
         x = s.center().x
         c.box("M2", x - 0.145, lo.bottom, x + 0.145, bar.top)
@@ -370,28 +422,33 @@ def risers(c, lo, bar, strips):
 
 # --- lna_cs ---------------------------------------------------------------------------------------------
 def draw_cs(ly):
-    """CC on the left; MEN2 | M2 | M2R | MG3 | MEN3 on the VSS rail, M3 over M2 and M3R over M2R (each
-    cascode's source bar fed from the device under it by Metal2 risers: node X and its replica XR); RD2
-    over M3; RB2 and RG3 laid flat under the rail; CB3 on the right."""
+    """CC on the left; MEN2 | M2 (6 units) | M2R (4 units) | MG3 | MEN3 on the VSS rail, M3 (6 units) over M2
+    and M3R (4 units) over M2R (each cascode's source bar fed from the device under it by Metal2 risers: node X
+    and its replica XR); RD2 over M3's right end; RB2 and RG3 laid flat under the rail; CB3 on the right.
+    OUT is M3's drain bar (Metal2 and Metal3), taken up at its right end, past the device, to RD2's lower pad:
+    no OUT metal lies over M3 or over the X risers."""
     c = Cell(ly, "lna_cs")
     cc = c.pcell("XCC", 0, 0)
     men2 = mos(c, "XMEN2", cc.bb.right + 2.0, 0)
-    m2 = mos(c, "XM2", men2.right + GAP + 1.0, 0)
-    w3 = act_size(c, "XM3")[0]
-    xrep = max(m2.right, m2.act.left + w3) + GAP
-    m2r = mos(c, "XM2R", xrep, 0)
-    mg3 = mos(c, "XMG3", m2r.right + GAP + 1.0, 0)
+    m2 = Group(c, "XM2", men2.right + GAP + 1.0, 0)
+    n3 = len(units(c, "XM3"))
+    w3 = n3 * act_size(c, units(c, "XM3")[0])[0] + (n3 - 1) * UNIT_GAP
+    xrep = max(m2.right, m2.act.left + w3) + GAP + 1.0
+    m2r = Group(c, "XM2R", xrep, 0)
+    mg3 = mos(c, "XMG3", m2r.right + GAP + 1.2, 0)
     men3 = mos(c, "XMEN3", mg3.right + GAP + 1.0, 0)
     mg3.diode()
-    # cascodes one row up: source bar (1 um, X carries I2) 0.3 over the gate bars below
-    y3 = max(m2.g.top, m2r.g.top) + 0.3 + 1.0 + 0.26
-    m3 = mos(c, "XM3", m2.act.left, y3, abar=1.0)
-    m3r = mos(c, "XM3R", m2r.act.left, y3)
-    risers(c, m2.b, m3.a, m2.strips[1::2])                 # X
-    risers(c, m2r.b, m3r.a, m2r.strips[1:2])               # XR
-    s3 = m2r.strips[3] if len(m2r.strips) > 3 else m2r.strips[-1]
-    c.box("M2", s3.center().x - 0.145, m2r.g.bottom, s3.center().x + 0.145, m3r.b.top)   # IB2: M2R's gate
-    c.vias("V1", db.DBox(s3.center().x - 0.145, m2r.g.bottom, s3.center().x + 0.145, m2r.g.top), my=0.035)
+    # cascodes one row up: source bar (1 um, X carries I2) 1 um over the gate bars below (at 0.3 um, the
+    # Metal1 sidewall of M2's gate bar to that bar was about 2 fF of G2 to X)
+    y3 = max(m2.g.top, m2r.g.top) + 1.0 + 1.0 + 0.26
+    m3 = Group(c, "XM3", m2.act.left, y3, abar=1.0)
+    m3r = Group(c, "XM3R", m2r.act.left, y3)
+    risers(c, m2.b, m3.a, m2.odd)                          # X
+    risers(c, m2r.b, m3r.a, m2r.odd)                       # XR
+    # IB2: M3R's drain bar out to the right, down on Metal2 to M2R's gate bar (carried out to a stack)
+    ibs = gate_stack(c, m2r, "right", "M3")
+    c.box("M2", m3r.b.left, m3r.b.bottom, ibs.right, m3r.b.top)
+    c.box("M2", ibs.left, ibs.bottom, ibs.right, m3r.b.top)
     # VSS rail under row 1; M2, M2R sources onto it
     ybot = m2.a.bottom - 0.5
     x0 = cc.bb.right + 0.5
@@ -403,8 +460,9 @@ def draw_cs(ly):
     c.box("M2", men2.b.left, men2.b.bottom, men2.b.right, g2.top)
     c.box("M2", men2.b.left, g2.bottom, g2.right, g2.top)
     c.box("M5", cc.bb.right - 1.0, g2.bottom, g2.right, g2.top + 0.6)
-    # IN: CC's top plate
-    c.label("TM1", cc.shapes("TM1")[0], "in")
+    # IN: CC's top plate, its pin at the plate's left edge (D1 arrives from lna_cg on the left)
+    tp = cc.shapes("TM1")[0]
+    c.label("TM1", db.DBox(tp.left, tp.center().y - 1.0, tp.left + 2.0, tp.center().y + 1.0), "in")
     # IBC: the cascodes' gate bars joined on Metal1, out on the right to Metal3
     c.box("M1", m3.g.left, m3.g.bottom, m3r.g.right, m3.g.top)
     ib = gate_stack(c, m3r, "right", "M3")
@@ -426,18 +484,28 @@ def draw_cs(ly):
     p5 = cb3.shapes("M5")[0]
     c.stack(db.DBox(p5.left, vss.bottom, p5.left + 1.2, vss.top), "M1", "M5")
     c.box("M1", vss.right - 0.5, vss.bottom, p5.left + 1.2, vss.top)
-    # OUT: M3's drain bar up to Metal5, to RD2's lower pad; PK: RD2's upper pad
-    c.stack(m3.b, "M2", "M5")
-    rd2 = c.pcell("XRD2", m3.act.left, m3.g.top + 1.2)
+    # OUT: M3's drain bar doubled on Metal3, out to the right past the last unit and up (Metal2 and Metal3)
+    # to RD2's lower pad; up to Metal5 there only. PK: RD2's upper pad, up to Metal5 at its right end.
+    c.stack(m3.b, "M2", "M3")
+    xo = m3.act.right + 0.35
+    ov = db.DBox(xo, m3.b.bottom, xo + 0.8, m3.b.top)
+    rd2 = c.pcell("XRD2", 0, m3.g.top + 1.2)
     lo, hi = pads(rd2)
-    c.stack(lo, "M1", "M5") if lo.height() >= 0.4 else None
-    lo = pad_ext(c, lo, "down", 0.3)
-    c.stack(lo, "M1", "M5")
-    c.box("M5", lo.left, m3.b.bottom, lo.right, lo.top)
-    c.label("M5", m3.b, "out")
+    rd2.move(ov.right - lo.right, 0)
+    lo, hi = pads(rd2)
+    lo = pad_ext(c, lo, "down", 0.5)
+    c.box("M2", m3.b.left, m3.b.bottom, ov.right, m3.b.top)
+    c.box("M3", m3.b.left, m3.b.bottom, ov.right, m3.b.top)
+    up = db.DBox(ov.left, lo.bottom, ov.right, lo.top)
+    c.box("M2", ov.left, ov.bottom, ov.right, up.top)
+    c.box("M3", ov.left, ov.bottom, ov.right, up.top)
+    c.vias("V2", ov)
+    c.stack(up, "M1", "M5")
+    c.label("M5", up, "out")
     hi = pad_ext(c, hi, "up", 0.3)
-    c.stack(hi, "M1", "M5")
-    c.label("M5", hi, "pk")
+    pk = db.DBox(hi.right - 1.2, hi.bottom, hi.right, hi.top)
+    c.stack(pk, "M1", "M5")
+    c.label("M5", pk, "pk")
     # RB2 (G2 to IB2) and RG3 (R3 to VSS) laid flat under the rail, wired up on Metal3; ENB on Metal2
     ye = vss.bottom - 0.6
     en = c.box("M2", men2.act.left - 1.2, ye - 0.4, men3.right + 0.5, ye)
@@ -656,6 +724,23 @@ def draw_mirror(ly):
     riser_g(c, mpen, yt["en"], side="right")
     riser_b(c, mip, yt["enb"])
     riser_g(c, mip, yt["en"], side="right")
+    # CPG right of both rows: TopMetal1 plate (PG) from a stack on ML's diode stub, carried up past the N-well
+    # and over to the right on Metal2; Metal5 plate (VSS) on the rail, carried on under it. Beside the rows,
+    # hanging below them, so that the cell's pins stay on its upper side near the RF stages.
+    s1 = ml.strips[1]
+    xs1, xs2 = s1.center().x - 0.145, s1.center().x + 0.145
+    ytop = c.c.dbbox().top + 1.0
+    c.box("M2", xs1, ml.g.bottom, xs2, ytop + 0.5)
+    ps = db.DBox(xr + 0.5, ytop - 0.57, xr + 2.14, ytop + 1.07)
+    c.box("M2", xs1, ytop, ps.right, ytop + 0.5)
+    c.stack(ps, "M2", "TM1")
+    cpg = c.pcell("XCPG", ps.right + 1.5, 0)
+    cpg.move(0, ps.top + 1.5 - cpg.bb.top)                 # its top plate level with the stack, hanging down
+    tp = cpg.shapes("TM1")[0]
+    c.box("TM1", ps.left, ps.bottom, tp.left + 1.0, ps.top)
+    x5 = cpg.shapes("M5")[0].left
+    c.box("M1", vss.right - 0.5, vss.bottom, x5 + 1.2, vss.top)
+    c.stack(db.DBox(x5, vss.bottom, x5 + 1.2, vss.top), "M1", "M5")
     return c
 
 

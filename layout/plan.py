@@ -2,6 +2,7 @@
 reader that gives the drawing its device sizes, the common-centroid order of the mirror's finger pairs, and the
 inter-block wire-load arithmetic."""
 import os
+import re
 
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}   # model: number of nets
 
@@ -32,6 +33,19 @@ def read_devices(path, cell):
     if not found or not devs:
         raise ValueError("%s: no devices of subcircuit %s" % (path, cell))
     return devs
+
+
+def units(devs, base):
+    """The unit instances of a matched device, {instance: ...} as read_devices gives: base followed by one
+    lower-case letter (XM1a, XM1b, ... for XM1; XM1Ra is a unit of XM1R, not of XM1), in order. Fails when
+    there is none, or when the units differ in model, w, l or ng (the drawing repeats one unit)."""
+    names = sorted(n for n in devs if re.fullmatch(re.escape(base) + "[a-z]", n))
+    if not names:
+        raise ValueError("no units %sa, %sb, ... among %s" % (base, base, sorted(devs)))
+    kinds = {(devs[n][1],) + tuple(devs[n][2].get(k) for k in ("w", "l", "ng")) for n in names}
+    if len(kinds) != 1:
+        raise ValueError("units of %s differ: %s" % (base, sorted(kinds)))
+    return names
 
 
 def cc_sequence(pairs):

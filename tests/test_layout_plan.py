@@ -12,7 +12,7 @@ import plan  # noqa: E402
 
 def test_reads_the_cg_stage_sizes():
     d = plan.read_devices(os.path.join(ROOT, "ip", "lna_cg.spice"), "lna_cg")
-    nets, model, p = d["XM1"]
+    nets, model, p = d["XM1a"]
     assert model == "sg13_lv_nmos" and len(nets) == 4
     assert p["l"] == "0.13u" and int(p["ng"]) >= 1 and p["w"].endswith("u")
     assert d["XCB1"][1] == "cap_cmim" and len(d["XCB1"][0]) == 2
@@ -73,3 +73,31 @@ def test_route_lengths():
     assert plan.trunk_length([(0, 0), (10, 0), (0, 5)]) == pytest.approx(15)
     with pytest.raises(ValueError):
         plan.trunk_length([(0, 0)])
+
+
+def _dev(w="4u", ng="1", model="sg13_lv_nmos"):
+    return (["d", "g", "s", "b"], model, {"w": w, "l": "0.13u", "ng": ng})
+
+
+def test_units_of_a_matched_device():
+    devs = {"XM1b": _dev(), "XM1a": _dev(), "XM1Ra": _dev(), "XM1Rb": _dev(), "XM10": _dev(), "XMEN": _dev()}
+    assert plan.units(devs, "XM1") == ["XM1a", "XM1b"]          # in order; not XM1Ra, XM10 or XMEN
+    assert plan.units(devs, "XM1R") == ["XM1Ra", "XM1Rb"]
+
+
+def test_units_missing_or_unequal_fail():
+    with pytest.raises(ValueError):
+        plan.units({"XM1": _dev()}, "XM1")                      # one instance, no units
+    for a, b in ((_dev(), _dev(ng="2")), (_dev(ng="2"), _dev())):  # either order
+        with pytest.raises(ValueError):
+            plan.units({"XM2a": a, "XM2b": b}, "XM2")
+    with pytest.raises(ValueError):
+        plan.units({"XM2a": _dev(), "XM2b": _dev(model="sg13_lv_pmos")}, "XM2")
+
+
+def test_units_of_the_drawn_cells():
+    cg = plan.read_devices(os.path.join(ROOT, "ip", "lna_cg.spice"), "lna_cg")
+    cs = plan.read_devices(os.path.join(ROOT, "ip", "lna_cs.spice"), "lna_cs")
+    assert len(plan.units(cg, "XM1")) == 6 and len(plan.units(cg, "XM1R")) == 4
+    assert len(plan.units(cs, "XM2")) == 6 and len(plan.units(cs, "XM3")) == 6
+    assert len(plan.units(cs, "XM2R")) == 4 and len(plan.units(cs, "XM3R")) == 4
