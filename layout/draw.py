@@ -484,9 +484,9 @@ def draw_cs(ly):
     p5 = cb3.shapes("M5")[0]
     c.stack(db.DBox(p5.left, vss.bottom, p5.left + 1.2, vss.top), "M1", "M5")
     c.box("M1", vss.right - 0.5, vss.bottom, p5.left + 1.2, vss.top)
-    # OUT: M3's drain bar doubled on Metal3, out to the right past the last unit and up (Metal2 and Metal3)
-    # to RD2's lower pad; up to Metal5 there only. PK: RD2's upper pad, up to Metal5 at its right end.
-    c.stack(m3.b, "M2", "M3")
+    # OUT: M3's drain bar (Metal2; a cascode's drain takes series resistance as part of its load), out to the
+    # right past the last unit and up (Metal2 and Metal3) to RD2's lower pad; up to Metal5 there only.
+    # PK: RD2's upper pad, up to Metal5 at its right end.
     xo = m3.act.right + 0.35
     ov = db.DBox(xo, m3.b.bottom, xo + 0.8, m3.b.top)
     rd2 = c.pcell("XRD2", 0, m3.g.top + 1.2)
@@ -495,7 +495,6 @@ def draw_cs(ly):
     lo, hi = pads(rd2)
     lo = pad_ext(c, lo, "down", 0.5)
     c.box("M2", m3.b.left, m3.b.bottom, ov.right, m3.b.top)
-    c.box("M3", m3.b.left, m3.b.bottom, ov.right, m3.b.top)
     up = db.DBox(ov.left, lo.bottom, ov.right, lo.top)
     c.box("M2", ov.left, ov.bottom, ov.right, up.top)
     c.box("M3", ov.left, ov.bottom, ov.right, up.top)
@@ -517,19 +516,19 @@ def draw_cs(ly):
         c.stack(ev, "M1", "M3")
         c.box("M3", ev.left, en.bottom, ev.right, ev.top)
         c.stack(db.DBox(ev.left, en.bottom, ev.right, en.top), "M2", "M3")
+    # RB2's G2 pad straight under G2's stack, so that the long run to M2R is on IB2 (a bias node), not on G2
     yr = en.bottom - 1.5
-    ibs = gate_stack(c, m2r, "right", "M3")
     rb2 = c.pcell("XRB2", 0, 0, rot=90)
-    rb2.move(ibs.right - rb2.bb.right, yr - rb2.bb.top)
+    bl, br = pads(rb2)
+    rb2.move(g2.left + 0.3 - bl.left, yr - rb2.bb.top)
     bl, br = pads(rb2)
     br = pad_ext(c, br, "right", 0.3)
     c.stack(br, "M1", "M3")
-    c.box("M3", br.right - 0.5, br.bottom, br.right, ibs.top)
-    c.box("M3", ibs.left, ibs.bottom, br.right, ibs.top)
+    c.box("M3", br.left, br.bottom, ibs.right, br.top)
+    c.box("M3", ibs.right - 0.5, br.bottom, ibs.right, ibs.top)
     c.label("M3", ibs, "ib2")
     bl = pad_ext(c, bl, "left", 0.3)
     c.stack(bl, "M1", "M3")
-    c.box("M3", bl.left, bl.bottom, g2.right, bl.top)
     c.box("M3", g2.left, bl.bottom, g2.right, g2.top)
     rg3 = c.pcell("XRG3", 0, 0, rot=90)
     rg3.move(mg3.a.left - rg3.bb.left, yr - rg3.bb.top)
