@@ -329,8 +329,10 @@ def draw_cg(ly):
     dl, dr = pads(rd1)
     dp = pad_ext(c, dl, "left", 0.6)
     c.box("M2", m1.b.left, m1.b.bottom, dp.right, m1.b.top)
-    c.stack(dp, "M1", "M5")
-    c.label("M5", dp, "d1")
+    c.stack(dp, "M1", "M2")
+    ds = db.DBox(dp.left, m1.b.bottom, dp.right, m1.b.top)   # the stack no taller than the drain bar
+    c.stack(ds, "M2", "M5")
+    c.label("M5", ds, "d1")
     # VDD: RD1's right pad
     vp = pad_ext(c, dr, "right", 0.4)
     c.label("M1", vp, "vdd")
