@@ -4,9 +4,21 @@ Run as `$PYTHON_EXE layout/draw.py [CELL ...]` from the project's root; writes b
 placement of the three cells side by side (build/gds/lna_core_place.gds, not a listed cell).
 Every device's w, l and ng (rppd and cap_cmim: w, l) is read from ip/CELL.spice when the script runs, and each
 cell places its devices relative to each other's bounding boxes, so a resize needs no edit here.
+A matched device that the schematic writes as units (XM1a .. XM1f) is drawn as one PCell a unit, side by side
+in one orientation (Group), so that the extracted netlist keeps them as separate devices.
 Wiring is hand-written: straight metal segments and via stacks, nets named beside them.
-Layers: Metal1 device straps and the VSS rail, Metal2 and Metal3 bias nets, Metal4 the VSS spine, Metal5 and
-TopMetal1 the RF nets (RFIN, D1, G2, X, OUT, PK) and the MIM plates.
+Layers: Metal1 device straps and the VSS rail, Metal2 the drain bars and risers, Metal2 and Metal3 bias nets,
+Metal4 the VSS spine, Metal5 the RF pins (RFIN, D1, OUT, PK: one via stack each, at the device's end, none over
+a device) and G2's run to CC, TopMetal1 and Metal5 the MIM plates.
+
+Parasitics, from `signoff extract` of these cells on 2026-12-23 (capacitance only): most of what the RF nets
+carry is the devices' own Metal1 S/D strips, 0.16 um wide and 0.35 um apart along each 4 um finger, about
+0.46 fF a finger gap (two M3 units alone, extracted in a scratch cell: 5.5 fF drain to source over 12 gaps).
+So D1 to RFIN is 11.9 fF, 11 of it M1's 24 gaps; OUT to X 17.2 fF, 16.6 of it M3's 36 gaps. CC alone
+extracts 8.4 fF from its Metal5 (bottom) plate and 3.6 fF from its TopMetal1 plate to VSS, and the gate bars
+about 0.15 fF a finger. CC's bottom plate is on G2, as the netlist orders it (XCC in g2: top plate on IN):
+13.6 fF added on D1 or on G2 costs the same 0.30 dB of gain_min_db at ss_hot (ac bench on the schematic,
+14.826 dB; 14.526 with it on D1, 14.531 on G2), since G2 is seen from D1 through CC's divider.
 """
 import os
 import sys

@@ -1,6 +1,6 @@
 """The layout's plain-Python parts, importable without KLayout (so that pytest can test them): the schematic
-reader that gives the drawing its device sizes, the common-centroid order of the mirror's finger pairs, and the
-inter-block wire-load arithmetic."""
+reader that gives the drawing its device sizes, the units of a matched device, the common-centroid order of the
+mirror's finger pairs, and the inter-block wire-load arithmetic."""
 import os
 import re
 
