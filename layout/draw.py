@@ -308,7 +308,7 @@ def pad_ext(c, pad, side, length=0.5):
 
 
 GAP = 1.5      # between devices
-UNIT_GAP = 0.5  # between the units of one matched device (Activ to Activ)
+UNIT_GAP = 0.3  # between the units of one matched device (Activ to Activ; Act.b is 0.21)
 RAIL = 0.6     # VSS rail (ptap strip) height
 
 
