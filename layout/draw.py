@@ -14,7 +14,7 @@ a device) and G2's run to CC, TopMetal1 and Metal5 the MIM plates.
 Parasitics, from `signoff extract` of these cells on 2026-12-23 (capacitance only): most of what the RF nets
 carry is the devices' own Metal1 S/D strips, 0.16 um wide and 0.35 um apart along each 4 um finger, about
 0.46 fF a finger gap (two M3 units alone, extracted in a scratch cell: 5.5 fF drain to source over 12 gaps).
-So D1 to RFIN is 11.9 fF, 11 of it M1's 24 gaps; OUT to X 17.2 fF, 16.6 of it M3's 36 gaps. CC alone
+So D1 to RFIN is 11.8 fF, 11 of it M1's 24 gaps; OUT to X 17.2 fF, 16.6 of it M3's 36 gaps. CC alone
 extracts 8.4 fF from its Metal5 (bottom) plate and 3.6 fF from its TopMetal1 plate to VSS, and the gate bars
 about 0.15 fF a finger. CC's bottom plate is on G2, as the netlist orders it (XCC in g2: top plate on IN):
 13.6 fF added on D1 or on G2 costs the same 0.30 dB of gain_min_db at ss_hot (ac bench on the schematic,
