@@ -50,7 +50,7 @@ budget: setup
 
 # Slow and cold, fast and hot, passives against transistors, each at 1.08 and 1.32 V (crossings/corners.toml):
 # ac, noise, sp, off, power, enable and startup (1 us ramp) through signoff sim; failures are recorded too.
-crossings: setup
+crossings: setup layout
 	$(PYTHON) -m crossings
 
 clean:

@@ -15,19 +15,23 @@ XLs1  rfin vss lna_ind l=18n
 * top of the band against the D1 pole; a lower L than the first build's 5 nH, so that the 3 GHz gain follows
 * RD2 (design notes: the corner spread of the 3 GHz gain).
 XLD2  vdd pk lna_ind l=2.8n
-* --- estimated wire loads on the inter-block nets (to VSS) ----------------------------------------------
-* RF nets: short wide upper-metal runs, about 0.1 fF/um. Bias nets: thin runs of about 100 um.
-* These stand for the wiring between the cells, which no cell's extraction holds: they stay after the cells are
-* drawn, with values from a drawn placement of lna_cg, lna_cs and lna_mirror. Only a load standing for wiring
-* inside an extracted cell goes when that cell is drawn.
-Cw_rfin rfin vss 20f
-Cw_d1   d1   vss 10f
-Cw_out  out  vss 10f
-Cw_pk   pk   vss 10f
-Cw_iref iref vss 5f
-Cw_ib1  ib1  vss 5f
-Cw_ib2  ib2  vss 5f
-Cw_ibc  ibc  vss 5f
-Cw_enb  enb  vss 5f
+* --- inter-block wire loads (to VSS) ---------------------------------------------------------------------------
+* The wiring between the cells, which no cell's extraction holds: measured on a drawn placement of lna_cg, lna_cs
+* and lna_mirror (layout/draw.py, cell lna_core_place): Cw = L x (Ca w + 2 Cf), L the L-shaped pin-to-pin route
+* length, Ca and Cf the kit's Magic area and fringe capacitance to substrate (ihp-sg13g2-extract.tech, default
+* style); RF nets on Metal5 2 um wide (0.069 fF/um), bias nets on Metal3 0.4 um (0.068 fF/um), VDD on Metal4 2 um.
+* rfin, out and pk run to the core's edge only (no pad or bond lead); iref assumes lna_bias 10 um from the mirror
+* (lna_bias is not drawn). Coupling between wires is not counted. Loads inside the drawn cells are in their
+* extraction, so none stands here for them.
+Cw_rfin rfin vss 1.2f
+Cw_d1   d1   vss 2.6f
+Cw_out  out  vss 3.3f
+Cw_pk   pk   vss 2.9f
+Cw_iref iref vss 0.7f
+Cw_ib1  ib1  vss 1.9f
+Cw_ib2  ib2  vss 9.4f
+Cw_ibc  ibc  vss 9.9f
+Cw_enb  enb  vss 8.7f
+Cw_vdd  vdd  vss 11.3f
 * --- end of wire loads -----------------------------------------------------------------------------------
 .ends lna

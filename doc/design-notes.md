@@ -121,6 +121,17 @@ Cause: wiring capacitance on the RF nets of the first layout: CC's bottom plate 
 15.6 to 13.84 dB at ss_hot, under the 14 dB row. The second build is redrawn; its extracted figures are in the
 README.
 
+## 18. The second build's drawn cells cost 1.2 dB of gain at 5 GHz (extracted, ss_hot and ss_cold)
+Cause: the devices' own Metal1 source and drain strips couple about 0.46 fF per finger gap: D1 to RFIN 11.8 fF
+(11 of it M1's), OUT to X 17.2 fF (16.6 of it M3's); CC's bottom plate 8.4 fF to VSS; the gate bars about
+0.15 fF a finger. All the inter-cell wiring is only about 10 fF. At ss_hot the least gain falls about 0.022 dB
+per fF on D1 or G2 and 0.020 dB per fF on OUT. gain_min_db on the extracted cells: 13.63 dB at ss_hot and
+13.67 dB at ss_cold (schematic 14.83), under the 14 dB row; the wire loads measured on the placement (lower than
+the estimates) gave back only 0.2 dB. Fix: RS 8 % lower (11.6 um instead of 12.6 um), so I1 and I2 rise about
+10 %: 14.52 dB at ss_hot extracted; supply power 9.6 mW at tt. Cost: the corner spread of the 3 GHz gain grew
+from 1.98 to 2.29 dB (extracted, no mismatch), since at ss_hot_bcs the higher current eats stage 1's headroom.
+Tried: CC 1.5 pF with RS 12.0 um, 14.33 dB (less margin), not kept.
+
 ## Open
 - **3 GHz gain spread 4.54 dB** over corners and mismatch (signoff run, 2026-12-23) against 2.5 dB; three design
   changes aimed at it so far (notes 4-6, 8 and 9). Corners alone give 3.41 dB in the error budget (19.5 dB at
