@@ -1,6 +1,6 @@
 * pkg: the LNA on a package, two-port RFIN to OUT, 0.1 to 20 GHz, against the same LNA on an ideal supply.
-* The board supply reaches the chip through {lpkg} in VDD and {lpkg} in VSS (a 2*lpkg loop that rings with the
-* IP's own decoupling lna_decap). The chip's ground VSSC is a node of its own; the board's ground is node 0.
+* The board supply reaches the chip through {lpkg} in VDD and {lvss} in VSS (a loop of lpkg + lvss that rings
+* with the IP's own decoupling lna_decap); the rows take both at 0.5 and 2 nH, equal and uneven. The chip's ground VSSC is a node of its own; the board's ground is node 0.
 * Port 1 (the 50 ohm source) is referred to the board's ground; port 2 and the stated load (200 fF || 2 kohm)
 * to the chip's VSS, as the next stage on the same chip sees OUT. Both ports sit behind 1 nF DC blocks.
 * The reference amplifier (ports 3, 4) has the ideal supply, which shorts its decoupling. rfmeas pkg prints
@@ -10,7 +10,7 @@
 * --- the amplifier on its package -------------------------------------------------------------------------
 Vdd   vddb 0 {vdd}
 Lvdd  vddb vddc {lpkg}
-Lvss  vssc 0 {lpkg}
+Lvss  vssc 0 {lvss}
 Ren   vddc en 1k
 Vp1   p1 0 dc 0 ac 1 portnum 1 z0 50
 Cb1   p1 rfin 1n

@@ -181,6 +181,6 @@ build's changes (W1 to W6) closes the table.
    * - W6
      - decap damping not shown for a 4 nH loop or uneven rails
      - low
-     - the pkg bench runs 0.5 and 2 nH in each rail (1 and 4 nH loops); uneven pairs are listed in
-       ``signoff/pending``
-     - pkg_k at least 2.68, ripple at most 0.27 dB at the 4 nH loop (2 nH in each)
+     - the pkg bench now takes 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS (four pairs, 1 to 4 nH loops)
+     - schematic, five corners, four pairs: K at least 2.18 (ff_cold, 0.5 nH in VDD and 2 nH in VSS), ripple at
+       most 0.30 dB (ff_cold, 2 nH in each)
