@@ -133,25 +133,24 @@ from 1.98 to 2.29 dB (extracted, no mismatch), since at ss_hot_bcs the higher cu
 Tried: CC 1.5 pF with RS 12.0 um, 14.33 dB (less margin), not kept.
 
 ## Open
-- **3 GHz gain spread 4.54 dB** over corners and mismatch (signoff run, 2026-12-23) against 2.5 dB; three design
-  changes aimed at it so far (notes 4-6, 8 and 9). Corners alone give 3.41 dB in the error budget (19.5 dB at
-  ss_hot to 22.9 dB at ff_cold); mismatch adds about 1.1 dB over 10 samples (sigma 0.39 dB at tt). Found, not yet
-  fixed:
-  - M1's VDS follows VDD (near 0.4 V at ss_hot_bcs, 0.6 V at ff_cold) while M1R's is its VGS, so I1 against
-    6 IB1 moves with the supply (budget, table 0);
-  - the bias pair's threshold mismatch still moves IREF by about 4 % (one sigma).
-- **Stage 1 headroom at ss_hot_bcs**: with the mirror now delivering its full current there, M1 has 44 mV of VDS
-  over its Vdsat (budget: -56 mV against the 0.1 V margin of the plan), and IB1's PMOS is 34 mV short of its
-  margin. Every row is met there (NF 5.72 dB is its worst); to be restored with the corners (design review R1).
-- **IBC source in triode**: the error budget finds VDD - V(ibc) below the PMOS's saturation voltage at four
-  corners (IBC at 0.3 to 0.5 of IREF, not 0.5). The cascode gate then rides on the PMOS drop; to be re-sized with
-  the cascode gate's headroom at 1.08 V.
-- **gm1 above 20 mS +-10 %** at tt (23.9 mS; budget): with M1's ro and gmb, Re Zin is still near 49 ohm at tt and
-  S11 -16.7 dB, so the plan's target (1/gm1 alone) is not the one that sets the match; to be restated in the
-  budget with ro.
-- **Own row idd_off_hot** met at 0.92 uA (ff, 1.32 V, 105 C) against 1 uA, with little margin: M1 (96 um) alone
-  leaks 0.5 uA at VGS = 0 with its drain at VDD.
-- **Bias loop stability**: the two drain equalizers are feedback loops; after each EN rise I1 settles within 1 %
-  in 190 to 330 ns with no overshoot at the five corners (enable bench records), but their loop gain and phase
-  margin are not simulated yet. I(LD2) does overshoot to about 6 mA for some 30 ns at each turn-on (the stage
-  charging its cascode and coupling nodes), in the design before this change as well.
+- **3 GHz gain spread** against 2.5 dB: 4.54 dB on the first build (signoff run), 3.10 dB (signoff run, extracted core; 2.97 dB on the schematic before note 18) on the second
+  build with the core extracted. Recorded attempts: notes 4 to 9 (first build: bias and mirror equalizers,
+  cascode replica, four-unit bias core) and 10 to 13 (second build: lower-Q load, stage-1 regulation loop tried
+  and reverted, temperature trim, one instance a unit and K = 16), then note 18 (current raised for the 5 GHz gain,
+  which widened the corner spread). What remains, by the ac probes at tt (second build, schematic): the supply,
+  0.75 dB from 1.08 to 1.32 V (stage 1 0.46 dB through M1's drain, stage 2 0.28 dB through the cascode gate),
+  and the passive corner, 0.86 dB (Av2 1.0 dB, CC's division -0.37 dB); temperature 0.01 dB and process 0.09 dB.
+  Mismatch adds about 0.9 to 1.2 dB over 10 samples (sigma 0.2 to 0.38 dB at a corner; the figure moves with the
+  sample draws, which change whenever a device is added). The review of the second build (W1, W2) finds the same;
+  its proposals (each stage's gm with a passive exponent near its S; M1 and M1R cascoded on a shared gate) are
+  the next attempts. The error budget's tally (doc/budget.txt) sums ranges and reads 4.6 to 6.1 dB, a worst case.
+- **Headroom at 1.08 V**: the error budget holds every device 0.1 V over PSP's Vdsat and finds the IBC source
+  short at four corners (B2: a PMOS source cannot feed a 0.95 V cascode gate from 1.08 V with that margin), M1
+  22 mV over at ss_hot_bcs, M2 and M2R 13 to 73 mV at ss_hot and ss_hot_bcs, IB1's and IB2's sources there.
+  Every binding and own row is met at those corners all the same (least gain 16.1 dB at ss_hot_bcs, extracted).
+- **Match window**: the budget's Re Zin at low frequency, (ro + RD1)/(1 + gm' ro), is 42.7 to 60.2 ohm against
+  its 45 to 56 ohm window; S11 is -15.8 dB at worst (ff_cold).
+- **Own row idd_off_hot**: 0.970 uA against 1 uA at ff, 1.32 V, 105 C (M1 0.50 uA, the M2/M3 stack 0.13 uA, the
+  bias and mirror PMOS 0.19 uA); not run with mismatch samples.
+- **I(LD2) at turn-on** overshoots to about 6 mA for some 30 ns (the stage charging its cascode and coupling
+  nodes), as in the first build.
