@@ -3,9 +3,10 @@ Design review table
 
 Each finding of the reviews of the plan (R1 to R10), of its second review (S1, S2), of the first build (B1 to B9)
 and of the plan's revision (V1 to V4), with its failing case, severity, the fix or the reason for none, and the
-test or run that covers it, with its result. Unless a row says otherwise, results are from the schematic (no
-extracted cell is simulated in the whole amplifier yet) of the second build: ``signoff sim signoff/lna.toml BENCH
---corner C`` at the five locked corners, and ``signoff run`` on each configuration in CI, 2026-12-23.
+test or run that covers it, with its result. Unless a row says otherwise, results are from the second build's
+``signoff run signoff/lna.toml`` in ``.ci/run`` on a fresh clone (2026-12-23, revision 7f3793b): five locked
+corners, 10 fixed-seed mismatch samples for the 3 GHz gain, the drawn cells ``lna_cg``, ``lna_cs`` and
+``lna_mirror`` from their extraction and ``lna_bias`` and ``lna_decap`` from their schematics ("extracted core").
 "Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second
 build's changes (W1 to W6) closes the table.
 
@@ -22,51 +23,50 @@ build's changes (W1 to W6) closes the table.
      - constant-gm current rises hot and with low-R passives; M1 in triode at 105 C, 1.08 V
      - high
      - ss_hot_bcs among the locked corners; headroom table in the budget
-     - every row at ss_hot_bcs met (NF 5.73 dB, least gain 16.5 dB); budget headroom table: see W-rows and
-       ``doc/budget.txt`` for the margins still short
+     - every row at ss_hot_bcs met (NF 5.69 dB, least gain 16.28 dB, extracted core); budget headroom table:
+       margins still short there (``doc/budget.txt``, ``signoff/pending`` budget-over)
    * - R2
      - 3 GHz gain not ratiometric: above the D1 pole it follows 1/RS
      - high
      - lower-Q CS load, bias temperature trim, one instance a unit (design notes 10, 12, 13)
-     - goal gain3_spread_db: 4.54 dB (first build) to about 3.0 dB (second build, corners alone 1.78 dB);
-       **missed**, in ``signoff/pending``
+     - goal gain3_spread_db: 4.54 dB (first build, schematic) to 3.10 dB (second build, extracted core; 2.97 dB
+       on the schematic before the current was raised, design notes 18); **missed**, in ``signoff/pending``
    * - R3
      - M1 and M1R do not share a VGS (R of Ls1 at DC)
      - high
      - RR1 = 6 R(Ls1) in M1R's source; AC-coupled source in every bench
-     - i1_ma of every bench within half to twice design (rfmeas check); S11 worst -16.2 dB (ff_cold)
+     - i1_ma of every bench within half to twice design (rfmeas check); S11 worst -15.7 dB (ff_cold)
    * - R4
      - NF at 5 GHz when hot
      - high
      - budget F(f) at 1, 3, 5 GHz; D1 pole and M2 sized together
-     - noise bench, worst 5.81 dB (ss_hot) against 6.5 dB: met
+     - noise bench, worst 5.72 dB (ss_hot) against 6.5 dB: met
    * - R5
      - NF at 1 GHz through Ls1's susceptance
      - medium
      - Ls1 = 18 nH; Ys(f) in the budget
-     - same bench, in the 5.81 dB worst: met
+     - same bench, in the 5.72 dB worst: met
    * - R6
      - a dead operating point passes
      - high
      - every bench prints I1, I2 from Ls1 and LD2; rfmeas gives no figure outside half to twice design
-     - tests ``test_dead_bias_fails_every_bench`` pass; the check caught the low bias state of W-row note 14
-       (design notes 14)
+     - tests ``test_dead_bias_fails_every_bench`` pass; the check caught the low bias state of design notes 14
    * - R7
      - sp bench's ports collapse the output bias
      - high
      - DC blocks at both ports
-     - i2_ma 3.253 mA in sp and ac at tt
+     - i2_ma 3.575 mA in sp and in ac at tt
    * - R8
      - start-up judged against itself
      - high
      - reference .dc from 1.08 V with a forced-on .nodeset; no figure on a dead reference
-     - startup row met, 0.22 us worst (ff_cold, 1 us ramp); the .nodeset moved with the bias (design notes 14)
+     - startup row met, 0.23 us worst (ff_cold, 1 us ramp); the .nodeset moved with the bias (design notes 14)
    * - R9
      - power-down and start-up branch at their limits
      - medium
      - own off bench (IP current less the load's) also at ff, 1.32 V, 105 C; startup_branch row
-     - idd_off_hot 0.97 uA against 1 uA (met, little margin; an 8-unit bias core was dropped for it, design
-       notes 13); startup_branch 0.14 % worst
+     - idd_off_hot 0.968 uA against 1 uA (met, little margin; an 8-unit bias core was dropped for it, design
+       notes 13); startup_branch 0.13 % worst
    * - R10
      - the model hides a mismatched input; a3 <= 0 passes
      - high
@@ -76,7 +76,7 @@ build's changes (W1 to W6) closes the table.
      - no bench switches EN at a steady supply
      - high
      - enable bench, rows enable_restart and enable_off; planted fault no_startup_kick
-     - restart error under 0.001 % at five corners; the fault fails enable_restart
+     - restart error under 0.001 % at five corners; the fault fails enable_restart (faults check, PASS)
    * - S2
      - inter-block wire loads dropped once cells are extracted
      - medium
@@ -102,12 +102,12 @@ build's changes (W1 to W6) closes the table.
      - no decoupling inside the IP: K -0.46 with 1 nH in each rail
      - high
      - ``lna_decap``, damped (design notes 16)
-     - pkg bench: K at least 2.68, ripple at most 0.27 dB, five corners, 0.5 and 2 nH
+     - pkg bench: K at least 2.20, ripple at most 0.31 dB, five corners, 0.5 or 2 nH in each rail
    * - B5
      - drain equalizers' stability not shown
      - high
      - double-injection loop-gain benches; CPB and CPG (design notes 15)
-     - lg_bias: 54 to 79 deg, 21 to 26 dB; lg_mirror: 58 to 67 deg, 31 to 34 dB (five corners)
+     - lg_bias: 54.5 to 82.4 deg, 20.5 to 26.6 dB; lg_mirror: 51.6 to 62.9 deg, 36.2 to 41.2 dB (five corners)
    * - B6
      - gate resistance missing; rfmode=1 not the answer
      - medium
@@ -137,7 +137,7 @@ build's changes (W1 to W6) closes the table.
      - decap resonance on the wrong inductance; the ac bench cannot see ripple
      - high
      - damped over the 1 to 4 nH loop; ripple measured in the pkg bench
-     - pkg_ripple at most 0.27 dB (ff_cold, 2 nH)
+     - pkg_ripple at most 0.31 dB (ff_cold, 2 nH in each rail)
    * - V3
      - a single-node break misreads an equalizer's margin
      - high
@@ -147,40 +147,41 @@ build's changes (W1 to W6) closes the table.
      - gain buy-back limited by headroom, not power
      - medium
      - M2 widened at constant density
-     - budget headroom of stage 2; supply power 8.72 mW at tt
+     - budget headroom of stage 2; supply power 9.63 mW at tt
    * - W1
      - review of the second build's changes: the lower-Q load alone (S2 0.34 to 0.41 at 3 GHz) leaves a passive
        term near 1.5 dB, the whole budget, before supply and mismatch
      - high
      - accepted: the goal stays in ``signoff/pending`` with its best figure; proposed for the next attempt: give
        each stage's gm a passive exponent near its S (for example M2R fed a current that goes as 1/R)
-     - budget tally 4.8 to 5.6 dB against 1.5 dB (``doc/budget.txt``); gain3_spread_db 2.97 dB (signoff run)
+     - budget tally 4.6 to 6.1 dB against 1.5 dB (``doc/budget.txt``); gain3_spread_db 3.10 dB
    * - W2
      - the supply term is untouched: M1's drain follows VDD, M1R's does not (I1 +7.6 % from 1.08 to 1.32 V)
      - high
      - open; a cascode on M1 and M1R with a shared gate needs about 0.2 V that stage 1 does not have at 1.08 V
        (design notes 11); the regulation loop tried was reverted
-     - budget, 3 GHz gain at both supply ends: 0.40 to 1.38 dB
+     - budget, 3 GHz gain at both supply ends (``doc/budget.txt``)
    * - W3
      - change 3's mismatch gain is lost if extraction merges the parallel instances back into one
      - medium
      - each instance is drawn as its own device; the extracted netlist is read for its device count
-     - see the layout record in the design notes (extracted whole amplifier not yet simulated in lna.toml)
+     - the extracted netlists hold one device per finger (more draws than the schematic's instances, so the
+       extracted mismatch may read optimistic); the merging the review feared does not occur
    * - W4
      - the bias and mirrors draw about 1.6 mA against the plan's 0.4 mA
      - low
      - the plan's 0.4 mA target is outgrown (four-unit replicas and the K = 16 core for matching); supply power is
        held by its row instead
-     - supply power 8.72 mW at tt against 13 mW
+     - supply power 9.63 mW at tt against 13 mW
    * - W5
      - the power-down current at ff, 1.32 V, 105 C has 30 nA of margin; mismatch may push it over 1 uA
      - low
      - open; the row runs without mismatch samples, as the plan asks; the 8-unit core was dropped for this margin
        (design notes 13)
-     - idd_off_hot 0.970 uA (signoff run)
+     - idd_off_hot 0.968 uA
    * - W6
      - decap damping not shown for a 4 nH loop or uneven rails
      - low
      - the pkg bench now takes 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS (four pairs, 1 to 4 nH loops)
-     - schematic, five corners, four pairs: K at least 2.18 (ff_cold, 0.5 nH in VDD and 2 nH in VSS), ripple at
-       most 0.30 dB (ff_cold, 2 nH in each)
+     - five corners, four pairs: K at least 2.20 (ff_cold, 0.5 nH in VDD and 2 nH in VSS), ripple at most
+       0.31 dB (ff_cold, 2 nH in each)

@@ -89,3 +89,12 @@ against 14 dB at ss_hot), and the stretch NF at 3 GHz, typical, stays under 4.5 
 was not simulated, but it scales nearly with R_g, to about 0.04 dB of NF at typical. The layout script should
 contact M1's fingers at both ends, and the datasheet should quote the drawn NF with R_g. Not run: the other
 corners, the both-end values, the `sp` and time-domain benches with R_g.
+
+## The second build (by hand, not simulated)
+
+The run above was made on the first build. The second build keeps M1 (24 fingers) and widens M2 to 30 fingers
+and M3 to 36, each 4 um / 0.13 um, drawn as unit PCells whose gates are joined by a poly bar at one end. With the
+same per-finger value (one end, typ: 94 ohm a finger), R_g is 3.93 ohm for M1, 3.15 ohm for M2 and 2.62 ohm for M3
+(5.42, 4.34 and 3.61 ohm at 105 C with the top of the ranges). M2's and M3's values fall with their finger count
+and M1's is the same, so the NF cost at tt should stay near the +0.13 dB found above; no run was made on the
+second build, and the extracted netlists (capacitance only) still carry no gate resistance.
