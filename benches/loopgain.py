@@ -160,8 +160,7 @@ wrdata {out}.dat va vb iab
 def simulate(run, name, text):
     (run / f"{name}.sp").write_text(text)
     with open(run / f"{name}.log", "w") as log:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
-                           timeout=1800)
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     log_text = (run / f"{name}.log").read_text(errors="replace")
     bad = [ln for ln in log_text.splitlines() if re.search(r"\berror\b|singular|timestep too small|no convergence",
                                                            ln, re.I)]

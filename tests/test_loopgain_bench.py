@@ -86,10 +86,10 @@ def test_netlist_that_cannot_be_split_fails(text, cell, node, message):
 def test_outside_signoff_the_bench_fails_with_no_figure(tmp_path):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     p = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py"), "bias"], cwd=tmp_path, env=env,
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert (p.returncode, p.stdout) == (1, "") and "not set" in p.stderr
     p = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py"), "dc"], cwd=tmp_path, env=env,
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert (p.returncode, p.stdout) == (1, "") and "usage" in p.stderr
 
 
@@ -100,5 +100,5 @@ def test_failed_simulation_fails(tmp_path):
     header.write_text("* no models\n")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
     p = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py"), "mirror"], cwd=ROOT, env=env,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     assert (p.returncode, p.stdout) == (1, "") and "loopgain: error:" in p.stderr

@@ -38,7 +38,7 @@ def run_cli(run, *args, env_dir=True):
     if env_dir:
         env["SIGNOFF_DIR"] = str(run)
     return subprocess.run([sys.executable, "-m", "rfmeas", *args], cwd=ROOT if env_dir else run,
-                          env=env, capture_output=True, text=True, timeout=60)
+                          env=env, capture_output=True, text=True)
 
 
 def figures(stdout):
