@@ -5,42 +5,49 @@
 #   make crossings the short benches at the crossings of the ranges (outside CI), recorded in doc/crossings.md
 #   make layout    the drawn core cells, build/gds/{lna_cg,lna_cs,lna_mirror}.gds (and the placement of the three)
 #   make layout-png  the layout pictures in doc/ (committed)
+#   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
 # Both main targets run `make setup` first, which installs what the project imports and checks the tools.
 
 PYTHON  ?= python3
 # The layout scripts need the klayout module, which the machine's $PYTHON_EXE has.
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml
-BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror
+BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings layout layout-png clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings layout layout-png model clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The machine's tools that no registry serves: a missing one stops the run here, with its name.
 tools:
-	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in ngspice openvaf signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: PDK_ROOT/ihp-sg13g2 (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
 	@$(LAYOUT_PY) -c "import klayout.db" 2>/dev/null || { echo "missing tool: the klayout module in $(LAYOUT_PY) (set PYTHON_EXE)" >&2; exit 1; }
 
 # One bench at a time at typical; startup takes the 10 us ramp of its row.
-typical: setup layout
+typical: setup layout model
 	@set -e; for b in $(BENCHES); do \
 	  at=""; [ $$b = startup ] && at="--at tramp=1e-5"; \
 	  signoff sim signoff/lna.toml $$b --corner tt --samples 0 $$at | grep -E "^$$b tt" ; \
 	done
 
-test: setup pytest signoff
+test: setup model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 layout:
 	$(LAYOUT_PY) layout/draw.py
+
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf model/lna.va -o $@
 
 layout-png: layout
 	$(LAYOUT_PY) layout/png.py

@@ -20,7 +20,6 @@ no figure, when a simulation or a measurement fails.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,6 +32,7 @@ from rfmeas.bias import check_bias                     # noqa: E402
 from rfmeas.cli import plain                           # noqa: E402
 from rfmeas.errors import MeasurementError             # noqa: E402
 from rfmeas.loopgain import margins, tian              # noqa: E402
+from rfmeas.spicerun import simulate                   # noqa: E402
 from rfmeas.wrdata import read, vector                 # noqa: E402
 
 # loop name -> (cell, instance of the cell in ip/lna.spice, gate line)
@@ -155,17 +155,6 @@ wrdata {out}.dat va vb iab
 .endc
 .end
 """
-
-
-def simulate(run, name, text):
-    (run / f"{name}.sp").write_text(text)
-    with open(run / f"{name}.log", "w") as log:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (run / f"{name}.log").read_text(errors="replace")
-    bad = [ln for ln in log_text.splitlines() if re.search(r"\berror\b|singular|timestep too small|no convergence",
-                                                           ln, re.I)]
-    if p.returncode != 0 or bad:
-        raise BenchError(f"ngspice run {name} failed (exit {p.returncode}): {bad[:3]}; see {run / (name + '.log')}")
 
 
 def measure(loop, run, header, netlist):

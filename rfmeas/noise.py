@@ -1,4 +1,9 @@
-"""Noise figure from the noise bench: F = inoise^2 / (4 k T0 Rs), inoise referred to the source EMF."""
+"""Noise figure from the noise bench: F = 1 + inoise^2 / (4 k T0 Rs).
+
+inoise is the amplifier's own noise referred to the source EMF: the bench's source resistor is noiseless
+(noisy=0), and its 290 K noise, 4 k T0 Rs, enters here. (ngspice 45 gives a resistor with an instance `temp`
+the noise of temp + 300.15 K at any circuit temperature, so a source resistor written at 16.85 C is at 317 K.)
+"""
 import numpy as np
 
 from . import band
@@ -12,12 +17,11 @@ F_LO, F_HI, F_MID = 1e9, 5e9, 3e9
 
 
 def noise_factor(inoise, rs=RS):
-    """F from the input-referred noise density (V/sqrt(Hz)) that includes the source resistor's own noise."""
-    f = inoise ** 2 / (4 * K_BOLTZMANN * T0 * rs)
-    if np.any(f < 1 - 1e-9):
-        raise MeasurementError(f"noise: F = {np.min(f):.6g} < 1: inoise lacks the source resistor's "
-                               "noise or is not referred to the source EMF")
-    return f
+    """F from the amplifier's own input-referred noise density (V/sqrt(Hz), to the source EMF)."""
+    inoise = np.asarray(inoise, float)
+    if not np.all(np.isfinite(inoise)) or np.any(inoise < 0):
+        raise MeasurementError("noise: an input-referred noise density that is negative or not finite")
+    return 1 + inoise ** 2 / (4 * K_BOLTZMANN * T0 * rs)
 
 
 def noise_figures(f, inoise):

@@ -27,18 +27,21 @@ def whole_beats(f1, f2, span):
                      f"that is also whole periods of {f1 / 1e9:.9g} GHz")
 
 
-def iip3_dbm(t, vout, f1, f2, pin_dbm):
-    """Input IIP3 (dBm) from the output record of two tones of pin_dbm available power each.
-
-    Worst case: the weaker fundamental against the stronger of the IM3 products at 2f1-f2 and 2f2-f1.
-    An IM3 product below the numeric floor or in expansive phase (not compressive) raises FitError.
-    """
+def _tones(t, vout, f1, f2):
+    """Phasors at f1, f2, 2f1-f2 and 2f2-f1 over the record's last whole beat periods."""
     m = whole_beats(f1, f2, t[-1] - t[0])
     span = m / abs(f2 - f1)
     n = int(np.ceil(SAMPLES_PER_PERIOD * 3 * max(f1, f2) * span))
     tk, yk = last_window(t, vout, span, n)
-    y1, y2 = dft(tk, yk, f1), dft(tk, yk, f2)
-    y12, y21 = dft(tk, yk, 2 * f1 - f2), dft(tk, yk, 2 * f2 - f1)
+    return dft(tk, yk, f1), dft(tk, yk, f2), dft(tk, yk, 2 * f1 - f2), dft(tk, yk, 2 * f2 - f1)
+
+
+def products(t, vout, f1, f2):
+    """(fund, im3) amplitudes of a two-tone record: the weaker fundamental and the stronger IM3 product.
+
+    An IM3 product below the numeric floor or in expansive phase (not compressive) raises FitError.
+    """
+    y1, y2, y12, y21 = _tones(t, vout, f1, f2)
     fund = min(abs(y1), abs(y2))
     # IM3 phasor referred to the fundamentals' phases: negative real part for a compressive cubic
     im3, ref = (y12, np.conj(y1) ** 2 * y2) if abs(y12) >= abs(y21) else (y21, np.conj(y2) ** 2 * y1)
@@ -48,7 +51,27 @@ def iip3_dbm(t, vout, f1, f2, pin_dbm):
     if (im3 * ref).real >= 0:
         raise FitError("two-tone: the IM3 product is expansive (a3 <= 0 in y = a1 x - a3 x^3): "
                        "no compressive intercept")
-    return float(pin_dbm + 20 * np.log10(fund / abs(im3)) / 2)
+    return float(fund), float(abs(im3))
+
+
+def iip3_dbm(t, vout, f1, f2, pin_dbm):
+    """Input IIP3 (dBm) from the output record of two tones of pin_dbm available power each.
+
+    Worst case: the weaker fundamental against the stronger of the IM3 products at 2f1-f2 and 2f2-f1.
+    """
+    fund, im3 = products(t, vout, f1, f2)
+    return float(pin_dbm + 20 * np.log10(fund / im3) / 2)
+
+
+def slopes(a, b):
+    """dB per dB of input of the fundamental and of IM3 between two two-tone points (pin_dbm, fund, im3),
+    given in either order: 1 and 3 for a cubic below compression."""
+    (p1, f1, i1), (p2, f2, i2) = sorted((a, b))
+    if not p2 - p1 > 0:
+        raise FitError(f"two-tone slopes: input powers {p1:g} and {p2:g} dBm are not apart")
+    if min(f1, i1, f2, i2) <= 0:
+        raise FitError("two-tone slopes: an amplitude that is not positive")
+    return {"fund": float(20 * np.log10(f2 / f1) / (p2 - p1)), "im3": float(20 * np.log10(i2 / i1) / (p2 - p1))}
 
 
 def fit_compression(a_in, a_out):

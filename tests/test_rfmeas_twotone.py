@@ -4,7 +4,7 @@ import pytest
 
 from rfmeas import FitError, SweepError
 from rfmeas.timedomain import phasor
-from rfmeas.twotone import fit_compression, iip3_amplitude, iip3_dbm
+from rfmeas.twotone import fit_compression, iip3_amplitude, iip3_dbm, products, slopes
 
 F1, F2 = 2.99e9, 3.01e9        # 20 MHz beat: 149.5 periods of f1 a beat, so two beats are needed
 A1, A3 = 5.0, 20.0             # A_IIP3 = sqrt(4 a1 / (3 a3)) = 0.5774 V per tone
@@ -104,3 +104,48 @@ def test_compression_fit_refuses_a_non_cubic():
 def test_compression_fit_needs_three_pairs():
     with pytest.raises(FitError, match="at least 3 pairs"):
         fit_compression([0.1, 0.2], [0.5, 0.9])
+
+
+# --- the tone order, the 3:1 slope, and garbled records ---------------------------------------------------
+
+def test_iip3_is_the_same_in_both_tone_orders():
+    amp = iip3_amplitude(A1, A3) / 30
+    t, y = two_tone(A1, A3, amp)
+    assert iip3_dbm(t, y, F1, F2, dbm(amp)) == pytest.approx(iip3_dbm(t, y, F2, F1, dbm(amp)), abs=1e-9)
+    assert iip3_dbm(t, y, F2, F1, dbm(amp)) == pytest.approx(dbm(iip3_amplitude(A1, A3)), abs=0.02)
+
+
+def test_slopes_of_a_cubic_at_two_powers_are_1_and_3_in_either_order():
+    a = iip3_amplitude(A1, A3) / 100
+    points = []
+    for amp in (a, a * 10 ** 0.5):                              # 10 dB apart
+        t, y = two_tone(A1, A3, amp)
+        points.append((dbm(amp), *products(t, y, F1, F2)))
+    for pair in (points, points[::-1]):
+        s = slopes(*pair)
+        assert s["im3"] == pytest.approx(3.0, abs=0.01)
+        assert s["fund"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_slope_of_a_fifth_order_stage_is_not_3():
+    # y = a1 x - a5 x^5 alone, well below compression: IM3 (from the fifth order) rises 5 dB per dB
+    a = 0.01
+    pts = []
+    for amp in (a, a * 10 ** 0.5):
+        t, x = two_tone(1.0, 0.0, amp)
+        pts.append((dbm(amp), *products(t, A1 * x - 2000 * x ** 5, F1, F2)))
+    assert slopes(*pts)["im3"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_slopes_need_two_powers_apart():
+    with pytest.raises(FitError, match="not apart"):
+        slopes((-30.0, 1e-2, 1e-6), (-30.0, 1e-2, 1e-6))
+    with pytest.raises(FitError, match="not positive"):
+        slopes((-30.0, 1e-2, 0.0), (-20.0, 1e-1, 1e-3))
+
+
+def test_garbled_record_fails():
+    t, y = two_tone(A1, A3, 0.01)
+    y[len(y) // 2] = np.nan
+    with pytest.raises(Exception):
+        iip3_dbm(t, y, F1, F2, -30.0)
