@@ -5,6 +5,8 @@
 #   make crossings the short benches at the crossings of the ranges (outside CI), recorded in doc/crossings.md
 #   make layout    the drawn core cells, build/gds/{lna_cg,lna_cs,lna_mirror}.gds (and the placement of the three)
 #   make layout-png  the layout pictures in doc/ (committed)
+#   make plots     the datasheet's curves in doc/plots/ (committed; fresh runs, extracted core; outside CI)
+#   make touchstone  the IP's own two-port per corner, build/touchstone/lna_<corner>.s2p (outside CI)
 # Both main targets run `make setup` first, which installs what the project imports and checks the tools.
 
 PYTHON  ?= python3
@@ -13,7 +15,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings layout layout-png clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings layout layout-png plots touchstone clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -58,6 +60,15 @@ budget-record: setup
 # ac, noise, sp, off, power, enable and startup (1 us ramp) through signoff sim; failures are recorded too.
 crossings: setup layout
 	$(PYTHON) -m crossings
+
+# S11, gain, NF and K at the five locked corners and the start-up at tt, from fresh runs (build/plots/), drawn
+# into doc/plots/ with its README; the layout pictures come from layout-png.
+plots: setup layout-png
+	$(PYTHON) -m plots
+
+# The sp bench at each locked corner, its DC blocks and load de-embedded, written with scikit-rf.
+touchstone: setup layout
+	$(PYTHON) -m plots.touchstone
 
 clean:
 	rm -rf build

@@ -1,0 +1,161 @@
+"""De-embedding of the sp bench's DC blocks and load, on networks built independently in ABCD."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from plots import touchstone
+from plots.runs import Run
+from crossings.config import Crossing
+from rfmeas import DataFileError
+from wrfiles import write_table
+
+ROOT = Path(__file__).resolve().parents[1]
+F = np.linspace(0.1e9, 20e9, 200)
+W = 2 * np.pi * F
+# Unequal blocks, so that swapping the ports' blocks is seen; the load of the bench.
+PARTS = {"cb1": 1e-9, "cb2": 0.4e-9, "rl": 2e3, "cl": 200e-15, "z0": 50.0}
+Y_LOAD = 1 / PARTS["rl"] + 1j * W * PARTS["cl"]
+TOL = 1e-9
+
+
+def abcd_of_y(y):
+    """Chain matrices (n, 2, 2) of admittance matrices (n, 2, 2)."""
+    y11, y12, y21, y22 = y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1]
+    det = y11 * y22 - y12 * y21
+    return np.stack([np.stack([-y22 / y21, -1 / y21], -1), np.stack([-det / y21, -y11 / y21], -1)], -2)
+
+
+def s_of_abcd(a, z0=50.0):
+    """S (n, 2, 2) of chain matrices, real reference z0 at both ports."""
+    A, B, C, D = a[:, 0, 0], a[:, 0, 1], a[:, 1, 0], a[:, 1, 1]
+    den = A + B / z0 + C * z0 + D
+    s11, s12 = (A + B / z0 - C * z0 - D) / den, 2 * (A * D - B * C) / den
+    s21, s22 = 2 / den, (-A + B / z0 - C * z0 + D) / den
+    return np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
+
+
+def series(z):
+    one, zero = np.ones_like(z), np.zeros_like(z)
+    return np.stack([np.stack([one, z], -1), np.stack([zero, one], -1)], -2)
+
+
+def shunt(y):
+    one, zero = np.ones_like(y), np.zeros_like(y)
+    return np.stack([np.stack([one, zero], -1), np.stack([y, one], -1)], -2)
+
+
+def resistor_y(r=75.0):
+    g = np.full(len(F), 1 / r, complex)
+    return np.stack([np.stack([g, -g], -1), np.stack([-g, g], -1)], -2)
+
+
+def amplifier_y():
+    """Unilateral-ish and lossy: 40 mS forward, 0.1 mS back, unequal port admittances."""
+    y11 = 1 / 60 + 1j * W * 0.3e-12
+    y22 = 1 / 400 + 1j * W * 50e-15
+    return np.stack([np.stack([y11, np.full(len(F), -1e-4 + 0j)], -1),
+                     np.stack([np.full(len(F), -0.04 + 0j), y22], -1)], -2)
+
+
+def measured(y_dut, y_at2=Y_LOAD, y_at1=0.0):
+    """What the bench sees: Cb1 in series, the DUT, the load in shunt at OUT, Cb2 in series (ABCD chain)."""
+    chain = series(1 / (1j * W * PARTS["cb1"])) @ shunt(np.zeros(len(F)) + y_at1) @ abcd_of_y(y_dut) \
+        @ shunt(np.zeros(len(F)) + y_at2) @ series(1 / (1j * W * PARTS["cb2"]))
+    return s_of_abcd(chain)
+
+
+@pytest.mark.parametrize("y_dut", [resistor_y(), amplifier_y()], ids=["series 75 ohm", "amplifier"])
+def test_known_network_comes_back(y_dut):
+    s_ip = s_of_abcd(abcd_of_y(y_dut))
+    np.testing.assert_allclose(touchstone.deembed(F, measured(y_dut), PARTS), s_ip, rtol=0, atol=TOL)
+
+
+@pytest.mark.parametrize("y_dut", [resistor_y(), amplifier_y()], ids=["series 75 ohm", "amplifier"])
+def test_wrong_sign_port_or_block_would_be_caught(y_dut):
+    """Each slip leaves an error far above the tolerance of the known-answer test, at every frequency."""
+    s_ip = s_of_abcd(abcd_of_y(y_dut))
+    wrong = {
+        "load added, not subtracted": measured(y_dut, y_at2=2 * Y_LOAD),   # deembed of it = DUT + Y_LOAD again
+        "load at port 1": measured(y_dut, y_at2=0.0, y_at1=Y_LOAD),
+        "load left in": s_of_abcd(abcd_of_y(y_dut) @ shunt(Y_LOAD)),
+    }
+    for what, s in wrong.items():
+        err = np.max(np.abs(touchstone.deembed(F, s, PARTS) - s_ip), axis=(1, 2))
+        assert np.all(err > 1e3 * TOL), what
+    swapped = {**PARTS, "cb1": PARTS["cb2"], "cb2": PARTS["cb1"]}
+    err = np.abs(touchstone.deembed(F, measured(y_dut), swapped) - s_ip)
+    assert np.max(err) > 1e3 * TOL, "DC blocks swapped"
+
+
+def test_deembed_refuses_bad_input():
+    s = measured(amplifier_y())
+    with pytest.raises(touchstone.DeembedError):
+        touchstone.deembed(F[:-1], s, PARTS)
+    bad = s.copy()
+    bad[3, 1, 0] = np.nan
+    with pytest.raises(touchstone.DeembedError):
+        touchstone.deembed(F, bad, PARTS)
+
+
+def write_sp(run, **vecs):
+    s = measured(amplifier_y())
+    cols = {"s11": s[:, 0, 0], "s21": s[:, 1, 0], "s12": s[:, 0, 1], "s22": s[:, 1, 1]}
+    cols.update(vecs)
+    write_table(Path(run) / "sp.dat", "frequency", F, **{k: v for k, v in cols.items() if v is not None})
+
+
+def test_read_sp_round_trip(tmp_path):
+    write_sp(tmp_path)
+    f, s = touchstone.read_sp(tmp_path)
+    np.testing.assert_allclose(f, F)
+    np.testing.assert_allclose(s, measured(amplifier_y()), rtol=1e-7, atol=1e-12)
+
+
+def test_missing_or_garbled_sp_dat_fails(tmp_path):
+    with pytest.raises(DataFileError, match="missing"):
+        touchstone.read_sp(tmp_path)
+    write_sp(tmp_path, s22=None)
+    with pytest.raises(DataFileError, match="s22"):
+        touchstone.read_sp(tmp_path)
+    write_sp(tmp_path, s12=np.ones(len(F)))            # real where complex is written
+    with pytest.raises(DataFileError, match="s12"):
+        touchstone.read_sp(tmp_path)
+    write_sp(tmp_path)
+    text = (tmp_path / "sp.dat").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "sp.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(DataFileError, match="not a number"):
+        touchstone.read_sp(tmp_path)
+
+
+def test_bench_parts_of_the_deck():
+    p = touchstone.bench_parts(ROOT / "benches/sp.sp")
+    assert p == pytest.approx({"cb1": 1e-9, "cb2": 1e-9, "rl": 2e3, "cl": 200e-15, "z0": 50.0}, rel=1e-12)
+
+
+@pytest.mark.parametrize("edit", [("Cl   out 0 200f", ""), ("Rl   out 0 2k", "Rl   rfin 0 2k"),
+                                  ("Cb2  p2 out 1n", "Cb2  p2 out 1n m=2"), ("portnum 2 z0 50", "portnum 2 z0 75")])
+def test_bench_parts_refuses_a_changed_deck(tmp_path, edit):
+    text = (ROOT / "benches/sp.sp").read_text()
+    assert edit[0] in text
+    deck = tmp_path / "sp.sp"
+    deck.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(touchstone.DeembedError):
+        touchstone.bench_parts(deck)
+
+
+def test_written_file_reads_back(tmp_path):
+    s = touchstone.deembed(F, measured(amplifier_y()), PARTS)
+    corner = Crossing("ss_hot", "ss", 1.08, 105.0, "wcs", "wcs", "wcs")
+    run = Run("sp", "ss_hot", {}, tmp_path, {"i1_ma": 2.04, "i2_ma": 3.22})
+    head = touchstone.header(corner, run, PARTS, "abc1234", "2026-01-01", "extracted core (x), schematic y")
+    p = touchstone.write(tmp_path / "lna_ss_hot.s2p", F, s, 50.0, head)
+    net = skrf.Network(str(p))
+    np.testing.assert_allclose(net.f, F)
+    np.testing.assert_allclose(net.s, s, rtol=1e-9, atol=1e-12)
+    text = p.read_text()
+    for words in ("corner ss_hot", "supply 1.08 V", "temperature 105 C", "git abc1234", "de-embedded",
+                  "2000 ohm from OUT to VSS", "I1 = 2.04 mA"):
+        assert words in text, words

@@ -67,11 +67,14 @@ Netgen, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`):
     make typical    # the whole amplifier at typical (tt, 1.2 V, 27 C), every bench, its figures printed
     make test       # the tests: pytest, then the layout from source and signoff run on each configuration
 
-Both install the Python packages first (`requirements.txt`: numpy, scipy, scikit-rf, pytest) and stop with the
-tool's name if ngspice, signoff or the kit is missing. `.ci/run` runs `make test` and prints `signoff/pending`.
+Both install the Python packages first (`requirements.txt`: numpy, scipy, scikit-rf, pytest, matplotlib, pillow)
+and stop with the tool's name if ngspice, signoff or the kit is missing. `.ci/run` runs `make test` and prints `signoff/pending`.
 Other targets: `make budget` (the error budget at every corner, kept in `doc/budget.txt`), `make layout` (the drawn
 cells into `build/gds/`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the short benches at
-the crossings of the ranges, outside CI, recorded in `doc/crossings.md`).
+the crossings of the ranges, outside CI, recorded in `doc/crossings.md`), `make plots` (the datasheet's curves,
+S11, gain, NF and K at the five corners and the bias start-up, from fresh runs on the extracted core, in
+`doc/plots/` with a generated README; outside CI) and `make touchstone` (the IP's own S-parameters at each corner,
+the bench's DC blocks and load de-embedded, in `build/touchstone/lna_<corner>.s2p`; outside CI, not committed).
 
 The project needs the machine's sign-off command, **`signoff`** (`signoff help`). It simulates the benches at the
 locked corners with the kit's models and holds each figure to the specification; for a drawn cell it also runs
@@ -93,6 +96,7 @@ are drawn by `layout/draw.py`.
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, the 3 GHz tally against 1.5 dB and the gain at both supply ends, headroom and Friis split at every corner (`python3 -m budget`; output in `doc/budget.txt`) |
 | `layout/` | `draw.py` (klayout.db, IHP PCells: the three drawn cells and their placement), `plan.py` (its pure parts), `png.py` (the pictures) |
 | `crossings/` | the runner of `make crossings` and its corners |
+| `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`) and `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) |
 | `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted fault), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
-| `doc/` | `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `budget.txt`, `crossings.md`, `gate-resistance.md`, layout pictures |
+| `doc/` | `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `budget.txt`, `crossings.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |
