@@ -51,7 +51,7 @@ def readme(out_dir, files, rev, date, netlists, calls, n_calls, missed, seconds)
         "",
         "| file | shows |",
         "|---|---|",
-        *(f"| `{f}` | {line} |" for f, line in files),
+        *(f"| `{f}` | {line.replace('|', '&#124;')} |" for f, line in files),
         "",
         "Rows missed in these runs: " + ("; ".join(missed) if missed else "none") + ".",
         "",

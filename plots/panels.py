@@ -251,7 +251,8 @@ def draw_startup(data, ctx):
 PANELS = (
     Panel("s11.png", "S11 (dB), 0.5 to 6 GHz, five corners, the -9 dB limit and the 1-5 GHz band (ac bench)",
           (Need("ac"),), load_s11, draw_s11),
-    Panel("gain.png", "voltage gain RFIN pin to OUT (dB) into 200 fF || 2 kohm, five corners, the 14 dB limit (ac bench)",
+    Panel("gain.png", "voltage gain RFIN pin to OUT (dB) into 200 fF in parallel with 2 kohm, five corners, "
+          "the 14 dB limit (ac bench)",
           (Need("ac"),), load_gain, draw_gain),
     Panel("nf.png", "noise figure (dB) from .noise, five corners, the 6.5 dB limit (noise bench)",
           (Need("noise"),), load_nf, draw_nf),

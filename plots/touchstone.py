@@ -115,9 +115,11 @@ def header(corner, run, parts, rev, date, netlists):
         f"{parts['z0']:g} ohm",
         f" corner {c.name}: process {c.process}, supply {c.vdd:g} V, temperature {c.temp:g} C, passives {passives}",
         f" operating point of the sp bench: I1 = {run.figures['i1_ma']:.4g} mA, I2 = {run.figures['i2_ma']:.4g} mA,"
-        f" EN tied to VDD through 1 kohm, and the stated load's DC path ({parts['rl']:g} ohm from OUT to VSS) in place",
-        f" de-embedded exactly: the bench's DC blocks in series with port 1 ({parts['cb1']:g} F) and port 2 "
-        f"({parts['cb2']:g} F), then the load {parts['rl']:g} ohm || {parts['cl']:g} F at OUT (subtracted from Y22)",
+        f" EN tied to VDD through 1 kohm, and the stated load's DC path ({parts['rl'] / 1e3:g} kohm from OUT to VSS)"
+        " in place",
+        f" de-embedded exactly: the bench's DC blocks in series with port 1 ({parts['cb1'] * 1e9:g} nF) and port 2 "
+        f"({parts['cb2'] * 1e9:g} nF), then the load {parts['rl'] / 1e3:g} kohm || {parts['cl'] * 1e15:g} fF at OUT "
+        "(subtracted from Y22)",
         f" netlist: {netlists}; Ls1 and LD2 lumped models (Q = 10 at 3 GHz); the top level's wire loads kept; "
         "ideal supply (no package)",
         f" simulated by signoff sim {runs.CONFIG} sp --corner {c.name} --samples 0 (the kit's models) at git "

@@ -157,5 +157,5 @@ def test_written_file_reads_back(tmp_path):
     np.testing.assert_allclose(net.s, s, rtol=1e-9, atol=1e-12)
     text = p.read_text()
     for words in ("corner ss_hot", "supply 1.08 V", "temperature 105 C", "git abc1234", "de-embedded",
-                  "2000 ohm from OUT to VSS", "I1 = 2.04 mA"):
+                  "2 kohm from OUT to VSS", "0.4 nF", "2 kohm || 200 fF", "I1 = 2.04 mA"):
         assert words in text, words
