@@ -3,6 +3,8 @@
 #   make test      measurement and budget tests (pytest), then `signoff run` on each configuration
 #   make budget    the error budget at every locked corner
 #   make crossings the short benches at the crossings of the ranges (outside CI), recorded in doc/crossings.md
+#   make twotone   the transistor two-tone at 4.0/4.04 GHz, extracted core, tt and the four extreme corners
+#                  (outside CI), recorded in doc/twotone.md
 #   make layout    the drawn core cells, build/gds/{lna_cg,lna_cs,lna_mirror}.gds (and the placement of the three)
 #   make layout-png  the layout pictures in doc/ (committed)
 # Both main targets run `make setup` first, which installs what the project imports and checks the tools.
@@ -13,7 +15,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings layout layout-png clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings twotone layout layout-png clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -58,6 +60,12 @@ budget-record: setup
 # ac, noise, sp, off, power, enable and startup (1 us ramp) through signoff sim; failures are recorded too.
 crossings: setup layout
 	$(PYTHON) -m crossings
+
+# IIP3 of the transistors (benches/twotone.sp through signoff sim, extracted core, samples 0) at tt and the four
+# extreme locked corners, each at -35 and -25 dBm per tone, with the slopes of the fundamental and of IM3 between
+# them, and the model's IIP3 beside it where the model bench exists; failures are recorded too.
+twotone: setup layout
+	$(PYTHON) -m twotone
 
 clean:
 	rm -rf build

@@ -4,11 +4,15 @@ Model: y = a1 x - a3 x^3, compressive for a3 > 0 (same sign as a1). For one tone
 the fundamental is a1 A - (3/4) a3 A^3; for two tones of A each the IM3 product is (3/4) a3 A^3,
 so the input intercept amplitude per tone is A_IIP3 = sqrt(4 a1 / (3 a3)), and from a record
     IIP3 (dBm) = Pin (dBm) + (P_fund - P_im3) / 2.
+
+The twotone bench's record (figures): the source EMF and OUT. Each tone's available power is read back
+from the EMF, P = |E|^2 / (8 Rs); the output powers are those into the load's 2 kohm, |V|^2 / (2 RL).
 """
 import numpy as np
 
-from .errors import FitError, SweepError
+from .errors import FitError, MeasurementError, SweepError
 from .timedomain import dft, last_window
+from .wrdata import read, vector
 
 IM3_FLOOR = 1e-6          # IM3 below this fraction of the fundamental (-120 dBc) is numeric noise
 SAMPLES_PER_PERIOD = 16   # at the third harmonic of the upper tone
@@ -27,10 +31,10 @@ def whole_beats(f1, f2, span):
                      f"that is also whole periods of {f1 / 1e9:.9g} GHz")
 
 
-def iip3_dbm(t, vout, f1, f2, pin_dbm):
-    """Input IIP3 (dBm) from the output record of two tones of pin_dbm available power each.
+def intermod(t, vout, f1, f2):
+    """(fund, im3): amplitudes of the weaker fundamental and of the stronger IM3 product (2f1-f2 or 2f2-f1)
+    over the record's last whole beats.
 
-    Worst case: the weaker fundamental against the stronger of the IM3 products at 2f1-f2 and 2f2-f1.
     An IM3 product below the numeric floor or in expansive phase (not compressive) raises FitError.
     """
     m = whole_beats(f1, f2, t[-1] - t[0])
@@ -48,7 +52,66 @@ def iip3_dbm(t, vout, f1, f2, pin_dbm):
     if (im3 * ref).real >= 0:
         raise FitError("two-tone: the IM3 product is expansive (a3 <= 0 in y = a1 x - a3 x^3): "
                        "no compressive intercept")
-    return float(pin_dbm + 20 * np.log10(fund / abs(im3)) / 2)
+    return float(fund), float(abs(im3))
+
+
+def iip3_dbm(t, vout, f1, f2, pin_dbm):
+    """Input IIP3 (dBm) from the output record of two tones of pin_dbm available power each.
+
+    Worst case: the weaker fundamental against the stronger of the IM3 products at 2f1-f2 and 2f2-f1.
+    An IM3 product below the numeric floor or in expansive phase (not compressive) raises FitError.
+    """
+    fund, im3 = intermod(t, vout, f1, f2)
+    return float(pin_dbm + 20 * np.log10(fund / im3) / 2)
+
+
+# --- the twotone bench (benches/twotone.sp) ------------------------------------------------------------
+F1, F2 = 4.0e9, 4.04e9   # Hz, the specification's tones
+RS = 50.0                # ohm, the bench's source resistance
+RL = 2000.0              # ohm, the resistive part of the stated load at OUT
+PIN_MATCH_DB = 0.01      # the two tones' available powers must agree this closely
+SAMPLES_EMF = 4096       # uniform samples of the EMF over one beat (its highest tone is 4.04 GHz)
+
+
+def dbm(watts):
+    return float(10 * np.log10(watts / 1e-3))
+
+
+def available_dbm(t, vemf, f, span, rs=RS):
+    """Available power (dBm) of the tone at f in an EMF record behind rs: |E|^2 / (8 rs), last `span` s."""
+    e = abs(dft(*last_window(t, vemf, span, SAMPLES_EMF), f))
+    if e == 0:
+        raise MeasurementError(f"twotone: no {f / 1e9:.6g} GHz tone in the source EMF")
+    return dbm(e ** 2 / (8 * rs))
+
+
+def _until(t, x, t_end):
+    keep = t <= t_end * (1 + 1e-12)
+    return t[keep], x[keep]
+
+
+def bench_figures(t, vemf, vout, f1=F1, f2=F2):
+    """Figures of one two-tone record: the tones' available power, IIP3 over the last whole beats,
+    the weaker fundamental and stronger IM3 at OUT (dBm into RL), and the IIP3's change from the beats
+    before (iip3_settle_db, last minus before), which shows whether the settling time was enough."""
+    span = whole_beats(f1, f2, t[-1] - t[0]) / abs(f2 - f1)
+    if t[-1] - t[0] < 2 * span * (1 - 1e-9):
+        raise SweepError(f"twotone: record of {(t[-1] - t[0]) * 1e9:.6g} ns holds fewer than two windows of "
+                         f"{span * 1e9:.6g} ns (the last, and the one before for the settling check)")
+    p1, p2 = available_dbm(t, vemf, f1, span), available_dbm(t, vemf, f2, span)
+    if abs(p1 - p2) > PIN_MATCH_DB:
+        raise MeasurementError(f"twotone: the tones' available powers differ, {p1:.4f} and {p2:.4f} dBm")
+    pin = (p1 + p2) / 2
+    fund, im3 = intermod(t, vout, f1, f2)
+    iip3 = pin + 20 * np.log10(fund / im3) / 2
+    iip3_before = iip3_dbm(*_until(t, vout, t[-1] - span), f1, f2, pin)
+    return {"pin_dbm": pin, "iip3_dbm": float(iip3), "p_fund_dbm": dbm(fund ** 2 / (2 * RL)),
+            "p_im3_dbm": dbm(im3 ** 2 / (2 * RL)), "iip3_settle_db": float(iip3 - iip3_before)}
+
+
+def figures(run):
+    d = read(run / "twotone.dat")
+    return bench_figures(d.scale, vector(d, "vemf"), vector(d, "vout"))
 
 
 def fit_compression(a_in, a_out):
