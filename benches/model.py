@@ -40,6 +40,7 @@ from rfmeas.noise import noise_figures                   # noqa: E402
 from rfmeas.spicerun import simulate                     # noqa: E402
 from rfmeas.timedomain import dft, last_window           # noqa: E402
 from rfmeas.wrdata import read, vector                   # noqa: E402
+from twotone.slope import SlopeError, slope, slope_failures   # noqa: E402
 
 CELLS = ("lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap")   # every block, as in the configuration
 OSDI = ROOT / "build" / "model" / "lna.osdi"
@@ -53,7 +54,6 @@ F1, F2 = 4.0e9, 4.04e9
 TT_PINS_DBM = (-35.0, -25.0)                   # the model's two-tone powers per tone, both below the clamp
 TT_SETTLE = 10e-9                              # before the record's whole beat periods
 TT_TMAX = 2e-12                                # 31 steps a period at the upper IM3 product
-SLOPE_TOL = 0.3                                # IM3 dB per dB of input: 3 within this
 # The model's runs are tiny: tight tolerances keep the solver's error (reltol of the fundamental) far below IM3
 MODEL_OPTIONS = ".options reltol=1e-7 abstol=1e-15 vntol=1e-12\n"
 
@@ -211,12 +211,17 @@ def model_twotone(run, card):
         d = sub(run, f"model_tt_{abs(pin):g}")
         simulate(d, "tt", twotone_deck(card, pin, TT_SETTLE + beats))
         t = read(d / "tt.dat")
-        fund, im3 = twotone.products(t.scale, vector(t, "vout"), F1, F2)
-        rows.append((pin, fund, im3, twotone.iip3_dbm(t.scale, vector(t, "vout"), F1, F2, pin)))
-    s = twotone.slopes(*[(pin, fund, im3) for pin, fund, im3, _ in rows])
-    if abs(s["im3"] - 3) > SLOPE_TOL or abs(s["fund"] - 1) > SLOPE_TOL / 3:
-        raise MeasurementError(f"model two-tone: IM3 slope {s['im3']:.3f} and fundamental slope {s['fund']:.3f} "
-                               f"dB/dB between {TT_PINS_DBM[0]:g} and {TT_PINS_DBM[1]:g} dBm (3 and 1 expected)")
+        fund, im3 = twotone.intermod(t.scale, vector(t, "vout"), F1, F2)
+        rows.append((pin, 20 * np.log10(fund), 20 * np.log10(im3),
+                     twotone.iip3_dbm(t.scale, vector(t, "vout"), F1, F2, pin)))
+    (pa, fa, ia, _), (pb, fb, ib, _) = rows
+    try:
+        s = {"fund": slope(pa, fa, pb, fb), "im3": slope(pa, ia, pb, ib)}
+    except SlopeError as e:
+        raise MeasurementError(f"model two-tone: {e}") from e
+    bad = slope_failures(s["fund"], s["im3"])
+    if bad:
+        raise MeasurementError(f"model two-tone between {pa:g} and {pb:g} dBm: {'; '.join(bad)}")
     return min(r[3] for r in rows), s
 
 

@@ -81,7 +81,7 @@ def main(argv=None):
         results[c.name] = (judge.crossing_status(es, merged.problems), merged)
         per_crossing.append((c.name, es))
     dirty = git(root, "status", "--porcelain", "--", "ip", "benches", "rfmeas", "signoff", "crossings")
-    dirty_dirs = sorted({ln[3:].split("/")[0] + "/" for ln in dirty.splitlines() if len(ln) > 3})
+    dirty_dirs = sorted({ln.split(None, 1)[1].split("/")[0] + "/" for ln in dirty.splitlines() if len(ln) > 3})
     cmds = [" ".join(sim_command("C", b, e, g)) for g, b, e in GROUPS]
     report.write(root / args.out, command="make crossings", revision=git(root, "rev-parse", "--short", "HEAD")
                  or "unknown (no git)", dirty=", ".join(dirty_dirs),

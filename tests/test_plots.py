@@ -88,7 +88,7 @@ def test_calls_group_benches_by_corner_and_at():
 
 def noise_run(tmp_path, nf_db=4.0, printed=4.0):
     f = np.linspace(0.5e9, 6e9, 111)
-    inoise = np.sqrt(10 ** (nf_db / 10) * 4 * 1.380649e-23 * 290 * 50) * np.ones_like(f)
+    inoise = np.sqrt((10 ** (nf_db / 10) - 1) * 4 * 1.380649e-23 * 290 * 50) * np.ones_like(f)
     write_table(tmp_path / "noise.dat", "frequency", f, onoise=inoise * 5, inoise=inoise)
     write_bias(tmp_path, i1=2.2e-3, i2=3.2e-3)
     return runs.Run("noise", "tt", {}, tmp_path, {"nf_max_db": printed, "nf_3g_db": printed,
