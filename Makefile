@@ -10,6 +10,7 @@
 #   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
 #   make plots     the datasheet's curves in doc/plots/ (committed; fresh runs, extracted core; outside CI)
 #   make touchstone  the IP's own two-port per corner, build/touchstone/lna_<corner>.s2p (outside CI)
+#   make datasheet-table  doc/datasheet_results.rst from the last `signoff run signoff/lna.toml` in this tree
 # Both main targets run `make setup` first, which installs what the project imports and checks the tools.
 
 PYTHON  ?= python3
@@ -18,7 +19,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings twotone layout layout-png model plots touchstone clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings twotone layout layout-png model plots touchstone datasheet-table clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -84,6 +85,10 @@ touchstone: setup layout
 # them, and the model's IIP3 beside it where the model bench exists; failures are recorded too.
 twotone: setup layout
 	$(PYTHON) -m twotone
+
+# The datasheet's per-corner tables from the sign-off run that `make signoff` (or .ci/run) left in build/.
+datasheet-table:
+	$(PYTHON) -m plots.datasheet
 
 clean:
 	rm -rf build

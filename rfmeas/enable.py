@@ -7,6 +7,9 @@ currents are averaged over its last 100 ns (ending 20 ns before the next edge) a
     en_ierr_pct   = max over rises and stages of 100 |i - iref| / iref
 For each low window that follows a fall, the IP's own current idd - iload over its last 100 ns likewise:
     en_idd_off_ua = max over falls of 1e6 (idd - iload)
+and the time from each rise to the last instant of its high window at which I1 or I2 lies outside +-2 % of
+the reference (a current still outside at the window's end gives the whole window):
+    en_settle_us  = max over rises, in us
 """
 import numpy as np
 
@@ -17,6 +20,7 @@ from .wrdata import read, vector
 
 WINDOW = 100e-9    # s, the end of each window that is averaged
 GUARD = 20e-9      # s, kept clear of the next EN edge, so the averaged window holds no edge
+SETTLE_TOL = 0.02  # relative band around the reference that counts as settled
 
 
 def edges(t, en):
@@ -44,21 +48,28 @@ def enable_figures(t, en, idd, iload, i1, i2, ref1, ref2):
     rises, falls = edges(t, en)
     if len(rises) < 2 or len(falls) < 1:
         raise SweepError(f"enable: {len(rises)} rises and {len(falls)} falls of EN; at least 2 and 1 needed")
-    errs, offs = [], []
+    errs, offs, settle = [], [], []
     for r in rises:
         later = falls[falls > r]
         end = later[0] - GUARD if later.size else t[-1]
         if end - r < 2 * WINDOW:
             raise SweepError(f"enable: high window from {r * 1e6:.6g} us is shorter than {2 * WINDOW * 1e9:g} ns")
+        inside = (t > r) & (t <= end)
+        last = r
         for i, ref in ((i1, ref1), (i2, ref2)):
             errs.append(100 * abs(window_end_mean(t, i, end) - ref) / ref)
+            out = inside & (np.abs(i - ref) > SETTLE_TOL * ref)
+            if out.any():
+                k = np.nonzero(out)[0][-1]
+                last = max(last, end if k == np.nonzero(inside)[0][-1] else t[k + 1])
+        settle.append(1e6 * (last - r))
     for f in falls:
         later = rises[rises > f]
         end = later[0] - GUARD if later.size else t[-1]
         if end - f < 2 * WINDOW:
             raise SweepError(f"enable: low window from {f * 1e6:.6g} us is shorter than {2 * WINDOW * 1e9:g} ns")
         offs.append(1e6 * window_end_mean(t, idd - iload, end))
-    return {"en_ierr_pct": max(errs), "en_idd_off_ua": max(offs)}
+    return {"en_ierr_pct": max(errs), "en_idd_off_ua": max(offs), "en_settle_us": max(settle)}
 
 
 def figures(run):

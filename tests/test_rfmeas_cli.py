@@ -74,7 +74,7 @@ GOOD = {
     "power": (power_run, {"pdc_mw": 6.0}),
     "off": (off_run, {"idd_off_ua": 0.6}),
     "tran": (tran_run, {"gain_db": 20 * np.log10(8)}),
-    "enable": (enable_run, {"en_ierr_pct": 0.0, "en_idd_off_ua": 0.3}),
+    "enable": (enable_run, {"en_ierr_pct": 0.0, "en_idd_off_ua": 0.3, "en_settle_us": 0.0}),
 }
 
 
@@ -202,7 +202,24 @@ def test_enable_restart_short_of_the_reference(tmp_path):
     enable_run(tmp_path, restart=0.97, off_ua=0.8)
     r = run_cli(tmp_path, "enable")
     assert r.returncode == 0, r.stderr
-    assert figures(r.stdout) == pytest.approx({"en_ierr_pct": 3.0, "en_idd_off_ua": 0.8}, abs=1e-6)
+    # the 97 % restart never comes within 2 %: its whole high window, from the rise (6.0005 us) to the end
+    assert figures(r.stdout) == pytest.approx({"en_ierr_pct": 3.0, "en_idd_off_ua": 0.8, "en_settle_us": 1.9995},
+                                              abs=1e-6)
+
+
+def test_enable_settle_time_of_an_exponential_restart(tmp_path):
+    # after the second rise (6 us) the currents approach the reference as 1 - exp(-(t - 6 us) / 0.1 us): within
+    # 2 % after 0.1 ln(50) us, to the record's 1 ns step
+    enable_run(tmp_path)
+    t = np.linspace(0, 8e-6, 8001)
+    en = np.where((t > 2e-6) & (t < 4e-6) | (t > 6e-6), 1.2, 0.0)
+    ramp = np.where(t > 6e-6, 1 - np.exp(-(t - 6e-6) / 0.1e-6), 1.0) * (en > 0.6)
+    iload = np.where(en > 0.6, 0.4e-3, 0.55e-3)
+    idd = (I1 + I2) * ramp + np.where(en > 0.6, 0.3e-3, 0.3e-6) + np.where(en > 0.6, 0, iload)
+    write_table(tmp_path / "enable.dat", "time", t, en=en, idd=idd, iload=iload, i1=I1 * ramp, i2=I2 * ramp)
+    r = run_cli(tmp_path, "enable")
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["en_settle_us"] == pytest.approx(0.1 * np.log(50), abs=0.0015)
 
 
 def test_enable_that_never_restarts_is_measured_not_dead(tmp_path):
