@@ -8,7 +8,7 @@ test or run that covers it, with its result. Unless a row says otherwise, result
 corners, 10 fixed-seed mismatch samples for the 3 GHz gain, the drawn cells ``lna_cg``, ``lna_cs`` and
 ``lna_mirror`` from their extraction and ``lna_bias`` and ``lna_decap`` from their schematics ("extracted core").
 "Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second
-build's changes (W1 to W6) closes the table.
+build's changes (W1 to W6) follows, and the findings met building the model (M1 to M5) close the table.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,11 @@ build's changes (W1 to W6) closes the table.
    * - R10
      - the model hides a mismatched input; a3 <= 0 passes
      - high
-     - model takes the transistors' input admittance; fit fails on a3 <= 0
-     - intercept tests pass; the model itself is not built (pending, next work)
+     - model/lna.va takes the transistors' input admittance (G, C and a series R-L branch, fitted at each corner);
+       the fit fails on a3 <= 0, on a residual over its bound and on a missing or garbled record
+     - fit and intercept tests pass (tests/test_model_fit.py, test_rfmeas_twotone.py, test_model_va.py); model
+       S11 within 1.3 dB of the extracted core's at every corner; iip3 -7.34 dBm worst (ss_hot_bcs), model_gain
+       0.79 dB worst (ss_cold), both met (scratch signoff run at df30739)
    * - S1
      - no bench switches EN at a steady supply
      - high
@@ -185,3 +188,30 @@ build's changes (W1 to W6) closes the table.
      - the pkg bench now takes 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS (four pairs, 1 to 4 nH loops)
      - five corners, four pairs: K at least 2.20 (ff_cold, 0.5 nH in VDD and 2 nH in VSS), ripple at most
        0.31 dB (ff_cold, 2 nH in each)
+   * - M1
+     - found building the model: the noise bench's source resistor stood at 317 K (ngspice's instance temp), so
+       every NF read high by about 0.14 dB
+     - medium
+     - source resistor noiseless, its 290 K noise added in rfmeas (design notes 19)
+     - pad tests of F = 1 + inoise^2/(4 k T0 Rs) pass; extracted worst NF 5.61 dB (ss_hot), 4.57 dB at tt
+   * - M2
+     - a noise-shaping node with ddt changed the compiled model's gain by 1.7 dB at 3 GHz
+     - high
+     - flicker_noise terms in place of the node (design notes 20); the compiled model held to its equations
+     - tests/test_model_va.py: AC, .noise and the clamped cubic's DC transfer within 1e-6 of model/fit.py
+   * - M3
+     - a card with a parameter the compiled model lacks ran silently (ngspice drops it with a warning)
+     - medium
+     - the command benches' runner fails on "unrecognized parameter" (design notes 21)
+     - covered by rfmeas/spicerun.py's error pattern; not planted as a fault
+   * - M4
+     - no realistic slip moved the model's IIP3 under -15 dBm without killing the bias or the gain first
+     - low
+     - the planted circuit fault is CC drawn with half its side: the gain row catches it, the model's gain and
+       iip3 move with the fitted parameters (design notes 23)
+     - faults check: cc_side_halved fails spec:gain (PASS, scratch ``signoff run --only faults``)
+   * - M5
+     - the model's IIP3 reads 0.3 to 1.2 dB under the transistors' two-tone
+     - low
+     - accepted, pessimistic side: the compression sweep is short of the bias filters' settling (design notes 24)
+     - ``make twotone``, doc/twotone.md (transistors and model at tt and the four extreme corners)

@@ -104,7 +104,7 @@ def build():
         limit = f"{'>=' if 'min' in row else '<='} {row.get('min', row.get('max'))} {row.get('unit', '')}".strip()
         cells = [fmt(worst(row, vals[row["name"]][c])) if c in vals[row["name"]] else "" for c in corners]
         source = "model" if row["name"] in MODEL_ROWS else "extracted core"
-        about = row.get("about", row["name"])
+        about = row.get("about", row["name"]).replace("|", "\\|")      # a bar is markup in reStructuredText
         if row.get("stretch") and "stretch" not in about:
             about += " (stretch)"
         body.append([about, limit, *cells, source])

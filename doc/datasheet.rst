@@ -1,0 +1,177 @@
+kanwidelna: 1 to 5 GHz wideband LNA, IHP SG13G2
+=================================================
+
+A wideband low-noise amplifier as hard IP for a multi-band radio receiver in IHP SG13G2: 1.2 V ``sg13_lv``
+MOS, 1.08 to 1.32 V, -40 to 105 C. A common-gate input stage, matched to 50 ohm by 1/gm1 with the source
+inductor Ls1, feeds a cascode common-source stage with a series R-L peaking load (RD2, LD2), which drives the
+next stage on chip, 200 fF in parallel with 2 kohm. A constant-gm beta-multiplier bias with start-up holds gm1,
+and so the match, over supply and temperature; mirrors with an enable distribute it, and EN low powers every
+branch down.
+
+Every figure below names the run that made it and says where it comes from: "extracted core" means
+``lna_cg``, ``lna_cs`` and ``lna_mirror`` from their Magic extraction (capacitance only) with ``lna_bias`` and
+``lna_decap`` from their schematics; "model" means the Verilog-A model (``model/``) fitted at the corner from the
+schematic. The curves are from ``make plots`` and the tables from ``make datasheet-table``; each says which run.
+
+Block diagram
+-------------
+
+::
+
+  VDD ──────────┬──────────────────────────┬───────────────┬──────────────┐
+                RD1 (rppd)                 LD2 (outside the drawn core)   lna_decap (22 pF || 29 pF + 4.2 ohm)
+                │                          PK                             │
+  RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
+        │   G1: replica M1R via RB1       G2: cascode replica M2R/M3R via RB2     G3 = IBC node (MG3 + RG3)
+       Ls1 (outside the drawn core) to VSS     each bias node RF-grounded by a cap_cmim
+  lna_bias (beta multiplier K = 16, drain equalizer, start-up, EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 60
+
+   * - pin
+     - kind
+     - use
+   * - RFIN
+     - RF input
+     - 50 ohm input, the CG stage's source. It sits at 0 V DC through Ls1; drive it through a DC block (the
+       benches use 10 pF) unless the source is at 0 V.
+   * - OUT
+     - RF output
+     - the cascode's drain through RD2, DC-coupled into the next stage (200 fF || 2 kohm, to VSS); at about
+       0.8 V DC at tt (I2 through RD2 from VDD, estimated by hand). The figures hold for that load only.
+   * - EN
+     - CMOS input
+     - high (VDD) enables; low powers every branch down. Static, no clock; the benches drive it through 1 kohm.
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V. The IP decouples itself (``lna_decap``); see the application notes for the package.
+   * - (RFIN, PK)
+     - inductor pins
+     - Ls1 = 18 nH from RFIN to VSS and LD2 = 2.8 nH from VDD to PK are outside the drawn core: in the IP's
+       netlist (``ip/lna.spice``) they are lumped models with Q = 10 at 3 GHz (``ip/lna_ind.spice``). The drawn
+       core labels RFIN and PK for them; their realisation (and its Q) is the integrator's.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - condition
+     - range
+   * - supply VDD
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 105 C
+   * - source
+     - 50 ohm, AC-coupled (RFIN at 0 V DC)
+   * - load at OUT
+     - 200 fF in parallel with 2 kohm, DC-coupled
+   * - band
+     - 1 to 5 GHz
+   * - corners judged
+     - tt (1.2 V, 27 C); ss, 1.08 V, 105 C with high-R and with low-R passives; ss, 1.08 V, -40 C; ff, 1.32 V,
+       -40 C (``signoff/corners.toml``); the crossings of these ranges are recorded in ``doc/crossings.md``
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+Not met: the 3 GHz gain spreads 3.10 dB over the corners and 10 mismatch samples each (the goal
+``gain3_spread_db`` asks for 2.5 dB); it stays in ``signoff/pending`` with its analysis in the design notes.
+The stretch row on the highest 3 GHz gain (16.5 dB) is printed and gates nothing.
+
+Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
+4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
+``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md``. The model reads 0.3 to 1.2 dB
+lower than the transistors there (``model/README.md`` says why).
+
+Curves
+------
+
+From ``make plots`` (fresh ``signoff sim`` runs on the extracted core at each locked corner, no mismatch; the run
+and revision are in ``doc/plots/README.md``).
+
+.. image:: plots/s11.png
+   :alt: S11 against frequency at the five corners
+
+.. image:: plots/gain.png
+   :alt: voltage gain RFIN to OUT against frequency at the five corners
+
+.. image:: plots/nf.png
+   :alt: noise figure against frequency at the five corners
+
+.. image:: plots/k.png
+   :alt: Rollett K from 0.1 to 20 GHz at the five corners
+
+.. image:: plots/startup.png
+   :alt: I1 and I2 after the supply ramp at tt
+
+.. image:: plots/model_twotone.png
+   :alt: the model's two-tone output spectrum at tt
+
+The drawn cells (``make layout-png``):
+
+.. image:: layout_lna_cg.png
+   :alt: lna_cg layout
+
+.. image:: layout_lna_cs.png
+   :alt: lna_cs layout
+
+.. image:: layout_lna_mirror.png
+   :alt: lna_mirror layout
+
+Area
+----
+
+Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (revision 0913afc): ``lna_cg``
+53.2 x 62.9 um (3,350 um2), ``lna_cs`` 101.8 x 34.6 um (3,520 um2), ``lna_mirror`` 146.4 x 71.2 um
+(10,420 um2, most of it the 7.35 pF cap on PG), and their drawn placement 169.1 x 140.1 um (0.024 mm2).
+``lna_bias`` and ``lna_decap`` are not drawn: their capacitors alone take about 0.020 mm2 (CPB, 29.4 pF) and
+0.034 mm2 (51 pF), at cap_cmim's 1.5 fF/um2 (estimated by hand from the 70 x 70 um tile of 7.35 pF). Ls1 and LD2
+are not included.
+
+Application notes
+-----------------
+
+AC-coupled input. RFIN is the CG stage's source and rests at 0 V through Ls1, which also carries I1 (about
+2.4 mA at tt) to VSS: a DC path from the source into RFIN shifts I1 and the match. The benches use a 10 pF series
+block; at 1 GHz it is 16 ohm of reactance in series with the 50 ohm source, inside the S11 figures above. The
+match (S11 at most -15.7 dB over 1-5 GHz on the extracted core) is 1/gm1 against Ls1 with the CG stage's drain
+load; ESD devices and pad capacitance at RFIN are not yet in it (later work: they will sit inside the match).
+
+EN timing. With EN tied to VDD, the bias settles within 0.23 us of the supply reaching 1.08 V, for supply ramps
+of 1 to 100 us (row startup). With the supply steady, I1 and I2 are within 2 % of their final values 0.32 to
+0.63 us after EN rises (row enable_settle, enable bench: EN edges of 1 ns through 1 kohm; figures from scratch
+``signoff sim`` runs at tt, ss_cold and ff_cold and from the run of the tables above) and stay within 0.001 %
+of them (row enable_restart). EN low leaves at most 0.97 uA of the IP's own supply current at ff, 1.32 V and
+105 C (row idd_off_hot), 0.06 uA at the locked corners. Allow 1 us after EN rises before the RF path is used.
+
+The IP's own decoupling. ``lna_decap`` puts 22 pF directly across VDD and VSS and 29.4 pF more in four tiles, each
+damped by its own rppd of about 16.6 ohm, so that the decoupling and 1 to 4 nH of package loop do not ring
+undamped. An integrator's own decoupling adds to it; an undamped external capacitor can bring the resonance back.
+
+The package. The own bench ``pkg`` puts 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS, with OUT referred to
+the chip's VSS and the ports DC-blocked: Rollett K stays at least 2.2 from 0.1 to 20 GHz (row pkg_k) and the
+1-5 GHz gain moves at most 0.31 dB against the ideal supply (row pkg_ripple), at every corner. More than 2 nH of
+ground inductance, or a VSS shared with a stage that sinks RF current, is not covered.
+
+Stability. Rollett K is at least 111 from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer
+loops keep at least 51.6 degrees of phase margin and 20.5 dB of gain margin (rows lg_*), at every corner.
+
+S-parameters. ``make touchstone`` writes the IP's own two-port at each locked corner into
+``build/touchstone/lna_<corner>.s2p`` (50 ohm, 0.1 to 20 GHz, extracted core): the sp bench's DC blocks and the
+stated load are de-embedded, so the file is the IP alone at the operating point that the load sets. The files
+are built, not committed.
+
+The model. ``make model`` compiles ``model/lna.va``; the model bench writes the card of each corner
+(``signoff sim signoff/lna.toml model --corner C --samples 0``, then ``model.lib`` in its run folder).
+``model/README.md`` gives its equations, its fit and what it does not hold (the stated load only, no supply or
+EN, a memoryless cubic).

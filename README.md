@@ -7,6 +7,8 @@ top of the band and drives the next stage on chip, 200 fF in parallel with 2 koh
 multiplier with a drain equalizer and a start-up branch) holds gm1, and so the match, over supply and
 temperature; mirrors with an enable and a drain equalizer of their own distribute it. Ls1 and LD2 are lumped models (Q = 10 at 3 GHz) outside the
 drawn core. The technique follows the 1-5 GHz common-gate and cascode UWB LNA with two inductors (0.18 um CMOS).
+The datasheet, for choosing and integrating the IP, is `doc/datasheet.rst` (ports, operating conditions, results
+at each corner, curves, area and application notes); the behavioural model is `model/` (`model/README.md`).
 
 ```
  VDD ──────────┬──────────────────────────┬───────────────┬──────────────┐
@@ -61,20 +63,25 @@ Everything not yet met or built is listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
-On a fresh machine of this project's kind (ngspice 45, KLayout's Python module in `$PYTHON_EXE`, Magic and
-Netgen, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`):
+On a fresh machine of this project's kind (ngspice 45, OpenVAF, KLayout's Python module in `$PYTHON_EXE`, Magic
+and Netgen, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`):
 
     make typical    # the whole amplifier at typical (tt, 1.2 V, 27 C), every bench, its figures printed
     make test       # the tests: pytest, then the layout from source and signoff run on each configuration
 
 Both install the Python packages first (`requirements.txt`: numpy, scipy, scikit-rf, pytest, matplotlib, pillow)
-and stop with the tool's name if ngspice, signoff or the kit is missing. `.ci/run` runs `make test` and prints `signoff/pending`.
+and stop with the tool's name if ngspice, OpenVAF, signoff or the kit is missing; both build the model
+(`make model`) and the drawn cells from source. `.ci/run` runs `make test` and prints `signoff/pending`.
 Other targets: `make budget` (the error budget at every corner, kept in `doc/budget.txt`), `make layout` (the drawn
 cells into `build/gds/`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the short benches at
 the crossings of the ranges, outside CI, recorded in `doc/crossings.md`), `make plots` (the datasheet's curves,
 S11, gain, NF and K at the five corners and the bias start-up, from fresh runs on the extracted core, in
 `doc/plots/` with a generated README; outside CI) and `make touchstone` (the IP's own S-parameters at each corner,
-the bench's DC blocks and load de-embedded, in `build/touchstone/lna_<corner>.s2p`; outside CI, not committed).
+the bench's DC blocks and load de-embedded, in `build/touchstone/lna_<corner>.s2p`; outside CI, not committed),
+`make twotone` (the transistors' two-tone at 4.0 and 4.04 GHz at tt and the four extreme corners, two powers each,
+with the model's IIP3 beside it; outside CI, recorded in `doc/twotone.md`), `make model` (the Verilog-A model into
+`build/model/lna.osdi`) and `make datasheet-table` (the datasheet's per-corner tables, `doc/datasheet_results.rst`,
+from the last `signoff run signoff/lna.toml` in the tree).
 
 The project needs the machine's sign-off command, **`signoff`** (`signoff help`). It simulates the benches at the
 locked corners with the kit's models and holds each figure to the specification; for a drawn cell it also runs
@@ -91,12 +98,14 @@ are drawn by `layout/draw.py`.
 | folder | holds |
 |---|---|
 | `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads) |
-| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out` |
+| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `twotone` (for `make twotone`); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out` |
+| `model/` | `lna.va` (the Verilog-A model), `fit.py` (its fit from the schematic's runs), `README.md` (its equations, fit, agreement and limits) |
 | `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, package ripple, loop gain and margins), run as `python3 -m rfmeas BENCH` after each deck |
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, the 3 GHz tally against 1.5 dB and the gain at both supply ends, headroom and Friis split at every corner (`python3 -m budget`; output in `doc/budget.txt`) |
 | `layout/` | `draw.py` (klayout.db, IHP PCells: the three drawn cells and their placement), `plan.py` (its pure parts), `png.py` (the pictures) |
 | `crossings/` | the runner of `make crossings` and its corners |
-| `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`) and `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) |
-| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted fault), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
+| `twotone/` | the runner of `make twotone` (transistor two-tone, slopes, the model beside it) |
+| `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) and `make datasheet-table` (`python3 -m plots.datasheet`) |
+| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
-| `doc/` | `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `budget.txt`, `crossings.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |
+| `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `budget.txt`, `crossings.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |

@@ -132,6 +132,53 @@ the estimates) gave back only 0.2 dB. Fix: RS 8 % lower (11.6 um instead of 12.6
 from 1.98 to 2.29 dB (extracted, no mismatch), since at ss_hot_bcs the higher current eats stage 1's headroom.
 Tried: CC 1.5 pF with RS 12.0 um, 14.33 dB (less margin), not kept.
 
+## 19. The noise bench's source resistor was at 317 K, not 290 K (found fitting the model's noise)
+Cause: ngspice 45 gives a resistor with an instance `temp` the noise of temp + 300.15 K whatever the circuit's
+temperature (a one-resistor deck: temp = 0, -10, 16.85 and 50 C gave 300.2, 290.2, 317.0 and 350.2 K, at .temp
+-40, 27 and 105 alike), so `Rs ... temp=16.85` stood at 317 K. Every noise figure so far read high by
+10 log10((F + 0.093)/F): about 0.14 dB at tt (extracted worst 4.71 dB, now 4.57 dB). The model's first noise fit,
+which took the source's share at 290 K out of the output noise, missed by 5 %. Fix: the source resistor is
+noiseless (noisy=0) in the noise bench and the model bench, and rfmeas adds its 290 K noise: F = 1 +
+inoise^2 / (4 k T0 Rs), with the pad tests rewritten for it. No limit moved; the bench now measures what the
+row says.
+
+## 20. The model's pin noise missed by 11 % with white and f^2 parts (tt)
+Cause: the transistors' noise referred to the pin falls from 0.58 to 0.54 nV/sqrt(Hz) between 1 and 3 GHz and
+rises again to 5 GHz; a white part and one rising as f^2 cannot bend both ways. A part falling as 1/f^2 was
+first made as white noise low-passed at 0.1 GHz on a node of its own (ddt on that node): the compiled model's
+gain at 3 GHz then fell from 19.52 to 17.86 dB with any corner frequency from 1 MHz to 1 THz, and came back when
+the node's ddt was removed (OpenVAF here; cause not found). Fix: the shaped parts are `flicker_noise` terms
+with exponents -2 and 2 on the gain's input node, no extra nodes: 2.4 % worst at tt. tests/test_model_va.py now
+compiles the model and holds its AC, .noise and DC transfer to the fit's equations, so a compiled model that
+differs from its equations fails CI.
+
+## 21. A model card with a parameter the compiled model lacked ran without an error
+Cause: ngspice drops an unknown model parameter with a warning ("unrecognized parameter ... ignored"), so a stale
+build/model/lna.osdi simulated the new card's noise without its en1 part. Fix: the command benches' runner
+(rfmeas/spicerun.py) fails a run whose log has that line.
+
+## 22. The gain fit with its zero in the left half-plane missed by 1.1 dB and 3.3 degrees (tt)
+Cause: the amplifier's phase falls about 100 degrees by 5 GHz while its gain falls 2 dB: more phase than two
+poles and a left half-plane zero give for that roll-off. Fix: the zero's time constant is signed; the fit puts
+it in the right half-plane at every locked corner (13 to 21 GHz out) with the pole pair near 5.2 to 5.7 GHz:
+0.24 dB and 2.3 degrees worst over 1-5 GHz.
+
+## 23. No realistic slip moved the model's IIP3 under -15 dBm (planted fault, scratch runs)
+The row sits 7.7 dB under the worst corner (-7.3 dBm at ss_hot_bcs). Tried, each a slip a designer could
+make in lna_cs, the model bench at one corner: RG3 26 or 32 um long (-7.27, -7.26 dBm at ss_hot_bcs: G3 is
+pinned by IBC's PMOS out of saturation, so RG3 hardly sets it), RG3 8 um (-8.48 dBm at tt), RG3 2 um (the gain
+fell to -5.5 dB and the cubic fit refused a3 < 0), M3 written with its finger width as w (a sixth of its
+width: -10.1 dBm at tt, but I2 fell to 0.9 mA at ss_hot, a dead bias), CB3 left out (-8.08 dBm at tt). A slip
+that moved the intercept that far killed the bias or the gain first. Kept: CC drawn with half its side, which
+the gain row catches at ss_hot_bcs (13.65 dB) and which moves the model's gain and iip3 (tt: 19.52 to 16.75 dB,
+-5.35 to -3.19 dBm).
+
+## 24. The model's IIP3 reads 0.3 to 1.2 dB under the transistors' two-tone
+Cause: the compression sweep behind a3 runs 8 ns a power (16 periods after 4 ns), shorter than the bias
+filters' time constants (about 35 ns at G1), and the cubic is memoryless; the transistors' two-tone settles
+70 ns first. Not fixed: a settled sweep would take minutes a corner in CI, and the model errs on the
+pessimistic side. Recorded in doc/twotone.md beside the transistors' figures.
+
 ## Open
 - **3 GHz gain spread** against 2.5 dB: 4.54 dB on the first build (signoff run), 3.10 dB (signoff run, extracted core; 2.97 dB on the schematic before note 18) on the second
   build with the core extracted. Recorded attempts: notes 4 to 9 (first build: bias and mirror equalizers,
