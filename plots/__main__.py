@@ -47,6 +47,8 @@ def readme(out_dir, files, rev, date, netlists, calls, n_calls, missed, seconds)
         "do not edit by hand. Every curve is read from the data files of fresh `signoff sim` runs made by that "
         f"command on the {netlists}, the kit's models at each locked corner (signoff/corners.toml), no "
         f"mismatch sample; each figure that signoff printed for a run was recomputed from its data and agreed. "
+        "A panel whose line names the model bench shows the Verilog-A model that the bench fitted from "
+        "schematic block runs at that corner, not the transistors. "
         f"{n_calls} signoff sim calls, {seconds:.0f} s in all.",
         "",
         "| file | shows |",
@@ -75,8 +77,9 @@ def main(argv=None):
         drawn, schematic = runs.cells(root)
         netlists = runs.netlist_words(drawn, schematic)
         rev, date = runs.provenance(root)
+        run_words = f"signoff sim at git {rev}, {date}"
         ctx = panels.Context(corners=runs.corners(root), limit=lambda row: runs.limit(root, row),
-                             footer=f"{netlists}; signoff sim at git {rev}, {date}")
+                             footer=f"{netlists}; {run_words}", run_words=run_words)
         calls = sims(panels.PANELS, ctx.corners)
         all_runs, missed = [], []
         for s in calls:

@@ -6,8 +6,10 @@ data files (rfmeas's reader and formulas; every figure that signoff printed for 
 agree), and draw(data, ctx) that returns a matplotlib Figure. To add a panel, write its load and draw and
 append one Panel; python3 -m plots runs what its Need lists (benches at the same corner and --at share a call).
 """
+import importlib.util
 import io
 from dataclasses import dataclass
+from pathlib import Path
 
 import matplotlib
 import numpy as np
@@ -16,11 +18,16 @@ from PIL import Image
 matplotlib.use("Agg")
 from matplotlib.figure import Figure  # noqa: E402 (after the backend is chosen)
 
-from rfmeas import ac, band, noise, sparam, startup
+from rfmeas import ac, band, noise, sparam, startup, twotone
 from rfmeas.bias import read_bias
+from rfmeas.errors import SweepError
+from rfmeas.timedomain import dft, last_window
 from rfmeas.wrdata import read, vector
+from twotone.slope import slope as db_slope
 
-from .runs import agree, find
+from .runs import RunError, agree, find
+
+ROOT = Path(__file__).resolve().parents[1]
 
 ALL = "all"                     # a Need at every locked corner
 WIDTH_IN, HEIGHT_IN, DPI = 8.0, 5.0, 100   # 800 x 500 px
@@ -49,7 +56,8 @@ class Context:
     """What every panel may use: the locked corners, the project's rows (limits) and the footer's words."""
     corners: list               # crossings.config.Crossing, in signoff/corners.toml's order
     limit: object               # limit(row name) -> crossings.config.Row
-    footer: str
+    footer: str                 # the netlists simulated and the run (revision, date)
+    run_words: str = ""         # the run alone, for a panel that shows the model rather than the netlists
 
 
 # --- shared helpers -----------------------------------------------------------------------------------------
@@ -75,10 +83,11 @@ def save(fig, path):
             .save(path, format="PNG", optimize=True)
 
 
-def figure(title, ctx):
+def figure(title, ctx, footer=None):
     fig = Figure(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
     fig.suptitle(title, fontsize=11)
-    fig.text(0.5, 0.012, ctx.footer, ha="center", va="bottom", fontsize=7, color="#444444")
+    fig.text(0.5, 0.012, ctx.footer if footer is None else footer, ha="center", va="bottom", fontsize=7,
+             color="#444444")
     return fig
 
 
@@ -248,6 +257,133 @@ def draw_startup(data, ctx):
     return fig
 
 
+# --- the model's two-tone (model bench) ---------------------------------------------------------------------
+MODEL_CORNER = "tt"
+MODEL_PIN_DBM = -25.0           # the record drawn: one of the bench's two powers per tone
+SPAN = (3.90e9, 4.14e9)         # Hz: the tones, IM3 at 2f1-f2 and 2f2-f1, IM5 at 3.92 and 4.12 GHz
+FLOOR_DBM = -190.0              # the stems' foot (the model's IM5 lies near -170 dBm)
+
+
+def model_bench():
+    """benches/model.py (a command bench script, not a package): its tones, powers and record folders."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def model_record_dir(run, pin_dbm):
+    """The model bench's two-tone folder for one power per tone (benches/model.py, model_twotone)."""
+    return run.folder / f"model_tt_{abs(pin_dbm):g}"
+
+
+def beat_spectrum(t, v, f1, f2, lo, hi):
+    """(f, complex amplitude, window) at the bins k / T from lo to hi, T the record's last whole beats: rfmeas's
+    dft over the same uniform samples that rfmeas.twotone.intermod takes, so the tones and IM3 drawn are the
+    amplitudes that gave the intercept."""
+    span = twotone.whole_beats(f1, f2, t[-1] - t[0]) / abs(f2 - f1)
+    n = int(np.ceil(twotone.SAMPLES_PER_PERIOD * 3 * max(f1, f2) * span))
+    tk, yk = last_window(t, v, span, n)
+    f = np.arange(np.ceil(lo * span - 1e-6), np.floor(hi * span + 1e-6) + 1) / span
+    return f, np.array([dft(tk, yk, x) for x in f]), span
+
+
+def load_dbm(amp):
+    """Power of an amplitude at OUT into the load's 2 kohm, |V|^2 / (2 RL), as the twotone bench reports it
+    (a bin that is exactly zero is put at 1e-30 V, far below the drawn floor)."""
+    return twotone.dbm(max(abs(amp), 1e-30) ** 2 / (2 * twotone.RL))
+
+
+def load_model_twotone(runs, ctx):
+    """The model's output spectrum at MODEL_PIN_DBM per tone at tt, from the model bench's record tt.dat (time,
+    vout). Both powers' records are read: the intercept of each by rfmeas.twotone, the lower of the two against
+    the printed iip3_dbm and the IM3 slope between them against im3_slope (the bench's own reduction); the
+    drawn bins at the tones and at IM3 must equal the amplitudes that intermod took; I1 and I2 (the extracted
+    transistors' run of the same bench) against its transistors/bias.dat."""
+    bench = model_bench()
+    f1, f2 = bench.F1, bench.F2
+    if MODEL_PIN_DBM not in bench.TT_PINS_DBM:
+        raise RunError(f"the model bench runs {bench.TT_PINS_DBM} dBm per tone, not {MODEL_PIN_DBM:g}")
+    run = find(runs, "model", MODEL_CORNER)
+    per_pin = {}
+    for pin in bench.TT_PINS_DBM:
+        rec = read(model_record_dir(run, pin) / "tt.dat")
+        t, v = rec.scale, vector(rec, "vout")
+        fund, im3 = twotone.intermod(t, v, f1, f2)
+        per_pin[pin] = {"t": t, "v": v, "fund": fund, "im3": im3,
+                        "iip3": twotone.iip3_dbm(t, v, f1, f2, pin)}
+    (pa, a), (pb, b) = per_pin.items()
+    computed = {"iip3_dbm": min(r["iip3"] for r in per_pin.values()),
+                "im3_slope": db_slope(pa, 20 * np.log10(a["im3"]), pb, 20 * np.log10(b["im3"]))}
+    agree(run, computed, ("iip3_dbm", "im3_slope"))
+    b = read_bias(run.folder / "transistors")
+    agree(run, {"i1_ma": b["i1"] * 1e3, "i2_ma": b["i2"] * 1e3}, ("i1_ma", "i2_ma"))
+
+    drawn = per_pin[MODEL_PIN_DBM]
+    f, y, span = beat_spectrum(drawn["t"], drawn["v"], f1, f2, *SPAN)
+    marks = {"f1": f1, "f2": f2, "2f1-f2": 2 * f1 - f2, "2f2-f1": 2 * f2 - f1}
+    at = {}
+    for name, fm in marks.items():
+        k = np.flatnonzero(np.abs(f - fm) <= 1e-6 * fm)
+        if len(k) != 1:
+            raise SweepError(f"model two-tone: no bin at {name} = {fm / 1e9:.6g} GHz in the last whole beats")
+        at[name] = abs(y[k[0]])
+    fund, im3 = min(at["f1"], at["f2"]), max(at["2f1-f2"], at["2f2-f1"])
+    if abs(fund - drawn["fund"]) > 1e-9 * fund or abs(im3 - drawn["im3"]) > 1e-9 * im3:
+        raise RunError("model two-tone: the drawn bins are not the amplitudes that gave the intercept")
+    return {"f": f, "p_dbm": np.array([load_dbm(x) for x in y]),
+            "marks": {n: (fm, load_dbm(at[n])) for n, fm in marks.items()},
+            "window": span, "pin": MODEL_PIN_DBM, "iip3_drawn": drawn["iip3"],
+            "iip3_per_pin": {p: r["iip3"] for p, r in per_pin.items()},
+            "iip3_printed": run.figures["iip3_dbm"], "im3_slope": run.figures["im3_slope"]}
+
+
+def draw_model_twotone(data, ctx):
+    footer = ("model/lna.va (build/model/lna.osdi) with the card that the model bench fitted at tt from schematic "
+              "block runs" + (f"; {ctx.run_words}" if ctx.run_words else ""))
+    fig = figure(f"Model output spectrum at OUT, two tones of {data['pin']:g} dBm each at 4.0 and 4.04 GHz\n"
+                 f"(Verilog-A, fitted from the schematic at {MODEL_CORNER}; 50 ohm source, 200 fF || 2 kohm load)",
+                 ctx, footer)
+    ax = fig.add_axes((0.09, 0.13, 0.59, 0.72))
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("power at OUT (dBm into 2 kohm)")
+    ax.grid(True, which="both", color="#dddddd", linewidth=0.6)
+    f, p = data["f"] / 1e9, data["p_dbm"]
+    ax.vlines(f, FLOOR_DBM, p, color=COLOURS[0], linewidth=2.0)
+    ax.plot(f, p, "o", color=COLOURS[0], markersize=4)
+    f1_p = data["marks"]["f1"][1]
+    for name, (fm, pm) in data["marks"].items():
+        tone = name in ("f1", "f2")
+        colour = COLOURS[1] if tone else COLOURS[3]
+        words = f"{name}\n{fm / 1e9:.2f} GHz\n{pm:.1f} dBm" + ("" if tone else f"\n{pm - f1_p:.1f} dBc")
+        ax.annotate(words, (fm / 1e9, pm), xytext=(0, 8), textcoords="offset points", ha="center",
+                    va="bottom", fontsize=8, color=colour)
+        ax.plot(fm / 1e9, pm, "s", color=colour, markersize=7, fillstyle="none")
+    ax.set_xlim(SPAN[0] / 1e9, SPAN[1] / 1e9)
+    ax.set_ylim(FLOOR_DBM, 20)
+    pins = sorted(data["iip3_per_pin"])
+    note = "\n".join([
+        "iip3_dbm printed by the model bench:",
+        f"  {data['iip3_printed']:.2f} dBm per tone, the lower of",
+        "  " + ", ".join(f"{data['iip3_per_pin'][x]:.2f} ({x:g} dBm)" for x in pins),
+        f"  limit: at least {ctx.limit('iip3').min:g} dBm",
+        "",
+        f"this record ({data['pin']:g} dBm per tone):",
+        f"  IIP3 {data['iip3_drawn']:.2f} dBm = Pin + (Pf - Pim3)/2",
+        "  (weaker tone, stronger IM3 product)",
+        f"IM3 slope, {pins[0]:g} to {pins[-1]:g} dBm: {data['im3_slope']:.3f} dB/dB",
+        "",
+        "Stems: DFT bins over the record's last",
+        f"  whole beat ({data['window'] * 1e9:.3g} ns), {1e-6 / data['window']:.3g} MHz apart;",
+        "  dBm = |V|^2 / (2 x 2 kohm) at OUT.",
+        "The model's cubic makes no fifth-order",
+        "  product: the bins at 3.92 and 4.12 GHz",
+        "  are the record's numeric floor.",
+    ])
+    fig.text(0.705, 0.85, note, fontsize=8, va="top", ha="left", linespacing=1.35)
+    return fig
+
+
 PANELS = (
     Panel("s11.png", "S11 (dB), 0.5 to 6 GHz, five corners, the -9 dB limit and the 1-5 GHz band (ac bench)",
           (Need("ac"),), load_s11, draw_s11),
@@ -262,4 +398,9 @@ PANELS = (
           "crossing and the settling instant marked (startup bench)",
           (Need("startup", (STARTUP_CORNER,), (("tramp", tuple(f"{r:g}" for r in RAMPS)),)),),
           load_startup, draw_startup),
+    Panel("model_twotone.png", "the model's output spectrum (dBm into 2 kohm), 3.90 to 4.14 GHz, two tones of "
+          "-25 dBm at 4.0 and 4.04 GHz at tt, the tones and the IM3 products at 3.96 and 4.08 GHz marked, the "
+          "printed iip3_dbm noted (model bench: the Verilog-A model fitted from schematic block runs, not the "
+          "transistors)",
+          (Need("model", (MODEL_CORNER,)),), load_model_twotone, draw_model_twotone),
 )

@@ -19,7 +19,7 @@ from crossings import config, parse
 CONFIG = "signoff/lna.toml"
 CORNERS_FILE = "signoff/corners.toml"
 # Folders whose uncommitted changes would make a run differ from the revision it names.
-SOURCES = ("ip", "benches", "rfmeas", "signoff", "plots", "layout", "crossings")
+SOURCES = ("ip", "benches", "rfmeas", "signoff", "plots", "layout", "crossings", "model", "twotone")
 
 
 class RunError(Exception):

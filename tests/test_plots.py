@@ -7,7 +7,7 @@ import pytest
 from crossings.config import Crossing
 from plots import panels, runs
 from plots.__main__ import sims
-from rfmeas import DataFileError
+from rfmeas import DataFileError, MeasurementError
 from wrfiles import write_bias, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,7 +78,8 @@ def test_calls_group_benches_by_corner_and_at():
     corners = [Crossing("tt", "tt", 1.2, 27.0), Crossing("ss_hot", "ss", 1.08, 105.0, "wcs", "wcs", "wcs")]
     calls = sims(panels.PANELS, corners)
     plain = [s for s in calls if not s.at]
-    assert [(s.corner, s.benches) for s in plain] == [("tt", ("ac", "noise", "sp")), ("ss_hot", ("ac", "noise", "sp"))]
+    assert [(s.corner, s.benches) for s in plain] == [("tt", ("ac", "noise", "sp", "model")),
+                                                      ("ss_hot", ("ac", "noise", "sp"))]
     ramp = [s for s in calls if s.at]
     assert [(s.corner, s.benches, s.expected_runs()) for s in ramp] == [("tt", ("startup",), 2)]
     bad = panels.Panel("x.png", "x", (panels.Need("ac", ("nowhere",)),), None, None)
@@ -129,5 +130,109 @@ def test_a_panel_png_is_small(tmp_path):
     panels.save(fig, tmp_path / "nf.png")
     data = (tmp_path / "nf.png").read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    w, h = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    assert (w, h) == (800, 500) and len(data) < 80_000
+
+
+# --- the model's two-tone panel -------------------------------------------------------------------------------
+F1, F2 = 4.0e9, 4.04e9
+
+
+def two_tone_record(path, tones, im3, tstop=35e-9, step=2e-12):
+    """V(out) of known phasors: tones (at f1, f2) and compressive IM3 (at 2f1-f2, 2f2-f1: opposite in sign to
+    the tones, as y = a1 x - a3 x^3 makes it), as the model bench's wrdata writes tt.dat."""
+    t = np.arange(0, tstop + step / 2, step)
+    w = 2 * np.pi * t
+    v = tones[0] * np.cos(w * F1) + tones[1] * np.cos(w * F2) \
+        - im3[0] * np.cos(w * (2 * F1 - F2)) - im3[1] * np.cos(w * (2 * F2 - F1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_table(path, "time", t, vout=v)
+
+
+def expected_iip3(pin, tones, im3):
+    return pin + 20 * np.log10(min(tones) / max(im3)) / 2
+
+
+def model_run(tmp_path, records, printed=None, slope=None):
+    """A model run folder with both records (records: {pin: (tones, im3)}) and the transistors' bias.dat."""
+    for pin, (tones, im3) in records.items():
+        two_tone_record(tmp_path / f"model_tt_{abs(pin):g}" / "tt.dat", tones, im3)
+    (tmp_path / "transistors").mkdir(exist_ok=True)
+    write_bias(tmp_path / "transistors", i1=2.2e-3, i2=3.2e-3)
+    iip3 = {pin: expected_iip3(pin, *r) for pin, r in records.items()}
+    (pa, (_, ia)), (pb, (_, ib)) = records.items()
+    if slope is None:
+        slope = 20 * np.log10(max(ib) / max(ia)) / (pb - pa)
+    return runs.Run("model", "tt", {}, tmp_path, {
+        "iip3_dbm": min(iip3.values()) if printed is None else printed, "im3_slope": slope,
+        "i1_ma": 2.2, "i2_ma": 3.2})
+
+
+def records(low_iip3, high_iip3):
+    """Records at -35 and -25 dBm per tone whose IIP3 are the given values (tones unequal, IM3 unequal)."""
+    out = {}
+    for pin, iip3, big in ((-35.0, low_iip3, 0.1 / 10 ** 0.5), (-25.0, high_iip3, 0.1)):
+        tones = (big, 0.95 * big)
+        im3_strong = min(tones) / 10 ** ((iip3 - pin) * 2 / 20)
+        out[pin] = (tones, (0.9 * im3_strong, im3_strong))
+    return out
+
+
+@pytest.mark.parametrize("low, high", [(-6.0, -5.0), (-5.0, -6.5)])
+def test_model_twotone_reads_the_known_record(tmp_path, low, high):
+    recs = records(low, high)
+    data = panels.load_model_twotone([model_run(tmp_path, recs)], ctx_tt())
+    assert data["iip3_per_pin"][-35.0] == pytest.approx(low, abs=1e-3)
+    assert data["iip3_per_pin"][-25.0] == pytest.approx(high, abs=1e-3)
+    assert data["iip3_drawn"] == pytest.approx(high, abs=1e-3)
+    (t1, t2), (i_lo, i_hi) = recs[-25.0]
+    # dBm into 2 kohm: 0.1 V is 10 log10(0.01 / 4000 / 1e-3) = -26.02 dBm
+    want = {"f1": t1, "f2": t2, "2f1-f2": i_lo, "2f2-f1": i_hi}
+    for name, amp in want.items():
+        fm, pm = data["marks"][name]
+        assert pm == pytest.approx(10 * np.log10(amp ** 2 / 4000 / 1e-3), abs=1e-3), name
+    assert data["marks"]["f1"][1] == pytest.approx(-26.021, abs=1e-3)
+    assert data["marks"]["2f1-f2"][0] == pytest.approx(3.96e9) and data["marks"]["2f2-f1"][0] == pytest.approx(4.08e9)
+    assert data["f"][0] == pytest.approx(3.92e9) and data["f"][-1] == pytest.approx(4.12e9)
+    assert np.all(np.diff(data["f"]) == pytest.approx(40e6))
+
+
+@pytest.mark.parametrize("low, high", [(-6.0, -5.0), (-5.0, -6.5)])
+def test_model_twotone_refuses_the_higher_intercept_or_a_wrong_slope(tmp_path, low, high):
+    recs = records(low, high)
+    with pytest.raises(runs.RunError, match="iip3_dbm"):
+        panels.load_model_twotone([model_run(tmp_path, recs, printed=max(low, high))], ctx_tt())
+    # the records' IM3 slope is 3 - (IIP3 at -25 less IIP3 at -35) / 5 dB/dB (2.8, 3.3): 0.05 off must fail
+    with pytest.raises(runs.RunError, match="im3_slope"):
+        panels.load_model_twotone([model_run(tmp_path, recs, slope=3.0 - (high - low) / 5 + 0.05)], ctx_tt())
+
+
+def test_model_twotone_fails_on_a_missing_or_garbled_record(tmp_path):
+    run = model_run(tmp_path, records(-6.0, -5.0))
+    path = tmp_path / "model_tt_25" / "tt.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + [lines[100].split()[0]] + lines[101:]) + "\n")
+    with pytest.raises(DataFileError, match="columns"):
+        panels.load_model_twotone([run], ctx_tt())
+    path.write_text("\n".join([lines[0].replace("vout", "vin ")] + lines[1:]) + "\n")
+    with pytest.raises(DataFileError, match="vout"):
+        panels.load_model_twotone([run], ctx_tt())
+    path.unlink()
+    with pytest.raises(DataFileError, match="missing"):
+        panels.load_model_twotone([run], ctx_tt())
+    # a record too short for one whole beat (25 ns) gives no spectrum
+    two_tone_record(path, (0.1, 0.095), (0.9e-3, 0.95e-3), tstop=20e-9)
+    with pytest.raises(MeasurementError, match="beat"):
+        panels.load_model_twotone([run], ctx_tt())
+    with pytest.raises(runs.RunError, match="0 runs of model"):
+        panels.load_model_twotone([], ctx_tt())
+
+
+def test_model_twotone_png_is_small(tmp_path):
+    ctx = panels.Context([Crossing("tt", "tt", 1.2, 27.0)], lambda row: runs.limit(ROOT, row), "footer",
+                         "signoff sim at git 0000000, 2026-01-01")
+    fig = panels.draw_model_twotone(panels.load_model_twotone([model_run(tmp_path, records(-6.0, -5.0))], ctx), ctx)
+    panels.save(fig, tmp_path / "model_twotone.png")
+    data = (tmp_path / "model_twotone.png").read_bytes()
     w, h = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
     assert (w, h) == (800, 500) and len(data) < 80_000
