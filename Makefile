@@ -71,9 +71,10 @@ budget-record: setup
 crossings: setup layout
 	$(PYTHON) -m crossings
 
-# S11, gain, NF and K at the five locked corners and the start-up at tt, from fresh runs (build/plots/), drawn
+# S11, gain, NF and K at the five locked corners, the start-up at tt and the model's two-tone spectrum at tt
+# (model bench), from fresh runs (build/plots/), drawn
 # into doc/plots/ with its README; the layout pictures come from layout-png.
-plots: setup layout-png
+plots: setup layout-png model
 	$(PYTHON) -m plots
 
 # The sp bench at each locked corner, its DC blocks and load de-embedded, written with scikit-rf.
@@ -83,7 +84,7 @@ touchstone: setup layout
 # IIP3 of the transistors (benches/twotone.sp through signoff sim, extracted core, samples 0) at tt and the four
 # extreme locked corners, each at -35 and -25 dBm per tone, with the slopes of the fundamental and of IM3 between
 # them, and the model's IIP3 beside it where the model bench exists; failures are recorded too.
-twotone: setup layout
+twotone: setup layout model
 	$(PYTHON) -m twotone
 
 # The datasheet's per-corner tables from the sign-off run that `make signoff` (or .ci/run) left in build/.

@@ -13,7 +13,7 @@ GOOD = f"""\
 ac {C}: s11_max_db=-16.394, gain_min_db=17.564, gain_3g_db=20.81, i1_ma=2.0919, i2_ma=2.2374
 off {C}: idd_off_ua=0.0014714
 off {C} temp=105: idd_off_ua=0.053653
-enable {C}: en_ierr_pct=4.781e-09, en_idd_off_ua=0.25
+enable {C}: en_ierr_pct=4.781e-09, en_idd_off_ua=0.25, en_settle_us=0.42437
 row s11, met on the schematic: -16.3940 dB (at most -9) at {C}
 row s11_stretch, met on the schematic: -16.3940 dB (at most -10) at {C}
 row gain, met on the schematic: 17.5640 dB (at least 14) at {C}
@@ -21,6 +21,7 @@ row idd_off, met on the schematic: 0.0014714 uA (at most 1) at {C}
 row idd_off_hot, met on the schematic: 0.053653 uA (at most 1) at {C} temp=105
 row enable_restart, met on the schematic: 4.781e-09 % (at most 2) at {C}
 row enable_off, met on the schematic: 0.25 uA (at most 1) at {C}
+row enable_settle, met on the schematic: 0.42437 us (at most 1) at {C}
 Not a sign-off. Schematic of lna_bias, lna_mirror, lna_cg, lna_cs; runs in build/crossings/{C}/main/spec
 """
 

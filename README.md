@@ -75,8 +75,8 @@ and stop with the tool's name if ngspice, OpenVAF, signoff or the kit is missing
 Other targets: `make budget` (the error budget at every corner, kept in `doc/budget.txt`), `make layout` (the drawn
 cells into `build/gds/`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the short benches at
 the crossings of the ranges, outside CI, recorded in `doc/crossings.md`), `make plots` (the datasheet's curves,
-S11, gain, NF and K at the five corners and the bias start-up, from fresh runs on the extracted core, in
-`doc/plots/` with a generated README; outside CI) and `make touchstone` (the IP's own S-parameters at each corner,
+S11, gain, NF and K at the five corners and the bias start-up, from fresh runs on the extracted core, and the
+model's two-tone spectrum at tt, from the model bench, in `doc/plots/` with a generated README; outside CI) and `make touchstone` (the IP's own S-parameters at each corner,
 the bench's DC blocks and load de-embedded, in `build/touchstone/lna_<corner>.s2p`; outside CI, not committed),
 `make twotone` (the transistors' two-tone at 4.0 and 4.04 GHz at tt and the four extreme corners, two powers each,
 with the model's IIP3 beside it; outside CI, recorded in `doc/twotone.md`), `make model` (the Verilog-A model into
