@@ -51,7 +51,9 @@ RS = 50.0
 CMP_PINS_DBM = (-36, -33, -30, -27, -24, -22, -20, -18, -16, -14, -12)
 CMP_TSTOP, CMP_PERIODS, CMP_TMAX = 8e-9, 16, 4e-12      # 16 whole periods after 4 ns; 64 steps a period
 F1, F2 = 4.0e9, 4.04e9
-TT_PINS_DBM = (-35.0, -25.0)                   # the model's two-tone powers per tone, both below the clamp
+# The model's two-tone powers per tone: far enough under the -15 dBm row that an amplifier near it still reads
+# its small-signal intercept (IM3 slope 3, no clamp), and IM3 still 70 dB over the run's numeric floor there.
+TT_PINS_DBM = (-45.0, -35.0)
 TT_SETTLE = 10e-9                              # before the record's whole beat periods
 TT_TMAX = 2e-12                                # 31 steps a period at the upper IM3 product
 # The model's runs are tiny: tight tolerances keep the solver's error (reltol of the fundamental) far below IM3
@@ -140,7 +142,8 @@ def twotone_deck(card, pin_dbm, tstop):
 set wr_vecnames
 tran {TT_TMAX:g} {tstop:g} 0 {TT_TMAX:g}
 let vout = v(out)
-wrdata tt.dat vout
+let vin = v(rfin)
+wrdata tt.dat vout vin
 .endc
 .end
 """
@@ -203,7 +206,7 @@ def fit_corner(ss, a_in, a_out):
     return p
 
 
-def model_twotone(run, card):
+def model_twotone(run, card, p):
     """The model's intercept (dBm per tone) at each power, and the IM3 and fundamental slopes."""
     beats = 1 / abs(F2 - F1)
     rows = []
@@ -211,6 +214,10 @@ def model_twotone(run, card):
         d = sub(run, f"model_tt_{abs(pin):g}")
         simulate(d, "tt", twotone_deck(card, pin, TT_SETTLE + beats))
         t = read(d / "tt.dat")
+        peak, xt = float(np.max(np.abs(vector(t, "vin")))), float(np.sqrt(p["a1"] / (3 * p["a3"])))
+        if peak >= xt:
+            raise MeasurementError(f"model two-tone at {pin:g} dBm: the pin reaches {peak * 1e3:.4g} mV, the cubic's "
+                                   f"clamp is at {xt * 1e3:.4g} mV: not a small-signal intercept")
         fund, im3 = twotone.intermod(t.scale, vector(t, "vout"), F1, F2)
         rows.append((pin, 20 * np.log10(fund), 20 * np.log10(im3),
                      twotone.iip3_dbm(t.scale, vector(t, "vout"), F1, F2, pin)))
@@ -246,7 +253,7 @@ def measure(run, header, netlist, vdd):
     mod = sub(run, "model")
     simulate(mod, "ss", small_signal_deck("the model", card, MODEL_DUT, False))
     ss_mod = read_small_signal(mod)
-    iip3, slope = model_twotone(run, card)
+    iip3, slope = model_twotone(run, card, p)
 
     ext = sub(run, "transistors")
     simulate(ext, "ss", small_signal_deck("transistors of the netlist", transistor_includes(header, [netlist]),

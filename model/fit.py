@@ -4,7 +4,7 @@
     Av(s)   = a0 (1 + s tz) / (1 + s/(wn qp) + s^2/wn^2)            from the AC run, Av = V(out)/V(rfin)
     en^2(f) = en0^2 + en2^2 (f/fnoise)^2 + en1^2 (fnoise/f)^2       from .noise: the amplifier's own output
               noise (noiseless source) referred to the pin through |Av|^2
-    a_out   = a1 A - (3/4) a3 A^3                                   from the single-tone sweep at 4 GHz
+    a_out   = a1 A - (3/4) a3 A^3 (+ (5/8) a5 A^5, not kept)        from the single-tone sweep at 4 GHz
 
 Each fit is a least-squares fit over 1 to 5 GHz and fails (FitError) when its worst residual exceeds its bound;
 nothing returns a default. The cubic takes only the points within COMPRESSION_WINDOW_DB of the small-signal gain
@@ -26,7 +26,7 @@ MAX_GAIN_ERR_DB = 0.5        # worst |Av| error over the band
 MAX_PHASE_ERR_DEG = 5.0      # worst phase error over the band
 MAX_NOISE_ERR = 0.15         # worst relative error of en^2 over the band
 COMPRESSION_WINDOW_DB = 1.0  # points of the sweep that count for the cubic: gain within this of the first's
-MIN_CUBIC_POINTS = 4
+MIN_CUBIC_POINTS = 5         # a1, a3 and the fifth order beside them, and two to spare
 MAX_A1_MISMATCH_DB = 0.5     # cubic's a1 against the AC fit's |Av(4 GHz)|
 SMALL_SIGNAL_MATCH_DB = 0.3  # the sweep's first point against the AC run's |Av(4 GHz)|
 

@@ -259,7 +259,7 @@ def draw_startup(data, ctx):
 
 # --- the model's two-tone (model bench) ---------------------------------------------------------------------
 MODEL_CORNER = "tt"
-MODEL_PIN_DBM = -25.0           # the record drawn: one of the bench's two powers per tone
+MODEL_PIN_DBM = -35.0           # the record drawn: one of the bench's two powers per tone
 SPAN = (3.90e9, 4.14e9)         # Hz: the tones, IM3 at 2f1-f2 and 2f2-f1, IM5 at 3.92 and 4.12 GHz
 FLOOR_DBM = -190.0              # the stems' foot (the model's IM5 lies near -170 dBm)
 
@@ -399,7 +399,7 @@ PANELS = (
           (Need("startup", (STARTUP_CORNER,), (("tramp", tuple(f"{r:g}" for r in RAMPS)),)),),
           load_startup, draw_startup),
     Panel("model_twotone.png", "the model's output spectrum (dBm into 2 kohm), 3.90 to 4.14 GHz, two tones of "
-          "-25 dBm at 4.0 and 4.04 GHz at tt, the tones and the IM3 products at 3.96 and 4.08 GHz marked, the "
+          "-35 dBm at 4.0 and 4.04 GHz at tt, the tones and the IM3 products at 3.96 and 4.08 GHz marked, the "
           "printed iip3_dbm noted (model bench: the Verilog-A model fitted from schematic block runs, not the "
           "transistors)",
           (Need("model", (MODEL_CORNER,)),), load_model_twotone, draw_model_twotone),

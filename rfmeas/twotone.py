@@ -115,19 +115,23 @@ def figures(run):
 
 
 def fit_compression(a_in, a_out):
-    """a1, a3 of y = a1 x - a3 x^3 from single-tone amplitudes: a_out = a1 A - (3/4) a3 A^3."""
+    """a1, a3 of y = a1 x - a3 x^3 from single-tone amplitudes, the small-signal terms of a fit with a fifth
+    order beside them: a_out = a1 A - (3/4) a3 A^3 + (5/8) a5 A^5. The fifth order takes the steepening towards
+    compression, so a3 is the cubic's own (a cubic alone, fitted up to 1 dB of compression, reads a tanh-like
+    stage's intercept high)."""
     a_in, a_out = np.asarray(a_in, float), np.asarray(a_out, float)
-    if a_in.size < 3 or a_in.size != a_out.size:
+    if a_in.size < 4 or a_in.size != a_out.size:
         raise FitError(f"compression fit: {a_in.size} input and {a_out.size} output amplitudes, "
-                       "at least 3 pairs needed")
-    basis = np.column_stack((a_in, -0.75 * a_in ** 3))
-    (a1, a3), *_ = np.linalg.lstsq(basis, a_out, rcond=None)
+                       "at least 4 pairs needed")
+    basis = np.column_stack((a_in, -0.75 * a_in ** 3, 0.625 * a_in ** 5))
+    coef, *_ = np.linalg.lstsq(basis, a_out, rcond=None)
+    a1, a3 = coef[0], coef[1]
     if a3 <= 0 or a1 <= 0:
         raise FitError(f"compression fit: a1 = {a1:.6g}, a3 = {a3:.6g}: no gain or no compression")
-    resid = np.max(np.abs(basis @ (a1, a3) - a_out) / np.abs(a_out))
+    resid = np.max(np.abs(basis @ coef - a_out) / np.abs(a_out))
     if resid > MAX_FIT_RESIDUAL:
         raise FitError(f"compression fit: worst residual {resid * 100:.3g} % above "
-                       f"{MAX_FIT_RESIDUAL * 100:.3g} %: not a cubic")
+                       f"{MAX_FIT_RESIDUAL * 100:.3g} %: not a cubic with a fifth order")
     return float(a1), float(a3)
 
 

@@ -169,9 +169,9 @@ def model_run(tmp_path, records, printed=None, slope=None):
 
 
 def records(low_iip3, high_iip3):
-    """Records at -35 and -25 dBm per tone whose IIP3 are the given values (tones unequal, IM3 unequal)."""
+    """Records at -45 and -35 dBm per tone whose IIP3 are the given values (tones unequal, IM3 unequal)."""
     out = {}
-    for pin, iip3, big in ((-35.0, low_iip3, 0.1 / 10 ** 0.5), (-25.0, high_iip3, 0.1)):
+    for pin, iip3, big in ((-45.0, low_iip3, 0.1 / 10 ** 0.5), (-35.0, high_iip3, 0.1)):
         tones = (big, 0.95 * big)
         im3_strong = min(tones) / 10 ** ((iip3 - pin) * 2 / 20)
         out[pin] = (tones, (0.9 * im3_strong, im3_strong))
@@ -182,10 +182,10 @@ def records(low_iip3, high_iip3):
 def test_model_twotone_reads_the_known_record(tmp_path, low, high):
     recs = records(low, high)
     data = panels.load_model_twotone([model_run(tmp_path, recs)], ctx_tt())
-    assert data["iip3_per_pin"][-35.0] == pytest.approx(low, abs=1e-3)
-    assert data["iip3_per_pin"][-25.0] == pytest.approx(high, abs=1e-3)
+    assert data["iip3_per_pin"][-45.0] == pytest.approx(low, abs=1e-3)
+    assert data["iip3_per_pin"][-35.0] == pytest.approx(high, abs=1e-3)
     assert data["iip3_drawn"] == pytest.approx(high, abs=1e-3)
-    (t1, t2), (i_lo, i_hi) = recs[-25.0]
+    (t1, t2), (i_lo, i_hi) = recs[-35.0]
     # dBm into 2 kohm: 0.1 V is 10 log10(0.01 / 4000 / 1e-3) = -26.02 dBm
     want = {"f1": t1, "f2": t2, "2f1-f2": i_lo, "2f2-f1": i_hi}
     for name, amp in want.items():
@@ -202,14 +202,14 @@ def test_model_twotone_refuses_the_higher_intercept_or_a_wrong_slope(tmp_path, l
     recs = records(low, high)
     with pytest.raises(runs.RunError, match="iip3_dbm"):
         panels.load_model_twotone([model_run(tmp_path, recs, printed=max(low, high))], ctx_tt())
-    # the records' IM3 slope is 3 - (IIP3 at -25 less IIP3 at -35) / 5 dB/dB (2.8, 3.3): 0.05 off must fail
+    # the records' IM3 slope is 3 - (IIP3 at -35 less IIP3 at -45) / 5 dB/dB (2.8, 3.3): 0.05 off must fail
     with pytest.raises(runs.RunError, match="im3_slope"):
         panels.load_model_twotone([model_run(tmp_path, recs, slope=3.0 - (high - low) / 5 + 0.05)], ctx_tt())
 
 
 def test_model_twotone_fails_on_a_missing_or_garbled_record(tmp_path):
     run = model_run(tmp_path, records(-6.0, -5.0))
-    path = tmp_path / "model_tt_25" / "tt.dat"
+    path = tmp_path / "model_tt_35" / "tt.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:100] + [lines[100].split()[0]] + lines[101:]) + "\n")
     with pytest.raises(DataFileError, match="columns"):

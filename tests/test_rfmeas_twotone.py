@@ -102,9 +102,22 @@ def test_compression_fit_refuses_a_non_cubic():
         fit_compression(amps, single_tone_fundamentals(lambda x: np.tanh(x / 0.1), amps))
 
 
-def test_compression_fit_needs_three_pairs():
-    with pytest.raises(FitError, match="at least 3 pairs"):
-        fit_compression([0.1, 0.2], [0.5, 0.9])
+def test_compression_fit_needs_four_pairs():
+    with pytest.raises(FitError, match="at least 4 pairs"):
+        fit_compression([0.1, 0.2, 0.3], [0.5, 0.9, 1.2])
+
+
+def test_compression_fit_of_a_tanh_stage_keeps_its_small_signal_cubic():
+    # y = a1 xs tanh(x / xs): a3 = a1 / (3 xs^2); swept from 30 dB under its intercept to 1 dB of compression
+    a1, xs = 5.0, 0.1
+    a3 = a1 / (3 * xs ** 2)
+    a_iip3 = iip3_amplitude(a1, a3)
+    amps = a_iip3 * 10 ** (np.linspace(-30, -8, 12) / 20)
+    out = single_tone_fundamentals(lambda x: a1 * xs * np.tanh(x / xs), amps)
+    keep = 20 * np.log10(out / amps) >= 20 * np.log10(a1) - 1.0
+    g1, g3 = fit_compression(amps[keep], out[keep])
+    assert g1 == pytest.approx(a1, rel=1e-3)
+    assert iip3_amplitude(g1, g3) == pytest.approx(a_iip3, rel=0.02)      # 0.17 dB
 
 
 # --- the tone order, the 3:1 slope, and garbled records ---------------------------------------------------
