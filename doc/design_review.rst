@@ -8,7 +8,8 @@ test or run that covers it, with its result. Unless a row says otherwise, result
 corners, 10 fixed-seed mismatch samples for the 3 GHz gain, the drawn cells ``lna_cg``, ``lna_cs`` and
 ``lna_mirror`` from their extraction and ``lna_bias`` and ``lna_decap`` from their schematics ("extracted core").
 "Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second
-build's changes (W1 to W6) follows, and the findings met building the model (M1 to M5) close the table.
+build's changes (W1 to W6) follows, the findings met building the model (M1 to M5), and the review of the plan's changes for the model (X1 to X3)
+close the table.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +216,22 @@ build's changes (W1 to W6) follows, and the findings met building the model (M1 
      - low
      - accepted, pessimistic side: the compression sweep is short of the bias filters' settling (design notes 24)
      - ``make twotone``, doc/twotone.md (transistors and model at tt and the four extreme corners)
+   * - X1
+     - review of the model's plan changes: two tones at -35 and -25 dBm reach the cubic's clamp for an amplifier
+       with IIP3 under -13 dBm, so a design between the row and about -10.8 dBm gets no figure
+     - high
+     - tones at -45 and -35 dBm per tone; the bench fails if the model's pin reaches the clamp
+     - model bench at the five corners: IM3 slopes 3.00 to 3.01; the clamp check in benches/model.py
+   * - X2
+     - a cubic fitted up to 1 dB of compression reads a tanh-like stage's IIP3 about 0.8 dB high, easing the row
+     - high
+     - the compression fit carries a fifth order beside the cubic and keeps the small-signal a3 (design notes 25)
+     - tests/test_rfmeas_twotone.py: a tanh stage's intercept within 0.17 dB (a cubic alone: 0.63 dB high)
+   * - X3
+     - the planted model fault is caught by a transistor row only; a broken model row would not be noticed
+     - medium
+     - kept, with its reason: the specification's case is a transistor or a model row; every slip tried that moved
+       the model's IIP3 towards -15 dBm killed the bias or the gain first, or made the stage more linear (design
+       notes 23); the model's own rows are held by tests/test_model_va.py and the fit's tests instead
+     - faults check: cc_side_halved fails spec:gain; the RG3 slips of 5 and 6 um (ss_hot_bcs) gave a refused
+       fit (a3 < 0) and -2.17 dBm with 12.9 dB of gain

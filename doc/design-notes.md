@@ -168,8 +168,9 @@ The row sits 7.7 dB under the worst corner (-7.3 dBm at ss_hot_bcs). Tried, each
 make in lna_cs, the model bench at one corner: RG3 26 or 32 um long (-7.27, -7.26 dBm at ss_hot_bcs: G3 is
 pinned by IBC's PMOS out of saturation, so RG3 hardly sets it), RG3 8 um (-8.48 dBm at tt), RG3 2 um (the gain
 fell to -5.5 dB and the cubic fit refused a3 < 0), M3 written with its finger width as w (a sixth of its
-width: -10.1 dBm at tt, but I2 fell to 0.9 mA at ss_hot, a dead bias), CB3 left out (-8.08 dBm at tt). A slip
-that moved the intercept that far killed the bias or the gain first. Kept: CC drawn with half its side, which
+width: -10.1 dBm at tt, but I2 fell to 0.9 mA at ss_hot, a dead bias), CB3 left out (-8.08 dBm at tt); after
+the review's X3, RG3 5 and 6 um at ss_hot_bcs (M2 into triode: the fit refused a3 < 0, and -2.17 dBm with 12.9 dB
+of gain, a more linear stage). A slip that moved the intercept that far killed the bias or the gain first. Kept: CC drawn with half its side, which
 the gain row catches at ss_hot_bcs (13.65 dB) and which moves the model's gain and iip3 (tt: 19.52 to 16.75 dB,
 -5.35 to -3.19 dBm).
 
@@ -178,6 +179,16 @@ Cause: the compression sweep behind a3 runs 8 ns a power (16 periods after 4 ns)
 filters' time constants (about 35 ns at G1), and the cubic is memoryless; the transistors' two-tone settles
 70 ns first. Not fixed: a settled sweep would take minutes a corner in CI, and the model errs on the
 pessimistic side. Recorded in doc/twotone.md beside the transistors' figures.
+
+## 25. The model bench could not judge an amplifier near its own row (review of the plan's changes, X1, X2)
+Cause: the model's two tones at -35 and -25 dBm per tone reach the cubic's clamp, half the intercept's
+amplitude, for any amplifier with IIP3 under about -13 dBm, and compress its fundamental before that: between
+the -15 dBm row and about -10.8 dBm the bench would print no figure. And a cubic alone, fitted up to 1 dB of
+compression, takes the steepening of a tanh-like stage into a3: a known tanh read 0.63 dB high (the reviewer's
+case: 0.8 dB, enough to pass an amplifier under the row). Fix: the tones at -45 and -35 dBm, with the bench
+failing if the model's pin reaches the clamp; the compression fit carries a fifth order beside the cubic and
+keeps a3 (the tanh within 0.17 dB, tests/test_rfmeas_twotone.py). The model's IIP3 at tt moved from -5.35 to
+-4.55 dBm (model bench, scratch).
 
 ## Open
 - **3 GHz gain spread** against 2.5 dB: 4.54 dB on the first build (signoff run), 3.10 dB (signoff run, extracted core; 2.97 dB on the schematic before note 18) on the second

@@ -37,19 +37,22 @@ At each corner the model bench runs the schematic transistors (every block from 
 header) through the ac and noise benches' circuit, fits Yin and Av over 1-5 GHz (least squares on complex Yin
 and on log Av), the pin noise with non-negative least squares on its relative error, and a1, a3 from a
 single-tone sweep at 4 GHz (-36 to -12 dBm available; the leading points within 1 dB of compression, at least
-four). The fit fails, with a message and no card, when:
+five), fitted as a1 A - (3/4) a3 A^3 + (5/8) a5 A^5 with a5 dropped: the fifth order takes the steepening towards
+compression, so a3 is the small-signal cubic's (a cubic alone reads a tanh stage's intercept 0.63 dB high). The
+fit fails, with a message and no card, when:
 
 | fit | refused when |
 |---|---|
 | admittance | worst \|Zin(fit) - Zin\| over 1-5 GHz above 5 ohm |
 | gain | worst error above 0.5 dB or 5 degrees over 1-5 GHz |
 | noise | worst relative error of en^2 above 15 %; no output noise at some frequency |
-| cubic | a1 <= 0 or a3 <= 0 (expansion); worst residual above 5 %; fewer than 4 points within 1 dB; the sweep's first point more than 0.3 dB from the AC gain at 4 GHz, or a1 more than 0.5 dB from it |
+| cubic | a1 <= 0 or a3 <= 0 (expansion); worst residual above 5 %; fewer than 5 points within 1 dB; the sweep's first point more than 0.3 dB from the AC gain at 4 GHz, or a1 more than 0.5 dB from it |
 | any | a sweep that misses 1-5 GHz, a non-finite or missing value, a missing record |
 
 It writes the card into its run folder (`model.lib`), runs the model's AC and .noise, the model's two-tone at
-4.0 and 4.04 GHz from the 50 ohm source at -35 and -25 dBm per tone (IIP3 in available source power, the lower
-of the two; the fundamental's and IM3's slopes between them must be 1 and 3), and the transistors of
+4.0 and 4.04 GHz from the 50 ohm source at -45 and -35 dBm per tone (IIP3 in available source power, the lower
+of the two; the fundamental's and IM3's slopes between them must be 1 and 3, and the pin must stay under the
+cubic's clamp: an amplifier at the -15 dBm row still reads its small-signal intercept there), and the transistors of
 `$SIGNOFF_NETLIST` (the extracted core in sign-off) through the same AC and .noise. It prints `iip3_dbm` and
 `gain_err_db` (the two locked rows), and beside them the model's and the transistors' gain at 3 GHz, worst S11
 and NF over 1-5 GHz and NF at 3 GHz, the cubic's own intercept, the fit's residuals and I1, I2. To get the card
