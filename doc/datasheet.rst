@@ -90,8 +90,8 @@ The stretch row on the highest 3 GHz gain (16.5 dB) is printed and gates nothing
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
-``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md``. The model reads 0.3 to 1.2 dB
-lower than the transistors there (``model/README.md`` says why).
+``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md``: the transistors read -3.5 to
+-6.5 dBm at -35 dBm per tone, and the model 1.24 dB lower to 0.30 dB higher (``model/README.md`` says why).
 
 Curves
 ------

@@ -75,7 +75,7 @@ close the table.
        the fit fails on a3 <= 0, on a residual over its bound and on a missing or garbled record
      - fit and intercept tests pass (tests/test_model_fit.py, test_rfmeas_twotone.py, test_model_va.py); model
        S11 within 1.3 dB of the extracted core's at every corner; iip3 -7.34 dBm worst (ss_hot_bcs), model_gain
-       0.79 dB worst (ss_cold), both met (scratch signoff run at df30739)
+       0.79 dB worst (ss_cold), both met (model bench runs at 4b6414e, scratch)
    * - S1
      - no bench switches EN at a steady supply
      - high
@@ -212,10 +212,12 @@ close the table.
        iip3 move with the fitted parameters (design notes 23)
      - faults check: cc_side_halved fails spec:gain (PASS, scratch ``signoff run --only faults``)
    * - M5
-     - the model's IIP3 reads 0.3 to 1.2 dB under the transistors' two-tone
+     - the model's IIP3 read 0.3 to 1.2 dB under the transistors' two-tone (first fit)
      - low
-     - accepted, pessimistic side: the compression sweep is short of the bias filters' settling (design notes 24)
-     - ``make twotone``, doc/twotone.md (transistors and model at tt and the four extreme corners)
+     - the fifth-order fit (X2); what remains is accepted: the compression sweep is short of the bias filters'
+       settling (design notes 24)
+     - ``make twotone`` at 4b6414e, doc/twotone.md: the model 1.24 dB under (ss_hot_bcs) to 0.30 dB over
+       (ff_cold) the transistors at -35 dBm per tone
    * - X1
      - review of the model's plan changes: two tones at -35 and -25 dBm reach the cubic's clamp for an amplifier
        with IIP3 under -13 dBm, so a design between the row and about -10.8 dBm gets no figure

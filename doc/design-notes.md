@@ -174,11 +174,13 @@ of gain, a more linear stage). A slip that moved the intercept that far killed t
 the gain row catches at ss_hot_bcs (13.65 dB) and which moves the model's gain and iip3 (tt: 19.52 to 16.75 dB,
 -5.35 to -3.19 dBm).
 
-## 24. The model's IIP3 reads 0.3 to 1.2 dB under the transistors' two-tone
-Cause: the compression sweep behind a3 runs 8 ns a power (16 periods after 4 ns), shorter than the bias
-filters' time constants (about 35 ns at G1), and the cubic is memoryless; the transistors' two-tone settles
-70 ns first. Not fixed: a settled sweep would take minutes a corner in CI, and the model errs on the
-pessimistic side. Recorded in doc/twotone.md beside the transistors' figures.
+## 24. The model's IIP3 read 0.3 to 1.2 dB under the transistors' two-tone (first fit)
+Cause: the first fit's a3 came from a cubic alone up to 1 dB of compression (note 25), and its compression
+sweep runs 8 ns a power (16 periods after 4 ns), shorter than the bias filters' time constants (about 35 ns at
+G1), with a memoryless cubic; the transistors' two-tone settles 70 ns first. With the fifth-order fit the model
+reads 1.24 dB under (ss_hot_bcs) to 0.30 dB over (ff_cold) the transistors at -35 dBm per tone (doc/twotone.md,
+make twotone at 4b6414e): within 0.2 dB at tt and ss_cold, pessimistic at the hot corners. Not fixed further: a
+settled sweep would take minutes a corner in CI.
 
 ## 25. The model bench could not judge an amplifier near its own row (review of the plan's changes, X1, X2)
 Cause: the model's two tones at -35 and -25 dBm per tone reach the cubic's clamp, half the intercept's

@@ -62,7 +62,7 @@ of a corner: `signoff sim signoff/lna.toml model --corner ss_hot --samples 0`, t
 `tests/test_model_va.py` compiles `lna.va` and holds its AC, .noise and DC transfer to the fit's own equations;
 `tests/test_model_fit.py` and `tests/test_rfmeas_twotone.py` hold the fit and the intercept to known answers.
 
-## How it compares (signoff run at revision df30739, scratch clone, 2026-12-23)
+## How it compares (model bench runs at revision 4b6414e, scratch clones, 2026-12-23)
 
 Model against the extracted core at each locked corner; the datasheet's generated tables carry the figures of
 the run named there.
@@ -73,10 +73,11 @@ the run named there.
 - S11: within 1.3 dB of the extracted core's worst over 1-5 GHz (ss_cold: -18.0 against -16.8 dB), under the
   2 dB at which a reason would be owed here; the model's admittance fit misses by up to 4.2 ohm (ss_hot).
 - NF: within 0.2 dB of the extracted core, worst and at 3 GHz, at every corner (under 0.5 dB).
-- IIP3: the model gives -4.3 to -7.3 dBm; the transistors' two-tone (`make twotone`, doc/twotone.md) gives
-  0.3 to 1.2 dB more at the same corners. The compression sweep runs 8 ns a point (about 16 periods after 4 ns),
-  within which the bias filters (time constants near 35 ns) do not settle, and the cubic is memoryless: the
-  model is on the pessimistic side of the transistors, by that much.
+- IIP3: the model gives -3.2 to -7.3 dBm; against the transistors' two-tone at -35 dBm per tone (`make twotone`
+  at 4b6414e, doc/twotone.md) it reads 1.24 dB under at ss_hot_bcs, 1.07 dB under at ss_hot, within 0.2 dB at tt
+  and ss_cold and 0.30 dB over at ff_cold. The compression sweep runs 8 ns a point (about 16 periods after
+  4 ns), within which the bias filters (time constants near 35 ns) do not settle, and the cubic is memoryless;
+  the model errs on the pessimistic side at the hot corners, where the row's margin is least.
 
 ## What it does not hold
 
