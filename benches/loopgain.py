@@ -18,7 +18,6 @@ Prints lg_<loop>_pm_deg, lg_<loop>_gm_db, lg_<loop>_fu_mhz (unity-gain frequency
 at the lowest frequency), i1_ma and i2_ma; all on stdout as `name = value`, messages on stderr. Exits 1, with
 no figure, when a simulation or a measurement fails.
 """
-import os
 import re
 import sys
 from pathlib import Path
@@ -29,10 +28,9 @@ sys.path.insert(0, str(ROOT))
 import numpy as np                                     # noqa: E402
 
 from rfmeas.bias import check_bias                     # noqa: E402
-from rfmeas.cli import plain                           # noqa: E402
 from rfmeas.errors import MeasurementError             # noqa: E402
 from rfmeas.loopgain import margins, tian              # noqa: E402
-from rfmeas.spicerun import simulate                   # noqa: E402
+from rfmeas.spicerun import command_main, simulate     # noqa: E402
 from rfmeas.wrdata import read, vector                 # noqa: E402
 
 # loop name -> (cell, instance of the cell in ip/lna.spice, gate line)
@@ -200,21 +198,9 @@ def main(argv):
         print(f"usage: loopgain.py {{{'|'.join(LOOPS)}}}", file=sys.stderr)
         return 1
     loop = argv[0]
-    try:
-        env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
-        missing = [k for k, v in env.items() if not v]
-        if missing:
-            raise BenchError(f"environment: {', '.join(missing)} not set (run as a signoff command bench)")
-        run = Path(env["SIGNOFF_DIR"])
-        figs = measure(loop, run, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    except MeasurementError as e:
-        print(f"loopgain: error: {e}", file=sys.stderr)
-        return 1
-    except Exception as e:
-        print(f"loopgain: error: internal {type(e).__name__}: {e}", file=sys.stderr)
-        return 1
-    sys.stdout.write("".join(f"{name} = {plain(v)}\n" for name, v in figs.items()))
-    return 0
+    return command_main("loopgain", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"),
+                        lambda env: measure(loop, Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"],
+                                            env["SIGNOFF_NETLIST"]))
 
 
 if __name__ == "__main__":

@@ -34,10 +34,9 @@ from model import fit                                    # noqa: E402
 from rfmeas import band, twotone                         # noqa: E402
 from rfmeas.ac import ac_figures, s11_from_zin           # noqa: E402
 from rfmeas.bias import check_bias                       # noqa: E402
-from rfmeas.cli import plain                             # noqa: E402
 from rfmeas.errors import MeasurementError, SweepError   # noqa: E402
 from rfmeas.noise import noise_figures                   # noqa: E402
-from rfmeas.spicerun import simulate                     # noqa: E402
+from rfmeas.spicerun import command_main, simulate       # noqa: E402
 from rfmeas.timedomain import dft, last_window           # noqa: E402
 from rfmeas.wrdata import read, vector                   # noqa: E402
 from twotone.slope import SlopeError, slope, slope_failures   # noqa: E402
@@ -284,24 +283,9 @@ def measure(run, header, netlist, vdd):
 
 
 def main():
-    try:
-        env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")}
-        missing = [k for k, v in env.items() if not v]
-        if missing:
-            raise MeasurementError(f"environment: {', '.join(missing)} not set (run as a signoff command bench)")
-        figs = measure(Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                       float(env["SIGNOFF_VDD"]))
-        bad = [k for k, v in figs.items() if not np.isfinite(v)]
-        if bad:
-            raise MeasurementError(f"figures not finite: {bad}")
-    except MeasurementError as e:
-        print(f"model: error: {e}", file=sys.stderr)
-        return 1
-    except Exception as e:
-        print(f"model: error: internal {type(e).__name__}: {e}", file=sys.stderr)
-        return 1
-    sys.stdout.write("".join(f"{name} = {plain(v)}\n" for name, v in figs.items()))
-    return 0
+    return command_main("model", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"),
+                        lambda env: measure(Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                            float(env["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":
