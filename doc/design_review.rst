@@ -4,7 +4,7 @@ Design review table
 Each finding of the reviews of the plan (R1 to R10), of its second review (S1, S2), of the first build (B1 to B9)
 and of the plan's revision (V1 to V4), with its failing case, severity, the fix or the reason for none, and the
 test or run that covers it, with its result. Unless a row says otherwise, results are from the second build's
-``signoff run signoff/lna.toml`` in ``.ci/run`` on a fresh clone (2026-12-23, revision 7f3793b): five locked
+``signoff run signoff/lna.toml`` in ``.ci/run`` on a fresh clone (2026-12-23, revision 2f462fb): five locked
 corners, 10 fixed-seed mismatch samples for the 3 GHz gain, the drawn cells ``lna_cg``, ``lna_cs`` and
 ``lna_mirror`` from their extraction and ``lna_bias`` and ``lna_decap`` from their schematics ("extracted core").
 "Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second
@@ -41,12 +41,13 @@ close the table.
      - NF at 5 GHz when hot
      - high
      - budget F(f) at 1, 3, 5 GHz; D1 pole and M2 sized together
-     - noise bench, worst 5.72 dB (ss_hot) against 6.5 dB: met
+     - noise bench, worst 5.61 dB (ss_hot) against 6.5 dB: met (5.72 dB before the source resistor was made
+       noiseless, M1)
    * - R5
      - NF at 1 GHz through Ls1's susceptance
      - medium
      - Ls1 = 18 nH; Ys(f) in the budget
-     - same bench, in the 5.72 dB worst: met
+     - same bench, in the 5.61 dB worst: met
    * - R6
      - a dead operating point passes
      - high

@@ -22,33 +22,36 @@ at each corner, curves, area and application notes); the behavioural model is `m
 
 ## Results
 
-Second build, `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone, 2026-12-23 (revision 7f3793b), over the five
+Second build, `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone, 2026-12-23 (revision 2f462fb), over the five
 locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
 fixed-seed mismatch samples at each corner for the 3 GHz gain. "Extracted core" means that the three drawn cells,
 `lna_cg`, `lna_cs` and `lna_mirror`, were simulated from their Magic extraction (capacitance only; no gate
 resistance, see `doc/gate-resistance.md`), with `lna_bias` and `lna_decap` from their schematics (signoff's own
 table calls such a mix "schematic"). Each drawn cell also passes DRC, LVS and its own block row in
-`signoff/lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` (SIGNOFF PASS). No figure here comes from the model.
+`signoff/lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` (SIGNOFF PASS). The two model rows come from the
+Verilog-A model fitted at each corner from the schematic (`model/`). The datasheet, `doc/datasheet.rst`, has every
+row at every corner.
 
 | row | limit | worst (corner) | typical (tt) | status |
 |---|---|---|---|---|
 | S11, 1-5 GHz | <= -9 dB | -15.7 dB (ff_cold) | -17.0 dB | met, extracted core |
 | voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 14.74 dB (ss_hot) | 16.87 dB | met, extracted core |
-| noise figure, 1-5 GHz | <= 6.5 dB | 5.72 dB (ss_hot) | 4.71 dB | met, extracted core |
-| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.33 dB | met, extracted core |
+| noise figure, 1-5 GHz | <= 6.5 dB | 5.61 dB (ss_hot) | 4.57 dB | met, extracted core |
+| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.17 dB | met, extracted core |
 | gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.01 dB (ss_hot, sample 5) | | met, extracted core |
 | gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 3.10 dB (17.01 to 20.11 dB) | | **missed** (pending) |
 | Rollett K, 0.1-20 GHz | > 1 | 111 (ff_cold) | 120 | met, extracted core |
 | bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.23 us (ff_cold, 1 us ramp) | | met, extracted core |
 | supply power, 1.2 V, 27 C | <= 13 mW | | 9.63 mW | met, extracted core |
 | transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.07 dB (ss_hot) | 18.67 dB | met, extracted core |
-| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | | | not built (pending) |
-| model against extracted transistors, gain at 3 GHz | <= 1 dB | | | not built (pending) |
+| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.34 dBm (ss_hot_bcs) | -4.55 dBm | met, model |
+| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.79 dB (ss_cold) | 0.70 dB | met, model against extracted core |
 | own: IP current with EN low | <= 1 uA | 0.056 uA (ss_hot) | 0.012 uA | met, extracted core |
 | own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 0.968 uA | | met, extracted core |
 | own: start-up branch current once settled | <= 2 % of the bias core | 0.13 % (ff_cold) | | met, extracted core |
 | own: I1, I2 after each EN rise, supply steady | within 2 % | 0.0008 % | | met, extracted core |
 | own: IP current after each EN fall, supply steady | <= 1 uA | 0.064 uA (ss_hot) | | met, extracted core |
+| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.63 us (ss_cold) | 0.42 us | met, extracted core |
 | own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.20 (ff_cold, 0.5/2 nH) | | met, extracted core |
 | own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.31 dB (ff_cold, 2/2 nH) | | met, extracted core |
 | own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 54.5 deg / 20.5 dB (ff_cold) | 67.2 deg | met, extracted core |
