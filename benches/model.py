@@ -33,7 +33,7 @@ import numpy as np                                       # noqa: E402
 from model import fit                                    # noqa: E402
 from rfmeas import band, twotone                         # noqa: E402
 from rfmeas.ac import ac_figures, s11_from_zin           # noqa: E402
-from rfmeas.bias import check_bias                       # noqa: E402
+from rfmeas.bias import check_bias, read_bias             # noqa: E402
 from rfmeas.errors import MeasurementError, SweepError   # noqa: E402
 from rfmeas.noise import noise_figures                   # noqa: E402
 from rfmeas.spicerun import command_main, simulate       # noqa: E402
@@ -172,10 +172,9 @@ def figures_of(ss):
 
 
 def read_bias_of(d):
-    t = read(d / "bias.dat", min_rows=1)
-    i1, i2 = float(vector(t, "i1")[0]), float(vector(t, "i2")[0])
-    check_bias(i1, i2)
-    return i1, i2
+    b = read_bias(d)
+    check_bias(b["i1"], b["i2"])
+    return b["i1"], b["i2"]
 
 
 def tone_amplitudes(d):
@@ -218,8 +217,7 @@ def model_twotone(run, card, p):
             raise MeasurementError(f"model two-tone at {pin:g} dBm: the pin reaches {peak * 1e3:.4g} mV, the cubic's "
                                    f"clamp is at {xt * 1e3:.4g} mV: not a small-signal intercept")
         fund, im3 = twotone.intermod(t.scale, vector(t, "vout"), F1, F2)
-        rows.append((pin, 20 * np.log10(fund), 20 * np.log10(im3),
-                     twotone.iip3_dbm(t.scale, vector(t, "vout"), F1, F2, pin)))
+        rows.append((pin, 20 * np.log10(fund), 20 * np.log10(im3), twotone.iip3_of(pin, fund, im3)))
     (pa, fa, ia, _), (pb, fb, ib, _) = rows
     try:
         s = {"fund": slope(pa, fa, pb, fb), "im3": slope(pa, ia, pb, ib)}

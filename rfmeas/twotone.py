@@ -61,7 +61,11 @@ def iip3_dbm(t, vout, f1, f2, pin_dbm):
     Worst case: the weaker fundamental against the stronger of the IM3 products at 2f1-f2 and 2f2-f1.
     An IM3 product below the numeric floor or in expansive phase (not compressive) raises FitError.
     """
-    fund, im3 = intermod(t, vout, f1, f2)
+    return iip3_of(pin_dbm, *intermod(t, vout, f1, f2))
+
+
+def iip3_of(pin_dbm, fund, im3):
+    """IIP3 (dBm) of two tones of pin_dbm each whose fundamental and IM3 amplitudes are fund and im3."""
     return float(pin_dbm + 20 * np.log10(fund / im3) / 2)
 
 
@@ -103,7 +107,7 @@ def bench_figures(t, vemf, vout, f1=F1, f2=F2):
         raise MeasurementError(f"twotone: the tones' available powers differ, {p1:.4f} and {p2:.4f} dBm")
     pin = (p1 + p2) / 2
     fund, im3 = intermod(t, vout, f1, f2)
-    iip3 = pin + 20 * np.log10(fund / im3) / 2
+    iip3 = iip3_of(pin, fund, im3)
     iip3_before = iip3_dbm(*_until(t, vout, t[-1] - span), f1, f2, pin)
     return {"pin_dbm": pin, "iip3_dbm": float(iip3), "p_fund_dbm": dbm(fund ** 2 / (2 * RL)),
             "p_im3_dbm": dbm(im3 ** 2 / (2 * RL)), "iip3_settle_db": float(iip3 - iip3_before)}
