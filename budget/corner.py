@@ -71,9 +71,10 @@ def small_signal(s, c, b, t):
 
 
 def bias_figures(s, c, b, n):
-    ib1, ib2, ibc, iref = b["mp1_ids"], b["mp2_ids"], b["mpc_ids"], b["mref_ids"]
+    # IREF as the mirror receives it: MP3 less the compensation current IC that MCO takes out of its node
+    ib1, ib2, ibc, iref = b["mp1_ids"], b["mp2_ids"], b["mpc_ids"], b["mref_ids"] - b["mco_ids"]
     i2 = b["m2_ids"]
-    return dict(vdd=c["vdd"], temp=c["temp"], iref=iref, ib1=ib1, ib2=ib2, ibc=ibc, ib1_ratio=ib1 / iref,
+    return dict(vdd=c["vdd"], temp=c["temp"], iref=iref, ic=b["mco_ids"], ib1=ib1, ib2=ib2, ibc=ibc, ib1_ratio=ib1 / iref,
                 ib2_ratio=ib2 / iref, ibc_ratio=ibc / iref, i1=n.i1, i1_circuit=b["i_ls1"],
                 i1_track=b["i_ls1"] / n.i1 - 1, i2=i2, i2_replica=s["N2"] * ib2, i2_track=i2 / (s["N2"] * ib2) - 1,
                 i_ld2=b["i_ld2"], rsh=(b["r_sb"] - b["r_sa"]) * 4e-6 / (spice.L_SHEET[1] - spice.L_SHEET[0]),

@@ -34,7 +34,8 @@ def tags():
 def bias(res, s):
     return table("0. Bias (.op of the whole lna; M1, M2 alone)", res, [
         ("VDD [V]", "vdd"), ("temperature [C]", "temp", 1, 0),
-        ("IREF [uA]", "iref", 1e6, 1),
+        ("IREF into the mirror, MP3 less IC [uA]", "iref", 1e6, 1),
+        ("IC, supply compensation (MCO) [uA]", "ic", 1e6, 1),
         (f"IB1 / IREF (drawn {s['ib1_ratio']:.2f})", "ib1_ratio", 1, 3),
         (f"IB2 / IREF (drawn {s['ib2_ratio']:.2f})", "ib2_ratio", 1, 3),
         (f"IBC / IREF (drawn {s['ibc_ratio']:.2f})", "ibc_ratio", 1, 3),

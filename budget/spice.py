@@ -129,6 +129,7 @@ def bias_deck(d, c):
     for dev, name in (("XMP1", "mp1"), ("XMP2", "mp2"), ("XMPC", "mpc")):
         lets += probes(name, x("lna_mirror", dev, "pmos"), PMOS)
     lets += probes("mref", x("lna_bias", "XMP3", "pmos"), PMOS)
+    lets += probes("mco", x("lna_bias", "XMCO"), ("ids",))     # the supply compensation IC, out of IREF
     for key, (cell, dev, kind, _) in HEADROOM_DEVICES.items():
         lets += probes(key, x(cell, dev, kind), ("vds", "vdss"))
     caps = [f"let c_{n} = -imag(i(vt_{n}))/(2*pi*{F_CAP:g})\nprint c_{n}" for n in ("cc", "cb1")]

@@ -1,14 +1,19 @@
-* lna_bias: constant-gm (beta-multiplier) reference with a drain equalizer, a self-disabling start-up branch
-* and EN power-down.  Ports: en iref vdd vss.  IREF is sourced (PMOS output) into lna_mirror's NMOS diode.
+* lna_bias: constant-gm (beta-multiplier) reference with a drain equalizer, a self-disabling start-up branch,
+* a supply compensation of IREF and EN power-down.  Ports: en iref vdd vss.  IREF is sourced (PMOS output) into
+* lna_mirror's NMOS diode.
 *
 * The loop forces gm(MN1) = c/RS, c = 2(1 - 1/sqrt(K)) in strong inversion and ln K in weak, K = 16.
-* MN1 is four unit cells of 4.92 um / 0.16 um; the RF stages' units are 4 um / 0.13 um (same W/L). The small
+* MN1 is four unit cells of 5.23 um / 0.17 um; the RF stages' units are 4 um / 0.13 um (same W/L). The small
 * step in L is the bias's temperature trim: with both at 0.13 um the 3 GHz gain fell 1.06 dB from -40 to 105 C
-* (the stages lose ro and gm when hot), at 0.18 um it rose 0.65 dB, at 0.16 um it moves 0.06 dB (ac bench at tt,
-* design notes). gm1 and gm2 still follow 1/RS of the same rppd, so the match 1/gm1 holds over the corners.
+* (the stages lose ro and gm when hot); 0.17 um, with the compensation branch below, balances the hot and
+* cold corners (design notes). gm1 and gm2 still follow 1/RS of the same rppd, so the match 1/gm1 holds.
 * At L = 0.13 um a plain beta multiplier drifts about 15 % from 1.08 to 1.32 V, because the drain
 * of MN2 and of MP1 follow VDD (DIBL and channel-length modulation). The equalizer MA1/MA2 holds MN2's drain
 * at MN1's, so both PMOS and both NMOS see the same VDS at any supply.
+* The RF stages themselves gain about 0.85 dB from 1.08 to 1.32 V at a fixed IREF (M1's drain and the cascode
+* gate follow VDD; design notes). The compensation branch (MCS, RC, MC2, MC1, MCO) takes a current
+* IC = (VDD - 2 VGS)/RC out of IREF's node: 9.5, 12.3 and 15.5 uA at 1.08, 1.2 and 1.32 V (tt), so the IREF that
+* reaches the mirror falls about 6 % as VDD rises, and the 3 GHz gain holds within about 0.4 dB over the supply at tt.
 .subckt lna_bias en iref vdd vss
 * --- beta multiplier -------------------------------------------------------------------------------------------
 * The loop's current follows I*RS = VGS1 - VGS2, so the MN1/MN2 threshold and length mismatch moves it directly.
@@ -17,34 +22,35 @@
 * half to three quarters of MN1's overdrive and puts 16x MN1's area in MN2, at no extra current. With both,
 * the 3 GHz gain's mismatch sigma from this cell alone fell from 0.46 to about 0.2 dB (10 samples, tt).
 * MN1: 1x diode, four units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
-XMN1a nb  nb  vss vss sg13_lv_nmos w=4.92u l=0.16u ng=1
-XMN1b nb  nb  vss vss sg13_lv_nmos w=4.92u l=0.16u ng=1
-XMN1c nb  nb  vss vss sg13_lv_nmos w=4.92u l=0.16u ng=1
-XMN1d nb  nb  vss vss sg13_lv_nmos w=4.92u l=0.16u ng=1
+XMN1a nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1b nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1c nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1d nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
 * MN2: K = 16 times MN1, 64 units as 16 instances of 4 fingers, RS in its source.
-XMN2a nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2b nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2c nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2d nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2e nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2f nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2g nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2h nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2i nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2j nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2k nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2l nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2m nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2n nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2o nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-XMN2p nd  nb  ns  vss sg13_lv_nmos w=19.68u l=0.16u ng=4
-* RS: rppd, 8 um x 11.6 um, about 380 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF. 8 % below the
-* first choice (12.6 um) for 0.9 dB more gain at 5 GHz, which the drawn cells' own capacitance took (design notes 18).
-XRS   ns  vss vss rppd w=8u l=11.6u
-* PMOS 1:1 pair, 96 um / 1 um (VSG near 0.6 V at 400 uA, leaves MP1 0.5 V at 1.08 V); IREF output at 1/4.
+XMN2a nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2b nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2c nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2d nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2e nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2f nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2g nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2h nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2i nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2j nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2k nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2l nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2m nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2n nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2o nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2p nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+* RS: rppd, 8 um x 11.3 um, about 370 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF. Below the first
+* choice (12.6 um) for the gain at 5 GHz that the drawn cells' own capacitance took (design notes 18).
+XRS   ns  vss vss rppd w=8u l=11.3u
+* PMOS 1:1 pair, 96 um / 1 um (VSG near 0.6 V at 400 uA, leaves MP1 0.5 V at 1.08 V). IREF output MP3 at
+* 27.2/96 of the pair (1/4 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
 XMP1  nb  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
 XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
-XMP3  iref pb vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+XMP3  iref pb vdd vdd sg13_lv_pmos w=27.2u l=1u ng=4
 * --- drain equalizer: a differential pair whose one diode load ML sets the PMOS gates PB ----------------
 * If ND rises above NB, MA1 takes more of the tail, ML and so the PMOS pair carry less, and MN2 pulls ND down.
 * MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS.
@@ -81,4 +87,14 @@ XMIN  enbl en  vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPEN pb  en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNEN nb  enbl vss vss sg13_lv_nmos w=1u l=0.13u
 XMNED nd  enbl vss vss sg13_lv_nmos w=1u l=0.13u
+* --- supply compensation of IREF ---------------------------------------------------------------------------
+* MC2 over MC1: two 4 um / 4 um NMOS diodes, 2 VGS from 0.90 to 1.13 V over the corners and supplies, under RC
+* (rppd 15 kohm, the material of RS, so IC follows 1/R as IREF does). MCO copies IC 1:1 out of IREF's node;
+* 16 um^2 each, so their mismatch moves IC by about 1 %, a fraction of a percent of IREF. MCS: EN switch (enbl
+* low with EN high), 0.5 um long for low leakage with EN low; it drops 9 to 19 mV when on, under a tenth of RC's.
+XMCS  rct  enbl vdd vdd sg13_lv_pmos w=6u l=0.5u
+XRC   rct  c2   vss rppd w=0.5u l=28.8u
+XMC2  c2   c2   c1  vss sg13_lv_nmos w=4u l=4u
+XMC1  c1   c1   vss vss sg13_lv_nmos w=4u l=4u
+XMCO  iref c1   vss vss sg13_lv_nmos w=4u l=4u
 .ends lna_bias
