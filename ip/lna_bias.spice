@@ -43,9 +43,9 @@ XMN2m nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 XMN2n nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 XMN2o nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 XMN2p nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-* RS: rppd, 8 um x 11.3 um, about 370 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF. Below the first
-* choice (12.6 um) for the gain at 5 GHz that the drawn cells' own capacitance took (design notes 18).
-XRS   ns  vss vss rppd w=8u l=11.3u
+* RS: rppd, 8 um x 11.6 um, about 380 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF. 8 % below the
+* first choice (12.6 um) for 0.9 dB more gain at 5 GHz, which the drawn cells' own capacitance took (design notes 18).
+XRS   ns  vss vss rppd w=8u l=11.6u
 * PMOS 1:1 pair, 96 um / 1 um (VSG near 0.6 V at 400 uA, leaves MP1 0.5 V at 1.08 V). IREF output MP3 at
 * 27.2/96 of the pair (1/4 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
 XMP1  nb  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
