@@ -192,25 +192,53 @@ failing if the model's pin reaches the clamp; the compression fit carries a fift
 keeps a3 (the tanh within 0.17 dB, tests/test_rfmeas_twotone.py). The model's IIP3 at tt moved from -5.35 to
 -4.55 dBm (model bench, scratch).
 
+## 26. The 3 GHz gain followed the supply: 3.10 dB of spread against 2.5 dB (third build, scratch and signoff runs)
+Cause: at a fixed IREF the 3 GHz gain rose 0.87 dB from 1.08 to 1.32 V at tt (schematic, a stage-by-stage ac
+probe: stage 1 0.52 dB, stage 2 0.33 dB). M1's drain sits at VDD - I1 RD1 and follows VDD while its replica M1R's
+drain does not, so I1 rose 7.8 % for IB1 +1.7 % (an .op at the three supplies with meters in the mirror's
+outputs); the cascode gate, fed by IBC's PMOS out of saturation, follows VDD and M2's drain with it (I2 +4.9 %
+for IB2 +1.2 %). So ff_cold, the one corner at 1.32 V, was the highest (20.04 dB, schematic) and the 1.08 V
+corners the lowest (17.95 dB at ss_hot); the corners alone spread 2.09 dB before mismatch. Mismatch adds most at
+the cold corners (sigma 0.30 to 0.35 dB against 0.10 to 0.17 dB hot: the units run at a higher gm/Id cold), where
+M2R, MN1 and the mirror's MNI and MNO lead (mismatch on one device at a time, 10 samples, schematic, cold
+corners: about 0.20, 0.15 and 0.10 dB each).
+Fix: IREF falls as VDD rises. A branch in lna_bias takes IC = (VDD - 2 VGS)/RC out of IREF's node (MCS, RC of
+15 kohm rppd, diodes MC2 and MC1, copy MCO): 9.5, 12.3 and 15.5 uA at 1.08, 1.2 and 1.32 V at tt. MP3 is
+widened by IC's share (24 to 27.2 um). The bias units go from L = 0.16 to 0.17 um, which re-balances the
+temperature trim with the branch (3 GHz gain at tt 18.65, 19.16, 19.02 dB at -40, 27, 105 C). The gain now moves
+0.34 dB over the supply at tt; the corners alone span 1.07 dB (schematic, ac probe). gain3_spread_db on the
+extracted core, five corners and 10 samples each: 1.81 dB (17.18 to 18.99 dB; `signoff run` in a scratch clone).
+Tried, not kept (schematic, scratch, spread over the five corners with 10 samples each): bias units at 0.17 or
+0.18 um alone (2.87 dB at 0.18 um with RS 11.0 um: the trim lowers the cold corners, where the mismatch is
+largest); RG3 30 to 60 um long (raises X at every corner alike: 2.09 to 2.12 dB, corners alone); the mirror's
+MNI/MNO at 32 um / 2 um (0.05 dB less with the branch in place; not worth a redraw of lna_mirror); the same
+compensation as a resistor into the mirror's PD node (2.28 dB, but it makes IB1 and IB2 differ from 4 IREF,
+which the mirror's own row holds, and with EN low it leaked 0.6 uA until switched); eight M2R units with IB2
+doubled (the power-down current at ff, 1.32 V, 105 C rose from 0.970 to 1.003 uA); one diode under RC in place
+of two (more IC at 1.2 V for the same slope, which amplifies the bias's own mismatch in IREF: 2.39 dB); RS 11.3
+um with the branch (1.94 dB extracted, least gain 15.15 dB, but the budget's headroom at ss_hot_bcs worse).
+
 ## Open
-- **3 GHz gain spread** against 2.5 dB: 4.54 dB on the first build (signoff run), 3.10 dB (signoff run, extracted core; 2.97 dB on the schematic before note 18) on the second
-  build with the core extracted. Recorded attempts: notes 4 to 9 (first build: bias and mirror equalizers,
-  cascode replica, four-unit bias core) and 10 to 13 (second build: lower-Q load, stage-1 regulation loop tried
-  and reverted, temperature trim, one instance a unit and K = 16), then note 18 (current raised for the 5 GHz gain,
-  which widened the corner spread). What remains, by the ac probes at tt (second build, schematic): the supply,
-  0.75 dB from 1.08 to 1.32 V (stage 1 0.46 dB through M1's drain, stage 2 0.28 dB through the cascode gate),
-  and the passive corner, 0.86 dB (Av2 1.0 dB, CC's division -0.37 dB); temperature 0.01 dB and process 0.09 dB.
-  Mismatch adds about 0.9 to 1.2 dB over 10 samples (sigma 0.2 to 0.38 dB at a corner; the figure moves with the
-  sample draws, which change whenever a device is added). The review of the second build (W1, W2) finds the same;
-  its proposals (each stage's gm with a passive exponent near its S; M1 and M1R cascoded on a shared gate) are
-  the next attempts. The error budget's tally (doc/budget.txt) sums ranges and reads 4.6 to 6.1 dB, a worst case.
-- **Headroom at 1.08 V**: the error budget holds every device 0.1 V over PSP's Vdsat and finds the IBC source
-  short at four corners (B2: a PMOS source cannot feed a 0.95 V cascode gate from 1.08 V with that margin), M1
-  22 mV over at ss_hot_bcs, M2 and M2R 13 to 73 mV at ss_hot and ss_hot_bcs, IB1's and IB2's sources there.
-  Every binding and own row is met at those corners all the same (least gain 16.1 dB at ss_hot_bcs, extracted).
-- **Match window**: the budget's Re Zin at low frequency, (ro + RD1)/(1 + gm' ro), is 42.7 to 60.2 ohm against
-  its 45 to 56 ohm window; S11 is -15.8 dB at worst (ff_cold).
-- **Own row idd_off_hot**: 0.970 uA against 1 uA at ff, 1.32 V, 105 C (M1 0.50 uA, the M2/M3 stack 0.13 uA, the
-  bias and mirror PMOS 0.19 uA); not run with mismatch samples.
+- **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
+  (first build 4.54 dB, second build 3.10 dB). The error budget's tally (doc/budget.txt) sums ranges and still
+  reads over its 1.5 dB bar at every corner; it is a worst case, not the measured spread.
+- **Headroom at 1.08 V** (third build, doc/budget.txt, 24 OVER BUDGET lines): the error budget holds every device
+  0.1 V over PSP's Vdsat. Short: the IBC source at tt, ss_hot, ss_hot_bcs and ss_cold (-85 to -245 mV); at
+  ss_hot_bcs M1 (-11 mV at I1 = N1 IB1; 113 mV in circuit), M2 (25), M2R (9), the IB1 and IB2 sources (-59, 15);
+  at ss_hot M1 (86), M2 (71), M2R (52), the IB1 source (22); M2R at ss_cold (88); M3R at tt and ff_cold (67, 58).
+  Why no cascode-gate level serves: M2R sits at G3 - VGS(M3R) and M3R at VGS(M2R) + VGS(M3R) - G3, so from the
+  table G3 would have to rise about 90 mV at ss_hot_bcs (about 1.04 V, 40 mV under VDD) and fall 30 to 40 mV at
+  tt and ff_cold (near 0.98 V), while a PMOS source 0.1 V over its Vdsat cannot put G3 above about 0.93 V at
+  1.08 V; a resistor-fed diode clamp in its place would rise with VDD instead of falling (its current grows
+  about seven times from 1.08 to 1.32 V; a hand estimate, not simulated). Closing it needs another
+  cascode-bias topology or less current at ss_hot_bcs (constant-gm gives its highest current there, hot with
+  low-R passives); not attempted in this build. Every binding and own row is met at those corners all the same
+  (least gain at ss_hot_bcs about 16 dB, extracted).
+- **Match window**: the budget's Re Zin at low frequency, (ro + RD1)/(1 + gm' ro), is 45.3 to 62.7 ohm against
+  its 45 to 56 ohm window (ss_hot 60.8, ss_hot_bcs 62.7 ohm: M1's ro falls hot); S11 is -15.9 dB at worst.
+- **Own row idd_off_hot**: 0.973 uA against 1 uA at ff, 1.32 V, 105 C (M1 0.50 uA, the M2/M3 stack 0.13 uA, the
+  bias and mirror PMOS 0.19 uA). The row runs without mismatch samples; one scratch run with 10 samples
+  (`signoff sim signoff/lna.toml off --corner ff_cold --at temp=105 --samples 10`, third build) gave 0.954 to
+  0.996 uA, sigma 11 nA: all ten under 1 uA, with 4 nA left at the worst, so a larger sample would find some over.
 - **I(LD2) at turn-on** overshoots to about 6 mA for some 30 ns (the stage charging its cascode and coupling
   nodes), as in the first build.
