@@ -5,8 +5,8 @@ A wideband low-noise amplifier as hard IP for a multi-band radio receiver in IHP
 MOS, 1.08 to 1.32 V, -40 to 105 C. A common-gate input stage, matched to 50 ohm by 1/gm1 with the source
 inductor Ls1, feeds a cascode common-source stage with a series R-L peaking load (RD2, LD2), which drives the
 next stage on chip, 200 fF in parallel with 2 kohm. A constant-gm beta-multiplier bias with start-up holds gm1,
-and so the match, over supply and temperature; mirrors with an enable distribute it, and EN low powers every
-branch down.
+and so the match, over supply and temperature, and its reference falls slightly with the supply so that the gain
+does not rise with it; mirrors with an enable distribute it, and EN low powers every branch down.
 
 Every figure below names the run that made it and says where it comes from: "extracted core" means
 ``lna_cg``, ``lna_cs`` and ``lna_mirror`` from their Magic extraction (capacitance only) with ``lna_bias`` and
@@ -24,7 +24,7 @@ Block diagram
   RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
         │   G1: replica M1R via RB1       G2: cascode replica M2R/M3R via RB2     G3 = IBC node (MG3 + RG3)
        Ls1 (outside the drawn core) to VSS     each bias node RF-grounded by a cap_cmim
-  lna_bias (beta multiplier K = 16, drain equalizer, start-up, EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
+  lna_bias (beta multiplier K = 16, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
 
 Ports
 -----
@@ -84,14 +84,14 @@ Results
 
 .. include:: datasheet_results.rst
 
-Not met: the 3 GHz gain spreads 3.10 dB over the corners and 10 mismatch samples each (the goal
-``gain3_spread_db`` asks for 2.5 dB); it stays in ``signoff/pending`` with its analysis in the design notes.
-The stretch row on the highest 3 GHz gain (16.5 dB) is printed and gates nothing.
+The 3 GHz gain spreads 1.81 dB over the corners and 10 mismatch samples each (the goal ``gain3_spread_db``
+asks for at most 2.5 dB); the bias's reference falls slightly with the supply so that the gain does not rise with
+it (design notes 26). The stretch row on the highest 3 GHz gain (16.5 dB) is printed and gates nothing.
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
-``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md``: the transistors read -3.5 to
--6.5 dBm at -35 dBm per tone, and the model 1.24 dB lower to 0.30 dB higher (``model/README.md`` says why).
+``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md``: the transistors read -4.0 to
+-6.5 dBm at -35 dBm per tone, and the model 1.31 dB lower to 0.20 dB higher (``model/README.md`` says why).
 
 Curves
 ------
@@ -142,29 +142,28 @@ Application notes
 -----------------
 
 AC-coupled input. RFIN is the CG stage's source and rests at 0 V through Ls1, which also carries I1 (about
-2.4 mA at tt) to VSS: a DC path from the source into RFIN shifts I1 and the match. The benches use a 10 pF series
+2.3 mA at tt) to VSS: a DC path from the source into RFIN shifts I1 and the match. The benches use a 10 pF series
 block; at 1 GHz it is 16 ohm of reactance in series with the 50 ohm source, inside the S11 figures above. The
-match (S11 at most -15.7 dB over 1-5 GHz on the extracted core) is 1/gm1 against Ls1 with the CG stage's drain
+match (S11 at most -15.9 dB over 1-5 GHz on the extracted core) is 1/gm1 against Ls1 with the CG stage's drain
 load; ESD devices and pad capacitance at RFIN are not yet in it (later work: they will sit inside the match).
 
-EN timing. With EN tied to VDD, the bias settles within 0.23 us of the supply reaching 1.08 V, for supply ramps
+EN timing. With EN tied to VDD, the bias settles within 0.24 us of the supply reaching 1.08 V, for supply ramps
 of 1 to 100 us (row startup). With the supply steady, I1 and I2 are within 2 % of their final values 0.32 to
-0.63 us after EN rises (row enable_settle, enable bench: EN edges of 1 ns through 1 kohm; figures from scratch
-``signoff sim`` runs at tt, ss_cold and ff_cold and from the run of the tables above) and stay within 0.001 %
-of them (row enable_restart). EN low leaves at most 0.97 uA of the IP's own supply current at ff, 1.32 V and
-105 C (row idd_off_hot), 0.06 uA at the locked corners. Allow 1 us after EN rises before the RF path is used.
+0.63 us after EN rises (row enable_settle, enable bench: EN edges of 1 ns through 1 kohm; the run of the tables
+above) and stay within 0.002 % of them (row enable_restart). EN low leaves at most 0.97 uA of the IP's own supply
+current at ff, 1.32 V and 105 C (row idd_off_hot), 0.06 uA at the locked corners. Allow 1 us after EN rises before the RF path is used.
 
 The IP's own decoupling. ``lna_decap`` puts 22 pF directly across VDD and VSS and 29.4 pF more in four tiles, each
 damped by its own rppd of about 16.6 ohm, so that the decoupling and 1 to 4 nH of package loop do not ring
 undamped. An integrator's own decoupling adds to it; an undamped external capacitor can bring the resonance back.
 
 The package. The own bench ``pkg`` puts 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS, with OUT referred to
-the chip's VSS and the ports DC-blocked: Rollett K stays at least 2.2 from 0.1 to 20 GHz (row pkg_k) and the
-1-5 GHz gain moves at most 0.31 dB against the ideal supply (row pkg_ripple), at every corner. More than 2 nH of
+the chip's VSS and the ports DC-blocked: Rollett K stays at least 2.3 from 0.1 to 20 GHz (row pkg_k) and the
+1-5 GHz gain moves at most 0.29 dB against the ideal supply (row pkg_ripple), at every corner. More than 2 nH of
 ground inductance, or a VSS shared with a stage that sinks RF current, is not covered.
 
-Stability. Rollett K is at least 111 from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer
-loops keep at least 51.6 degrees of phase margin and 20.5 dB of gain margin (rows lg_*), at every corner.
+Stability. Rollett K is at least 109 from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer
+loops keep at least 52.2 degrees of phase margin and 21.3 dB of gain margin (rows lg_*), at every corner.
 
 S-parameters. ``make touchstone`` writes the IP's own two-port at each locked corner into
 ``build/touchstone/lna_<corner>.s2p`` (50 ohm, 0.1 to 20 GHz, extracted core): the sp bench's DC blocks and the

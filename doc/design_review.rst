@@ -3,12 +3,13 @@ Design review table
 
 Each finding of the reviews of the plan (R1 to R10), of its second review (S1, S2), of the first build (B1 to B9)
 and of the plan's revision (V1 to V4), with its failing case, severity, the fix or the reason for none, and the
-test or run that covers it, with its result. Unless a row says otherwise, results are from the second build's
-``signoff run signoff/lna.toml`` in ``.ci/run`` on a fresh clone (2026-12-23, revision 2f462fb): five locked
+test or run that covers it, with its result. Unless a row says otherwise, results are from the third build's
+``signoff run signoff/lna.toml`` in ``.ci/run`` on a fresh clone (2026-12-23, revision 4d075c1): five locked
 corners, 10 fixed-seed mismatch samples for the 3 GHz gain, the drawn cells ``lna_cg``, ``lna_cs`` and
 ``lna_mirror`` from their extraction and ``lna_bias`` and ``lna_decap`` from their schematics ("extracted core").
 "Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second
-build's changes (W1 to W6) follows, the findings met building the model (M1 to M5), and the review of the plan's changes for the model (X1 to X3)
+build's changes (W1 to W6) follows, the findings met building the model (M1 to M5), the review of the plan's changes
+for the model (X1 to X3) and the review of the third build's change, the supply compensation of IREF (Y1 to Y4),
 close the table.
 
 .. list-table::
@@ -24,30 +25,31 @@ close the table.
      - constant-gm current rises hot and with low-R passives; M1 in triode at 105 C, 1.08 V
      - high
      - ss_hot_bcs among the locked corners; headroom table in the budget
-     - every row at ss_hot_bcs met (NF 5.69 dB, least gain 16.28 dB, extracted core); budget headroom table:
+     - every row at ss_hot_bcs met (NF 5.53 dB, least gain 16.46 dB, extracted core); budget headroom table:
        margins still short there (``doc/budget.txt``, ``signoff/pending`` budget-over)
    * - R2
      - 3 GHz gain not ratiometric: above the D1 pole it follows 1/RS
      - high
      - lower-Q CS load, bias temperature trim, one instance a unit (design notes 10, 12, 13)
-     - goal gain3_spread_db: 4.54 dB (first build, schematic) to 3.10 dB (second build, extracted core; 2.97 dB
-       on the schematic before the current was raised, design notes 18); **missed**, in ``signoff/pending``
+     - goal gain3_spread_db: 4.54 dB (first build, schematic), 3.10 dB (second build, extracted core), 1.81 dB
+       (third build, extracted core, with the IREF compensation of design notes 26): met at signoff's seed; over
+       other seeds see Y1
    * - R3
      - M1 and M1R do not share a VGS (R of Ls1 at DC)
      - high
      - RR1 = 6 R(Ls1) in M1R's source; AC-coupled source in every bench
-     - i1_ma of every bench within half to twice design (rfmeas check); S11 worst -15.7 dB (ff_cold)
+     - i1_ma of every bench within half to twice design (rfmeas check); S11 worst -15.9 dB (ff_cold)
    * - R4
      - NF at 5 GHz when hot
      - high
      - budget F(f) at 1, 3, 5 GHz; D1 pole and M2 sized together
-     - noise bench, worst 5.61 dB (ss_hot) against 6.5 dB: met (5.72 dB before the source resistor was made
-       noiseless, M1)
+     - noise bench, worst 5.56 dB (ss_hot) against 6.5 dB: met (second build 5.61 dB; 5.72 dB before the source
+       resistor was made noiseless, M1)
    * - R5
      - NF at 1 GHz through Ls1's susceptance
      - medium
      - Ls1 = 18 nH; Ys(f) in the budget
-     - same bench, in the 5.61 dB worst: met
+     - same bench, in the 5.56 dB worst: met
    * - R6
      - a dead operating point passes
      - high
@@ -62,12 +64,12 @@ close the table.
      - start-up judged against itself
      - high
      - reference .dc from 1.08 V with a forced-on .nodeset; no figure on a dead reference
-     - startup row met, 0.23 us worst (ff_cold, 1 us ramp); the .nodeset moved with the bias (design notes 14)
+     - startup row met, 0.24 us worst (ff_cold); the .nodeset moved with the bias (design notes 14)
    * - R9
      - power-down and start-up branch at their limits
      - medium
      - own off bench (IP current less the load's) also at ff, 1.32 V, 105 C; startup_branch row
-     - idd_off_hot 0.968 uA against 1 uA (met, little margin; an 8-unit bias core was dropped for it, design
+     - idd_off_hot 0.973 uA against 1 uA (met, little margin; an 8-unit bias core was dropped for it, design
        notes 13); startup_branch 0.13 % worst
    * - R10
      - the model hides a mismatched input; a3 <= 0 passes
@@ -75,8 +77,8 @@ close the table.
      - model/lna.va takes the transistors' input admittance (G, C and a series R-L branch, fitted at each corner);
        the fit fails on a3 <= 0, on a residual over its bound and on a missing or garbled record
      - fit and intercept tests pass (tests/test_model_fit.py, test_rfmeas_twotone.py, test_model_va.py); model
-       S11 within 1.3 dB of the extracted core's at every corner; iip3 -7.34 dBm worst (ss_hot_bcs), model_gain
-       0.79 dB worst (ss_cold), both met (model bench runs at 4b6414e, scratch)
+       S11 within 1.3 dB of the extracted core's at every corner; iip3 -7.64 dBm worst (ss_hot_bcs), model_gain
+       0.79 dB worst (ss_cold), both met
    * - S1
      - no bench switches EN at a steady supply
      - high
@@ -107,12 +109,12 @@ close the table.
      - no decoupling inside the IP: K -0.46 with 1 nH in each rail
      - high
      - ``lna_decap``, damped (design notes 16)
-     - pkg bench: K at least 2.20, ripple at most 0.31 dB, five corners, 0.5 or 2 nH in each rail
+     - pkg bench: K at least 2.36, ripple at most 0.29 dB, five corners, 0.5 or 2 nH in each rail
    * - B5
      - drain equalizers' stability not shown
      - high
      - double-injection loop-gain benches; CPB and CPG (design notes 15)
-     - lg_bias: 54.5 to 82.4 deg, 20.5 to 26.6 dB; lg_mirror: 51.6 to 62.9 deg, 36.2 to 41.2 dB (five corners)
+     - lg_bias: 57.6 to 81.7 deg, 21.4 to 26.3 dB; lg_mirror: 52.2 to 64.2 deg, 36.9 to 41.1 dB (five corners)
    * - B6
      - gate resistance missing; rfmode=1 not the answer
      - medium
@@ -131,13 +133,15 @@ close the table.
    * - B9
      - the gain follows the supply
      - high
-     - G3 and stage 1 supply terms (design notes 11): regulation loop tried and reverted
-     - 3 GHz gain moves about 0.8 dB from 1.08 to 1.32 V at tt; budget supply lines; open
+     - third build: IREF falls with VDD through a compensation branch in lna_bias (design notes 26); the
+       regulation loop of design notes 11 was tried and reverted
+     - 3 GHz gain moves 0.34 dB from 1.08 to 1.32 V at tt (0.87 dB before; ac probe, schematic); budget supply
+       lines
    * - V1
      - the spread recipe does not close the row
      - high
      - tally in the budget held to 1.5 dB; S1, S2, mismatch sized together
-     - budget tally (``doc/budget.txt``); the goal is still missed (R2)
+     - budget tally (``doc/budget.txt``) still over 1.5 dB (a sum of worst cases); the goal itself is met (R2)
    * - V2
      - decap resonance on the wrong inductance; the ac bench cannot see ripple
      - high
@@ -152,20 +156,20 @@ close the table.
      - gain buy-back limited by headroom, not power
      - medium
      - M2 widened at constant density
-     - budget headroom of stage 2; supply power 9.63 mW at tt
+     - budget headroom of stage 2; supply power 9.37 mW at tt
    * - W1
      - review of the second build's changes: the lower-Q load alone (S2 0.34 to 0.41 at 3 GHz) leaves a passive
        term near 1.5 dB, the whole budget, before supply and mismatch
      - high
-     - accepted: the goal stays in ``signoff/pending`` with its best figure; proposed for the next attempt: give
-       each stage's gm a passive exponent near its S (for example M2R fed a current that goes as 1/R)
-     - budget tally 4.6 to 6.1 dB against 1.5 dB (``doc/budget.txt``); gain3_spread_db 3.10 dB
+     - the passive term is not changed; the third build cancels the supply term instead (design notes 26), which
+       the goal's margin then carries
+     - budget tally 4.4 to 7.3 dB against 1.5 dB (``doc/budget.txt``); gain3_spread_db 1.81 dB (met)
    * - W2
      - the supply term is untouched: M1's drain follows VDD, M1R's does not (I1 +7.6 % from 1.08 to 1.32 V)
      - high
-     - open; a cascode on M1 and M1R with a shared gate needs about 0.2 V that stage 1 does not have at 1.08 V
-       (design notes 11); the regulation loop tried was reverted
-     - budget, 3 GHz gain at both supply ends (``doc/budget.txt``)
+     - third build: IREF falls with VDD (design notes 26); a cascode on M1 and M1R needs about 0.2 V that stage 1
+       does not have at 1.08 V, and the regulation loop tried was reverted (design notes 11)
+     - I1 +2.9 % from 1.08 to 1.32 V at tt (was +7.8 %); budget, 3 GHz gain at both supply ends
    * - W3
      - change 3's mismatch gain is lost if extraction merges the parallel instances back into one
      - medium
@@ -177,25 +181,24 @@ close the table.
      - low
      - the plan's 0.4 mA target is outgrown (four-unit replicas and the K = 16 core for matching); supply power is
        held by its row instead
-     - supply power 9.63 mW at tt against 13 mW
+     - supply power 9.37 mW at tt against 13 mW
    * - W5
      - the power-down current at ff, 1.32 V, 105 C has 30 nA of margin; mismatch may push it over 1 uA
      - low
      - open; the row runs without mismatch samples, as the plan asks; the 8-unit core was dropped for this margin
        (design notes 13)
-     - idd_off_hot 0.968 uA
+     - idd_off_hot 0.973 uA; with 10 mismatch samples (scratch) 0.954 to 0.996 uA (``signoff/pending``)
    * - W6
      - decap damping not shown for a 4 nH loop or uneven rails
      - low
      - the pkg bench now takes 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS (four pairs, 1 to 4 nH loops)
-     - five corners, four pairs: K at least 2.20 (ff_cold, 0.5 nH in VDD and 2 nH in VSS), ripple at most
-       0.31 dB (ff_cold, 2 nH in each)
+     - five corners, four pairs: K at least 2.36 (ff_cold), ripple at most 0.29 dB (ff_cold)
    * - M1
      - found building the model: the noise bench's source resistor stood at 317 K (ngspice's instance temp), so
        every NF read high by about 0.14 dB
      - medium
      - source resistor noiseless, its 290 K noise added in rfmeas (design notes 19)
-     - pad tests of F = 1 + inoise^2/(4 k T0 Rs) pass; extracted worst NF 5.61 dB (ss_hot), 4.57 dB at tt
+     - pad tests of F = 1 + inoise^2/(4 k T0 Rs) pass; extracted worst NF 5.56 dB (ss_hot), 4.64 dB at tt
    * - M2
      - a noise-shaping node with ddt changed the compiled model's gain by 1.7 dB at 3 GHz
      - high
@@ -217,7 +220,7 @@ close the table.
      - low
      - the fifth-order fit (X2); what remains is accepted: the compression sweep is short of the bias filters'
        settling (design notes 24)
-     - ``make twotone`` at 4b6414e, doc/twotone.md: the model 1.24 dB under (ss_hot_bcs) to 0.30 dB over
+     - ``make twotone`` at 2b40985, doc/twotone.md: the model 1.31 dB under (ss_hot_bcs) to 0.20 dB over
        (ff_cold) the transistors at -35 dBm per tone
    * - X1
      - review of the model's plan changes: two tones at -35 and -25 dBm reach the cubic's clamp for an amplifier
@@ -238,3 +241,32 @@ close the table.
        notes 23); the model's own rows are held by tests/test_model_va.py and the fit's tests instead
      - faults check: cc_side_halved fails spec:gain; the RG3 slips of 5 and 6 um (ss_hot_bcs) gave a refused
        fit (a3 < 0) and -2.17 dBm with 12.9 dB of gain
+   * - Y1
+     - review of the third build's change: the spread of 1.81 dB is signoff's one fixed-seed draw; the reviewer's
+       runs with seeds 1 to 8 (``signoff sim ... ac --samples 10 --seed S``, extracted core, five corners) gave
+       2.06, 1.84, 2.58, 2.39, 1.73, 2.05, 2.02 and 2.55 dB; with the crossings' ss_cold_bcs_1v32 added, 2.23 dB
+       at the default seed
+     - high
+     - open: the spread's margin is a draw's. The failing samples come from the bias core loop (MN1's current -12 %
+       at ss_cold, seed 3) and the CS replica M2R; the remedies found (an 8-unit core, eight M2R units) cost the
+       power-down row its margin (design notes 13, 26, 27)
+     - the locked row, 10 samples at signoff's seed: 1.81 dB, met; the multi-seed runs are the reviewer's, not
+       repeated here
+   * - Y2
+     - with mismatch, the least in-band gain at ss_cold falls under 14 dB in 2 of 90 samples (13.58 dB, seed 3;
+       13.82 dB, seed 8); the gain row runs without samples (13.85 dB for the same draw before the change)
+     - medium
+     - open, as Y1 (the same bias-loop draws); the change costs ss_cold 0.16 dB at 5 GHz and gives ss_hot 0.18 dB
+     - gain row without samples: 14.88 dB worst (ss_cold), met
+   * - Y3
+     - the change takes about 4 nA of the power-down margin at ff, 1.32 V, 105 C (MCS 3.2 nA, the wider MP3 0.9 nA)
+     - low
+     - accepted: MCS is 0.5 um long for it; the row stays met
+     - idd_off_hot 0.973 uA (0.968 before)
+   * - Y4
+     - suspected, not shown: the branch's low-frequency noise (RC, the 4 um / 4 um devices' flicker) lands on IREF and
+       modulates the gain
+     - low
+     - not run; the branch carries about an eighth of IREF, and the reviewer's .noise at tt and ss_hot showed the NF
+       0.01 to 0.14 dB lower with it than without
+     - no row covers it

@@ -4,7 +4,7 @@
 * Unit device: one finger of 4 um / 0.13 um at the bias cell's current per unit (MN1's 4.92 um / 0.16 um).
 * M1 = 24 units, M1R = 4 units fed with IB1 = 4 IREF, so I1 = 6 IB1 = 24 IREF and gm1 = 24 gm(unit).
 .subckt lna_cg rfin d1 ib1 enb vdd vss
-* M1: 96 um / 0.13 um, 24 fingers, about 2.45 mA at gm/Id near 10: gm1 near 24 mS (error budget, tt); with ro and gmb, Re Zin
+* M1: 96 um / 0.13 um, 24 fingers, about 2.4 mA at gm/Id near 10: gm1 near 23 mS (error budget, tt); with ro and gmb, Re Zin
 * near 50 ohm. Six instances of four fingers, each with its own mismatch draw as the drawn devices have.
 XM1a  d1  g1  rfin vss sg13_lv_nmos w=16u l=0.13u ng=4
 XM1b  d1  g1  rfin vss sg13_lv_nmos w=16u l=0.13u ng=4
@@ -12,8 +12,8 @@ XM1c  d1  g1  rfin vss sg13_lv_nmos w=16u l=0.13u ng=4
 XM1d  d1  g1  rfin vss sg13_lv_nmos w=16u l=0.13u ng=4
 XM1e  d1  g1  rfin vss sg13_lv_nmos w=16u l=0.13u ng=4
 XM1f  d1  g1  rfin vss sg13_lv_nmos w=16u l=0.13u ng=4
-* RD1: about 250 ohm; I1*RD1 near 0.6 V at tt; at the hot, low-R corner at 1.08 V M1 keeps only 22 mV over
-* its saturation voltage plus 0.1 V (error budget; listed open).
+* RD1: about 250 ohm; I1*RD1 near 0.6 V at tt; at the hot, low-R corner at 1.08 V M1 sits just at its saturation
+* voltage, short of the budget's 0.1 V over it (error budget; listed open).
 XRD1  vdd d1  vss rppd w=4u l=3.6u
 * M1R: replica diode, 1/6 of M1, same finger; four units for its threshold mismatch against M1, each its own
 * instance, since the kit's length error (2 nm a draw) is drawn once per instance, whatever its fingers.

@@ -19,7 +19,7 @@ XM3Ra ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rb ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rc ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rd ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
-* M2: 120 um / 0.13 um, 30 fingers (six instances of five), about 3.15 mA: gm2 near 30 mS (error budget, tt). The load below is
+* M2: 120 um / 0.13 um, 30 fingers (six instances of five), about 3.1 mA: gm2 near 30 mS (error budget, tt). The load below is
 * a lower impedance than the first build's, so that the 3 GHz gain follows RD2 (ratiometric with 1/gm2); the
 * gain is bought back with M2's width at the bias cell's current density, not with current at the same width.
 XM2a  x   g2  vss vss sg13_lv_nmos w=20u l=0.13u ng=5

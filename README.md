@@ -5,7 +5,8 @@ MOS, 1.08 to 1.32 V, -40 to 105 C). A common-gate input stage is matched to 50 o
 inductor Ls1; a cascode common-source second stage with a series R-L peaking load (RD2, LD2) restores gain at the
 top of the band and drives the next stage on chip, 200 fF in parallel with 2 kohm. A constant-gm bias (beta
 multiplier with a drain equalizer and a start-up branch) holds gm1, and so the match, over supply and
-temperature; mirrors with an enable and a drain equalizer of their own distribute it. Ls1 and LD2 are lumped models (Q = 10 at 3 GHz) outside the
+temperature; a small branch takes a current that grows with VDD out of its reference, which cancels the stages'
+own rise of gain with the supply; mirrors with an enable and a drain equalizer of their own distribute it. Ls1 and LD2 are lumped models (Q = 10 at 3 GHz) outside the
 drawn core. The technique follows the 1-5 GHz common-gate and cascode UWB LNA with two inductors (0.18 um CMOS).
 The datasheet, for choosing and integrating the IP, is `doc/datasheet.rst` (ports, operating conditions, results
 at each corner, curves, area and application notes); the behavioural model is `model/` (`model/README.md`).
@@ -17,14 +18,15 @@ at each corner, curves, area and application notes); the behavioural model is `m
  RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
        │   G1: replica M1R via RB1       G2: cascode replica M2R/M3R via RB2     G3 = IBC node (MG3 + RG3)
       Ls1 (off-core model) to VSS         each bias node RF-grounded by a cap_cmim
- lna_bias (beta multiplier K = 16, drain equalizer, start-up, EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
+ lna_bias (beta multiplier K = 16, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
 ```
 
 ## Results
 
-Second build, `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone, 2026-12-23 (revision 2f462fb), over the five
+Third build, `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone, 2026-12-23 (revision 4d075c1), over the five
 locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
-fixed-seed mismatch samples at each corner for the 3 GHz gain. "Extracted core" means that the three drawn cells,
+fixed-seed mismatch samples at each corner for the 3 GHz gain: SIGNOFF PASS on all four configurations. "Extracted
+core" means that the three drawn cells,
 `lna_cg`, `lna_cs` and `lna_mirror`, were simulated from their Magic extraction (capacitance only; no gate
 resistance, see `doc/gate-resistance.md`), with `lna_bias` and `lna_decap` from their schematics (signoff's own
 table calls such a mix "schematic"). Each drawn cell also passes DRC, LVS and its own block row in
@@ -34,31 +36,35 @@ row at every corner.
 
 | row | limit | worst (corner) | typical (tt) | status |
 |---|---|---|---|---|
-| S11, 1-5 GHz | <= -9 dB | -15.7 dB (ff_cold) | -17.0 dB | met, extracted core |
-| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 14.74 dB (ss_hot) | 16.87 dB | met, extracted core |
-| noise figure, 1-5 GHz | <= 6.5 dB | 5.61 dB (ss_hot) | 4.57 dB | met, extracted core |
-| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.17 dB | met, extracted core |
-| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.01 dB (ss_hot, sample 5) | | met, extracted core |
-| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 3.10 dB (17.01 to 20.11 dB) | | **missed** (pending) |
-| Rollett K, 0.1-20 GHz | > 1 | 111 (ff_cold) | 120 | met, extracted core |
-| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.23 us (ff_cold, 1 us ramp) | | met, extracted core |
-| supply power, 1.2 V, 27 C | <= 13 mW | | 9.63 mW | met, extracted core |
-| transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.07 dB (ss_hot) | 18.67 dB | met, extracted core |
-| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.34 dBm (ss_hot_bcs) | -4.55 dBm | met, model |
-| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.79 dB (ss_cold) | 0.70 dB | met, model against extracted core |
-| own: IP current with EN low | <= 1 uA | 0.056 uA (ss_hot) | 0.012 uA | met, extracted core |
-| own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 0.968 uA | | met, extracted core |
-| own: start-up branch current once settled | <= 2 % of the bias core | 0.13 % (ff_cold) | | met, extracted core |
-| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.0008 % | | met, extracted core |
-| own: IP current after each EN fall, supply steady | <= 1 uA | 0.064 uA (ss_hot) | | met, extracted core |
-| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.63 us (ss_cold) | 0.42 us | met, extracted core |
-| own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.20 (ff_cold, 0.5/2 nH) | | met, extracted core |
-| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.31 dB (ff_cold, 2/2 nH) | | met, extracted core |
-| own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 54.5 deg / 20.5 dB (ff_cold) | 67.2 deg | met, extracted core |
-| own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 51.6 deg / 36.2 dB (ff_cold) | 55.8 deg | met, extracted core |
-| lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 41.2 ohm (ff_cold) | 44.9 ohm | met, extracted (lna_cg.toml) |
-| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 7.48 dB (ss_hot) | 8.29 dB | met, extracted (lna_cs.toml) |
-| lna_mirror block: IB1, IB2 against 4 IREF | <= 5 % | 1.39 % (ff_cold) | 1.33 % | met, extracted (lna_mirror.toml) |
+| S11, 1-5 GHz | <= -9 dB | -15.9 dB (ff_cold) | -17.0 dB | met, extracted core |
+| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 14.88 dB (ss_cold) | 16.57 dB | met, extracted core |
+| noise figure, 1-5 GHz | <= 6.5 dB | 5.56 dB (ss_hot) | 4.64 dB | met, extracted core |
+| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.24 dB | met, extracted core |
+| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.18 dB (ss_cold, sample 1) | | met, extracted core |
+| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.81 dB (17.18 to 18.99 dB) | | met, extracted core |
+| Rollett K, 0.1-20 GHz | > 1 | 109 (ss_hot_bcs) | 124 | met, extracted core |
+| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.24 us (ff_cold) | 0.19 us | met, extracted core |
+| supply power, 1.2 V, 27 C | <= 13 mW | | 9.37 mW | met, extracted core |
+| transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.22 dB (ss_hot) | 18.39 dB | met, extracted core |
+| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.64 dBm (ss_hot_bcs) | -4.50 dBm | met, model |
+| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.79 dB (ss_cold) | 0.71 dB | met, model against extracted core |
+| own: IP current with EN low | <= 1 uA | 0.06 uA (ss_hot) | 0.01 uA | met, extracted core |
+| own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 0.973 uA | | met, extracted core |
+| own: start-up branch current once settled | <= 2 % of the bias core | 0.13 % (ff_cold) | 0.07 % | met, extracted core |
+| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.0017 % (tt) | | met, extracted core |
+| own: IP current after each EN fall, supply steady | <= 1 uA | 0.06 uA (ss_hot) | 0.02 uA | met, extracted core |
+| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.63 us (ss_cold) | 0.43 us | met, extracted core |
+| own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.36 (ff_cold) | 2.38 | met, extracted core |
+| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.29 dB (ff_cold) | 0.24 dB | met, extracted core |
+| own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 57.6 deg / 21.4 dB (ff_cold) | 69.9 deg | met, extracted core |
+| own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 52.2 deg / 36.9 dB (ff_cold) | 56.0 deg | met, extracted core |
+| lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 43.6 ohm (ff_cold) | 45.5 ohm | met, extracted (lna_cg.toml) |
+| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 7.55 dB (ss_cold) | 8.12 dB | met, extracted (lna_cs.toml) |
+| lna_mirror block: IB1, IB2 against 4 IREF | <= 5 % | 1.42 % (ff_cold) | 1.34 % | met, extracted (lna_mirror.toml) |
+
+The spread's 1.81 dB is the draw of signoff's fixed seed; the review of the third build ran eight other seeds and
+found 1.73 to 2.58 dB, two of them over 2.5 dB (`doc/design_review.rst` Y1, design notes 27): the margin is not
+yet robust to the mismatch draw.
 
 Everything not yet met or built is listed in `signoff/pending`, which CI prints. The crossings of the ranges
 (slow and cold, fast and hot, passives against transistors, at 1.08 and 1.32 V) are recorded in

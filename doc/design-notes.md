@@ -218,6 +218,19 @@ doubled (the power-down current at ff, 1.32 V, 105 C rose from 0.970 to 1.003 uA
 of two (more IC at 1.2 V for the same slope, which amplifies the bias's own mismatch in IREF: 2.39 dB); RS 11.3
 um with the branch (1.94 dB extracted, least gain 15.15 dB, but the budget's headroom at ss_hot_bcs worse).
 
+## 27. The spread's margin is one draw's (review of the third build, Y1 and Y2)
+Found by the fresh review of note 26's change: signoff's 10 samples at its fixed seed give 1.81 dB, but the
+reviewer's runs with seeds 1 to 8 (`signoff sim signoff/lna.toml ac --samples 10 --seed S`, extracted core, five
+locked corners) gave 1.73 to 2.58 dB, about 2.05 dB typical, two of the eight over 2.5 dB; with the crossing
+ss_cold_bcs_1v32 added, 2.23 dB at the default seed. In the worst sample (ss_cold, seed 3) MN1's current is 12 %
+under its nominal (I1 1.56 against 1.79 mA), and the same draws put the least in-band gain at ss_cold under 14 dB
+in 2 of 90 samples (13.58 dB; 13.85 dB for that draw before note 26's change). Cause: the bias core loop's own
+mismatch (MN1, four units of 0.89 um^2) and the CS replica M2R (four units of 0.52 um^2) lead at the cold
+corners (note 26). Not fixed: more or larger units there take more current from PMOS sources whose leakage the
+power-down row at ff, 1.32 V, 105 C cannot afford (0.973 uA against 1 uA; eight M2R units with IB2 doubled gave
+1.003 uA, note 26; the 8-unit core, note 13), and a longer MN1 moves the temperature trim. Open: a bias scheme for
+M2 that does not rest on a small replica, or a power-down that cuts the PMOS sources' leakage, would free it.
+
 ## Open
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
   (first build 4.54 dB, second build 3.10 dB). The error budget's tally (doc/budget.txt) sums ranges and still
