@@ -242,27 +242,29 @@ close the table.
      - faults check: cc_side_halved fails spec:gain; the RG3 slips of 5 and 6 um (ss_hot_bcs) gave a refused
        fit (a3 < 0) and -2.17 dBm with 12.9 dB of gain
    * - Y1
-     - review of the third build's change: the spread of 1.81 dB is signoff's one fixed-seed draw; the reviewer's
+     - review of the third build's change: the spread of 1.81 dB was signoff's one fixed-seed draw; the reviewer's
        runs with seeds 1 to 8 (``signoff sim ... ac --samples 10 --seed S``, extracted core, five corners) gave
        2.06, 1.84, 2.58, 2.39, 1.73, 2.05, 2.02 and 2.55 dB; with the crossings' ss_cold_bcs_1v32 added, 2.23 dB
        at the default seed
      - high
-     - open: the spread's margin is a draw's. The failing samples come from the bias core loop (MN1's current -12 %
-       at ss_cold, seed 3) and the CS replica M2R; the remedies found (an 8-unit core, eight M2R units) cost the
-       power-down row its margin (design notes 13, 26, 27)
-     - the locked row, 10 samples at signoff's seed: 1.81 dB, met; the multi-seed runs are the reviewer's, not
-       repeated here
+     - the failing samples came from the bias core's MN1 at the cold corners (its current -12 % at ss_cold, seed
+       3): an eight-unit core behind an EN header that keeps its PMOS leakage off the power-down current
+       (design notes 27)
+     - seeds 1 to 8 after the fix (scratch, extracted core): 2.10, 1.81, 1.74, 1.84, 1.85, 2.01, 1.61, 2.47 dB;
+       signoff's seed 1.81 dB (met). The worst seed keeps 0.03 dB: the margin is still thin
    * - Y2
-     - with mismatch, the least in-band gain at ss_cold falls under 14 dB in 2 of 90 samples (13.58 dB, seed 3;
-       13.82 dB, seed 8); the gain row runs without samples (13.85 dB for the same draw before the change)
+     - with mismatch, the least in-band gain at ss_cold fell under 14 dB in 2 of 90 samples (13.58 dB, seed 3;
+       13.82 dB, seed 8); the gain row runs without samples
      - medium
-     - open, as Y1 (the same bias-loop draws); the change costs ss_cold 0.16 dB at 5 GHz and gives ss_hot 0.18 dB
-     - gain row without samples: 14.88 dB worst (ss_cold), met
+     - the same fix as Y1
+     - least in-band gain over the 90 samples a corner after the fix: 14.04 dB (ss_cold); the gain row without
+       samples 14.72 dB (ss_hot)
    * - Y3
-     - the change takes about 4 nA of the power-down margin at ff, 1.32 V, 105 C (MCS 3.2 nA, the wider MP3 0.9 nA)
-     - low
-     - accepted: MCS is 0.5 um long for it; the row stays met
-     - idd_off_hot 0.973 uA (0.968 before)
+     - the change takes power-down margin at ff, 1.32 V, 105 C (first the compensation switch and MP3, about 4 nA)
+     - low, then medium with Y1's fix
+     - accepted: MCS and the header MHD are 0.5 um long for it; the row stays met at its nominal run
+     - idd_off_hot 0.988 uA (0.968 before the change); with 10 mismatch samples (scratch, extracted) 0.982 to
+       1.011 uA, two over 1 uA: in ``signoff/pending`` (idd-off-hot-mismatch)
    * - Y4
      - suspected, not shown: the branch's low-frequency noise (RC, the 4 um / 4 um devices' flicker) lands on IREF and
        modulates the gain
