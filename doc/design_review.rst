@@ -242,29 +242,26 @@ close the table.
      - faults check: cc_side_halved fails spec:gain; the RG3 slips of 5 and 6 um (ss_hot_bcs) gave a refused
        fit (a3 < 0) and -2.17 dBm with 12.9 dB of gain
    * - Y1
-     - review of the third build's change: the spread of 1.81 dB was signoff's one fixed-seed draw; the reviewer's
+     - review of the third build's change: the spread of 1.81 dB is signoff's one fixed-seed draw; the reviewer's
        runs with seeds 1 to 8 (``signoff sim ... ac --samples 10 --seed S``, extracted core, five corners) gave
        2.06, 1.84, 2.58, 2.39, 1.73, 2.05, 2.02 and 2.55 dB; with the crossings' ss_cold_bcs_1v32 added, 2.23 dB
        at the default seed
      - high
-     - the failing samples came from the bias core's MN1 at the cold corners (its current -12 % at ss_cold, seed
-       3): an eight-unit core behind an EN header that keeps its PMOS leakage off the power-down current
-       (design notes 27)
-     - seeds 1 to 8 after the fix (scratch, extracted core): 2.10, 1.81, 1.74, 1.84, 1.85, 2.01, 1.61, 2.47 dB;
-       signoff's seed 1.81 dB (met). The worst seed keeps 0.03 dB: the margin is still thin
+     - open: the failing samples come from the bias core's MN1 at the cold corners (its current -12 % at ss_cold,
+       seed 3) and the CS replica M2R; an eight-unit core behind an EN header fixed the seeds (1.61 to 2.47 dB)
+       but was reverted (Y6); the other remedies cost the power-down row its margin (design notes 27)
+     - the locked row at signoff's seed: 1.81 dB, met; ``signoff/pending`` gain-spread-seeds
    * - Y2
-     - with mismatch, the least in-band gain at ss_cold fell under 14 dB in 2 of 90 samples (13.58 dB, seed 3;
-       13.82 dB, seed 8); the gain row runs without samples
+     - with mismatch, the least in-band gain at ss_cold falls under 14 dB in 2 of 90 samples (13.58 dB, seed 3;
+       13.82 dB, seed 8); the gain row runs without samples (13.85 dB for the same draw before the change)
      - medium
-     - the same fix as Y1
-     - least in-band gain over the 90 samples a corner after the fix: 14.04 dB (ss_cold); the gain row without
-       samples 14.72 dB (ss_hot)
+     - open, as Y1 (the same bias-loop draws); the change costs ss_cold 0.16 dB at 5 GHz and gives ss_hot 0.18 dB
+     - gain row without samples: 14.88 dB worst (ss_cold), met
    * - Y3
-     - the change takes power-down margin at ff, 1.32 V, 105 C (first the compensation switch and MP3, about 4 nA)
-     - low, then medium with Y1's fix
-     - accepted: MCS and the header MHD are 0.5 um long for it; the row stays met at its nominal run
-     - idd_off_hot 0.988 uA (0.968 before the change); with 10 mismatch samples (scratch, extracted) 0.982 to
-       1.011 uA, two over 1 uA: in ``signoff/pending`` (idd-off-hot-mismatch)
+     - the change takes about 4 nA of the power-down margin at ff, 1.32 V, 105 C (MCS 3.2 nA, the wider MP3 0.9 nA)
+     - low
+     - accepted: MCS is 0.5 um long for it; the row stays met
+     - idd_off_hot 0.973 uA (0.968 before); with 10 mismatch samples (scratch, extracted) 0.954 to 0.996 uA
    * - Y4
      - suspected, not shown: the branch's low-frequency noise (RC, the 4 um / 4 um devices' flicker) lands on IREF and
        modulates the gain
@@ -272,3 +269,19 @@ close the table.
      - not run; the branch carries about an eighth of IREF, and the reviewer's .noise at tt and ss_hot showed the NF
        0.01 to 0.14 dB lower with it than without
      - no row covers it
+   * - Y5
+     - review of the eight-unit core (reverted): a crossing that ``make crossings`` does not run, ss at 105 C with
+       low-R passives and 1.32 V, carries the highest 3 GHz gain of some draws: 2.70 dB with seed 8 over it and
+       the locked corners (2.28 and 2.24 dB with seeds 1 and 3); the cause is I1's supply slope at slow, hot, low-R
+     - high
+     - open; the crossing is added to ``crossings/corners.toml`` (ss_hot_bcs_1v32); the goal itself is taken
+       over the locked corners
+     - ``make crossings`` (``doc/crossings.md``), nominal run; the reviewer's figures were on the eight-unit core
+   * - Y6
+     - review of the eight-unit core: its EN header dropped 53 to 132 mV (not 20 to 30 mV), so at ss_hot_bcs the
+       equalizer's MA2 and MT sat in triode (loop DC gain 5.3 dB) and the core ran 10 % under its constant-gm
+       current; with 10 mismatch samples the power-down current at ff, 1.32 V, 105 C crossed 1 uA in 4 of 10
+     - medium
+     - the eight-unit core and its header reverted (design notes 27); the startup bench's reference sum over
+       xmn1a..d (the reviewer's low finding) holds again with four units
+     - the committed core: lg_bias 57.6 deg worst, idd_off_hot 0.973 uA (CI run at 4d075c1, same circuit)

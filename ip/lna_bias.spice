@@ -3,7 +3,7 @@
 * lna_mirror's NMOS diode.
 *
 * The loop forces gm(MN1) = c/RS, c = 2(1 - 1/sqrt(K)) in strong inversion and ln K in weak, K = 16.
-* MN1 is eight unit cells of 5.23 um / 0.17 um; the RF stages' units are 4 um / 0.13 um (same W/L). The small
+* MN1 is four unit cells of 5.23 um / 0.17 um; the RF stages' units are 4 um / 0.13 um (same W/L). The small
 * step in L is the bias's temperature trim: with both at 0.13 um the 3 GHz gain fell 1.06 dB from -40 to 105 C
 * (the stages lose ro and gm when hot); 0.17 um, with the compensation branch below, balances the hot and
 * cold corners (design notes). gm1 and gm2 still follow 1/RS of the same rppd, so the match 1/gm1 holds.
@@ -18,55 +18,48 @@
 * --- beta multiplier -------------------------------------------------------------------------------------------
 * The loop's current follows I*RS = VGS1 - VGS2, so the MN1/MN2 threshold and length mismatch moves it directly.
 * Each unit is its own instance: the kit draws one length error (2 nm, not scaled by area) per instance, so
-* one 4-finger instance carried the whole error. K = 16 (not 4) widens VGS1 - VGS2 from half to three quarters
-* of MN1's overdrive and puts 16x MN1's area in MN2, at no extra current. Eight units (not four) halve MN1's
-* share again: with four, the worst of nine mismatch seeds spread the 3 GHz gain 2.55 to 2.58 dB (extracted
-* core; 2.32 dB with eight), its low samples set by MN1's current at the cold corners (design notes 27).
-* MN1: 1x diode, eight units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
+* one 4-finger instance carried the whole error; four instances halve it. K = 16 (not 4) widens VGS1 - VGS2 from
+* half to three quarters of MN1's overdrive and puts 16x MN1's area in MN2, at no extra current. With both,
+* the 3 GHz gain's mismatch sigma from this cell alone fell from 0.46 to about 0.2 dB (10 samples, tt).
+* MN1: 1x diode, four units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
 XMN1a nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
 XMN1b nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
 XMN1c nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
 XMN1d nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1e nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1f nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1g nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1h nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-* MN2: K = 16 times MN1, 128 units as 16 instances of 8 fingers, RS in its source.
-XMN2a nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2b nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2c nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2d nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2e nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2f nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2g nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2h nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2i nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2j nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2k nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2l nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2m nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2n nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2o nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-XMN2p nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=8
-* RS: rppd, 16 um x 11.6 um, about 190 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF. Its length is 8 %
-* under the first choice (12.6 um) for 0.9 dB more gain at 5 GHz, which the drawn cells' own capacitance took
-* (design notes 18); twice the width for the eight-unit core.
-XRS   ns  vss vss rppd w=16u l=11.6u
-* PMOS 1:1 pair, 192 um / 1 um (VSG near 0.6 V at 800 uA, leaves MP1 0.5 V at 1.08 V). IREF output MP3 at
-* 27.2/192 of the pair (1/8 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
-* The pair, MP3 and ML take their sources from VDH, behind the EN header MHD.
-XMP1  nb  pb  vdh vdd sg13_lv_pmos w=192u l=1u ng=32
-XMP2  nd  pb  vdh vdd sg13_lv_pmos w=192u l=1u ng=32
-XMP3  iref pb vdh vdd sg13_lv_pmos w=27.2u l=1u ng=4
+* MN2: K = 16 times MN1, 64 units as 16 instances of 4 fingers, RS in its source.
+XMN2a nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2b nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2c nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2d nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2e nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2f nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2g nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2h nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2i nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2j nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2k nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2l nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2m nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2n nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2o nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2p nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+* RS: rppd, 8 um x 11.6 um, about 380 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF. 8 % below the
+* first choice (12.6 um) for 0.9 dB more gain at 5 GHz, which the drawn cells' own capacitance took (design notes 18).
+XRS   ns  vss vss rppd w=8u l=11.6u
+* PMOS 1:1 pair, 96 um / 1 um (VSG near 0.6 V at 400 uA, leaves MP1 0.5 V at 1.08 V). IREF output MP3 at
+* 27.2/96 of the pair (1/4 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
+XMP1  nb  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
+XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
+XMP3  iref pb vdd vdd sg13_lv_pmos w=27.2u l=1u ng=4
 * --- drain equalizer: a differential pair whose one diode load ML sets the PMOS gates PB ----------------
 * If ND rises above NB, MA1 takes more of the tail, ML and so the PMOS pair carry less, and MN2 pulls ND down.
 * MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS.
 XMA1  vdd nd  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 XMA2  pb  nb  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
-* MT: tail from NB, 24 um (0.57 of MN1); ML: 19.2 um / 1 um, 1/10 of a PMOS of the pair. The tail's excess over
+* MT: tail from NB, 12 um (0.75 of MN1); ML: 9.6 um / 1 um, 1/10 of a PMOS of the pair. The tail's excess over
 * 2/10 of the pair's current leaves a fixed offset of 30-80 mV between ND and NB, the same at any supply.
-XMT   tl  nb  vss vss sg13_lv_nmos w=24u l=0.13u ng=8
-XML   pb  pb  vdh vdd sg13_lv_pmos w=19.2u l=1u ng=4
+XMT   tl  nb  vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XML   pb  pb  vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
 * CPB: makes PB the equalizer loop's dominant pole (phase margin 15 to 48 deg without it on the first build,
 * 41 deg at ff_cold with 14.7 pF on this one, lg_bias bench); to VSS, so that a supply ramp finds the PMOS
 * turned on rather than held off. Four 70 um tiles, 29.4 pF.
@@ -104,10 +97,4 @@ XRC   rct  c2   vss rppd w=0.5u l=28.8u
 XMC2  c2   c2   c1  vss sg13_lv_nmos w=4u l=4u
 XMC1  c1   c1   vss vss sg13_lv_nmos w=4u l=4u
 XMCO  iref c1   vss vss sg13_lv_nmos w=4u l=4u
-* --- EN header of the core's PMOS ----------------------------------------------------------------------------
-* MHD: 192 um / 0.5 um, on with EN high (gate on enbl); about 1.8 mA through it, 20 to 30 mV of drop. With EN low
-* it stacks with the pair (PB at VDD, the pair's VGS then positive), which keeps the eight-unit core's PMOS
-* leakage off the power-down current: 0.99 uA at ff, 1.32 V, 105 C (without a header 1.06 uA, design notes 13).
-* Longer than minimum for its own leakage (96 um / 0.13 um: 1.01 uA); narrower starved the core at ss_hot_bcs.
-XMHD  vdh  enbl vdd vdd sg13_lv_pmos w=192u l=0.5u ng=16
 .ends lna_bias

@@ -53,14 +53,16 @@ def test_rows_come_from_the_locked_and_own_files(rows):
     assert by["s11_stretch"].stretch and not by["s11_stretch"].binding
 
 
-def test_crossings_file_holds_all_eight():
+def test_crossings_file_holds_all_nine():
     cs = {c.name: c for c in config.crossings("crossings/corners.toml", ROOT)}
-    assert len(cs) == 8
+    assert len(cs) == 9
     c = cs["ff_hot_wcs_1v32"]
     assert (c.process, c.vdd, c.temp, c.res, c.cap) == ("ff", 1.32, 105, "wcs", "wcs")
     c = cs["ss_cold_1v08"]
     assert (c.process, c.vdd, c.temp, c.res) == ("ss", 1.08, -40, "typ")
     assert {(c.process, c.vdd) for c in cs.values()} == {("ss", 1.08), ("ss", 1.32), ("ff", 1.08), ("ff", 1.32)}
+    c = cs["ss_hot_bcs_1v32"]
+    assert (c.process, c.vdd, c.temp, c.res, c.cap) == ("ss", 1.32, 105, "bcs", "bcs")
 
 
 def test_missing_or_garbled_configuration_fails(tmp_path):

@@ -218,56 +218,51 @@ doubled (the power-down current at ff, 1.32 V, 105 C rose from 0.970 to 1.003 uA
 of two (more IC at 1.2 V for the same slope, which amplifies the bias's own mismatch in IREF: 2.39 dB); RS 11.3
 um with the branch (1.94 dB extracted, least gain 15.15 dB, but the budget's headroom at ss_hot_bcs worse).
 
-## 27. The spread's margin was one draw's (review of the third build, Y1 and Y2)
-Found by the fresh review of note 26's change: signoff's 10 samples at its fixed seed gave 1.81 dB, but the
+## 27. The spread's margin is one draw's (review of the third build, Y1 and Y2); a fix tried and reverted
+Found by the fresh review of note 26's change: signoff's 10 samples at its fixed seed give 1.81 dB, but the
 reviewer's runs with seeds 1 to 8 (`signoff sim signoff/lna.toml ac --samples 10 --seed S`, extracted core, five
-locked corners) gave 1.73 to 2.58 dB, two of the eight over 2.5 dB; with the crossing ss_cold_bcs_1v32 added,
-2.23 dB at the default seed. In the worst sample (ss_cold, seed 3) MN1's current is 12 % under its nominal (I1
-1.56 against 1.79 mA), and the same draws put the least in-band gain at ss_cold under 14 dB in 2 of 90 samples
-(13.58 dB). Cause: the bias core's own mismatch (MN1, four units of 0.89 um^2) and the CS replica M2R (four
-units of 0.52 um^2) lead at the cold corners, where the units run at a higher gm/Id.
-Fix: an eight-unit core (MN1 eight units, MN2 128 units in 16 instances, RS twice as wide, the PMOS pair 192 um
-each, MT and ML doubled), whose doubled PMOS leakage an EN header MHD (192 um / 0.5 um, in series with the
-pair's, MP3's and ML's sources) keeps off the power-down current. Worst of nine seeds, schematic (one scratch
-`signoff sim` per corner and seed): 2.93 dB before, 2.23 dB with it. On the extracted core, with MN2 in 32
-instances of 4 fingers (scratch, the same sizes otherwise): 1.62, 2.15, 2.02, 1.99, 1.67, 1.74, 1.82, 1.88 and
-2.32 dB for the default seed and seeds 1 to 8. As committed (MN2 in 16 instances of 8 fingers, since the
-budget's groups run a to z; scratch `signoff sim ... ac --samples 10 --seed S`, extracted core): 1.81 dB at
-signoff's seed, and 2.10, 1.81, 1.74, 1.84, 1.85, 2.01, 1.61 and 2.47 dB for seeds 1 to 8 (before: 2.06, 1.84,
-2.58, 2.39, 1.73, 2.05, 2.02, 2.55); the least in-band gain with mismatch over those 90 samples a corner is
-14.04 dB (ss_cold; before 13.58 dB). Cost: supply
-power 9.37 to 10.35 mW at tt; the least in-band gain 14.88 to 14.72 dB (ss_hot); the power-down current at
-ff, 1.32 V, 105 C 0.973 to 0.988 uA; MP1 24 mV over Vdsat at ss_hot_bcs (the header's 20 to 30 mV).
-Tried, not kept (schematic, nine seeds): the same core behind a 96 um / 0.13 um header (power-down 1.013 uA) or a
-192 um / 1 um one (the core starved at ss_hot_bcs: I1 2.81 to 2.33 mA, 3 GHz gain -1.4 dB); eight MN1 units at
-half the current each, with the PMOS pair as it was (worst seed 3.43 dB: the bias units then run at another
-density than the RF units and the temperature tracking is lost); eight M2R units with IB2 doubled (worst 2.70
-dB alone, 2.07 dB with the eight-unit core, but IB2's PMOS in the drawn mirror adds 33 nA of power-down current,
-which the row no longer has).
+locked corners) gave 2.06, 1.84, 2.58, 2.39, 1.73, 2.05, 2.02 and 2.55 dB: two of the eight over 2.5 dB; with the
+crossing ss_cold_bcs_1v32 added, 2.23 dB at the default seed. In the worst sample (ss_cold, seed 3) MN1's current
+is 12 % under its nominal (I1 1.56 against 1.79 mA); the same draws put the least in-band gain at ss_cold under
+14 dB in 2 of 90 samples (13.58 dB). Cause: the bias core's own mismatch (MN1, four units of 0.89 um^2) and the
+CS replica M2R (four units of 0.52 um^2) lead at the cold corners, where the units run at a higher gm/Id.
+Tried: an eight-unit core (MN1 eight units, MN2 128 units, RS twice as wide, the PMOS pair 192 um each) behind an
+EN header MHD (192 um / 0.5 um) meant to keep the doubled PMOS leakage off the power-down current. On the
+extracted core it met every row at signoff's seed (1.81 dB) and gave 1.61 to 2.47 dB over seeds 1 to 8, and the
+least in-band gain over those samples rose to 14.04 dB. Reverted after its own fresh review (Y6): the header
+dropped 53 to 132 mV, not the 20 to 30 mV estimated, so at ss_hot_bcs the equalizer's MA2 and tail MT sat in
+triode (ND - NB = -121 mV, the loop's DC gain 5.3 dB) and the core ran 10 % under its constant-gm current; and
+the power-down current at ff, 1.32 V, 105 C crossed 1 uA in 2 to 4 of 10 mismatch samples (0.980 to 1.020 uA),
+since VDH floated only 26 mV under VDD and the header leaked 52 nA itself. A wider header spends that margin.
+Also tried (schematic, nine seeds): eight MN1 units at half the current each with the pair as it was (worst
+3.43 dB: the bias units then run at another density than the RF units and the temperature tracking is lost);
+eight M2R units with IB2 doubled (worst 2.70 dB, but IB2's PMOS in the drawn mirror adds 33 nA of power-down
+current). Open: the power-down leakage (M1 about 0.5 uA of it) is what bounds the mismatch fixes; the goal is met
+at signoff's seed and stands in `signoff/pending` as gain-spread-seeds.
 
 ## Open
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
-  (first build 4.54 dB, second build 3.10 dB). The error budget's tally (doc/budget.txt) sums ranges and still
+  at signoff's seed (first build 4.54 dB, second build 3.10 dB); two of eight other seeds give 2.55 and 2.58 dB
+  (note 27); and the review of the reverted eight-unit core found a crossing outside the list, ss at 105 C with
+  low-R passives and 1.32 V, at 2.70 dB with seed 8 (review Y5; not rerun on the committed core). The error budget's tally (doc/budget.txt) sums ranges and still
   reads over its 1.5 dB bar at every corner; it is a worst case, not the measured spread.
-- **Headroom at 1.08 V** (third build, doc/budget.txt, 22 OVER BUDGET lines): the error budget holds every device
-  0.1 V over PSP's Vdsat. Short: the IBC source at tt, ss_hot, ss_hot_bcs and ss_cold (-83 to -222 mV); at
-  ss_hot_bcs M1 (61 mV at I1 = N1 IB1; 163 mV in circuit), M2 (36), M2R (18), the IB1 and IB2 sources (-27, 42)
-  and MP1 behind the bias core's header (24); at ss_hot M2 (73), M2R (54), the IB1 source (31); M2R at ss_cold
-  (88); M3R at tt and ff_cold (67, 59).
+- **Headroom at 1.08 V** (third build, doc/budget.txt, 24 OVER BUDGET lines): the error budget holds every device
+  0.1 V over PSP's Vdsat. Short: the IBC source at tt, ss_hot, ss_hot_bcs and ss_cold (-85 to -245 mV); at
+  ss_hot_bcs M1 (-11 mV at I1 = N1 IB1; 113 mV in circuit), M2 (25), M2R (9), the IB1 and IB2 sources (-59, 15);
+  at ss_hot M1 (86), M2 (71), M2R (52), the IB1 source (22); M2R at ss_cold (88); M3R at tt and ff_cold (67, 58).
   Why no cascode-gate level serves: M2R sits at G3 - VGS(M3R) and M3R at VGS(M2R) + VGS(M3R) - G3, so from the
-  table G3 would have to rise about 80 mV at ss_hot_bcs (about 1.03 V, 50 mV under VDD) and fall 30 to 40 mV at
+  table G3 would have to rise about 90 mV at ss_hot_bcs (about 1.04 V, 40 mV under VDD) and fall 30 to 40 mV at
   tt and ff_cold (near 0.98 V), while a PMOS source 0.1 V over its Vdsat cannot put G3 above about 0.93 V at
   1.08 V; a resistor-fed diode clamp in its place would rise with VDD instead of falling (its current grows
   about seven times from 1.08 to 1.32 V; a hand estimate, not simulated). Closing it needs another
   cascode-bias topology or less current at ss_hot_bcs (constant-gm gives its highest current there, hot with
   low-R passives); not attempted in this build. Every binding and own row is met at those corners all the same
   (least gain at ss_hot_bcs about 16 dB, extracted).
-- **Match window**: the budget's Re Zin at low frequency, (ro + RD1)/(1 + gm' ro), is 45.4 to 60.2 ohm against
-  its 45 to 56 ohm window (ss_hot 60.2 ohm: M1's ro falls hot); S11 is -15.9 dB at worst.
-- **Own row idd_off_hot**: 0.988 uA against 1 uA at ff, 1.32 V, 105 C (M1 about 0.50 uA, the M2/M3 stack 0.13 uA,
-  the rest the PMOS sources and switches). The row runs without mismatch samples; with 10 samples (scratch,
-  `signoff sim signoff/lna.toml off --corner ff_cold --at temp=105 --samples 10`, extracted core) it gave 0.982
-  to 1.011 uA, two of the ten over 1 uA (before note 27's core: 0.954 to 0.996 uA). Open: the power-down
-  leakage is the limit on the mismatch fixes of note 27.
+- **Match window**: the budget's Re Zin at low frequency, (ro + RD1)/(1 + gm' ro), is 45.3 to 62.7 ohm against
+  its 45 to 56 ohm window (ss_hot 60.8, ss_hot_bcs 62.7 ohm: M1's ro falls hot); S11 is -15.9 dB at worst.
+- **Own row idd_off_hot**: 0.973 uA against 1 uA at ff, 1.32 V, 105 C (M1 about 0.50 uA, the M2/M3 stack
+  0.13 uA, the rest the PMOS sources and switches). The row runs without mismatch samples; with 10 samples
+  (scratch, `signoff sim signoff/lna.toml off --corner ff_cold --at temp=105 --samples 10`, extracted core) it
+  gave 0.954 to 0.996 uA, all ten under 1 uA with 4 nA left at the worst.
 - **I(LD2) at turn-on** overshoots to about 6 mA for some 30 ns (the stage charging its cascode and coupling
   nodes), as in the first build.
