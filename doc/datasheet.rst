@@ -86,7 +86,8 @@ Results
 
 The 3 GHz gain spreads 1.81 dB over the corners and 10 mismatch samples each (the goal ``gain3_spread_db``
 asks for at most 2.5 dB); the bias's reference falls slightly with the supply so that the gain does not rise with
-it (design notes 26). The stretch row on the highest 3 GHz gain (16.5 dB) is printed and gates nothing.
+it (design notes 26). That figure is the sign-off's fixed mismatch draw: other draws reach 2.58 dB over the
+locked corners, and 2.92 dB with slow devices at 105 C, low-R passives and 1.32 V (design review Y1, Y5). The stretch row on the highest 3 GHz gain (16.5 dB) is printed and gates nothing.
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is

@@ -272,11 +272,13 @@ close the table.
    * - Y5
      - review of the eight-unit core (reverted): a crossing that ``make crossings`` does not run, ss at 105 C with
        low-R passives and 1.32 V, carries the highest 3 GHz gain of some draws: 2.70 dB with seed 8 over it and
-       the locked corners (2.28 and 2.24 dB with seeds 1 and 3); the cause is I1's supply slope at slow, hot, low-R
+       the locked corners (2.28 and 2.24 dB with seeds 1 and 3); the cause is I1's supply slope at slow, hot, low-R.
+       On the committed four-unit core, seed 8 (scratch, extracted): 16.57 to 19.11 dB over the locked corners,
+       19.49 dB at that crossing, 2.92 dB in all
      - high
      - open; the crossing is added to ``crossings/corners.toml`` (ss_hot_bcs_1v32); the goal itself is taken
        over the locked corners
-     - ``make crossings`` (``doc/crossings.md``), nominal run; the reviewer's figures were on the eight-unit core
+     - ``make crossings`` (``doc/crossings.md``), nominal run; seed 8 figures from scratch ``signoff sim`` runs
    * - Y6
      - review of the eight-unit core: its EN header dropped 53 to 132 mV (not 20 to 30 mV), so at ss_hot_bcs the
        equalizer's MA2 and MT sat in triode (loop DC gain 5.3 dB) and the core ran 10 % under its constant-gm

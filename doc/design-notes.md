@@ -244,7 +244,8 @@ at signoff's seed and stands in `signoff/pending` as gain-spread-seeds.
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
   at signoff's seed (first build 4.54 dB, second build 3.10 dB); two of eight other seeds give 2.55 and 2.58 dB
   (note 27); and the review of the reverted eight-unit core found a crossing outside the list, ss at 105 C with
-  low-R passives and 1.32 V, at 2.70 dB with seed 8 (review Y5; not rerun on the committed core). The error budget's tally (doc/budget.txt) sums ranges and still
+  low-R passives and 1.32 V, where the highest gain of a draw can sit: with seed 8 the committed core spans
+  16.57 to 19.11 dB over the locked corners and reaches 19.49 dB there, 2.92 dB in all (review Y5; scratch). The error budget's tally (doc/budget.txt) sums ranges and still
   reads over its 1.5 dB bar at every corner; it is a worst case, not the measured spread.
 - **Headroom at 1.08 V** (third build, doc/budget.txt, 24 OVER BUDGET lines): the error budget holds every device
   0.1 V over PSP's Vdsat. Short: the IBC source at tt, ss_hot, ss_hot_bcs and ss_cold (-85 to -245 mV); at
