@@ -1,6 +1,6 @@
 # Crossings run: the short benches at the crossings of the specification's ranges
 
-Written by `make crossings` (the runner in `crossings/`), 2026-12-23 13:35 UTC, on the project's netlists at git revision 2b40985 (no uncommitted change in ip/, benches/, rfmeas/, signoff/, crossings/).
+Written by `make crossings` (the runner in `crossings/`), 2026-12-23 15:55 UTC, on the project's netlists at git revision ca73370 (no uncommitted change in ip/, benches/, rfmeas/, signoff/, crossings/).
 Netlists as signoff reported them: Schematic of lna_bias, lna_decap (no layout, no extraction).
 Each crossing is one `signoff sim` of the configuration `build/crossings/lna.crossings.toml` (written by the runner: `signoff/lna.toml` with the corners of `crossings/corners.toml` added), one run of each bench, no mismatch sample (`--samples 0`), `-j 2`; rfmeas runs as each bench's post. `signoff validate` on it: The keys, types and limits are valid. No check was run.
 
@@ -34,6 +34,7 @@ Verdicts are signoff's, on the limits of `signoff/lna.limits.toml` and the proje
 | ss_cold_bcs_1v32 | ss MOS, 1.32 V, -40 C, bcs passives (res bcs, cap bcs, hbt bcs) | **met** | - | - |
 | ff_hot_wcs_1v08 | ff MOS, 1.08 V, 105 C, wcs passives (res wcs, cap wcs, hbt wcs) | **met** | - | - |
 | ff_hot_wcs_1v32 | ff MOS, 1.32 V, 105 C, wcs passives (res wcs, cap wcs, hbt wcs) | **met** | - | - |
+| ss_hot_bcs_1v32 | ss MOS, 1.32 V, 105 C, bcs passives (res bcs, cap bcs, hbt bcs) | **met** | - | - |
 
 Worst of each row over the crossings (information rows too):
 
@@ -43,12 +44,12 @@ Worst of each row over the crossings (information rows too):
 | s11_stretch | ac.s11_max_db | at most -10 dB | -15.73 | ss_cold_bcs_1v32 | 0 | 0 | stretch (gates nothing) |
 | gain | ac.gain_min_db | at least 14 dB | 15.11 | ff_hot_wcs_1v08 | 0 | 0 | every corner |
 | nf | noise.nf_max_db | at most 6.5 dB | 5.4261 | ff_hot_wcs_1v08 | 0 | 0 | every corner |
-| nf_3g_stretch | noise.nf_3g_db | at most 4.5 dB | 4.9034 | ff_hot_wcs_1v08 | 4 | 0 | stretch (gates nothing) |
+| nf_3g_stretch | noise.nf_3g_db | at most 4.5 dB | 4.9034 | ff_hot_wcs_1v08 | 5 | 0 | stretch (gates nothing) |
 | gain3_low | ac.gain_3g_db | at least 14 dB | 17.578 | ff_hot_wcs_1v08 | 0 | 0 | mismatch row, nominal run held here |
-| gain3_high | ac.gain_3g_db | at most 16.5 dB | 18.884 | ss_cold_bcs_1v32 | 8 | 0 | mismatch row, nominal run held here; stretch |
+| gain3_high | ac.gain_3g_db | at most 16.5 dB | 19.143 | ss_hot_bcs_1v32 | 9 | 0 | mismatch row, nominal run held here; stretch |
 | k | sp.k_min | at least 1  | 99.116 | ff_hot_1v08 | 0 | 0 | every corner |
 | startup | startup.settle_us | at most 1 us | 0.31681 | ff_hot_wcs_1v32 tramp=1e-06 | 0 | 0 | every corner |
-| power | power.pdc_mw | at most 13 mW | 12.2 | ff_hot_1v32 | 0 | 0 | asked at tt only (information here) |
+| power | power.pdc_mw | at most 13 mW | 14.076 | ss_hot_bcs_1v32 | 1 | 0 | asked at tt only (information here) |
 | idd_off | off.idd_off_ua | at most 1 uA | 0.97255 | ff_hot_1v32 | 0 | 0 | every corner |
 | idd_off_hot | off.idd_off_ua | at most 1 uA | 0.97255 | ff_hot_1v32 temp=105 | 0 | 0 | asked at ff_cold only (information here) |
 | startup_branch | startup.startup_branch_pct | at most 2 % | 0.12364 | ss_cold_1v32 tramp=1e-06 | 0 | 0 | every corner |
@@ -56,7 +57,7 @@ Worst of each row over the crossings (information rows too):
 | enable_off | enable.en_idd_off_ua | at most 1 uA | 0.97255 | ff_hot_1v32 | 0 | 0 | every corner |
 | enable_settle | enable.en_settle_us | at most 1 us | 0.5439 | ss_cold_1v08 | 0 | 0 | every corner |
 
-Nominal 3 GHz gain over the crossings: 17.58 dB (ff_hot_wcs_1v08) to 18.88 dB (ss_cold_bcs_1v32), a spread of 1.31 dB without mismatch, against the goal gain3_spread_db of at most 2.5 dB (which is taken over the locked corners with mismatch; information only).
+Nominal 3 GHz gain over the crossings: 17.58 dB (ff_hot_wcs_1v08) to 19.14 dB (ss_hot_bcs_1v32), a spread of 1.57 dB without mismatch, against the goal gain3_spread_db of at most 2.5 dB (which is taken over the locked corners with mismatch; information only).
 
 ## ss_cold_1v08: ss MOS, 1.08 V, -40 C, typical passives: met
 
@@ -313,3 +314,35 @@ Nominal 3 GHz gain over the crossings: 17.58 dB (ff_hot_wcs_1v08) to 18.88 dB (s
 | startup | tramp=1e-06 | startup_branch_pct | 0.089056 | % | startup_branch | at most 2 | every corner | met |
 | startup | tramp=1e-06 | i1_ma | 2.5199 |  |  |  |  | no row |
 | startup | tramp=1e-06 | i2_ma | 3.616 |  |  |  |  | no row |
+
+## ss_hot_bcs_1v32: ss MOS, 1.32 V, 105 C, bcs passives (res bcs, cap bcs, hbt bcs): met
+
+| bench | condition | figure | value | unit | row | limit | asked | verdict |
+|---|---|---|---|---|---|---|---|---|
+| ac | - | s11_max_db | -16.557 | dB | s11 | at most -9 | every corner | met |
+| ac | - | s11_max_db | -16.557 | dB | s11_stretch | at most -10 | stretch (gates nothing) | met |
+| ac | - | gain_min_db | 17.906 | dB | gain | at least 14 | every corner | met |
+| ac | - | gain_3g_db | 19.143 | dB | gain3_low | at least 14 | held here on the nominal run; the row asks 10 mismatch samples at tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold | met |
+| ac | - | gain_3g_db | 19.143 | dB | gain3_high | at most 16.5 | held here on the nominal run; the row asks 10 mismatch samples at tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold; stretch | missed |
+| ac | - | i1_ma | 3.094 |  |  |  |  | no row |
+| ac | - | i2_ma | 4.7654 |  |  |  |  | no row |
+| noise | - | nf_max_db | 5.216 | dB | nf | at most 6.5 | every corner | met |
+| noise | - | nf_3g_db | 4.8445 | dB | nf_3g_stretch | at most 4.5 | stretch (gates nothing) | missed |
+| noise | - | i1_ma | 3.094 |  |  |  |  | no row |
+| noise | - | i2_ma | 4.7654 |  |  |  |  | no row |
+| sp | - | k_min | 107.72 |  | k | at least 1 | every corner | met |
+| sp | - | mu_min | 1.0413 |  |  |  |  | no row |
+| sp | - | i1_ma | 3.094 |  |  |  |  | no row |
+| sp | - | i2_ma | 4.7654 |  |  |  |  | no row |
+| power | - | pdc_mw | 14.076 | mW | power | at most 13 | asked at tt only (information here) | missed |
+| power | - | i1_ma | 3.094 |  |  |  |  | no row |
+| power | - | i2_ma | 4.7654 |  |  |  |  | no row |
+| off | - | idd_off_ua | 0.062756 | uA | idd_off | at most 1 | every corner | met |
+| off | temp=105 | idd_off_ua | 0.062756 | uA | idd_off_hot | at most 1 | asked at ff_cold only (information here) | met |
+| enable | - | en_ierr_pct | 5.9521e-05 | % | enable_restart | at most 2 | every corner | met |
+| enable | - | en_idd_off_ua | 0.072836 | uA | enable_off | at most 1 | every corner | met |
+| enable | - | en_settle_us | 0.36986 | us | enable_settle | at most 1 | every corner | met |
+| startup | tramp=1e-06 | settle_us | 0.23512 | us | startup | at most 1 | every corner | met |
+| startup | tramp=1e-06 | startup_branch_pct | 0.047273 | % | startup_branch | at most 2 | every corner | met |
+| startup | tramp=1e-06 | i1_ma | 3.094 |  |  |  |  | no row |
+| startup | tramp=1e-06 | i2_ma | 4.7654 |  |  |  |  | no row |
