@@ -4,7 +4,7 @@ Design review table
 Each finding of the reviews of the plan (R1 to R10), of its second review (S1, S2), of the first build (B1 to B9)
 and of the plan's revision (V1 to V4), with its failing case, severity, the fix or the reason for none, and the
 test or run that covers it, with its result. Unless a row says otherwise, results are from the third build's
-``signoff run signoff/lna.toml`` in ``.ci/run`` on a fresh clone (2026-12-23, revision 4d075c1): five locked
+``signoff run signoff/lna.toml`` in ``.ci/run`` on a fresh clone (2026-12-23, revision 65ec068; the same figures as at 4d075c1): five locked
 corners, 10 fixed-seed mismatch samples for the 3 GHz gain, the drawn cells ``lna_cg``, ``lna_cs`` and
 ``lna_mirror`` from their extraction and ``lna_bias`` and ``lna_decap`` from their schematics ("extracted core").
 "Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second

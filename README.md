@@ -23,7 +23,7 @@ at each corner, curves, area and application notes); the behavioural model is `m
 
 ## Results
 
-Third build, `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone, 2026-12-23 (revision 4d075c1), over the five
+Third build, `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone, 2026-12-23 (revision 65ec068), over the five
 locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
 fixed-seed mismatch samples at each corner for the 3 GHz gain: SIGNOFF PASS on all four configurations. "Extracted
 core" means that the three drawn cells,

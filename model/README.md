@@ -62,7 +62,7 @@ of a corner: `signoff sim signoff/lna.toml model --corner ss_hot --samples 0`, t
 `tests/test_model_va.py` compiles `lna.va` and holds its AC, .noise and DC transfer to the fit's own equations;
 `tests/test_model_fit.py` and `tests/test_rfmeas_twotone.py` hold the fit and the intercept to known answers.
 
-## How it compares (model bench in `.ci/run`'s `signoff run` at revision 4d075c1, 2026-12-23)
+## How it compares (model bench in `.ci/run`'s `signoff run` at revisions 4d075c1 and 65ec068, 2026-12-23, the same figures)
 
 Model against the extracted core at each locked corner; the datasheet's generated tables carry the figures of
 the run named there.
