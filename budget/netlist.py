@@ -221,7 +221,7 @@ def sizes(d):
     s = {
         "N1": ratio(m1, m1r), "N2": ratio(m2, m2r), "N3": ratio(m3, m3r),
         "K": ratio(g("lna_bias", "XMN2"), g("lna_bias", "XMN1")),       # the beta multiplier's ratio
-        "iref_ratio": ratio(bp3, bp2),                                  # IREF / I(MP2 branch)
+        "iref_ratio": ratio(bp3, bp2),                                  # I(MP3) / I(MP2): IREF plus IC, over MP2
         "ib1_ratio": front * ratio(g("lna_mirror", "XMP1"), mpd),       # IB1 / IREF
         "ib2_ratio": front * ratio(g("lna_mirror", "XMP2"), mpd),
         "ibc_ratio": front * ratio(g("lna_mirror", "XMPC"), mpd),
