@@ -3,6 +3,7 @@
 .subckt lna rfin out en vdd vss
 Xbias en iref vdd vss lna_bias
 Xmir  en iref ib1 ib2 ibc enb vdd vss lna_mirror
+Xesd  rfin vdd vss lna_esd
 Xcg   rfin d1 ib1 enb vdd vss lna_cg
 Xcs   d1 out pk ib2 ibc enb vdd vss lna_cs
 * The IP's own supply decoupling, damped against the package loop (pkg bench): 22 pF plus 29 pF with 4.2 ohm.
