@@ -24,6 +24,10 @@ GM1_TARGET, GM1_TOL = 20e-3, 0.10   # the plan's first gm1 window, now printed a
 RIN_WINDOW = (45.0, 56.0)
 MARGIN_V = 0.1                  # every device of the headroom table keeps this over its Vdsat
 S_STEP = 1e-3                   # relative step of RD1, RD2 for S1, S2 (central difference)
+# The bond pad's capacitance to substrate: the kit's bondpad SPICE model is an empty placeholder, so the pad holds
+# no device in the schematic; this is its capacitance in the drawn lna_esd's extraction (see C_PAD_SOURCE).
+C_PAD = 30e-15
+C_PAD_SOURCE = "the plan's estimate for the unshielded pad on TopMetal2"
 
 
 def simulate(d, s, c):
@@ -67,7 +71,17 @@ def small_signal(s, c, b, t):
     n.c_d = n.cdb1 + s["Cw_d1"] + n.cc * n.c_g2 / (n.cc + n.c_g2)   # D1 besides Cgd1; C_G2 through CC
     n.c_x = n.cdb2 + n.cgs3 + n.csb3                          # cascode node
     n.c_out = C_LOAD + n.cdb3 + n.cgd3 + s["Cw_out"]
+    # The input's protection at RFIN: each ESD junction behind its series resistance, at the circuit's RFIN, and
+    # the pad's capacitance; a shunt admittance at the source node beside Ls1.
+    n.esd = {k: (b[f"r_{k}"], b[f"c_{k}"]) for k in ("dp", "dn")}
+    n.c_pad = C_PAD
     return n
+
+
+def y_esd(f, n):
+    """Admittance of the pin's protection at f: pad capacitance plus each diode's R-C in series."""
+    jw = 1j * m.w(f)
+    return jw * n.c_pad + sum(1 / (r + 1 / (jw * c)) for r, c in n.esd.values())
 
 
 def bias_figures(s, c, b, n):
@@ -89,7 +103,9 @@ def device_figures(n):
                 cgs1=n.cgs1, cgd1=n.cgd1, cdb1=n.cdb1, csb1=n.csb1, cdb1_eq=n.cdb1_eq, csb1_eq=n.csb1_eq,
                 cdb2=n.cdb2, cdb2_eq=n.cdb2_eq, c_s=n.c_s + n.cgs1, cgs2=n.cgs2, cgd2=n.cgd2,
                 a2=n.a2, c_g2=n.c_g2, c_d1=n.c_d + n.cgd1, c_x=n.c_x, c_out=n.c_out,
-                f_m1_text=m.f_m1_textbook(n.T, n.sid1, n.gm1_), f_rd1_text=m.f_rd1_textbook(n.T, n.rd1, n.gm1_))
+                f_m1_text=m.f_m1_textbook(n.T, n.sid1, n.gm1_), f_rd1_text=m.f_rd1_textbook(n.T, n.rd1, n.gm1_),
+                c_pad=n.c_pad, c_dp=n.esd["dp"][1], r_dp=n.esd["dp"][0], c_dn=n.esd["dn"][1], r_dn=n.esd["dn"][0],
+                c_esd=n.c_pad + n.esd["dp"][1] + n.esd["dn"][1])
 
 
 def match_figures(s, b, n):
@@ -105,19 +121,27 @@ def at_frequency(s, n, f):
     """Match, gain, noise and the Friis split at one frequency; keys end in _1g, _3g or _5g."""
     gs, S, D = 1 / m.Z0, 0, 1
     y_ls = m.y_ind(f, s["Ls1"], s["R_Ls1"])
+    y_pin = y_esd(f, n)                                       # the pad and ESD diodes at RFIN
     c_d1 = n.c_d + n.cgd1
-    # match and Av1 with G1 grounded: the closed forms
-    zin = m.zin(f, s["Ls1"], s["R_Ls1"], n.gm1_, n.c_s + n.cgs1, n.gds1, 1 / (1 / n.rd1 + 1j * m.w(f) * c_d1))
+    # match and Av1 with G1 grounded: the closed forms (the pin's protection as its capacitance alone)
+    zin = m.zin(f, s["Ls1"], s["R_Ls1"], n.gm1_, n.c_s + n.cgs1 + y_pin.imag / m.w(f), n.gds1,
+                1 / (1 / n.rd1 + 1j * m.w(f) * c_d1))
     av1_g = m.av_cg(f, n.gm1_, n.gds1, 1 / n.rd1, c_d1)
-    # stage 1 as its nodal matrix with CB1: Zin, Av1 and the noise terms
-    Y = m.y_cg_stage(f, gs, y_ls, n.c_s, n.gm1, n.gmb1, n.gds1, 1 / n.rd1, n.c_d, n.cgs1, n.cgd1, n.cb1)
+    # stage 1 as its nodal matrix with CB1: Zin, Av1 and the noise terms; the pin's protection shunts the source
+    # node beside Ls1, and its real part (the diodes' series resistance) is a noise source of its own
+    stage1 = lambda y_shunt: m.y_cg_stage(f, gs, y_ls + y_shunt, n.c_s, n.gm1, n.gmb1, n.gds1, 1 / n.rd1, n.c_d,
+                                          n.cgs1, n.cgd1, n.cb1)
+    Y = stage1(y_pin)
     z_ss, z_ds, z_dd = m.transimpedance(Y, S, S), m.transimpedance(Y, D, S), m.transimpedance(Y, D, D)
     zin_n = 1 / (1 / z_ss - gs)                               # the source's Gs taken back out
     av1 = z_ds / z_ss                                         # v(D1) / v(RFIN)
     terms = m.noise_terms(Y, D, (S, None, m.thermal(m.T0, gs)), {
         "M1": (S, D, n.sid1),                                 # channel noise, drain to source
         "RD1": (D, None, m.thermal(n.T, 1 / n.rd1)),
-        "Ls1": (S, None, m.thermal(n.T, np.real(y_ls)))})     # the loss of Ls1
+        "Ls1": (S, None, m.thermal(n.T, np.real(y_ls))),      # the loss of Ls1
+        "ESD": (S, None, m.thermal(n.T, np.real(y_pin)))})    # the diodes' series resistance
+    # M1's term without the protection: the share of the source's signal current that the pin's shunt takes
+    f_m1_bare = m.noise_terms(stage1(0), D, (S, None, m.thermal(m.T0, gs)), {"M1": (S, D, n.sid1)})["M1"]
     # stage 2 and the coupling
     kcc = m.coupling(n.cc, n.c_g2)
     z_ser = m.z_series_load(f, n.rd2, s["R_LD2"], s["LD2"], s["Cw_pk"])
@@ -140,7 +164,8 @@ def at_frequency(s, n, f):
     ys = gs + y_ls + 1j * m.w(f) * (n.c_s + n.cgs1)
     r = dict(zin_re=zin.real, zin_im=zin.imag, s11_db=m.db20(m.s11(zin)),
              zin_n_re=zin_n.real, zin_n_im=zin_n.imag, s11_n_db=m.db20(m.s11(zin_n)), ys_re=ys.real, ys_im=ys.imag,
-             f_m1=terms["M1"], f_rd1=terms["RD1"], f_ls1=terms["Ls1"], f_st2=f_st2,
+             f_m1=terms["M1"], f_rd1=terms["RD1"], f_ls1=terms["Ls1"], f_esd=terms["ESD"], f_st2=f_st2,
+             f_m1_scale=terms["M1"] / f_m1_bare, y_pin_re=y_pin.real, y_pin_im=y_pin.imag,
              F1=F1, G1_db=m.db10(G1), F2=F2, nf1_db=m.db10(F1), nf2_db=m.db10(F2), nf_db=m.db10(F),
              av1g_db=m.db20(av1_g), cb1_db=m.db20(av1 / av1_g), av1_db=m.db20(av1), beta3_db=m.db20(beta3),
              av2_db=m.db20(av2), gain_db=m.db20(av1 * kcc * av2), s1=s1, s2=s2,

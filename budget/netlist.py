@@ -18,7 +18,9 @@ from .errors import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
 IP = ROOT / "ip"
-CELLS = ("lna_ind", "lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap", "lna")
+CELLS = ("lna_ind", "lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap", "lna_esd", "lna")
+# The input's ESD devices (lna_esd), by instance: DP to VDD, DN to VSS; their kit subcircuit is read from the cell.
+ESD_DEVICES = ("XDP", "XDN")
 SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
@@ -236,6 +238,7 @@ def sizes(d):
         d.dev("lna_cs", name)
     for name in ("XRD1", "XRR1"):
         d.dev("lna_cg", name)
+    s["esd"] = {n: d.dev("lna_esd", n).model for n in ESD_DEVICES}
     return s
 
 

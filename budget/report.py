@@ -1,5 +1,5 @@
 """Tables of the budget, one per topic, corners as columns; flags name each figure outside its bar."""
-from .corner import FREQS, GM1_TARGET, GM1_TOL, MARGIN_V, RIN_WINDOW
+from .corner import C_PAD_SOURCE as PAD_SOURCE, FREQS, GM1_TARGET, GM1_TOL, MARGIN_V, RIN_WINDOW
 from .spice import HEADROOM_DEVICES
 
 LABEL = 64
@@ -71,6 +71,13 @@ def match(res, lim):
             ("Csb1, the six instances in circuit [fF]", "csb1", 1e15, 1),
             ("Csb1 of one equivalent device (information) [fF]", "csb1_eq", 1e15, 1),
             ("C_S = Cgs1 + Csb1 + wiring [fF]", "c_s", 1e15, 1),
+            f"  the pin's protection (lna_esd), a shunt at RFIN beside Ls1; the pad: {PAD_SOURCE}",
+            ("pad capacitance [fF]", "c_pad", 1e15, 1),
+            ("DP (diodevdd) junction C at the bias [fF] / series R [ohm]",
+             lambda r: f"{r['c_dp'] * 1e15:.1f}/{r['r_dp']:.1f}"),
+            ("DN (diodevss) junction C at the bias [fF] / series R [ohm]",
+             lambda r: f"{r['c_dn'] * 1e15:.1f}/{r['r_dn']:.1f}"),
+            ("pin's protection, pad + DP + DN [fF]", "c_esd", 1e15, 1),
             ("VGS(M1) - VGS(M1R) = IB1 RR1 - I1 R(Ls1) [mV]", "dvgs", 1e3, 1),
             ("the same in circuit (its own I1) [mV]", "dvgs_circuit", 1e3, 1)]
     for lab, t in tags():
@@ -91,9 +98,13 @@ def noise(res, lim):
             ("matched limit F_M1 = sid1 / (4kT0 gm'^2 Rs)", "f_m1_text", 1, 3),
             ("matched limit F_RD1 = (T/T0)(Rs/RD1)(1 + 1/gm'Rs)^2", "f_rd1_text", 1, 3)]
     for lab, t in tags():
-        rows += [f"  at {lab}: F = 1 + F_M1 + F_RD1 + F_Ls1 + F_stage2",
+        rows += [f"  at {lab}: F = 1 + F_M1 + F_RD1 + F_Ls1 + F_ESD + F_stage2",
                  ("Ys = Gs + Y_Ls1 + jw C_S [mS]", lambda r, t=t: f"{r['ys_re' + t] * 1e3:.1f}{r['ys_im' + t] * 1e3:+.1f}j"),
-                 ("F_M1", "f_m1" + t, 1, 3), ("F_RD1", "f_rd1" + t, 1, 3), ("F_Ls1", "f_ls1" + t, 1, 3),
+                 ("Y of the pin's protection [mS]",
+                  lambda r, t=t: f"{r['y_pin_re' + t] * 1e3:.2f}{r['y_pin_im' + t] * 1e3:+.2f}j"),
+                 ("F_M1", "f_m1" + t, 1, 3), ("F_M1 with / without the pin's protection", "f_m1_scale" + t, 1, 3),
+                 ("F_RD1", "f_rd1" + t, 1, 3), ("F_Ls1", "f_ls1" + t, 1, 3),
+                 ("F_ESD (the diodes' series resistance)", "f_esd" + t, 1, 4),
                  ("F_stage2 (M2, M3, RD2 + R(LD2))", "f_st2" + t, 1, 3), (f"NF {lab} [dB]", "nf_db" + t)]
     return table("2. Noise", res, rows, flags)
 
@@ -142,7 +153,7 @@ def headroom(res):
 def friis(res):
     rows = []
     for lab, t in tags():
-        rows += [f"  at {lab}", ("F1 = 1 + F_M1 + F_RD1 + F_Ls1 [dB]", "nf1_db" + t),
+        rows += [f"  at {lab}", ("F1 = 1 + F_M1 + F_RD1 + F_Ls1 + F_ESD [dB]", "nf1_db" + t),
                  ("G1, available gain of stage 1 [dB]", "G1_db" + t), ("F2 from stage 1's Z_out [dB]", "nf2_db" + t),
                  ("F = F1 + (F2 - 1)/G1 [dB]", "nf_db" + t)]
     return table("5. Friis split", res, rows, [])

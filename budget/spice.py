@@ -65,6 +65,7 @@ def header(title, c):
                       f".lib {m / 'cornerMOSlv.lib'} mos_{c['process']}",
                       f".lib {m / 'cornerRES.lib'} res_{c['res']}",
                       f".lib {m / 'cornerCAP.lib'} cap_{c['cap']}",
+                      f".lib {m / 'cornerDIO.lib'} dio_{c['process']}",
                       f".temp {c['temp']}", ".options reltol=1e-4", ""])
 
 
@@ -91,7 +92,7 @@ def num(x):
 def bias_deck(d, c):
     """The whole lna at .op, and the stand-alone passives of the corner."""
     top = {inst.model: inst.name.lower() for inst in d.cells["lna"].values()}
-    for cell in ("lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap"):
+    for cell in ("lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap", "lna_esd"):
         if cell not in top:
             raise NetlistError(f"lna has no instance of {cell}")
     # the in-circuit paths of a budget device: one for each member of its parallel group
@@ -113,7 +114,11 @@ def bias_deck(d, c):
              f"Vt_sb t_sb 0 {R_TEST}", f"Xt_sb t_sb 0 0 rppd w=4u l={num(L_SHEET[1])}",
              "* CC and CB1 at their drawn sizes, sized by one ac point",
              "Vt_cc t_cc 0 dc 0 ac 1", cc.spice("Xt_cc", ["t_cc", "0"]),
-             "Vt_cb1 t_cb1 0 dc 0 ac 1", cb1.spice("Xt_cb1", ["t_cb1", "0"]), ""]
+             "Vt_cb1 t_cb1 0 dc 0 ac 1", cb1.spice("Xt_cb1", ["t_cb1", "0"]),
+             "* each ESD device of lna_esd alone, its PAD at the circuit's RFIN (a follower) and its VDD at the",
+             "* supply: R and C of its junction in series, from one ac point",
+             "Et_esd t_esd 0 rfin 0 1",
+             *[f"Vt_{n} t_esd p_{n} dc 0 ac 1\nXt_{n} vdd p_{n} 0 {model}" for n, model in d_esd(d)], ""]
     lets = [f"let v_{n} = v({p})" for n, p in (
         ("out", "out"), ("d1", "xdut.d1"), ("iref", "xdut.iref"), ("ib1", "xdut.ib1"), ("ib2", "xdut.ib2"),
         ("ibc", "xdut.ibc"), ("x", f"xdut.{cs}.x"))]
@@ -132,9 +137,19 @@ def bias_deck(d, c):
     lets += probes("mco", x("lna_bias", "XMCO"), ("ids",))     # the supply compensation IC, out of IREF
     for key, (cell, dev, kind, _) in HEADROOM_DEVICES.items():
         lets += probes(key, x(cell, dev, kind), ("vds", "vdss"))
+    lets += ["let v_rfin = v(rfin)"]
     caps = [f"let c_{n} = -imag(i(vt_{n}))/(2*pi*{F_CAP:g})\nprint c_{n}" for n in ("cc", "cb1")]
-    ac = "\n".join([f"ac lin 1 {F_CAP:g} {F_CAP:g}", *caps])
-    return "\n".join(lines) + control(lets, ac), [line.split()[1] for line in lets] + ["c_cc", "c_cb1"]
+    # Z = 1/Y of each ESD branch (the ac source drives PAD through Vt, whose current flows out of its + node)
+    esd = [f"let z_{n} = 1/(-i(vt_{n}))\nlet r_{n} = real(z_{n})\nlet c_{n} = -1/(2*pi*{F_CAP:g}*imag(z_{n}))\n"
+           f"print r_{n}\nprint c_{n}" for n, _ in d_esd(d)]
+    ac = "\n".join([f"ac lin 1 {F_CAP:g} {F_CAP:g}", *caps, *esd])
+    extra = ["c_cc", "c_cb1"] + [f"{q}_{n}" for n, _ in d_esd(d) for q in ("r", "c")]
+    return "\n".join(lines) + control(lets, ac), [line.split()[1] for line in lets] + extra
+
+
+def d_esd(d):
+    """(short name, kit subcircuit) of each ESD device of lna_esd: dp, dn."""
+    return [(n[1:].lower(), d.dev("lna_esd", n).model) for n in ("XDP", "XDN")]
 
 
 def device_deck(d, c, i1, vs1, vd1, i2, vd2):

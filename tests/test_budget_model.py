@@ -104,3 +104,17 @@ def test_output_load_limits():
     assert z_ser.real == pytest.approx(159.4, rel=1e-6)
     assert abs(m.z_out(1e3, z_ser, 2e3, 200e-15)) == pytest.approx(159.4 * 2e3 / 2159.4, rel=1e-4)
     assert m.coupling(1e-12, 0.0) == 1.0
+
+
+def test_pin_protection_admittance_known_values():
+    """The pad's C plus each diode's R-C in series: at f = 1/(2 pi R C) a branch is (1 + j)/(2R)."""
+    from types import SimpleNamespace
+    from budget.corner import y_esd
+    r, c = 10.0, 20e-15
+    f = 1 / (2 * np.pi * r * c)
+    n = SimpleNamespace(c_pad=0.0, esd={"dp": (r, c)})
+    assert y_esd(f, n) == pytest.approx((1 + 1j) / (2 * r))
+    n = SimpleNamespace(c_pad=30e-15, esd={"dp": (8.0, 22e-15), "dn": (6.0, 32e-15)})
+    y = y_esd(3e9, n)
+    assert y.imag / (2 * np.pi * 3e9) == pytest.approx(84e-15, rel=0.01)   # a few ohm barely move C at 3 GHz
+    assert 0 < y.real < 1e-4
