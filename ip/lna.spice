@@ -10,11 +10,10 @@ Xcs   d1 out pk ib2 ibc enb vdd vss lna_cs
 Xdec  vdd vss lna_decap
 * Off-core inductors (lumped models, Q = 10 at 3 GHz).
 * Ls1: 18 nH (33.9 ohm): its susceptance at 1 GHz (-j7 mS) leaves S11 near -16 dB and NF low at 1 GHz; it
-* resonates Cgs1, Csb1 and the RFIN wiring (about 120 fF) near 3.4 GHz.
+* tunes out RFIN's capacitance (M1, the pad and ESD diodes of lna_esd, wiring) in the middle of the band.
 XLs1  rfin vss lna_ind l=18n
 * LD2: 2.8 nH with RD2 (100 ohm) and about 0.28 pF at OUT: shunt peaking, m = L/(R^2 C) near 1, lifting the
-* top of the band against the D1 pole; a lower L than the first build's 5 nH, so that the 3 GHz gain follows
-* RD2 (design notes: the corner spread of the 3 GHz gain).
+* top of the band against the D1 pole; low enough that the 3 GHz gain follows RD2.
 XLD2  vdd pk lna_ind l=2.8n
 * --- inter-block wire loads (to VSS) ---------------------------------------------------------------------------
 * The wiring between the cells, which no cell's extraction holds: measured on a drawn placement of lna_cg, lna_cs

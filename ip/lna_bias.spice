@@ -3,24 +3,20 @@
 * lna_mirror's NMOS diode.
 *
 * The loop forces gm(MN1) = c/RS, c = 2(1 - 1/sqrt(K)) in strong inversion and ln K in weak, K = 16.
-* MN1 is four unit cells of 5.23 um / 0.17 um; the RF stages' units are 4 um / 0.13 um (same W/L). The small
-* step in L is the bias's temperature trim: with both at 0.13 um the 3 GHz gain fell 1.06 dB from -40 to 105 C
-* (the stages lose ro and gm when hot); 0.17 um, with the compensation branch below, balances the hot and
-* cold corners (design notes). gm1 and gm2 still follow 1/RS of the same rppd, so the match 1/gm1 holds.
-* At L = 0.13 um a plain beta multiplier drifts about 15 % from 1.08 to 1.32 V, because the drain
-* of MN2 and of MP1 follow VDD (DIBL and channel-length modulation). The equalizer MA1/MA2 holds MN2's drain
-* at MN1's, so both PMOS and both NMOS see the same VDS at any supply.
-* The RF stages themselves gain about 0.85 dB from 1.08 to 1.32 V at a fixed IREF (M1's drain and the cascode
-* gate follow VDD; design notes). The compensation branch (MCS, RC, MC2, MC1, MCO) takes a current
-* IC = (VDD - 2 VGS)/RC out of IREF's node: 9.5, 12.3 and 15.5 uA at 1.08, 1.2 and 1.32 V (tt), so the IREF that
-* reaches the mirror falls about 6 % as VDD rises, and the 3 GHz gain holds within about 0.4 dB over the supply at tt.
+* MN1 is four unit cells of 5.23 um / 0.17 um; the RF stages' units are 4 um / 0.13 um (same W/L). The longer
+* L is the bias's temperature trim: it balances the 3 GHz gain between the hot and cold corners. gm1 and gm2
+* still follow 1/RS of the same rppd, so the match 1/gm1 holds.
+* The equalizer MA1/MA2 holds MN2's drain at MN1's, so both PMOS and both NMOS see the same VDS at any supply
+* (a plain beta multiplier at L = 0.13 um drifts with VDD through DIBL and channel-length modulation).
+* The compensation branch (MCS, RC, MC2, MC1, MCO) takes IC = (VDD - 2 VGS)/RC out of IREF's node, so the IREF
+* that reaches the mirror falls about 6 % as VDD rises: it cancels the RF stages' own rise of gain with VDD
+* (M1's drain and the cascode gate follow the supply).
 .subckt lna_bias en iref vdd vss
 * --- beta multiplier -------------------------------------------------------------------------------------------
 * The loop's current follows I*RS = VGS1 - VGS2, so the MN1/MN2 threshold and length mismatch moves it directly.
-* Each unit is its own instance: the kit draws one length error (2 nm, not scaled by area) per instance, so
-* one 4-finger instance carried the whole error; four instances halve it. K = 16 (not 4) widens VGS1 - VGS2 from
-* half to three quarters of MN1's overdrive and puts 16x MN1's area in MN2, at no extra current. With both,
-* the 3 GHz gain's mismatch sigma from this cell alone fell from 0.46 to about 0.2 dB (10 samples, tt).
+* Each unit is its own instance: the kit draws one length error (2 nm, not scaled by area) per instance, so four
+* instances halve it. K = 16 widens VGS1 - VGS2 to three quarters of MN1's overdrive and puts 16x MN1's area in
+* MN2, at no extra current.
 * MN1: 1x diode, four units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
 XMN1a nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
 XMN1b nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
@@ -43,8 +39,8 @@ XMN2m nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 XMN2n nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 XMN2o nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 XMN2p nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-* RS: rppd, 8 um x 11.6 um, about 380 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF. 8 % below the
-* first choice (12.6 um) for 0.9 dB more gain at 5 GHz, which the drawn cells' own capacitance took (design notes 18).
+* RS: rppd, 8 um x 11.6 um, about 380 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF and every stage's gm;
+* sized for the least in-band gain with the drawn cells' own capacitance.
 XRS   ns  vss vss rppd w=8u l=11.6u
 * PMOS 1:1 pair, 96 um / 1 um (VSG near 0.6 V at 400 uA, leaves MP1 0.5 V at 1.08 V). IREF output MP3 at
 * 27.2/96 of the pair (1/4 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
@@ -60,9 +56,8 @@ XMA2  pb  nb  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 * 2/10 of the pair's current leaves a fixed offset of 30-80 mV between ND and NB, the same at any supply.
 XMT   tl  nb  vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 XML   pb  pb  vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
-* CPB: makes PB the equalizer loop's dominant pole (phase margin 15 to 48 deg without it on the first build,
-* 41 deg at ff_cold with 14.7 pF on this one, lg_bias bench); to VSS, so that a supply ramp finds the PMOS
-* turned on rather than held off. Four 70 um tiles, 29.4 pF.
+* CPB: makes PB the equalizer loop's dominant pole, 29.4 pF for 45 deg of phase margin at ff_cold (lg_bias
+* bench); to VSS, so that a supply ramp finds the PMOS turned on rather than held off. Four 70 um tiles.
 XCPB1 pb  vss cap_cmim w=70u l=70u
 XCPB2 pb  vss cap_cmim w=70u l=70u
 XCPB3 pb  vss cap_cmim w=70u l=70u
@@ -70,9 +65,8 @@ XCPB4 pb  vss cap_cmim w=70u l=70u
 * --- start-up: kicks the loop only while it carries no current ------------------------------------------
 * MS2: always-on weak pull-up of SU (0.15/20 um, well under 1 uA), so SU is high whenever MN1 carries nothing.
 XMS2  su  vss vdd vdd sg13_lv_pmos w=0.15u l=20u
-* MS3: releases the kick once the loop conducts: ND near 0.5 V pulls SU to VSS. It senses ND, not NB: with
-* mismatch an .op found a state with NB at 0.48 V and ND at 33 mV (MN2 in triode, the equalizer railed, I1 at
-* a tenth), which NB did not see and ND does (design notes).
+* MS3: releases the kick once the loop conducts: ND near 0.5 V pulls SU to VSS. It senses ND, not NB, so a
+* state with NB up but MN2 in triode (ND near VSS, the equalizer railed) still gets the kick.
 XMS3  su  nd  vss vss sg13_lv_nmos w=1u l=0.5u
 * MS1 + MS4: the kick, sinking current from PB while SU is high; MS4 in series lets it act only with EN high,
 * so a low EN never fights the power-down pull-up MPEN.

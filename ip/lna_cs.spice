@@ -19,9 +19,9 @@ XM3Ra ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rb ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rc ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rd ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
-* M2: 120 um / 0.13 um, 30 fingers (six instances of five), about 3.1 mA: gm2 near 30 mS (error budget, tt). The load below is
-* a lower impedance than the first build's, so that the 3 GHz gain follows RD2 (ratiometric with 1/gm2); the
-* gain is bought back with M2's width at the bias cell's current density, not with current at the same width.
+* M2: 120 um / 0.13 um, 30 fingers (six instances of five), about 3.1 mA: gm2 near 30 mS (error budget, tt). Wide
+* at the bias cell's current density, so that the low-impedance load below still gives the gain with the
+* headroom that 1.08 V leaves.
 XM2a  x   g2  vss vss sg13_lv_nmos w=20u l=0.13u ng=5
 XM2b  x   g2  vss vss sg13_lv_nmos w=20u l=0.13u ng=5
 XM2c  x   g2  vss vss sg13_lv_nmos w=20u l=0.13u ng=5
@@ -36,8 +36,8 @@ XM3d  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 XM3e  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 XM3f  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 * RD2: about 100 ohm (8 um wide, so the heads are a small share), in series with LD2 (2.8 nH, 53 ohm at
-* 3 GHz): with about 0.28 pF at OUT the load's |Z| follows RD2 with S2 = d ln|Z| / d ln RD2 of 0.34 to 0.35 at
-* 3 GHz (error budget; first build: LD2 5 nH, RD2 150 ohm, S = 0.03), and LD2 still peaks the top of the band.
+* 3 GHz): with about 0.28 pF at OUT the load's |Z| follows RD2 (S2 = d ln|Z| / d ln RD2 near 0.35 at 3 GHz,
+* error budget), so the 3 GHz gain is ratiometric with 1/gm2, and LD2 still peaks the top of the band.
 XRD2  pk  out vss rppd w=8u l=2.6u
 * G3 = IBC node: IBC (up to 50 uA) into a unit diode MG3 over RG3 (about 10 kohm): near 0.95 V at tt, M2 VDS
 * near 0.34 V. IBC's PMOS runs out of saturation here (error budget), so G3 also follows VDD: to be re-sized.

@@ -10,11 +10,8 @@
 * damped by Rd in series with the larger capacitor. High mode: above 1/(2 pi Rd Cd) = 1.3 GHz Cd is a short and
 * Rd lies across C0, whose own ring with the loop (0.76 to 1.5 GHz, sqrt(L/C0) = 13.5 to 6.7 ohm) it damps
 * to a Q of 0.3 to 0.6. A larger C0 share would lift that Q above 1 at the 1 nH loop.
-* Sizes from ideal R and C in the pkg bench at tt (C0 10-20 pF, Cd 30-60 pF, Rd 3-6 ohm, 0.5-2 nH each wire),
-* then these kit devices. Tiles of 70 x 70 um: 7.35 pF each, under the kit PCell's 8 pF per cmim.
-* MIM area: 7 tiles x 4900 um^2 = 34300 um^2 (C0 14700, Cd 19600).
-* Run (pkg bench, schematic, five corners, 0.5 and 2 nH in each wire): K at least 2.28 and gain ripple at most
-* 0.30 dB, both at ff_cold with 2 nH; at tt with 1 nH, K 3.45 and 0.03 dB. Not drawn; no mismatch run.
+* Tiles of 70 x 70 um: 7.35 pF each, under the kit PCell's 8 pF per cmim. MIM area: 7 tiles x 4900 um^2 =
+* 34300 um^2 (C0 14700, Cd 19600). Not drawn.
 .subckt lna_decap vdd vss
 * C0: three tiles, 22 pF, undamped.
 XC0a  vdd vss cap_cmim w=70u l=70u

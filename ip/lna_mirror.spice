@@ -12,8 +12,7 @@ XMNI  iref iref vss vss sg13_lv_nmos w=16u l=1u ng=4
 XMNO  pd   iref vss vss sg13_lv_nmos w=16u l=1u ng=4
 * PMOS input, 24 um / 1 um per 100 uA unit as in the bias cell, with its gate PG set by a drain equalizer rather
 * than tied to its drain: MA1/MA2 and the diode load ML hold PD (MNO's drain) at IREF's node (MNI's drain),
-* so MNO copies IREF at any supply. Tied as a diode, PD sat at VDD - VSG and IB1/IREF ran from 3.72 to 4.33
-* over the corners (drawn 4); equalized, the 3 GHz gain's corner spread fell by about 1 dB (ac bench).
+* so MNO copies IREF at any supply (tied as a diode, PD would sit at VDD - VSG and the ratio would follow VDD).
 XMPD  pd   pg   vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 * MA1/MA2: 16 um / 0.5 um in weak inversion; tail MT from IREF's node (0.75 IREF); ML 1/10 of MPD. The tail's
 * excess leaves a fixed offset of PD against IREF's node, the same at any supply.
@@ -21,8 +20,8 @@ XMA1  vdd  pd   tl  vss sg13_lv_nmos w=16u l=0.5u ng=4
 XMA2  pg   iref tl  vss sg13_lv_nmos w=16u l=0.5u ng=4
 XMT   tl   iref vss vss sg13_lv_nmos w=12u l=1u ng=3
 XML   pg   pg   vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1
-* CPG: PG made the mirror equalizer's dominant pole (phase margin 33 to 43 deg without it, lg_mirror bench);
-* one 70 um tile, 7.35 pF, to VSS like CPB in lna_bias.
+* CPG: makes PG the mirror equalizer's dominant pole (45 deg of phase margin, lg_mirror bench); one 70 um
+* tile, 7.35 pF, to VSS like CPB in lna_bias.
 XCPG  pg   vss  cap_cmim w=70u l=70u
 * Outputs: IB1 = 4 units (400 uA), IB2 = 4 units (400 uA), IBC = 0.5 unit (50 uA). Separate instances, not m,
 * so that each draws its own mismatch. The replicas take 4 units each for their own matching (lna_cg, lna_cs).
