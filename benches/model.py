@@ -41,7 +41,7 @@ from rfmeas.timedomain import dft, last_window           # noqa: E402
 from rfmeas.wrdata import read, vector                   # noqa: E402
 from twotone.slope import SlopeError, slope, slope_failures   # noqa: E402
 
-CELLS = ("lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap")   # every block, as in the configuration
+CELLS = ("lna_bias", "lna_mirror", "lna_cg", "lna_cs", "lna_decap", "lna_esd")   # every block, as in the configuration
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 AC_SWEEP = "lin 111 0.5e9 6e9"                 # the ac and noise benches' sweep
 RS = 50.0
