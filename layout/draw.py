@@ -1,4 +1,5 @@
-"""Draws the LNA's core cells lna_cg, lna_cs and lna_mirror from IHP SG13G2's PCells (library SG13_dev).
+"""Draws the LNA's core cells lna_cg, lna_cs and lna_mirror, and its RF input lna_esd (the bond pad and the ESD
+devices), from IHP SG13G2's PCells (library SG13_dev).
 
 Run as `$PYTHON_EXE layout/draw.py [CELL ...]` from the project's root; writes build/gds/CELL.gds, and the
 placement of the three cells side by side (build/gds/lna_core_place.gds, not a listed cell).
@@ -36,14 +37,15 @@ OUT = os.path.join(ROOT, "build", "gds")
 
 LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
          "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
-         "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-VIAS = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4", "M5": "TV1"}   # the via above each metal
+         "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0),
+         "TM2": (134, 0)}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+VIAS = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4", "M5": "TV1", "TM1": "TV2"}   # the via above each metal
 # Via size, space and the margin kept inside a pad on either side (covers every enclosure and end cap).
 # Via2 to Via4 keep the 0.29 um space of arrays over 3 x 3 (V2.b1) everywhere.
 VIA_RULE = {"V1": (0.19, 0.22, 0.05), "V2": (0.19, 0.29, 0.05), "V3": (0.19, 0.29, 0.05),
-            "V4": (0.19, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42)}
-MIN_W = {"M1": 0.16, "M2": 0.2, "M3": 0.2, "M4": 0.2, "M5": 0.2, "TM1": 1.64}
+            "V4": (0.19, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42), "TV2": (0.9, 1.06, 0.5)}
+MIN_W = {"M1": 0.16, "M2": 0.2, "M3": 0.2, "M4": 0.2, "M5": 0.2, "TM1": 1.64, "TM2": 2.0}
 G = 0.005   # drawing grid, um
 PAD_W = 0.21   # Metal1 pad of a via column on a 0.16 um S/D strip: Via1 0.19 with 0.01 enclosure
 
@@ -85,25 +87,28 @@ class Cell:
             return self.box(layer, x1 - h, min(y1, y2) - h, x1 + h, max(y1, y2) + h)
         raise ValueError("segments are straight")
 
-    def vias(self, via, b, my=None, mx=None):
+    def vias(self, via, b, my=None, mx=None, space=None):
         """Fill the box b (um) with the via's array, inside its margin (my: a smaller one at top and bottom,
         for a Metal1 gate bar whose end caps run along it; mx: a smaller one at the sides, for a column of
-        vias in a strip pad whose end caps run along it)."""
+        vias in a strip pad whose end caps run along it; space: a wider space than the rule's, such as the 0.29
+        um that Via1 needs in an array over 3 x 3, V1.b1)."""
         s, sp, m = VIA_RULE[via]
+        sp = max(sp, space or 0)
         my = m if my is None else my
         mx = m if mx is None else mx
         x1, y1, x2, y2 = b.left + mx, b.bottom + my, b.right - mx, b.top - my
         nx, ny = int((x2 - x1 + sp + 1e-6) // (s + sp)), int((y2 - y1 + sp + 1e-6) // (s + sp))
         if nx < 1 or ny < 1:
             raise ValueError("%s does not fit in %s (cell %s)" % (via, b, self.name))
-        ox = x1 + (x2 - x1 - (nx * s + (nx - 1) * sp)) / 2
-        oy = y1 + (y2 - y1 - (ny * s + (ny - 1) * sp)) / 2
+        ox = snap(x1 + (x2 - x1 - (nx * s + (nx - 1) * sp)) / 2)   # on the grid, so each via keeps its size
+        oy = snap(y1 + (y2 - y1 - (ny * s + (ny - 1) * sp)) / 2)
         for i in range(nx):
             for j in range(ny):
                 self.box(via, ox + i * (s + sp), oy + j * (s + sp), ox + i * (s + sp) + s, oy + j * (s + sp) + s)
 
-    def stack(self, b, lo, hi):
-        """Metal lo up to metal hi over box b, with every via between; b must suit the widest rule used."""
+    def stack(self, b, lo, hi, space=None):
+        """Metal lo up to metal hi over box b, with every via between; b must suit the widest rule used (space:
+        as in vias, for every via of the stack)."""
         i, j = METALS.index(lo), METALS.index(hi)
         for k in range(i, j + 1):
             m = METALS[k]
@@ -112,12 +117,17 @@ class Cell:
                 pass
             self.box(m, bb.left, bb.bottom, bb.right, bb.top)
             if k < j:
-                self.vias(VIAS[m], b)
+                self.vias(VIAS[m], b, space=space)
 
-    def label(self, metal, b, text):
-        """A port: a pin box on the metal's pin layer (x/2) with its text, over drawn metal."""
+    def label(self, metal, b, text, klayout=False):
+        """A port: a pin box on the metal's pin layer (x/2) with its text, over drawn metal; klayout: the text
+        also on the metal's text layer (x/25), where the kit's KLayout LVS deck reads it (lna_esd, whose ESD
+        devices only that deck extracts)."""
         self.c.shapes(self.pin[metal]).insert(b)
-        self.c.shapes(self.pin[metal]).insert(db.DText(text, db.DTrans(b.center().x, b.center().y)))
+        t = db.DText(text, db.DTrans(b.center().x, b.center().y))
+        self.c.shapes(self.pin[metal]).insert(t)
+        if klayout:
+            self.c.shapes(self.ly.layer(LAYER[metal][0], 25)).insert(t)
 
     # devices
     def pcell(self, inst, x, y, rot=0):
@@ -129,6 +139,8 @@ class Cell:
             pc = self.ly.create_cell("rppd", "SG13_dev", {"w": p["w"], "l": p["l"], "b": "0"})
         elif model == "cap_cmim":
             pc = self.ly.create_cell("cmim", "SG13_dev", {"w": p["w"], "l": p["l"]})
+        elif model in plan.UNSIZED:
+            pc = self.ly.create_cell("esd", "SG13_dev", {"model": model})
         else:
             raise SystemExit("no PCell for %s (%s)" % (inst, model))
         t = db.DCplxTrans(1, rot, False, 0, 0)
@@ -757,6 +769,89 @@ def draw_mirror(ly):
     return c
 
 
+# --- lna_esd --------------------------------------------------------------------------------------------
+# The RF input's bond pad and its two ESD devices. The pad is the kit's bondpad PCell as it comes (80 um octagon)
+# on TopMetal2 alone (stack 'nil'): no shield and no ring under it, so its capacitance is TopMetal2's own to the
+# substrate (25.4 fF in Magic's extraction of the pad alone). Right of the pad, a column of the two kit ESD
+# PCells (model diodevss_2kv below, diodevdd_2kv above), each PAD comb facing the pad; a TopMetal2 strap leaves
+# the middle of the pad's flat right side and runs down the column over the two PAD bars, and a stack from each
+# bar (the PCell's own Metal2) up to the strap lands it there. Right of the column, two Metal3 rails (vss, then
+# vdd), each device's Metal2 spine taken to its rail over the spine's whole height, each Metal1 guard ring to the
+# other rail at its top and bottom. A strike's current from the pad runs on TopMetal2 and straight down the
+# stacks into the devices. RFIN's only metal below TopMetal2 is the stacks over the PCells' own PAD bars (Metal2
+# costs 18 aF/um^2 to the substrate, TopMetal2 3.2): Magic gives the whole cell 67.3 fF on RFIN, of which the
+# pad alone is 25.4 fF and the two PCells' own combs and rings 27.9 fF.
+ESD_GAP = 9.0       # the pad's TopMetal2 edge to the devices' edge: 11.2 um from the pad's Passiv opening
+                    # (2.1 um inside its metal) to the devices' Activ (0.42 um inside them), Pad.d1R
+ESD_ROW = 3.0       # between the two devices
+
+
+def esd_pins(dev):
+    """The ESD PCell's terminals: its pad comb's bar (Metal2, left), its spine (Metal2, right) and its Metal1
+    guard ring (outer box and width), from its pin layers."""
+    ly = dev.cell.ly
+    m2 = sorted((s.dbbox().transformed(dev.t) for s in dev.pc.shapes(ly.layer(10, 2)).each()),
+                key=lambda b: b.left)
+    m1 = [s.dbbox().transformed(dev.t) for s in dev.pc.shapes(ly.layer(8, 2)).each()]
+    ring = max((s.dbbox().transformed(dev.t) for s in dev.pc.shapes(ly.layer(8, 0)).each()), key=lambda b: b.area())
+    if len(m2) != 2 or len(m1) != 1:
+        raise SystemExit("%s: the esd PCell's pins are not the two Metal2 and one Metal1 expected" % dev.inst)
+    return {"pad": m2[0], "spine": m2[1], "ring": ring, "ring_w": m1[0].height()}
+
+
+def draw_esd(ly):
+    """Bond pad on the left, diodevss_2kv (DN) and diodevdd_2kv (DP) stacked right of it, rails on the right."""
+    c = Cell(ly, "lna_esd")
+    want = {"diodevdd_2kv": "XDP", "diodevss_2kv": "XDN"}
+    by_model = {m: k for k, (nets, m, p) in c.devs.items()}
+    for model, inst in want.items():
+        if by_model.get(model) != inst or c.devs[inst][0] != ["vdd", "rfin", "vss"]:
+            raise SystemExit("lna_esd: expected %s as %s on vdd rfin vss, read %s" % (inst, model, c.devs))
+    pad = ly.create_cell("bondpad", "SG13_dev", {"stack": "nil"})
+    pb = pad.dbbox()
+    c.c.insert(db.DCellInstArray(pad.cell_index(), db.DTrans(db.DVector(snap(-pb.left), snap(-pb.bottom)))))
+    pb = pb.moved(db.DVector(snap(-pb.left), snap(-pb.bottom)))
+    flat = pb.height() / 2 - (pb.height() / 2) * (1 - 1 / (2 ** 0.5 + 1))   # half the flat side of the octagon
+    yc = pb.center().y
+    # the two devices, centred on the pad's height; their own origin at their Metal1 ring's lower left
+    dn = c.pcell("XDN", 0, 0)
+    h = esd_pins(dn)["ring"].height()
+    x_d = pb.right + ESD_GAP
+    y_n = snap(yc - h - ESD_ROW / 2)
+    dn.move(x_d - esd_pins(dn)["ring"].left, y_n - esd_pins(dn)["ring"].bottom)
+    dp = c.pcell("XDP", 0, 0)
+    dp.move(x_d - esd_pins(dp)["ring"].left, y_n + h + ESD_ROW - esd_pins(dp)["ring"].bottom)
+    pn, pp = esd_pins(dn), esd_pins(dp)
+    # RFIN: the strap on TopMetal2 over the PAD bars, joined to the pad along the middle of its flat side, and a
+    # stack from each PAD bar up to it
+    xs1, xs2 = pn["pad"].left, max(pn["pad"].right, pp["pad"].right)
+    c.box("TM2", pb.right - 1.0, yc - flat + 1.0, xs1 + 1.0, yc + flat - 1.0)
+    c.box("TM2", xs1, pn["pad"].bottom, xs2, pp["pad"].top)
+    for p in (pn, pp):
+        c.stack(db.DBox(xs1, p["pad"].bottom, xs2, p["pad"].top), "M2", "TM2")    # V2 to V4 at 0.29 already
+    c.label("TM2", db.DBox(pb.center().x - 5.0, yc - 5.0, pb.center().x + 5.0, yc + 5.0), "rfin", True)
+    # rails: VSS then VDD, Metal3, the pad's height
+    x1 = max(pn["spine"].right, pp["spine"].right) + 1.0
+    rw = 4.0
+    vss = c.box("M3", x1, pb.bottom, x1 + rw, pb.top)
+    vdd = c.box("M3", x1 + rw + 2.0, pb.bottom, x1 + 2 * rw + 2.0, pb.top)
+    # spines: DN's (VSS) to the VSS rail, DP's (VDD) across it to the VDD rail, each over its whole height
+    for p, rail in ((pn, vss), (pp, vdd)):
+        s = p["spine"]
+        c.box("M2", s.left, s.bottom, rail.right, s.top)
+        c.vias("V2", db.DBox(rail.left, s.bottom, rail.right, s.top))    # V2's rule has 0.29 already
+    # guard rings: DN's (VDD, in its N-well) and DP's (VSS, substrate) out at the ring's bottom and top, on
+    # Metal1, clear of the spine's Metal2, and up to the other rail
+    for p, rail in ((pn, vdd), (pp, vss)):
+        r, s = p["ring"], p["spine"]
+        for y1, y2 in ((r.bottom, s.bottom - 0.7), (s.top + 0.7, r.top)):
+            c.box("M1", r.right - p["ring_w"], y1, rail.right, y2)
+            c.stack(db.DBox(rail.left, y1, rail.right, y2), "M1", "M3", space=0.29)
+    c.label("M3", db.DBox(vss.left, vss.bottom, vss.right, vss.bottom + 4.0), "vss", True)
+    c.label("M3", db.DBox(vdd.left, vdd.bottom, vdd.right, vdd.bottom + 4.0), "vdd", True)
+    return c
+
+
 # --- placement of the three cells and the inter-block wire loads -------------------------------------------
 # net: (metal, width um, pins as (cell, label)); the first pin is the trunk's start. Off-core ends: the core's
 # edge ("edge", side) for RFIN (pad and Ls1), OUT (next stage) and PK (LD2); ("bias", "iref") for lna_bias,
@@ -830,7 +925,7 @@ def draw_place(ly):
 
 def main(argv):
     os.makedirs(OUT, exist_ok=True)
-    draw = {"lna_cg": draw_cg, "lna_cs": draw_cs, "lna_mirror": draw_mirror}
+    draw = {"lna_cg": draw_cg, "lna_cs": draw_cs, "lna_mirror": draw_mirror, "lna_esd": draw_esd}
     for name in argv or list(draw):
         ly = db.Layout()
         ly.dbu = 0.001

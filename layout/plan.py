@@ -4,12 +4,15 @@ mirror's finger pairs, and the inter-block wire-load arithmetic."""
 import os
 import re
 
-MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}   # model: number of nets
+MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2,   # model: number of nets
+          "diodevdd_2kv": 3, "diodevss_2kv": 3}
+UNSIZED = {"diodevdd_2kv", "diodevss_2kv"}   # the kit's ESD devices: one fixed size each, no w or l
 
 
 def read_devices(path, cell):
     """{instance: (nets, model, {param: value string})} of subcircuit CELL in the SPICE file at path.
-    Fails on a missing file, a missing subcircuit, an unknown model, a wrong net count or a missing w or l."""
+    Fails on a missing file, a missing subcircuit, an unknown model, a wrong net count or a missing w or l (the
+    kit's ESD devices, of one size each, take none)."""
     devs, inside, found = {}, False, False
     with open(path) as f:
         lines = f.read().splitlines()
@@ -27,7 +30,8 @@ def read_devices(path, cell):
             model = pos[-1] if pos else ""
             if model not in MODELS:
                 raise ValueError("%s: %s has no known model (%r)" % (path, tok[0], model))
-            if len(pos) - 1 != MODELS[model] or "w" not in par or "l" not in par:
+            sized = model not in UNSIZED
+            if len(pos) - 1 != MODELS[model] or (sized and ("w" not in par or "l" not in par)):
                 raise ValueError("%s: %s is garbled: %s" % (path, tok[0], line))
             devs[tok[0]] = (pos[:-1], model, par)
     if not found or not devs:

@@ -101,3 +101,16 @@ def test_units_of_the_drawn_cells():
     assert len(plan.units(cg, "XM1")) == 6 and len(plan.units(cg, "XM1R")) == 4
     assert len(plan.units(cs, "XM2")) == 6 and len(plan.units(cs, "XM3")) == 6
     assert len(plan.units(cs, "XM2R")) == 4 and len(plan.units(cs, "XM3R")) == 4
+
+
+def test_reads_the_esd_devices_without_sizes():
+    d = plan.read_devices(os.path.join(ROOT, "ip", "lna_esd.spice"), "lna_esd")
+    assert d["XDP"][:2] == (["vdd", "rfin", "vss"], "diodevdd_2kv")
+    assert d["XDN"][:2] == (["vdd", "rfin", "vss"], "diodevss_2kv")
+
+
+def test_an_esd_device_with_a_terminal_missing_fails(tmp_path):
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt lna_esd rfin vdd vss\nXDP vdd rfin diodevdd_2kv\n.ends\n")
+    with pytest.raises(ValueError):
+        plan.read_devices(str(p), "lna_esd")
