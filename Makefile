@@ -5,7 +5,8 @@
 #   make crossings the short benches at the crossings of the ranges (outside CI), recorded in doc/crossings.md
 #   make twotone   the transistor two-tone at 4.0/4.04 GHz, extracted core, tt and the four extreme corners
 #                  (outside CI), recorded in doc/twotone.md
-#   make layout    the drawn core cells, build/gds/{lna_cg,lna_cs,lna_mirror}.gds (and the placement of the three)
+#   make layout    the drawn cells, build/gds/{lna_cg,lna_cs,lna_mirror,lna_esd}.gds (and the placement of the
+#                  three core cells), and lna_esd's extracted netlist (make extract-esd)
 #   make layout-png  the layout pictures in doc/ (committed)
 #   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
 #   make plots     the datasheet's curves in doc/plots/ (committed; fresh runs, extracted core; outside CI)
@@ -19,7 +20,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings twotone layout layout-png model plots touchstone datasheet-table clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings twotone layout layout-png model plots touchstone datasheet-table extract-esd clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -47,6 +48,12 @@ signoff: layout model
 
 layout:
 	$(LAYOUT_PY) layout/draw.py
+	$(PYTHON) layout/extract_esd.py
+
+# lna_esd's extracted netlist, build/extracted/lna_esd.spice, from its GDS (the ESD devices by the kit's KLayout
+# LVS deck, the wiring's capacitance by Magic): signoff's own extraction does not know the kit's ESD devices.
+extract-esd:
+	$(PYTHON) layout/extract_esd.py
 
 model: build/model/lna.osdi
 
