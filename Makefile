@@ -17,7 +17,7 @@
 PYTHON  ?= python3
 # The layout scripts need the klayout module, which the machine's $PYTHON_EXE has.
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml
+CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml signoff/lna_esd.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model
 
 .PHONY: setup tools typical test pytest signoff budget budget-record crossings twotone layout layout-png model plots touchstone datasheet-table extract-esd clean
@@ -27,7 +27,7 @@ setup: tools
 
 # The machine's tools that no registry serves: a missing one stops the run here, with its name.
 tools:
-	@for t in ngspice openvaf signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in ngspice openvaf signoff klayout magic netgen; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: PDK_ROOT/ihp-sg13g2 (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
 	@$(LAYOUT_PY) -c "import klayout.db" 2>/dev/null || { echo "missing tool: the klayout module in $(LAYOUT_PY) (set PYTHON_EXE)" >&2; exit 1; }
 

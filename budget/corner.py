@@ -24,10 +24,12 @@ GM1_TARGET, GM1_TOL = 20e-3, 0.10   # the plan's first gm1 window, now printed a
 RIN_WINDOW = (45.0, 56.0)
 MARGIN_V = 0.1                  # every device of the headroom table keeps this over its Vdsat
 S_STEP = 1e-3                   # relative step of RD1, RD2 for S1, S2 (central difference)
-# The bond pad's capacitance to substrate: the kit's bondpad SPICE model is an empty placeholder, so the pad holds
-# no device in the schematic; this is its capacitance in the drawn lna_esd's extraction (see C_PAD_SOURCE).
-C_PAD = 30e-15
-C_PAD_SOURCE = "the plan's estimate for the unshielded pad on TopMetal2"
+# The metal of the input's protection: the kit's bondpad SPICE model is an empty placeholder and the ESD devices'
+# models hold only their junctions, so the pad, the devices' PAD combs and the strap to them hold no capacitance in
+# the schematic; this is their capacitance in the drawn lna_esd's extraction (see C_PAD_SOURCE).
+C_PAD = 67.3e-15
+C_PAD_SOURCE = ("Magic's metal capacitance on RFIN in the drawn lna_esd: pad 25.4 fF, the ESD PCells' own combs "
+                "and rings 27.9 fF, strap and via stacks 14.0 fF")
 
 
 def simulate(d, s, c):
@@ -79,7 +81,7 @@ def small_signal(s, c, b, t):
 
 
 def y_esd(f, n):
-    """Admittance of the pin's protection at f: pad capacitance plus each diode's R-C in series."""
+    """Admittance of the pin's protection at f: the cell's metal capacitance plus each diode's R-C in series."""
     jw = 1j * m.w(f)
     return jw * n.c_pad + sum(1 / (r + 1 / (jw * c)) for r, c in n.esd.values())
 

@@ -71,13 +71,13 @@ def match(res, lim):
             ("Csb1, the six instances in circuit [fF]", "csb1", 1e15, 1),
             ("Csb1 of one equivalent device (information) [fF]", "csb1_eq", 1e15, 1),
             ("C_S = Cgs1 + Csb1 + wiring [fF]", "c_s", 1e15, 1),
-            f"  the pin's protection (lna_esd), a shunt at RFIN beside Ls1; the pad: {PAD_SOURCE}",
-            ("pad capacitance [fF]", "c_pad", 1e15, 1),
+            f"  the pin's protection (lna_esd), a shunt at RFIN beside Ls1; its metal: {PAD_SOURCE}",
+            ("the metal of lna_esd (pad, combs, strap) to substrate [fF]", "c_pad", 1e15, 1),
             ("DP (diodevdd) junction C at the bias [fF] / series R [ohm]",
              lambda r: f"{r['c_dp'] * 1e15:.1f}/{r['r_dp']:.1f}"),
             ("DN (diodevss) junction C at the bias [fF] / series R [ohm]",
              lambda r: f"{r['c_dn'] * 1e15:.1f}/{r['r_dn']:.1f}"),
-            ("pin's protection, pad + DP + DN [fF]", "c_esd", 1e15, 1),
+            ("pin's protection, metal + DP + DN [fF]", "c_esd", 1e15, 1),
             ("VGS(M1) - VGS(M1R) = IB1 RR1 - I1 R(Ls1) [mV]", "dvgs", 1e3, 1),
             ("the same in circuit (its own I1) [mV]", "dvgs_circuit", 1e3, 1)]
     for lab, t in tags():
