@@ -1,7 +1,7 @@
 # Design notes
 
 Each design failure met while building the LNA, with its cause and fix. Figures are from ngspice runs of the
-schematic (no layout yet); "scratch" runs are one-off decks outside the project, "signoff" runs are
+schematic or of the extracted core, as each note says; "scratch" runs are one-off decks outside the project, "signoff" runs are
 `signoff sim` or `signoff run signoff/lna.toml`.
 
 ## 1. Gain fell from 18.3 to 12.6 dB across the band (first cut, tt, scratch)
@@ -239,6 +239,26 @@ Also tried (schematic, nine seeds): eight MN1 units at half the current each wit
 eight M2R units with IB2 doubled (worst 2.70 dB, but IB2's PMOS in the drawn mirror adds 33 nA of power-down
 current). Open: the power-down leakage (M1 about 0.5 uA of it) is what bounds the mismatch fixes; the goal is met
 at signoff's seed and stands in `signoff/pending` as gain-spread-seeds.
+
+## 28. The first drawn lna_esd failed DRC three times and LVS once (fourth build, `signoff run signoff/lna_esd.toml`)
+Cause: (a) V1.b1: a Via1 array larger than 3 x 3 needs 0.29 um of space, and the layout script's via rule had
+0.22 um; (b) V1.a, V2.a: vias came out at the wrong size, because a via array's origin was off the 5 nm grid and
+each edge was then snapped on its own; (c) Pad.d1R: the pad must keep 11.2 um from any Activ, and the ESD devices
+sat closer; (d) LVS: "the port rfin has no label on a shape of the layout's top cell": the kit's KLayout LVS deck,
+which the project's own extraction of lna_esd uses, reads text only on the pin datatype 25.
+Fix: via space 0.29 um for arrays over 3 x 3; the array origin snapped to the grid before the cuts are placed (an
+XOR of lna_cg, lna_cs and lna_mirror before and after showed them unchanged); the ESD column 11.2 um or more from
+the pad; each port labelled on its metal's drawing and pin datatypes. The cell now passes DRC and LVS.
+
+## 29. RFIN carries 118 to 126 fF, not the plan's 95 fF (fourth build, esd_cap bench, extracted lna_esd)
+Cause: the plan counted the pad (about 30 fF) and the diodes' junctions (51 to 59 fF over the corners at the
+operating point: the diode to VDD reverse-biased by VDD, the diode to VSS at 0 V). Magic finds 67.3 fF of metal on
+RFIN in the drawn cell: the pad 25.4 fF, the ESD PCells' own PAD combs and guard structures 27.9 fF, the strap and
+via stacks 14.0 fF. The first strap (wide via stacks and Metal2 extensions) put 76.3 fF there.
+Fix: the via stacks kept over the devices' PAD bars only (67.3 fF). The match holds with the larger capacitance and
+Ls1 at 18 nH: S11 at most -13.1 dB at ss_hot_bcs on the extracted core with lna_esd (`signoff sim signoff/lna.toml
+ac`, one run a corner), against the plan's forecast of -10.4 dB. The error budget carries the 67.3 fF with the
+junctions and their series resistance at each corner.
 
 ## Open
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
