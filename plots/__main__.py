@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from crossings.config import ConfigError, root_of
+from plots.config import ConfigError, root_of
 from rfmeas.errors import MeasurementError
 
 from . import panels, runs

@@ -54,8 +54,8 @@ class Panel:
 @dataclass
 class Context:
     """What every panel may use: the locked corners, the project's rows (limits) and the footer's words."""
-    corners: list               # crossings.config.Crossing, in signoff/corners.toml's order
-    limit: object               # limit(row name) -> crossings.config.Row
+    corners: list               # plots.config.Corner, in signoff/corners.toml's order
+    limit: object               # limit(row name) -> plots.config.Row
     footer: str                 # the netlists simulated and the run (revision, date)
     run_words: str = ""         # the run alone, for a panel that shows the model rather than the netlists
 

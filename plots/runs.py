@@ -1,6 +1,6 @@
 """Fresh `signoff sim` runs for the plots and the Touchstone files, and what they printed, checked.
 
-One call a corner (signoff's own reading of its output, crossings.parse, reads one corner at a time):
+One call a corner (plots.simout, the reading of what signoff printed, reads one corner at a time):
     signoff sim signoff/lna.toml BENCH... --corner C --samples 0 -j 2 --out OUT [--at NAME=V1,V2]
 Each run's data files are then in OUT/spec/BENCH/C[_NAME_V] (signoff's layout of its run folders).
 A call fails (RunError) on a run that printed a reason instead of figures, a row 'not measured', a line that
@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
-from crossings import config, parse
+from plots import config, simout
 
 CONFIG = "signoff/lna.toml"
 CORNERS_FILE = "signoff/corners.toml"
@@ -72,7 +72,7 @@ def run_folder(sim_out, bench, corner, at_text):
 
 def check_output(text, stderr, returncode, sim, schematic_cells):
     """The runs and missed rows of one call's output; RunError on any problem (see the module's docstring)."""
-    out = parse.parse(text, sim.corner, list(sim.benches))
+    out = simout.parse(text, sim.corner, list(sim.benches))
     problems = list(out.problems)
     if stderr.strip():
         problems.append(f"signoff wrote on stderr: {stderr.strip()[:400]}")
@@ -158,8 +158,8 @@ def provenance(root):
 
 
 def corners(root):
-    """The locked corners, in their file's order (crossings.config reads any [[corner]] file)."""
-    return config.crossings(CORNERS_FILE, root)
+    """The locked corners, in their file's order (plots.config reads any [[corner]] file)."""
+    return config.corners(CORNERS_FILE, root)
 
 
 def limit(root, row):

@@ -20,7 +20,7 @@ import numpy as np
 
 from budget.errors import NetlistError
 from budget.netlist import si
-from crossings.config import ConfigError, root_of
+from plots.config import ConfigError, root_of
 from rfmeas import sparam
 from rfmeas.errors import MeasurementError
 from rfmeas.wrdata import read, vector

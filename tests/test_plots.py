@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crossings.config import Crossing
+from plots.config import Corner
 from plots import panels, runs
 from plots.__main__ import sims
 from rfmeas import DataFileError, MeasurementError
@@ -47,6 +47,9 @@ def test_a_missed_row_is_returned_not_failed():
     (GOOD.replace("Schematic of lna_bias, lna_decap", "Schematic of lna_bias, lna_cg, lna_decap"), "", 0,
      "not the configured netlists"),
     (GOOD + "something else\n", "", 0, "unread line"),
+    (GOOD.replace("gain_min_db=16.868", "gain_min_db=sixteen"), "", 0, "sixteen"),
+    (GOOD.replace("nf_3g_db=4.3254", "nf_3g_db=nan"), "", 0, "nf_3g_db=nan"),
+    (GOOD.replace("(at least 14) at tt", "(at least 14) at ss_hot"), "", 0, "not tt"),
 ])
 def test_a_failed_or_unread_call_fails(text, stderr, rc, why):
     with pytest.raises(runs.RunError, match=why):
@@ -75,7 +78,7 @@ def test_agree_catches_a_figure_off_by_little():
 
 
 def test_calls_group_benches_by_corner_and_at():
-    corners = [Crossing("tt", "tt", 1.2, 27.0), Crossing("ss_hot", "ss", 1.08, 105.0, "wcs", "wcs", "wcs")]
+    corners = [Corner("tt", "tt", 1.2, 27.0), Corner("ss_hot", "ss", 1.08, 105.0, "wcs", "wcs", "wcs")]
     calls = sims(panels.PANELS, corners)
     plain = [s for s in calls if not s.at]
     assert [(s.corner, s.benches) for s in plain] == [("tt", ("ac", "noise", "sp", "model")),
@@ -97,7 +100,7 @@ def noise_run(tmp_path, nf_db=4.0, printed=4.0):
 
 
 def ctx_tt():
-    return panels.Context([Crossing("tt", "tt", 1.2, 27.0)], None, "footer")
+    return panels.Context([Corner("tt", "tt", 1.2, 27.0)], None, "footer")
 
 
 def test_nf_curve_is_the_judged_data(tmp_path):
@@ -125,7 +128,7 @@ def test_nf_curve_fails_on_a_missing_or_garbled_file(tmp_path):
 def test_a_panel_png_is_small(tmp_path):
     run = noise_run(tmp_path)
     fig = panels.draw_nf(panels.load_nf([run], ctx_tt()),
-                         panels.Context([Crossing("tt", "tt", 1.2, 27.0)],
+                         panels.Context([Corner("tt", "tt", 1.2, 27.0)],
                                         lambda row: runs.limit(ROOT, row), "footer"))
     panels.save(fig, tmp_path / "nf.png")
     data = (tmp_path / "nf.png").read_bytes()
@@ -229,7 +232,7 @@ def test_model_twotone_fails_on_a_missing_or_garbled_record(tmp_path):
 
 
 def test_model_twotone_png_is_small(tmp_path):
-    ctx = panels.Context([Crossing("tt", "tt", 1.2, 27.0)], lambda row: runs.limit(ROOT, row), "footer",
+    ctx = panels.Context([Corner("tt", "tt", 1.2, 27.0)], lambda row: runs.limit(ROOT, row), "footer",
                          "signoff sim at git 0000000, 2026-01-01")
     fig = panels.draw_model_twotone(panels.load_model_twotone([model_run(tmp_path, records(-6.0, -5.0))], ctx), ctx)
     panels.save(fig, tmp_path / "model_twotone.png")

@@ -7,7 +7,7 @@ import skrf
 
 from plots import touchstone
 from plots.runs import Run
-from crossings.config import Crossing
+from plots.config import Corner
 from rfmeas import DataFileError
 from wrfiles import write_table
 
@@ -148,7 +148,7 @@ def test_bench_parts_refuses_a_changed_deck(tmp_path, edit):
 
 def test_written_file_reads_back(tmp_path):
     s = touchstone.deembed(F, measured(amplifier_y()), PARTS)
-    corner = Crossing("ss_hot", "ss", 1.08, 105.0, "wcs", "wcs", "wcs")
+    corner = Corner("ss_hot", "ss", 1.08, 105.0, "wcs", "wcs", "wcs")
     run = Run("sp", "ss_hot", {}, tmp_path, {"i1_ma": 2.04, "i2_ma": 3.22})
     head = touchstone.header(corner, run, PARTS, "abc1234", "2026-01-01", "extracted core (x), schematic y")
     p = touchstone.write(tmp_path / "lna_ss_hot.s2p", F, s, 50.0, head)

@@ -14,8 +14,8 @@ import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 
-from crossings import config, parse
-from crossings.__main__ import git
+from plots import config, simout
+from plots.runs import git
 
 from . import report, slope
 
@@ -120,7 +120,7 @@ def transistor_runs(root, corner, words, powers=PIN_DBM, folder=None):
     call_s = time.monotonic() - t0
     (root / "build/twotone" / f"{folder}.log").write_text(r.stdout + r.stderr)
     sys.stdout.write(r.stdout)
-    out = parse.parse(r.stdout, corner, ["twotone"])
+    out = simout.parse(r.stdout, corner, ["twotone"])
     res = CornerResult(corner, words, [Point(p) for p in powers], call_s=call_s, netlists=out.netlists)
     res.failures += out.problems
     if r.stderr.strip():
@@ -192,7 +192,7 @@ def model_iip3(root, corner, res):
     r = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
     (root / "build/twotone" / f"model.{corner}.log").write_text(r.stdout + r.stderr)
     sys.stdout.write(r.stdout)
-    out = parse.parse(r.stdout, corner, [MODEL_BENCH])
+    out = simout.parse(r.stdout, corner, [MODEL_BENCH])
     runs = [x for x in out.runs if x.bench == MODEL_BENCH]
     problems = list(out.problems)
     if len(runs) != 1:
@@ -218,7 +218,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         root = config.root_of()
-        known = {c.name: c for c in config.crossings(CORNERS_FILE, root)}
+        known = {c.name: c for c in config.corners(CORNERS_FILE, root)}
         absent = [c for c in CORNERS if c not in known]
         if absent:
             raise config.ConfigError(f"{CORNERS_FILE}: no corner {', '.join(absent)}")

@@ -1,5 +1,9 @@
 """doc/twotone.md: the run named, a row per corner and input power, the slopes, the model's column, failures."""
-from crossings.report import cell, fmt
+
+
+def cell(text):
+    """Text safe in a Markdown table cell."""
+    return str(text).replace("|", "\\|").replace("\n", " ")
 
 
 def num(v, digits=2):

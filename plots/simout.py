@@ -1,4 +1,4 @@
-"""What `signoff sim` printed for one crossing: each run's figures or its failure, and each row's verdict.
+"""What `signoff sim` printed for one corner: each run's figures or its failure, and each row's verdict.
 
 signoff sim prints, for one corner,
     BENCH CORNER[ NAME=VALUE...]: fig=value, fig=value, ...     a run and its figures
@@ -7,7 +7,7 @@ signoff sim prints, for one corner,
     row NAME, not measured: reason
     Not a sign-off. ...; runs in FOLDER
 Any other line, a figure that is not a finite number, or a verdict for another corner is a problem, and a
-problem fails the crossing.
+problem fails the call (plots.runs.check_output).
 """
 import math
 import re

@@ -1,4 +1,4 @@
-"""The rows, goals and crossings, read from the project's configuration files (never typed in again)."""
+"""The rows and corners, read from the project's configuration files (never typed in again)."""
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,7 +41,7 @@ class Row:
 
     @property
     def scope(self):
-        """Where the specification asks the row: 'every corner', or why it only informs at a crossing."""
+        """Where the specification asks the row: 'every corner', or why it only informs elsewhere."""
         if self.stretch:
             return "stretch (gates nothing)"
         if self.corners:
@@ -96,13 +96,8 @@ def rows(path, root):
     return found
 
 
-def goals(path, root):
-    """The [[goal]] entries (figure, value, min, max) of a configuration and its includes."""
-    return [g for _, data in load_chain(path, root) for g in data.get("goal", [])]
-
-
 @dataclass(frozen=True)
-class Crossing:
+class Corner:
     name: str
     process: str
     vdd: float
@@ -118,30 +113,20 @@ class Crossing:
         return f"{self.process} MOS, {self.vdd:g} V, {self.temp:g} C, {passives}"
 
 
-def crossings(path, root):
-    """The [[corner]] entries of the crossings file, each with a process, a supply and a temperature."""
+def corners(path, root):
+    """The [[corner]] entries of a corners file, each with a process, a supply and a temperature."""
     found = []
     for rel, data in load_chain(path, root):
         for c in data.get("corner", []):
             missing = [k for k in ("name", "process", "vdd", "temp") if k not in c]
             if missing:
                 raise ConfigError(f"{rel}: a [[corner]] without {', '.join(missing)}: {c}")
-            found.append(Crossing(name=c["name"], process=c["process"], vdd=float(c["vdd"]),
-                                  temp=float(c["temp"]), res=c.get("res", "typ"), cap=c.get("cap", "typ"),
-                                  hbt=c.get("hbt", "typ")))
+            found.append(Corner(name=c["name"], process=c["process"], vdd=float(c["vdd"]),
+                                temp=float(c["temp"]), res=c.get("res", "typ"), cap=c.get("cap", "typ"),
+                                hbt=c.get("hbt", "typ")))
     if not found:
         raise ConfigError(f"{path}: no [[corner]]")
     return found
-
-
-def write_config(out, project_config, crossings_file):
-    """The configuration that signoff sim runs: the project's own, with the crossings' corners added."""
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(
-        "# Written by python3 -m crossings: the project's configuration with the crossings' corners added.\n"
-        f'include = ["{project_config}", "{crossings_file}"]\n'
-        'name = "lna-crossings"\n')
-    return out
 
 
 def root_of(start=None):
