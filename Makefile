@@ -1,5 +1,5 @@
 # 1-5 GHz wideband LNA in IHP SG13G2: set-up, the amplifier at typical, the tests and the sign-off.
-#   make typical   the whole amplifier at typical (tt, 1.2 V, 27 C, schematic): every bench, figures printed
+#   make typical   the whole amplifier at typical (tt, 1.2 V, 27 C, extracted core): every bench in one call
 #   make test      measurement and budget tests (pytest), then `signoff run` on each configuration
 #   make budget    the error budget at every locked corner
 #   make crossings the short benches at the crossings of the ranges (outside CI), recorded in doc/crossings.md
@@ -30,12 +30,17 @@ tools:
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: PDK_ROOT/ihp-sg13g2 (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
 	@$(LAYOUT_PY) -c "import klayout.db" 2>/dev/null || { echo "missing tool: the klayout module in $(LAYOUT_PY) (set PYTHON_EXE)" >&2; exit 1; }
 
-# One bench at a time at typical; startup takes the 10 us ramp of its row.
+# Every bench at typical in one `signoff sim` call on the machine's cores (TYPICAL_J, default nproc), and startup at
+# the 10 us ramp of its row in a call of its own beside it (signoff refuses an --at that a deck does not use), its
+# output printed after the first's; signoff's output as printed. Exit 1 if either call exits non-zero.
+TYPICAL_J ?= $(shell nproc)
 typical: setup layout model
-	@set -e; for b in $(BENCHES); do \
-	  at=""; [ $$b = startup ] && at="--at tramp=1e-5"; \
-	  signoff sim signoff/lna.toml $$b --corner tt --samples 0 $$at | grep -E "^$$b tt" ; \
-	done
+	@mkdir -p build/typical; \
+	signoff sim signoff/lna.toml startup --corner tt --samples 0 --at tramp=1e-5 --out build/typical/startup \
+	  > build/typical/startup.log 2>&1 & su=$$!; \
+	signoff sim signoff/lna.toml $(filter-out startup,$(BENCHES)) --corner tt --samples 0 -j $(TYPICAL_J) \
+	  --out build/typical/all; rc=$$?; \
+	wait $$su || rc=1; cat build/typical/startup.log; exit $$rc
 
 test: setup model pytest signoff
 
