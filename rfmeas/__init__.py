@@ -3,7 +3,8 @@
 Each bench's deck writes wrdata tables into its run folder; the modules here read them
 (wrdata), check the bias (bias), and reduce them to figures: match and gain (ac), noise
 figure (noise), stability (sparam), bias start-up (startup), supply power, off current and
-tone gain (timedomain), and the third-order intercept (twotone).
+tone gain (timedomain), the third-order intercept (twotone) and the 1 dB compression point
+(p1db).
 """
 from .errors import DataFileError, DeadBiasError, FitError, MeasurementError, SweepError
 

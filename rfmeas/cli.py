@@ -10,7 +10,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import ac, enable, noise, package, sparam, startup, timedomain, twotone
+from . import ac, enable, noise, p1db, package, sparam, startup, timedomain, twotone
 from .bias import check_bias, read_bias
 from .errors import MeasurementError
 
@@ -25,6 +25,7 @@ BENCHES = {
     "enable": lambda run, tone: enable.figures(run),
     "pkg": lambda run, tone: package.figures(run),
     "twotone": lambda run, tone: twotone.figures(run),
+    "p1db": lambda run, tone: p1db.figures(run),
 }
 # Benches whose record has no single enabled operating point: off keeps the IP powered down, and enable
 # holds its own forced-on reference (ref.dat) against the currents after each EN edge.
