@@ -59,7 +59,7 @@ def wire_words(lbond):
 
 def draw(data, s11_row, footer, path):
     fig = panels.figure(f"At the package pin, bond wire in series with RFIN, {PNG_CORNER}", None, footer)
-    axes = (fig.add_axes((0.07, 0.14, 0.40, 0.74)), fig.add_axes((0.57, 0.14, 0.40, 0.74)))
+    axes = (fig.add_axes((0.09, 0.14, 0.38, 0.74)), fig.add_axes((0.59, 0.14, 0.38, 0.74)))
     for ax, k, ylabel in zip(axes, (1, 3), ("S11 (dB)", "NF (dB)")):
         ax.set_xlabel("frequency (GHz)")
         ax.set_ylabel(ylabel)
