@@ -10,7 +10,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import ac, enable, noise, package, sparam, startup, timedomain, twotone
+from . import ac, enable, esd_dc, noise, package, sparam, startup, timedomain, twotone
 from .bias import check_bias, read_bias
 from .errors import MeasurementError
 
@@ -25,10 +25,12 @@ BENCHES = {
     "enable": lambda run, tone: enable.figures(run),
     "pkg": lambda run, tone: package.figures(run),
     "twotone": lambda run, tone: twotone.figures(run),
+    "esd_dc": lambda run, tone: esd_dc.figures(run),
 }
-# Benches whose record has no single enabled operating point: off keeps the IP powered down, and enable
-# holds its own forced-on reference (ref.dat) against the currents after each EN edge.
-NO_BIAS_FILE = ("off", "enable")
+# Benches whose record has no single enabled operating point: off keeps the IP powered down, enable
+# holds its own forced-on reference (ref.dat) against the currents after each EN edge, and esd_dc (no Ls1)
+# checks the stage currents itself, read on its powered sweep at a source of 0 V.
+NO_BIAS_FILE = ("off", "enable", "esd_dc")
 
 
 def measure(bench, run, tone=timedomain.F_TONE):
