@@ -127,8 +127,8 @@ p1db: setup layout
 	  echo "lowest power, vout_p1db_mv the tone's amplitude at OUT at P1dB, settle_db the largest change of the"; \
 	  echo "gain over the last 10 ns of a transient (beyond 0.02 dB, no figure). rfmeas/p1db.py says the rest."; \
 	  echo; \
-	  echo "Netlists: the drawn cells from their extraction (\`make layout\`), lna_bias, lna_decap and lna_esd"; \
-	  echo "from their schematics (lna_esd is not drawn yet), as the closing line says. The call's output"; \
+	  echo "Netlists: the drawn cells (lna_cg, lna_cs, lna_mirror, lna_esd) from their extraction (\`make layout\`),"; \
+	  echo "lna_bias and lna_decap from their schematics, as the closing line says. The call's output"; \
 	  echo "follows as printed, with its exit status."; \
 	  echo; echo "    \$$ $(P1DB_CMD)"; sed 's/^/    /' build/p1db.log; echo "    exit status $$rc"; } > doc/p1db.md; \
 	echo "p1db: record in doc/p1db.md"; exit $$rc

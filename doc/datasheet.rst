@@ -6,10 +6,12 @@ MOS, 1.08 to 1.32 V, -40 to 105 C. A common-gate input stage, matched to 50 ohm 
 inductor Ls1, feeds a cascode common-source stage with a series R-L peaking load (RD2, LD2), which drives the
 next stage on chip, 200 fF in parallel with 2 kohm. A constant-gm beta-multiplier bias with start-up holds gm1,
 and so the match, over supply and temperature, and its reference falls slightly with the supply so that the gain
-does not rise with it; mirrors with an enable distribute it, and EN low powers every branch down.
+does not rise with it; mirrors with an enable distribute it, and EN low powers every branch down. RFIN is the IP's own bond pad, protected to VDD and to VSS by the kit's
+2 kV ESD diodes, whose capacitance sits inside the match.
 
 Every figure below names the run that made it and says where it comes from: "extracted core" means
-``lna_cg``, ``lna_cs`` and ``lna_mirror`` from their Magic extraction (capacitance only) with ``lna_bias`` and
+``lna_cg``, ``lna_cs`` and ``lna_mirror`` from their Magic extraction (capacitance only) and ``lna_esd`` from the
+project's own extraction (the kit's KLayout deck for its ESD devices, Magic for its metal), with ``lna_bias`` and
 ``lna_decap`` from their schematics; "model" means the Verilog-A model (``model/``) fitted at the corner from the
 schematic. The curves are from ``make plots`` and the tables from ``make datasheet-table``; each says which run.
 
@@ -23,6 +25,7 @@ Block diagram
                 │                          PK                             │
   RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
         │   G1: replica M1R via RB1       G2: cascode replica M2R/M3R via RB2     G3 = IBC node (MG3 + RG3)
+        ├─ lna_esd: the bond pad, DP (diodevdd_2kv) to VDD, DN (diodevss_2kv) to VSS
        Ls1 (outside the drawn core) to VSS     each bias node RF-grounded by a cap_cmim
   lna_bias (beta multiplier K = 16, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
 
@@ -37,9 +40,10 @@ Ports
      - kind
      - use
    * - RFIN
-     - RF input
-     - 50 ohm input, the CG stage's source. It sits at 0 V DC through Ls1; drive it through a DC block (the
-       benches use 10 pF) unless the source is at 0 V.
+     - RF input, bond pad
+     - 50 ohm input, the CG stage's source, on the IP's own bond pad (``lna_esd``: the kit's bondpad PCell,
+       80 um, on TopMetal2) with the kit's ESD diodes to VDD and to VSS. It sits at 0 V DC through Ls1; drive it
+       through a DC block (the benches use 10 pF) unless the source is at 0 V.
    * - OUT
      - RF output
      - the cascode's drain through RD2, DC-coupled into the next stage (200 fF || 2 kohm, to VSS); at about
@@ -78,6 +82,42 @@ Operating conditions
    * - corners judged
      - tt (1.2 V, 27 C); ss, 1.08 V, 105 C with high-R and with low-R passives; ss, 1.08 V, -40 C; ff, 1.32 V,
        -40 C (``signoff/corners.toml``); the crossings of these ranges are recorded in ``doc/crossings.md``
+
+Input protection
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - item
+     - value (source)
+   * - devices
+     - the kit's ``diodevdd_2kv`` (RFIN to VDD) and ``diodevss_2kv`` (VSS to RFIN), from its esd PCell, in
+       ``lna_esd``
+   * - rating
+     - 2 kV HBM class, as the kit names these devices (its ESD model library and the esd PCell's model list);
+       the kit gives no further rating, and no ESD test of this IP was run
+   * - rail clamp
+     - not in the IP: a strike between VDD and VSS, or a positive strike at RFIN returned to VSS, needs the
+       chip's VDD-to-VSS clamp (its pad ring); the diodes only steer the charge to a rail
+   * - capacitance at RFIN
+     - 118 to 126 fF at 5 GHz over the five corners (row esd_cap of ``signoff/lna_esd.toml``): the junctions at
+       the operating point (about 21 fF to VDD reverse-biased, 30 to 36 fF to VSS at 0 V, the kit's models) and
+       67.3 fF of metal (pad 25.4 fF, the devices' own combs and rings 27.9 fF, strap 14.0 fF; Magic). It sits
+       inside the match: every S11 figure below includes it
+   * - clamp at 1 mA
+     - 0.74 to 0.94 V beyond the rail, each diode, powered and with VDD at 0 V (rows esd_clamp_min and
+       esd_clamp_max, esd_dc bench: the IP without Ls1, driven through 50 ohm from -2.0 V to VDD + 1.5 V)
+   * - unpowered IP
+     - with VDD held at 0 V the pad draws up to about 2.2 mA at -0.6 V (mostly through M1's channel, not the
+       diode to VSS) and 0.001 to 10 uA at +0.6 V (10 uA at ss_hot, into VDD through the diode to VDD)
+       (esd_dc bench, schematic ``lna_esd``, ``signoff sim`` at tt, ss_hot, ff_cold)
+   * - absolute maximum input
+     - +5 dBm available from 50 ohm, powered or not: the largest terminal voltage of any MOS stays at most
+       1.65 V, the kit's rating for its 1.2 V devices (SG13G2 Process Specification, section 2, NMOS and PMOS),
+       at every corner (row esd_tone_vmax, a 3 GHz tone; 1 and 5 GHz gave less at ss_cold). +10 dBm took M1 to
+       1.68 V at ss_cold (design notes 30)
 
 Results
 -------
@@ -129,12 +169,16 @@ The drawn cells (``make layout-png``):
 .. image:: layout_lna_mirror.png
    :alt: lna_mirror layout
 
+.. image:: layout_lna_esd.png
+   :alt: lna_esd layout: the bond pad and the two ESD diodes
+
 Area
 ----
 
 Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (revision 0913afc): ``lna_cg``
 53.2 x 62.9 um (3,350 um2), ``lna_cs`` 101.8 x 34.6 um (3,520 um2), ``lna_mirror`` 146.4 x 71.2 um
-(10,420 um2, most of it the 7.35 pF cap on PG), and their drawn placement 169.1 x 140.1 um (0.024 mm2).
+(10,420 um2, most of it the 7.35 pF cap on PG), and their drawn placement 169.1 x 140.1 um (0.024 mm2); ``lna_esd``, the pad and its two ESD
+diodes, 111.0 x 80.0 um (8,880 um2, signoff's area figure of the drawn cell).
 ``lna_bias`` and ``lna_decap`` are not drawn: their capacitors alone take about 0.020 mm2 (CPB, 29.4 pF) and
 0.034 mm2 (51 pF), at cap_cmim's 1.5 fF/um2 (estimated by hand from the 70 x 70 um tile of 7.35 pF). Ls1 and LD2
 are not included.
@@ -145,8 +189,21 @@ Application notes
 AC-coupled input. RFIN is the CG stage's source and rests at 0 V through Ls1, which also carries I1 (about
 2.3 mA at tt) to VSS: a DC path from the source into RFIN shifts I1 and the match. The benches use a 10 pF series
 block; at 1 GHz it is 16 ohm of reactance in series with the 50 ohm source, inside the S11 figures above. The
-match (S11 at most -15.9 dB over 1-5 GHz on the extracted core) is 1/gm1 against Ls1 with the CG stage's drain
-load; ESD devices and pad capacitance at RFIN are not yet in it (later work: they will sit inside the match).
+match is 1/gm1 against Ls1 with the CG stage's drain load, the pad and ESD diodes inside it (the table of results
+gives S11 at the pad).
+
+Bond wire. The pad is bonded, so 0.5 to 1.5 nH sits in series with RFIN and forms an L-section with the pin's
+capacitance. ``make bondwire`` (``doc/bondwire.md``, curve below) gives S11 and NF at the package pin: 0.5 nH
+leaves the match about as it is, 1 nH keeps S11 under -11 dB, and 1.5 nH (Q = 10) takes S11 over -9 dB near
+5 GHz at tt and at the fast and hot corners. Keep the RFIN bond wire at 1 nH or less, or take it into a match on
+the board.
+
+.. image:: plots/bondwire.png
+   :alt: S11 and NF at the package pin with 0.5, 1 and 1.5 nH of bond wire at tt
+
+Compression. The input-referred 1 dB compression point at 4 GHz from the transistors (``make p1db``,
+``doc/p1db.md``: a single-tone power sweep, extracted core, no mismatch) is given there for tt and the four
+extreme corners.
 
 EN timing. With EN tied to VDD, the bias settles within 0.24 us of the supply reaching 1.08 V, for supply ramps
 of 1 to 100 us (row startup). With the supply steady, I1 and I2 are within 2 % of their final values 0.32 to

@@ -287,3 +287,126 @@ close the table.
      - the eight-unit core and its header reverted (design notes 27); the startup bench's reference sum over
        xmn1a..d (the reviewer's low finding) holds again with four units
      - the committed core: lg_bias 57.6 deg worst, idd_off_hot 0.973 uA (CI run at 4d075c1, same circuit)
+
+The review of the third build (C1 to C6), the review of the plan for the ESD-aware input (Z1 to Z5) and the review
+of the plan for the gain over mismatch (H1 to H5) follow. Their figures are from the fourth build's CI run named
+in the README unless a row says otherwise; H1 to H5 and C1 to C4 are the mismatch work, which comes after the
+input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - shown by, and result
+   * - C1
+     - the gain holds only at the sign-off draw: three other draws of 10 samples a corner gave 3 GHz spreads of
+       1.75, 2.03 and 2.70 dB, and 13.97 dB of least in-band gain at ss_cold in one sample
+     - high
+     - open: the gain's mismatch sigma to at most 0.22 dB at every corner, with own rows over 40 samples (the
+       mismatch work, after the input)
+     - ``signoff/pending`` gain-spread-seeds; the locked goal at signoff's seed: see the README's results
+   * - C2
+     - headroom at 1.08 V: 19 devices under 0.1 V over Vdsat in the budget (the IBC source out of saturation at
+       four corners, M1 and the IB1 source at ss_hot_bcs)
+     - medium
+     - open: a cascode bias that fits 1.08 V, the margin taken from the stack (the mismatch work)
+     - ``doc/budget.txt`` (OVER BUDGET lines); ``signoff/pending`` budget-over
+   * - C3
+     - the power-down row at ff, 1.32 V, 105 C holds 27 nA of margin and runs without samples, which blocks the
+       larger matched devices
+     - medium
+     - open: the row with 10 samples and the leakage cut where it arises (the mismatch work). The input's diodes
+       add under 1 nA (idd_off_hot 0.974 uA with them, 0.973 uA before; ``signoff sim`` at ff_cold, 105 C)
+     - ``signoff/pending`` idd-off-hot-mismatch
+   * - C4
+     - the budget's 3 GHz tally sums worst-case ranges (4.5 to 6.8 dB against 1.5 dB) while the measured spread
+       is under 2 dB
+     - low
+     - open: the tally as the nominal corner spread plus 3 sigma at each extreme (the mismatch work)
+     - ``doc/budget.txt`` table 6; ``signoff/pending`` budget-over
+   * - C5
+     - ``crossings/`` parsed and judged what ``signoff sim`` prints (622 lines)
+     - low
+     - fixed: ``make crossings`` is ``crossings/run.sh``, a loop of ``signoff sim`` calls at the crossings of
+       ``crossings/corners.toml`` (a configuration that includes ``signoff/lna.toml``) whose output is recorded
+       as printed; the judge, report and their tests are gone. The output reader that ``make plots`` and
+       ``make twotone`` use to check their own recomputed figures stays, moved to ``plots/simout.py``
+     - ``doc/crossings.md``: the record, failures included (the power row, asked at tt only, is judged at each
+       crossing by ``--corner`` and misses at 1.32 V)
+   * - C6
+     - netlist comments carried measured histories (first choices, earlier builds, note numbers)
+     - low
+     - fixed: each comment gives the reason for a size in a few words; the histories are in the design notes
+       (9 to 18, 26)
+     - read: ``ip/*.spice``
+   * - Z1
+     - the least gain with mismatch fails about one draw in five (same case as C1)
+     - high
+     - open, after the input (the input does not move the gain at the pin, Z4)
+     - as C1
+   * - Z2
+     - the IO library's DCN and DCP diodes would hide their capacitance at RF (5 fF simulated of 110 fF)
+     - high
+     - fixed: ``lna_esd`` holds the kit's diodevdd_2kv and diodevss_2kv from its esd PCell; its own row holds
+       the cell's capacitance at 5 GHz to 105 to 140 fF (junctions 51 to 59 fF over the corners plus 67.3 fF of
+       extracted metal); a dantenna and dpantenna pair of the IO library's size simulated 3.7 fF at 5 GHz, so
+       the cell would read about 71 fF and fail
+     - ``signoff run signoff/lna_esd.toml``: DRC clean, LVS matched (the kit's KLayout deck, the project's own
+       extracted netlist), row esd_cap 118.5 to 125.8 fF over the five corners, SIGNOFF PASS
+   * - Z3
+     - Ls1 of 20 nH rested on a wrong input model; the plan forecast S11 of -10.4 dB at 5 GHz, ss_hot_bcs
+     - medium
+     - Ls1 stays at 18 nH: with the drawn lna_esd (118 to 126 fF at RFIN, more than the plan's 95 fF, design
+       notes 29) the core's simulated match holds at every corner
+     - row s11 on the extracted core with lna_esd: see the README's results (-13.1 dB worst at ss_hot_bcs in
+       the first ``signoff sim`` runs)
+   * - Z4
+     - the gain and noise forecasts were wrong: shunt capacitance at the pin does not lower V(OUT)/V(RFIN); the
+       worst NF moves to about 5.7 dB
+     - low
+     - fixed: nothing is bought back for the input; the budget carries the metal's capacitance, each diode's
+       junction and series resistance at the corner's RFIN, their noise term F_ESD (under 0.001) and M1's term
+       with and without them (1.06 to 1.07 times at 5 GHz)
+     - ``doc/budget.txt`` tables 1 and 2; rows gain and nf on the extracted core (README results)
+   * - Z5
+     - the DC bench could not show the clamps: Ls1's 34 ohm to VSS holds RFIN under any diode's knee
+     - medium
+     - fixed: ``esd_dc`` sweeps the IP without Ls1 through 50 ohm from -2.0 V to VDD + 1.5 V, powered and with VDD
+       at 0 V, reading each diode's own current; own rows esd_clamp_min and esd_clamp_max (0.5 to 1.0 V beyond
+       the rail at 1 mA); ``esd_tone`` drives the whole IP, powered and not, at the stated absolute maximum
+       (+5 dBm) and holds every MOS's largest terminal voltage to the kit's 1.65 V (row esd_tone_vmax; +10 dBm
+       failed at ss_cold, design notes 30)
+     - rows esd_clamp_min, esd_clamp_max, esd_tone_vmax at every corner (README results)
+   * - H1
+     - hanging the mirror outputs on the core's gate line would also take out IREF's supply compensation
+       (corners alone 2.09 dB again)
+     - high
+     - IREF's node stays; MNI/MNO's term is to be cut by area (the mismatch work)
+     - no run yet
+   * - H2
+     - the 0.22 dB sigma is out of reach of the named levers within the power and off rows; 0.24 to 0.32 dB of
+       the cold sigma is not explained by M2R, MN1 and MNI/MNO
+     - high
+     - open: the sigma measured per device group on the extracted core over 40 samples before any lever is sized
+       (the mismatch work)
+     - no run yet
+   * - H3
+     - neither headroom route closes ss_hot_bcs: the output branch leaves 197 mV for M2's and M3's margins
+       together
+     - medium
+     - open: margin from the stack, each window printed with 3 sigma of its own mismatch (the mismatch work)
+     - ``doc/budget.txt`` table 4
+   * - H4
+     - the 10-sample off row already fails about one draw in five (sigma near 14 nA around 0.973 uA)
+     - medium
+     - open: the off current per device in the budget, the leakage cut, M1's half first (the mismatch work)
+     - ``signoff/pending`` idd-off-hot-mismatch
+   * - H5
+     - the IB1 and IB2 sources' headroom costs off current (1.9 to 2.9 times the PMOS W/L)
+     - medium
+     - open: both sources sized with their leakage in the same budget as H2 and H4 (the mismatch work)
+     - ``doc/budget.txt`` table 4

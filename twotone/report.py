@@ -24,7 +24,8 @@ def write(path, *, revision, dirty, date, validate, validate_ok, results, comman
     netl = sorted({r.netlists for r in results if r.netlists})
     add("")
     add("The figures come from the extracted core: `lna_cg`, `lna_cs` and `lna_mirror` simulated from their "
-        "Magic extraction of `build/gds/` (`make layout`; capacitance only, no gate resistance), `lna_bias` and "
+        "Magic extraction of `build/gds/` (`make layout`; capacitance only, no gate resistance), `lna_esd` from "
+        "the project's own extraction (`layout/extract_esd.py`), `lna_bias` and "
         f"`lna_decap` from their schematics, as signoff reported: {'; '.join(netl) or 'not reported'}.")
     add("")
     add("## What was run")

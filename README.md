@@ -6,7 +6,9 @@ inductor Ls1; a cascode common-source second stage with a series R-L peaking loa
 top of the band and drives the next stage on chip, 200 fF in parallel with 2 kohm. A constant-gm bias (beta
 multiplier with a drain equalizer and a start-up branch) holds gm1, and so the match, over supply and
 temperature; a small branch takes a current that grows with VDD out of its reference, which cancels the stages'
-own rise of gain with the supply; mirrors with an enable and a drain equalizer of their own distribute it. Ls1 and LD2 are lumped models (Q = 10 at 3 GHz) outside the
+own rise of gain with the supply; mirrors with an enable and a drain equalizer of their own distribute it. RFIN is the IP's own
+bond pad, protected to both rails by the kit's 2 kV ESD diodes (`lna_esd`), whose capacitance sits inside the
+match. Ls1 and LD2 are lumped models (Q = 10 at 3 GHz) outside the
 drawn core. The technique follows the 1-5 GHz common-gate and cascode UWB LNA with two inductors (0.18 um CMOS).
 The datasheet, for choosing and integrating the IP, is `doc/datasheet.rst` (ports, operating conditions, results
 at each corner, curves, area and application notes); the behavioural model is `model/` (`model/README.md`).
@@ -17,6 +19,7 @@ at each corner, curves, area and application notes); the behavioural model is `m
                │                          PK                             │
  RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
        │   G1: replica M1R via RB1       G2: cascode replica M2R/M3R via RB2     G3 = IBC node (MG3 + RG3)
+       ├─ lna_esd: the bond pad, DP (diodevdd_2kv) to VDD, DN (diodevss_2kv) to VSS
       Ls1 (off-core model) to VSS         each bias node RF-grounded by a cap_cmim
  lna_bias (beta multiplier K = 16, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
 ```
@@ -99,22 +102,24 @@ that all that fails is on the pending list; `SIGNOFF FAIL` and `SIGNOFF ERROR` f
 `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 The LNA has no clocked or synthesised logic (EN is a static CMOS input), so no OpenROAD flow, logic bench or
-reset test applies. `lna_bias` and `lna_decap` stay schematic (not drawn); `lna_cg`, `lna_cs` and `lna_mirror`
-are drawn by `layout/draw.py`.
+reset test applies. `lna_bias` and `lna_decap` stay schematic (not drawn); `lna_cg`, `lna_cs`, `lna_mirror` and
+`lna_esd` are drawn by `layout/draw.py`. signoff's own flow does not extract the kit's ESD devices, so
+`lna_esd`'s extracted netlist is the project's own (`layout/extract_esd.py`, run by `make layout`: the devices
+from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `extracted` in its configuration.
 
 ## Files
 
 | folder | holds |
 |---|---|
-| `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads) |
-| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `twotone` (for `make twotone`); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out` |
+| `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap`, `lna_esd` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads) |
+| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`; `extra.toml` with `ac_bond`, `noise_bond` and `p1db` (records outside CI, no row) |
 | `model/` | `lna.va` (the Verilog-A model), `fit.py` (its fit from the schematic's runs), `README.md` (its equations, fit, agreement and limits) |
-| `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, package ripple, loop gain and margins), run as `python3 -m rfmeas BENCH` after each deck |
+| `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, compression, package ripple, loop gain and margins, the ESD clamps and large-tone voltages), run as `python3 -m rfmeas BENCH` after each deck |
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, the 3 GHz tally against 1.5 dB and the gain at both supply ends, headroom and Friis split at every corner (`python3 -m budget`; output in `doc/budget.txt`) |
-| `layout/` | `draw.py` (klayout.db, IHP PCells: the three drawn cells and their placement), `plan.py` (its pure parts), `png.py` (the pictures) |
-| `crossings/` | the runner of `make crossings` and its corners |
+| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `plan.py` (its pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
+| `crossings/` | `make crossings`: `corners.toml` (the crossings, as a configuration that includes `signoff/lna.toml`) and `run.sh` (a loop of `signoff sim` calls, output recorded as printed) |
 | `twotone/` | the runner of `make twotone` (transistor two-tone, slopes, the model beside it) |
-| `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) and `make datasheet-table` (`python3 -m plots.datasheet`) |
-| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
+| `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) and `make datasheet-table` (`python3 -m plots.datasheet`), `make bondwire` (`python3 -m plots.bondwire`) |
+| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
-| `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `budget.txt`, `crossings.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |
+| `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `budget.txt`, `crossings.md`, `bondwire.md`, `p1db.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |

@@ -260,6 +260,26 @@ Ls1 at 18 nH: S11 at most -13.1 dB at ss_hot_bcs on the extracted core with lna_
 ac`, one run a corner), against the plan's forecast of -10.4 dB. The error budget carries the 67.3 fF with the
 junctions and their series resistance at each corner.
 
+## 30. A +10 dBm tone at RFIN took M1 over the kit's 1.65 V rating at ss_cold (fourth build, esd_tone bench)
+Cause: with the IP powered, a 3 GHz tone of +10 dBm available from 50 ohm swings the pad to about -0.98 V, where
+the diode to VSS only starts to clamp, while M1's gate sits near 0.76 V on CB1: 1.678 V gate to source on one
+extracted finger of M1 at ss_cold (1.56 to 1.57 V at tt at 1, 3 and 5 GHz). +7 dBm gave 1.639 V, 11 mV under the
+rating. A negative excursion mostly flows into the core, not into the diode: at the DC sweep's bottom the diode
+to VSS carries only 15 to 21 % of the pad current, M1's channel the rest (esd_dc bench).
+Fix: none in the circuit (a larger diode to VSS adds capacitance at the pin, which the match pays for); the
+datasheet states the input's absolute maximum as +5 dBm available from 50 ohm, where the largest MOS terminal
+voltage is 1.33 to 1.46 V over the five corners, powered or not, and the own row esd_tone_vmax holds it at every
+corner. Runs: `signoff sim signoff/lna.toml esd_tone --corner C --samples 0`, one a corner, lna_esd schematic;
+ss_cold again with the extracted lna_esd: 1.449 V.
+
+## 31. 1.5 nH of bond wire takes S11 at the package pin over -9 dB near 5 GHz (fourth build, make bondwire)
+Cause: the bond wire and RFIN's capacitance (the pad, the diodes, M1) form an L-section that turns the match
+away from 50 ohm at the top of the band: with 1.5 nH (Q = 10) S11 at the pin reads -8.2 dB at ff_cold, -8.6 dB
+at tt and -8.9 dB at ss_hot_bcs near 5 GHz; 0.5 nH improves the match and 1 nH leaves about 2.8 dB of margin.
+Fix: none in the IP; the datasheet's application notes ask for a bond wire of at most 1 nH at RFIN, or a match
+on the board that takes the wire in. The specification's rows are at the IP's pin and stay met. (Record
+doc/bondwire.md, `make bondwire`; the figures here are from its first run, with the schematic lna_esd.)
+
 ## Open
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
   at signoff's seed (first build 4.54 dB, second build 3.10 dB); two of eight other seeds give 2.55 and 2.58 dB
