@@ -22,7 +22,7 @@ PYTHON  ?= python3
 # The layout scripts need the klayout module, which the machine's $PYTHON_EXE has.
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml signoff/lna_esd.toml
-BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model
+BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
 .PHONY: setup tools typical test pytest signoff budget budget-record crossings twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd clean
 

@@ -26,48 +26,58 @@ at each corner, curves, area and application notes); the behavioural model is `m
 
 ## Results
 
-Third build, `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone, 2026-12-23 (revision 65ec068), over the five
-locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
-fixed-seed mismatch samples at each corner for the 3 GHz gain: SIGNOFF PASS on all four configurations. "Extracted
-core" means that the three drawn cells,
-`lna_cg`, `lna_cs` and `lna_mirror`, were simulated from their Magic extraction (capacitance only; no gate
-resistance, see `doc/gate-resistance.md`), with `lna_bias` and `lna_decap` from their schematics (signoff's own
-table calls such a mix "schematic"). Each drawn cell also passes DRC, LVS and its own block row in
-`signoff/lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` (SIGNOFF PASS). The two model rows come from the
+Fourth build (the ESD-aware input), `signoff run` on each configuration (`make signoff`, the command that
+`.ci/run` runs), 2026-12-23 (revision 7bb73d4; the circuit and benches as at that run), over the five locked
+corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
+fixed-seed mismatch samples at each corner for the 3 GHz gain: SIGNOFF PASS on all five configurations.
+"Extracted core" means that the four drawn cells were simulated from their extraction: `lna_cg`, `lna_cs` and
+`lna_mirror` from Magic's (capacitance only; no gate resistance, see `doc/gate-resistance.md`), `lna_esd` (the
+bond pad and the kit's ESD diodes) from the project's own (the kit's KLayout deck for the devices, Magic for the
+metal), with `lna_bias` and `lna_decap` from their schematics (signoff's own table calls such a mix "schematic").
+Each drawn cell also passes DRC, LVS and its own block row in `signoff/lna_cg.toml`, `lna_cs.toml`,
+`lna_mirror.toml`, `lna_esd.toml` (SIGNOFF PASS). The two model rows come from the
 Verilog-A model fitted at each corner from the schematic (`model/`). The datasheet, `doc/datasheet.rst`, has every
 row at every corner.
 
 | row | limit | worst (corner) | typical (tt) | status |
 |---|---|---|---|---|
-| S11, 1-5 GHz | <= -9 dB | -15.9 dB (ff_cold) | -17.0 dB | met, extracted core |
+| S11, 1-5 GHz, at the pad | <= -9 dB | -13.11 dB (ss_hot_bcs) | -14.18 dB | met, extracted core |
 | voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 14.88 dB (ss_cold) | 16.57 dB | met, extracted core |
-| noise figure, 1-5 GHz | <= 6.5 dB | 5.56 dB (ss_hot) | 4.64 dB | met, extracted core |
-| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.24 dB | met, extracted core |
-| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.18 dB (ss_cold, sample 1) | | met, extracted core |
+| noise figure, 1-5 GHz | <= 6.5 dB | 5.71 dB (ss_hot) | 4.76 dB | met, extracted core |
+| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.27 dB | met, extracted core |
+| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.18 dB (ss_cold) | | met, extracted core |
 | gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.81 dB (17.18 to 18.99 dB) | | met, extracted core |
-| Rollett K, 0.1-20 GHz | > 1 | 109 (ss_hot_bcs) | 124 | met, extracted core |
+| Rollett K, 0.1-20 GHz | > 1 | 109.6 (ss_hot_bcs) | 124 | met, extracted core |
 | bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.24 us (ff_cold) | 0.19 us | met, extracted core |
 | supply power, 1.2 V, 27 C | <= 13 mW | | 9.37 mW | met, extracted core |
 | transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.22 dB (ss_hot) | 18.39 dB | met, extracted core |
-| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.64 dBm (ss_hot_bcs) | -4.50 dBm | met, model |
+| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.59 dBm (ss_hot_bcs) | -4.44 dBm | met, model |
 | model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.79 dB (ss_cold) | 0.71 dB | met, model against extracted core |
 | own: IP current with EN low | <= 1 uA | 0.06 uA (ss_hot) | 0.01 uA | met, extracted core |
-| own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 0.973 uA | | met, extracted core |
+| own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 0.974 uA | | met, extracted core |
 | own: start-up branch current once settled | <= 2 % of the bias core | 0.13 % (ff_cold) | 0.07 % | met, extracted core |
 | own: I1, I2 after each EN rise, supply steady | within 2 % | 0.0017 % (tt) | | met, extracted core |
-| own: IP current after each EN fall, supply steady | <= 1 uA | 0.06 uA (ss_hot) | 0.02 uA | met, extracted core |
+| own: IP current after each EN fall, supply steady | <= 1 uA | 0.07 uA (ss_hot) | 0.02 uA | met, extracted core |
 | own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.63 us (ss_cold) | 0.43 us | met, extracted core |
 | own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.36 (ff_cold) | 2.38 | met, extracted core |
-| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.29 dB (ff_cold) | 0.24 dB | met, extracted core |
+| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.18 dB (ff_cold) | 0.15 dB | met, extracted core |
 | own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 57.6 deg / 21.4 dB (ff_cold) | 69.9 deg | met, extracted core |
 | own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 52.2 deg / 36.9 dB (ff_cold) | 56.0 deg | met, extracted core |
-| lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 43.6 ohm (ff_cold) | 45.5 ohm | met, extracted (lna_cg.toml) |
-| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 7.55 dB (ss_cold) | 8.12 dB | met, extracted (lna_cs.toml) |
-| lna_mirror block: IB1, IB2 against 4 IREF | <= 5 % | 1.42 % (ff_cold) | 1.34 % | met, extracted (lna_mirror.toml) |
+| own: ESD diodes' clamp at 1 mA beyond the rail, powered and not | 0.5 to 1.0 V | 0.74 V (ss_hot), 0.94 V (ss_cold, ff_cold) | 0.84 to 0.86 V | met, extracted core |
+| own: largest MOS terminal voltage, +5 dBm tone at RFIN, powered and not | <= 1.65 V | 1.45 V (ss_cold) | 1.37 V | met, extracted core |
+| lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 43.3 ohm (ff_cold) | | met, extracted (lna_cg.toml) |
+| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 7.55 dB (ss_cold) | | met, extracted (lna_cs.toml) |
+| lna_mirror block: IB1, IB2 against 4 IREF | <= 5 % | 1.42 % (ff_cold) | | met, extracted (lna_mirror.toml) |
+| lna_esd block: capacitance at RFIN at 5 GHz | 105 to 140 fF | 118.5 to 125.8 fF | | met, extracted (lna_esd.toml) |
+
+The input's pad and diodes sit inside every figure above: RFIN carries 118 to 126 fF more than the third build's
+bare input, which moved the worst S11 from -15.9 to -13.1 dB and the worst NF from 5.56 to 5.71 dB, and left the
+gain at the pin as it was; Ls1 stays at 18 nH (design notes 29). The input's absolute maximum is +5 dBm available
+from 50 ohm (design notes 30); the datasheet gives the protection's rating, its clamps and the bond wire's effect.
 
 The spread's 1.81 dB is the draw of signoff's fixed seed; the review of the third build ran eight other seeds and
-found 1.73 to 2.58 dB, two of them over 2.5 dB (`doc/design_review.rst` Y1, design notes 27): the margin is not
-yet robust to the mismatch draw.
+found 1.73 to 2.58 dB, two of them over 2.5 dB (`doc/design_review.rst` Y1, C1, design notes 27): the margin is
+not yet robust to the mismatch draw.
 
 Everything not yet met or built is listed in `signoff/pending`, which CI prints. The crossings of the ranges
 (slow and cold, fast and hot, passives against transistors, at 1.08 and 1.32 V) are recorded in
