@@ -274,11 +274,12 @@ ss_cold again with the extracted lna_esd: 1.449 V.
 
 ## 31. 1.5 nH of bond wire takes S11 at the package pin over -9 dB near 5 GHz (fourth build, make bondwire)
 Cause: the bond wire and RFIN's capacitance (the pad, the diodes, M1) form an L-section that turns the match
-away from 50 ohm at the top of the band: with 1.5 nH (Q = 10) S11 at the pin reads -8.2 dB at ff_cold, -8.6 dB
-at tt and -8.9 dB at ss_hot_bcs near 5 GHz; 0.5 nH improves the match and 1 nH leaves about 2.8 dB of margin.
-Fix: none in the IP; the datasheet's application notes ask for a bond wire of at most 1 nH at RFIN, or a match
-on the board that takes the wire in. The specification's rows are at the IP's pin and stay met. (Record
-doc/bondwire.md, `make bondwire`; the figures here are from its first run, with the schematic lna_esd.)
+away from 50 ohm at the top of the band: with 1.5 nH (Q = 10) S11 at the pin reads -8.5 dB at ff_cold and -8.9 dB
+at tt near 5 GHz (-9.2 dB at ss_hot_bcs); 0.5 nH improves the match (-15.7 dB or better) and 1 nH leaves it at
+-12.4 dB or better (doc/bondwire.md, extracted core with the drawn lna_esd; the first run, with the schematic
+lna_esd and so without the pad's metal, had read -8.2 dB at ff_cold).
+Fix: none in the IP; the datasheet's application notes ask for a bond wire of at most 1 nH at RFIN, or a match on
+the board that takes the wire in. The specification's rows are at the IP's pin and stay met.
 
 ## Open
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
