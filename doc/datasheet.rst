@@ -131,8 +131,8 @@ locked corners, and 2.92 dB with slow devices at 105 C, low-R passives and 1.32 
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
-``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md``: the transistors read -4.0 to
--6.5 dBm at -35 dBm per tone, and the model 1.31 dB lower to 0.20 dB higher (``model/README.md`` says why).
+``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md`` (the run and revision are
+named there).
 
 Curves
 ------
@@ -219,11 +219,11 @@ undamped. An integrator's own decoupling adds to it; an undamped external capaci
 
 The package. The own bench ``pkg`` puts 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS, with OUT referred to
 the chip's VSS and the ports DC-blocked: Rollett K stays at least 2.3 from 0.1 to 20 GHz (row pkg_k) and the
-1-5 GHz gain moves at most 0.29 dB against the ideal supply (row pkg_ripple), at every corner. More than 2 nH of
+1-5 GHz gain moves at most 0.18 dB against the ideal supply (row pkg_ripple), at every corner. More than 2 nH of
 ground inductance, or a VSS shared with a stage that sinks RF current, is not covered.
 
-Stability. Rollett K is at least 109 from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer
-loops keep at least 52.2 degrees of phase margin and 21.3 dB of gain margin (rows lg_*), at every corner.
+Stability. Rollett K is at least 109.6 from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer
+loops keep at least 52.2 degrees of phase margin and 21.4 dB of gain margin (rows lg_*), at every corner.
 
 S-parameters. ``make touchstone`` writes the IP's own two-port at each locked corner into
 ``build/touchstone/lna_<corner>.s2p`` (50 ohm, 0.1 to 20 GHz, extracted core): the sp bench's DC blocks and the
