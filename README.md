@@ -26,8 +26,9 @@ at each corner, curves, area and application notes); the behavioural model is `m
 
 ## Results
 
-Fourth build (the ESD-aware input), `signoff run` on each configuration (`make signoff`, the command that
-`.ci/run` runs), 2026-12-23 (revision 7bb73d4; the circuit and benches as at that run), over the five locked
+Fourth build (the ESD-aware input), `signoff run` on each configuration in `.ci/run` on a fresh clone with an
+empty HOME, 2026-12-23 (revision 9bc923f; 425 tests passed; 7 min 42 s on this machine's 8 cores; a first
+`make signoff` at 7bb73d4 gave the same figures), over the five locked
 corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
 fixed-seed mismatch samples at each corner for the 3 GHz gain: SIGNOFF PASS on all five configurations.
 "Extracted core" means that the four drawn cells were simulated from their extraction: `lna_cg`, `lna_cs` and
