@@ -96,13 +96,16 @@ Both install the Python packages first (`requirements.txt`: numpy, scipy, scikit
 and stop with the tool's name if ngspice, OpenVAF, signoff or the kit is missing; both build the model
 (`make model`) and the drawn cells from source. `.ci/run` runs `make test` and prints `signoff/pending`.
 Other targets: `make budget` (the error budget at every corner, kept in `doc/budget.txt`), `make layout` (the drawn
-cells into `build/gds/`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the short benches at
+cells into `build/gds/`, and lna_esd's extracted netlist into `build/extracted/`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the short benches at
 the crossings of the ranges, outside CI, recorded in `doc/crossings.md`), `make plots` (the datasheet's curves,
 S11, gain, NF and K at the five corners and the bias start-up, from fresh runs on the extracted core, and the
 model's two-tone spectrum at tt, from the model bench, in `doc/plots/` with a generated README; outside CI) and `make touchstone` (the IP's own S-parameters at each corner,
 the bench's DC blocks and load de-embedded, in `build/touchstone/lna_<corner>.s2p`; outside CI, not committed),
 `make twotone` (the transistors' two-tone at 4.0 and 4.04 GHz at tt and the four extreme corners, two powers each,
-with the model's IIP3 beside it; outside CI, recorded in `doc/twotone.md`), `make model` (the Verilog-A model into
+with the model's IIP3 beside it; outside CI, recorded in `doc/twotone.md`), `make bondwire` (S11 and NF at the
+package pin with 0.5, 1 and 1.5 nH of bond wire, five corners; outside CI, recorded in `doc/bondwire.md` with a
+curve), `make p1db` (the input 1 dB compression point at 4 GHz, five corners; outside CI, about 20 minutes,
+recorded in `doc/p1db.md`), `make model` (the Verilog-A model into
 `build/model/lna.osdi`) and `make datasheet-table` (the datasheet's per-corner tables, `doc/datasheet_results.rst`,
 from the last `signoff run signoff/lna.toml` in the tree).
 
