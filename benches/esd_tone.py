@@ -27,7 +27,6 @@ states' vmax (the row's figure), and tone_pin_dbm and tone_ghz, the tone it was 
 (the worst device of each state). Exits 1, with no figure, when a simulation or a measurement fails.
 """
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -39,6 +38,7 @@ from rfmeas.esd_tone import (enumerate_mos, node_names, read_record,   # noqa: E
                              settled_figures, worst)
 from rfmeas.errors import MeasurementError                # noqa: E402
 from rfmeas.spicerun import command_main, simulate        # noqa: E402
+from rfmeas.twotone import open_amplitude                 # noqa: E402
 from rfmeas.wrdata import read                            # noqa: E402
 
 # The absolute maximum input stated in the datasheet: available power from a 50 ohm source, at 3 GHz where the
@@ -57,8 +57,8 @@ CURRENTS = ("iin", "idd", "ils1", "idp", "idn")
 
 
 def amplitude(pin_dbm, rs=RS):
-    """Open-circuit peak voltage of a source of rs with available power pin_dbm: P = A^2 / (8 rs)."""
-    return math.sqrt(8 * rs * 1e-3 * 10 ** (pin_dbm / 10))
+    """Open-circuit peak voltage of a source of rs with available power pin_dbm (rfmeas.twotone)."""
+    return open_amplitude(pin_dbm, rs)
 
 
 def deck(header, netlist, state, vdd, nodes, dbm=PIN_DBM, f=F_TONE):

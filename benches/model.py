@@ -60,8 +60,8 @@ MODEL_OPTIONS = ".options reltol=1e-7 abstol=1e-15 vntol=1e-12\n"
 
 
 def v_open(pin_dbm):
-    """Open-circuit amplitude of a 50 ohm source of pin_dbm available power: P = V^2 / (8 Rs)."""
-    return float(np.sqrt(8 * RS * 10 ** (pin_dbm / 10) * 1e-3))
+    """Open-circuit amplitude of the bench's 50 ohm source of pin_dbm available power."""
+    return twotone.open_amplitude(pin_dbm, RS)
 
 
 def circuit(dut, source):

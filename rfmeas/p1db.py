@@ -14,6 +14,7 @@ import numpy as np
 
 from .errors import DataFileError, MeasurementError, SweepError
 from .timedomain import dft, last_window
+from .twotone import dbm
 from .wrdata import read, vector
 
 F_TONE = 4e9
@@ -52,7 +53,7 @@ def point(t, vemf, vout, vin, f=F_TONE, rs=RS):
     if abs(e0) == 0 or abs(o0) == 0:
         raise MeasurementError("p1db: no tone in the settling window")
     settle = gain - 20 * np.log10(abs(o0) / abs(e0))
-    pin = 10 * np.log10(abs(e) ** 2 / (8 * rs) / 1e-3)
+    pin = dbm(abs(e) ** 2 / (8 * rs))
     return float(pin), float(gain), float(20 * np.log10(abs(o) / abs(i))), float(abs(o)), float(settle)
 
 

@@ -77,6 +77,11 @@ PIN_MATCH_DB = 0.01      # the two tones' available powers must agree this close
 SAMPLES_EMF = 4096       # uniform samples of the EMF over one beat (its highest tone is 4.04 GHz)
 
 
+def open_amplitude(pin_dbm, rs=RS):
+    """Open-circuit peak voltage of a source of rs with available power pin_dbm: P = V^2 / (8 rs)."""
+    return float(np.sqrt(8 * rs * 1e-3 * 10 ** (pin_dbm / 10)))
+
+
 def dbm(watts):
     return float(10 * np.log10(watts / 1e-3))
 
