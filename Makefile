@@ -9,6 +9,10 @@
 #                  four extreme corners (outside CI), recorded in doc/bondwire.md with doc/plots/bondwire.png
 #   make p1db      the input 1 dB compression point at 4 GHz, extracted core, tt and the four extreme corners
 #                  (outside CI), recorded in doc/p1db.md
+#   make sigma     the 3 GHz gain's mismatch sigma per device group (mismatch on one group at a time, 40 samples,
+#                  tt, ss_cold, ff_cold, extracted core; outside CI), recorded in doc/sigma.md and doc/sigma.csv
+#   make seeds     the ac bench at the five locked corners with 10 mismatch samples for draws 1 to 8 (outside CI),
+#                  recorded in doc/seeds.md
 #   make layout    the drawn cells, build/gds/{lna_cg,lna_cs,lna_mirror,lna_esd}.gds (and the placement of the
 #                  three core cells), and lna_esd's extracted netlist (make extract-esd)
 #   make layout-png  the layout pictures in doc/ (committed)
@@ -24,7 +28,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml signoff/lna_esd.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -103,6 +107,16 @@ touchstone: setup layout
 # them, and the model's IIP3 beside it where the model bench exists; failures are recorded too.
 twotone: setup layout model
 	$(PYTHON) -m twotone
+
+# The ac bench for mismatch draws 1 to 8 (`signoff sim ... --seed S`, five locked corners, 10 samples each), each
+# call's output recorded as printed in doc/seeds.md; exit 1 if any call exited non-zero.
+seeds: setup layout
+	bash seeds/run.sh doc/seeds.md
+
+# The gain's sigma per device group: signoff's ac deck at tt, ss_cold and ff_cold with mismatch on one group at
+# a time (mm_ok=0 on the rest), 40 samples each, one ngspice a run on the machine's cores.
+sigma: setup layout
+	$(PYTHON) -m sigma --record doc/sigma
 
 # S11 and NF at the package pin (benches/ac_bond.sp, noise_bond.sp in benches/extra.toml) with 0.5, 1 and 1.5 nH, and
 # the pad's own ac and noise beside them, at tt and the four extreme locked corners; the curve at tt.

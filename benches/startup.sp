@@ -25,18 +25,18 @@ let i1 = i(l.xdut.xls1.lser)
 let i2 = i(l.xdut.xld2.lser)
 wrdata ref.dat i1 i2
 * Power-up transient from all nodes at 0 V.
-save v(vdd) l.xdut.xls1.lser#branch l.xdut.xld2.lser#branch @n.xdut.xbias.xms4.nsg13_lv_nmos[ids] @n.xdut.xbias.xms2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn1a.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn1b.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn1c.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn1d.nsg13_lv_nmos[ids]
+save v(vdd) l.xdut.xls1.lser#branch l.xdut.xld2.lser#branch @n.xdut.xbias.xms4.nsg13_lv_nmos[ids] @n.xdut.xbias.xms2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids]
 tran $&tmax $&tstop 0 $&tmax uic
 let vdd = v(vdd)
 let i1 = i(l.xdut.xls1.lser)
 let i2 = i(l.xdut.xld2.lser)
 wrdata startup.dat vdd i1 i2
 * The start-up branch's current once settled (the kick through its EN switch MS4, and the pull-up MS2),
-* against the bias core's branch current (MN1, its four units),
+* against the bias core's MN2 branch current (MP2, about 400 uA: a quarter of MN1's branch),
 * and the bias currents, all at the last time point, written from a plot of their own.
 let n = length(time) - 1
 let isu_t = abs(@n.xdut.xbias.xms4.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xms2.nsg13_lv_pmos[ids])
-let iref_t = @n.xdut.xbias.xmn1a.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn1b.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn1c.nsg13_lv_nmos[ids] + @n.xdut.xbias.xmn1d.nsg13_lv_nmos[ids]
+let iref_t = abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[ids])
 set tp = $curplot
 setplot new
 let i1 = {$tp}.i1[{$tp}.n]

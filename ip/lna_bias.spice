@@ -2,8 +2,10 @@
 * a supply compensation of IREF and EN power-down.  Ports: en iref vdd vss.  IREF is sourced (PMOS output) into
 * lna_mirror's NMOS diode.
 *
-* The loop forces gm(MN1) = c/RS, c = 2(1 - 1/sqrt(K)) in strong inversion and ln K in weak, K = 16.
-* MN1 is four unit cells of 5.23 um / 0.17 um; the RF stages' units are 4 um / 0.13 um (same W/L). The longer
+* MN1 carries M = 4 times MN2's current (PMOS pair 4:1), MN2 is K = 4 times MN1's width: MN1 and MN2 run at the
+* densities of a 1:1 pair with K = 16, so each unit of MN1 still gets gm = c/(16 RS), c = 2(1 - 1/sqrt(KM)) in
+* strong inversion and ln(KM) in weak. MN1 is 16 unit cells of 5.23 um / 0.17 um; the RF stages' units are 4 um /
+* 0.13 um (same W/L). The longer
 * L is the bias's temperature trim: it balances the 3 GHz gain between the hot and cold corners. gm1 and gm2
 * still follow 1/RS of the same rppd, so the match 1/gm1 holds.
 * The equalizer MA1/MA2 holds MN2's drain at MN1's, so both PMOS and both NMOS see the same VDS at any supply
@@ -13,16 +15,27 @@
 * (M1's drain and the cascode gate follow the supply).
 .subckt lna_bias en iref vdd vss
 * --- beta multiplier -------------------------------------------------------------------------------------------
-* The loop's current follows I*RS = VGS1 - VGS2, so the MN1/MN2 threshold and length mismatch moves it directly.
-* Each unit is its own instance: the kit draws one length error (2 nm, not scaled by area) per instance, so four
-* instances halve it. K = 16 widens VGS1 - VGS2 to three quarters of MN1's overdrive and puts 16x MN1's area in
-* MN2, at no extra current.
-* MN1: 1x diode, four units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
+* The loop's current follows I*RS = VGS1 - VGS2, so MN1's threshold error moves it directly: 2 dVT / (I RS) of
+* the current. MN1 leads the 3 GHz gain's mismatch (sigma per device group, doc/sigma.md), so it has 16 units,
+* each its own instance (the kit draws one length error per instance); its own branch carries their current.
+* MN1: diode, 16 units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
 XMN1a nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
 XMN1b nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
 XMN1c nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
 XMN1d nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-* MN2: K = 16 times MN1, 64 units as 16 instances of 4 fingers, RS in its source.
+XMN1e nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1f nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1g nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1h nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1i nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1j nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1k nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1l nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1m nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1n nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1o nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1p nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+* MN2: 64 units as 16 instances of 4 fingers at a quarter of MN1's current (KM = 16), RS in its source.
 XMN2a nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 XMN2b nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 XMN2c nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
@@ -42,9 +55,9 @@ XMN2p nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
 * RS: rppd, 8 um x 11.6 um, about 380 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF and every stage's gm;
 * sized for the least in-band gain with the drawn cells' own capacitance.
 XRS   ns  vss vss rppd w=8u l=11.6u
-* PMOS 1:1 pair, 96 um / 1 um (VSG near 0.6 V at 400 uA, leaves MP1 0.5 V at 1.08 V). IREF output MP3 at
-* 27.2/96 of the pair (1/4 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
-XMP1  nb  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
+* PMOS 4:1 pair, 96 um / 1 um per 400 uA (VSG near 0.6 V, leaves 0.5 V at 1.08 V). IREF output MP3 at 27.2/96
+* of MP2 (1/4 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
+XMP1  nb  pb  vdd vdd sg13_lv_pmos w=384u l=1u ng=64
 XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
 XMP3  iref pb vdd vdd sg13_lv_pmos w=27.2u l=1u ng=4
 * --- drain equalizer: a differential pair whose one diode load ML sets the PMOS gates PB ----------------
@@ -52,7 +65,7 @@ XMP3  iref pb vdd vdd sg13_lv_pmos w=27.2u l=1u ng=4
 * MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS.
 XMA1  vdd nd  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 XMA2  pb  nb  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
-* MT: tail from NB, 12 um (0.75 of MN1); ML: 9.6 um / 1 um, 1/10 of a PMOS of the pair. The tail's excess over
+* MT: tail from NB, 12 um (0.75 of four MN1 units); ML: 9.6 um / 1 um, 1/10 of MP2. The tail's excess over
 * 2/10 of the pair's current leaves a fixed offset of 30-80 mV between ND and NB, the same at any supply.
 XMT   tl  nb  vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 XML   pb  pb  vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
@@ -66,8 +79,9 @@ XCPB4 pb  vss cap_cmim w=70u l=70u
 * MS2: always-on weak pull-up of SU (0.15/20 um, well under 1 uA), so SU is high whenever MN1 carries nothing.
 XMS2  su  vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 * MS3: releases the kick once the loop conducts: ND near 0.5 V pulls SU to VSS. It senses ND, not NB, so a
-* state with NB up but MN2 in triode (ND near VSS, the equalizer railed) still gets the kick.
-XMS3  su  nd  vss vss sg13_lv_nmos w=1u l=0.5u
+* state with NB up but MN2 in triode (ND near VSS, the equalizer railed) still gets the kick. Minimum length:
+* this kit's NMOS leaks more per um at longer L (hot, off), and SU sits at VDD with EN low.
+XMS3  su  nd  vss vss sg13_lv_nmos w=1u l=0.13u
 * MS1 + MS4: the kick, sinking current from PB while SU is high; MS4 in series lets it act only with EN high,
 * so a low EN never fights the power-down pull-up MPEN.
 XMS1  pb  su  sx  vss sg13_lv_nmos w=1u l=0.5u

@@ -7,26 +7,30 @@
 * EN inverter making ENB for the RF stages' gate pull-downs.
 XMIP  enb  en  vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMIN  enb  en  vss vss sg13_lv_nmos w=0.5u l=0.13u
-* NMOS input diode and its 1:1 copy, 16 um / 1 um: VGS near 0.5 V at 100 uA, well inside a 1.08 V supply.
-XMNI  iref iref vss vss sg13_lv_nmos w=16u l=1u ng=4
-XMNO  pd   iref vss vss sg13_lv_nmos w=16u l=1u ng=4
+* NMOS input diode and its 1:1 copy, 64 um / 4 um (the W/L of 16 um / 1 um, VGS near 0.5 V at 100 uA): 256 um^2
+* each, so the pair's threshold error, the largest term of the mirror in the gain's mismatch, is a quarter of
+* 16 um / 1 um's.
+XMNI  iref iref vss vss sg13_lv_nmos w=64u l=4u ng=8
+XMNO  pd   iref vss vss sg13_lv_nmos w=64u l=4u ng=8
 * PMOS input, 24 um / 1 um per 100 uA unit as in the bias cell, with its gate PG set by a drain equalizer rather
 * than tied to its drain: MA1/MA2 and the diode load ML hold PD (MNO's drain) at IREF's node (MNI's drain),
 * so MNO copies IREF at any supply (tied as a diode, PD would sit at VDD - VSG and the ratio would follow VDD).
 XMPD  pd   pg   vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-* MA1/MA2: 16 um / 0.5 um in weak inversion; tail MT from IREF's node (0.75 IREF); ML 1/10 of MPD. The tail's
-* excess leaves a fixed offset of PD against IREF's node, the same at any supply.
+* MA1/MA2: 16 um / 0.5 um in weak inversion; tail MT from IREF's node (0.75 IREF, MNI's length); ML 1/10 of MPD.
+* The tail's excess leaves a fixed offset of PD against IREF's node, the same at any supply. MTS: EN footer of
+* the tail; with EN low MT alone (long, so leaky when hot) passed about 0.13 uA from MA1 and MA2.
 XMA1  vdd  pd   tl  vss sg13_lv_nmos w=16u l=0.5u ng=4
 XMA2  pg   iref tl  vss sg13_lv_nmos w=16u l=0.5u ng=4
-XMT   tl   iref vss vss sg13_lv_nmos w=12u l=1u ng=3
+XMT   tl   iref ts  vss sg13_lv_nmos w=48u l=4u ng=6
+XMTS  ts   en   vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XML   pg   pg   vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1
 * CPG: makes PG the mirror equalizer's dominant pole (45 deg of phase margin, lg_mirror bench); one 70 um
 * tile, 7.35 pF, to VSS like CPB in lna_bias.
 XCPG  pg   vss  cap_cmim w=70u l=70u
-* Outputs: IB1 = 4 units (400 uA), IB2 = 4 units (400 uA), IBC = 0.5 unit (50 uA). Separate instances, not m,
-* so that each draws its own mismatch. The replicas take 4 units each for their own matching (lna_cg, lna_cs).
+* Outputs: IB1 = 4 units (400 uA), IB2 = 8 units (800 uA), IBC = 0.5 unit (50 uA); separate instances, not m,
+* so that each draws its own mismatch. The replicas' unit counts set IB1 and IB2 (M1R four, M2R eight units).
 XMP1  ib1  pg   vdd vdd sg13_lv_pmos w=96u l=1u ng=16
-XMP2  ib2  pg   vdd vdd sg13_lv_pmos w=96u l=1u ng=16
+XMP2  ib2  pg   vdd vdd sg13_lv_pmos w=192u l=1u ng=32
 XMPC  ibc  pg   vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 * Power-down: EN low lifts PG to VDD (PMOS off) and grounds IREF's diode (NMOS pair and tail off).
 XMPEN pg   en   vdd vdd sg13_lv_pmos w=1u l=0.13u

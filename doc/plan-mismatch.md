@@ -1,0 +1,84 @@
+# Plan change for the fifth build: the gain over mismatch, the power-down current, headroom at 1.08 V
+
+This is the project's own change to the architecture's plan for the gain over mismatch (the architecture's
+section 11), written before the change was built and reviewed as the plan was. The circuit it changes is the
+fourth build's (ip/ at revision 0ae8f9b). Figures named "extracted" are from the drawn lna_cg, lna_cs,
+lna_mirror and lna_esd with lna_bias and lna_decap schematic; "schematic" means every cell from ip/.
+
+## What was measured first
+
+- The 3 GHz gain's mismatch sigma per device group, mismatch on one group at a time, 40 samples a group and
+  corner (`make sigma`, extracted, 2160 runs). The largest groups, in dB:
+
+  | group | tt | ss_cold | ff_cold |
+  |---|---|---|---|
+  | lna_bias MN1 (four units, the 1x diode of the beta multiplier) | 0.194 | 0.253 | 0.257 |
+  | lna_mirror MNI, MNO and MPD with its equalizer | 0.129 | 0.174 | 0.179 |
+  | lna_cs replica M2R (four units) | 0.132 | 0.149 | 0.153 |
+  | lna_cg replica M1R (four units) | 0.054 | 0.071 | 0.068 |
+  | lna_bias PMOS pair and MP3 | 0.057 | 0.065 | 0.072 |
+  | lna_cs M2 | 0.053 | 0.061 | 0.063 |
+  | every device (signoff's kind of sample) | 0.305 | 0.389 | 0.397 |
+  | root sum of squares of all 17 groups | 0.290 | 0.367 | 0.375 |
+
+  The groups' root sum of squares is within 6 % of the all-device sigma, so the groups explain it. Split
+  further (schematic, ss_cold): of the mirror's 0.174 dB, MNI and MNO give 0.146, MPD 0.033, the equalizer 0.010.
+- The power-down current at ff, 1.32 V, 105 C per device (schematic .op): 0.974 uA, of which M1 0.495 uA
+  (through RD1, its gate at VSS), the M2/M3 stack 0.132, the mirror's equalizer tail 0.131 (MT, 12 um / 1 um,
+  from MA1 and MA2), the bias PMOS pair 0.058, the mirror's IB1 and IB2 sources 0.058, the start-up sense MS3
+  0.025, the rest under 0.01 each. In this kit an off NMOS leaks more per um of width at longer L (at W/L = 4,
+  ff, 105 C: 1.8 nA at 0.13 um, 110 nA at 1 um, 350 nA at 4 um), and an off PMOS about 1.2 nA per square at
+  0.13 um and 0.3 nA per square from 0.5 um.
+- make seeds before the change (doc/seeds.md's first record): 3 GHz spreads 1.73 to 2.58 dB over draws 1 to 8,
+  least in-band gain 13.58 dB (seed 3, ss_cold) and 13.82 dB (seed 8).
+
+## The change
+
+1. **lna_bias, MN1 at four times its area at the same density.** MN1 16 units of 5.23 um / 0.17 um (each its own
+   instance), its PMOS MP1 384 um / 1 um, four times MP2 (96 um): MN1's branch carries 1.6 mA, MN2's branch
+   0.4 mA as before. MN2 (64 units), RS, MP3, IREF's node and its supply compensation are unchanged, so every
+   unit keeps gm = c/(16 RS) per unit as before (KM = 16), and IREF is unchanged. MN1's threshold term halves.
+   Cost: +1.2 mA (+1.44 mW at 1.2 V); MP1's off leakage +0.086 uA.
+2. **lna_mirror, the NMOS input pair at 16 times its area.** MNI and MNO 64 um / 4 um (the W/L of 16 / 1), the
+   tail MT 48 um / 4 um (MNI's length, 0.75 IREF) with an EN footer MTS (8 um / 0.13 um) that cuts the tail's
+   0.13 uA of off current. No current cost.
+3. **lna_cs and lna_mirror, the CS replica at eight units.** M2R and M3R eight units each; IB2 = 8 IREF (800 uA,
+   the IB2 source 192 um / 1 um); I2 = 3.75 IB2, unchanged. Cost: +0.4 mA (+0.48 mW); IB2 source's leakage
+   +0.029 uA.
+4. **lna_bias, MS3 at 0.13 um** (was 0.5 um): 0.025 uA less off current.
+5. Not changed: M1R (0.07 dB; eight units would cost 0.4 mA and 0.03 uA more), IREF's node and compensation
+   (review H1), M1 itself.
+
+Schematic trial of the whole change (`signoff sim ... --schematic`): supply power 11.18 mW at tt (9.37 before),
+13.20 mW at ss_hot_bcs (1.08 V); 3 GHz gain within 0.11 dB of before at tt, ss_cold, ff_cold, ss_hot_bcs;
+power-down current at ff, 1.32 V, 105 C 0.968 uA (0.974 before); lg_bias phase margin 63 degrees worst
+(ff_cold), lg_mirror 48.5 degrees worst (ff_cold); start-up and EN restart rows met at tt, ss_cold, ff_cold,
+ss_hot_bcs. Group sigmas at ss_cold after the change (schematic, 40 samples): MN1 0.110, MNI/MNO 0.039, M2R
+0.094, the bias PMOS pair 0.064 dB. With the other groups as measured extracted, the root sum of squares at
+ss_cold is about 0.20 dB (target 0.22).
+
+## The power-down current
+
+M1's 0.5 uA is not cut. A series switch in its path would be: (a) a PMOS header over RD1, which for a drop of
+20 mV at 2.4 mA at ss_hot (1.08 V, 105 C) needs about 390 um at 0.13 um (31 ohm per 100 um there), leaking
+about 2.6 uA itself at ff, 105 C, and about 1 uA at 0.2 um, so the stack passes no less than M1 alone; (b) an
+NMOS in M1's source, in series with the 50 ohm input, which adds its resistance and noise to the match; (c) a
+cascode on M1's drain, which takes a Vdsat out of M1's headroom, already short at ss_hot_bcs. A longer M1
+leaks more in this kit. So the off current is held by cutting the other paths (items 2 and 4) against what
+items 1 and 3 add, and the row runs with 10 mismatch samples.
+
+## Rows
+
+- gain_mc (own): the least in-band gain (ac.gain_min_db) at least 14 dB in each of 40 mismatch samples at each
+  locked corner, extracted.
+- gain3_low_mc, gain3_high_mc and the goal gain3_spread_mc_db (own): the 3 GHz gain over 40 samples at each
+  locked corner, highest less lowest at most 2.5 dB, built like the locked goal.
+- idd_off_hot with samples = 10.
+- The budget prints the gain's sigma per device group beside `make sigma`'s measured figures, the off current
+  per device at ff, 1.32 V, 105 C with its spread over 10 samples, and the 3 GHz tally as the nominal corner
+  spread plus 3 sigma at each extreme corner, against the goal's 2.5 dB.
+
+## Headroom at 1.08 V
+
+Not changed by this plan. The budget prints each device's window with 3 sigma of its own mismatch; what stays
+short after the attempts stands in signoff/pending with its best figure.
