@@ -1,7 +1,7 @@
 * lna_cs: cascode common-source second stage with the series R-L peaking load (RD2 here, LD2 off-core
 * from VDD to PK). It drives the next stage, 200 fF in parallel with 2 kohm, DC-coupled.
 * Ports: in out pk ib2 ibc enb vdd vss.
-* Unit device: one finger of 4 um / 0.13 um, run at the bias cell's current per unit (MN1's 4.92 um / 0.16 um).
+* Unit device: one finger of 4 um / 0.13 um, run at the bias cell's current per unit (MN1's 5.23 um / 0.17 um).
 * M2 = 30 units, M2R = 8 units fed with IB2 = 8 IREF, so I2 = 3.75 IB2 = 30 IREF and gm2 = 30 gm(MN1 unit).
 .subckt lna_cs in out pk ib2 ibc enb vdd vss
 * CC: AC coupling from D1, 1 pF against about 0.2 pF at G2 (the wider M2): about 1.6 dB of division.

@@ -27,9 +27,9 @@ XML   pg   pg   vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1
 * CPG: makes PG the mirror equalizer's dominant pole (45 deg of phase margin, lg_mirror bench); one 70 um
 * tile, 7.35 pF, to VSS like CPB in lna_bias.
 XCPG  pg   vss  cap_cmim w=70u l=70u
-* Outputs: IB1 = 4 units (400 uA), IB2 = 8 units (800 uA), IBC = 0.5 unit (50 uA); separate instances, not m,
-* so that each draws its own mismatch. The replicas' unit counts set IB1 and IB2 (M1R four, M2R eight units).
-XMP1  ib1  pg   vdd vdd sg13_lv_pmos w=96u l=1u ng=16
+* Outputs: IB1 = 8 units (800 uA), IB2 = 8 units (800 uA), IBC = 0.5 unit (50 uA); separate instances, not m,
+* so that each draws its own mismatch. The replicas' unit counts set IB1 and IB2 (M1R and M2R eight units each).
+XMP1  ib1  pg   vdd vdd sg13_lv_pmos w=192u l=1u ng=32
 XMP2  ib2  pg   vdd vdd sg13_lv_pmos w=192u l=1u ng=32
 XMPC  ibc  pg   vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 * Power-down: EN low lifts PG to VDD (PMOS off) and grounds IREF's diode (NMOS pair and tail off).

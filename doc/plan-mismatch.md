@@ -46,12 +46,20 @@ lna_mirror and lna_esd with lna_bias and lna_decap schematic; "schematic" means 
    the IB2 source 192 um / 1 um); I2 = 3.75 IB2, unchanged. Cost: +0.4 mA (+0.48 mW); IB2 source's leakage
    +0.029 uA.
 4. **lna_bias, MS3 at 0.13 um** (was 0.5 um): 0.025 uA less off current.
-5. Not changed: M1R (0.07 dB; eight units would cost 0.4 mA and 0.03 uA more), IREF's node and compensation
-   (review H1), M1 itself.
+5. **lna_cg, an EN header MHD over RD1** (PMOS 300 um / 0.3 um, gate ENB): with EN low, M1 and the off header in
+   series leak 0.250 uA instead of M1's 0.495 uA. Its on-resistance, about 25 ohm at ss, 1.08 V, 105 C, is
+   taken out of RD1 (3.3 um long, was 3.6 um), so the drop over the load is about what it was at that corner and
+   less elsewhere.
+6. **lna_cg and lna_mirror, the CG replica at eight units.** M1R eight units, RR1 half (3 R(Ls1)), IB1 = 8 IREF
+   (800 uA, its source 192 um / 1 um); I1 = 3 IB1, unchanged. Cost: +0.4 mA (+0.48 mW); +0.029 uA of leakage.
+7. Not changed: IREF's node and compensation (review H1), M1 itself.
 
-Schematic trial of the whole change (`signoff sim ... --schematic`): supply power 11.18 mW at tt (9.37 before),
+Schematic trial of items 1 to 4 (`signoff sim ... --schematic`): supply power 11.18 mW at tt (9.37 before),
 13.20 mW at ss_hot_bcs (1.08 V); 3 GHz gain within 0.11 dB of before at tt, ss_cold, ff_cold, ss_hot_bcs;
-power-down current at ff, 1.32 V, 105 C 0.968 uA (0.974 before); lg_bias phase margin 63 degrees worst
+power-down current at ff, 1.32 V, 105 C 0.968 uA (0.974 before), but 0.958 to 0.999 uA over 10 mismatch
+samples, which items 5 and 6 answer. With all of items 1 to 6: 11.66 mW at tt, 13.76 mW at ss_hot_bcs; 3 GHz
+gain 19.05, 18.03, 18.08, 18.10, 18.73 dB at tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold (schematic); power-down
+current 0.752 to 0.760 uA over 10 samples (schematic). With items 1 to 4: lg_bias phase margin 63 degrees worst
 (ff_cold), lg_mirror 48.5 degrees worst (ff_cold); start-up and EN restart rows met at tt, ss_cold, ff_cold,
 ss_hot_bcs. Group sigmas at ss_cold after the change (schematic, 40 samples): MN1 0.110, MNI/MNO 0.039, M2R
 0.094, the bias PMOS pair 0.064 dB. With the other groups as measured extracted, the root sum of squares at
@@ -59,13 +67,13 @@ ss_cold is about 0.20 dB (target 0.22).
 
 ## The power-down current
 
-M1's 0.5 uA is not cut. A series switch in its path would be: (a) a PMOS header over RD1, which for a drop of
-20 mV at 2.4 mA at ss_hot (1.08 V, 105 C) needs about 390 um at 0.13 um (31 ohm per 100 um there), leaking
-about 2.6 uA itself at ff, 105 C, and about 1 uA at 0.2 um, so the stack passes no less than M1 alone; (b) an
-NMOS in M1's source, in series with the 50 ohm input, which adds its resistance and noise to the match; (c) a
-cascode on M1's drain, which takes a Vdsat out of M1's headroom, already short at ss_hot_bcs. A longer M1
-leaks more in this kit. So the off current is held by cutting the other paths (items 2 and 4) against what
-items 1 and 3 add, and the row runs with 10 mismatch samples.
+M1's path is cut by the header (item 5). Its size: a header of low resistance at 0.13 um leaks as much as M1
+(6.6 nA per um, ff, 105 C; 31 ohm per 100 um at ss, 1.08 V, 105 C), and the stack only splits the voltage;
+at 0.3 um the leakage per um is a quarter (0.87 nA per um) for 2.5 times the resistance (76 ohm per 100 um),
+so 300 um / 0.3 um leaks like 40 um at 0.13 um with 25 ohm. Swept: 48 um / 0.13 um gave 0.235 uA through M1,
+96 / 0.13 0.351, 300 / 0.3 0.250, 400 / 0.3 0.324, 400 / 0.5 0.218, 600 / 0.5 0.318 uA. Rejected: an NMOS in
+M1's source (in series with the 50 ohm input: its resistance and noise enter the match) and a cascode on M1's
+drain (a Vdsat out of M1's headroom, already short at ss_hot_bcs); a longer M1 leaks more in this kit.
 
 ## Rows
 
