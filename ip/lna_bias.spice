@@ -79,9 +79,10 @@ XCPB4 pb  vss cap_cmim w=70u l=70u
 * MS2: always-on weak pull-up of SU (0.15/20 um, well under 1 uA), so SU is high whenever MN1 carries nothing.
 XMS2  su  vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 * MS3: releases the kick once the loop conducts: ND near 0.5 V pulls SU to VSS. It senses ND, not NB, so a
-* state with NB up but MN2 in triode (ND near VSS, the equalizer railed) still gets the kick. Minimum length:
-* this kit's NMOS leaks more per um at longer L (hot, off), and SU sits at VDD with EN low.
-XMS3  su  nd  vss vss sg13_lv_nmos w=1u l=0.13u
+* state with NB up but MN2 in triode (ND near VSS, the equalizer railed) still gets the kick. Minimum length,
+* as this kit's NMOS leaks more per um at longer L (hot, off) and SU sits at VDD with EN low; 2 um wide, as ND
+* is only about 30 mV over its threshold at ss, -40 C (2 um: twice the pull-down of 1 um, 8 nA of leakage).
+XMS3  su  nd  vss vss sg13_lv_nmos w=2u l=0.13u
 * MS1 + MS4: the kick, sinking current from PB while SU is high; MS4 in series lets it act only with EN high,
 * so a low EN never fights the power-down pull-up MPEN.
 XMS1  pb  su  sx  vss sg13_lv_nmos w=1u l=0.5u

@@ -281,6 +281,57 @@ lna_esd and so without the pad's metal, had read -8.2 dB at ff_cold).
 Fix: none in the IP; the datasheet's application notes ask for a bond wire of at most 1 nH at RFIN, or a match on
 the board that takes the wire in. The specification's rows are at the IP's pin and stay met.
 
+## 32. The gain's mismatch sigma was 0.31 to 0.40 dB, led by the bias core's MN1 (fifth build, make sigma)
+Cause: the own review of the third build (C1) found that about one mismatch draw in five failed: eight further
+draws of 10 samples a corner (`make seeds` before the change, doc/seeds_before.md, at 0ae8f9b) gave 3 GHz spreads
+of 1.73 to 2.58 dB and a least in-band gain of 13.58 dB (seed 3, ss_cold) and 13.82 dB (seed 8). Measured per
+device group with mismatch on one group at a time (`python3 -m sigma --record build/sigma_before`, 40 samples a
+group and corner, extracted core, the base decks made from 0ae8f9b's netlists; the record's header flags
+uncommitted changes because lna_bias was edited while the runs ran, after their decks were written): sigma of
+the 3 GHz gain 0.305, 0.389 and 0.397 dB at tt, ss_cold and ff_cold with every device drawing, and the root sum
+of squares of the 17 groups 0.290, 0.367, 0.375 dB, so the groups explain it. The leading groups at ss_cold:
+lna_bias MN1 0.253 dB (I1 and I2 2.4 % together), the mirror's NMOS pair MNI/MNO 0.146 (schematic; the whole
+mirror input 0.174), the CS replica M2R 0.149, the CG replica M1R 0.071, the bias PMOS pair with MP3 0.065, M2
+0.061; every output source under 0.01 dB, M1 0.033, M3 0.006, the passives 0.024. The review's named devices
+(M2R, MN1, MNI/MNO, H2) were the right ones; MN1 was larger than the plan's 0.15 dB.
+Fix (doc/plan-mismatch.md, its review P1 to Pn in doc/design_review.rst): MN1 at 16 units with the PMOS pair at
+4:1 (MN1's branch 1.6 mA, MN2's 0.4 mA as before, so each unit keeps its density and gm = c/(16 RS)); MNI, MNO
+at 64 um / 4 um (16 times the area, the same W/L; the tail MT at MNI's length); M2R and M1R at eight units with
+IB1 and IB2 at 800 uA. Per group after the change (schematic, ss_cold, `python3 -m sigma --schematic`): MN1 0.110,
+MNI/MNO 0.039, M2R 0.094 dB. The price: 2.3 mW at tt (9.37 to 11.66 mW, schematic) and 0.14 uA of power-down
+leakage (the PMOS devices that carry the new currents), which note 33 pays for. Kept out: a PMOS pair at 2 um for
+the bias PMOS term (0.064 dB), M2 and M3 as they are (their own per-finger draws, 0.061 and 0.006 dB).
+
+## 33. The power-down current came within 1.2 nA of 1 uA over 10 samples with the matching change (fifth build, off bench)
+Cause: with note 32's change and its first leakage cuts (MS3 at minimum length, an EN footer on the mirror's
+equalizer tail), the power-down current at ff, 1.32 V, 105 C was 0.968 uA at the nominal draw and 0.958 to 0.999
+uA over 10 mismatch samples (`signoff sim signoff/lna.toml off --schematic --corner ff_cold --at temp=105
+--samples 10`). Half of it is M1 (0.495 uA, from VDD through RD1 with its gate at VSS). In this kit an off NMOS
+leaks more per um at a longer L (W/L = 4, ff, 105 C, 1.32 V: 1.8 nA at 0.13 um, 110 nA at 1 um, 350 nA at 4 um),
+so the mirror's tail MT (12 um / 1 um) passed 0.131 uA from MA1 and MA2, and MS3 (1 um / 0.5 um) 0.025 uA.
+Fix: the footer MTS under MT (0.131 to 0.011 uA), MS3 at 0.13 um (0.025 to 0.004 uA), and an EN header MHD over
+RD1 (PMOS 300 um / 0.3 um, gate ENB). A header of low resistance at 0.13 um leaks as much per um as M1, so the
+stack only splits the voltage; at 0.3 um the PMOS leaks a quarter as much per um for 2.5 times the resistance.
+Swept (schematic .op, M1's path): 48 um / 0.13 um 0.235 uA, 96 / 0.13 0.351, 300 / 0.3 0.250, 400 / 0.3 0.324,
+400 / 0.5 0.218, 600 / 0.5 0.318 uA; 300 / 0.3 has about 25 ohm at ss, 1.08 V, 105 C, taken out of RD1 (3.6 to
+3.3 um). The power-down current is then 0.752 to 0.760 uA over 10 samples (schematic, with M1R's eight units).
+
+## 34. Headroom at 1.08 V: three attempts, none closes ss_hot_bcs (fifth build, error budget and .op)
+Cause: at ss_hot_bcs (1.08 V, 105 C, slow, low-R passives) the constant-gm bias runs its highest currents (I2
+4.58 mA) and the cascode M3 needs VGS3 = 0.685 V (schematic .op); PSP's Vdsat is 0.240 V for M2, 0.224 V for M3
+and 0.371 V for the IBC source (12 um / 1 um at about 15 uA, out of saturation). For M2 0.1 V over its Vdsat, G3
+must sit at VGS3 + Vdsat2 + 0.1 = 1.025 V or higher, 55 mV under VDD; a PMOS source 0.1 V over its Vdsat puts G3
+at 1.08 - 0.371 - 0.1 = 0.61 V at most, and M3R (VDS = VGS(M2R) + VGS(M3R) - G3) bounds G3 at 1.05 V. No current
+source from VDD can feed a G3 that high. Attempts (budget and a scratch .op at each corner and both supply ends):
+(1) RG3 20 to 12 um long (G3 about 130 mV lower): the IBC source gains what M2 and M2R lose, the sum of their
+margins stays near -215 mV at ss_hot_bcs (IBC source -182 mV, M2 -30, M2R -45 mV); (2) M2 and M3 1.5 times wider
+at the same I2 (IB2 to 533 uA): M2 86 mV, M2R 70 mV at ss_hot_bcs, but M3R 16 and 15 mV at tt and ff_cold and
+the 5 GHz gain 1.9 dB lower at ss_cold (14.97 dB in the budget's model; the extracted cells sit about 2 dB under
+it), so the least-gain row would fail; (3) G3 fed by a resistor from VDD (9 um rppd in place of the IBC source):
+G3 follows VDD (0.91 to 1.09 V from 1.08 to 1.32 V), M2 -4 mV at ss_hot_bcs at 1.08 V and M3R -51 mV at ff_cold at
+1.32 V. Not kept; the budget's headroom lines stand in signoff/pending (budget-over) with their figures. Every
+binding row is met at ss_hot_bcs all the same (the stage runs near, not in, triode: M2 26 mV over Vdsat there).
+
 ## Open
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
   at signoff's seed (first build 4.54 dB, second build 3.10 dB); two of eight other seeds give 2.55 and 2.58 dB
