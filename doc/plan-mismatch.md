@@ -43,7 +43,8 @@ lna_mirror and lna_esd with lna_bias and lna_decap schematic; "schematic" means 
    tail MT 48 um / 4 um (MNI's length, 0.75 IREF) with an EN footer MTS (8 um / 0.13 um) that cuts the tail's
    0.13 uA of off current. No current cost.
 3. **lna_cs and lna_mirror, the CS replica at eight units.** M2R and M3R eight units each; IB2 = 8 IREF (800 uA,
-   the IB2 source 192 um / 1 um); I2 = 3.75 IB2, unchanged. Cost: +0.4 mA (+0.48 mW); IB2 source's leakage
+   the IB2 source 192 um / 1 um); M2 stays 30 units, so I2 = 30/8 IB2 = 3.75 IB2 = 30 IREF, about 3.0 mA at tt
+   as before (it was 7.5 times IB2 = 4 IREF). Cost: +0.4 mA (+0.48 mW); IB2 source's leakage
    +0.029 uA.
 4. **lna_bias, MS3 at 0.13 um** (was 0.5 um): 0.025 uA less off current.
 5. **lna_cg, an EN header MHD over RD1** (PMOS 300 um / 0.3 um, gate ENB): with EN low, M1 and the off header in
@@ -70,7 +71,8 @@ ss_cold is about 0.20 dB (target 0.22).
 M1's path is cut by the header (item 5). Its size: a header of low resistance at 0.13 um leaks as much as M1
 (6.6 nA per um, ff, 105 C; 31 ohm per 100 um at ss, 1.08 V, 105 C), and the stack only splits the voltage;
 at 0.3 um the leakage per um is a quarter (0.87 nA per um) for 2.5 times the resistance (76 ohm per 100 um),
-so 300 um / 0.3 um leaks like 40 um at 0.13 um with 25 ohm. Swept: 48 um / 0.13 um gave 0.235 uA through M1,
+so 300 um / 0.3 um leaks like 40 um at 0.13 um with 25 ohm (a header of 8 ohm at 0.13 um would be about 390
+um, 3000 squares at 1.2 nA a square when hot and fast: 3.6 uA alone). Swept: 48 um / 0.13 um gave 0.235 uA through M1,
 96 / 0.13 0.351, 300 / 0.3 0.250, 400 / 0.3 0.324, 400 / 0.5 0.218, 600 / 0.5 0.318 uA. Rejected: an NMOS in
 M1's source (in series with the 50 ohm input: its resistance and noise enter the match) and a cascode on M1's
 drain (a Vdsat out of M1's headroom, already short at ss_hot_bcs); a longer M1 leaks more in this kit.
@@ -90,3 +92,25 @@ drain (a Vdsat out of M1's headroom, already short at ss_hot_bcs); a longer M1 l
 
 Not changed by this plan. The budget prints each device's window with 3 sigma of its own mismatch; what stays
 short after the attempts stands in signoff/pending with its best figure.
+
+## The review of this plan (P1 to P8) and what follows from it
+
+One fresh reviewer read the specification and the first version of this plan (items 1 to 4; doc/design_review.rst
+gives each finding). What changed in the plan:
+- P2 (the off row with 10 samples would fail about half the draws at 0.968 uA): items 5 and 6 were added; the
+  nominal falls to about 0.76 uA (schematic, 10 samples 0.752 to 0.760 uA).
+- P1 (0.22 dB not shown; an estimate from the extracted figures before the change reads 0.224 and 0.229 dB at
+  ss_cold and ff_cold): M1R at eight units was added (item 6); the group sigmas are measured again after the
+  redraw on the extracted cells at tt, ss_cold and ff_cold (`make sigma`), and signoff's own 40 samples give the
+  sigma at every locked corner. If a corner stays over 0.22 dB, M2R and M3R go to 16 units (about +1 mW).
+- P3 (a merged extraction would not average the length draws): the extracted cells keep each finger as its own
+  device (signoff's extracted netlists list M1, M2R and the rest finger by finger); checked again after the
+  redraw.
+- P4 (the mirror's longer NMOS pair moves VGS by about 80 mV): the budget's headroom table carries MNO, MPD and
+  the equalizer's devices with 3 sigma of their own mismatch.
+- P5 (MS3 at 0.13 um has about 30 mV of drive at ss, -40 C): MS3 is 2 um wide (twice the pull-down of 1 um, 8 nA
+  of leakage); the start-up rows run at every corner and ramp.
+- P6 (the 14 dB floor with mismatch has no budget): the own row gain_mc over 40 samples a corner gates it.
+- P7: item 3's text now states M2's unit count and the ratio.
+- P8 (the mirror loop's phase margin): lg_mirror runs at every locked corner in sign-off, and its margin is
+  reported beside the fourth build's.
