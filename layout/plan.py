@@ -1,6 +1,6 @@
 """The layout's plain-Python parts, importable without KLayout (so that pytest can test them): the schematic
 reader that gives the drawing its device sizes, the units of a matched device, the common-centroid order of the
-mirror's finger pairs, and the inter-block wire-load arithmetic."""
+mirror's finger pairs (its PMOS row and its NMOS pair), and the inter-block wire-load arithmetic."""
 import os
 import re
 
@@ -52,25 +52,42 @@ def units(devs, base):
     return names
 
 
+def interleave(na, nb, a="A", b="B"):
+    """na of a and nb of b in one row, spread evenly: ABBA groups when the counts are equal (each group of four is
+    its own common centroid), else the fewer spread evenly among the more, one of the fewer first."""
+    if na < 0 or nb < 0:
+        raise ValueError("negative counts %d, %d" % (na, nb))
+    out = []
+    if na == nb:
+        for i in range(na):
+            out += [a, b] if i % 2 == 0 else [b, a]
+        return out
+    few, many = (a, b) if na < nb else (b, a)
+    nf, n = min(na, nb), na + nb
+    at = {(i * n) // nf for i in range(nf)}
+    return [few if i in at else many for i in range(n)]
+
+
 def cc_sequence(pairs):
     """Common-centroid order of finger pairs, {letter: pairs} with A, B (the two big outputs), P (the input)
-    and C (the small output): A and B alternate in ABBA groups outside, P next, C in the middle, and the
-    right half mirrors the left. A, B and P must split into two equal halves; C stands in the middle."""
+    and C (the small output): A and B interleaved outside (interleave: ABBA groups when equal, else the fewer
+    spread evenly among the more), P next, C in the middle, and the right half mirrors the left. A, B and P
+    must split into two equal halves; C stands in the middle."""
     for k in ("A", "B", "P"):
         if pairs[k] % 2:
             raise ValueError("pair count of %s (%d) does not split into two halves" % (k, pairs[k]))
-    na, nb = pairs["A"] // 2, pairs["B"] // 2
-    ab = []
-    while na or nb:
-        for k in "ABBA":
-            if k == "A" and na:
-                ab.append("A")
-                na -= 1
-            elif k == "B" and nb:
-                ab.append("B")
-                nb -= 1
-    left = ab + ["P"] * (pairs["P"] // 2)
+    left = interleave(pairs["A"] // 2, pairs["B"] // 2) + ["P"] * (pairs["P"] // 2)
     return left + ["C"] * pairs["C"] + left[::-1]
+
+
+def cc_pair(na, nb, a="I", b="O"):
+    """Common-centroid order of a matched pair's finger pairs (na of a, nb of b): one half interleaved, the
+    other its mirror image. Both counts must split into two equal halves."""
+    for k, n in ((a, na), (b, nb)):
+        if n % 2 or n <= 0:
+            raise ValueError("pair count of %s (%d) does not split into two halves" % (k, n))
+    left = interleave(na // 2, nb // 2, a, b)
+    return left + left[::-1]
 
 
 # Metal capacitance to the substrate, from the kit's Magic extraction rules ($PDK_ROOT/ihp-sg13g2/libs.tech/

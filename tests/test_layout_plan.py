@@ -48,6 +48,48 @@ def test_common_centroid_order():
     assert seq[len(seq) // 2] == "C" and seq[0] == "A"
 
 
+def _centred(seq):
+    mid = (len(seq) - 1) / 2
+    for k in set(seq):
+        pos = [i for i, x in enumerate(seq) if x == k]
+        assert sum(pos) / len(pos) == pytest.approx(mid), k
+
+
+def test_common_centroid_order_two_to_one():
+    # the fifth build's mirror: MP1 16 fingers, MP2 32, MPD 4, MPC 2
+    pairs = {"A": 8, "B": 16, "P": 2, "C": 1}
+    seq = plan.cc_sequence(pairs)
+    assert seq == seq[::-1]
+    assert {k: seq.count(k) for k in pairs} == pairs
+    _centred(seq)
+    assert "".join(seq[:12]) == "ABBABBABBABB"               # A spread evenly among B, starting at the end
+    assert seq[12] == "P" and seq[13] == "C"
+
+
+@pytest.mark.parametrize("na,nb", [(4, 8), (8, 4)])
+def test_interleave_spreads_the_fewer_either_way(na, nb):
+    row = plan.interleave(na, nb)
+    few = "A" if na < nb else "B"
+    assert row.count("A") == na and row.count("B") == nb and row[0] == few
+    pos = [i for i, x in enumerate(row) if x == few]
+    assert [b - a for a, b in zip(pos, pos[1:])] == [3, 3, 3]  # evenly spaced, never two together
+    assert plan.interleave(2, 2) == ["A", "B", "B", "A"]
+    with pytest.raises(ValueError):
+        plan.interleave(-1, 2)
+
+
+def test_common_centroid_pair():
+    seq = plan.cc_pair(4, 4)
+    assert "".join(seq) == "IOOIIOOI"
+    _centred(seq)
+    seq = plan.cc_pair(2, 4)
+    assert seq == seq[::-1] and seq.count("I") == 2 and seq.count("O") == 4
+    _centred(seq)
+    for na, nb in ((3, 4), (4, 3), (0, 4)):
+        with pytest.raises(ValueError):
+            plan.cc_pair(na, nb)
+
+
 def test_common_centroid_refuses_odd_halves():
     with pytest.raises(ValueError):
         plan.cc_sequence({"A": 7, "B": 8, "P": 2, "C": 1})
@@ -100,7 +142,7 @@ def test_units_of_the_drawn_cells():
     cs = plan.read_devices(os.path.join(ROOT, "ip", "lna_cs.spice"), "lna_cs")
     assert len(plan.units(cg, "XM1")) == 6 and len(plan.units(cg, "XM1R")) == 4
     assert len(plan.units(cs, "XM2")) == 6 and len(plan.units(cs, "XM3")) == 6
-    assert len(plan.units(cs, "XM2R")) == 4 and len(plan.units(cs, "XM3R")) == 4
+    assert len(plan.units(cs, "XM2R")) == 8 and len(plan.units(cs, "XM3R")) == 8
 
 
 def test_reads_the_esd_devices_without_sizes():
