@@ -448,8 +448,8 @@ def risers(c, lo, bar, strips):
 
 # --- lna_cs ---------------------------------------------------------------------------------------------
 def draw_cs(ly):
-    """CC on the left; MEN2 | M2 (6 units) | M2R (4 units) | MG3 | MEN3 on the VSS rail, M3 (6 units) over M2
-    and M3R (4 units) over M2R (each cascode's source bar fed from the device under it by Metal2 risers: node X
+    """CC on the left; MEN2 | M2 (6 units) | M2R (8 units) | MG3 | MEN3 on the VSS rail, M3 (6 units) over M2
+    and M3R (8 units) over M2R (each cascode's source bar fed from the device under it by Metal2 risers: node X
     and its replica XR); RD2 over M3's right end; RB2 and RG3 laid flat under the rail; CB3 on the right.
     OUT is M3's drain bar (Metal2 and Metal3), taken up at its right end, past the device, to RD2's lower pad:
     no OUT metal lies over M3 or over the X risers."""
@@ -579,23 +579,31 @@ def draw_cs(ly):
 # --- lna_mirror -----------------------------------------------------------------------------------------
 # The PMOS outputs and the input MPD in one row of shared-diffusion fingers, in pairs that share a drain:
 # A = MP1 (IB1), B = MP2 (IB2), P = MPD (PD), C = MPC (IBC); mirror-symmetric about the centre (common
-# centroid), a dummy finger at each end with gate, source and drain on VDD.
+# centroid), a dummy finger at each end with gate, source and drain on VDD. The NMOS input pair likewise, in a row
+# of its own: I = MNI (the IREF diode), O = MNO (PD), IOOI IOOI, a dummy at each end on VSS.
 
 
-def pmos_array(c, members, x, y):
-    """members: {letter: instance}. Draws the finger row; returns its boxes: vdd bar, gate bar, drain tracks."""
+def sizes(c, members):
+    """The members' common finger width (um) and length (string), and their finger pairs; fails unless every
+    member has the same finger and an even finger count."""
     wf = {k: float(c.devs[v][2]["w"].rstrip("u")) / int(c.devs[v][2]["ng"]) for k, v in members.items()}
     ls = {c.devs[v][2]["l"] for v in members.values()}
     if len(set(wf.values())) != 1 or len(ls) != 1:
         raise SystemExit("mirror array: the members' finger widths or lengths differ: %s %s" % (wf, ls))
-    pairs = {k: int(c.devs[v][2]["ng"]) // 2 for k, v in members.items()}
     for k, v in members.items():
         if int(c.devs[v][2]["ng"]) % 2:
             raise SystemExit("mirror array: %s has an odd finger count" % v)
-    seq = plan.cc_sequence(pairs)
-    ng = 2 * len(seq) + 2
-    w = list(wf.values())[0]
-    pc = c.ly.create_cell("pmos", "SG13_dev", {"w": "%gu" % (w * ng), "l": ls.pop(), "ng": str(ng)})
+    pairs = {k: int(c.devs[v][2]["ng"]) // 2 for k, v in members.items()}
+    return list(wf.values())[0], ls.pop(), pairs
+
+
+def finger_row(c, kind, w, l, npairs, x, y):
+    """One PCell of 2 npairs + 2 fingers of width w (um) with its Activ's lower left at (x, y): a gate bar over the
+    real fingers 1 .. ng-2 on top, the two end dummies' gates down to the source bar under the Activ, every odd
+    strip and the two end strips (the sources) down to that bar. Returns the PCell as a Dev, its Activ, its S/D
+    strips left to right, the gate bar (Metal1) and the source bar (Metal1)."""
+    ng = 2 * npairs + 2
+    pc = c.ly.create_cell(kind, "SG13_dev", {"w": "%gu" % (w * ng), "l": l, "ng": str(ng)})
     li = c.ly.layer(*LAYER["Activ"])
     act0 = max((sh.dbbox() for sh in pc.shapes(li).each()), key=lambda b: b.area())
     t = db.DCplxTrans(1, 0, False, snap(x - act0.left), snap(y - act0.bottom))
@@ -610,7 +618,7 @@ def pmos_array(c, members, x, y):
     strips = [strips[k] for k in sorted(strips)]
     gx = sorted({round(b.center().x, 3) for b in d.shapes("GatPoly") if b.height() > act.height()})
     lg = [b for b in d.shapes("GatPoly") if b.height() > act.height()][0].width()
-    # gate bar over the real fingers 1 .. ng-2; the two end dummies' gates go down to the VDD bar
+    # gate bar over the real fingers 1 .. ng-2; the two end dummies' gates go down to the source bar
     yb = act.top + 0.18
     c.box("GatPoly", gx[1] - lg / 2, yb, gx[-2] + lg / 2, yb + 0.30)
     for xg in gx[1:-1]:
@@ -623,6 +631,14 @@ def pmos_array(c, members, x, y):
     src = [0] + list(range(1, ng, 2)) + [ng]
     for k in src:
         c.box("M1", strips[k].left, act.bottom - 0.2, strips[k].right, act.bottom)
+    return d, act, strips, g, vb
+
+
+def pmos_array(c, members, x, y):
+    """members: {letter: instance}. Draws the finger row; returns its boxes: vdd bar, gate bar, drain tracks."""
+    w, l, pairs = sizes(c, members)
+    seq = plan.cc_sequence(pairs)
+    d, act, strips, g, vb = finger_row(c, "pmos", w, l, len(seq), x, y)
     # drain tracks on Metal2, lowest first: P (pd), C (ibc), B (ib2), A (ib1), each with a via on its drains
     tracks = {}
     xl = act.left - 2.5
@@ -636,6 +652,29 @@ def pmos_array(c, members, x, y):
         c.vias("V1", pad)
     nw = d.shapes("NWell")[0]
     return {"vdd": vb, "g": g, "tracks": tracks, "act": act, "nwell": nw, "seq": seq, "bb": d.bb}
+
+
+def nmos_pair(c, members, x, y):
+    """members: {"I": diode instance, "O": its copy}. Draws the pair's finger row, common centroid (plan.cc_pair),
+    with two Metal2 drain tracks across the Activ: O low, carried furthest out to the left, and I above it; the
+    gate bar carried out at the left to a Metal1 pad under I's riser column. Returns its boxes: source bar,
+    gate bar, drain tracks, the gate pad, the Activ and the outer box."""
+    w, l, pairs = sizes(c, members)
+    seq = plan.cc_pair(pairs["I"], pairs["O"])
+    d, act, strips, g, sb = finger_row(c, "nmos", w, l, len(seq), x, y)
+    tracks = {}
+    xl = act.left - 2.5
+    for n, k in enumerate("OI"):
+        yt = act.bottom + 0.6 + n * (act.height() - 1.2)
+        tracks[k] = c.box("M2", xl if k == "O" else xl + 1.0, yt - 0.25, strips[-2].right, yt + 0.25)
+    for i, k in enumerate(seq):
+        sd = strips[2 * i + 2]
+        tr = tracks[k]
+        pad = c.box("M1", sd.center().x - 0.145, tr.bottom, sd.center().x + 0.145, tr.top)
+        c.vias("V1", pad)
+    gp = c.box("M1", xl + 1.0, g.bottom, g.left, g.top)
+    return {"vss": sb, "g": g, "gpad": gp, "tracks": tracks, "act": act, "seq": seq, "strips": strips,
+            "bb": d.bb}
 
 
 def riser_g(c, m, ytop, side="left"):
@@ -662,30 +701,43 @@ def riser_b(c, m, yt, k=1):
 
 
 def draw_mirror(ly):
-    """NMOS row on the VSS rail (MNI MNO | MT MA2 MA1 | MNEN MIN), a channel of Metal3 tracks over it, and the
-    PMOS row in one N-well over the channel: the common-centroid output array, then ML, MPEN, MIP."""
+    """NMOS row on the VSS rail (MTS MT MA2 MA1 MNEN MIN), the input pair MNI/MNO under the rail in a
+    common-centroid row of its own (its sources and the rail's other side), a channel of Metal3 tracks over the
+    NMOS row, and the PMOS row in one N-well over the channel: the common-centroid output array, then ML, MPEN,
+    MIP. The pair's two nets (IREF and PD) rise to the channel on Metal2 left of the NMOS row."""
     c = Cell(ly, "lna_mirror")
-    # NMOS row
-    row, x = {}, 0.0
-    for inst in ("XMNI", "XMNO", "XMT", "XMA2", "XMA1", "XMNEN", "XMIN"):
+    # NMOS row, right of the pair's two risers
+    row, x = {}, 2.0
+    for inst in ("XMTS", "XMT", "XMA2", "XMA1", "XMNEN", "XMIN"):
         row[inst] = mos(c, inst, x + 0.8, 0)
         x = row[inst].right + GAP
     n = row
     ytop_n = max(m.g.top for m in n.values())
     ybot = min(m.a.bottom for m in n.values()) - 0.5
     # TL: MA2 and MA1 sources joined on Metal1; MT's drain down on Metal2 onto them
-    ma2, ma1, mt = n["XMA2"], n["XMA1"], n["XMT"]
+    ma2, ma1, mt, mts = n["XMA2"], n["XMA1"], n["XMT"], n["XMTS"]
     c.box("M1", ma2.a.left, ma2.a.bottom, ma1.a.right, ma2.a.top)
     st = mt.strips[-1] if len(mt.strips) % 2 == 0 else mt.strips[-2]
     c.box("M2", st.center().x - 0.145, ma2.a.bottom, st.center().x + 0.145, mt.b.top)
     c.box("M2", st.center().x - 0.145, ma2.a.bottom, ma2.a.left + 0.6, ma2.a.top)
     c.vias("V1", db.DBox(ma2.a.left + 0.05, ma2.a.bottom, ma2.a.left + 0.6, ma2.a.top))
+    # TS: MT's source bar (its even strips) to the EN footer MTS's drain (its middle strip), on Metal2 under
+    # MT's Activ
+    sm = mts.strips[1]
+    c.box("M2", sm.center().x - 0.145, mt.a.bottom, sm.center().x + 0.145, mts.b.top)
+    c.box("M2", sm.center().x - 0.145, mt.a.bottom, mt.a.left + 0.6, mt.a.top)
+    c.vias("V1", db.DBox(mt.a.left + 0.05, mt.a.bottom, mt.a.left + 0.6, mt.a.top))
     # VSS rail; every other NMOS source onto it
     vss = ptap(c, -2.0, ybot - RAIL, x + 1.0, ybot)
     c.label("M1", vss, "vss")
     for k, m in n.items():
-        if k not in ("XMA2", "XMA1"):
+        if k not in ("XMA2", "XMA1", "XMT"):
             c.box("M1", m.a.left, vss.top, m.a.right, m.a.bottom)
+    # the input pair under the rail, its gate bar 0.6 um clear of it; its sources up to the rail at the right end
+    w, l, pairs = sizes(c, {"I": "XMNI", "O": "XMNO"})
+    nin = nmos_pair(c, {"I": "XMNI", "O": "XMNO"}, 2.0, vss.bottom - 1.1 - w)
+    se = nin["strips"][-1]
+    c.box("M1", se.left, se.bottom, se.right + 0.3, vss.bottom + 0.1)
     # channel: Metal3 tracks
     names = ["iref", "pd", "pg", "vdd", "en", "enb"]
     y0 = ytop_n + 0.8
@@ -718,11 +770,14 @@ def draw_mirror(ly):
     # PD: down from the array's lowest track at its left end to the channel
     t = arr["tracks"]["P"]
     riser(c, t.left, t.left + 0.4, t.bottom, t.top, yt["pd"])
+    # the input pair's drains up past the rail and the NMOS row to the channel: O (PD) from the far left, I (IREF)
+    # beside it, which also takes the gate bar (MNI's diode)
+    to, ti = nin["tracks"]["O"], nin["tracks"]["I"]
+    riser(c, to.left, to.left + 0.4, to.bottom, to.top, yt["pd"])
+    riser(c, ti.left, ti.left + 0.4, ti.bottom, ti.top, yt["iref"])
+    c.vias("V1", db.DBox(ti.left, nin["gpad"].bottom, ti.left + 0.4, nin["gpad"].top), my=0.035)
     # NMOS pins up into the channel
-    riser_b(c, n["XMNI"], yt["iref"])
-    riser_g(c, n["XMNI"], yt["iref"])
-    riser_b(c, n["XMNO"], yt["pd"])
-    riser_g(c, n["XMNO"], yt["iref"])
+    riser_g(c, n["XMTS"], yt["en"])
     riser_g(c, n["XMT"], yt["iref"])
     riser_g(c, n["XMA2"], yt["iref"])
     riser_b(c, n["XMA2"], yt["pg"])
