@@ -25,13 +25,13 @@ XLD2  vdd pk lna_ind l=2.8n
 * extraction, so none stands here for them.
 Cw_rfin rfin vss 1.2f
 Cw_d1   d1   vss 2.6f
-Cw_out  out  vss 3.3f
+Cw_out  out  vss 3.9f
 Cw_pk   pk   vss 2.9f
 Cw_iref iref vss 0.7f
 Cw_ib1  ib1  vss 1.9f
-Cw_ib2  ib2  vss 9.4f
-Cw_ibc  ibc  vss 9.9f
+Cw_ib2  ib2  vss 9.7f
+Cw_ibc  ibc  vss 10.2f
 Cw_enb  enb  vss 8.7f
-Cw_vdd  vdd  vss 11.3f
+Cw_vdd  vdd  vss 11.2f
 * --- end of wire loads -----------------------------------------------------------------------------------
 .ends lna
