@@ -52,7 +52,8 @@ lna_mirror and lna_esd with lna_bias and lna_decap schematic; "schematic" means 
    taken out of RD1 (3.3 um long, was 3.6 um), so the drop over the load is about what it was at that corner and
    less elsewhere.
 6. **lna_cg and lna_mirror, the CG replica at eight units.** M1R eight units, RR1 half (3 R(Ls1)), IB1 = 8 IREF
-   (800 uA, its source 192 um / 1 um); I1 = 3 IB1, unchanged. Cost: +0.4 mA (+0.48 mW); +0.029 uA of leakage.
+   (800 uA, its source 192 um / 1 um); M1 stays 24 units, so I1 = 24/8 IB1 = 3 IB1 = 24 IREF, about 2.3 mA at tt
+   as before (it was 6 IB1 with IB1 = 4 IREF). Cost: +0.4 mA (+0.48 mW); +0.029 uA of leakage.
 7. Not changed: IREF's node and compensation (review H1), M1 itself.
 
 Schematic trial of items 1 to 4 (`signoff sim ... --schematic`): supply power 11.18 mW at tt (9.37 before),
