@@ -325,22 +325,59 @@ RAIL = 0.6     # VSS rail (ptap strip) height
 
 
 # --- lna_cg ---------------------------------------------------------------------------------------------
+class UnitRow(Group):
+    """Some of a matched device's units (names, in order), drawn as Group draws all of them: lna_cg's replica
+    M1R in two halves, one each side of M1."""
+
+    def __init__(self, cell, names, x, y, **kw):
+        self.base, self.names, self.u = names[0][:-1], list(names), []
+        for n in names:
+            m = mos(cell, n, x, y, **kw)
+            self.u.append(m)
+            x = m.act.right + UNIT_GAP
+        f, l = self.u[0], self.u[-1]
+        self.a = cell.box("M1", f.a.left, f.a.bottom, l.a.right, f.a.top)
+        self.b = cell.box("M2", f.b.left, f.b.bottom, l.b.right, f.b.top)
+        self.g = cell.box("M1", f.g.left, f.g.bottom, l.g.right, f.g.top)
+        self.act = db.DBox(f.act.left, f.act.bottom, l.act.right, l.act.top)
+        self.strips = [s for m in self.u for s in m.strips]
+        self.odd = [s for m in self.u for s in m.strips[1::2]]
+        self.even = [s for m in self.u for s in m.strips[0::2]]
+        self.bb = db.DBox(f.bb.left, f.bb.bottom, l.bb.right, l.bb.top)
+        self.right = max(m.right for m in self.u)
+
+
 def draw_cg(ly):
-    """MEN | RR1 | M1R (4 units) | M1 (6 units) | RD1 (laid flat) in one row on the VSS rail; RB1 laid flat
-    above the G1 line, CB1 on top. RFIN leaves M1 at its left end and D1 at its right end (RD1's pad), so the
-    two RF nets meet only inside M1; along M1, RFIN is its Metal1/Metal2 source bar under the Activ, D1 its
-    Metal2 drain bar across the middle, and neither is stacked higher over the device."""
+    """MEN | RR1 | M1R (first half of its units) | M1 (6 units) | M1R (second half) | RD1 (laid flat) in one row on
+    the VSS rail, M1R's two halves the same distance either side of M1, so that their centroid is M1's; RB1 laid
+    flat above the G1 line, CB1 on top. Under the rail, the replica's source line SR (its two halves joined on
+    Metal3, fed from RR1 at the line's middle on Metal4, so that each half sees the same wire) and the EN header
+    MHD (PMOS, in its own N-well), its drain bar straight under RD1's upper pad (VD1, Metal2, 2 um wide).
+    RFIN leaves M1 at its left end and D1 at its right end (RD1's lower pad), so the two RF nets meet only inside
+    M1; along M1, RFIN is its Metal1/Metal2 source bar under the Activ, D1 its Metal2 drain bar across the middle
+    (carried on over the replica's second half, whose drain bars sit at the top of its Activ, clear of it), and
+    neither is stacked higher over the device."""
     c = Cell(ly, "lna_cg")
+    rep = units(c, "XM1R")
+    if len(rep) % 2:
+        raise SystemExit("lna_cg: M1R's %d units do not split into two halves" % len(rep))
+    half = len(rep) // 2
+    # the replica's drain bars at the top of its Activ, 0.6 tall, clear of D1's bar over the second half; its
+    # source bars 0.6 tall for two vias a riser (0.4 mA a half, Via1 0.4 mA each)
+    w, h = act_size(c, rep[0])
+    rkw = {"bvia": h - 0.4, "bbar": 0.6, "abar": 0.6}
     men = mos(c, "XMEN", 0, 0)
     rr1 = c.pcell("XRR1", men.right + GAP, -0.61)
-    m1r = Group(c, "XM1R", rr1.bb.right + GAP + 0.6, 0)   # replica beside M1, same finger, same way up
-    m1 = Group(c, "XM1", m1r.right + GAP, 0, abar=1.0)     # RFIN bar 1 um tall: 2.2 mA on Metal1
+    rl = UnitRow(c, rep[:half], rr1.bb.right + GAP + 0.6, 0, **rkw)
+    m1 = Group(c, "XM1", rl.right + GAP, 0, abar=1.0)      # RFIN bar 1 um tall: 2.4 mA on Metal1 and Metal2
+    rr = UnitRow(c, rep[half:], m1.right + GAP, 0, **rkw)
+    for g in (rl, rr):
+        g.diode()
     rd1 = c.pcell("XRD1", 0, 0, rot=90)
     dl, dr = pads(rd1)
-    rd1.move(m1.right + GAP + 0.6 - rd1.bb.left, m1.act.bottom - dl.bottom)
-    m1r.diode()
-    ybot = min(m1.a.bottom, rd1.bb.bottom, rr1.bb.bottom) - 0.5
-    x0, x1 = -2.5, rd1.bb.right + 1.5
+    rd1.move(rr.right + GAP + 0.6 - rd1.bb.left, m1.act.bottom - dl.bottom)
+    ybot = min(m1.a.bottom, rl.a.bottom, rd1.bb.bottom, rr1.bb.bottom) - 0.5
+    x0, x1 = -2.5, rd1.bb.right + 2.0
     vss = ptap(c, x0, ybot - RAIL, x1, ybot)
     c.label("M1", vss, "vss")
     # RFIN: M1's source bar doubled on Metal2, up to Metal5 at its left end only
@@ -349,7 +386,8 @@ def draw_cg(ly):
     rs = db.DBox(m1.a.left, m1.a.bottom, m1.a.left + 1.6, m1.a.top)
     c.stack(rs, "M2", "M5")
     c.label("M5", rs, "rfin")
-    # D1: M1's drain bar (Metal2) straight on to RD1's left pad, up to Metal5 there only
+    # D1: M1's drain bar (Metal2) straight on over the replica's second half to RD1's lower pad, up to Metal5
+    # there only
     dl, dr = pads(rd1)
     dp = pad_ext(c, dl, "left", 0.6)
     c.box("M2", m1.b.left, m1.b.bottom, dp.right, m1.b.top)
@@ -357,48 +395,91 @@ def draw_cg(ly):
     ds = db.DBox(dp.left, m1.b.bottom, dp.right, m1.b.top)   # the stack no taller than the drain bar
     c.stack(ds, "M2", "M5")
     c.label("M5", ds, "d1")
-    # VDD: RD1's right pad
-    vp = pad_ext(c, dr, "right", 0.4)
-    c.label("M1", vp, "vdd")
     # VSS: MEN's source bar and RR1's lower pad down to the rail
     c.box("M1", men.a.left, vss.top, men.a.right, men.a.bottom)
     slo, shi = pads(rr1)
     c.box("M1", slo.left, vss.top, slo.right, slo.top)
-    # SR: M1R's source bar out to the left, up on Metal2 to RR1's upper pad
+    # SR: each half's source bar out at its outer end and down on Metal2 across the rail to a Metal3 line under
+    # it; the line's middle (M1's centre) up to Metal4, and Metal4 back to a riser from RR1's upper pad
+    ys2 = vss.bottom - 0.3
+    ys1 = ys2 - 1.6    # 1.6 um: 0.8 ohm a half (0.3 mV at 0.4 mA), 0.9 ohm back to RR1 (0.7 mV at 0.8 mA)
+    xs = []
+    for g, side in ((rl, -1), (rr, 1)):
+        xe = g.act.left - 0.6 if side < 0 else g.act.right + 0.6
+        x_lo, x_hi = xe - 0.35, xe + 0.35
+        c.box("M1", min(x_lo, g.a.left), g.a.bottom, max(x_hi, g.a.right), g.a.top)
+        c.box("M2", x_lo, ys1, x_hi, g.a.top)
+        c.vias("V1", db.DBox(x_lo, g.a.bottom, x_hi, g.a.top))
+        c.vias("V2", db.DBox(x_lo, ys1, x_hi, ys2))
+        xs.append((x_lo, x_hi))
+    c.box("M3", xs[0][0], ys1, xs[1][1], ys2)
+    xm = snap((m1.act.left + m1.act.right) / 2)
+    c.vias("V3", db.DBox(xm - 0.6, ys1, xm + 0.6, ys2))
     sp = pad_ext(c, shi, "up", 0.4)
-    xs = m1r.act.left - 0.6
-    c.box("M1", xs - 0.2, m1r.a.bottom, m1r.a.right, m1r.a.top)
-    c.box("M2", xs - 0.2, m1r.a.bottom, xs + 0.2, sp.top)
-    c.vias("V1", db.DBox(xs - 0.2, m1r.a.bottom, xs + 0.2, m1r.a.top))
-    c.box("M2", sp.left, sp.bottom, xs + 0.2, sp.top)
-    c.vias("V1", sp)
+    xr = db.DBox(rr1.bb.right - 1.0, ys1, rr1.bb.right - 0.2, ys2)    # RR1's riser, over its own body
+    c.box("M2", xr.left, ys1, xr.right, sp.top)
+    c.box("M1", sp.left, sp.bottom, sp.right, sp.top)
+    c.vias("V1", db.DBox(xr.left, sp.bottom, xr.right, sp.top))
+    c.stack(xr, "M2", "M4")
+    c.box("M4", xr.left, ys1, xm + 0.6, ys2)
     # G1: M1's gate bars and MEN's drain join a Metal2 line above the row
-    yg = max(m1.g.top, m1r.g.top) + 0.5
+    yg = max(m1.g.top, rl.g.top, rr.g.top) + 0.5
     c.box("M2", m1.g.left, m1.g.bottom, m1.g.right, yg + 0.4)
     c.vias("V1", m1.g, my=0.035)
     c.box("M2", men.b.left, men.b.bottom, men.b.right, yg + 0.4)
     gl = c.box("M2", x0 + 0.3, yg, m1.g.right, yg + 0.4)
-    # ENB: MEN's gate bar out to the left, Metal3 down past the rail
-    eg = c.box("M1", men.g.left - 0.6, men.g.bottom, men.g.right, men.g.top)
-    ev = db.DBox(eg.left, eg.bottom, eg.left + 0.4, eg.top + 0.14)
-    c.box("M1", ev.left, ev.bottom, ev.right, ev.top)
-    c.stack(ev, "M1", "M3")
-    e = c.box("M3", ev.left, vss.bottom - 1.0, ev.right, ev.top)
-    c.label("M3", db.DBox(e.left, e.bottom, e.right, e.bottom + 0.4), "enb")
-    # RB1 laid flat above the G1 line: its left pad over M1R's drain bar (IB1), its right pad on G1
+    # RB1 laid flat above the G1 line: its left pad over the first half's drain bar (IB1), its right pad on G1
     rb1 = c.pcell("XRB1", 0, yg + 1.0, rot=90)
     bl, br = pads(rb1)
-    rb1.move(m1r.b.left - bl.left, 0)
+    rb1.move(rl.b.left - bl.left, 0)
     bl, br = pads(rb1)
     gp = pad_ext(c, br, "right", 0.3)
     c.box("M2", gp.right - 0.4, gl.bottom, gp.right, gp.top)
     c.vias("V1", db.DBox(gp.right - 0.4, gp.bottom, gp.right, gp.top))
-    # IB1: RB1's left pad down to M1R's drain bar on Metal4 (over the G1 line)
+    # IB1: RB1's left pad down to the first half's drain bar on Metal4 (over the G1 line), and a Metal3/Metal4
+    # line from the pad over RB1 and M1's gate to the second half's drain bar, 1.2 um tall: the second half's
+    # 0.4 mA drops about 0.4 mV along it (Metal3 and Metal4 88 mohm/sq), so G1, taken at the first half, sits
+    # about 0.2 mV over the halves' mean
     ip = pad_ext(c, bl, "left", 0.3)
     c.stack(ip, "M1", "M4")
-    c.stack(m1r.b, "M2", "M4")
-    c.box("M4", ip.left, m1r.b.bottom, ip.left + 0.6, ip.top)
-    c.label("M4", m1r.b, "ib1")
+    for g in (rl, rr):
+        c.stack(g.b, "M2", "M4")
+    il = db.DBox(ip.left, ip.bottom, rr.b.right, ip.bottom + 1.2)
+    c.box("M4", ip.left, rl.b.bottom, ip.left + 0.6, il.top)
+    iv = db.DBox(rr.b.right - 1.0, rr.b.bottom, rr.b.right, il.top)
+    for m in ("M3", "M4"):
+        c.box(m, il.left, il.bottom, il.right, il.top)
+        c.box(m, iv.left, iv.bottom, iv.right, iv.top)
+    c.vias("V3", db.DBox(ip.right + 0.3, il.bottom, iv.left - 0.3, il.top))   # clear of the stacks' own vias
+    c.vias("V3", db.DBox(iv.left, rr.b.top + 0.3, iv.right, il.bottom - 0.3))
+    c.label("M4", rl.b, "ib1")
+    # MHD under the SR line, its right end under RD1's upper pad; its VDD source bar below it over an N-tap
+    # strip, one N-well around both
+    ng_w, ng_h = act_size(c, "XMHD")
+    yh = ys1 - 1.0 - 0.46 - ng_h                        # its gate bar's top 1 um under the SR line
+    vw = db.DBox(dr.left, 0, dr.left + 2.0, 0)          # VD1's riser, 2 um wide (2.4 mA, Metal2 2 mA/um)
+    xh = vw.right + 0.5 - ng_w
+    mhd = mos(c, "XMHD", xh, yh, abar=1.2, bbar=2.0)
+    nt = ntap(c, mhd.act.left + 0.5, mhd.act.bottom - 1.36, mhd.act.right - 0.5, mhd.act.bottom - 0.65)
+    nw = mhd.shapes("NWell")[0]
+    c.box("NWell", nw.left, nt.bottom - 0.42, nw.right, nw.top)
+    c.label("M1", mhd.a, "vdd")
+    # VD1: RD1's upper pad, out to 2 um on Metal1 and Metal2, straight down on Metal2 across the rail and MHD's
+    # gate bar onto its drain bar
+    vp = c.box("M1", dr.left, dr.bottom, vw.right, dr.top)
+    c.box("M2", vw.left, mhd.b.bottom, vw.right, dr.top)
+    c.vias("V1", vp, space=0.29)                       # V1.b1: an array over 3 x 3
+    # ENB: MEN's gate bar out to the left, Metal3 down past the rail and the SR line, Metal2 along to MHD's gate
+    # bar, carried out at its left end
+    eg = c.box("M1", men.g.left - 0.6, men.g.bottom, men.g.right, men.g.top)
+    ev = db.DBox(eg.left, eg.bottom, eg.left + 0.4, eg.top + 0.14)
+    c.box("M1", ev.left, ev.bottom, ev.right, ev.top)
+    c.stack(ev, "M1", "M3")
+    hg = gate_stack(c, mhd, "left", "M2")
+    e = c.box("M3", ev.left, hg.bottom, ev.right, ev.top)
+    c.stack(db.DBox(ev.left, hg.bottom, ev.right, hg.bottom + 0.4), "M2", "M3")
+    c.box("M2", ev.left, hg.bottom, hg.right, hg.bottom + 0.4)
+    c.label("M3", db.DBox(e.left, e.bottom, e.right, e.bottom + 0.7), "enb")
     # CB1 on top: TopMetal1 plate (G1) from a stack at the G1 line's left end; Metal5 plate (VSS) down a
     # Metal4 spine at the left edge to the rail
     cb1 = c.pcell("XCB1", x0 + 2.0, max(rb1.bb.top, gl.bottom + 1.64) + 1.5)
