@@ -98,9 +98,9 @@ def test_units_missing_or_unequal_fail():
 def test_units_of_the_drawn_cells():
     cg = plan.read_devices(os.path.join(ROOT, "ip", "lna_cg.spice"), "lna_cg")
     cs = plan.read_devices(os.path.join(ROOT, "ip", "lna_cs.spice"), "lna_cs")
-    assert len(plan.units(cg, "XM1")) == 6 and len(plan.units(cg, "XM1R")) == 4
+    assert len(plan.units(cg, "XM1")) == 6 and len(plan.units(cg, "XM1R")) == 8
     assert len(plan.units(cs, "XM2")) == 6 and len(plan.units(cs, "XM3")) == 6
-    assert len(plan.units(cs, "XM2R")) == 4 and len(plan.units(cs, "XM3R")) == 4
+    assert len(plan.units(cs, "XM2R")) == 8 and len(plan.units(cs, "XM3R")) == 8
 
 
 def test_reads_the_esd_devices_without_sizes():
