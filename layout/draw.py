@@ -348,12 +348,12 @@ class UnitRow(Group):
 
 
 def draw_cg(ly):
-    """MEN | RR1 | M1R (first half of its units) | M1 (6 units) | M1R (second half) | RD1 (laid flat) in one row on
-    the VSS rail, M1R's two halves the same distance either side of M1, so that their centroid is M1's; RB1 laid
-    flat above the G1 line, CB1 on top. Under the rail, the replica's source line SR (its two halves joined on
+    """MEN | RR1 | M1R (first half of its units) | M1 (6 units) | M1R (second half) | RD1 (laid flat: D1 at its
+    left pad, VD1 at its right) in one row on the VSS rail, M1R's two halves the same distance either side of M1,
+    so that their centroid is M1's; RB1 laid flat above the G1 line, CB1 on top. Under the rail, the replica's source line SR (its two halves joined on
     Metal3, fed from RR1 at the line's middle on Metal4, so that each half sees the same wire) and the EN header
-    MHD (PMOS, in its own N-well), its drain bar straight under RD1's upper pad (VD1, Metal2, 2 um wide).
-    RFIN leaves M1 at its left end and D1 at its right end (RD1's lower pad), so the two RF nets meet only inside
+    MHD (PMOS, in its own N-well), its drain bar straight under RD1's VD1 pad (Metal2, 2 um wide).
+    RFIN leaves M1 at its left end and D1 at its right end (RD1's D1 pad), so the two RF nets meet only inside
     M1; along M1, RFIN is its Metal1/Metal2 source bar under the Activ, D1 its Metal2 drain bar across the middle
     (carried on over the replica's second half, whose drain bars sit at the top of its Activ, clear of it), and
     neither is stacked higher over the device."""
@@ -364,7 +364,7 @@ def draw_cg(ly):
     half = len(rep) // 2
     # the replica's drain bars at the top of its Activ, 0.6 tall, clear of D1's bar over the second half; its
     # source bars 0.6 tall for two vias a riser (0.4 mA a half, Via1 0.4 mA each)
-    w, h = act_size(c, rep[0])
+    h = act_size(c, rep[0])[1]
     rkw = {"bvia": h - 0.4, "bbar": 0.6, "abar": 0.6}
     men = mos(c, "XMEN", 0, 0)
     rr1 = c.pcell("XRR1", men.right + GAP, -0.61)
@@ -386,7 +386,7 @@ def draw_cg(ly):
     rs = db.DBox(m1.a.left, m1.a.bottom, m1.a.left + 1.6, m1.a.top)
     c.stack(rs, "M2", "M5")
     c.label("M5", rs, "rfin")
-    # D1: M1's drain bar (Metal2) straight on over the replica's second half to RD1's lower pad, up to Metal5
+    # D1: M1's drain bar (Metal2) straight on over the replica's second half to RD1's D1 pad, up to Metal5
     # there only
     dl, dr = pads(rd1)
     dp = pad_ext(c, dl, "left", 0.6)
@@ -453,7 +453,7 @@ def draw_cg(ly):
     c.vias("V3", db.DBox(ip.right + 0.3, il.bottom, iv.left - 0.3, il.top))   # clear of the stacks' own vias
     c.vias("V3", db.DBox(iv.left, rr.b.top + 0.3, iv.right, il.bottom - 0.3))
     c.label("M4", rl.b, "ib1")
-    # MHD under the SR line, its right end under RD1's upper pad; its VDD source bar below it over an N-tap
+    # MHD under the SR line, its right end under RD1's VD1 pad; its VDD source bar below it over an N-tap
     # strip, one N-well around both
     ng_w, ng_h = act_size(c, "XMHD")
     yh = ys1 - 1.0 - 0.46 - ng_h                        # its gate bar's top 1 um under the SR line
@@ -464,7 +464,7 @@ def draw_cg(ly):
     nw = mhd.shapes("NWell")[0]
     c.box("NWell", nw.left, nt.bottom - 0.42, nw.right, nw.top)
     c.label("M1", mhd.a, "vdd")
-    # VD1: RD1's upper pad, out to 2 um on Metal1 and Metal2, straight down on Metal2 across the rail and MHD's
+    # VD1: RD1's right pad, out to 2 um on Metal1 and Metal2, straight down on Metal2 across the rail and MHD's
     # gate bar onto its drain bar
     vp = c.box("M1", dr.left, dr.bottom, vw.right, dr.top)
     c.box("M2", vw.left, mhd.b.bottom, vw.right, dr.top)
