@@ -23,15 +23,15 @@ XLD2  vdd pk lna_ind l=2.8n
 * rfin, out and pk run to the core's edge only (no pad or bond lead); iref assumes lna_bias 10 um from the mirror
 * (lna_bias is not drawn). Coupling between wires is not counted. Loads inside the drawn cells are in their
 * extraction, so none stands here for them.
-Cw_rfin rfin vss 1.2f
-Cw_d1   d1   vss 2.6f
-Cw_out  out  vss 3.9f
-Cw_pk   pk   vss 2.9f
+Cw_rfin rfin vss 1.5f
+Cw_d1   d1   vss 1.1f
+Cw_out  out  vss 5.4f
+Cw_pk   pk   vss 3.8f
 Cw_iref iref vss 0.7f
-Cw_ib1  ib1  vss 1.9f
+Cw_ib1  ib1  vss 3.1f
 Cw_ib2  ib2  vss 9.7f
 Cw_ibc  ibc  vss 10.2f
-Cw_enb  enb  vss 8.7f
-Cw_vdd  vdd  vss 11.2f
+Cw_enb  enb  vss 9.4f
+Cw_vdd  vdd  vss 10.9f
 * --- end of wire loads -----------------------------------------------------------------------------------
 .ends lna
