@@ -222,7 +222,8 @@ def sizes(d):
     front = ratio(mno, mni)
     s = {
         "N1": ratio(m1, m1r), "N2": ratio(m2, m2r), "N3": ratio(m3, m3r),
-        "K": ratio(g("lna_bias", "XMN2"), g("lna_bias", "XMN1")),       # the beta multiplier's ratio
+        "K": ratio(g("lna_bias", "XMN2"), g("lna_bias", "XMN1")),       # the beta multiplier's width ratio
+        "M": ratio(g("lna_bias", "XMP1"), bp2),                         # its PMOS pair: I(MN1) / I(MN2)
         "iref_ratio": ratio(bp3, bp2),                                  # I(MP3) / I(MP2): IREF plus IC, over MP2
         "ib1_ratio": front * ratio(g("lna_mirror", "XMP1"), mpd),       # IB1 / IREF
         "ib2_ratio": front * ratio(g("lna_mirror", "XMP2"), mpd),
@@ -240,6 +241,51 @@ def sizes(d):
         d.dev("lna_cg", name)
     s["esd"] = {n: d.dev("lna_esd", n).model for n in ESD_DEVICES}
     return s
+
+
+def drawn_cells(path=ROOT / "signoff" / "lna.toml"):
+    """The cells that the sign-off simulates from their layout's extraction: each [[cell]] of the configuration.
+    Magic writes every finger of a drawn MOS as an instance of its own, so each finger draws its own mismatch."""
+    with open(path, "rb") as f:
+        rows = tomllib.load(f).get("cell", [])
+    names = [r.get("name") for r in rows]
+    if not names or not all(isinstance(n, str) for n in names):
+        raise NetlistError(f"{path}: no [[cell]] rows with a name")
+    return names
+
+
+def draws(grp, cell, drawn):
+    """The independent draws of a device's length and width error: one per finger where its cell is drawn
+    (extracted), one per instance where it stays schematic (m copies of an instance share its draw)."""
+    if cell in drawn:
+        return int(round(grp.total("ng", 1.0)))
+    return len(grp.members)
+
+
+def off_condition(corner_rows, path=ROOT / "signoff" / "lna.toml", row="idd_off_hot"):
+    """The power-down row's condition and bar: its corner's row with its 'at' settings (temperature, supply) over
+    it, and its max in uA, from the [[spec]] named ROW of the configuration."""
+    with open(path, "rb") as f:
+        specs = {r.get("name"): r for r in tomllib.load(f).get("spec", [])}
+    if row not in specs:
+        raise NetlistError(f"{path}: no [[spec]] {row}")
+    r = specs[row]
+    try:
+        name, bar, unit = r["corners"][0], float(r["max"]), r["unit"]
+    except (KeyError, IndexError, TypeError, ValueError) as e:
+        raise NetlistError(f"{path}: {row} has no corner, max or unit ({e})") from None
+    if unit != "uA":
+        raise NetlistError(f"{path}: {row} in {unit!r}, not uA")
+    base = next((c for c in corner_rows if c["name"] == name), None)
+    if base is None:
+        raise NetlistError(f"{path}: {row}'s corner {name} is not a locked corner")
+    at = r.get("at", {})
+    unknown = set(at) - {"temp", "vdd"}
+    if unknown:
+        raise NetlistError(f"{path}: {row} sets {sorted(unknown)}, which the budget's off run does not take")
+    c = {**base, **{k: float(v) for k, v in at.items()}}
+    c["name"] = f"{name}@{c['vdd']:g}V,{c['temp']:g}C"
+    return c, bar * 1e-6
 
 
 def corners(path=ROOT / "signoff" / "corners.toml"):

@@ -39,7 +39,8 @@ def bias(res, s):
         (f"IB1 / IREF (drawn {s['ib1_ratio']:.2f})", "ib1_ratio", 1, 3),
         (f"IB2 / IREF (drawn {s['ib2_ratio']:.2f})", "ib2_ratio", 1, 3),
         (f"IBC / IREF (drawn {s['ibc_ratio']:.2f})", "ibc_ratio", 1, 3),
-        f"  drawn: K = {s['K']:g} (MN2 : MN1); instances a device: "
+        f"  drawn: K = {s['K']:g} (MN2 : MN1 widths), M = {s['M']:g} (MP1 : MP2, MN1's current over MN2's); "
+        "instances a device: "
         + ", ".join(f"{k} {v}" for k, v in s["instances"].items()),
         (f"I1 = N1 IB1 [mA] (N1 = {s['N1']:g})", "i1", 1e3, 3),
         ("I1 in circuit vs N1 IB1 [%]", "i1_track", 100, 1),

@@ -80,13 +80,32 @@ def test_probes_of_a_group_sum_currents_and_keep_voltages():
         spice.probes("m1", [], ("ids",))
 
 
-def test_the_second_build_groups():
+def test_the_fifth_build_groups():
+    """This build's netlist: N1 = 6, N2 = M2 : M2R = 3.75, K = MN2 : MN1 widths = 4, M = MP1 : MP2 = 4; MN1 in 16
+    instances, M2R and M3R in eight."""
     d = netlist.Design(netlist.IP)
     assert len(d.group("lna_cg", "XM1").members) == 6
-    assert len(d.group("lna_bias", "XMN2").members) == 16
+    assert len(d.group("lna_bias", "XMN1").members) == 16 and len(d.group("lna_bias", "XMN2").members) == 16
     s = netlist.sizes(d)
-    assert s["N1"] == pytest.approx(6) and s["N2"] == pytest.approx(7.5) and s["K"] == pytest.approx(16)
+    assert s["N1"] == pytest.approx(6) and s["N2"] == pytest.approx(3.75)
+    assert s["K"] == pytest.approx(4) and s["M"] == pytest.approx(4)
+    assert s["instances"]["M2R"] == 8 and s["instances"]["M3R"] == 8
     assert "lna_decap" in netlist.CELLS
+
+
+def test_draws_per_finger_in_a_drawn_cell_per_instance_in_a_schematic_one():
+    g = netlist.group(body(), "XM1")                               # three instances of four fingers
+    assert netlist.draws(g, "t", drawn=["t"]) == 12
+    assert netlist.draws(g, "t", drawn=["other"]) == 3
+    assert netlist.drawn_cells() == ["lna_cg", "lna_cs", "lna_mirror", "lna_esd"]
+
+
+def test_the_off_rows_condition():
+    c, bar = netlist.off_condition(netlist.corners())
+    assert (c["process"], c["vdd"], c["temp"], c["res"]) == ("ff", 1.32, 105.0, "bcs")
+    assert bar == pytest.approx(1e-6)
+    with pytest.raises(NetlistError, match="no \\[\\[spec\\]\\] nokit_row"):
+        netlist.off_condition(netlist.corners(), row="nokit_row")
 
 
 def test_unequal_length_in_the_netlist_fails_the_sizes(tmp_path):
