@@ -1,6 +1,8 @@
-"""python3 -m budget [--json FILE] [--corner NAME ...] [--ip DIR] [--mismatch-sigma-db DB]: print the budget
-tables; exit 0 whenever every figure was computed (flags included), non-zero when a netlist, a table or a
-simulation failed. Each corner is run at its own supply and again at both ends of the supply range."""
+"""python3 -m budget [--json FILE] [--corner NAME ...] [--ip DIR] [--sigma-csv FILE] [--schematic]: print the
+budget tables;
+exit 0 whenever every figure was computed (flags included), non-zero when a netlist, a table, the measured sigma
+file or a simulation failed. Each corner is run at its own supply and again at both ends of the supply range; the
+power-down current at its row's condition, nominal and at 10 fixed mismatch seeds."""
 import argparse
 import json
 import sys
@@ -8,21 +10,26 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import corner, netlist, report, tally
+from . import corner, measured, netlist, off, report, spice, tally
 from .errors import BudgetError
 
 WORKERS = 2   # ngspice processes at once, one thread each
-# The gain's mismatch sigma at 3 GHz, when not given: the last measured value and where it came from.
-SIGMA_DB = 0.30
-SIGMA_SOURCE = ("the last measured, at tt on the second build by `signoff sim signoff/lna.toml ac --corner tt "
-                "--samples 10`; not rerun here")
+SIGMA_CSV = netlist.ROOT / "doc" / "sigma.csv"     # make sigma's measured sigma per device group
 
 
-def run(corner_names=None, ip=netlist.IP):
-    """({corner: figures}, {corner: {vdd: figures}}, sizes, limits) for the chosen locked corners (all by
-    default): each at its own supply, and at both ends of the locked corners' supply range."""
+def run(corner_names=None, ip=netlist.IP, schematic=False):
+    """({corner: figures}, {corner: {vdd: figures}}, sizes, limits, design) for the chosen locked corners (all by
+    default): each at its own supply, and at both ends of the locked corners' supply range. The mismatch draws
+    are the sign-off's (one per finger in the extracted cells), or with schematic one per instance everywhere."""
     d = netlist.Design(ip)
     s = netlist.sizes(d)
+    drawn = [] if schematic else netlist.drawn_cells()
+    s["draws"] = (f"one draw of length and width per finger in the extracted cells ({', '.join(drawn)}), one per "
+                  "instance in the others" if drawn else
+                  "one draw of length and width per instance in every cell (--schematic)")
+    s["mm"] = corner.device_sizes(d, drawn)
+    s["kit_mm"] = spice.kit_mismatch()
+    s["vt3"] = corner.headroom_vt(s)
     lim = netlist.limits()
     every = netlist.corners()
     lo, hi = tally.supply_ends(every)
@@ -49,18 +56,25 @@ def run(corner_names=None, ip=netlist.IP):
         ends[name][c["vdd"]] = r
     for name in ends:
         ends[name] = {v: r for v, r in ends[name].items() if v in (lo, hi)}
-    return res, ends, s, lim
+    return res, ends, s, lim, d
 
 
-def sigma_arg(text):
-    """--mismatch-sigma-db: a positive, finite number of dB."""
-    try:
-        x = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a number of dB: {text!r}") from None
-    if not (x > 0 and x < float("inf")):
-        raise argparse.ArgumentTypeError(f"a mismatch sigma must be a positive number of dB, not {text!r}")
-    return x
+def run_off(d):
+    """The power-down current at its row's condition: per path and device (nominal), and over the fixed seeds."""
+    cond, bar = netlist.off_condition(netlist.corners())
+    devs = off.devices(d)
+
+    def one(seed):
+        deck, names = spice.off_deck(d, cond, devs, seed)
+        return spice.run(deck, names)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        nominal, *samples = pool.map(one, (None, *off.SEEDS))
+    ids = {(cell, name): nominal[f"o{k}_ids"] for k, (cell, name, *_) in enumerate(devs)}
+    groups = off.paths(devs, ids)
+    return {"condition": cond, "bar": bar, "row": "idd_off_hot", "groups": groups, "counted": off.counted(groups),
+            "ip": nominal["i_ip"], "i_load": nominal["i_load"], "seeds": off.SEEDS,
+            "samples": [r["i_ip"] for r in samples], "spread": off.spread([r["i_ip"] for r in samples])}
 
 
 def spread_3g(res):
@@ -71,7 +85,8 @@ def spread_3g(res):
 def plain(x):
     """A figure, or a nest of them, as JSON values (str, None, bool and numbers kept; keys as text)."""
     if isinstance(x, dict):
-        return {(k if isinstance(k, str) else f"{k:g}"): plain(v) for k, v in x.items()}
+        return {(k if isinstance(k, str) else ":".join(k) if isinstance(k, tuple) else f"{k:g}"): plain(v)
+                for k, v in x.items()}
     if isinstance(x, (list, tuple)):
         return [plain(v) for v in x]
     if x is None or isinstance(x, str):
@@ -86,18 +101,20 @@ def main(argv=None):
     ap.add_argument("--json", metavar="FILE", help="also write every figure to FILE")
     ap.add_argument("--corner", action="append", metavar="NAME", help="only this locked corner (repeatable)")
     ap.add_argument("--ip", default=str(netlist.IP), metavar="DIR", help="folder of the lna netlists (default ip/)")
-    ap.add_argument("--mismatch-sigma-db", type=sigma_arg, default=None, metavar="DB",
-                    help=f"the 3 GHz gain's mismatch sigma for the tally (default {SIGMA_DB:.2f} dB, {SIGMA_SOURCE})")
+    ap.add_argument("--sigma-csv", default=str(SIGMA_CSV), metavar="FILE",
+                    help="make sigma's measured sigma per device group, printed beside the budget's (default "
+                         "doc/sigma.csv); a missing or garbled file fails the run")
+    ap.add_argument("--schematic", action="store_true",
+                    help="mismatch draws as a schematic run has them (one per instance in every cell), not as the "
+                         "extracted cells have them (one per finger)")
     a = ap.parse_args(argv)
-    if a.mismatch_sigma_db is None:
-        sigma, source = SIGMA_DB, f"the default: {SIGMA_SOURCE}"
-    else:
-        sigma, source = a.mismatch_sigma_db, "given on the command line (--mismatch-sigma-db)"
     try:
-        res, ends, s, lim = run(a.corner, a.ip)
+        table_csv, comment = measured.read(a.sigma_csv)
+        res, ends, s, lim, d = run(a.corner, a.ip, a.schematic)
         spread = spread_3g(res)
-        tl = tally.figures(res, ends, netlist.corners(), sigma)
-        text = report.render(res, s, lim, spread, tl, source)
+        tl = tally.figures(res, ends, netlist.corners(), lim["spread_max"])
+        o = run_off(d)
+        text = report.render(res, s, lim, spread, tl, table_csv, f"{a.sigma_csv}: {comment}", o)
     except (BudgetError, ValueError) as e:
         print(f"budget: {e}", file=sys.stderr)
         return 2
@@ -106,9 +123,9 @@ def main(argv=None):
     if a.json:
         out = {"freqs_hz": list(corner.FREQS), "sizes": s, "limits": lim, "gain_3g_spread_db": spread,
                "flags": report.flags(text), "corners": plain(res), "supply_ends": plain(ends),
-               "tally": {**plain(tl), "sigma_source": source}}
+               "tally": plain(tl), "off": plain(o), "sigma_csv": a.sigma_csv}
         with open(a.json, "w") as f:
-            json.dump(out, f, indent=1)
+            json.dump(plain(out), f, indent=1)
     return 0
 
 

@@ -6,13 +6,17 @@ one equivalent device each (total width and fingers), except their junctions, wh
 instances in the whole lna: six instances carry ten more outer diffusions than one device of the same fingers.
 Channel noise is the model's own: sid = 4kT gamma gd0 at the corner temperature, with gd0 the gds of the
 same device at VDS = 0 and the same VGS; gamma = sid / (4kT gd0) and alpha = gm / gd0 are printed.
+The gain's mismatch per device group (mismatch_figures) takes each device's in-circuit gm/Id and a copy of it at
+L + sigma_L from the runs, the transfers of mismatch.py, and the gain's slopes in ln I1 and ln I2 from the gain
+model itself with M1 (M2, M3) at I (1 +- 3 %).
 """
 from types import SimpleNamespace
 
 import numpy as np
 
+from . import mismatch as mm
 from . import model as m
-from . import spice
+from . import netlist, spice
 from .errors import BudgetError
 
 FREQS = (1e9, 3e9, 5e9)
@@ -24,6 +28,18 @@ GM1_TARGET, GM1_TOL = 20e-3, 0.10   # the plan's first gm1 window, now printed a
 RIN_WINDOW = (45.0, 56.0)
 MARGIN_V = 0.1                  # every device of the headroom table keeps this over its Vdsat
 S_STEP = 1e-3                   # relative step of RD1, RD2 for S1, S2 (central difference)
+# Whose threshold moves each headroom row's window (spice.MISMATCH_DEVICES keys, and their names): a device biased
+# by a replica or a mirror input with that pair (M1 with M1R, a PMOS source with MPD, MP3 with MP2), the others
+# alone. Printed as 3 sigma beside each VDS - Vdsat; the bar stays on the value.
+HEADROOM_VT = {
+    "hr_m1": (("m1", "m1r"), ("M1", "M1R")), "hr_m3": (("m3", "m3r"), ("M3", "M3R")),
+    "hr_m2": (("m2", "m2r"), ("M2", "M2R")), "hr_ib1": (("mp1", "mpd"), ("MP1", "MPD")),
+    "hr_ib2": (("mp2", "mpd"), ("MP2", "MPD")), "hr_ibc": (("mpc", "mpd"), ("MPC", "MPD")),
+    "hr_iref": (("bmp3", "bmp2"), ("MP3", "MP2")), "hr_m1c": (("m1", "m1r"), ("M1", "M1R")),
+    "hr_m2r": (("m2r",), ("M2R",)), "hr_m3r": (("m3r",), ("M3R",)), "hr_mno": (("mno",), ("MNO",)),
+    "hr_mpd": (("mpd",), ("MPD",)), "hr_mn2": (("bmn2",), ("MN2",)), "hr_bp1": (("bmp1",), ("MP1",)),
+    "hr_bp2": (("bmp2",), ("MP2",)),
+}
 # The metal of the input's protection: the kit's bondpad SPICE model is an empty placeholder and the ESD devices'
 # models hold only their junctions, so the pad, the devices' PAD combs and the strap to them hold no capacitance in
 # the schematic; this is their capacitance in the drawn lna_esd's extraction (see C_PAD_SOURCE).
@@ -33,13 +49,25 @@ C_PAD_SOURCE = ("Magic's metal capacitance on RFIN in the drawn lna_esd: pad 25.
 
 
 def simulate(d, s, c):
-    """Both runs of a corner: bias of the whole lna, then M1 and M2 alone at their budget currents."""
+    """Both runs of a corner: bias of the whole lna, then M1 and M2 alone at their budget currents (and the
+    copies of the mismatch groups' devices at their in-circuit voltages)."""
     deck, names = spice.bias_deck(d, c)
     b = spice.run(deck, names)
     i1 = s["N1"] * b["mp1_ids"]                               # I1 = N1 IB1
     vd1 = c["vdd"] - i1 * b["r_rd1"]                          # M1 drain at VDD - I1 RD1
-    deck, names = spice.device_deck(d, c, i1, i1 * s["R_Ls1"], vd1, b["m2_ids"], b["v_x"])
+    sigma_l = {k: v["sigma_l"] for k, v in s["kit_mm"].items()}
+    deck, names = spice.device_deck(d, c, i1, i1 * s["R_Ls1"], vd1, b["m2_ids"], b["v_x"], b["v_out"], s["R_Ls1"],
+                                    b["r_rd1"], op=b, sigma_l=sigma_l)
     return b, spice.run(deck, names)
+
+
+def device_sizes(d, drawn):
+    """W, L (m), draws and kind of every device of the mismatch groups (spice.MISMATCH_DEVICES)."""
+    out = {}
+    for key, (cell, name, kind) in spice.MISMATCH_DEVICES.items():
+        g = d.group(cell, name)
+        out[key] = {"w": g.total("w"), "l": g.num("l"), "n": netlist.draws(g, cell, drawn), "kind": kind}
+    return out
 
 
 def caps(p, pre):
@@ -190,11 +218,66 @@ def headroom_figures(s, b, n):
                 v_d1=vdd - n.i1 * n.rd1, v_x=b["v_x"], v_out=b["v_out"])
 
 
+def headroom_vt(s):
+    """3 sigma (V) of the threshold behind each headroom row: 3 sqrt(sum of A_VT^2 / (W L)) over its devices."""
+    vt = lambda k: mm.sigma_vt(s["kit_mm"][s["mm"][k]["kind"]]["a_vt"], s["mm"][k]["w"], s["mm"][k]["l"])
+    return {row: 3 * mm.rss(vt(k) for k in keys) for row, (keys, _) in HEADROOM_VT.items()}
+
+
+def gain_3g(s, c, b, t):
+    """The budget's 3 GHz gain (dB) from one set of device figures."""
+    return at_frequency(s, small_signal(s, c, b, t), 3e9)["gain_db_3g"]
+
+
+def gain_slopes(s, c, b, t):
+    """G1, G2: d gain(3 GHz) / d ln I1 and / d ln I2 (dB per neper), the gain model with M1 (M2 and M3, which
+    carries I2) at I (1 +- STEP): their gm, gmb and gds from the stand-alone runs at those currents, the rest as
+    at I."""
+    keys, sfx = ("gm", "gmb", "gds"), {+1: "p", -1: "n"}
+    at = lambda dev, sign: {f"{dev}_{k}": t[f"{dev}{sfx[sign]}_{k}"] for k in keys}
+    g1 = lambda sign: gain_3g(s, c, b, {**t, **at("m1", sign)})
+    g2 = lambda sign: gain_3g(s, c, {**b, **at("m3", sign)}, {**t, **at("m2", sign)})
+    return mm.gain_slope(g1, spice.STEP), mm.gain_slope(g2, spice.STEP)
+
+
+def mismatch_figures(s, c, b, t, n):
+    """The 3 GHz gain's mismatch sigma per device group (mismatch.GROUPS): each device's sigma of ln I from the kit's
+    figures at its in-circuit gm/Id, its length copy and its draws; the transfers of mismatch.py; the gain's slopes."""
+    q = lambda key, p: b[f"q_{key}_{p}"]
+    sig, dev = {}, {}
+    for key, z in s["mm"].items():
+        if key not in mm.DEVICES:
+            continue
+        gm_id = q(key, "gm") / q(key, "ids")
+        eps_l = float(np.log(t[f"{key}l1_ids"] / t[f"{key}l0_ids"]))
+        kit = {**s["kit_mm"][z["kind"]], "eps_l": eps_l}
+        sig[key] = mm.sigma_ln_i(gm_id, z["w"], z["l"], z["n"], kit)
+        dev[key] = {"gm_id": gm_id, "eps_l": eps_l, "n": z["n"], "sigma": sig[key]}
+    rs = b["v_ns"] / q("bmn2", "ids")
+    m_loop = q("bmn1", "ids") / q("bmn2", "ids")
+    iref = b["mref_ids"] - b["mco_ids"]
+    bias = mm.bias_transfers(rs, q("bmn1", "gm"), q("bmn2", "gm"), q("bmn2", "gmb"), m_loop, b["mref_ids"] / iref)
+    cg = mm.cg_transfers(n.gm1, n.gmb1, n.gds1, n.i1, s["R_Ls1"], n.rd1, q("m1r", "gm"), q("m1r", "gmb"), n.rr1,
+                         b["mp1_ids"])
+    r_g3 = b["v_r3"] / q("mg3", "ids")
+    cs = mm.cs_transfers(n.gm2, n.gds2, b["m2_ids"], n.gm3_, q("m2r", "gm"), q("m2r", "gds"), b["mp2_ids"],
+                         q("m3r", "gm") + q("m3r", "gmb"), b["mpc_ids"], mm.diode_r(q("mg3", "gm"), q("mg3", "gmb"), r_g3))
+    tr = mm.stage_transfers(bias, cg, cs)
+    g1, g2 = gain_slopes(s, c, b, t)
+    r = {"mm_g1": g1, "mm_g2": g2, "mm_rs": rs, "mm_m": m_loop,
+         "mm_loop_d": mm.loop_d(rs, q("bmn1", "gm"), q("bmn2", "gm"), q("bmn2", "gmb"), m_loop),
+         "mm_k_ib1": cg["ib1"], "mm_k_ib2": cs["ib2"], "mm_dev": dev}
+    for grp, _, keys in mm.GROUPS:
+        r[f"mm_{grp}_db"], r[f"mm_{grp}_i1"], r[f"mm_{grp}_i2"] = mm.group_sigma(keys, sig, tr, g1, g2)
+    r["mm_rss_db"] = mm.rss(r[f"mm_{grp}_db"] for grp, _, _ in mm.GROUPS)
+    return r
+
+
 def budget(s, c, b, t):
     """All figures of one corner as a flat dict (SI units; per-frequency keys end in _1g, _3g, _5g)."""
     n = small_signal(s, c, b, t)
     r = {**bias_figures(s, c, b, n), **device_figures(n), **match_figures(s, b, n), **headroom_figures(s, b, n),
-         "kcc_db": float(m.db20(m.coupling(n.cc, n.c_g2)))}
+         **mismatch_figures(s, c, b, t, n), "kcc_db": float(m.db20(m.coupling(n.cc, n.c_g2)))}
     for f in FREQS:
         r.update(at_frequency(s, n, f))
     return r

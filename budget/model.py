@@ -163,7 +163,7 @@ def margin(vdd, *drops):
     return vdd - sum(drops)
 
 
-# --- 5. the 3 GHz spread: resistor sensitivity and the tally ----------------------------------------------
+# --- 5. the 3 GHz spread: resistor sensitivity and the sheet's part ----------------------------------------------
 
 def z_d1(f, rd1, gds1, c_d1):
     """The D1 node: Z_D1 = RD1 || ro1 || 1/(jw C_D1), the impedance in Av1 = (gm1 + gmb1 + gds1) Z_D1."""
@@ -199,16 +199,3 @@ def ratio_db(values):
 def passive_part(s1, s2, rsh, rsh_ref):
     """What the rppd sheet does to a gain gm1 |Z_D1| gm2 |Z_out| with gm ~ 1/R: (S1 + S2 - 2) 20 log(Rsh/Rref) dB."""
     return (s1 + s2 - 2) * float(db20(rsh / rsh_ref))
-
-
-def tally(s1, s2, passive_db, cascode_db, residue_db, sigma_db, k_sigma=4.0):
-    """The 3 GHz spread as a sum of ranges (dB): |1 - S1 + 1 - S2| x passive spread + cascode share's spread
-    + supply and temperature residue + k_sigma x mismatch sigma. Returns the terms and their 'total'.
-    (A resonant load can have S < 0 or S1 + S2 > 2: the range is the magnitude.)"""
-    t = {"passive": abs(2 - s1 - s2) * passive_db, "cascode": cascode_db, "residue": residue_db,
-         "mismatch": k_sigma * sigma_db}
-    for k, v in t.items():
-        if not np.isfinite(v) or v < 0:
-            raise ValueError(f"tally term {k} = {v}: not a finite range")
-    t["total"] = sum(t.values())
-    return t

@@ -171,7 +171,7 @@ class Design:
     """The netlists of ip/: cell(name) gives one subckt's instances, dev(cell, name) one instance."""
 
     def __init__(self, ip=IP):
-        self.ip = Path(ip)
+        self.ip = Path(ip).resolve()          # the decks run in a folder of their own
         self.text = {}
         for c in CELLS:
             p = self.ip / f"{c}.spice"

@@ -1,6 +1,9 @@
 """Tables of the budget, one per topic, corners as columns; flags name each figure outside its bar."""
-from .corner import C_PAD_SOURCE as PAD_SOURCE, FREQS, GM1_TARGET, GM1_TOL, MARGIN_V, RIN_WINDOW
-from .spice import HEADROOM_DEVICES
+from . import measured
+from . import mismatch as mm
+from . import off as offm
+from .corner import C_PAD_SOURCE as PAD_SOURCE, FREQS, GM1_TARGET, GM1_TOL, HEADROOM_VT, MARGIN_V, RIN_WINDOW
+from .spice import HEADROOM_DEVICES, STEP
 
 LABEL = 64
 COL = 11
@@ -12,17 +15,17 @@ def _fmt(x, scale=1.0, nd=2):
     return f"{x * scale:.{nd}f}"
 
 
-def row(label, results, key, scale=1.0, nd=2):
+def row(label, results, key, scale=1.0, nd=2, col=COL):
     """One line: the label, then key from each corner's results (a callable key computes from the dict)."""
     cells = [_fmt(key(r) if callable(key) else r[key], scale, nd) for r in results.values()]
-    return f"  {label:<{LABEL}}" + "".join(f"{c:>{COL}}" for c in cells)
+    return f"  {label:<{LABEL}}" + "".join(f"{c:>{col}}" for c in cells)
 
 
-def table(title, results, rows, flags):
-    head = f"{title:<{LABEL + 2}}" + "".join(f"{n:>{COL}}" for n in results)
+def table(title, results, rows, flags, col=COL):
+    head = f"{title:<{LABEL + 2}}" + "".join(f"{n:>{col}}" for n in results)
     lines = ["", head, "-" * len(head)]
     for spec in rows:
-        lines.append(spec if isinstance(spec, str) else row(*spec[:1], results, *spec[1:]))
+        lines.append(spec if isinstance(spec, str) else row(*spec[:1], results, *spec[1:], col=col))
     lines += [f"  OVER BUDGET: {f}" for f in flags]
     return "\n".join(lines)
 
@@ -142,12 +145,21 @@ HEADROOM = [("M1 at I1 = N1 IB1: VDD - I1(RD1 + R_Ls1) - Vdsat1", "hr_m1"),
 HEADROOM += [(f"{what}, in circuit: VDS - Vdsat", f"hr_{k}") for k, (_, _, _, what) in HEADROOM_DEVICES.items()]
 
 
-def headroom(res):
+def headroom(res, vt3=None):
+    """Table 4: VDS - Vdsat of each device against +MARGIN_V (the flags); with vt3 ({row key: V}), each cell also
+    gives 3 sigma of the threshold that moves it (corner.HEADROOM_VT), as the window value +- 3 sigma."""
     bar = MARGIN_V * 1e3
     flags = [f"{lab.split(':')[0]} at {n}: {r[k] * 1e3:.0f} mV over Vdsat, under {bar:.0f} mV"
              for lab, k in HEADROOM for n, r in res.items() if r[k] < MARGIN_V]
-    rows = [("VDD [V]", "vdd"), f"  each device's VDS over its Vdsat; bar +{bar:.0f} mV for every row"]
-    rows += [(f"{lab} [mV]", k, 1e3, 0) for lab, k in HEADROOM]
+    rows = [("VDD [V]", "vdd"), f"  each device's VDS over its Vdsat; bar +{bar:.0f} mV for every row (on the value)"]
+    if vt3 is None:
+        rows += [(f"{lab} [mV]", k, 1e3, 0) for lab, k in HEADROOM]
+    else:
+        rows.append("  each cell: the value +- 3 sigma of the threshold of the devices named in [ ] (their area, all "
+                    "instances; a pair as the root sum of squares): its window over mismatch")
+        names = lambda k: ", ".join(HEADROOM_VT[k][1])
+        rows += [(f"{lab} [{names(k)}] [mV]", lambda r, k=k: f"{r[k] * 1e3:.0f}+-{vt3[k] * 1e3:.0f}")
+                 for lab, k in HEADROOM]
     return table("4. Headroom at each corner's supply", res, rows, flags)
 
 
@@ -160,44 +172,113 @@ def friis(res):
     return table("5. Friis split", res, rows, [])
 
 
-def spread_tally(res, tl, source):
-    """Table 6: the 3 GHz gain at both supply ends, S1, S2 and the tally per corner, against its bar."""
+def with_measured(res, table_csv, groups):
+    """Each corner's figures with the measured sigma (or 'not measured', 'k of n run') of each group as meas_<group>,
+    and the measured root sums of squares: meas_rss_ours (the budget's groups), meas_rss_others (the file's other
+    groups but 'all'), each 'not measured' unless every group of the set has a sigma at that corner."""
+    others = sorted({g for (_, g) in table_csv if g not in groups and g != "all"})
+
+    def rss(cells):
+        return mm.rss(cells) if cells and not any(isinstance(x, str) for x in cells) else "not measured"
+    out = {}
+    for n, r in res.items():
+        cell = {g: measured.cell(table_csv, n, g) for g in (*groups, *others, "all")}
+        out[n] = {**r, **{f"meas_{g}": v for g, v in cell.items()},
+                  "meas_rss_ours": rss([cell[g] for g in groups]), "meas_rss_others": rss([cell[g] for g in others])}
+    return out, others
+
+
+def mismatch(res, s, table_csv, source):
+    """Table 6: the 3 GHz gain's mismatch sigma per device group, the budget's own beside the measured one."""
+    target = mm.SIGMA_MAX_DB
+    flags = [f"3 GHz gain's mismatch sigma at {n} = {r['mm_rss_db']:.3f} dB (budget), over {target:g} dB"
+             for n, r in res.items() if r["mm_rss_db"] > target]
+    ours = [g for g, _, _ in mm.GROUPS]
+    both, others = with_measured(res, table_csv, ours)
+    rows = ["  sigma of ln I of each device from the kit's mismatch figures at its in-circuit gm/Id (mismatch.py),",
+            "  carried through the loop (dIb/Ib = dVT / (Ib D)), the mirrors (1:1) and the replicas into I1 and I2,",
+            f"  then into the gain by its slopes in ln I1 and ln I2 (the budget's gain model at I (1 +- {STEP:.0%}))",
+            ("G1 = d gain / d ln I1, G2 = d gain / d ln I2 [dB per neper]",
+             lambda r: f"{r['mm_g1']:.2f}/{r['mm_g2']:.2f}"),
+            ("loop: RS [ohm] / M = I(MN1) / I(MN2)", lambda r: f"{r['mm_rs']:.0f}/{r['mm_m']:.2f}"),
+            ("loop: D = RS (1 + gmb2/gm2) + 1/gm2 - M/gm1 [ohm]", "mm_loop_d", 1, 0),
+            ("replicas: d ln I1 / d ln IB1, d ln I2 / d ln IB2", lambda r: f"{r['mm_k_ib1']:.2f}/{r['mm_k_ib2']:.2f}"),
+            f"  G1, G2 are secants over +-{STEP:.0%} of I1, I2: where M1 sits at its saturation edge (table 4, M1's rows),",
+            "  more current pushes it into triode and G1 turns negative and large; its terms follow that model"]
+    for grp, label, keys in mm.GROUPS:
+        draws = "+".join(str(s["mm"][k]["n"]) for k in keys)
+        rows += [(f"{label} ({draws} draws): budget [dB]", f"mm_{grp}_db", 1, 3),
+                 (f"    measured ({grp}) [dB]", f"meas_{grp}", 1, 3)]
+    rows += [(f"root sum of squares, budget [dB] (target {target:g} dB)", "mm_rss_db", 1, 3),
+             ("    measured, the same groups' root sum of squares [dB]", "meas_rss_ours", 1, 3),
+             (f"    measured, groups outside the budget ({', '.join(others) or 'none'}) [dB]", "meas_rss_others", 1, 3),
+             ("    measured, every device at once (group all) [dB]", "meas_all", 1, 3)]
+    body = table("6. 3 GHz gain's mismatch sigma per device group", both, rows, flags, col=13)
+    first, rest = body.split("\n", 3)[:3], body.split("\n", 3)[3]
+    return "\n".join(first + [f"  budget: {s.get('draws', 'draws as given')}", f"  measured: {source}"] + [rest])
+
+
+def spread_tally(tl, lim):
+    """Table 7: the nominal corner spread plus 3 sigma at each extreme corner, against the goal's bar."""
+    bar, k = tl["bar_db"], tl["k_sigma"]
     per = tl["per_corner"]
-    lo, hi = next(iter(per.values()))["vdd_lo"], next(iter(per.values()))["vdd_hi"]
-    bar = tl["bar_db"]
-    flags = [f"3 GHz tally at {n} = {p['t_total']:.2f} dB, over {bar:g} dB" for n, p in per.items() if p["over"]]
+    first = next(iter(per.values()))
+    lo, hi = first["vdd_lo"], first["vdd_hi"]
+    flags = [f"3 GHz tally = {tl['total_db']:.2f} dB, over {bar:g} dB"] if tl["total_db"] > bar else []
     flags += [f"3 GHz tally incomplete: {why}" for why in tl["missing"]]
-    rows = [("S1 at 3 GHz (D1 node)", "s1", 1, 3), ("S2 at 3 GHz (CS load)", "s2", 1, 3),
+    rows = [("gain 3 GHz at the corner's own supply [dB]", "gain"),
+            ("its mismatch sigma, budget (table 6) [dB]", "sigma", 1, 3),
+            f"  information: what the supply alone moves (the tally takes each corner at its own supply)",
             (f"gain 3 GHz at {lo:g} V [dB]", "g_lo"), (f"gain 3 GHz at {hi:g} V [dB]", "g_hi"),
             (f"gain 3 GHz, {hi:g} V less {lo:g} V [dB]", "g_supply"),
-            ("  of which cascode share beta3 [dB]", "beta3_supply"),
-            f"  tally = |1 - S1 + 1 - S2| x passive + cascode + supply + temperature + {tl['k_sigma']:g} sigma [dB]",
-            ("|1 - S1 + 1 - S2| x passive spread", "t_passive"),
-            ("cascode share's spread", "t_cascode"),
-            ("supply: |d(gain - beta3)| over the supply range", "t_supply"),
-            ("temperature: |d(gain - beta3 - sheet part)|, pair", "t_temperature"),
-            (f"mismatch, {tl['k_sigma']:g} x {tl['sigma_db']:.2f} dB", "t_mismatch"),
-            (f"tally [dB] (bar {bar:g} dB)", "t_total")]
-    temp = "; ".join(f"{a} against {b}: {d:.2f} dB" for a, b, d in tl["temp_pairs"]) or "none among these corners"
-    head = [f"  passive spread: rppd sheet {tl['rsh_lo']:.1f} to {tl['rsh_hi']:.1f} ohm over these corners = "
-            f"{tl['passive_db']:.2f} dB",
-            f"  cascode share beta3's spread over the corners and both supply ends: {tl['cascode_db']:.2f} dB "
-            f"(locked corners alone {tl['cascode_locked_db']:.2f} dB)",
-            f"  temperature pairs (process, supply and passives equal): {temp}",
-            f"  mismatch sigma {tl['sigma_db']:.2f} dB,", f"    {source}"]
-    head += [f"  passive pair (only the passive corner differs), {a} less {b}: gain {dg:+.2f} dB, where "
+            ("  of which cascode share beta3 [dB]", "beta3_supply")]
+    head = [f"  tally = (G_hi - G_lo) + {k:g} sigma_hi + {k:g} sigma_lo, the spread over the corners and mismatch "
+            f"(review C4)",
+            f"  nominal corner spread: {tl['g_hi']:.2f} dB ({tl['hi']}) less {tl['g_lo']:.2f} dB ({tl['lo']}) = "
+            f"{tl['spread_db']:.2f} dB",
+            f"  {k:g} sigma at {tl['hi']}: {k * tl['sigma_hi']:.2f} dB; {k:g} sigma at {tl['lo']}: "
+            f"{k * tl['sigma_lo']:.2f} dB",
+            f"  tally: {tl['total_db']:.2f} dB against {bar:g} dB (the goal gain3_spread_db)"]
+    head += [f"  information, corners that differ in temperature alone, {a} less {b}: gain {d:+.2f} dB"
+             for a, b, d in tl["temp_pairs"]]
+    head += [f"  information, corners that differ in the passive corner alone, {a} less {b}: gain {dg:+.2f} dB, where "
              f"(S1 + S2 - 2) 20 log(Rsh) alone gives {dp:+.2f} dB" for a, b, dg, dp in tl["passive_pairs"]]
-    head += [f"  the model's own 3 GHz spread: {tl['model_spread_locked_db']:.2f} dB over the locked corners, "
-             f"{tl['model_spread_db']:.2f} dB with both supply ends (no mismatch)",
-             f"  tally at its worst corner: {tl['worst_db']:.2f} dB against {bar:g} dB"]
-    body = table(f"6. 3 GHz gain spread tally (bar {bar:g} dB, mismatch included)", per, rows, flags)
+    body = table(f"7. 3 GHz gain spread tally (bar {bar:g} dB, mismatch included)", per, rows, flags)
     first, rest = body.split("\n", 3)[:3], body.split("\n", 3)[3]
     return "\n".join(first + head + [rest])
 
 
-def render(res, s, lim, spread, tl, source):
+def off_current(o):
+    """Table 8: the power-down current per path and device at the off row's condition, and its mismatch spread."""
+    c, bar = o["condition"], o["bar"]
+    ua = lambda x: f"{x * 1e6:.3f}"
+    lines = ["", f"8. Power-down current, EN low: {c['process']}, {c['vdd']:g} V, {c['temp']:g} C (res {c['res']}), "
+             f"the {o['row']} row's condition (schematic)", "-" * 121,
+             "  .op with EN low through 1 kohm to VSS, RFIN to VSS through Ls1, OUT with its 2 kohm load; each MOS's "
+             f"|ids| from {offm.LISTED_A * 1e9:g} nA by its path from VDD [uA]"]
+    for p in (*offm.PATHS, offm.SERIES):
+        g = o["groups"][p]
+        tail = f" (+ {g['small'][0]} under {offm.LISTED_A * 1e9:g} nA: {ua(g['small'][1])})" if g["small"][0] else ""
+        lines.append(f"  {p}: {ua(g['sum'])}{tail}")
+        lines += [f"      {cell + ' ' + name:<24}{ua(i):>8}" for cell, name, i in g["listed"]]
+    lines += [f"  sum of the paths from VDD: {ua(o['counted'])} uA",
+              f"  the IP's own supply current, I(VDD) less the load's: {ua(o['ip'])} uA "
+              f"(the rest, junctions and gates: {ua(o['ip'] - o['counted'])} uA)",
+              f"  over {o['spread']['n']} mismatch samples (the kit's mismatch libraries, seeds "
+              f"{o['seeds'][0]} to {o['seeds'][-1]}): least {ua(o['spread']['least'])}, greatest "
+              f"{ua(o['spread']['greatest'])}, sigma {ua(o['spread']['sigma'])} uA (bar {bar * 1e6:g} uA)"]
+    if o["ip"] >= bar:
+        lines.append(f"  OVER BUDGET: power-down current {ua(o['ip'])} uA, at or over {bar * 1e6:g} uA")
+    if o["spread"]["greatest"] >= bar:
+        lines.append(f"  OVER BUDGET: power-down current's greatest sample {ua(o['spread']['greatest'])} uA, at or "
+                     f"over {bar * 1e6:g} uA")
+    return "\n".join(lines)
+
+
+def render(res, s, lim, spread, tl, table_csv, source, o):
     return "\n".join([bias(res, s), match(res, lim), noise(res, lim), gain(res, lim, spread),
-                      headroom(res), friis(res), spread_tally(res, tl, source)])
+                      headroom(res, s.get("vt3")), friis(res), mismatch(res, s, table_csv, source),
+                      spread_tally(tl, lim), off_current(o)])
 
 
 def flags(text):

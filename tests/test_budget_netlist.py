@@ -1,5 +1,6 @@
 """The budget reads its sizes from the netlists and fails loudly: missing devices, missing ngspice, missing values."""
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -45,7 +46,8 @@ def test_missing_xm1_raises(tmp_path):
 def test_cli_exits_nonzero_on_a_parse_failure(tmp_path, capsys):
     d = ip_copy(tmp_path)
     (d / "lna_cs.spice").write_text("* no subckt here\n")
-    assert main(["--ip", str(d), "--corner", "tt"]) != 0
+    case = Path(__file__).parent / "cases" / "budget_sigma.csv"
+    assert main(["--ip", str(d), "--corner", "tt", "--sigma-csv", str(case)]) != 0
     assert "lna_cs" in capsys.readouterr().err
 
 
@@ -76,3 +78,46 @@ def test_a_value_ngspice_did_not_print_raises():
     assert spice.run(deck, ["v_a"]) == {"v_a": pytest.approx(1.0)}
     with pytest.raises(SimulationError, match="missing"):
         spice.run(deck, ["v_a", "v_b"])
+
+
+def test_the_kits_mismatch_figures():
+    k = spice.kit_mismatch()
+    assert k["nmos"]["a_vt"] == pytest.approx(3.9e-9) and k["pmos"]["a_vt"] == pytest.approx(2.2e-9)    # V m
+    assert k["nmos"]["a_mu"] == pytest.approx(5e-9) and k["pmos"]["a_mu"] == pytest.approx(3.3e-9)
+    assert k["nmos"]["sigma_l"] == pytest.approx(2e-9) and k["nmos"]["sigma_w"] == pytest.approx(4e-9)
+
+
+def test_the_kits_mismatch_library_missing_fails(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").write_text("* nokit\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="mismatch library"):
+        spice.kit_mismatch()
+
+
+def test_mismatch_decks_take_the_mismatch_libraries_and_the_seed():
+    c = {"name": "x", "process": "ff", "res": "bcs", "cap": "bcs", "temp": 105.0}
+    h = spice.header("t", c, seed=7)
+    assert "mos_ff_mismatch" in h and "res_bcs_mismatch" in h and "seed=7" in h
+    assert "mismatch" not in spice.header("t", c)
+
+
+def test_a_pmos_copy_at_its_in_circuit_voltages_takes_psps_signs():
+    """PSP gives a PMOS's vgs, vds, vsb as source-referred magnitudes: the copy's gate and drain go below its
+    source, its bulk above by vsb."""
+    g = netlist.Design(netlist.IP).group("lna_bias", "XMP2")
+    lines = spice.at_voltages(g, "q", "pmos", {"vgs": 0.6, "vds": 0.5, "vsb": 0.1}, dl=2e-9)
+    assert lines[:3] == ["Vgq gq 0 -0.6", "Vdq dq 0 -0.5", "Vbq bq 0 0.1"]
+    assert "l=1.002e-06" in lines[3] and " w=9.6e-05" in lines[3]
+    n = spice.at_voltages(g, "q", "nmos", {"vgs": 0.6, "vds": 0.5, "vsb": 0.1})
+    assert n[:3] == ["Vgq gq 0 0.6", "Vdq dq 0 0.5", "Vbq bq 0 -0.1"]
+
+
+def test_schematic_draws_count_instances_not_fingers():
+    from budget import corner
+    d = netlist.Design(netlist.IP)
+    ext, sch = corner.device_sizes(d, netlist.drawn_cells()), corner.device_sizes(d, [])
+    assert ext["m1"]["n"] == 24 and sch["m1"]["n"] == 6
+    assert ext["mni"]["n"] == 8 and sch["mni"]["n"] == 1
+    assert ext["bmn1"]["n"] == sch["bmn1"]["n"] == 16                  # lna_bias stays schematic
+    assert ext["m1"]["w"] == pytest.approx(96e-6) and ext["m1"]["l"] == pytest.approx(0.13e-6)

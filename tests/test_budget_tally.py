@@ -1,4 +1,5 @@
-"""S = d ln|Z| / d ln R against loads with known answers, the 3 GHz tally's arithmetic, and its flags."""
+"""S = d ln|Z| / d ln R against loads with known answers, the 3 GHz tally (nominal corner spread plus 3 sigma at
+each extreme corner) and its flags, the match window and the headroom bar."""
 import math
 from types import SimpleNamespace
 
@@ -66,92 +67,93 @@ def test_the_ratio_and_spread_of_figures():
 
 
 def test_the_tally_of_known_terms():
-    t = m.tally(0.5, 0.25, 2.0, 0.3, 0.4, 0.2)
-    assert t["passive"] == pytest.approx(1.25 * 2.0)
-    assert t["mismatch"] == pytest.approx(0.8)
-    assert t["total"] == pytest.approx(2.5 + 0.3 + 0.4 + 0.8)
-    assert m.tally(1.5, 1.0, 2.0, 0, 0, 0.1)["passive"] == pytest.approx(1.0)   # |2 - S1 - S2|
-    with pytest.raises(ValueError):
-        m.tally(0.5, 0.5, 2.0, -0.1, 0.0, 0.2)
+    assert tally.tally(20.0, 18.0, 0.2, 0.1) == pytest.approx(2.0 + 0.6 + 0.3)
+    assert tally.tally(20.0, 18.0, 0.2, 0.1, k=4) == pytest.approx(2.0 + 0.8 + 0.4)
+    for bad in ((18.0, 20.0, 0.2, 0.1), (20.0, 18.0, -0.1, 0.1), (20.0, 18.0, 0.2, float("nan"))):
+        with pytest.raises(ValueError):
+            tally.tally(*bad)
 
 
-def point(gain, beta3, s1, s2, rsh):
-    return {"gain_db_3g": gain, "beta3_db_3g": beta3, "s1_3g": s1, "s2_3g": s2, "rsh": rsh}
+def point(gain, sigma, s1=0.5, s2=0.5, rsh=290.0, beta3=-0.9):
+    return {"gain_db_3g": gain, "mm_rss_db": sigma, "beta3_db_3g": beta3, "s1_3g": s1, "s2_3g": s2, "rsh": rsh}
 
 
-def case(hot_gain=18.0, cold_gain=18.5):
+def case(a_gain=18.0, b_gain=18.5, c_gain=18.2):
     """Three corners: a and b differ in temperature alone, a and c in the passive corner alone."""
     rows = [dict(name="a", process="ss", vdd=1.08, temp=105.0, res="wcs"),
             dict(name="b", process="ss", vdd=1.08, temp=-40.0, res="wcs"),
             dict(name="c", process="ss", vdd=1.08, temp=105.0, res="bcs")]
-    res = {"a": point(hot_gain, -0.9, 0.5, 0.5, 290.0), "b": point(cold_gain, -0.6, 0.5, 0.5, 290.0),
-           "c": point(18.2, -1.0, 0.5, 0.5, 232.0)}
+    res = {"a": point(a_gain, 0.20), "b": point(b_gain, 0.25), "c": point(c_gain, 0.15, rsh=232.0)}
     ends = {n: {1.08: r, 1.32: {**r, "gain_db_3g": r["gain_db_3g"] + 0.5, "beta3_db_3g": r["beta3_db_3g"] + 0.1}}
             for n, r in res.items()}
     return res, ends, rows
 
 
-def test_tally_figures_by_hand():
+@pytest.mark.parametrize("gains, hi, lo", [((18.0, 18.5, 18.2), "b", "a"), ((18.5, 18.0, 18.2), "a", "b"),
+                                           ((18.2, 18.0, 18.5), "c", "b")])
+def test_tally_takes_the_sigma_of_the_highest_and_lowest_corner_in_any_order(gains, hi, lo):
+    res, ends, rows = case(*gains)
+    tl = tally.figures(res, ends, rows, 2.5)
+    assert (tl["hi"], tl["lo"]) == (hi, lo)
+    want = (max(gains) - min(gains)) + 3 * res[hi]["mm_rss_db"] + 3 * res[lo]["mm_rss_db"]
+    assert tl["total_db"] == pytest.approx(want)
+    assert tl["spread_db"] == pytest.approx(0.5) and not tl["missing"]
+
+
+def test_tally_information_lines():
     res, ends, rows = case()
-    tl = tally.figures(res, ends, rows, 0.25)
-    p = 20 * math.log10(290 / 232)
-    assert tl["passive_db"] == pytest.approx(p)
-    assert tl["cascode_db"] == pytest.approx(-0.5 - -1.0)             # beta3 from -1.0 (c) to -0.5 (b at 1.32 V)
-    assert tl["temperature_db"] == pytest.approx(abs((18.0 + 0.9) - (18.5 + 0.6)))   # same sheet: no sheet part
-    a = tl["per_corner"]["a"]
-    assert a["t_supply"] == pytest.approx(0.4)                        # 0.5 dB of gain less 0.1 dB of beta3
-    assert a["g_supply"] == pytest.approx(0.5) and a["g_lo"] == pytest.approx(18.0)
-    assert a["t_total"] == pytest.approx(1.0 * p + 0.5 + 0.4 + 0.2 + 1.0)
-    assert tl["missing"] == [] and a["over"]
-    # the passive pair: c against a predicts (S1 + S2 - 2) 20 log(232/290) = +p for a 0.2 dB gain step
+    tl = tally.figures(res, ends, rows, 2.5)
+    (x, y, d), = tl["temp_pairs"]
+    assert (x, y) == ("a", "b") and d == pytest.approx(-0.5)
     (x, y, dg, dp), = tl["passive_pairs"]
-    assert (x, y) == ("a", "c") and dg == pytest.approx(-0.2) and dp == pytest.approx(-p)
-
-
-@pytest.mark.parametrize("hot, cold", [(18.0, 18.9), (18.9, 18.0)])
-def test_temperature_term_is_a_magnitude_in_either_order(hot, cold):
-    res, ends, rows = case(hot, cold)
-    tl = tally.figures(res, ends, rows, 0.25)
-    assert tl["temperature_db"] == pytest.approx(abs((hot + 0.9) - (cold + 0.6)))
+    p = 20 * math.log10(290 / 232)
+    assert (x, y) == ("a", "c") and dg == pytest.approx(-0.2) and dp == pytest.approx(-p)   # (S1 + S2 - 2) = -1
+    a = tl["per_corner"]["a"]
+    assert a["g_supply"] == pytest.approx(0.5) and a["beta3_supply"] == pytest.approx(0.1)
 
 
 def test_tally_under_and_over_its_bar():
-    res, ends, rows = case()
-    for n in res:                                                      # a ratiometric load: no passive term
-        for r in [res[n], *ends[n].values()]:
-            r["s1_3g"] = r["s2_3g"] = 1.0
-    low = tally.figures(res, ends, rows, 0.01)
-    assert not any(p["over"] for p in low["per_corner"].values())
-    assert not [f for f in report.flags(report.spread_tally(res, low, "test")) if "tally at" in f]
-    high = tally.figures(res, ends, rows, 0.30)                        # 1.2 dB of mismatch tips it over
-    assert all(p["over"] for p in high["per_corner"].values())
-    text = report.spread_tally(res, high, "test")
-    assert sum("OVER BUDGET: 3 GHz tally at" in f for f in report.flags(text)) == 3
+    res, ends, rows = case()                                   # 0.5 + 0.75 + 0.6 = 1.85 dB
+    low = tally.figures(res, ends, rows, 2.5)
+    assert not low["over"] and not report.flags(report.spread_tally(low, {}))
+    high = tally.figures(res, ends, rows, 1.8)
+    assert high["over"]
+    assert report.flags(report.spread_tally(high, {})) == ["OVER BUDGET: 3 GHz tally = 1.85 dB, over 1.8 dB"]
 
 
 def test_an_incomplete_tally_is_flagged():
     res, ends, rows = case()
     del res["b"], ends["b"]
-    tl = tally.figures(res, ends, rows, 0.2)
-    assert any("temperature" in w for w in tl["missing"]) and any("2 of the 3" in w for w in tl["missing"])
-    assert any("incomplete" in f for f in report.flags(report.spread_tally(res, tl, "test")))
+    tl = tally.figures(res, ends, rows, 2.5)
+    assert tl["over"] and any("2 of the 3" in w for w in tl["missing"])
+    assert any("incomplete" in f for f in report.flags(report.spread_tally(tl, {})))
 
 
-def test_tally_refuses_missing_or_garbled_inputs():
+def test_tally_refuses_missing_inputs():
     res, ends, rows = case()
-    for sigma in (0.0, -0.2, float("nan"), "0.3"):
-        with pytest.raises(ValueError):
-            tally.figures(res, ends, rows, sigma)
     del ends["a"][1.32]
     with pytest.raises(ValueError, match="supply ends"):
-        tally.figures(res, ends, rows, 0.2)
+        tally.figures(res, ends, rows, 2.5)
+    res, ends, rows = case()
+    res["a"]["mm_rss_db"] = float("nan")
+    with pytest.raises(ValueError):
+        tally.figures(res, ends, rows, 2.5)
 
 
-@pytest.mark.parametrize("bad", ["abc", "-0.3", "0", "nan"])
-def test_cli_refuses_a_garbled_sigma(bad):
+def test_cli_takes_no_mismatch_sigma_input_any_more():
     with pytest.raises(SystemExit) as e:
-        main(["--corner", "tt", "--mismatch-sigma-db", bad])
+        main(["--corner", "tt", "--mismatch-sigma-db", "0.3"])
     assert e.value.code != 0
+
+
+def test_mismatch_table_flags_a_sum_over_the_target():
+    from budget import mismatch as mm
+    s = {"mm": {k: {"n": 4} for k in mm.DEVICES}}
+    fig = {"mm_g1": 4.3, "mm_g2": 5.5, "mm_rs": 385.0, "mm_m": 4.0, "mm_loop_d": 295.0, "mm_k_ib1": 0.83,
+           "mm_k_ib2": 0.94, **{f"mm_{g}_db": 0.05 for g, _, _ in mm.GROUPS}}
+    res = {"x": {**fig, "mm_rss_db": 0.219}, "y": {**fig, "mm_rss_db": 0.221}}
+    flags = report.flags(report.mismatch(res, s, {("x", "m2r"): {"sigma_db": 0.1, "samples": 40, "of": 40}}, "t"))
+    assert flags == ["OVER BUDGET: 3 GHz gain's mismatch sigma at y = 0.221 dB (budget), over 0.22 dB"]
 
 
 def n_for(rin_target):
@@ -179,16 +181,3 @@ def test_each_headroom_row_is_held_to_its_bar(margin, flagged):
         assert len(lines) == 1 and "M2 at y" in lines[0]
     else:
         assert lines == []
-
-
-@pytest.mark.parametrize("s_a, s_c", [(0.2, 0.8), (0.8, 0.2)])
-def test_worst_corner_is_the_highest_tally_in_either_order(s_a, s_c):
-    res, ends, rows = case()
-    for n, s1 in (("a", s_a), ("c", s_c)):
-        for r in [res[n], *ends[n].values()]:
-            r["s1_3g"] = s1
-    tl = tally.figures(res, ends, rows, 0.2)
-    totals = {n: p["t_total"] for n, p in tl["per_corner"].items()}
-    assert totals["a"] != pytest.approx(totals["c"])
-    assert tl["worst_db"] == max(totals.values())
-    assert max(totals, key=totals.get) == ("a" if s_a < s_c else "c")     # the lower S carries more sheet
