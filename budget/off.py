@@ -2,10 +2,11 @@
 1.32 V and 105 C): the whole lna at .op with EN low through 1 kohm to VSS, RFIN to VSS through Ls1 alone, OUT
 with its 2 kohm load, whose current (through LD2 and RD2) is not the IP's.
 
-Every current the IP draws from VDD enters through a MOS with its drain or source on VDD, or through a resistor
-from VDD into M1 (RD1) or the M2/M3 stack (LD2, RD2). So the IP's own current is
-    I_IP = I(VDD) - I(load) = sum over the paths of |ids| of each path's device at VDD (M1, M3 for the two
-           resistor-fed paths) + the junctions' and gates' leakage,
+Every current the IP draws from VDD enters through a MOS with its drain or source on VDD (among them the EN
+header MHD over RD1, which carries M1's leakage), or through a resistor from VDD into the M2/M3 stack (LD2,
+RD2). So the IP's own current is
+    I_IP = I(VDD) - I(load) = sum over the paths of |ids| of each path's device at VDD (MHD; M3 for the
+           resistor-fed stack) + the junctions' and gates' leakage,
 and a device below one of these (M2 under M3, an NMOS under a PMOS source) carries a share of the same current:
 it is listed but not added. Then the same .op with the kit's mismatch libraries at seeds 1 to 10 (fixed) gives
 the spread of I_IP: least, greatest and the samples' sigma.
@@ -15,9 +16,9 @@ import statistics
 
 CELLS = ("lna_bias", "lna_mirror", "lna_cg", "lna_cs")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-PATHS = ("M1, through RD1", "the M2/M3 stack, through LD2 and RD2", "the bias PMOS MP1, MP2, MP3",
+PATHS = ("M1, through RD1 and the EN header MHD", "the M2/M3 stack, through LD2 and RD2", "the bias PMOS MP1, MP2, MP3",
          "the mirror's PMOS MPD and its sources MP1, MP2, MPC", "the rest, each with a terminal on VDD")
-NAMED = {("lna_cg", "XM1"): 0, ("lna_cs", "XM3"): 1,
+NAMED = {("lna_cg", "XMHD"): 0, ("lna_cs", "XM3"): 1,
          ("lna_bias", "XMP1"): 2, ("lna_bias", "XMP2"): 2, ("lna_bias", "XMP3"): 2,
          ("lna_mirror", "XMPD"): 3, ("lna_mirror", "XMP1"): 3, ("lna_mirror", "XMP2"): 3, ("lna_mirror", "XMPC"): 3}
 SERIES = "below a counted device (a share of its current, not added)"

@@ -19,7 +19,8 @@ def test_the_ips_devices_as_drawn():
 
 
 # (cell, device, instances, kind, nodes d g s b)
-DEVS = [("lna_cg", "XM1", ["XM1a"], "nmos", ["d1", "g1", "rfin", "vss"]),
+DEVS = [("lna_cg", "XMHD", ["XMHD"], "pmos", ["vd1", "enb", "vdd", "vdd"]),
+        ("lna_cg", "XM1", ["XM1a"], "nmos", ["d1", "g1", "rfin", "vss"]),
         ("lna_cs", "XM3", ["XM3a"], "nmos", ["out", "ibc", "x", "vss"]),
         ("lna_cs", "XM2", ["XM2a"], "nmos", ["x", "g2", "vss", "vss"]),
         ("lna_bias", "XMP1", ["XMP1"], "pmos", ["nb", "pb", "vdd", "vdd"]),
@@ -27,7 +28,7 @@ DEVS = [("lna_cg", "XM1", ["XM1a"], "nmos", ["d1", "g1", "rfin", "vss"]),
         ("lna_mirror", "XMA1", ["XMA1"], "nmos", ["vdd", "pd", "tl", "vss"]),
         ("lna_bias", "XMNEN", ["XMNEN"], "nmos", ["nb", "enbl", "vss", "vss"]),
         ("lna_bias", "XMIP", ["XMIP"], "pmos", ["enbl", "en", "vdd", "vdd"])]
-IDS = {("lna_cg", "XM1"): 500e-9, ("lna_cs", "XM3"): 130e-9, ("lna_cs", "XM2"): -130e-9,
+IDS = {("lna_cg", "XMHD"): 250e-9, ("lna_cg", "XM1"): 250e-9, ("lna_cs", "XM3"): 130e-9, ("lna_cs", "XM2"): -130e-9,
        ("lna_bias", "XMP1"): 115e-9, ("lna_mirror", "XMP2"): 58e-9, ("lna_mirror", "XMA1"): 9e-9,
        ("lna_bias", "XMNEN"): 115e-9, ("lna_bias", "XMIP"): 0.5e-9}
 
@@ -35,14 +36,14 @@ IDS = {("lna_cg", "XM1"): 500e-9, ("lna_cs", "XM3"): 130e-9, ("lna_cs", "XM2"): 
 def test_paths_add_the_devices_at_vdd_and_list_the_ones_below():
     g = off.paths(DEVS, IDS)
     p = off.PATHS
-    assert g[p[0]]["sum"] == pytest.approx(500e-9) and g[p[1]]["sum"] == pytest.approx(130e-9)
+    assert g[p[0]]["sum"] == pytest.approx(250e-9) and g[p[1]]["sum"] == pytest.approx(130e-9)
     assert g[p[2]]["sum"] == pytest.approx(115e-9) and g[p[3]]["sum"] == pytest.approx(58e-9)
     assert g[p[4]]["sum"] == pytest.approx(9.5e-9)                          # MA1 (drain on VDD) and MIP
     assert g[p[4]]["listed"] == [("lna_mirror", "XMA1", pytest.approx(9e-9))]
     assert g[p[4]]["small"] == [1, pytest.approx(0.5e-9)]                   # MIP under 1 nA
     below = [n for _, n, _ in g[off.SERIES]["listed"]]
-    assert below == ["XM2", "XMNEN"] or below == ["XMNEN", "XM2"]          # |ids|, not added
-    assert off.counted(g) == pytest.approx(500e-9 + 130e-9 + 115e-9 + 58e-9 + 9.5e-9)
+    assert sorted(below) == ["XM1", "XM2", "XMNEN"]                         # |ids|, not added
+    assert off.counted(g) == pytest.approx(250e-9 + 130e-9 + 115e-9 + 58e-9 + 9.5e-9)
 
 
 def test_the_ips_own_current_leaves_out_the_load():
