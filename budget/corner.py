@@ -53,6 +53,10 @@ def simulate(d, s, c):
     copies of the mismatch groups' devices at their in-circuit voltages)."""
     deck, names = spice.bias_deck(d, c)
     b = spice.run(deck, names)
+    # The EN header MHD sits in series with RD1 (VDD - MHD - RD1 - D1): its on-resistance at the circuit's I1,
+    # (VDD - V(vd1)) / I(M1), joins RD1's, so M1's load and drop below are RD1 + R(MHD).
+    b["r_mhd"] = (c["vdd"] - b["v_vd1"]) / b["m1_ids"]
+    b["r_rd1_rppd"], b["r_rd1"] = b["r_rd1"], b["r_rd1"] + b["r_mhd"]
     i1 = s["N1"] * b["mp1_ids"]                               # I1 = N1 IB1
     vd1 = c["vdd"] - i1 * b["r_rd1"]                          # M1 drain at VDD - I1 RD1
     sigma_l = {k: v["sigma_l"] for k, v in s["kit_mm"].items()}
@@ -122,7 +126,8 @@ def bias_figures(s, c, b, n):
                 ib2_ratio=ib2 / iref, ibc_ratio=ibc / iref, i1=n.i1, i1_circuit=b["i_ls1"],
                 i1_track=b["i_ls1"] / n.i1 - 1, i2=i2, i2_replica=s["N2"] * ib2, i2_track=i2 / (s["N2"] * ib2) - 1,
                 i_ld2=b["i_ld2"], rsh=(b["r_sb"] - b["r_sa"]) * 4e-6 / (spice.L_SHEET[1] - spice.L_SHEET[0]),
-                rd1=n.rd1, rd1_circuit=(c["vdd"] - b["v_d1"]) / b["m1_ids"], rd2=n.rd2, rr1=n.rr1,
+                rd1=n.rd1, rd1_rppd=b["r_rd1_rppd"], r_mhd=b["r_mhd"],
+                rd1_circuit=(c["vdd"] - b["v_d1"]) / b["m1_ids"], rd2=n.rd2, rr1=n.rr1,
                 r_ls1=s["R_Ls1"], r_ld2=s["R_LD2"], cc=n.cc, cb1=n.cb1)
 
 

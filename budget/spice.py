@@ -177,7 +177,7 @@ def bias_deck(d, c):
     lets += [f"let v_ns = v(xdut.{top['lna_bias']}.ns)", f"let v_r3 = v(xdut.{cs}.r3)"]   # RS's and RG3's drops
     for key, (cell, dev, kind, _) in HEADROOM_DEVICES.items():
         lets += probes(key, x(cell, dev, kind), ("vds", "vdss"))
-    lets += ["let v_rfin = v(rfin)"]
+    lets += ["let v_rfin = v(rfin)", f"let v_vd1 = v(xdut.{top['lna_cg']}.vd1)"]   # RD1's top, under the EN header
     caps = [f"let c_{n} = -imag(i(vt_{n}))/(2*pi*{F_CAP:g})\nprint c_{n}" for n in ("cc", "cb1")]
     # Z = 1/Y of each ESD branch (the ac source drives PAD through Vt, whose current flows out of its + node)
     esd = [f"let z_{n} = 1/(-i(vt_{n}))\nlet r_{n} = real(z_{n})\nlet c_{n} = -1/(2*pi*{F_CAP:g}*imag(z_{n}))\n"
