@@ -2,16 +2,16 @@
 * from VDD to PK). It drives the next stage, 200 fF in parallel with 2 kohm, DC-coupled.
 * Ports: in out pk ib2 ibc enb vdd vss.
 * Unit device: one finger of 4 um / 0.13 um, run at the bias cell's current per unit (MN1's 5.23 um / 0.17 um).
-* M2 = 30 units, M2R = 8 units fed with IB2 = 8 IREF, so I2 = 3.75 IB2 = 30 IREF and gm2 = 30 gm(MN1 unit).
+* M2 = 30 units, M2R = 12 units fed with IB2 = 12 IREF, so I2 = 2.5 IB2 = 30 IREF and gm2 = 30 gm(MN1 unit).
 .subckt lna_cs in out pk ib2 ibc enb vdd vss
 * CC: AC coupling from D1, 1 pF against about 0.2 pF at G2 (the wider M2): about 1.6 dB of division.
 XCC   in  g2  cap_cmim w=26u l=26u
 * RB2: 9.4 kohm bias feed from the replica; with CC it puts the high-pass corner near 17 MHz.
 XRB2  ib2 g2  vss rppd w=0.5u l=18u
-* Replica of the cascode stage, 1/3.75 of M2, one instance a unit: M2R (eight units: its threshold error was the
-* second term of the gain's mismatch with four) under M3R (eight units, M3's density), with
+* Replica of the cascode stage, 1/2.5 of M2, one instance a unit: M2R (12 units: its threshold error was the
+* second term of the gain's mismatch with four) under M3R (12 units, M3's density), with
 * M3R's gate on the cascode gate and its drain on M2R's gate. M2R's drain then sits where M2's does (node X),
-* so I2 = 7.5 IB2 holds at any supply: a plain diode replica would see VDS = VGS near 0.6 V against M2's 0.3 V.
+* so I2 = 2.5 IB2 holds at any supply: a plain diode replica would see VDS = VGS near 0.6 V against M2's 0.3 V.
 XM2Ra xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM2Rb xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM2Rc xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -20,6 +20,10 @@ XM2Re xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM2Rf xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM2Rg xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM2Rh xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM2Ri xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM2Rj xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM2Rk xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM2Rl xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Ra ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rb ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rc ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -28,6 +32,10 @@ XM3Re ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rf ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rg ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM3Rh ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM3Ri ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM3Rj ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM3Rk ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM3Rl ib2 ibc xr  vss sg13_lv_nmos w=4u l=0.13u ng=1
 * M2: 120 um / 0.13 um, 30 fingers (six instances of five), about 3.1 mA: gm2 near 30 mS (error budget, tt). Wide
 * at the bias cell's current density, so that the low-impedance load below still gives the gain with the
 * headroom that 1.08 V leaves.

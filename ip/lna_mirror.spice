@@ -27,10 +27,10 @@ XML   pg   pg   vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1
 * CPG: makes PG the mirror equalizer's dominant pole (45 deg of phase margin, lg_mirror bench); one 70 um
 * tile, 7.35 pF, to VSS like CPB in lna_bias.
 XCPG  pg   vss  cap_cmim w=70u l=70u
-* Outputs: IB1 = 8 units (800 uA), IB2 = 8 units (800 uA), IBC = 0.5 unit (50 uA); separate instances, not m,
-* so that each draws its own mismatch. The replicas' unit counts set IB1 and IB2 (M1R and M2R eight units each).
+* Outputs: IB1 = 8 units (800 uA), IB2 = 12 units (1.2 mA), IBC = 0.5 unit (50 uA); separate instances, not m,
+* so that each draws its own mismatch. The replicas' unit counts set IB1 and IB2 (M1R 8 units, M2R 12).
 XMP1  ib1  pg   vdd vdd sg13_lv_pmos w=192u l=1u ng=32
-XMP2  ib2  pg   vdd vdd sg13_lv_pmos w=192u l=1u ng=32
+XMP2  ib2  pg   vdd vdd sg13_lv_pmos w=288u l=1u ng=48
 XMPC  ibc  pg   vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 * Power-down: EN low lifts PG to VDD (PMOS off) and grounds IREF's diode (NMOS pair and tail off).
 XMPEN pg   en   vdd vdd sg13_lv_pmos w=1u l=0.13u

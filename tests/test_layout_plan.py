@@ -142,7 +142,7 @@ def test_units_of_the_drawn_cells():
     cs = plan.read_devices(os.path.join(ROOT, "ip", "lna_cs.spice"), "lna_cs")
     assert len(plan.units(cg, "XM1")) == 6 and len(plan.units(cg, "XM1R")) == 8
     assert len(plan.units(cs, "XM2")) == 6 and len(plan.units(cs, "XM3")) == 6
-    assert len(plan.units(cs, "XM2R")) == 8 and len(plan.units(cs, "XM3R")) == 8
+    assert len(plan.units(cs, "XM2R")) == 12 and len(plan.units(cs, "XM3R")) == 12
 
 
 def test_reads_the_esd_devices_without_sizes():
