@@ -42,9 +42,9 @@ lna_mirror and lna_esd with lna_bias and lna_decap schematic; "schematic" means 
 2. **lna_mirror, the NMOS input pair at 16 times its area.** MNI and MNO 64 um / 4 um (the W/L of 16 / 1), the
    tail MT 48 um / 4 um (MNI's length, 0.75 IREF) with an EN footer MTS (8 um / 0.13 um) that cuts the tail's
    0.13 uA of off current. No current cost.
-3. **lna_cs and lna_mirror, the CS replica at eight units.** M2R and M3R eight units each; IB2 = 8 IREF (800 uA,
-   the IB2 source 192 um / 1 um); M2 stays 30 units, so I2 = 30/8 IB2 = 3.75 IB2 = 30 IREF, about 3.0 mA at tt
-   as before (it was 7.5 times IB2 = 4 IREF). Cost: +0.4 mA (+0.48 mW); IB2 source's leakage
+3. **lna_cs and lna_mirror, the CS replica at 12 units** (eight in the first version). M2R and M3R 12 units
+   each; IB2 = 12 IREF (1.2 mA, the IB2 source 288 um / 1 um); M2 stays 30 units, so I2 = 30/12 IB2 = 2.5 IB2 =
+   30 IREF, about 3.0 mA at tt as before (it was 7.5 times IB2 = 4 IREF). Cost: +0.4 mA (+0.48 mW); IB2 source's leakage
    +0.029 uA.
 4. **lna_bias, MS3 at 0.13 um** (was 0.5 um): 0.025 uA less off current.
 5. **lna_cg, an EN header MHD over RD1** (PMOS 300 um / 0.3 um, gate ENB): with EN low, M1 and the off header in
@@ -54,7 +54,9 @@ lna_mirror and lna_esd with lna_bias and lna_decap schematic; "schematic" means 
 6. **lna_cg and lna_mirror, the CG replica at eight units.** M1R eight units, RR1 half (3 R(Ls1)), IB1 = 8 IREF
    (800 uA, its source 192 um / 1 um); M1 stays 24 units, so I1 = 24/8 IB1 = 3 IB1 = 24 IREF, about 2.3 mA at tt
    as before (it was 6 IB1 with IB1 = 4 IREF). Cost: +0.4 mA (+0.48 mW); +0.029 uA of leakage.
-7. Not changed: IREF's node and compensation (review H1), M1 itself.
+7. **LD2 at 3.0 nH** (was 2.8 nH), for the least in-band gain at the slow corners, which the larger drawn cells
+   and the header lowered (see the second review, Q2).
+8. Not changed: IREF's node and compensation (review H1), M1 itself.
 
 Schematic trial of items 1 to 4 (`signoff sim ... --schematic`): supply power 11.18 mW at tt (9.37 before),
 13.20 mW at ss_hot_bcs (1.08 V); 3 GHz gain within 0.11 dB of before at tt, ss_cold, ff_cold, ss_hot_bcs;
@@ -115,3 +117,24 @@ gives each finding). What changed in the plan:
 - P7: item 3's text now states M2's unit count and the ratio.
 - P8 (the mirror loop's phase margin): lg_mirror runs at every locked corner in sign-off, and its margin is
   reported beside the fourth build's.
+
+## The second review (Q1 to Q5) and the built design
+
+A second fresh reviewer read the specification and the plan with items 5 and 6 (doc/design_review.rst gives each
+finding). Q1 (the sigma not shown; about 0.234 and 0.240 dB estimated at ss_cold and ff_cold) was confirmed by
+the first extracted run of items 1 to 6: 0.238 and 0.245 dB over signoff's 40 samples (0.202 to 0.213 dB over
+three other draws of 40). The CS replica went from eight to 12 units (item 3), not 16, to keep the power row's
+margin (12.14 mW at tt against 13 mW; 16 units would be about 12.6 mW). Q2 (the header lowers the gain at the
+cold corners): the schematic showed 0.04 to 0.09 dB, but the extracted least in-band gain at ss_cold fell to
+14.70 dB with items 1 to 6 (currents about 1 % lower, the larger cells' capacitance, the header); LD2 at 3.0 nH
+(item 7) lifts every corner's gain by about 0.27 dB at 5 GHz (14.94 dB at ss_cold, extracted). Q3 (loops,
+start-up, EN after items 5 and 6): rerun at every corner (schematic: lg_bias 63.0 degrees worst, lg_mirror 48.4
+degrees worst, both at ff_cold; the fourth build had 57.6 and 52.2 degrees, extracted; start-up and EN rows met);
+sign-off runs them on the extracted core. Q4 (the ENB driver): the mirror's EN inverter (1 um / 0.5 um at 0.13
+um) drives ENB, now with about 1.1 pF of the header's gate; the enable_settle row (1 us) holds it at every
+corner. Q5: item 6's text now states M1's unit count and the ratio.
+
+Built (extracted core, `signoff sim signoff/lna.toml ac sp power off`, signoff's own samples): the 3 GHz gain's
+sigma over 40 samples 0.168, 0.100, 0.049, 0.205, 0.208 dB at tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold; its
+spread over the 200 samples 1.93 dB; the least in-band gain of any sample 14.41 dB (ss_cold); supply power
+12.14 mW at tt; power-down current 0.786 to 0.793 uA over 10 samples.
