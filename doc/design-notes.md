@@ -294,13 +294,16 @@ lna_bias MN1 0.253 dB (I1 and I2 2.4 % together), the mirror's NMOS pair MNI/MNO
 mirror input 0.174), the CS replica M2R 0.149, the CG replica M1R 0.071, the bias PMOS pair with MP3 0.065, M2
 0.061; every output source under 0.01 dB, M1 0.033, M3 0.006, the passives 0.024. The review's named devices
 (M2R, MN1, MNI/MNO, H2) were the right ones; MN1 was larger than the plan's 0.15 dB.
-Fix (doc/plan-mismatch.md, its review P1 to Pn in doc/design_review.rst): MN1 at 16 units with the PMOS pair at
-4:1 (MN1's branch 1.6 mA, MN2's 0.4 mA as before, so each unit keeps its density and gm = c/(16 RS)); MNI, MNO
-at 64 um / 4 um (16 times the area, the same W/L; the tail MT at MNI's length); M2R and M1R at eight units with
-IB1 and IB2 at 800 uA. Per group after the change (schematic, ss_cold, `python3 -m sigma --schematic`): MN1 0.110,
-MNI/MNO 0.039, M2R 0.094 dB. The price: 2.3 mW at tt (9.37 to 11.66 mW, schematic) and 0.14 uA of power-down
-leakage (the PMOS devices that carry the new currents), which note 33 pays for. Kept out: a PMOS pair at 2 um for
-the bias PMOS term (0.064 dB), M2 and M3 as they are (their own per-finger draws, 0.061 and 0.006 dB).
+Fix (doc/plan-mismatch.md; its two reviews, P1 to P8 and Q1 to Q5, in doc/design_review.rst): MN1 at 16 units
+with the PMOS pair at 4:1 (MN1's branch 1.6 mA, MN2's 0.4 mA as before, so each unit keeps its density and gm =
+c/(16 RS)); MNI, MNO at 64 um / 4 um (16 times the area, the same W/L; the tail MT at MNI's length); M1R at eight
+units and M2R at 12, with IB1 and IB2 at 800 uA and 1.2 mA. Per group after the first cut (schematic, ss_cold,
+`python3 -m sigma --schematic`): MN1 0.110, MNI/MNO 0.039, M2R (eight units) 0.094 dB. The price: 2.8 mW at tt
+(9.37 to 12.14 mW, extracted) and the leakage of the PMOS that carry the new currents, which note 33 pays for.
+The built design (extracted, signoff's 40 samples a corner): sigma 0.168, 0.100, 0.049, 0.205, 0.208 dB at tt,
+ss_hot, ss_hot_bcs, ss_cold, ff_cold; the 3 GHz spread over the 200 samples 1.93 dB; the least in-band gain of
+any sample 14.41 dB. Kept out: a PMOS pair at 2 um for the bias PMOS term (0.064 dB), M2 and M3 as they are
+(their own per-finger draws, 0.061 and 0.006 dB).
 
 ## 33. The power-down current came within 1.2 nA of 1 uA over 10 samples with the matching change (fifth build, off bench)
 Cause: with note 32's change and its first leakage cuts (MS3 at minimum length, an EN footer on the mirror's
@@ -314,7 +317,9 @@ RD1 (PMOS 300 um / 0.3 um, gate ENB). A header of low resistance at 0.13 um leak
 stack only splits the voltage; at 0.3 um the PMOS leaks a quarter as much per um for 2.5 times the resistance.
 Swept (schematic .op, M1's path): 48 um / 0.13 um 0.235 uA, 96 / 0.13 0.351, 300 / 0.3 0.250, 400 / 0.3 0.324,
 400 / 0.5 0.218, 600 / 0.5 0.318 uA; 300 / 0.3 has about 25 ohm at ss, 1.08 V, 105 C, taken out of RD1 (3.6 to
-3.3 um). The power-down current is then 0.752 to 0.760 uA over 10 samples (schematic, with M1R's eight units).
+3.3 um). The power-down current is then 0.752 to 0.760 uA over 10 samples (schematic, with M1R's eight units),
+and 0.786 to 0.793 uA with the built design (extracted core, M2R at 12 units; `signoff sim signoff/lna.toml off`,
+its 10 samples at ff, 1.32 V, 105 C).
 
 ## 34. Headroom at 1.08 V: three attempts, none closes ss_hot_bcs (fifth build, error budget and .op)
 Cause: at ss_hot_bcs (1.08 V, 105 C, slow, low-R passives) the constant-gm bias runs its highest currents (I2
@@ -331,6 +336,31 @@ it), so the least-gain row would fail; (3) G3 fed by a resistor from VDD (9 um r
 G3 follows VDD (0.91 to 1.09 V from 1.08 to 1.32 V), M2 -4 mV at ss_hot_bcs at 1.08 V and M3R -51 mV at ff_cold at
 1.32 V. Not kept; the budget's headroom lines stand in signoff/pending (budget-over) with their figures. Every
 binding row is met at ss_hot_bcs all the same (the stage runs near, not in, triode: M2 26 mV over Vdsat there).
+
+## 35. The first extracted run of the change read 0.238 and 0.245 dB, and 14.70 dB of least gain (fifth build)
+Cause: with items 1 to 6 of the plan (M2R at eight units) the extracted core gave a 3 GHz sigma of 0.238 dB at
+ss_cold and 0.245 dB at ff_cold over signoff's 40 samples, and the nominal least in-band gain at ss_cold fell from
+14.88 to 14.70 dB (`signoff sim signoff/lna.toml ac`). Two causes. (a) A 40-sample sigma is itself a draw: three
+further draws of 40 (`--seed 1` to `3`) gave 0.202 to 0.213 dB at both corners, 0.210 and 0.214 dB pooled over 160
+samples. The same holds for `make sigma`'s groups, whose seeds (1002 to 1041) are the same in every run: M2R read
+0.149 dB with eight units as with four, because the first draws of that seed set fall large; with the group's
+eight units and seeds 300, 5000 and 20000 onwards it read 0.097 to 0.104 dB (scratch, /tmp, the same deck), and
+four of its eight units alone 0.073 dB, as 1/sqrt(n) says. (b) The least gain: both stage currents about 1 %
+lower than before at ss_cold (the larger bias and mirror devices), the larger drawn cells' capacitance and the
+header's share of RD1.
+Fix: M2R and M3R at 12 units (IB2 1.2 mA; 16 would take the power to about 12.6 mW of 13), and LD2 at 3.0 nH,
+which lifts the gain at 5 GHz by about 0.27 dB at every corner (2.8, 3.0 and 3.2 nH tried, extracted, no
+mismatch: least gain at ss_cold 14.70, 14.98, 15.22 dB; the 3 GHz corner spread 1.08, 1.11, 1.14 dB; K at least
+104). The per-group record (doc/sigma.md) is read with its sampling error in mind (about 11 % of each sigma).
+
+## 36. The mirror loop's phase margin fell to 44.4 degrees at ff_cold (fifth build, lg_mirror bench)
+Cause: the mirror's larger input pair (64 um / 4 um) and IB2 source (288 um) added capacitance on the loop's
+second pole; lg_mirror read 44.4 degrees at ff_cold on the extracted cells (45 required; the fourth build 52.2).
+A larger CPG barely moved it (schematic, ff_cold: 48.3, 48.5, 49.2 degrees at 70, 85, 99 um sides), so the
+pole that moved is not PG's. Halving the tail MT gave 54.2 degrees but took the mirror's ratio error to 3.4 % at
+ss_cold (5 % bar); the input pair at 32 um / 2 um gave 51.5 degrees at twice the pair's sigma.
+Fix: RPG, an rppd of about 1.2 kohm in series with CPG, puts a zero near the loop's crossing (about 20 MHz):
+62, 70, 72 degrees at ff_cold for 2, 4, 6 um long (schematic); 4 um kept, gain margin 22 dB.
 
 ## Open
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
