@@ -288,10 +288,11 @@ close the table.
        xmn1a..d (the reviewer's low finding) holds again with four units
      - the committed core: lg_bias 57.6 deg worst, idd_off_hot 0.973 uA (CI run at 4d075c1, same circuit)
 
-The review of the third build (C1 to C6), the review of the plan for the ESD-aware input (Z1 to Z5) and the review
-of the plan for the gain over mismatch (H1 to H5) follow. Their figures are from the fourth build's CI run named
-in the README unless a row says otherwise; H1 to H5 and C1 to C4 are the mismatch work, which comes after the
-input.
+The review of the third build (C1 to C6), the review of the plan for the ESD-aware input (Z1 to Z5), the review
+of the plan for the gain over mismatch (H1 to H5) and the two fresh reviews of the project's own plan change for
+it (``doc/plan-mismatch.md``: P1 to P8 on its first version, Q1 to Q5 on the version with the EN header) follow.
+Z1 to Z5 and C5, C6 cite the fourth build's CI run; the mismatch rows (C1 to C4, H1 to H5, P1 to Q5) cite the
+fifth build's runs named in each row or the README's results (its CI run).
 
 .. list-table::
    :header-rows: 1
@@ -306,28 +307,34 @@ input.
      - the gain holds only at the sign-off draw: three other draws of 10 samples a corner gave 3 GHz spreads of
        1.75, 2.03 and 2.70 dB, and 13.97 dB of least in-band gain at ss_cold in one sample
      - high
-     - open: the gain's mismatch sigma to at most 0.22 dB at every corner, with own rows over 40 samples (the
-       mismatch work, after the input)
-     - ``signoff/pending`` gain-spread-seeds; the locked goal at signoff's seed: see the README's results
+     - fixed (fifth build, design notes 32, 35): MN1 at 16 units (4:1 PMOS pair), the mirror's NMOS pair at 64 um /
+       4 um, M1R at 8 and M2R at 12 units; own rows over 40 samples a corner: gain_mc (every sample's least
+       in-band gain at 14 dB or more) and the goal gain3_spread_mc_db (2.5 dB)
+     - rows gain_mc and gain3_spread_mc_db on the extracted core (README results); ``make seeds`` before and after
+       (``doc/seeds_before.md``, ``doc/seeds.md``)
    * - C2
      - headroom at 1.08 V: 19 devices under 0.1 V over Vdsat in the budget (the IBC source out of saturation at
        four corners, M1 and the IB1 source at ss_hot_bcs)
      - medium
-     - open: a cascode bias that fits 1.08 V, the margin taken from the stack (the mismatch work)
-     - ``doc/budget.txt`` (OVER BUDGET lines); ``signoff/pending`` budget-over
+     - open after three recorded attempts (design notes 34): at ss_hot_bcs the cascode gate would have to sit
+       within 55 mV of VDD for M2, where no current source from VDD can feed it; each window printed with 3
+       sigma of its own mismatch
+     - ``doc/budget.txt`` table 4 (OVER BUDGET lines); ``signoff/pending`` budget-over
    * - C3
      - the power-down row at ff, 1.32 V, 105 C holds 27 nA of margin and runs without samples, which blocks the
        larger matched devices
      - medium
-     - open: the row with 10 samples and the leakage cut where it arises (the mismatch work). The input's diodes
-       add under 1 nA (idd_off_hot 0.974 uA with them, 0.973 uA before; ``signoff sim`` at ff_cold, 105 C)
-     - ``signoff/pending`` idd-off-hot-mismatch
+     - fixed: the row runs with 10 samples; the leakage cut where it arises (an EN header over RD1 halves M1's
+       path, an EN footer under the mirror's tail, MS3 at 0.13 um; design notes 33)
+     - row idd_off_hot with 10 samples on the extracted core (README results); the budget's table 8 per device
    * - C4
      - the budget's 3 GHz tally sums worst-case ranges (4.5 to 6.8 dB against 1.5 dB) while the measured spread
        is under 2 dB
      - low
-     - open: the tally as the nominal corner spread plus 3 sigma at each extreme (the mismatch work)
-     - ``doc/budget.txt`` table 6; ``signoff/pending`` budget-over
+     - fixed: the tally is the nominal corner spread plus 3 sigma at each extreme, sigma from the budget's
+       per-group terms beside ``make sigma``'s measured groups, against the goal's 2.5 dB
+     - ``doc/budget.txt`` tables 6 and 7 (the tally is over its bar while the budget's hand model spreads the
+       corners wider than the extracted core: ``signoff/pending`` budget-over)
    * - C5
      - ``crossings/`` parsed and judged what ``signoff sim`` prints (622 lines)
      - low
@@ -385,28 +392,101 @@ input.
      - hanging the mirror outputs on the core's gate line would also take out IREF's supply compensation
        (corners alone 2.09 dB again)
      - high
-     - IREF's node stays; MNI/MNO's term is to be cut by area (the mismatch work)
-     - no run yet
+     - IREF's node and compensation stay; MNI/MNO's term cut by area (64 um / 4 um), from 0.146 to 0.039 dB at
+       ss_cold (schematic, ``python3 -m sigma --schematic``)
+     - ``doc/sigma.md`` (group mirror_nmos); the locked goal gain3_spread_db (README results)
    * - H2
      - the 0.22 dB sigma is out of reach of the named levers within the power and off rows; 0.24 to 0.32 dB of
        the cold sigma is not explained by M2R, MN1 and MNI/MNO
      - high
-     - open: the sigma measured per device group on the extracted core over 40 samples before any lever is sized
-       (the mismatch work)
-     - no run yet
+     - fixed: measured per group first (``make sigma``, 17 groups, 40 samples, extracted): the groups' root sum
+       of squares was within 6 % of the all-device sigma, MN1 larger than the plan's figure; then MN1, the mirror
+       pair, M1R and M2R sized within 13 mW (12.14 mW) and the off row (0.79 uA)
+     - signoff's 40 samples a corner: sigma 0.168 to 0.208 dB, at most 0.22 dB at every corner; ``doc/sigma.md``;
+       ``doc/budget.txt`` table 6 (budget's sum beside the measured)
    * - H3
      - neither headroom route closes ss_hot_bcs: the output branch leaves 197 mV for M2's and M3's margins
        together
      - medium
-     - open: margin from the stack, each window printed with 3 sigma of its own mismatch (the mismatch work)
-     - ``doc/budget.txt`` table 4
+     - open after three recorded attempts (design notes 34); each window printed with 3 sigma of its own mismatch
+     - ``doc/budget.txt`` table 4; ``signoff/pending`` budget-over
    * - H4
      - the 10-sample off row already fails about one draw in five (sigma near 14 nA around 0.973 uA)
      - medium
-     - open: the off current per device in the budget, the leakage cut, M1's half first (the mismatch work)
-     - ``signoff/pending`` idd-off-hot-mismatch
+     - fixed: the off current per device in the budget (table 8), M1's half cut first by the EN header MHD
+       (0.495 to 0.250 uA), the mirror's tail footer and MS3, measured before the matching devices were added
+     - row idd_off_hot with 10 samples: 0.786 to 0.793 uA (extracted, ``signoff sim``; README results)
    * - H5
      - the IB1 and IB2 sources' headroom costs off current (1.9 to 2.9 times the PMOS W/L)
      - medium
-     - open: both sources sized with their leakage in the same budget as H2 and H4 (the mismatch work)
-     - ``doc/budget.txt`` table 4
+     - not widened: their leakage is in table 8 of the budget (0.058 and 0.087 uA); their headroom stays short at
+       ss_hot_bcs with the rest of C2
+     - ``doc/budget.txt`` tables 4 and 8
+   * - P1
+     - (review of the plan change) the 0.22 dB sigma not shown: an estimate from the extracted figures reads
+       0.224 and 0.229 dB at ss_cold and ff_cold
+     - high
+     - M1R at eight units added, then M2R at 12 (after Q1); sigma measured on the extracted core at every corner
+     - as H2
+   * - P2
+     - the power-down row with 10 samples fails about half the draws at 0.968 uA nominal
+     - high
+     - the EN header over RD1 and M1R's change added (plan items 5 and 6)
+     - as H4
+   * - P3
+     - a merged extraction would not average the length draws
+     - medium
+     - checked: the extracted cells keep each finger as its own device (M1 24, M1R 8, M2R and M3R 12)
+     - signoff's extracted netlists (cells.spice of any ``signoff sim`` run)
+   * - P4
+     - the mirror's longer NMOS pair moves VGS by about 80 mV; headroom not re-run
+     - medium
+     - the budget's headroom table carries MNO and MPD with 3 sigma of their mismatch
+     - ``doc/budget.txt`` table 4 (MNO and MPD 0.1 V over Vdsat or more)
+   * - P5
+     - MS3 at 0.13 um has about 30 mV of drive at ss, -40 C
+     - medium
+     - MS3 2 um wide (twice the pull-down, 8 nA of leakage); SU measured at 1 mV at ss_cold (.op)
+     - rows startup, startup_branch and enable_restart at every corner and ramp (README results)
+   * - P6
+     - the 14 dB floor with mismatch has no budget
+     - low
+     - own row gain_mc over 40 samples a corner
+     - row gain_mc (README results)
+   * - P7
+     - item 3's ratio text contradicted itself
+     - low
+     - the plan states M2's unit count and the ratio
+     - read: ``doc/plan-mismatch.md``
+   * - P8
+     - the mirror loop's phase margin thin and poorly covered
+     - low
+     - lg_mirror at every locked corner in sign-off; it did fall under 45 deg at ff_cold (44.4 deg), fixed by RPG in
+       series with CPG (design notes 36)
+     - rows lg_mirror_pm and lg_mirror_gm (README results)
+   * - Q1
+     - (second review) the sigma target still not shown; about 0.234 and 0.240 dB estimated
+     - high
+     - confirmed by the first extracted run (0.238, 0.245 dB over signoff's 40; 0.21 pooled over 160); M2R at 12
+       units (design notes 35)
+     - as H2
+   * - Q2
+     - the header lowers the gain at the cold corners; no nominal least in-band gain given
+     - high
+     - the extracted least gain at ss_cold had fallen to 14.70 dB; LD2 at 3.0 nH (design notes 35)
+     - rows gain and gain_mc (README results)
+   * - Q3
+     - loops, start-up and EN shown for items 1 to 4 only
+     - medium
+     - rerun at every corner with the whole change
+     - rows lg_bias_*, lg_mirror_*, startup, enable_* (README results)
+   * - Q4
+     - the ENB driver with 1.1 pF of header gate not specified
+     - low
+     - the mirror's EN inverter drives it; enable_settle holds it at every corner
+     - row enable_settle (README results)
+   * - Q5
+     - item 6's ratio text ambiguous
+     - low
+     - the plan states M1's unit count and the ratio
+     - read: ``doc/plan-mismatch.md``
