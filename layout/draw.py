@@ -241,8 +241,8 @@ class Group:
     bars are joined on Metal1, their a bars (even strips) on Metal1 and their b bars (odd strips) on Metal2;
     the joined boxes stand in for a single device's a, b and g."""
 
-    def __init__(self, cell, base, x, y, **kw):
-        names = units(cell, base)
+    def __init__(self, cell, base, x, y, names=None, **kw):
+        names = list(names) if names else units(cell, base)
         self.base, self.names, self.u = base, names, []
         for n in names:
             m = mos(cell, n, x, y, **kw)
@@ -330,21 +330,7 @@ class UnitRow(Group):
     M1R in two halves, one each side of M1."""
 
     def __init__(self, cell, names, x, y, **kw):
-        self.base, self.names, self.u = names[0][:-1], list(names), []
-        for n in names:
-            m = mos(cell, n, x, y, **kw)
-            self.u.append(m)
-            x = m.act.right + UNIT_GAP
-        f, l = self.u[0], self.u[-1]
-        self.a = cell.box("M1", f.a.left, f.a.bottom, l.a.right, f.a.top)
-        self.b = cell.box("M2", f.b.left, f.b.bottom, l.b.right, f.b.top)
-        self.g = cell.box("M1", f.g.left, f.g.bottom, l.g.right, f.g.top)
-        self.act = db.DBox(f.act.left, f.act.bottom, l.act.right, l.act.top)
-        self.strips = [s for m in self.u for s in m.strips]
-        self.odd = [s for m in self.u for s in m.strips[1::2]]
-        self.even = [s for m in self.u for s in m.strips[0::2]]
-        self.bb = db.DBox(f.bb.left, f.bb.bottom, l.bb.right, l.bb.top)
-        self.right = max(m.right for m in self.u)
+        super().__init__(cell, names[0][:-1], x, y, names=names, **kw)
 
 
 def draw_cg(ly):
