@@ -885,20 +885,28 @@ def draw_mirror(ly):
     riser_g(c, mpen, yt["en"], side="right")
     riser_b(c, mip, yt["enb"])
     riser_g(c, mip, yt["en"], side="right")
-    # CPG right of both rows: TopMetal1 plate (PG) from a stack on ML's diode stub, carried up past the N-well
-    # and over to the right on Metal2; Metal5 plate (VSS) on the rail, carried on under it. Beside the rows,
-    # hanging below them, so that the cell's pins stay on its upper side near the RF stages.
+    # CPG right of both rows, behind RPG: PG from ML's diode stub, carried up past the N-well and over to the
+    # right on Metal2 to RPG's upper pad; RPG standing in the gap between the rows and CPG, its lower pad (PGC)
+    # up a stack to TopMetal1 and over to CPG's top plate. CPG's Metal5 plate (VSS) on the rail, carried on under
+    # it. Beside the rows, hanging below them, so that the cell's pins stay on its upper side near the RF stages.
     s1 = ml.strips[1]
     xs1, xs2 = s1.center().x - 0.145, s1.center().x + 0.145
     ytop = c.c.dbbox().top + 1.0
     c.box("M2", xs1, ml.g.bottom, xs2, ytop + 0.5)
-    ps = db.DBox(xr + 0.5, ytop - 0.57, xr + 2.14, ytop + 1.07)
-    c.box("M2", xs1, ytop, ps.right, ytop + 0.5)
-    c.stack(ps, "M2", "TM1")
+    ps = db.DBox(xr + 0.5, ytop - 0.57, xr + 2.14, ytop + 1.07)   # the column of RPG and PGC's stack
+    pl = c.box("M2", xs1, ytop, ps.right, ytop + 0.5)
+    rpg = c.pcell("XRPG", 0, 0)
+    hi = pads(rpg)[1]
+    rpg.move(ps.center().x - hi.center().x, pl.bottom - hi.top)   # its upper pad's top at the PG line's bottom
+    lo, hi = pads(rpg)
+    hi = pad_ext(c, hi, "up", pl.height())
+    c.vias("V1", db.DBox(hi.left, pl.bottom, hi.right, pl.top))
+    gs = db.DBox(ps.left, lo.top - 1.64, ps.right, lo.top)          # PGC's stack, under the lower pad
+    c.stack(gs, "M1", "TM1", space=0.29)                 # V1.b1: an array over 3 x 3
     cpg = c.pcell("XCPG", ps.right + 1.5, 0)
-    cpg.move(0, ps.top + 1.5 - cpg.bb.top)                 # its top plate level with the stack, hanging down
+    cpg.move(0, ps.top + 1.5 - cpg.bb.top)                 # as placed before RPG: the cell's outline unchanged
     tp = cpg.shapes("TM1")[0]
-    c.box("TM1", ps.left, ps.bottom, tp.left + 1.0, ps.top)
+    c.box("TM1", gs.left, gs.bottom, tp.left + 1.0, gs.top)
     x5 = cpg.shapes("M5")[0].left
     c.box("M1", vss.right - 0.5, vss.bottom, x5 + 1.2, vss.top)
     c.stack(db.DBox(x5, vss.bottom, x5 + 1.2, vss.top), "M1", "M5")
