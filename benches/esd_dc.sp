@@ -21,7 +21,7 @@ Xesd  rfin vdd vss lna_esd
 Xcg   rfin d1 ib1 enb vdd vss lna_cg
 Xcs   d1 out pk ib2 ibc enb vdd vss lna_cs
 Xdec  vdd vss lna_decap
-XLD2  vdd pk lna_ind l=2.8n
+XLD2  vdd pk lna_ind l=3.0n
 .ends lna_esd_dc
 Vdd  vdd 0 {vdd}
 Ren  vdd en 1k

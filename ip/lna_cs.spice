@@ -52,7 +52,7 @@ XM3c  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 XM3d  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 XM3e  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 XM3f  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
-* RD2: about 100 ohm (8 um wide, so the heads are a small share), in series with LD2 (2.8 nH, 53 ohm at
+* RD2: about 100 ohm (8 um wide, so the heads are a small share), in series with LD2 (3.0 nH, 57 ohm at
 * 3 GHz): with about 0.28 pF at OUT the load's |Z| follows RD2 (S2 = d ln|Z| / d ln RD2 near 0.35 at 3 GHz,
 * error budget), so the 3 GHz gain is ratiometric with 1/gm2, and LD2 still peaks the top of the band.
 XRD2  pk  out vss rppd w=8u l=2.6u
