@@ -21,13 +21,14 @@ Block diagram
 ::
 
   VDD ──────────┬──────────────────────────┬───────────────┬──────────────┐
+                MHD (EN header PMOS)       │               │              │
                 RD1 (rppd)                 LD2 (outside the drawn core)   lna_decap (22 pF || 29 pF + 4.2 ohm)
                 │                          PK                             │
   RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
-        │   G1: replica M1R via RB1       G2: cascode replica M2R/M3R via RB2     G3 = IBC node (MG3 + RG3)
+        │   G1: replica M1R (8 units) via RB1 G2: cascode replica M2R/M3R (12) via RB2     G3 = IBC node (MG3 + RG3)
         ├─ lna_esd: the bond pad, DP (diodevdd_2kv) to VDD, DN (diodevss_2kv) to VSS
        Ls1 (outside the drawn core) to VSS     each bias node RF-grounded by a cap_cmim
-  lna_bias (beta multiplier K = 16, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
+  lna_bias (beta multiplier, MN1 16 units on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
 
 Ports
 -----
@@ -176,9 +177,10 @@ The drawn cells (``make layout-png``):
 Area
 ----
 
-Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (revision 0913afc): ``lna_cg``
-53.2 x 62.9 um (3,350 um2), ``lna_cs`` 101.8 x 34.6 um (3,520 um2), ``lna_mirror`` 146.4 x 71.2 um
-(10,420 um2, most of it the 7.35 pF cap on PG), and their drawn placement 169.1 x 140.1 um (0.024 mm2); ``lna_esd``, the pad and its two ESD
+Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (fifth build, revision c761158):
+``lna_cg`` 53.2 x 75.4 um (4,010 um2, with the EN header MHD), ``lna_cs`` 110.7 x 34.6 um (3,830 um2),
+``lna_mirror`` 212.6 x 71.2 um (15,140 um2: the 7.35 pF cap on PG, the 64 um / 4 um input pair and the 288 um
+IB2 source), and their drawn placement 222.6 x 152.6 um (0.034 mm2); ``lna_esd``, the pad and its two ESD
 diodes, 111.0 x 80.0 um (8,880 um2, signoff's area figure of the drawn cell).
 ``lna_bias`` and ``lna_decap`` are not drawn: their capacitors alone take about 0.020 mm2 (CPB, 29.4 pF) and
 0.034 mm2 (51 pF), at cap_cmim's 1.5 fF/um2 (estimated by hand from the 70 x 70 um tile of 7.35 pF). Ls1 and LD2

@@ -15,13 +15,14 @@ at each corner, curves, area and application notes); the behavioural model is `m
 
 ```
  VDD ──────────┬──────────────────────────┬───────────────┬──────────────┐
+               MHD (EN header PMOS)       │               │              │
                RD1 (rppd)                 LD2 (off-core model)           lna_decap (22 pF || 29 pF + 4.2 ohm)
                │                          PK                             │
  RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
-       │   G1: replica M1R via RB1       G2: cascode replica M2R/M3R via RB2     G3 = IBC node (MG3 + RG3)
+       │   G1: replica M1R (8 units) via RB1 G2: cascode replica M2R/M3R (12) via RB2     G3 = IBC node (MG3 + RG3)
        ├─ lna_esd: the bond pad, DP (diodevdd_2kv) to VDD, DN (diodevss_2kv) to VSS
       Ls1 (off-core model) to VSS         each bias node RF-grounded by a cap_cmim
- lna_bias (beta multiplier K = 16, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
+ lna_bias (beta multiplier, MN1 16 units on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
 ```
 
 ## Results
