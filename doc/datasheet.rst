@@ -125,10 +125,17 @@ Results
 
 .. include:: datasheet_results.rst
 
-The 3 GHz gain spreads 1.81 dB over the corners and 10 mismatch samples each (the goal ``gain3_spread_db``
-asks for at most 2.5 dB); the bias's reference falls slightly with the supply so that the gain does not rise with
-it (design notes 26). That figure is the sign-off's fixed mismatch draw: other draws reach 2.58 dB over the
-locked corners, and 2.92 dB with slow devices at 105 C, low-R passives and 1.32 V (design review Y1, Y5). The stretch row on the highest 3 GHz gain (16.5 dB) is printed and gates nothing.
+The gain over mismatch. The locked goal ``gain3_spread_db`` takes the 3 GHz gain over the five corners and 10
+mismatch samples each; the project's own rows take 40 samples a corner (extracted core, signoff's fixed seeds):
+every sample's least in-band gain is at least 14.41 dB (row gain_mc, at ss_cold), and the 3 GHz gain spreads
+1.93 dB over the 200 samples (goal ``gain3_spread_mc_db``, 2.5 dB). The 3 GHz gain's mismatch sigma over those
+samples is 0.168, 0.100, 0.049, 0.205 and 0.208 dB at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold; per device
+group it is in ``doc/sigma.md`` (``make sigma``: the bias core's MN1, the CS replica M2R and the CG replica M1R
+lead). Eight further mismatch draws of 10 samples a corner that no row was tuned on (``make seeds``,
+``doc/seeds.md``) give spreads of 1.46 to 2.06 dB and a least in-band gain of 14.26 dB; before this build's
+change the same draws gave 1.73 to 2.58 dB and 13.58 dB (``doc/seeds_before.md``). The bias's reference falls
+slightly with the supply so that the gain does not rise with it (design notes 26). The stretch rows on the
+highest 3 GHz gain (16.5 dB) are printed and gate nothing.
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
