@@ -25,9 +25,9 @@ XMT   tl   iref ts  vss sg13_lv_nmos w=48u l=4u ng=6
 XMTS  ts   en   vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XML   pg   pg   vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1
 * CPG: makes PG the mirror equalizer's dominant pole; one 70 um tile, 7.35 pF, to VSS like CPB in lna_bias.
-* RPG (about 1.2 kohm) in series puts a zero near the loop's crossing (20 MHz): the 64 um / 4 um input pair's
-* capacitance had taken the phase margin under 45 deg at ff_cold (lg_mirror bench); 70 deg with it.
-XRPG  pg   pgc  vss rppd w=1u l=4u
+* RPG (about 0.7 kohm) in series puts a zero near the loop's crossing (20 MHz): the 64 um / 4 um input pair's
+* capacitance had taken the phase margin under 45 deg at ff_cold (lg_mirror bench); about 58 deg with it.
+XRPG  pg   pgc  vss rppd w=1u l=2u
 XCPG  pgc  vss  cap_cmim w=70u l=70u
 * Outputs: IB1 = 8 units (800 uA), IB2 = 12 units (1.2 mA), IBC = 0.5 unit (50 uA); separate instances, not m,
 * so that each draws its own mismatch. The replicas' unit counts set IB1 and IB2 (M1R 8 units, M2R 12).

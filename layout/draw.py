@@ -806,7 +806,7 @@ def draw_mirror(ly):
     se = nin["strips"][-1]
     c.box("M1", se.left, se.bottom, se.right + 0.3, vss.bottom + 0.1)
     # channel: Metal3 tracks
-    names = ["iref", "pd", "pg", "vdd", "en", "enb"]
+    names = ["pd", "iref", "vdd", "pg", "en", "enb"]    # PG, the loop's gate line, kept off PD and IREF (feedforward)
     y0 = ytop_n + 0.8
     yt = {nm: y0 + 0.9 * i for i, nm in enumerate(names)}
     # PMOS row over the channel (its N-well 1.5 um clear of the top track)

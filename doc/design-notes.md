@@ -359,8 +359,16 @@ second pole; lg_mirror read 44.4 degrees at ff_cold on the extracted cells (45 r
 A larger CPG barely moved it (schematic, ff_cold: 48.3, 48.5, 49.2 degrees at 70, 85, 99 um sides), so the
 pole that moved is not PG's. Halving the tail MT gave 54.2 degrees but took the mirror's ratio error to 3.4 % at
 ss_cold (5 % bar); the input pair at 32 um / 2 um gave 51.5 degrees at twice the pair's sigma.
-Fix: RPG, an rppd of about 1.2 kohm in series with CPG, puts a zero near the loop's crossing (about 20 MHz):
-62, 70, 72 degrees at ff_cold for 2, 4, 6 um long (schematic); 4 um kept, gain margin 22 dB.
+Fix: RPG, an rppd in series with CPG, puts a zero near the loop's crossing (about 20 MHz): 62, 70, 72 degrees
+at ff_cold for 2, 4, 6 um long (schematic). The first CI run with 4 um failed: at ss_cold the extracted loop's
+phase came to -170 degrees near 340 MHz (|T| -42 dB) and turned back through a notch, never reaching -180 up to
+20 GHz (nor 100 GHz, tried), while |T| stayed flat near -35 dB above 10 GHz, so the bench's measurement code
+(rightly) refused a gain margin it could not bound; with RPG at 2, 1.5, 1 and 0.5 um the same. The schematic
+had no notch: it was the layout's, PG's Metal3 track running about 200 um beside PD's (0.5 um apart) in the
+mirror's channel, a capacitive path from PG into PD around MPD that cancels MPD's own near 400 MHz. The tracks
+are now ordered PD, IREF, VDD, PG, EN, ENB (VDD between PG and the equalizer's inputs), and RPG is 2 um: on the
+extracted cells the margins are 57.8 to 63.5 degrees and 27.7 to 31.6 dB at the five corners
+(`signoff sim signoff/lna.toml lg_mirror --samples 0`; DRC, LVS and the planted fault of lna_mirror.toml pass).
 
 ## Open
 - **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
