@@ -462,7 +462,8 @@ fifth build's runs named in each row or the README's results (its CI run).
      - the mirror loop's phase margin thin and poorly covered
      - low
      - lg_mirror at every locked corner in sign-off; it did fall under 45 deg at ff_cold (44.4 deg), fixed by RPG in
-       series with CPG (design notes 36)
+       series with CPG, and PG's track moved off PD's, whose coupling left the gain margin unbounded at ss_cold
+       on the extracted cell (design notes 36)
      - rows lg_mirror_pm and lg_mirror_gm (README results)
    * - Q1
      - (second review) the sigma target still not shown; about 0.234 and 0.240 dB estimated
