@@ -218,22 +218,23 @@ mismatch): -12.8 dBm at tt, -14.8 dBm at ss_hot, -15.7 dBm at ss_hot_bcs, -13.6 
 ff_cold. The output then swings 0.31 to 0.57 V peak at OUT.
 
 EN timing. With EN tied to VDD, the bias settles within 0.24 us of the supply reaching 1.08 V, for supply ramps
-of 1 to 100 us (row startup). With the supply steady, I1 and I2 are within 2 % of their final values 0.32 to
-0.63 us after EN rises (row enable_settle, enable bench: EN edges of 1 ns through 1 kohm; the run of the tables
-above) and stay within 0.002 % of them (row enable_restart). EN low leaves at most 0.97 uA of the IP's own supply
-current at ff, 1.32 V and 105 C (row idd_off_hot), 0.06 uA at the locked corners. Allow 1 us after EN rises before the RF path is used.
+of 1 to 100 us (row startup). With the supply steady, I1 and I2 are within 2 % of their final values 0.37 to
+0.82 us after EN rises (row enable_settle, enable bench: EN edges of 1 ns through 1 kohm; the run of the tables
+above) and stay within 0.0001 % of them (row enable_restart). EN low leaves at most 0.79 uA of the IP's own supply
+current at ff, 1.32 V and 105 C over 10 mismatch samples (row idd_off_hot; an EN header over RD1 halves the CG
+stage's share), 0.09 uA at the locked corners. Allow 1 us after EN rises before the RF path is used.
 
 The IP's own decoupling. ``lna_decap`` puts 22 pF directly across VDD and VSS and 29.4 pF more in four tiles, each
 damped by its own rppd of about 16.6 ohm, so that the decoupling and 1 to 4 nH of package loop do not ring
 undamped. An integrator's own decoupling adds to it; an undamped external capacitor can bring the resonance back.
 
 The package. The own bench ``pkg`` puts 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS, with OUT referred to
-the chip's VSS and the ports DC-blocked: Rollett K stays at least 2.3 from 0.1 to 20 GHz (row pkg_k) and the
-1-5 GHz gain moves at most 0.18 dB against the ideal supply (row pkg_ripple), at every corner. More than 2 nH of
+the chip's VSS and the ports DC-blocked: Rollett K stays at least 2.5 from 0.1 to 20 GHz (row pkg_k) and the
+1-5 GHz gain moves at most 0.17 dB against the ideal supply (row pkg_ripple), at every corner. More than 2 nH of
 ground inductance, or a VSS shared with a stage that sinks RF current, is not covered.
 
-Stability. Rollett K is at least 109.6 from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer
-loops keep at least 52.2 degrees of phase margin and 21.4 dB of gain margin (rows lg_*), at every corner.
+Stability. Rollett K is at least 103.9 from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer
+loops keep at least 57.8 degrees of phase margin and 22.8 dB of gain margin (rows lg_*), at every corner.
 
 S-parameters. ``make touchstone`` writes the IP's own two-port at each locked corner into
 ``build/touchstone/lna_<corner>.s2p`` (50 ohm, 0.1 to 20 GHz, extracted core): the sp bench's DC blocks and the

@@ -27,11 +27,11 @@ at each corner, curves, area and application notes); the behavioural model is `m
 
 ## Results
 
-Fourth build (the ESD-aware input), `signoff run` on each configuration in `.ci/run` on a fresh clone with an
-empty HOME, 2026-12-23 (revision 9bc923f; 425 tests passed; 7 min 42 s on this machine's 8 cores; a first
-`make signoff` at 7bb73d4 gave the same figures), over the five locked
-corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10
-fixed-seed mismatch samples at each corner for the 3 GHz gain: SIGNOFF PASS on all five configurations.
+Fifth build (the gain over mismatch), `signoff run` on each configuration in `.ci/run` on a fresh clone with an
+empty HOME, 2026-12-24 (revision 8017fa2; 487 tests passed; 16 min 13 s on this machine's 8 cores, within CI's aim
+of 30 minutes), over the five locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V
+-40 C; ff 1.32 V -40 C), with 10 fixed-seed mismatch samples a corner for the locked 3 GHz gain rows, 40 a corner
+for the own gain rows and 10 for the power-down row at ff, 1.32 V, 105 C: SIGNOFF PASS on all five configurations.
 "Extracted core" means that the four drawn cells were simulated from their extraction: `lna_cg`, `lna_cs` and
 `lna_mirror` from Magic's (capacitance only; no gate resistance, see `doc/gate-resistance.md`), `lna_esd` (the
 bond pad and the kit's ESD diodes) from the project's own (the kit's KLayout deck for the devices, Magic for the
@@ -43,43 +43,47 @@ row at every corner.
 
 | row | limit | worst (corner) | typical (tt) | status |
 |---|---|---|---|---|
-| S11, 1-5 GHz, at the pad | <= -9 dB | -13.11 dB (ss_hot_bcs) | -14.18 dB | met, extracted core |
-| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 14.88 dB (ss_cold) | 16.57 dB | met, extracted core |
-| noise figure, 1-5 GHz | <= 6.5 dB | 5.71 dB (ss_hot) | 4.76 dB | met, extracted core |
-| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.27 dB | met, extracted core |
-| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.18 dB (ss_cold) | | met, extracted core |
-| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.81 dB (17.18 to 18.99 dB) | | met, extracted core |
-| Rollett K, 0.1-20 GHz | > 1 | 109.6 (ss_hot_bcs) | 124 | met, extracted core |
-| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.24 us (ff_cold) | 0.19 us | met, extracted core |
-| supply power, 1.2 V, 27 C | <= 13 mW | | 9.37 mW | met, extracted core |
-| transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.22 dB (ss_hot) | 18.39 dB | met, extracted core |
-| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.59 dBm (ss_hot_bcs) | -4.44 dBm | met, model |
-| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.79 dB (ss_cold) | 0.71 dB | met, model against extracted core |
-| own: IP current with EN low | <= 1 uA | 0.06 uA (ss_hot) | 0.01 uA | met, extracted core |
-| own: IP current with EN low, ff 1.32 V 105 C | <= 1 uA | 0.974 uA | | met, extracted core |
+| S11, 1-5 GHz, at the pad | <= -9 dB | -13.06 dB (ss_hot_bcs) | -14.23 dB | met, extracted core |
+| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 14.94 dB (ss_cold) | 16.71 dB | met, extracted core |
+| noise figure, 1-5 GHz | <= 6.5 dB | 5.78 dB (ss_hot) | 4.84 dB | met, extracted core |
+| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.37 dB | met, extracted core |
+| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.45 dB (ss_hot) | | met, extracted core |
+| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.47 dB (17.45 to 18.93 dB) | | met, extracted core |
+| Rollett K, 0.1-20 GHz | > 1 | 103.9 (ss_hot_bcs) | 118 | met, extracted core |
+| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.24 us (ff_cold) | 0.18 us | met, extracted core |
+| supply power, 1.2 V, 27 C | <= 13 mW | | 12.14 mW | met, extracted core |
+| transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.39 dB (ss_hot) | 18.56 dB | met, extracted core |
+| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.71 dBm (ss_hot_bcs) | -4.40 dBm | met, model |
+| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.81 dB (ss_cold) | 0.72 dB | met, model against extracted core |
+| own: least in-band gain, every one of 40 mismatch samples a corner | >= 14 dB | 14.57 dB (ss_cold) | | met, extracted core |
+| own: 3 GHz gain spread over corners and 40 samples a corner | <= 2.5 dB | 1.70 dB (17.31 to 19.02 dB) | | met, extracted core |
+| own: IP current with EN low | <= 1 uA | 0.09 uA (ss_hot) | 0.01 uA | met, extracted core |
+| own: IP current with EN low, ff 1.32 V 105 C, 10 mismatch samples | <= 1 uA | 0.793 uA (0.784 to 0.793) | | met, extracted core |
 | own: start-up branch current once settled | <= 2 % of the bias core | 0.13 % (ff_cold) | 0.07 % | met, extracted core |
-| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.0017 % (tt) | | met, extracted core |
-| own: IP current after each EN fall, supply steady | <= 1 uA | 0.07 uA (ss_hot) | 0.02 uA | met, extracted core |
-| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.63 us (ss_cold) | 0.43 us | met, extracted core |
-| own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.36 (ff_cold) | 2.38 | met, extracted core |
-| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.18 dB (ff_cold) | 0.15 dB | met, extracted core |
-| own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 57.6 deg / 21.4 dB (ff_cold) | 69.9 deg | met, extracted core |
-| own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 52.2 deg / 36.9 dB (ff_cold) | 56.0 deg | met, extracted core |
-| own: ESD diodes' clamp at 1 mA beyond the rail, powered and not | 0.5 to 1.0 V | 0.74 V (ss_hot), 0.94 V (ss_cold, ff_cold) | 0.84 to 0.86 V | met, extracted core |
-| own: largest MOS terminal voltage, +5 dBm tone at RFIN, powered and not | <= 1.65 V | 1.45 V (ss_cold) | 1.37 V | met, extracted core |
+| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.0001 % (ss_hot) | | met, extracted core |
+| own: IP current after each EN fall, supply steady | <= 1 uA | 0.08 uA (ss_hot) | 0.01 uA | met, extracted core |
+| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.82 us (ss_cold) | 0.48 us | met, extracted core |
+| own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.52 (tt) | | met, extracted core |
+| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.17 dB (ff_cold) | | met, extracted core |
+| own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 63.0 deg / 22.8 dB (ff_cold) | 74.0 deg | met, extracted core |
+| own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 57.8 deg (ff_cold) / 27.7 dB (tt) | 60.5 deg | met, extracted core |
+| own: ESD diodes' clamp at 1 mA beyond the rail, powered and not | 0.5 to 1.0 V | 0.74 V (ss_hot), 0.94 V (ss_cold) | 0.84 to 0.86 V | met, extracted core |
+| own: largest MOS terminal voltage, +5 dBm tone at RFIN, powered and not | <= 1.65 V | 1.44 V (ss_cold) | 1.36 V | met, extracted core |
 | lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 43.3 ohm (ff_cold) | | met, extracted (lna_cg.toml) |
-| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 7.55 dB (ss_cold) | | met, extracted (lna_cs.toml) |
-| lna_mirror block: IB1, IB2 against 4 IREF | <= 5 % | 1.42 % (ff_cold) | | met, extracted (lna_mirror.toml) |
+| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 7.75 dB (ss_cold) | | met, extracted (lna_cs.toml) |
+| lna_mirror block: IB1, IB2 against 8 and 12 IREF | <= 5 % | 2.02 % (ss_cold) | | met, extracted (lna_mirror.toml) |
 | lna_esd block: capacitance at RFIN at 5 GHz | 105 to 140 fF | 118.5 to 125.8 fF | | met, extracted (lna_esd.toml) |
 
-The input's pad and diodes sit inside every figure above: RFIN carries 118 to 126 fF more than the third build's
-bare input, which moved the worst S11 from -15.9 to -13.1 dB and the worst NF from 5.56 to 5.71 dB, and left the
-gain at the pin as it was; Ls1 stays at 18 nH (design notes 29). The input's absolute maximum is +5 dBm available
-from 50 ohm (design notes 30); the datasheet gives the protection's rating, its clamps and the bond wire's effect.
-
-The spread's 1.81 dB is the draw of signoff's fixed seed; the review of the third build ran eight other seeds and
-found 1.73 to 2.58 dB, two of them over 2.5 dB (`doc/design_review.rst` Y1, C1, design notes 27): the margin is
-not yet robust to the mismatch draw.
+The gain over mismatch. The 3 GHz gain's mismatch sigma over the 40 samples of this run is 0.138, 0.081, 0.043,
+0.172 and 0.173 dB at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold (at most 0.22 dB at each corner, the plan's
+target); `make sigma` (`doc/sigma.md`) gives it per device group, and the error budget sets its own per-group terms
+beside it. Eight further draws of 10 samples a corner (`make seeds`, `doc/seeds.md`) give spreads of 1.46 to 2.06
+dB and a least in-band gain of 14.26 dB; the fourth build gave 1.73 to 2.58 dB and 13.58 dB on the same draws
+(`doc/seeds_before.md`). The change (design notes 32 to 36, the plan change `doc/plan-mismatch.md` and its two
+reviews): the bias core's MN1 at 16 units on a 4:1 PMOS pair, the mirror's input pair at 64 um / 4 um, the
+replicas M1R and M2R at 8 and 12 units, an EN header over RD1 that halves M1's power-down leakage, LD2 at 3.0 nH;
+it costs 2.8 mW at tt (9.37 to 12.14 mW). The input's pad and ESD diodes sit inside every figure above; its
+absolute maximum is +5 dBm available from 50 ohm (design notes 29, 30; the datasheet has the protection).
 
 Everything not yet met or built is listed in `signoff/pending`, which CI prints. The crossings of the ranges
 (slow and cold, fast and hot, passives against transistors, at 1.08 and 1.32 V) are recorded in
@@ -102,7 +106,10 @@ the crossings of the ranges, outside CI, recorded in `doc/crossings.md`), `make 
 S11, gain, NF and K at the five corners and the bias start-up, from fresh runs on the extracted core, and the
 model's two-tone spectrum at tt, from the model bench, in `doc/plots/` with a generated README; outside CI) and `make touchstone` (the IP's own S-parameters at each corner,
 the bench's DC blocks and load de-embedded, in `build/touchstone/lna_<corner>.s2p`; outside CI, not committed),
-`make twotone` (the transistors' two-tone at 4.0 and 4.04 GHz at tt and the four extreme corners, two powers each,
+`make sigma` (the 3 GHz gain's mismatch sigma per device group, mismatch on one group at a time, 40 samples at
+tt, ss_cold and ff_cold, extracted core; outside CI, about 20 minutes, recorded in `doc/sigma.md` and
+`doc/sigma.csv`, which the error budget reads), `make seeds` (the ac bench for mismatch draws 1 to 8, five corners,
+10 samples each; outside CI, recorded in `doc/seeds.md`), `make twotone` (the transistors' two-tone at 4.0 and 4.04 GHz at tt and the four extreme corners, two powers each,
 with the model's IIP3 beside it; outside CI, recorded in `doc/twotone.md`), `make bondwire` (S11 and NF at the
 package pin with 0.5, 1 and 1.5 nH of bond wire, five corners; outside CI, recorded in `doc/bondwire.md` with a
 curve), `make p1db` (the input 1 dB compression point at 4 GHz, five corners; outside CI, about 20 minutes,
@@ -132,9 +139,12 @@ from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `
 | `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, compression, package ripple, loop gain and margins, the ESD clamps and large-tone voltages), run as `python3 -m rfmeas BENCH` after each deck |
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, headroom with each device's 3 sigma window and Friis split at every corner, the 3 GHz gain's mismatch sigma per device group beside `make sigma`'s measured one (`doc/sigma.csv`), the 3 GHz tally (corner spread plus 3 sigma at each extreme) against 2.5 dB, the power-down current per device at ff, 1.32 V, 105 C with its spread over 10 samples (`python3 -m budget`; output in `doc/budget.txt`) |
 | `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `plan.py` (its pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
+| `sigma/` | `make sigma` (`python3 -m sigma`): signoff's ac deck with mismatch on one device group at a time |
+| `seeds/` | `make seeds` (`run.sh`: a loop of `signoff sim --seed` calls, output recorded as printed) |
 | `crossings/` | `make crossings`: `corners.toml` (the crossings, as a configuration that includes `signoff/lna.toml`) and `run.sh` (a loop of `signoff sim` calls, output recorded as printed) |
 | `twotone/` | the runner of `make twotone` (transistor two-tone, slopes, the model beside it) |
 | `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) and `make datasheet-table` (`python3 -m plots.datasheet`), `make bondwire` (`python3 -m plots.bondwire`) |
 | `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
-| `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `budget.txt`, `crossings.md`, `bondwire.md`, `p1db.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |
+| `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `plan-mismatch.md` (this build's plan
+change, as reviewed), `budget.txt`, `sigma.md` and `sigma.csv`, `seeds.md` and `seeds_before.md`, `crossings.md`, `bondwire.md`, `p1db.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |
