@@ -371,29 +371,22 @@ extracted cells the margins are 57.8 to 63.5 degrees and 27.7 to 31.6 dB at the 
 (`signoff sim signoff/lna.toml lg_mirror --samples 0`; DRC, LVS and the planted fault of lna_mirror.toml pass).
 
 ## Open
-- **3 GHz gain spread**: met since the third build (note 26): 1.81 dB against 2.5 dB on the extracted core
-  at signoff's seed (first build 4.54 dB, second build 3.10 dB); two of eight other seeds give 2.55 and 2.58 dB
-  (note 27); and the review of the reverted eight-unit core found a crossing outside the list, ss at 105 C with
-  low-R passives and 1.32 V, where the highest gain of a draw can sit: with seed 8 the committed core spans
-  16.57 to 19.11 dB over the locked corners and reaches 19.49 dB there, 2.92 dB in all (review Y5; scratch). The error budget's tally (doc/budget.txt) sums ranges and still
-  reads over its 1.5 dB bar at every corner; it is a worst case, not the measured spread.
-- **Headroom at 1.08 V** (third build, doc/budget.txt, 24 OVER BUDGET lines): the error budget holds every device
-  0.1 V over PSP's Vdsat. Short: the IBC source at tt, ss_hot, ss_hot_bcs and ss_cold (-85 to -245 mV); at
-  ss_hot_bcs M1 (-11 mV at I1 = N1 IB1; 113 mV in circuit), M2 (25), M2R (9), the IB1 and IB2 sources (-59, 15);
-  at ss_hot M1 (86), M2 (71), M2R (52), the IB1 source (22); M2R at ss_cold (88); M3R at tt and ff_cold (67, 58).
-  Why no cascode-gate level serves: M2R sits at G3 - VGS(M3R) and M3R at VGS(M2R) + VGS(M3R) - G3, so from the
-  table G3 would have to rise about 90 mV at ss_hot_bcs (about 1.04 V, 40 mV under VDD) and fall 30 to 40 mV at
-  tt and ff_cold (near 0.98 V), while a PMOS source 0.1 V over its Vdsat cannot put G3 above about 0.93 V at
-  1.08 V; a resistor-fed diode clamp in its place would rise with VDD instead of falling (its current grows
-  about seven times from 1.08 to 1.32 V; a hand estimate, not simulated). Closing it needs another
-  cascode-bias topology or less current at ss_hot_bcs (constant-gm gives its highest current there, hot with
-  low-R passives); not attempted in this build. Every binding and own row is met at those corners all the same
-  (least gain at ss_hot_bcs about 16 dB, extracted).
-- **Match window**: the budget's Re Zin at low frequency, (ro + RD1)/(1 + gm' ro), is 45.3 to 62.7 ohm against
-  its 45 to 56 ohm window (ss_hot 60.8, ss_hot_bcs 62.7 ohm: M1's ro falls hot); S11 is -15.9 dB at worst.
-- **Own row idd_off_hot**: 0.973 uA against 1 uA at ff, 1.32 V, 105 C (M1 about 0.50 uA, the M2/M3 stack
-  0.13 uA, the rest the PMOS sources and switches). The row runs without mismatch samples; with 10 samples
-  (scratch, `signoff sim signoff/lna.toml off --corner ff_cold --at temp=105 --samples 10`, extracted core) it
-  gave 0.954 to 0.996 uA, all ten under 1 uA with 4 nA left at the worst.
+- **3 GHz gain spread and the gain over mismatch**: met with margin in the fifth build (notes 32, 35): 1.47 dB
+  for the locked goal and 1.70 dB over 40 samples a corner (CI at 8017fa2), 1.46 to 2.06 dB over eight further
+  draws (`doc/seeds.md`); sigma 0.043 to 0.173 dB over the corners. Not run: the crossings with mismatch samples
+  (`make crossings` runs without them), the seed-8 crossing ss at 105 C with low-R passives and 1.32 V with samples.
+- **Headroom at 1.08 V** (doc/budget.txt, table 4): the same devices as before stay under 0.1 V over Vdsat at the
+  1.08 V corners, after three recorded attempts (note 34): the IBC source (-243 mV at ss_hot_bcs), and at
+  ss_hot_bcs M1 at I1 = N1 IB1 (-21 mV; about 0.1 V in circuit), M2 (26), M2R (10), the IB1 and IB2 sources (-56,
+  18); at ss_hot M1 (91), M2 (72), M2R (53), the IB1 source (25); M2R at ss_cold (88); M3R at tt and ff_cold (67,
+  60). Closing it needs another cascode-bias topology or less current at ss_hot_bcs. Every binding and own row is
+  met at those corners all the same (least gain at ss_hot_bcs 16.6 dB, extracted).
+- **Match window**: the budget's Re Zin at low frequency is 45.2 to 65.7 ohm against its 45 to 56 ohm window
+  (ss_hot 60.8, ss_hot_bcs 65.7 ohm: M1's ro falls hot, and the header's resistance joins RD1); S11 is -13.1 dB at
+  worst with the pad (extracted).
+- **The budget's tally** reads 3.06 dB against 2.5 dB: its hand model spreads the nominal corners 2.05 dB where
+  the extracted core spreads about 1.1 dB, and at ss_hot_bcs it puts M1 at its saturation edge (a sigma of 0.167
+  dB there against 0.049 dB measured). Its per-group sigma agrees with `make sigma` within 2 % at tt, ss_cold
+  and ff_cold (table 6).
 - **I(LD2) at turn-on** overshoots to about 6 mA for some 30 ns (the stage charging its cascode and coupling
   nodes), as in the first build.

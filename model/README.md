@@ -62,21 +62,21 @@ of a corner: `signoff sim signoff/lna.toml model --corner ss_hot --samples 0`, t
 `tests/test_model_va.py` compiles `lna.va` and holds its AC, .noise and DC transfer to the fit's own equations;
 `tests/test_model_fit.py` and `tests/test_rfmeas_twotone.py` hold the fit and the intercept to known answers.
 
-## How it compares (model bench in `make signoff` at revision 7bb73d4, 2026-12-23: the fourth build, with the input's pad and ESD diodes)
+## How it compares (model bench in `.ci/run`'s `signoff run` at revision 8017fa2, 2026-12-24: the fifth build, refitted at each corner from its schematic)
 
 Model against the extracted core at each locked corner; the datasheet's generated tables carry the figures of
 the run named there. The model is fitted from the schematic, which holds the ESD diodes' junctions at RFIN (the
 fit's input admittance takes them in) but not the drawn lna_esd's 67.3 fF of metal, which only its extraction
 carries.
 
-- Gain at 3 GHz: the model is 0.56 to 0.79 dB above the extracted core (row model_gain, at most 1 dB), as in the
-  third build: the input's capacitance does not move V(OUT)/V(RFIN). Almost all of it is the drawn cells'
+- Gain at 3 GHz: the model is 0.57 to 0.81 dB above the extracted core (row model_gain, at most 1 dB; 0.56 to 0.79
+  dB in the fourth build): the input's capacitance does not move V(OUT)/V(RFIN). Almost all of it is the drawn cells'
   parasitics, which the schematic the model is fitted from does not have (the fit's own error is under 0.25 dB
   at 3 GHz): the margin follows the layout, not the fit.
-- S11: within 1.62 dB of the extracted core's worst over 1-5 GHz (ss_cold: -16.8 against -15.2 dB; 0.65 to 1.38 dB
+- S11: within 1.68 dB of the extracted core's worst over 1-5 GHz (ss_cold: -16.9 against -15.2 dB; 0.68 to 1.43 dB
   at the other corners), under the 2 dB at which a reason would be owed here; the model, without the pad's metal,
   reads the better match.
-- NF: within 0.33 dB of the extracted core's worst over 1-5 GHz (ss_cold) and within 0.1 dB at 3 GHz, at every
+- NF: within 0.32 dB of the extracted core's worst over 1-5 GHz (ss_cold) and within 0.11 dB at 3 GHz, at every
   corner (under 0.5 dB).
 - IIP3: the model gives -3.7 to -7.6 dBm; against the transistors' two-tone at -35 dBm per tone (`make twotone`
   at cbd893a, the fourth build, doc/twotone.md: -3.9 to -6.4 dBm) it reads 1.38 dB under at ss_hot_bcs, 1.22 dB
