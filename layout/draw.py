@@ -701,22 +701,30 @@ def finger_row(c, kind, w, l, npairs, x, y):
     return d, act, strips, g, vb
 
 
+def drain_tracks(c, act, strips, order, seq):
+    """Metal2 drain tracks across a finger row's Activ, one a device, lowest first in ORDER and spread evenly from
+    0.6 um inside its bottom to 0.6 um inside its top; the first carried 1 um further out to the left. Each
+    finger's drain (seq: the device of each finger, in order) gets a Metal1 pad and Via1 on its own track."""
+    tracks = {}
+    xl = act.left - 2.5
+    for n, k in enumerate(order):
+        yt = act.bottom + 0.6 + n * (act.height() - 1.2) / (len(order) - 1)
+        tracks[k] = c.box("M2", xl if n == 0 else xl + 1.0, yt - 0.25, strips[-2].right, yt + 0.25)
+    for i, k in enumerate(seq):
+        sd = strips[2 * i + 2]
+        tr = tracks[k]
+        pad = c.box("M1", sd.center().x - 0.145, tr.bottom, sd.center().x + 0.145, tr.top)
+        c.vias("V1", pad)
+    return tracks
+
+
 def pmos_array(c, members, x, y):
     """members: {letter: instance}. Draws the finger row; returns its boxes: vdd bar, gate bar, drain tracks."""
     w, l, pairs = sizes(c, members)
     seq = plan.cc_sequence(pairs)
     d, act, strips, g, vb = finger_row(c, "pmos", w, l, len(seq), x, y)
     # drain tracks on Metal2, lowest first: P (pd), C (ibc), B (ib2), A (ib1), each with a via on its drains
-    tracks = {}
-    xl = act.left - 2.5
-    for n, k in enumerate("PCBA"):
-        yt = act.bottom + 0.6 + n * (act.height() - 1.2) / 3
-        tracks[k] = c.box("M2", xl if k == "P" else xl + 1.0, yt - 0.25, strips[-2].right, yt + 0.25)
-    for i, k in enumerate(seq):
-        sd = strips[2 * i + 2]
-        tr = tracks[k]
-        pad = c.box("M1", sd.center().x - 0.145, tr.bottom, sd.center().x + 0.145, tr.top)
-        c.vias("V1", pad)
+    tracks = drain_tracks(c, act, strips, "PCBA", seq)
     nw = d.shapes("NWell")[0]
     return {"vdd": vb, "g": g, "tracks": tracks, "act": act, "nwell": nw, "seq": seq, "bb": d.bb}
 
@@ -729,16 +737,8 @@ def nmos_pair(c, members, x, y):
     w, l, pairs = sizes(c, members)
     seq = plan.cc_pair(pairs["I"], pairs["O"])
     d, act, strips, g, sb = finger_row(c, "nmos", w, l, len(seq), x, y)
-    tracks = {}
+    tracks = drain_tracks(c, act, strips, "OI", seq)
     xl = act.left - 2.5
-    for n, k in enumerate("OI"):
-        yt = act.bottom + 0.6 + n * (act.height() - 1.2)
-        tracks[k] = c.box("M2", xl if k == "O" else xl + 1.0, yt - 0.25, strips[-2].right, yt + 0.25)
-    for i, k in enumerate(seq):
-        sd = strips[2 * i + 2]
-        tr = tracks[k]
-        pad = c.box("M1", sd.center().x - 0.145, tr.bottom, sd.center().x + 0.145, tr.top)
-        c.vias("V1", pad)
     gp = c.box("M1", xl + 1.0, g.bottom, g.left, g.top)
     return {"vss": sb, "g": g, "gpad": gp, "tracks": tracks, "act": act, "seq": seq, "strips": strips,
             "bb": d.bb}
