@@ -203,7 +203,7 @@ match is 1/gm1 against Ls1 with the CG stage's drain load, the pad and ESD diode
 gives S11 at the pad).
 
 Bond wire. The pad is bonded, so 0.5 to 1.5 nH sits in series with RFIN and forms an L-section with the pin's
-capacitance. ``make bondwire`` (``doc/bondwire.md``, curve below; extracted core with the drawn ``lna_esd``) gives S11
+capacitance. ``make bondwire`` (``doc/bondwire.md``, curve below; fifth build at fcb718b, extracted core with the drawn ``lna_esd``) gives S11
 and NF at the package pin: 0.5 nH improves the match (S11 -15.7 dB or better over the five corners), 1 nH leaves
 it at -12.4 dB or better, and 1.5 nH (Q = 10) takes S11 over -9 dB near 5 GHz at tt (-8.9 dB) and ff_cold
 (-8.5 dB). The worst NF at the pin moves by at most 0.15 dB over 0.5 to 1.5 nH. Keep the RFIN bond wire at 1 nH or
