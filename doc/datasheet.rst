@@ -146,7 +146,7 @@ drawn ``lna_esd``): the transistors read -3.9 to -6.4 dBm at -35 dBm per tone, a
 Curves
 ------
 
-From ``make plots`` (fresh ``signoff sim`` runs on the extracted core at each locked corner, no mismatch; the run
+From ``make plots`` (fifth build; fresh ``signoff sim`` runs on the extracted core at each locked corner, no mismatch; the run
 and revision are in ``doc/plots/README.md``).
 
 .. image:: plots/s11.png
