@@ -139,9 +139,9 @@ highest 3 GHz gain (16.5 dB) are printed and gate nothing.
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
-``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md`` (fourth build, extracted core with the
-drawn ``lna_esd``): the transistors read -3.9 to -6.4 dBm at -35 dBm per tone, and the model 1.38 dB lower to
-0.17 dB higher (``model/README.md`` says why).
+``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md`` (fifth build at 21e44c0, extracted
+core with the drawn ``lna_esd``): the transistors read -3.9 to -6.4 dBm at -35 dBm per tone, and the model 1.36 dB
+lower to 0.11 dB higher (``model/README.md`` says why).
 
 Curves
 ------

@@ -78,9 +78,9 @@ carries.
   reads the better match.
 - NF: within 0.32 dB of the extracted core's worst over 1-5 GHz (ss_cold) and within 0.11 dB at 3 GHz, at every
   corner (under 0.5 dB).
-- IIP3: the model gives -3.7 to -7.6 dBm; against the transistors' two-tone at -35 dBm per tone (`make twotone`
-  at cbd893a, the fourth build, doc/twotone.md: -3.9 to -6.4 dBm) it reads 1.38 dB under at ss_hot_bcs, 1.22 dB
-  under at ss_hot, 0.15 and 0.29 dB under at tt and ss_cold and 0.17 dB over at ff_cold. The compression sweep runs 8 ns a point (about 16 periods after 4 ns), within which
+- IIP3: the model gives -3.8 to -7.7 dBm; against the transistors' two-tone at -35 dBm per tone (`make twotone`
+  at 21e44c0, the fifth build, doc/twotone.md: -3.9 to -6.4 dBm) it reads 1.36 dB under at ss_hot_bcs, 1.13 dB
+  under at ss_hot, 0.10 and 0.22 dB under at tt and ss_cold and 0.11 dB over at ff_cold. The compression sweep runs 8 ns a point (about 16 periods after 4 ns), within which
   the bias filters (time constants near 35 ns) do not settle, and the cubic is memoryless; the model errs on the
   pessimistic side at the hot corners, where the row's margin is least.
 
