@@ -214,9 +214,8 @@ less, or take it into a match on the board.
 
 Compression. The input-referred 1 dB compression point at 4 GHz from the transistors, in available power from
 50 ohm (``make p1db``, ``doc/p1db.md``: a single-tone power sweep, extracted core with the drawn ``lna_esd``, no
-mismatch; the fourth build's record at 7bb73d4, before this build's LD2 of 3.0 nH and larger replicas, not rerun
-since): -12.8 dBm at tt, -14.8 dBm at ss_hot, -15.7 dBm at ss_hot_bcs, -13.6 dBm at ss_cold and -11.1 dBm at
-ff_cold. The output then swings 0.31 to 0.57 V peak at OUT.
+mismatch; fifth build at a550e4f): -12.8 dBm at tt, -14.8 dBm at ss_hot, -15.8 dBm at ss_hot_bcs, -13.5 dBm at
+ss_cold and -11.1 dBm at ff_cold. The output then swings 0.32 to 0.58 V peak at OUT.
 
 EN timing. With EN tied to VDD, the bias settles within 0.24 us of the supply reaching 1.08 V, for supply ramps
 of 1 to 100 us (row startup). With the supply steady, I1 and I2 are within 2 % of their final values 0.37 to
