@@ -19,47 +19,47 @@
 * the current. MN1 leads the 3 GHz gain's mismatch (sigma per device group, doc/sigma.md), so it has 16 units,
 * each its own instance (the kit draws one length error per instance); its own branch carries their current.
 * MN1: diode, 16 units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
-XMN1a nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1b nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1c nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1d nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1e nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1f nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1g nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1h nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1i nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1j nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1k nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1l nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1m nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1n nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1o nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
-XMN1p nb  nb  vss vss sg13_lv_nmos w=5.23u l=0.17u ng=1
+XMN1a nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1b nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1c nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1d nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1e nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1f nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1g nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1h nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1i nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1j nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1k nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1l nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1m nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1n nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1o nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
+XMN1p nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
 * MN2: 64 units as 16 instances of 4 fingers at a quarter of MN1's current (KM = 16), RS in its source.
-XMN2a nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2b nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2c nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2d nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2e nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2f nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2g nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2h nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2i nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2j nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2k nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2l nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2m nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2n nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2o nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
-XMN2p nd  nb  ns  vss sg13_lv_nmos w=20.92u l=0.17u ng=4
+XMN2a nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2b nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2c nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2d nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2e nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2f nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2g nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2h nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2i nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2j nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2k nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2l nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2m nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2n nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2o nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
+XMN2p nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
 * RS: rppd, 8 um x 11.6 um, about 380 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF and every stage's gm;
 * sized for the least in-band gain with the drawn cells' own capacitance.
-XRS   ns  vss vss rppd w=8u l=11.6u
+XRS   ns  vss vss rppd w=8u l=16u
 * PMOS 4:1 pair, 96 um / 1 um per 400 uA (VSG near 0.6 V, leaves 0.5 V at 1.08 V). IREF output MP3 at 27.2/96
 * of MP2 (1/4 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
 XMP1  nb  pb  vdd vdd sg13_lv_pmos w=384u l=1u ng=64
 XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
-XMP3  iref pb vdd vdd sg13_lv_pmos w=27.2u l=1u ng=4
+XMP3  iref pb vdd vdd sg13_lv_pmos w=54.4u l=1u ng=8
 * --- drain equalizer: a differential pair whose one diode load ML sets the PMOS gates PB ----------------
 * If ND rises above NB, MA1 takes more of the tail, ML and so the PMOS pair carry less, and MN2 pulls ND down.
 * MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS.
@@ -67,14 +67,18 @@ XMA1  vdd nd  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 XMA2  pb  nb  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 * MT: tail from NB, 12 um (0.75 of four MN1 units); ML: 9.6 um / 1 um, 1/10 of MP2. The tail's excess over
 * 2/10 of the pair's current leaves a fixed offset of 30-80 mV between ND and NB, the same at any supply.
-XMT   tl  nb  vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-XML   pb  pb  vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
+XMT   tl  nb  ts  vss sg13_lv_nmos w=20.92u l=0.17u ng=2
+XMTS  ts  en  vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+XML   pb  pb  vdd vdd sg13_lv_pmos w=19.2u l=1u ng=4
 * CPB: makes PB the equalizer loop's dominant pole, 29.4 pF for 45 deg of phase margin at ff_cold (lg_bias
 * bench); to VSS, so that a supply ramp finds the PMOS turned on rather than held off. Four 70 um tiles.
-XCPB1 pb  vss cap_cmim w=70u l=70u
-XCPB2 pb  vss cap_cmim w=70u l=70u
-XCPB3 pb  vss cap_cmim w=70u l=70u
-XCPB4 pb  vss cap_cmim w=70u l=70u
+XRPB  pb  pbc  vss rppd w=2u l=1.5u
+XCPB1 pbc vdd cap_cmim w=70u l=70u
+XCPB2 pbc vdd cap_cmim w=70u l=70u
+XCPB3 pbc vdd cap_cmim w=70u l=70u
+XCPB4 pbc vdd cap_cmim w=70u l=70u
+XCPB5 pbc vss cap_cmim w=70u l=70u
+XCPB6 pbc vss cap_cmim w=70u l=70u
 * --- start-up: kicks the loop only while it carries no current ------------------------------------------
 * MS2: always-on weak pull-up of SU (0.15/20 um, well under 1 uA), so SU is high whenever MN1 carries nothing.
 XMS2  su  vss vdd vdd sg13_lv_pmos w=0.15u l=20u
@@ -82,7 +86,7 @@ XMS2  su  vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 * state with NB up but MN2 in triode (ND near VSS, the equalizer railed) still gets the kick. Minimum length,
 * as this kit's NMOS leaks more per um at longer L (hot, off) and SU sits at VDD with EN low; 2 um wide, as ND
 * is only about 30 mV over its threshold at ss, -40 C (2 um: twice the pull-down of 1 um, 8 nA of leakage).
-XMS3  su  nd  vss vss sg13_lv_nmos w=2u l=0.13u
+XMS3  su  nd  vss vss sg13_lv_nmos w=4u l=0.13u
 * MS1 + MS4: the kick, sinking current from PB while SU is high; MS4 in series lets it act only with EN high,
 * so a low EN never fights the power-down pull-up MPEN.
 XMS1  pb  su  sx  vss sg13_lv_nmos w=1u l=0.5u
