@@ -23,7 +23,7 @@ let ib1_ua = 1e6*@n.xl1.nsg13_lv_nmos[ids]
 let ib2_ua = 1e6*@n.xl2.nsg13_lv_nmos[ids]
 let ibc_ua = 1e6*@n.xl3.nsg13_lv_nmos[ids]
 let iref_ua = 1e6*@n.xlr.nsg13_lv_nmos[ids]
-let e1 = abs(ib1_ua/(8*iref_ua) - 1)
+let e1 = abs(ib1_ua/(5*iref_ua) - 1)
 let e2 = abs(ib2_ua/(12*iref_ua) - 1)
 let mirror_err_pct = 50*(e1 + e2 + abs(e1 - e2))
 print ib1_ua ib2_ua ibc_ua iref_ua

@@ -15,7 +15,7 @@ XLs1  rfin vss lna_ind l=18n
 * LD2: 3.0 nH with RD2 (100 ohm) and about 0.28 pF at OUT: shunt peaking, m = L/(R^2 C) near 1.1, lifting the
 * top of the band against the D1 pole, where the least in-band gain sits at the slow corners; low enough that
 * the 3 GHz gain follows RD2.
-XLD2  vdd pk lna_ind l=3.7n
+XLD2  vdd pk lna_ind l=3.9n
 * --- inter-block wire loads (to VSS) ---------------------------------------------------------------------------
 * The wiring between the cells, which no cell's extraction holds: measured on a drawn placement of lna_cg, lna_cs
 * and lna_mirror (layout/draw.py, cell lna_core_place): Cw = L x (Ca w + 2 Cf), L the L-shaped pin-to-pin route

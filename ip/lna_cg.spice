@@ -21,7 +21,7 @@ XM1h  d1  g1  rfin vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMHD  vd1 enb vdd vdd sg13_lv_pmos w=300u l=0.3u ng=36
 * RD1: about 230 ohm, with MHD about 250 ohm of load; I1*RD1 near 0.6 V at tt; at the hot, low-R corner at 1.08 V
 * M1 sits just at its saturation voltage, short of the budget's 0.1 V over it (error budget; listed open).
-XRD1  vd1 d1  vss rppd w=4u l=3.1u
+XRD1  vd1 d1  vss rppd w=4.25u l=3.3u
 * M1R: replica diode, 1/3 of M1, same finger; eight units for its threshold mismatch against M1, each its own
 * instance, since the kit's length error (2 nm a draw) is drawn once per instance, whatever its fingers.
 XM1Ra ib1 ib1 sr  vss sg13_lv_nmos w=4u l=0.13u ng=1

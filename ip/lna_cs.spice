@@ -5,7 +5,7 @@
 * M2 = 30 units, M2R = 12 units fed with IB2 = 12 IREF, so I2 = 2.5 IB2 = 30 IREF and gm2 = 30 gm(MN1 unit).
 .subckt lna_cs in out pk ib2 ibc enb vdd vss
 * CC: AC coupling from D1, 1 pF against about 0.2 pF at G2 (the wider M2): about 1.6 dB of division.
-XCC   in  g2  cap_cmim w=26u l=26u
+XCC   in  g2  cap_cmim w=28.5u l=28.5u
 * RB2: 9.4 kohm bias feed from the replica; with CC it puts the high-pass corner near 17 MHz.
 XRB2  ib2 g2  vss rppd w=0.5u l=18u
 * Replica of the cascode stage, 1/2.5 of M2, one instance a unit: M2R (12 units: its threshold error was the

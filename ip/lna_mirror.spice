@@ -15,7 +15,7 @@ XMNO  pd   iref vss vss sg13_lv_nmos w=64u l=4u ng=8
 * PMOS input, 24 um / 1 um per 100 uA unit as in the bias cell, with its gate PG set by a drain equalizer rather
 * than tied to its drain: MA1/MA2 and the diode load ML hold PD (MNO's drain) at IREF's node (MNI's drain),
 * so MNO copies IREF at any supply (tied as a diode, PD would sit at VDD - VSG and the ratio would follow VDD).
-XMPD  pd   pg   vdd vdd sg13_lv_pmos w=36u l=1u ng=6
+XMPD  pd   pg   vdd vdd sg13_lv_pmos w=36u l=1u ng=4
 * MA1/MA2: 16 um / 0.5 um in weak inversion; tail MT from IREF's node (0.75 IREF, MNI's length); ML 1/10 of MPD.
 * The tail's excess leaves a fixed offset of PD against IREF's node, the same at any supply. MTS: EN footer of
 * the tail; with EN low MT alone (long, so leaky when hot) passed about 0.13 uA from MA1 and MA2.
@@ -31,9 +31,9 @@ XRPG  pg   pgc  vss rppd w=1u l=2u
 XCPG  pgc  vss  cap_cmim w=70u l=70u
 * Outputs: IB1 = 8 units (800 uA), IB2 = 12 units (1.2 mA), IBC = 0.5 unit (50 uA); separate instances, not m,
 * so that each draws its own mismatch. The replicas' unit counts set IB1 and IB2 (M1R 8 units, M2R 12).
-XMP1   ib1  pg   vdd vdd sg13_lv_pmos w=180u l=1u ng=30
-XMP2   ib2  pg   vdd vdd sg13_lv_pmos w=432u l=1u ng=72
-XMPC   ibc  pg   vdd vdd sg13_lv_pmos w=18u l=1u ng=3
+XMP1  ib1  pg   vdd vdd sg13_lv_pmos w=180u l=1u ng=20
+XMP2  ib2  pg   vdd vdd sg13_lv_pmos w=432u l=1u ng=48
+XMPC  ibc  pg   vdd vdd sg13_lv_pmos w=18u l=1u ng=2
 * Power-down: EN low lifts PG to VDD (PMOS off) and grounds IREF's diode (NMOS pair and tail off).
 XMPEN pg   en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNEN iref enb  vss vss sg13_lv_nmos w=1u l=0.13u
