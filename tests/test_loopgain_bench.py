@@ -101,4 +101,7 @@ def test_failed_simulation_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
     p = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py"), "mirror"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
-    assert (p.returncode, p.stdout) == (1, "") and "loopgain: error:" in p.stderr
+    assert (p.returncode, p.stdout) == (1, "")
+    # the failed run's own message (ngspice exits 1 and names the missing cell), not a later reader's
+    assert "loopgain: error: ngspice run lg_mirror_v failed (exit 1)" in p.stderr, p.stderr
+    assert "unknown subckt" in p.stderr and str(tmp_path / "lg_mirror_v.log") in p.stderr
