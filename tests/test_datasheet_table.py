@@ -7,41 +7,64 @@ import pytest
 from plots import datasheet
 
 
+CORNERS = ["tt", "ss_hot", "ss"]                 # "ss" is the start of "ss_hot": a corner is the first word
+GAIN_SHIFT = {"tt": 0.0, "ss_hot": -2.5, "ss": -1.25}     # dB, each corner's gain below tt's
+NF_SHIFT = {"tt": 0.0, "ss_hot": 0.75, "ss": 0.5}         # dB, each corner's NF above tt's
+IIP3_TT = (-7.5, -8.0)                                    # a model row with figures at tt only
+
+
+def model_figure(corner, name):
+    """A distinct value for each corner and each model figure: model ..5, extracted ..25 (model beside)."""
+    j = [k for _, a, b in datasheet.BESIDE for k in (a, b)].index(name)
+    return -(10 * (j // 2) + CORNERS.index(corner) + (0.5 if j % 2 == 0 else 0.25))
+
+
 def write_run(run, gain_values, corners):
     (run / "spec" / "model").mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
-    for c in corners:
+    for c in reversed(corners):                              # not in the table's order
         for k, v in enumerate(gain_values):                  # gain (a lower limit) and nf (an upper one)
-            lines.append(f"gain,{c} sample {k + 1},{v},dB,schematic")
-            lines.append(f"nf,{c} sample {k + 1},{v / 4},dB,schematic")
+            lines.append(f"gain,{c} sample {k + 1},{v + GAIN_SHIFT.get(c, 0.0)},dB,schematic")
+            lines.append(f"nf,{c} sample {k + 1},{v / 4 + NF_SHIFT.get(c, 0.0)},dB,schematic")
+    lines += [f"iip3,tt sample {k + 1},{v},dBm,schematic" for k, v in enumerate(IIP3_TT)]
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     (run / "report.json").write_text(json.dumps({"figures": {"spread": 1.0}}))
     for c in corners:
         (run / "spec" / "model" / c).mkdir()
+        names = [k for _, a, b in datasheet.BESIDE for k in (a, b)]
         (run / "spec" / "model" / c / "command.log").write_text(
-            "".join(f"{b} = 1.5\n" for _, a, bb in datasheet.BESIDE for b in (a, bb)))
+            "model: fitting\n" + "".join(f"{b} = {model_figure(c, b)}\n" for b in reversed(names)))
 
 
 @pytest.fixture
 def fake(tmp_path, monkeypatch):
-    corners = ["tt", "ss"]
     rows = [{"name": "gain", "min": 14, "unit": "dB", "about": "gain"},
-            {"name": "nf", "max": 6.5, "unit": "dB", "about": "nf"}]
+            {"name": "nf", "max": 6.5, "unit": "dB", "about": "nf"},
+            {"name": "iip3", "min": -10, "unit": "dBm", "about": "IIP3"}]
     monkeypatch.setattr(datasheet, "RUN", tmp_path)
-    monkeypatch.setattr(datasheet, "rows_and_corners", lambda: (rows, corners))
+    monkeypatch.setattr(datasheet, "rows_and_corners", lambda: (rows, CORNERS))
     monkeypatch.setattr(datasheet, "goals", lambda: [{"figure": "spread", "value": "a - b", "max": 2.5}])
-    return tmp_path, corners
+    return tmp_path, CORNERS
 
 
 @pytest.mark.parametrize("order", [[15.0, 17.0, 16.0], [17.0, 16.0, 15.0]])
 def test_worst_of_each_corner_in_both_directions(fake, order):
     run, corners = fake
     write_run(run, order, corners)
-    _, body, beside = datasheet.build()
-    assert body[0][2:4] == ["15.00", "15.00"]                # gain: the least
-    assert body[1][2:4] == ["4.25", "4.25"]                  # nf: the greatest
-    assert body[2][2] == "1.00 (met)"
-    assert beside[0][1] == "1.50 / 1.50"
+    got_corners, body, beside = datasheet.build()
+    assert got_corners == CORNERS
+    assert body == [
+        ["gain", ">= 14 dB", "15.00", "12.50", "13.75", "extracted core"],          # the least at each corner
+        ["nf", "<= 6.5 dB", "4.25", "5.00", "4.75", "extracted core"],             # the greatest at each
+        ["IIP3", ">= -10 dBm", "-8.00", "", "", "model"],                          # a corner with no figure
+        ["goal spread (a - b), over every corner and sample", "<= 2.5 dB", "1.00 (met)", "", "", "extracted core"],
+    ]
+    assert beside == [                                       # model / extracted, at tt, ss_hot, ss
+        ["voltage gain at 3 GHz (dB)", "-0.50 / -0.25", "-1.50 / -1.25", "-2.50 / -2.25"],
+        ["worst S11, 1-5 GHz (dB)", "-10.50 / -10.25", "-11.50 / -11.25", "-12.50 / -12.25"],
+        ["worst NF, 1-5 GHz (dB)", "-20.50 / -20.25", "-21.50 / -21.25", "-22.50 / -22.25"],
+        ["NF at 3 GHz (dB)", "-30.50 / -30.25", "-31.50 / -31.25", "-32.50 / -32.25"],
+    ]
 
 
 def test_missing_values_fail(fake):
