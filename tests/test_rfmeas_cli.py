@@ -173,6 +173,16 @@ def test_dead_bias_fails_every_bench(tmp_path, bench):
     assert "dead bias: i2" in r.stderr
 
 
+def test_power_with_the_supply_current_negated_fails(tmp_path):
+    # idd written as the current into the supply source (ngspice's own branch sign): -6 mW, no figure
+    good_run(tmp_path, "power")
+    t = np.linspace(0, 3e-6, 301)
+    write_table(tmp_path / "power.dat", "time", t, vdd=np.full(t.shape, 1.2), idd=np.where(t < 2e-6, -9e-3, -5e-3))
+    r = run_cli(tmp_path, "power")
+    assert (r.returncode, r.stdout) == (1, "")
+    assert r.stderr.startswith("rfmeas: error: power: mean vdd*idd = -0.006 W is not positive"), r.stderr
+
+
 def test_startup_without_the_branch_currents_fails(tmp_path):
     good_run(tmp_path, "startup")
     write_bias(tmp_path)                          # no isu, iref columns
