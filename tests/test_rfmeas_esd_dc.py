@@ -2,6 +2,7 @@
 points are known in closed form; a diode left out, reversed or a garbled sweep gives no figure."""
 import numpy as np
 import pytest
+from scipy.special import lambertw
 
 from rfmeas import SweepError
 from rfmeas.esd_dc import clamp_voltage, current_at
@@ -87,6 +88,52 @@ def test_unpowered_currents_at_stated_pad_voltages(tmp_path):
     assert f["off_ipad_n0v6_ua"] == pytest.approx(want, rel=1e-3)
     # the current into the rail is the diode to VDD's alone: log interpolation of an exponential is exact
     assert f["off_ivdd_p0v6_ua"] == pytest.approx(diode(0.6, IS_P, N_P) * 1e6, rel=1e-3)
+
+
+def solve_pad(a, b, c, rhs):
+    """x of a x + b exp(x / c) = rhs, in closed form: x = rhs/a - c W(b / (a c) exp(rhs / (a c)))."""
+    return float(rhs / a - c * lambertw(b / (a * c) * np.exp(rhs / (a * c))).real)
+
+
+def sweep_end_figures(powered):
+    """The diode currents at the sweep's ends and the diode to VSS's share of the pad current at the bottom, from
+    the pad's own equation vs = vpad + 50 (idp - idn + icore) solved in closed form. At the bottom (vs = -2.0 V,
+    vpad = -u) the diode to VDD carries -IS_P, at the top (vs = rail + 1.5 V, vpad = rail + x) the diode to VSS
+    -IS_N; icore is -0.9 I1 powered (the rail drops out of x's equation), vpad / 10 kohm unpowered (rail 0 V)."""
+    a = 1.0 if powered else 1 + 50 / R_CORE_OFF
+    core = 50 * 0.9 * I1 if powered else 0.0
+    cp, cn = N_P * VT, N_N * VT
+    u = solve_pad(a, 50 * IS_N, cn, 2.0 + 50 * (IS_N - IS_P) - core)
+    x = solve_pad(a, 50 * IS_P, cp, 1.5 + 50 * (IS_P - IS_N) + core)
+    idn_bot = IS_N * np.expm1(u / cn)
+    tag = "" if powered else "_off"
+    return {f"dp_top{tag}_ma": IS_P * np.expm1(x / cp) * 1e3, f"dn_bot{tag}_ma": idn_bot * 1e3,
+            f"dn_share_bot{tag}_pct": 100 * idn_bot / ((2.0 - u) / 50)}       # -ipad = (vpad - vs) / 50
+
+
+def test_every_printed_figure_against_its_closed_form(tmp_path):
+    r = esd_run(tmp_path)
+    assert r.returncode == 0, r.stderr
+    got = figures(r.stdout)
+    vp, vn = v_at(1e-3, IS_P, N_P), v_at(1e-3, IS_N, N_N)
+
+    def off_ipad(v):                             # unpowered pad: both diodes and the core's 10 kohm
+        return (diode(v, IS_P, N_P) - diode(-v, IS_N, N_N) + v / R_CORE_OFF) * 1e6
+
+    want = {"dp_clamp_v": vp, "dn_clamp_v": vn, "dp_clamp_off_v": vp, "dn_clamp_off_v": vn,
+            "clamp_min_v": min(vp, vn), "clamp_max_v": max(vp, vn)}
+    for powered in (True, False):
+        want.update(sweep_end_figures(powered))
+    want.update({f"off_ipad_{k}_ua": off_ipad(v) for k, v in
+                 (("n0v6", -0.6), ("n0v3", -0.3), ("p0v3", 0.3), ("p0v6", 0.6))})
+    want.update({f"off_ivdd_{k}_ua": diode(v, IS_P, N_P) * 1e6 for k, v in (("p0v3", 0.3), ("p0v6", 0.6))})
+    want.update({"i1_ma": 0.9 * I1 * 1e3, "i2_ma": 0.95 * I2 * 1e3})
+    assert list(got) == list(want)               # the print order
+    for name, value in want.items():
+        # printed to 6 significant digits; the pad currents at +-0.3 and +-0.6 V are the core's straight line,
+        # log-interpolated between samples about 10 mV apart: (dv / v)^2 / 8 = 1.4e-4 at most
+        rel = 2e-4 if name.startswith("off_ipad") else 1e-5
+        assert got[name] == pytest.approx(value, rel=rel, abs=1e-6 if name.endswith("_v") else 0), name
 
 
 def test_reversed_diode_to_vdd_gives_no_figure(tmp_path):
