@@ -121,6 +121,25 @@ def test_settled_record_gives_the_last_window(tmp_path, far_drift):
     assert means["idn"] == pytest.approx(2e-3 / np.pi, rel=1e-3)   # a half-wave rectified sine's mean
 
 
+def test_figures_are_the_last_windows_not_an_earlier_one(tmp_path):
+    # 70 periods, windows of 30: only the last window (periods 40 to 70) steps, each within the settled bounds:
+    # B's gate swing +3 mV (|Vgd| 1.803 V, near the worst: 5 mV allowed), C's gate +40 mV (far under: 50 mV),
+    # idn +1.5 % (2 % allowed), and iin +1 uA of DC (2 uA allowed). Each steps where its sine crosses zero.
+    files = record(tmp_path)
+    t, volts, amps = read_record(files, NODES, ("iin", "idn"), F, 30)
+    last = t > 40 / F
+    volts["gb"] = 0.2 + np.where(last, 0.803, 0.8) * np.sin(W * t)
+    volts["gc"] = np.where(last, 0.34, 0.30) + 0 * t
+    amps["idn"] = np.clip(2e-3 * np.sin(W * t), 0, None) * np.where(last, 1.015, 1.0)
+    amps["iin"] = 5e-3 * np.sin(W * t) + np.where(last, 1e-6, 0.0)
+    per_dev, means = settled_figures(t, volts, amps, [DEV_A, DEV_B, DEV_C], F, 30)
+    assert worst(per_dev) == (pytest.approx(1.803, abs=1e-4), "b", "vgd")
+    assert per_dev["c"]["vgs"] == pytest.approx(0.34, abs=1e-9)
+    assert per_dev["a"]["vgs"] == pytest.approx(1.5, abs=1e-4)
+    assert means["idn"] == pytest.approx(1.015 * 2e-3 / np.pi, rel=1e-3)   # trapezoids, 100 a period: 3e-4
+    assert means["iin"] == pytest.approx(1e-6, abs=1e-9)
+
+
 @pytest.mark.parametrize("kw,msg", [(dict(drift=0.2), "mean idn"), (dict(amp_drift=0.1), "b vgs"),
                                     (dict(far_drift=0.14), "c vgs")])
 def test_unsettled_record_is_refused(tmp_path, kw, msg):
