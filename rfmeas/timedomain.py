@@ -27,8 +27,19 @@ def window_mean(t, y, width):
 
 
 def last_window(t, x, span, n):
-    """n uniform samples (spline-interpolated) of the record's last `span` seconds, end excluded."""
+    """n uniform samples (spline-interpolated) of the record's last `span` seconds, end excluded. A record with a
+    sample that is not finite, or whose time does not rise, is refused rather than handed to the spline."""
     from scipy.interpolate import CubicSpline   # imported here: only the tone figures need it
+    t, x = np.asarray(t, float), np.asarray(x, float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise SweepError(f"record: {x.shape} samples on a time scale of {t.shape}")
+    if not np.all(np.isfinite(t)):
+        raise MeasurementError("record: a time that is not finite")
+    bad = ~np.isfinite(x)
+    if bad.any():
+        raise MeasurementError(f"record: a sample that is not finite at t = {t[bad][0]:.6g} s")
+    if np.any(np.diff(t) <= 0):
+        raise SweepError("record: the time scale does not rise")
     tk = t[-1] - span + np.arange(n) * span / n
     return tk, CubicSpline(t, x)(tk)
 
