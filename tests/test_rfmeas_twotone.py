@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from rfmeas import FitError, SweepError
+from rfmeas import FitError, MeasurementError, SweepError
 from rfmeas.timedomain import phasor
 from rfmeas.twotone import fit_compression, iip3_amplitude, iip3_dbm, intermod
 from twotone.slope import slope, slope_failures
@@ -158,5 +158,5 @@ def test_slope_of_a_fifth_order_stage_is_not_3():
 def test_garbled_record_fails():
     t, y = two_tone(A1, A3, 0.01)
     y[len(y) // 2] = np.nan
-    with pytest.raises(Exception):
+    with pytest.raises(MeasurementError, match="a sample that is not finite at t = "):
         iip3_dbm(t, y, F1, F2, -30.0)
