@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from rfmeas.cli import plain
+from test_rfmeas_esd_dc import sweep as esd_sweep, write_sweep as write_esd_sweep
 from test_rfmeas_noise import tee_pad_inoise
 from test_rfmeas_sparam import pi_pad, two_port
 from test_rfmeas_startup import VREF, iref, ramp_record
@@ -181,6 +182,18 @@ def test_power_with_the_supply_current_negated_fails(tmp_path):
     r = run_cli(tmp_path, "power")
     assert (r.returncode, r.stdout) == (1, "")
     assert r.stderr.startswith("rfmeas: error: power: mean vdd*idd = -0.006 W is not positive"), r.stderr
+
+
+def test_a_figure_that_is_not_finite_fails_with_no_figure(tmp_path):
+    # finite records whose unpowered pad current is 0 A at the sweep's bottom: the diode to VSS's share of it
+    # there (dn_share_bot_off_pct) divides by zero; every other figure of the run is finite
+    write_esd_sweep(tmp_path / "esd_dc_on.dat", esd_sweep(1.32, True))
+    off = esd_sweep(0.0, False)
+    off["ipad"][0] = 0.0
+    write_esd_sweep(tmp_path / "esd_dc_off.dat", off)
+    r = run_cli(tmp_path, "esd_dc")
+    assert (r.returncode, r.stdout) == (1, "")
+    assert "rfmeas: error: esd_dc: figure dn_share_bot_off_pct is not finite (-inf)" in r.stderr, r.stderr
 
 
 def test_startup_without_the_branch_currents_fails(tmp_path):
