@@ -1,9 +1,19 @@
-"""The model's fit (model/fit.py) on records with known answers, and its refusals."""
+"""The model's fit (model/fit.py) on records with known answers, and its refusals: records built with the fit's
+own equations, and the AC run of an R-L-C network in the model bench's own deck, read as the bench reads it."""
+import importlib.util
+import shutil
+
 import numpy as np
 import pytest
 
 from model import fit
 from rfmeas import FitError, SweepError
+from rfmeas.spicerun import simulate
+from wrfiles import ROOT
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 F = np.linspace(0.5e9, 6e9, 111)             # the ac and noise benches' sweep
 Y_TRUE = {"gin": 21e-3, "cin": 0.25e-12, "lin": 24e-9, "rlin": 12.0}
@@ -154,3 +164,48 @@ def test_card_names_every_parameter_and_refuses_a_missing_one():
     del p["a3"]
     with pytest.raises(FitError, match="a3"):
         fit.card(p, "lnam")
+
+
+# An R-L-C network in the model bench's place (the DUT's ports rfin out en vdd vss): at the pin, G, C and a
+# series R-L to ground; behind an ideal buffer of the pin, a series R-L into a shunt C with Rz in series (the
+# zero), and an ideal gain of A0 to OUT, so the stated load does not touch the divider. Closed forms:
+#   Yin = 1/RG + s CIN + 1/(RL + s LL)
+#   Av  = A0 (1 + s RZ CD) / (1 + s (RD + RZ) CD + s^2 LD CD): fn = 1/(2 pi sqrt(LD CD)), qp = sqrt(LD/CD)/(RD + RZ)
+RG, CIN, RL, LL = 50.0, 0.3e-12, 10.0, 20e-9
+RD, LD, CD, RZ, A0 = 20.0, 1e-9, 1e-12, 10.0, -8.0
+RLC = f""".param vdd=1.2
+.subckt rlc rfin out en vdd vss
+Rg  rfin vss {RG:g}
+Cin rfin vss {CIN:g}
+Rl  rfin n1 {RL:g}
+Ll  n1 vss {LL:g}
+E1  x vss rfin vss 1
+Rd  x y {RD:g}
+Ld  y z {LD:g}
+Cd  z w {CD:g}
+Rz  w vss {RZ:g}
+E2  out vss z vss {A0:g}
+.ends rlc
+"""
+
+
+def test_fit_of_an_rlc_network_run_in_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH: the network cannot be run"
+    simulate(tmp_path, "ss", bench.small_signal_deck("R-L-C network", RLC, "Xdut rfin out en vdd 0 rlc", False))
+    ss = bench.read_small_signal(tmp_path)
+    assert ss["f"] == pytest.approx(F, rel=1e-9)                 # the benches' sweep
+    # the bench's own fit of a corner. The network is linear: a cubic on its closed-form |Av(4 GHz)| stands in for
+    # the compression sweep. The cubic and the noise (the resistors' own) are fitted too; only Yin and Av are
+    # the network's, and only they are asserted.
+    s = 2j * np.pi * 4e9
+    a1 = abs(A0 * (1 + s * RZ * CD) / (1 + s * (RD + RZ) * CD + s ** 2 * LD * CD))
+    a_in, a_out = sweep(a1=a1)
+    p = bench.fit_corner(ss, a_in, a_out)
+    assert p["gin"] == pytest.approx(1 / RG, rel=1e-5)
+    assert p["cin"] == pytest.approx(CIN, rel=1e-5)
+    assert p["lin"] == pytest.approx(LL, rel=1e-5)
+    assert p["rlin"] == pytest.approx(RL, rel=1e-5)
+    assert p["a0"] == pytest.approx(A0, rel=1e-5)
+    assert p["fn"] == pytest.approx(1 / (2 * np.pi * np.sqrt(LD * CD)), rel=1e-5)
+    assert p["qp"] == pytest.approx(np.sqrt(LD / CD) / (RD + RZ), rel=1e-5)
+    assert p["tz"] == pytest.approx(RZ * CD, rel=1e-5)
