@@ -71,3 +71,17 @@ def test_window_longer_than_the_record_fails():
     t = np.linspace(0, 0.9e-6, 100)
     with pytest.raises(SweepError, match="shorter than the"):
         window_mean(t, np.ones_like(t), 1e-6)
+
+
+def test_garbled_tone_record_fails_with_the_measurements_error():
+    t, vin, vout = sine_pair()
+    bad = vout.copy()
+    bad[-100] = np.inf
+    with pytest.raises(MeasurementError, match="not finite at t = "):
+        tone_gain_db(t, vin, bad)
+    falls = t.copy()
+    falls[-100], falls[-99] = falls[-99], falls[-100]
+    with pytest.raises(SweepError, match="does not rise"):
+        tone_gain_db(falls, vin, vout)
+    with pytest.raises(SweepError, match="samples on a time scale"):
+        tone_gain_db(t, vin, vout[:-1])
