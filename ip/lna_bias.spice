@@ -3,11 +3,13 @@
 * lna_mirror's NMOS diode.
 *
 * MN1 carries M = 4 times MN2's current (PMOS pair 4:1), MN2 is K = 4 times MN1's width: MN1 and MN2 run at the
-* densities of a 1:1 pair with K = 16, so each unit of MN1 still gets gm = c/(16 RS), c = 2(1 - 1/sqrt(KM)) in
-* strong inversion and ln(KM) in weak. MN1 is 16 unit cells of 5.23 um / 0.17 um; the RF stages' units are 4 um /
-* 0.13 um (same W/L). The longer
-* L is the bias's temperature trim: it balances the 3 GHz gain between the hot and cold corners. gm1 and gm2
-* still follow 1/RS of the same rppd, so the match 1/gm1 holds.
+* densities of a 1:1 pair with KM = 16, so each unit of MN1 gets gm = c/(4 RS), c = 2(1 - 1/sqrt(KM)) = 1.5 in
+* strong inversion and ln(KM) = 2.8 in weak: 0.80 mS at 49 uA and RS = 528 ohm at tt (c = 1.7, moderate
+* inversion). MN1 is 16 unit cells of 10.46 um / 0.17 um, twice the W/L of the RF stages' 4 um / 0.13 um units
+* at half their current per unit: the core carries 0.98 mA where units of the RF stages' W/L would need twice
+* that, on twice the area, so each unit's threshold term holds. The longer L is the bias's temperature trim
+* (0.24 and 0.34 um raised the hot corners' IREF against tt by 12 and 17 %, 0.17 um by 5 %). gm1 and gm2 still
+* follow 1/RS of the same rppd, so the match 1/gm1 holds.
 * The equalizer MA1/MA2 holds MN2's drain at MN1's, so both PMOS and both NMOS see the same VDS at any supply
 * (a plain beta multiplier at L = 0.13 um drifts with VDD through DIBL and channel-length modulation).
 * The compensation branch (MCS, RC, MC2, MC1, MCO) takes IC = (VDD - 2 VGS)/RC out of IREF's node, so the IREF
@@ -18,7 +20,7 @@
 * The loop's current follows I*RS = VGS1 - VGS2, so MN1's threshold error moves it directly: 2 dVT / (I RS) of
 * the current. MN1 leads the 3 GHz gain's mismatch (sigma per device group, doc/sigma.md), so it has 16 units,
 * each its own instance (the kit draws one length error per instance); its own branch carries their current.
-* MN1: diode, 16 units at about 100 uA each, gm/Id near 10, the density of M1 and M2.
+* MN1: diode, 16 units at about 49 uA each (tt), gm/Id near 16.
 XMN1a nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
 XMN1b nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
 XMN1c nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
@@ -35,7 +37,7 @@ XMN1m nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
 XMN1n nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
 XMN1o nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
 XMN1p nb  nb  vss vss sg13_lv_nmos w=10.46u l=0.17u ng=1
-* MN2: 64 units as 16 instances of 4 fingers at a quarter of MN1's current (KM = 16), RS in its source.
+* MN2: K = 4, 16 instances of four 10.46 um fingers, a quarter of MN1's current (KM = 16), RS in its source.
 XMN2a nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
 XMN2b nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
 XMN2c nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
@@ -52,11 +54,11 @@ XMN2m nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
 XMN2n nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
 XMN2o nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
 XMN2p nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
-* RS: rppd, 8 um x 11.6 um, about 380 ohm; sets gm(MN1) = c/RS (c = 1.5 at K = 16), so IREF and every stage's gm;
-* sized for the least in-band gain with the drawn cells' own capacitance.
+* RS: rppd, 8 um x 16 um, about 528 ohm at tt; sets gm(MN1 unit) = c/(4 RS), so IREF and every stage's gm;
+* sized so that IREF is near 100 uA at tt.
 XRS   ns  vss vss rppd w=8u l=16u
-* PMOS 4:1 pair, 96 um / 1 um per 400 uA (VSG near 0.6 V, leaves 0.5 V at 1.08 V). IREF output MP3 at 27.2/96
-* of MP2 (1/4 plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
+* PMOS 4:1 pair, 96 um / 1 um for MN2's 0.2 mA (VSG near 0.55 V, leaves 0.5 V at 1.08 V). IREF output MP3 at
+* 54.4/96 of MP2 (IREF plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
 XMP1  nb  pb  vdd vdd sg13_lv_pmos w=384u l=1u ng=64
 XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
 XMP3  iref pb vdd vdd sg13_lv_pmos w=54.4u l=1u ng=8
@@ -65,27 +67,32 @@ XMP3  iref pb vdd vdd sg13_lv_pmos w=54.4u l=1u ng=8
 * MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS.
 XMA1  vdd nd  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 XMA2  pb  nb  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
-* MT: tail from NB, 12 um (0.75 of four MN1 units); ML: 9.6 um / 1 um, 1/10 of MP2. The tail's excess over
-* 2/10 of the pair's current leaves a fixed offset of 30-80 mV between ND and NB, the same at any supply.
+* MT: tail from NB, two MN1 units (about 60 uA at tt), so it follows the core over the corners; MTS its EN
+* footer (with EN low MT alone passed 0.16 uA from MPEN through MA2 at ff, 1.32 V, 105 C). ML: 19.2 um / 1 um,
+* a fifth of MP2 (39 uA at tt). The pair's split leaves ND 40 to 70 mV under NB, the same at any supply.
 XMT   tl  nb  ts  vss sg13_lv_nmos w=20.92u l=0.17u ng=2
 XMTS  ts  en  vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XML   pb  pb  vdd vdd sg13_lv_pmos w=19.2u l=1u ng=4
-* CPB: makes PB the equalizer loop's dominant pole, 29.4 pF for 45 deg of phase margin at ff_cold (lg_bias
-* bench); to VSS, so that a supply ramp finds the PMOS turned on rather than held off. Four 70 um tiles.
+* CPB: makes PB the equalizer loop's dominant pole, six 70 um tiles (44 pF) behind RPB (rppd 2 um x 1.5 um,
+* about 0.2 kohm), a zero near the crossing: 51 deg of phase margin at ss_cold, where MN2's wide, weakly
+* inverted drain ND is the second pole (lg_bias bench; 5 deg without RPB). To VDD, so that PB moves with VDD in
+* a supply ramp without the equalizer's tail charging them: all to VSS, a 10 us ramp left I2 2.1 % over its
+* static value; the start-up kick (MS1) turns the PMOS on from PB at VDD (startup bench, ramps of 1 to 100 us).
 XRPB  pb  pbc  vss rppd w=2u l=1.5u
 XCPB1 pbc vdd cap_cmim w=70u l=70u
 XCPB2 pbc vdd cap_cmim w=70u l=70u
 XCPB3 pbc vdd cap_cmim w=70u l=70u
 XCPB4 pbc vdd cap_cmim w=70u l=70u
-XCPB5 pbc vss cap_cmim w=70u l=70u
-XCPB6 pbc vss cap_cmim w=70u l=70u
+XCPB5 pbc vdd cap_cmim w=70u l=70u
+XCPB6 pbc vdd cap_cmim w=70u l=70u
 * --- start-up: kicks the loop only while it carries no current ------------------------------------------
 * MS2: always-on weak pull-up of SU (0.15/20 um, well under 1 uA), so SU is high whenever MN1 carries nothing.
 XMS2  su  vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 * MS3: releases the kick once the loop conducts: ND near 0.5 V pulls SU to VSS. It senses ND, not NB, so a
 * state with NB up but MN2 in triode (ND near VSS, the equalizer railed) still gets the kick. Minimum length,
-* as this kit's NMOS leaks more per um at longer L (hot, off) and SU sits at VDD with EN low; 2 um wide, as ND
-* is only about 30 mV over its threshold at ss, -40 C (2 um: twice the pull-down of 1 um, 8 nA of leakage).
+* as this kit's NMOS leaks more per um at longer L (hot, off) and SU sits at VDD with EN low; 4 um wide, as ND
+* sits only just over its threshold at ss, -40 C with the core's lower density (2 um left 1.4 % of IREF in the
+* kick there once settled).
 XMS3  su  nd  vss vss sg13_lv_nmos w=4u l=0.13u
 * MS1 + MS4: the kick, sinking current from PB while SU is high; MS4 in series lets it act only with EN high,
 * so a low EN never fights the power-down pull-up MPEN.

@@ -4,12 +4,17 @@
 * Unit device: one finger of 4 um / 0.13 um, run at the bias cell's current per unit (MN1's 5.23 um / 0.17 um).
 * M2 = 30 units, M2R = 12 units fed with IB2 = 12 IREF, so I2 = 2.5 IB2 = 30 IREF and gm2 = 30 gm(MN1 unit).
 .subckt lna_cs in out pk ib2 ibc enb vdd vss
-* CC: AC coupling from D1, 1 pF against about 0.2 pF at G2 (the wider M2): about 1.6 dB of division.
+* CC: AC coupling from D1, 1.2 pF against about 0.2 pF at G2: about 1.4 dB of division (1 pF gave 1.6 dB; the
+* larger CC is part of what buys back the least in-band gain that the sixth build's drawn M1 cost at 5 GHz).
 XCC   in  g2  cap_cmim w=28.5u l=28.5u
-* RB2: 9.4 kohm bias feed from the replica; with CC it puts the high-pass corner near 17 MHz.
-XRB2  ib2 g2  vss rppd w=0.5u l=18u
+* RB2: 4.7 kohm bias feed from the replica; with CC it puts the high-pass corner near 25 MHz. During a supply
+* ramp D1 follows VDD and CC's displacement current flows out through RB2: at 9.4 kohm a 5.5 us ramp to 1.32 V
+* held I2 2.5 % over its static value past the ramp's end (startup bench, ff_cold); at 4.7 kohm it settles.
+XRB2  ib2 g2  vss rppd w=0.5u l=9u
 * Replica of the cascode stage, 1/2.5 of M2, one instance a unit: M2R (12 units: its threshold error was the
-* second term of the gain's mismatch with four) under M3R (12 units, M3's density), with
+* second term of the gain's mismatch with four) under M3R (12 units, 1.18 times M3's current per um: its VGS
+* 30 mV over M3's keeps the replica's cascode node 15 to 30 mV under M2's drain, which M3R's own VDS,
+* VGS(M2R) + VGS(M3R) - G3, needs at tt and ff_cold more than M2R needs the few mV; error budget, table 4), with
 * M3R's gate on the cascode gate and its drain on M2R's gate. M2R's drain then sits where M2's does (node X),
 * so I2 = 2.5 IB2 holds at any supply: a plain diode replica would see VDS = VGS near 0.6 V against M2's 0.3 V.
 XM2Ra xr  ib2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -56,8 +61,10 @@ XM3f  out ibc x   vss sg13_lv_nmos w=24u l=0.13u ng=6
 * 3 GHz): with about 0.28 pF at OUT the load's |Z| follows RD2 (S2 = d ln|Z| / d ln RD2 near 0.35 at 3 GHz,
 * error budget), so the 3 GHz gain is ratiometric with 1/gm2, and LD2 still peaks the top of the band.
 XRD2  pk  out vss rppd w=8u l=2.6u
-* G3 = IBC node: IBC (up to 50 uA) into a unit diode MG3 over RG3 (about 10 kohm): near 0.95 V at tt, M2 VDS
-* near 0.34 V. IBC's PMOS runs out of saturation here (error budget), so G3 also follows VDD: to be re-sized.
+* G3 = IBC node: IBC (up to 50 uA) into a unit diode MG3 over RG3 (about 10 kohm): near 1.02 V at tt, M2's VDS
+* near 0.38 V. At 1.08 V M2 needs G3 at VGS3 + Vdsat2 + 0.1 V, 1.0 V or more, within 80 mV of VDD, so IBC's PMOS
+* source runs in triode at four corners and G3 partly follows VDD (design notes 34 and 37: no sizing of this
+* topology gives every device of the stack and its replica 0.1 V; listed open).
 XMG3  ibc ibc r3  vss sg13_lv_nmos w=4u l=0.13u ng=1
 XRG3  r3  vss vss rppd w=0.5u l=20u
 XCB3  ibc vss cap_cmim w=30u l=30u
