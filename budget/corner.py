@@ -128,7 +128,18 @@ def bias_figures(s, c, b, n):
                 i_ld2=b["i_ld2"], rsh=(b["r_sb"] - b["r_sa"]) * 4e-6 / (spice.L_SHEET[1] - spice.L_SHEET[0]),
                 rd1=n.rd1, rd1_rppd=b["r_rd1_rppd"], r_mhd=b["r_mhd"],
                 rd1_circuit=(c["vdd"] - b["v_d1"]) / b["m1_ids"], rd2=n.rd2, rr1=n.rr1,
-                r_ls1=s["R_Ls1"], r_ld2=s["R_LD2"], cc=n.cc, cb1=n.cb1)
+                r_ls1=s["R_Ls1"], r_ld2=s["R_LD2"], cc=n.cc, cb1=n.cb1, **supply_branches(b))
+
+
+def supply_branches(b):
+    """The supply current by branch (A): I1 and I(LD2) from the inductors, the load's DC share of I(LD2), every
+    bias branch from its device on VDD, and I(VDD) itself; a negative or missing current is an error."""
+    br = {f"sup_{k}": abs(b[f"br_{k}_ids"]) for k in spice.SUPPLY_BRANCHES}
+    br.update(sup_i1=b["i_ls1"], sup_ld2=b["i_ld2"], sup_load=b["v_out"] / 2e3, sup_vdd=b["i_vdd"])
+    if min(br["sup_i1"], br["sup_ld2"], br["sup_vdd"]) <= 0:
+        raise ValueError(f"supply branches: a stage or supply current is not positive: {br}")
+    br["sup_rest"] = br["sup_vdd"] - br["sup_i1"] - br["sup_ld2"] - sum(br[f"sup_{k}"] for k in spice.SUPPLY_BRANCHES)
+    return br
 
 
 def device_figures(n):

@@ -56,6 +56,23 @@ def bias(res, s):
         ("RR1 [ohm]", "rr1", 1, 1),
         (f"N1 R(Ls1) [ohm] (R(Ls1) = {s['R_Ls1']:.2f} ohm)", lambda r: s["N1"] * r["r_ls1"], 1, 1),
         ("CC [pF]", "cc", 1e12, 3), ("CB1 [pF]", "cb1", 1e12, 3),
+        "  supply current by branch (.op, EN high, the stated load on OUT) [mA]",
+        ("  M1 through RD1 and the header MHD, I1", "sup_i1", 1e3, 3),
+        ("  the output stack through LD2, I(LD2)", "sup_ld2", 1e3, 3),
+        ("    of which the stated load's DC path, V(OUT) / 2 kohm", "sup_load", 1e3, 3),
+        ("  bias core, MN1's branch (MP1)", "sup_core_mn1", 1e3, 3),
+        ("  bias core, MN2's branch (MP2)", "sup_core_mn2", 1e3, 3),
+        ("  IREF's output (MP3), before IC", "sup_iref", 1e3, 3),
+        ("  bias equalizer, MA1 and its load ML", lambda r: r["sup_eq_ma1"] + r["sup_eq_ml"], 1e3, 3),
+        ("  supply compensation IC (MCS)", "sup_comp", 1e3, 3),
+        ("  mirror input MPD", "sup_mir_mpd", 1e3, 3),
+        ("  mirror equalizer, MA1 and its load ML", lambda r: r["sup_mir_ma1"] + r["sup_mir_ml"], 1e3, 3),
+        ("  IB1 source (MP1), into M1R", "sup_ib1", 1e3, 3),
+        ("  IB2 source (MP2), into M2R and M3R", "sup_ib2", 1e3, 3),
+        ("  IBC source (MPC), into MG3", "sup_ibc", 1e3, 3),
+        ("  the rest (switches, gates, junctions, ESD diodes)", "sup_rest", 1e3, 3),
+        ("  I(VDD), the whole supply current", "sup_vdd", 1e3, 3),
+        ("  supply power VDD I(VDD) [mW]", lambda r: r["vdd"] * r["sup_vdd"], 1e3, 2),
     ], [])
 
 

@@ -178,6 +178,10 @@ def bias_deck(d, c):
     for key, (cell, dev, kind, _) in HEADROOM_DEVICES.items():
         lets += probes(key, x(cell, dev, kind), ("vds", "vdss"))
     lets += ["let v_rfin = v(rfin)", f"let v_vd1 = v(xdut.{top['lna_cg']}.vd1)"]   # RD1's top, under the EN header
+    # the supply current by branch (table 0): every device with a terminal on VDD that carries a bias current
+    for key, (cell, dev, kind) in SUPPLY_BRANCHES.items():
+        lets += probes(f"br_{key}", x(cell, dev, kind), ("ids",))
+    lets += ["let i_vdd = -i(vdd)"]
     caps = [f"let c_{n} = -imag(i(vt_{n}))/(2*pi*{F_CAP:g})\nprint c_{n}" for n in ("cc", "cb1")]
     # Z = 1/Y of each ESD branch (the ac source drives PAD through Vt, whose current flows out of its + node)
     esd = [f"let z_{n} = 1/(-i(vt_{n}))\nlet r_{n} = real(z_{n})\nlet c_{n} = -1/(2*pi*{F_CAP:g}*imag(z_{n}))\n"
@@ -185,6 +189,17 @@ def bias_deck(d, c):
     ac = "\n".join([f"ac lin 1 {F_CAP:g} {F_CAP:g}", *caps, *esd])
     extra = ["c_cc", "c_cb1"] + [f"{q}_{n}" for n, _ in d_esd(d) for q in ("r", "c")]
     return "\n".join(lines) + control(lets, ac), [line.split()[1] for line in lets] + extra
+
+
+# Table 0's supply branches: name -> (cell, device, kind); with I1 (through the header MHD) and I(LD2), these are
+# every path from VDD that carries bias current (the rest, switches and leakage, is their difference from I(VDD))
+SUPPLY_BRANCHES = {
+    "core_mn1": ("lna_bias", "XMP1", "pmos"), "core_mn2": ("lna_bias", "XMP2", "pmos"),
+    "iref": ("lna_bias", "XMP3", "pmos"), "eq_ma1": ("lna_bias", "XMA1", "nmos"), "eq_ml": ("lna_bias", "XML", "pmos"),
+    "comp": ("lna_bias", "XMCS", "pmos"), "mir_mpd": ("lna_mirror", "XMPD", "pmos"),
+    "mir_ma1": ("lna_mirror", "XMA1", "nmos"), "mir_ml": ("lna_mirror", "XML", "pmos"),
+    "ib1": ("lna_mirror", "XMP1", "pmos"), "ib2": ("lna_mirror", "XMP2", "pmos"), "ibc": ("lna_mirror", "XMPC", "pmos"),
+}
 
 
 def d_esd(d):

@@ -80,14 +80,14 @@ def test_probes_of_a_group_sum_currents_and_keep_voltages():
         spice.probes("m1", [], ("ids",))
 
 
-def test_the_fifth_build_groups():
-    """This build's netlist: N1 = M1 : M1R = 3, N2 = M2 : M2R = 2.5, K = MN2 : MN1 widths = 4, M = MP1 : MP2 = 4;
+def test_the_sixth_build_groups():
+    """This build's netlist: N1 = M1 : M1R = 4, N2 = M2 : M2R = 2.5, K = MN2 : MN1 widths = 4, M = MP1 : MP2 = 4;
     MN1 in 16 instances, M1R in eight, M2R and M3R in 12."""
     d = netlist.Design(netlist.IP)
-    assert len(d.group("lna_cg", "XM1").members) == 6
+    assert len(d.group("lna_cg", "XM1").members) == 8
     assert len(d.group("lna_bias", "XMN1").members) == 16 and len(d.group("lna_bias", "XMN2").members) == 16
     s = netlist.sizes(d)
-    assert s["N1"] == pytest.approx(3) and s["N2"] == pytest.approx(2.5)
+    assert s["N1"] == pytest.approx(4) and s["N2"] == pytest.approx(2.5)
     assert s["K"] == pytest.approx(4) and s["M"] == pytest.approx(4)
     assert s["instances"]["M1R"] == 8 and s["instances"]["M2R"] == 12 and s["instances"]["M3R"] == 12
     assert "lna_decap" in netlist.CELLS

@@ -37,7 +37,7 @@ def test_missing_xm1_raises(tmp_path):
     lines = p.read_text().splitlines()
     kept = [l for l in lines if not (l.upper().startswith("XM1") and l.split()[0][3:4].islower()
                                      and not l.upper().startswith("XM1R"))]
-    assert len(lines) - len(kept) == 6
+    assert len(lines) - len(kept) == 8
     p.write_text("\n".join(kept) + "\n")
     with pytest.raises(NetlistError, match="XM1"):
         netlist.sizes(netlist.Design(d))
@@ -117,7 +117,23 @@ def test_schematic_draws_count_instances_not_fingers():
     from budget import corner
     d = netlist.Design(netlist.IP)
     ext, sch = corner.device_sizes(d, netlist.drawn_cells()), corner.device_sizes(d, [])
-    assert ext["m1"]["n"] == 24 and sch["m1"]["n"] == 6
+    assert ext["m1"]["n"] == 32 and sch["m1"]["n"] == 8
     assert ext["mni"]["n"] == 8 and sch["mni"]["n"] == 1
     assert ext["bmn1"]["n"] == sch["bmn1"]["n"] == 16                  # lna_bias stays schematic
-    assert ext["m1"]["w"] == pytest.approx(96e-6) and ext["m1"]["l"] == pytest.approx(0.13e-6)
+    assert ext["m1"]["w"] == pytest.approx(128e-6) and ext["m1"]["l"] == pytest.approx(0.13e-6)
+
+
+def test_supply_branches_add_up_and_refuse_a_reversed_stage():
+    """Table 0's supply split: each bias branch from its device (sign dropped, as PMOS ids are negative), the rest
+    as I(VDD) less every named branch, and a stage or supply current that is not positive refused."""
+    from budget import corner, spice
+    b = {f"br_{k}_ids": -1e-4 * (n + 1) for n, k in enumerate(spice.SUPPLY_BRANCHES)}
+    named = sum(1e-4 * (n + 1) for n in range(len(spice.SUPPLY_BRANCHES)))
+    b.update(i_ls1=2e-3, i_ld2=3.5e-3, v_out=0.8, i_vdd=2e-3 + 3.5e-3 + named + 7e-6)
+    br = corner.supply_branches(b)
+    assert br["sup_load"] == pytest.approx(0.4e-3)
+    assert br["sup_rest"] == pytest.approx(7e-6, abs=1e-12)
+    assert br["sup_ib2"] == pytest.approx(1e-4 * (list(spice.SUPPLY_BRANCHES).index("ib2") + 1))
+    for key in ("i_ls1", "i_ld2", "i_vdd"):
+        with pytest.raises(ValueError, match="not positive"):
+            corner.supply_branches(dict(b, **{key: -b[key]}))

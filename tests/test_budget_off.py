@@ -13,7 +13,7 @@ def test_a_lettered_run_is_one_device():
 def test_the_ips_devices_as_drawn():
     devs = off.devices(netlist.Design(netlist.IP))
     names = {(c, n): insts for c, n, insts, _, _ in devs}
-    assert len(names[("lna_bias", "XMN1")]) == 16 and len(names[("lna_cg", "XM1")]) == 6
+    assert len(names[("lna_bias", "XMN1")]) == 16 and len(names[("lna_cg", "XM1")]) == 8
     assert ("lna_cs", "XM3") in names and ("lna_mirror", "XMTS") in names
     assert {k for _, _, _, k, _ in devs} == {"nmos", "pmos"}
 
