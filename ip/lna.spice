@@ -12,9 +12,10 @@ Xdec  vdd vss lna_decap
 * Ls1: 18 nH (33.9 ohm): its susceptance at 1 GHz (-j7 mS) leaves S11 near -16 dB and NF low at 1 GHz; it
 * tunes out RFIN's capacitance (M1, the pad and ESD diodes of lna_esd, wiring) in the middle of the band.
 XLs1  rfin vss lna_ind l=18n
-* LD2: 3.0 nH with RD2 (100 ohm) and about 0.28 pF at OUT: shunt peaking, m = L/(R^2 C) near 1.1, lifting the
-* top of the band against the D1 pole, where the least in-band gain sits at the slow corners; low enough that
-* the 3 GHz gain follows RD2.
+* LD2: 3.9 nH with RD2 (93 ohm at tt) and about 0.29 pF at OUT: shunt peaking, m = L/(R^2 C) near 1.6, lifting
+* the top of the band against the D1 pole, where the least in-band gain sits at the slow corners (3.0 nH in the
+* fifth build: the sixth build's larger drawn M1 took 0.24 dB of it at ss_cold, 5 GHz, which 3.9 nH and the
+* larger CC buy back); the 3 GHz gain still follows RD2 within the spread (1.44 dB over the corners, extracted).
 XLD2  vdd pk lna_ind l=3.9n
 * --- inter-block wire loads (to VSS) ---------------------------------------------------------------------------
 * The wiring between the cells, which no cell's extraction holds: measured on a drawn placement of lna_cg, lna_cs
@@ -25,14 +26,14 @@ XLD2  vdd pk lna_ind l=3.9n
 * (lna_bias is not drawn). Coupling between wires is not counted. Loads inside the drawn cells are in their
 * extraction, so none stands here for them.
 Cw_rfin rfin vss 1.5f
-Cw_d1   d1   vss 1.1f
-Cw_out  out  vss 7.0f
+Cw_d1   d1   vss 1.0f
+Cw_out  out  vss 5.4f
 Cw_pk   pk   vss 3.8f
 Cw_iref iref vss 0.7f
 Cw_ib1  ib1  vss 3.1f
-Cw_ib2  ib2  vss 10.0f
-Cw_ibc  ibc  vss 10.5f
-Cw_enb  enb  vss 9.4f
-Cw_vdd  vdd  vss 11.1f
+Cw_ib2  ib2  vss 10.5f
+Cw_ibc  ibc  vss 11.2f
+Cw_enb  enb  vss 10.6f
+Cw_vdd  vdd  vss 12.0f
 * --- end of wire loads -----------------------------------------------------------------------------------
 .ends lna
