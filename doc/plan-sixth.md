@@ -24,7 +24,7 @@ notes).
    units as before (N1 = 4), IB1 = 5 IREF, RR1 = N1 R(Ls1) (135.7 ohm, rppd 8 um x 3.84 um). M1 runs at 0.625 of
    the bias unit's current per finger, higher in gm/Id, so gm1 holds at 2.03 mA in place of 2.32 mA, and
    VDS1 = VDD - I1 (RD1 + MHD + R_Ls1) gains the drop of the missing current: at ss_hot_bcs M1 is 194 mV over
-   its Vdsat at I1 = N1 IB1 (was -21). RD1 3.1 um (234 ohm with MHD at tt, was 247) takes Re Zin at low
+   its Vdsat at I1 = N1 IB1 (was -21). RD1 4.25 um x 3.3 um (234 ohm with MHD at tt, was 247; a 4 um x 3.1 um resistor of the same value shorted D1 to VD1 in the drawn cell) takes Re Zin at low
    frequency into the budget's window at ss_hot (55.7 ohm, was 60.8). The price: Cgs1 and Csb1 up by a third
    on RFIN, Cdb1 and Cgd1 on D1 (the 5 GHz gain and NF), M1R at a higher gm/Id (its term in the gain's sigma).
 2. **lna_bias, the core at half its current with twice its area.** MN1 16 units of 10.46 um / 0.17 um (twice the
@@ -36,21 +36,30 @@ notes).
    corners' IREF, by 12 % and 17 % against tt, where 0.17 um gives 5 %).
    The equalizer follows the core: its tail MT two MN1 units (about 0.1 mA) with an EN footer MTS (at L = 0.17 um
    the off tail leaked 0.16 uA through MPEN and MA2), its load ML a fifth of MP2 (19.2 um / 1 um), and the
-   dominant-pole capacitance CPB six 70 um tiles behind RPB (rppd 2 um x 1.5 um, a zero near the crossing):
-   four tiles to VDD and two to VSS. With all of it to VSS the 10 us supply ramp left I2 2.1 % over its static
-   value (CPB's charging current against the equalizer's smaller tail) and lg_bias's phase margin at ss_cold
-   was 5 degrees without RPB; the split keeps PB moving with VDD during a ramp and still turned on at the start.
+   dominant-pole capacitance CPB six 70 um tiles behind RPB (rppd 2 um x 1.5 um, a zero near the crossing),
+   tied to VDD. With all of it to VSS the 10 us supply ramp left I2 2.1 % over its static value (CPB's charging
+   current against the equalizer's smaller tail) and lg_bias's phase margin at ss_cold was 5 degrees without
+   RPB. (The plan as reviewed had four tiles to VDD and two to VSS; see K6 below.)
    MS3 4 um (the start-up sense; ND sits lower with the core's lower density).
-3. **lna_mirror, the sources at a lower saturation voltage.** The PMOS unit 36 um / 1 um per 100 uA (was 24 um):
-   MPD 36 um, MP1 180 um (IB1 = 5 IREF), MP2 432 um (IB2 = 12 IREF), MPC 18 um. The IB1 and IB2 sources gain
-   about 45 mV at the 1.08 V corners; 48 um per unit would give 82 and 97 mV at ss_hot_bcs but takes the
-   power-down current to 1.08 uA at ff, 1.32 V, 105 C (budget, table 8).
-4. **LD2 3.7 nH** (was 3.0): the top of the band's peaking buys back what items 1 and 2 cost at 5 GHz; the least
-   in-band gain at ss_cold is 16.11 dB on the schematic (the fifth build's schematic 16.13 dB). K stays above
-   130 from 0.1 to 20 GHz at every corner (schematic).
+3. **lna_mirror, the sources at a lower saturation voltage.** The PMOS unit 48 um / 1 um per 100 uA (was 24 um), in
+   12 um fingers (even counts for the common-centroid array): MPD 48 um, MP1 240 um (IB1 = 5 IREF), MP2 576 um
+   (IB2 = 12 IREF), MPC 24 um. On one basis (the budget with the rest of this change, review K2): 24, 36, 42 and
+   48 um per unit give the IB1 source 33, 78, 96 and 108 mV over its Vdsat at ss_hot_bcs (IB2 38, 87, 105,
+   118 mV) and a power-down current of 0.784, 0.859, 0.897 and 0.935 uA at ff, 1.32 V, 105 C (0.946 uA at most
+   over 10 samples at 48 um). (The plan as reviewed had 36 um, from a comparison made on two bases.)
+4. **LD2 3.9 nH** (was 3.0) **and CC 28.5 um** (was 26 um, 1.2 times the capacitance): the top of the band's
+   peaking and less division at G2 buy back what items 1 and 2 cost. The drawn cells cost more than the
+   schematic shows: with LD2 at 3.7 nH and CC as before the extracted core's least in-band gain at ss_cold was
+   14.70 dB (the schematic 16.11 dB, the fifth build's extracted 14.94 dB); with both it is 14.93 dB, and 14.99 dB
+   with item 3's 48 um unit. K stays above 93 from 0.1 to 20 GHz at every corner (extracted, LD2 3.9 nH).
+5. **RB2 4.7 kohm** (was 9.4 kohm; added after the review, K6): during a supply ramp D1 follows VDD and CC's
+   displacement current flows out through RB2; with 9.4 kohm a 5.5 us ramp to 1.32 V left I2 2.5 % over its
+   static value past the ramp's end at ff_cold (1.009 us against the 1 us row). With 4.7 kohm the ramps of 1,
+   2, 3, 5.5, 10 and 100 us settle within 0.55 us at every corner (extracted), and an own row now holds the
+   2, 3 and 5.5 us ramps.
 
-lna_cs, lna_esd and lna_decap are unchanged. Results of the whole change on the schematic: 10.25 mW at tt (was
-12.14); least in-band gain 16.11 dB (ss_cold); NF at most 5.65 dB (ss_hot); S11 -14.2 dB at worst; the 3 GHz
+lna_esd and lna_decap are unchanged, and lna_cs but for CC. Results on the schematic with LD2 at 3.7 nH and CC as
+before: 10.25 mW at tt (was 12.14); least in-band gain 16.11 dB (ss_cold); NF at most 5.65 dB (ss_hot); S11 -14.2 dB at worst; the 3 GHz
 gain spread over the corners 1.26 dB (was 1.06 dB); the budget's gain sigma 0.096 to 0.228 dB (was 0.089 to
 0.210); the power-down current at ff, 1.32 V, 105 C 0.847 to 0.863 uA over 10 samples; lg_bias 51.3 deg and
 18.7 dB at worst (ss_cold), lg_mirror 59.2 deg; start-up 0.31 us at worst; EN settling 0.85 us (ss_cold).
@@ -69,7 +78,6 @@ gain spread over the corners 1.26 dB (was 1.06 dB); the budget's gain sigma 0.09
   (a diode) at its VGS near 0.65 V; at L = 0.13 um the drain-induced barrier lowering between the two moves the
   ratio that much. A DC servo that holds D1 at its replica's level (architecture, section 12, J4) is the fix,
   with its own loop rows; not built in this change.
-- **The IB1 and IB2 sources at ss_hot_bcs** (79 and 88 mV): a wider PMOS unit crosses the power-down row.
 - **The budget's gain sigma at ss_cold** (0.228 dB against its 0.22 dB target) and its tally (2.38 dB): the
   fifth build's measured sigma sat 18 % under the budget's (0.172 against 0.210 dB at ss_cold), so the measured
   sigma over signoff's 40 samples decides; the own mismatch rows judge it.
@@ -82,6 +90,18 @@ datasheet states both with what the next stage must do.
 
 ## Redraw
 
-lna_cg (M1's eight instances, RD1, RR1) and lna_mirror (the PMOS array at the new unit) are redrawn by
-`layout/draw.py` with their common-centroid patterns, DRC and LVS clean; lna_cs and lna_esd are unchanged; the
+lna_cg (M1's eight instances, RD1, RR1), lna_mirror (the PMOS array at the new unit) and lna_cs (CC, RB2) are redrawn
+by `layout/draw.py` with their common-centroid patterns, DRC and LVS clean; lna_esd is unchanged; the
 inter-block wire loads are measured again on the redrawn placement.
+
+## The review of this plan (K1 to K6) and what was done
+
+One fresh reviewer read the specification and this plan as it stood before items 3's 48 um and 5 (revision
+ffd89cc's predecessor), by hand; its findings and what answers them are in the project's review table
+(doc/design_review.rst, K1 to K6). In short: K1 (the load's DC path with EN low) is the plan's own open item
+of the output in power-down, now printed and stated; K2 (the mirror sources' figures on two bases) gave item 3's
+48 um unit; K3 (no schematic figures at the built values) is answered by the sign-off run on the built design;
+K4 (IIP3 after the change) by the model bench at every corner (-7.81 dBm at worst, extracted core, the row
+-15 dBm); K5 (M1 off the core's density; RR1 against the fixed R(Ls1)) by the budget's Re Zin and I1 rows at
+every corner; K6 (ramps between the locked 1, 10 and 100 us) by the 5.5 us failure it predicted, item 5 and
+the own row.
