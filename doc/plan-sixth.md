@@ -96,8 +96,8 @@ inter-block wire loads are measured again on the redrawn placement.
 
 ## The review of this plan (K1 to K6) and what was done
 
-One fresh reviewer read the specification and this plan as it stood before items 3's 48 um and 5 (revision
-ffd89cc's predecessor), by hand; its findings and what answers them are in the project's review table
+One fresh reviewer read the specification and this plan as it stood at revision 1d80142, before item 3's 48 um unit and item 5,
+by hand; its findings and what answers them are in the project's review table
 (doc/design_review.rst, K1 to K6). In short: K1 (the load's DC path with EN low) is the plan's own open item
 of the output in power-down, now printed and stated; K2 (the mirror sources' figures on two bases) gave item 3's
 48 um unit; K3 (no schematic figures at the built values) is answered by the sign-off run on the built design;
