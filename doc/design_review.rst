@@ -491,3 +491,145 @@ fifth build's runs named in each row or the README's results (its CI run).
      - low
      - the plan states M1's unit count and the ratio
      - read: ``doc/plan-mismatch.md``
+
+The review of the fifth build (E1 to E6), the review of the plan for the sixth and seventh builds (J1 to J5), the
+audit of the fifth build's tests (T1 to T5 and the model fit's round trip, T6 here) and the fresh review of the
+project's own plan change for the sixth build (``doc/plan-sixth.md``: K1 to K6) follow. Unless a row says
+otherwise, results are from the sixth build's CI run named in the README's results; "budget" is
+``doc/budget.txt`` of that build. J5 belongs to the seventh build (the whole IP as one drawn cell) and stays
+open in ``signoff/pending`` with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - E1
+     - an integrator reads the kit's "2 kV" device class as the IP's rating; M1's thin-oxide source is on the pad
+     - high
+     - the datasheet states that 2 kV is the kit's class for its ESD devices, not a rating of the IP, that M1's
+       source is on the pad, and what the chip's ESD concept must provide; no row stands on a strike run (the
+       kit's ESD models are fitted for small signal)
+     - read: ``doc/datasheet.rst``, protection
+   * - E2
+     - the mirror's block bench loads IB1 with a bare diode, 75 to 90 mV under the real replica over RR1
+     - medium
+     - ``benches/mirror_out.sp`` loads each output with the real replica from ``ip/`` (M1R over RR1, M2R under
+       M3R, the cascode gate node); a test ties its ratios to ``ip/``
+     - row mirror_ratio (``signoff/lna_mirror.toml``, README results)
+   * - E3
+     - datasheet figures that do not follow from the run they name (LD2, the mismatch paragraph, the stretch NF
+       without the gate resistance, the DC block and S11)
+     - medium
+     - the datasheet's prose cites the generated tables and the run beside each figure; the gate-resistance
+       estimate beside the NF near its bar; the DC-block note corrected (S11 is taken at the pad)
+     - read: ``doc/datasheet.rst``
+   * - E4
+     - EN low leaves OUT at VDD through RD2 and LD2: the stated 2 kohm draws about 0.6 mA from VDD at 1.32 V
+     - medium
+     - no circuit change (J1, J2); the off rows' text says what they measure; the off bench prints the VDD pin's
+       whole current and OUT's level with EN low at every corner; the datasheet states both and what the next
+       stage must do
+     - off bench figures idd_pin_off_ua and out_off_v (README, datasheet)
+   * - E5
+     - comments beside devices contradicting their sizes (the bias unit's gm, M3R's density, RPG, lna_decap's
+       span, G3's "to be re-sized")
+     - low
+     - each comment written from the sizes (M3R's density kept, with its reason)
+     - read: ``ip/*.spice``
+   * - E6
+     - esd_dc converged only by ngspice's transient fallback
+     - low
+     - the unpowered sweep converges by itself (its own shunt resistance and voltage tolerance)
+     - signoff's note gone from the esd_dc runs at every corner
+   * - J1
+     - AC-coupling OUT (4 pF into 200 fF) costs 0.42 dB, more than the least-gain margin
+     - high
+     - OUT stays DC-coupled: the least in-band gain over make seeds' draws is 14.30 dB, 0.30 dB over the row
+     - ``doc/seeds.md``
+   * - J2
+     - a header in the output branch leaks into the load or drops over 100 mV at ss_hot_bcs
+     - high
+     - no header in the output branch
+     - as E4
+   * - J3
+     - M1's stack can't close with the header alone (about 80 mV short at ss_hot_bcs)
+     - high
+     - M1 at 32 units and I1 = 20 IREF, RD1 6 % lower (design notes 37)
+     - budget table 4: M1 over 0.1 V at every corner
+   * - J4
+     - a DC servo at G1 forces I1 through M1 in triode while its stack is short
+     - high
+     - no servo in this build; I1 against N1 IB1 in circuit stays -9.5 % at ss_hot_bcs (design notes 37)
+     - budget table 0; ``signoff/pending`` budget-over
+   * - J5
+     - lna_core in place of the leaves in ``signoff/lna.toml`` hides the locked rows' cells
+     - high
+     - for the seventh build: the leaves stay listed, lna_core in its own configuration
+     - ``signoff/pending`` (the seventh build's cells)
+   * - T1
+     - a failed ngspice run (exit 0 with an error line, or a data file with exit 1) would still give figures
+     - high
+     - stand-in ngspice tests, a real run with an unknown model parameter, the bench test matching its own
+       message
+     - ``tests/test_rfmeas_spicerun.py``; each slip tried by hand failed a test
+   * - T2
+     - the datasheet tables' fixture had the same value at every corner
+     - medium
+     - distinct values per corner and model figure, every cell asserted
+     - ``tests/test_datasheet_table.py``
+   * - T3
+     - the power figure's sign check untested
+     - medium
+     - a record with the supply current negated must be refused
+     - ``tests/test_rfmeas_*`` (power)
+   * - T4
+     - printed ESD DC figures and the large-tone reader's last window unasserted
+     - medium
+     - every printed figure against a closed form; a record whose last window differs
+     - ``tests/test_rfmeas_esd_dc.py``, ``tests/test_rfmeas_esd_tone.py``
+   * - T5
+     - error paths guarded loosely (any exception; the CLI's non-finite refusal; the bias window's edges)
+     - medium
+     - the project's own error expected; a CLI case with a non-finite figure; the window 0.1 % inside and
+       outside both edges; a tone record's non-finite sample now raises the measurement's error (it raised
+       scipy's before)
+     - ``tests/test_rfmeas_bias.py``, ``tests/test_rfmeas_twotone.py``, ``tests/test_rfmeas_cli.py``
+   * - T6
+     - the model fit's tests built their data with the fit's own equations
+     - low
+     - an ngspice R-L-C network of known element values through the model bench's own deck and fit
+     - ``tests/test_model_fit.py``
+   * - K1
+     - with EN low the stated load's DC path draws about 0.63 mA at 1.32 V and OUT steps 0.28 V at each EN edge
+     - medium
+     - as E4 and J1: stated and printed; AC coupling would take 0.42 dB of a 0.30 dB margin
+     - as E4
+   * - K2
+     - the mirror sources' headroom compared on two bases; 48 um rejected against a benefit the plan's own
+       figures make larger
+     - medium
+     - recomputed on one basis (24, 36, 42, 48 um); the 48 um unit built: IB1 and IB2 sources 108 and 118 mV at
+       ss_hot_bcs, power-down 0.946 uA at most over 10 samples (budget)
+     - budget tables 4 and 8; row idd_off_hot
+   * - K3
+     - no schematic figures at the built LD2 and CC
+     - medium
+     - the sign-off run on the built design at every corner (K on the schematic too)
+     - README results
+   * - K4
+     - IIP3 not reported after changes that lower it
+     - medium
+     - model bench at every corner: -7.81 dBm at worst (ss_hot_bcs) against -15 dBm (a scratch run at
+       1d80142's successor, extracted core)
+     - row iip3 (README results)
+   * - K5
+     - M1 off the core's density; RR1 (rppd) against the fixed R(Ls1) moves I1 about 4 % over the R corners
+     - medium
+     - the budget prints Re Zin at low frequency and I1 against N1 IB1 at every corner (46.7 to 55.7 ohm, all in
+       the window; I1 -9.5 % at ss_hot_bcs, listed)
+     - budget tables 0 and 1
+   * - K6
+     - a supply ramp between the locked 1, 10 and 100 us is worse: 5.5 us to 1.32 V predicted at the edge
+     - high
+     - confirmed: 1.009 us at ff_cold; RB2 4.7 kohm (design notes 39); CPB on VDD; own row on 2, 3, 5.5 us
+     - row startup_mid_ramps (README results)

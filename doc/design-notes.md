@@ -370,6 +370,66 @@ are now ordered PD, IREF, VDD, PG, EN, ENB (VDD between PG and the equalizer's i
 extracted cells the margins are 57.8 to 63.5 degrees and 27.7 to 31.6 dB at the five corners
 (`signoff sim signoff/lna.toml lg_mirror --samples 0`; DRC, LVS and the planted fault of lna_mirror.toml pass).
 
+## 37. The sixth build's headroom at 1.08 V: M1's stack closed, the output stack's cascode gate not (error budget, table 4)
+Cause: at ss_hot_bcs the constant-gm bias runs its highest currents and M1 sat -21 mV from its Vdsat at
+I1 = N1 IB1 (fifth build); the IB1 and IB2 sources -56 and 18 mV; the IBC source -243 mV; M2 26, M2R 10 mV; M3R
+67 and 60 mV at tt and ff_cold. Fix, for M1: 32 units at I1 = 20 IREF in place of 24 at 24 IREF (higher gm/Id,
+gm1 held), RD1 6 % lower: 194 mV over Vdsat at ss_hot_bcs (schematic, `python3 -m budget --ip` on a scratch copy
+of ip/, variant F2 of the design runs); Re Zin at low frequency 46.7 to 55.7 ohm, inside the budget's window.
+For the replicas' sources: the mirror's PMOS unit 24 to 48 um per 100 uA: IB1 33 to 108 mV, IB2 38 to 118 mV at
+ss_hot_bcs, for 0.15 uA more leakage at ff, 1.32 V, 105 C (36 and 42 um: 78 and 96 mV for IB1; review K2).
+The output stack's cascode gate: three more attempts, none closes it. (1) RG3 20 to 26 um (G3 higher): M2 36 to
+55 mV and M2R 21 to 40 mV at ss_hot_bcs, M3R 51 to 8 mV at tt and 80 to -23 mV at ff_cold. (2) M2 at 36 units
+(six instances of six fingers) with I2 = 27 IREF: M2 58 mV at ss_hot_bcs, the least in-band gain at ss_cold
+0.93 dB lower (schematic, 16.05 to 15.12 dB); at I2 = 30 IREF M2 39 mV and 0.43 dB lower. (3) The same with the
+mirror unit at 48 um: the IB sources close, M2 and M2R do not move (53 and 36 mV at ss_hot_bcs). Why: M2 needs
+G3 >= VGS3 + Vdsat2 + 0.1 V, 1.0 V or more at ss_hot_bcs, within 80 mV of VDD, where no PMOS source from VDD
+keeps its own 0.1 V; and the replica M3R's VDS is VGS(M2R) + VGS(M3R) - G3, so the window that G3 leaves between
+M2R's margin and M3R's is about VT2 - Vdsat3R - 0.2 V, under zero at ss_hot_bcs and a few mV at tt. What the
+rows show there: every binding and own row met (least in-band gain at ss_hot_bcs 17.3 dB, extracted; I2 within
+2 % of N2 IB2 at every corner). Closing it needs a cascode bias of another topology.
+I1 against N1 IB1 in circuit at ss_hot_bcs: -13.1 % (fifth build), -11.7 % with M1 at 32 units, -9.5 % with RD1
+6 % lower, -14.7 % and -12.1 % with the bias core at L = 0.34 and 0.24 um (its hot current higher): the
+replica M1R is a diode at VGS near 0.65 V while M1 sits at VDS near 0.4 V there, and at L = 0.13 um the
+drain-induced barrier lowering between the two moves the ratio that much. A DC servo that holds D1 at a replica
+level is the fix (architecture, section 12, J4); not built.
+
+## 38. Halving the bias core's current broke its temperature balance, its equalizer and its supply tracking (sixth build, scratch runs)
+Cause: the core (MN1's branch 1.56 mA, MN2's 0.39 mA at tt) was the largest share of the power after the RF
+stages. First cuts, each on a scratch copy of ip/ (schematic, five corners): (a) MN1 and MN2 at L = 0.34 um, W
+unchanged: the current rose 16 % (the gm is fixed by RS, so half the W/L takes more current), and the hot
+corners' IREF rose 17 % against tt (9 % before); (b) W/L doubled at L = 0.24 um: the core at 1.0 mA, but IREF's
+hot/tt ratio 1.12 and cold/tt 0.73 (1.07 and 0.77 before), a 3 GHz spread over the corners of 1.52 dB (1.06 dB
+before, schematic); the equalizer's tail MT (12 um / 0.13 um from NB) fell to 3.6 uA at ss_hot_bcs, so the pair
+railed and ND sat 90 mV under NB, MN2 27 mV over its Vdsat; a tail of one MN1 unit (L = 0.24 um) with no footer
+leaked 0.16 uA through MPEN and MA2 with EN low at ff, 1.32 V, 105 C (power-down 1.08 uA); (c) W/L doubled at
+L = 0.17 um: IREF hot/tt 1.05, cold/tt 0.74, the kept design. Its equalizer: a tail of one unit and ML at a tenth
+of MP2 left lg_bias at 44.1 deg at ss_cold and the 10 us ramp's settling at 1.8 us at ff_cold (I2 2.1 % over its
+static value during the ramp, CPB's charging current through the equalizer's smaller tail); a tail of two units
+and ML at a fifth gave 5.4 deg at ss_cold (MN2's wide, weakly inverted drain is the second pole).
+Fix: the tail two MN1 units with an EN footer MTS, ML a fifth of MP2, CPB six tiles behind RPB (rppd 2 um x
+1.5 um, a zero near the crossing: 51.3 deg and 18.7 dB at ss_cold) tied to VDD, MS3 4 um (2 um left 1.4 % of
+IREF in the kick at ss_cold once settled); the core at 0.98 mA, IREF 98.4 uA at tt.
+
+## 39. A supply ramp of 5.5 us to 1.32 V took the bias 1.009 us to settle at ff_cold (sixth build, review K6)
+Cause: the review of the changed plan worked out that ramps between the locked 1, 10 and 100 us can be worse;
+run (`signoff sim signoff/lna.toml startup --at tramp=...`, extracted core): at ff_cold a 5.5 us ramp held I2
+2.5 % over its static value until the ramp ended (1.0035 us with CPB on VDD, 1.0087 us split). D1 follows VDD
+in a ramp (0.24 V/us), and CC's displacement current (1.2 pF, 0.29 uA) flows out through RB2 (9.4 kohm), which
+moves G2 by about 2.7 mV: about 2.5 % of I2 at gm2/I2 near 10. The fifth build's 1 pF did the same, a little
+less. Fix: RB2 4.7 kohm (the high-pass corner with CC near 25 MHz): ramps of 1, 2, 3, 5.5, 10 and 100 us settle
+within 0.55 us at every corner; the own row startup_mid_ramps holds 2, 3 and 5.5 us.
+
+## 40. The redrawn M1 cost 0.24 dB of the least in-band gain that the schematic did not show (sixth build, extracted)
+Cause: with notes 37 and 38 and LD2 at 3.7 nH the schematic's least in-band gain at ss_cold was 16.11 dB (the
+fifth build's schematic 16.13 dB), but the extracted core's 14.70 dB against 14.94 dB (`signoff sim
+signoff/lna.toml ac`): the drawn M1 of 32 fingers carries more drain and wiring capacitance on D1 than its
+schematic. Fix: LD2 3.9 nH and CC 28.5 um (1.2 pF): 14.93 dB, and 14.99 dB with the 48 um mirror unit. Left: the
+3 GHz spread over the corners is 1.44 dB (1.1 dB before; the bias's cold corners sit relatively lower), the
+stretch NF at 3 GHz at tt 4.55 dB against its 4.5 dB (4.37 dB before: M1's current is 12 % lower and RD1 6 %),
+and the model's gain agreement 0.91 dB at ss_cold against its 1 dB (0.81 dB before: the extracted gain falls
+further from the schematic's, from which the model is fitted).
+
 ## Open
 - **3 GHz gain spread and the gain over mismatch**: met with margin in the fifth build (notes 32, 35): 1.47 dB
   for the locked goal and 1.70 dB over 40 samples a corner (CI at 8017fa2), 1.46 to 2.06 dB over eight further
