@@ -6,9 +6,10 @@
 * (20 pF alone: 0.56 to 1.13 GHz, 2.6 dB of gain ripple with 0.5 nH in each). So two branches:
 *   C0 = 22 pF undamped, the low impedance at 1-5 GHz (1.4 ohm at 5 GHz);
 *   Cd = 29 pF in series with Rd = 4.2 ohm, the damping.
-* Low mode, the loop against C0 + Cd = 51 pF: 0.31 GHz (4 nH) to 0.70 GHz (1 nH), sqrt(L/C) = 8.8 to 4.4 ohm,
+* Low mode, the loop against C0 + Cd = 51 pF: 0.35 GHz (4 nH) to 0.70 GHz (1 nH), sqrt(L/C) = 8.8 to 4.4 ohm,
 * damped by Rd in series with the larger capacitor. High mode: above 1/(2 pi Rd Cd) = 1.3 GHz Cd is a short and
-* Rd lies across C0, whose own ring with the loop (0.76 to 1.5 GHz, sqrt(L/C0) = 13.5 to 6.7 ohm) it damps
+* Rd lies across C0, whose own ring with the loop (0.54 GHz at 4 nH to 1.07 GHz at 1 nH, sqrt(L/C0) = 13.5 to
+* 6.7 ohm) it damps
 * to a Q of 0.3 to 0.6. A larger C0 share would lift that Q above 1 at the 1 nH loop.
 * Tiles of 70 x 70 um: 7.35 pF each, under the kit PCell's 8 pF per cmim. MIM area: 7 tiles x 4900 um^2 =
 * 34300 um^2 (C0 14700, Cd 19600). Not drawn.
