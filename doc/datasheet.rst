@@ -25,10 +25,10 @@ Block diagram
                 RD1 (rppd)                 LD2 (outside the drawn core)   lna_decap (22 pF || 29 pF + 4.2 ohm)
                 │                          PK                             │
   RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
-        │   G1: replica M1R (8 units) via RB1 G2: cascode replica M2R/M3R (12) via RB2     G3 = IBC node (MG3 + RG3)
+        │   M1 32 units; G1: replica M1R (8 units) via RB1   G2: cascode replica M2R/M3R (12) via RB2   G3 = IBC node (MG3 + RG3)
         ├─ lna_esd: the bond pad, DP (diodevdd_2kv) to VDD, DN (diodevss_2kv) to VSS
        Ls1 (outside the drawn core) to VSS     each bias node RF-grounded by a cap_cmim
-  lna_bias (beta multiplier, MN1 16 units on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
+  lna_bias (beta multiplier, MN1 16 units at half the RF units' density on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 (5 IREF) IB2 (12 IREF) IBC ENB
 
 Ports
 -----
@@ -47,8 +47,9 @@ Ports
        through a DC block (the benches use 10 pF) unless the source is at 0 V.
    * - OUT
      - RF output
-     - the cascode's drain through RD2, DC-coupled into the next stage (200 fF || 2 kohm, to VSS); at about
-       0.8 V DC at tt (I2 through RD2 from VDD, estimated by hand). The figures hold for that load only.
+     - the cascode's drain through RD2, DC-coupled into the next stage (200 fF || 2 kohm, to VSS); its DC level
+       with EN high is VDD - I(LD2) (RD2 + R(LD2)), about 0.85 V at tt (error budget, table 0: the load's DC share of
+       I(LD2)). With EN low OUT rests near VDD: see power-down below. The figures hold for that load only.
    * - EN
      - CMOS input
      - high (VDD) enables; low powers every branch down. Static, no clock; the benches drive it through 1 kohm.
@@ -57,7 +58,7 @@ Ports
      - 1.08 to 1.32 V. The IP decouples itself (``lna_decap``); see the application notes for the package.
    * - (RFIN, PK)
      - inductor pins
-     - Ls1 = 18 nH from RFIN to VSS and LD2 = 2.8 nH from VDD to PK are outside the drawn core: in the IP's
+     - Ls1 = 18 nH from RFIN to VSS and LD2 = 3.9 nH from VDD to PK are outside the drawn core: in the IP's
        netlist (``ip/lna.spice``) they are lumped models with Q = 10 at 3 GHz (``ip/lna_ind.spice``). The drawn
        core labels RFIN and PK for them; their realisation (and its Q) is the integrator's.
 
@@ -97,8 +98,18 @@ Input protection
      - the kit's ``diodevdd_2kv`` (RFIN to VDD) and ``diodevss_2kv`` (VSS to RFIN), from its esd PCell, in
        ``lna_esd``
    * - rating
-     - 2 kV HBM class, as the kit names these devices (its ESD model library and the esd PCell's model list);
-       the kit gives no further rating, and no ESD test of this IP was run
+     - none for the IP. "2 kV" is the kit's class for its ESD devices (``diodevdd_2kv``, ``diodevss_2kv``, as
+       its ESD model library and the esd PCell name them), not a rating of this IP: no ESD test and no strike
+       simulation of it was run, and the kit's ESD diode models are fitted for small signal and modest forward
+       current (the diode to VSS has a high-injection knee near 6 mA, both 5.7 and 8.3 ohm of series
+       resistance), so a simulated strike would say nothing about the silicon
+   * - what sits on the pad
+     - M1's source, a thin-oxide 1.2 V device, with its gate on CB1 (3.75 pF to VSS): during a strike M1's gate
+       oxide and channel lie in the current's path beside the diodes (at DC the diode to VSS carries only 15 to
+       21 % of a negative pad current, esd_dc bench). The chip's ESD concept must provide: a VDD-to-VSS rail
+       clamp next to the IP that takes the full strike current with the diodes' drop; a low-impedance return
+       for both rails; and, for a rating, a test of the assembled chip (or a secondary protection of its own in
+       front of RFIN, at the price of its capacitance inside the match)
    * - rail clamp
      - not in the IP: a strike between VDD and VSS, or a positive strike at RFIN returned to VSS, needs the
        chip's VDD-to-VSS clamp (its pad ring); the diodes only steer the charge to a rail
@@ -120,6 +131,29 @@ Input protection
        at every corner (row esd_tone_vmax, a 3 GHz tone; 1 and 5 GHz gave less at ss_cold). +10 dBm took M1 to
        1.68 V at ss_cold (design notes 30)
 
+Design equations
+----------------
+
+The technique is that of the 1-5 GHz common-gate and cascode UWB LNA with two inductors (0.18 um CMOS), its
+section II. The numbers are this design's at tt, from the error budget (``doc/budget.txt``, tables 1 to 3,
+schematic ``.op`` of ``ip/``); the corners are in its tables.
+
+- Input (CG stage): Zin = (RS1 + s Ls1) / (1 + (gm1 + s Cgs1)(RS1 + s Ls1)), with RS1 the loss of Ls1
+  (33.9 ohm at 18 nH, Q = 10 at 3 GHz). In band Zin is about 1/gm1 in parallel with Ls1 and the input
+  capacitance; with M1's output resistance ro and body transconductance gmb the low-frequency input
+  resistance is (ro + RD1) / (1 + (gm1 + gmb1) ro): gm1 = 22.3 mS, gmb1 = 2.4 mS, RD1 = 234 ohm (rppd and the
+  EN header MHD) give 49.6 ohm. The pin's capacitance (M1's Cgs1 and Csb1 137 fF, the pad and ESD diodes about
+  121 fF) is tuned out by Ls1 near the middle of the band.
+- First stage's gain: Av1 = (gm1 + gmb1 + gds1) |Z_D1|, Z_D1 = RD1 || ro1 || 1/(s C_D1): 10.7 dB at 3 GHz
+  with |Z_D1| = 138 ohm and G1's residual impedance through CB1.
+- Second stage: CC / (CC + C_G2) divides D1's swing onto G2 (-1.3 dB); Av2 = gm2 beta3 |Z_out|, Z_out =
+  (RD2 + s LD2) || 2 kohm || 1/(s C_out), with beta3 the cascode's share: gm2 = 29.5 mS, |Z_out| = 143 ohm,
+  11.8 dB at 3 GHz. The series R-L load (RD2 93 ohm, LD2 3.9 nH) lifts the top of the band against D1's pole.
+- Noise: F = 1 + gamma/alpha for the matched CG device alone (gamma1/alpha1 = 0.84 from the kit's channel
+  noise); with the drain load, the inductor's loss and the second stage, F = 1 + F_M1 + F_RD1 + F_Ls1 + F_ESD +
+  F_stage2, where F_RD1 = (T/T0)(Rs/RD1)(1 + 1/(gm1 Rs))^2 in the matched limit: at 3 GHz 0.62 + 0.72 + 0.01 +
+  0.00 + 0.38, NF 4.4 dB (the budget's hand model; the noise bench's figures are in the results).
+
 Results
 -------
 
@@ -127,15 +161,12 @@ Results
 
 The gain over mismatch. The locked goal ``gain3_spread_db`` takes the 3 GHz gain over the five corners and 10
 mismatch samples each; the project's own rows take 40 samples a corner (extracted core, signoff's fixed seeds):
-every sample's least in-band gain is at least 14.41 dB (row gain_mc, at ss_cold), and the 3 GHz gain spreads
-1.93 dB over the 200 samples (goal ``gain3_spread_mc_db``, 2.5 dB). The 3 GHz gain's mismatch sigma over those
-samples is 0.168, 0.100, 0.049, 0.205 and 0.208 dB at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold; per device
-group it is in ``doc/sigma.md`` (``make sigma``: the bias core's MN1, the CS replica M2R and the CG replica M1R
-lead). Eight further mismatch draws of 10 samples a corner that no row was tuned on (``make seeds``,
-``doc/seeds.md``) give spreads of 1.46 to 2.06 dB and a least in-band gain of 14.26 dB; before this build's
-change the same draws gave 1.73 to 2.58 dB and 13.58 dB (``doc/seeds_before.md``). The bias's reference falls
-slightly with the supply so that the gain does not rise with it (design notes 26). The stretch rows on the
-highest 3 GHz gain (16.5 dB) are printed and gate nothing.
+rows gain_mc (every sample's least in-band gain) and the goal ``gain3_spread_mc_db`` in the tables above, from
+the run they name. Per device group the 3 GHz gain's sigma is in ``doc/sigma.md`` (``make sigma``, its run named
+there). Eight further mismatch draws of 10 samples a corner that no row was tuned on are ``doc/seeds.md``
+(``make seeds``; each draw's least in-band gain and 3 GHz spread as printed, with the revision). The bias's
+reference falls slightly with the supply so that the gain does not rise with it (design notes 26). The stretch
+rows on the highest 3 GHz gain (16.5 dB) are printed and gate nothing.
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
@@ -196,11 +227,11 @@ are not included.
 Application notes
 -----------------
 
-AC-coupled input. RFIN is the CG stage's source and rests at 0 V through Ls1, which also carries I1 (about
-2.3 mA at tt) to VSS: a DC path from the source into RFIN shifts I1 and the match. The benches use a 10 pF series
-block; at 1 GHz it is 16 ohm of reactance in series with the 50 ohm source, inside the S11 figures above. The
-match is 1/gm1 against Ls1 with the CG stage's drain load, the pad and ESD diodes inside it (the table of results
-gives S11 at the pad).
+AC-coupled input. RFIN is the CG stage's source and rests at 0 V through Ls1, which also carries I1 to VSS: a
+DC path from the source into RFIN shifts I1 and the match. The benches drive RFIN through a 10 pF series block,
+but every S11 figure is taken at the pad, after the block, so the block is not inside them: at 1 GHz a 10 pF
+block adds 16 ohm of reactance in series with the source, which a larger block (or the board's own coupling)
+makes small. The match is 1/gm1 against Ls1 with the CG stage's drain load, the pad and ESD diodes inside it.
 
 Bond wire. The pad is bonded, so 0.5 to 1.5 nH sits in series with RFIN and forms an L-section with the pin's
 capacitance. ``make bondwire`` (``doc/bondwire.md``, curve below; fifth build at fcb718b, extracted core with the drawn ``lna_esd``) gives S11
@@ -217,24 +248,36 @@ Compression. The input-referred 1 dB compression point at 4 GHz from the transis
 mismatch; fifth build at a550e4f): -12.8 dBm at tt, -14.8 dBm at ss_hot, -15.8 dBm at ss_hot_bcs, -13.5 dBm at
 ss_cold and -11.1 dBm at ff_cold. The output then swings 0.32 to 0.58 V peak at OUT.
 
-EN timing. With EN tied to VDD, the bias settles within 0.24 us of the supply reaching 1.08 V, for supply ramps
-of 1 to 100 us (row startup). With the supply steady, I1 and I2 are within 2 % of their final values 0.37 to
-0.82 us after EN rises (row enable_settle, enable bench: EN edges of 1 ns through 1 kohm; the run of the tables
-above) and stay within 0.0001 % of them (row enable_restart). EN low leaves at most 0.79 uA of the IP's own supply
-current at ff, 1.32 V and 105 C over 10 mismatch samples (row idd_off_hot; an EN header over RD1 halves the CG
-stage's share), 0.09 uA at the locked corners. Allow 1 us after EN rises before the RF path is used.
+EN timing. With EN tied to VDD, the bias settles within 1 us of the supply reaching 1.08 V for supply ramps of
+1 to 100 us (locked row startup at 1, 10 and 100 us; own row startup_mid_ramps at 2, 3 and 5.5 us, where a
+ramp's slope through CC and RB2 is largest, design notes 39). With the supply steady, I1 and I2 come within 2 %
+of their final values within the time of row enable_settle after EN rises (enable bench: EN edges of 1 ns
+through 1 kohm) and stay within row enable_restart's distance of them. Allow 1 us after EN rises before the
+RF path is used. The figures are in the tables above, from the run they name.
+
+Power-down. EN low turns every branch of the IP off; the IP's own current is then rows idd_off (every corner)
+and idd_off_hot (ff, 1.32 V, 105 C, 10 mismatch samples). Those rows take out the stated load's DC current: OUT
+is DC-coupled, and with the IP off RD2 and LD2 pull OUT to VDD, so the 2 kohm of the stated load draws its own
+current from the IP's VDD pin through them (VDD / (2 kohm + RD2 + R(LD2)), about 0.63 mA at 1.32 V), and OUT
+steps from its operating level to near VDD at each EN edge. The off bench prints the VDD pin's whole current
+with that load in place (idd_pin_off_ua) and OUT's level with EN low (out_off_v) at every corner: see
+power-down in the results. The next stage must power its own input path down with the IP (or present no DC
+path to VSS at its input), or couple OUT to it through a capacitor. Coupling OUT inside the IP was weighed and
+not taken: 4 pF against the 200 fF load costs about 0.42 dB of gain, more than the least in-band gain's margin
+over further mismatch draws (``doc/seeds.md``), and a header in the output branch would drop over 100 mV at
+ss_hot_bcs or leak into the load (design review, J1 and J2).
 
 The IP's own decoupling. ``lna_decap`` puts 22 pF directly across VDD and VSS and 29.4 pF more in four tiles, each
 damped by its own rppd of about 16.6 ohm, so that the decoupling and 1 to 4 nH of package loop do not ring
 undamped. An integrator's own decoupling adds to it; an undamped external capacitor can bring the resonance back.
 
 The package. The own bench ``pkg`` puts 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS, with OUT referred to
-the chip's VSS and the ports DC-blocked: Rollett K stays at least 2.5 from 0.1 to 20 GHz (row pkg_k) and the
-1-5 GHz gain moves at most 0.17 dB against the ideal supply (row pkg_ripple), at every corner. More than 2 nH of
+the chip's VSS and the ports DC-blocked: Rollett K (row pkg_k) and the 1-5 GHz gain's difference against the
+ideal supply (row pkg_ripple) at every corner are in the tables above. More than 2 nH of
 ground inductance, or a VSS shared with a stage that sinks RF current, is not covered.
 
-Stability. Rollett K is at least 103.9 from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer
-loops keep at least 57.8 degrees of phase margin and 22.8 dB of gain margin (rows lg_*), at every corner.
+Stability. Rollett K from 0.1 to 20 GHz with an ideal supply (row k), and both drain-equalizer loops' phase and
+gain margins by double injection (rows lg_bias_* and lg_mirror_*), at every corner: in the tables above.
 
 S-parameters. ``make touchstone`` writes the IP's own two-port at each locked corner into
 ``build/touchstone/lna_<corner>.s2p`` (50 ohm, 0.1 to 20 GHz, extracted core): the sp bench's DC blocks and the
