@@ -431,22 +431,19 @@ and the model's gain agreement 0.91 dB at ss_cold against its 1 dB (0.81 dB befo
 further from the schematic's, from which the model is fitted).
 
 ## Open
-- **3 GHz gain spread and the gain over mismatch**: met with margin in the fifth build (notes 32, 35): 1.47 dB
-  for the locked goal and 1.70 dB over 40 samples a corner (CI at 8017fa2), 1.46 to 2.06 dB over eight further
-  draws (`doc/seeds.md`); sigma 0.043 to 0.173 dB over the corners. Not run: the crossings with mismatch samples
-  (`make crossings` runs without them), the seed-8 crossing ss at 105 C with low-R passives and 1.32 V with samples.
-- **Headroom at 1.08 V** (doc/budget.txt, table 4): the same devices as before stay under 0.1 V over Vdsat at the
-  1.08 V corners, after three recorded attempts (note 34): the IBC source (-243 mV at ss_hot_bcs), and at
-  ss_hot_bcs M1 at I1 = N1 IB1 (-21 mV; about 0.1 V in circuit), M2 (26), M2R (10), the IB1 and IB2 sources (-56,
-  18); at ss_hot M1 (91), M2 (72), M2R (53), the IB1 source (25); M2R at ss_cold (88); M3R at tt and ff_cold (67,
-  60). Closing it needs another cascode-bias topology or less current at ss_hot_bcs. Every binding and own row is
-  met at those corners all the same (least gain at ss_hot_bcs 16.6 dB, extracted).
-- **Match window**: the budget's Re Zin at low frequency is 45.2 to 65.7 ohm against its 45 to 56 ohm window
-  (ss_hot 60.8, ss_hot_bcs 65.7 ohm: M1's ro falls hot, and the header's resistance joins RD1); S11 is -13.1 dB at
-  worst with the pad (extracted).
-- **The budget's tally** reads 3.06 dB against 2.5 dB: its hand model spreads the nominal corners 2.05 dB where
-  the extracted core spreads about 1.1 dB, and at ss_hot_bcs it puts M1 at its saturation edge (a sigma of 0.167
-  dB there against 0.049 dB measured). Its per-group sigma agrees with `make sigma` within 2 % at tt, ss_cold
-  and ff_cold (table 6).
-- **I(LD2) at turn-on** overshoots to about 6 mA for some 30 ns (the stage charging its cascode and coupling
-  nodes), as in the first build.
+- **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
+  the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
+  cascode gate does not: the IBC source at tt, ss_hot, ss_hot_bcs and ss_cold, M2 and M2R at ss_hot and
+  ss_hot_bcs, M3R at tt and ff_cold. Closing it needs a cascode bias of another topology. Every binding and own
+  row is met at those corners all the same.
+- **I1 against N1 IB1 in circuit** is -9.5 % at ss_hot_bcs (5 % asked): a DC servo of D1 against its replica
+  (the architecture's J4) is the fix, with loop rows of its own; not built.
+- **The budget's tally and sigma** read 2.59 dB and 0.230 dB at ss_cold against its 2.5 and 0.22 dB: its hand
+  model; the measured spread and sigma are the own rows' over 40 samples a corner and make sigma's record.
+- **The stretch NF at 3 GHz at tt** is 4.55 dB against its 4.5 dB (note 40), before the drawn gates'
+  resistance, which doc/gate-resistance.md puts at about 0.13 dB more.
+- **Not run**: the crossings with mismatch samples; an ESD strike simulation (the kit's ESD models can't say
+  what the silicon does at strike currents); supply ramps between 5.5 and 10 us and between 10 and 100 us
+  (the own row samples 2, 3 and 5.5 us, where the slope is largest).
+- **I(LD2) at turn-on** overshoots for some tens of ns (the stage charging its cascode and coupling nodes), as in
+  the first build.
