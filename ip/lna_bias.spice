@@ -57,11 +57,14 @@ XMN2p nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
 * RS: rppd, 8 um x 16 um, about 528 ohm at tt; sets gm(MN1 unit) = c/(4 RS), so IREF and every stage's gm;
 * sized so that IREF is near 100 uA at tt.
 XRS   ns  vss vss rppd w=8u l=16u
-* PMOS 4:1 pair, 96 um / 1 um for MN2's 0.2 mA (VSG near 0.55 V, leaves 0.5 V at 1.08 V). IREF output MP3 at
-* 54.4/96 of MP2 (IREF plus the compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror.
-XMP1  nb  pb  vdd vdd sg13_lv_pmos w=384u l=1u ng=64
-XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=1u ng=16
-XMP3  iref pb vdd vdd sg13_lv_pmos w=54.4u l=1u ng=8
+* PMOS 4:1 pair, 96 um / 2 um for MN2's 0.2 mA (VSG near 0.65 V, leaves 0.3 V over Vdsat at 1.08 V). L = 2 um:
+* twice the area of 1 um at the same width halves the pair's term in the gain's mismatch (error budget, table 6:
+* 0.070 to 0.037 dB at ss_cold) and leaks less with EN low (0.93 to 0.86 uA at ff, 1.32 V, 105 C); twice the
+* width as well would halve it again but leak 0.98 uA. IREF output MP3 at 54.4/96 of MP2 (IREF plus the
+* compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror. ML at MP2's length.
+XMP1  nb  pb  vdd vdd sg13_lv_pmos w=384u l=2u ng=64
+XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=2u ng=16
+XMP3  iref pb vdd vdd sg13_lv_pmos w=54.4u l=2u ng=8
 * --- drain equalizer: a differential pair whose one diode load ML sets the PMOS gates PB ----------------
 * If ND rises above NB, MA1 takes more of the tail, ML and so the PMOS pair carry less, and MN2 pulls ND down.
 * MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS.
@@ -69,10 +72,10 @@ XMA1  vdd nd  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 XMA2  pb  nb  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 * MT: tail from NB, two MN1 units (about 60 uA at tt), so it follows the core over the corners; MTS its EN
 * footer (with EN low MT alone passed 0.16 uA from MPEN through MA2 at ff, 1.32 V, 105 C). ML: 19.2 um / 1 um,
-* a fifth of MP2 (39 uA at tt). The pair's split leaves ND 40 to 70 mV under NB, the same at any supply.
+* a fifth of MP2 (about 39 uA at tt). The pair's split leaves ND 40 to 70 mV under NB, the same at any supply.
 XMT   tl  nb  ts  vss sg13_lv_nmos w=20.92u l=0.17u ng=2
 XMTS  ts  en  vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-XML   pb  pb  vdd vdd sg13_lv_pmos w=19.2u l=1u ng=4
+XML   pb  pb  vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4
 * CPB: makes PB the equalizer loop's dominant pole, six 70 um tiles (44 pF) behind RPB (rppd 2 um x 1.5 um,
 * about 0.2 kohm), a zero near the crossing: 51 deg of phase margin at ss_cold, where MN2's wide, weakly
 * inverted drain ND is the second pole (lg_bias bench; 5 deg without RPB). To VDD, so that PB moves with VDD in
