@@ -57,7 +57,7 @@ XMN2p nd  nb  ns  vss sg13_lv_nmos w=41.84u l=0.17u ng=4
 * RS: rppd, 8 um x 16 um, about 528 ohm at tt; sets gm(MN1 unit) = c/(4 RS), so IREF and every stage's gm;
 * sized so that IREF is near 100 uA at tt.
 XRS   ns  vss vss rppd w=8u l=16u
-* PMOS 4:1 pair, 96 um / 2 um for MN2's 0.2 mA (VSG near 0.65 V, leaves 0.3 V over Vdsat at 1.08 V). L = 2 um:
+* PMOS 4:1 pair, 96 um / 2 um for MN2's 0.2 mA (0.3 V over its Vdsat at ss_hot_bcs, error budget). L = 2 um:
 * twice the area of 1 um at the same width halves the pair's term in the gain's mismatch (error budget, table 6:
 * 0.070 to 0.037 dB at ss_cold) and leaks less with EN low (0.93 to 0.86 uA at ff, 1.32 V, 105 C); twice the
 * width as well would halve it again but leak 0.98 uA. IREF output MP3 at 54.4/96 of MP2 (IREF plus the
