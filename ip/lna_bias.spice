@@ -67,12 +67,14 @@ XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=2u ng=16
 XMP3  iref pb vdd vdd sg13_lv_pmos w=54.4u l=2u ng=8
 * --- drain equalizer: a differential pair whose one diode load ML sets the PMOS gates PB ----------------
 * If ND rises above NB, MA1 takes more of the tail, ML and so the PMOS pair carry less, and MN2 pulls ND down.
-* MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS.
-XMA1  vdd nd  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
+* MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS; MA1 40 um, so that it
+* needs more VGS for its share and ND sits about 11 mV higher: MN2 (weakly inverted, its VDS its VGS
+* plus that offset) keeps 0.1 V over its Vdsat at the hot corners (97 mV at 64 um; error budget, table 4).
+XMA1  vdd nd  tl  vss sg13_lv_nmos w=40u l=0.5u ng=10
 XMA2  pb  nb  tl  vss sg13_lv_nmos w=64u l=0.5u ng=16
 * MT: tail from NB, two MN1 units (about 60 uA at tt), so it follows the core over the corners; MTS its EN
 * footer (with EN low MT alone passed 0.16 uA from MPEN through MA2 at ff, 1.32 V, 105 C). ML: 19.2 um / 1 um,
-* a fifth of MP2 (about 39 uA at tt). The pair's split leaves ND 40 to 70 mV under NB, the same at any supply.
+* a fifth of MP2 (about 39 uA at tt). The pair's split leaves ND 30 to 60 mV under NB, the same at any supply.
 XMT   tl  nb  ts  vss sg13_lv_nmos w=20.92u l=0.17u ng=2
 XMTS  ts  en  vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XML   pb  pb  vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4
