@@ -430,6 +430,20 @@ stretch NF at 3 GHz at tt 4.55 dB against its 4.5 dB (4.37 dB before: M1's curre
 and the model's gain agreement 0.91 dB at ss_cold against its 1 dB (0.81 dB before: the extracted gain falls
 further from the schematic's, from which the model is fitted).
 
+## 41. The gain's mismatch sigma at ss_cold stays near 0.23 dB (sixth build, make sigma and make seeds)
+Cause: the target is 0.22 dB at every corner. With notes 37 and 38, make sigma (every device, 40 samples at its
+fixed seeds) read 0.234 dB at ss_cold and 0.218 dB at ff_cold, and the 80 samples of make seeds' eight draws
+0.234 and 0.224 dB pooled (the fifth build's same draws: 0.250 and 0.252 dB; its make sigma 0.199 and 0.198
+dB, a 40-sample figure whose own error is about 11 %). The leading groups at ss_cold: the bias core's MN1 0.129,
+the CS replica M2R 0.112, the CG replica M1R 0.095 dB (M1 at a higher gm/Id feeds M1R at it too), the bias
+PMOS pair 0.072 dB. Attempts: (1) the bias PMOS pair, MP3 and ML at L = 2 um, the same width: the pair's term
+0.070 to 0.037 dB by the budget (measured 0.039 dB), and less leakage; kept. (2) The same at twice the width
+as well: 0.036 dB, but the power-down current 0.98 uA at ff, 1.32 V, 105 C over 10 samples; not kept. (3) The
+equalizer pair MA1/MA2 at four times its area (128 um / 1 um): the group bias_rest 0.057 to 0.047 dB at ss_cold
+(scratch, `python3 -m sigma --groups bias_rest`), 0.002 dB off the total; not kept. What is left costs current:
+M2R and M1R at more units (each unit of M2R 100 uA, of M1R 62.5 uA), against the 10.5 mW target with 0.1 mW to
+spare. The own rows (every sample's least in-band gain, the spread over 40 samples a corner) are met.
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's

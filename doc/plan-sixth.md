@@ -41,6 +41,9 @@ notes).
    current against the equalizer's smaller tail) and lg_bias's phase margin at ss_cold was 5 degrees without
    RPB. (The plan as reviewed had four tiles to VDD and two to VSS; see K6 below.)
    MS3 4 um (the start-up sense; ND sits lower with the core's lower density).
+   Built after the review: the PMOS pair, MP3 and ML at L = 2 um at the same widths (their term in the gain's
+   sigma halved, less leakage with EN low) and MA1 at 40 um (ND 11 mV higher, so MN2 keeps 0.1 V over its
+   Vdsat at the hot corners with the longer PMOS); design notes 38 and 41.
 3. **lna_mirror, the sources at a lower saturation voltage.** The PMOS unit 48 um / 1 um per 100 uA (was 24 um), in
    12 um fingers (even counts for the common-centroid array): MPD 48 um, MP1 240 um (IB1 = 5 IREF), MP2 576 um
    (IB2 = 12 IREF), MPC 24 um. On one basis (the budget with the rest of this change, review K2): 24, 36, 42 and
