@@ -14,6 +14,19 @@
 * Each diode's own current is the kit's junction's current, read at the diode instance inside the kit's ESD cell
 * (idp: pad to VDD in diodevdd_2kv; idn: VSS to pad in diodevss_2kv); rfmeas esd_dc finds where each reaches
 * 1 mA and the currents of the unpowered IP at stated pad voltages.
+* Convergence of the unpowered sweep. With no supply, M1's gate (G1 and IB1 behind RB1) and ENB are held only by
+* leakage of the order of 1 pS; cold, ngspice's Newton loop did not converge there on its own (at ss_cold
+* near a pad of -0.72 V, at ff_cold elsewhere), its gmin and source stepping failed, and the operating point came
+* from its transient fallback, which left the rest of the ss_cold sweep on a wrong state (about 9 nA into the pad
+* at every pad voltage from -0.6 to +0.6 V, each diode carrying nA against its bias). The unpowered sweep therefore
+* runs with two options of its own: rshunt = 1e13 ohm, 0.1 pS from every node to ground (a tenth of the 1 pS gmin
+* that the kit's diodes already carry across their junctions), and vntol = 1 mV, Newton's voltage step tolerance
+* (the currents are read from the converged solution, in which the 50 ohm source resistor is exact). Either one
+* alone still fell back at ss_cold (ngspice by hand on signoff's ss_cold deck). With both, every operating point
+* of the deck converges by Newton or by gmin stepping at the five locked corners; the clamp voltages and i1, i2
+* are unchanged to the printed digits, and the unpowered pad currents at tt, ss_hot and ff_cold moved by at most
+* 1.6 % (ff_cold's -2.45 nA at -0.3 V, by 0.04 nA) (signoff sim, extracted core, samples 0). The powered sweep
+* runs before the options are set.
 .subckt lna_esd_dc rfin out en vdd vss
 Xbias en iref vdd vss lna_bias
 Xmir  en iref ib1 ib2 ibc enb vdd vss lna_mirror
@@ -46,7 +59,8 @@ let i2 = i(l.xdut.xld2.lser)
 let idp = @d.xdut.xesd.xdp.diodevdd_2kv[id]
 let idn = @d.xdut.xesd.xdn.diodevss_2kv[id]
 wrdata esd_dc_on.dat vpad vrail ipad ivdd i2 idp idn
-* unpowered: VDD held at 0 V
+* unpowered: VDD held at 0 V, with the sweep's own convergence options (see the top)
+option rshunt=1e13 vntol=1e-3
 alter vdd dc = 0
 dc vs -2.0 1.5 0.01
 let vpad = v(rfin)
