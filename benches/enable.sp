@@ -1,7 +1,8 @@
 * enable: EN toggled with the supply steady. VDD ramps to {vdd} in 1 us with EN low; EN (1 ns edges, through
 * 1 kohm) rises at 2 us, falls at 4 us and rises again at 6 us; the run ends at 8 us. rfmeas holds I1 and I2 at
 * the end of each high window to the forced-on reference (.op with the .nodeset below, EN and VDD at their DC
-* values), and the IP's own current (I(VDD) less the load resistor's) at the end of each low window.
+* values), and the IP's own current at the end of each low window: the VDD pin's current less the stated load's DC
+* current, V(OUT)/2 kohm, which flows from VDD through LD2 and RD2 into the load while EN is low.
 .include ip/lna.spice
 Vdd  vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Ven  end 0 dc {vdd} pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})

@@ -5,7 +5,8 @@ currents i1, i2 over time; ref.dat holds the forced-on operating point (i1, i2).
 v(en) crosses half its swing. For each high window (a rise to the next fall, or to the end) the stage
 currents are averaged over its last 100 ns (ending 20 ns before the next edge) and compared with the reference:
     en_ierr_pct   = max over rises and stages of 100 |i - iref| / iref
-For each low window that follows a fall, the IP's own current idd - iload over its last 100 ns likewise:
+For each low window that follows a fall, the IP's own current idd - iload over its last 100 ns likewise (the VDD
+pin's current less the stated load's DC current, V(OUT)/2 kohm, which flows from VDD through LD2 and RD2):
     en_idd_off_ua = max over falls of 1e6 (idd - iload)
 and the time from each rise to the last instant of its high window at which I1 or I2 lies outside +-2 % of
 the reference (a current still outside at the window's end gives the whole window):

@@ -13,6 +13,8 @@ N_PERIODS = 10
 F_TONE = 3e9
 POWER_WINDOW = 1e-6      # s, the mean supply power is taken over the last 1 us
 OFF_WINDOW = 100e-9      # s, the off current over the last 100 ns
+R_LOAD = 2e3             # ohm, the stated load's resistor at OUT, whose DC current the off bench takes out
+LOAD_TOL = 1e-6          # relative: iload must be vout / R_LOAD, sample by sample
 
 
 def window_mean(t, y, width):
@@ -71,5 +73,24 @@ def power_figures(run):
 
 
 def off_figures(run):
+    """Power-down figures over the last OFF_WINDOW of off.dat (EN low, supply steady), from its vectors idd, the
+    VDD pin's current, iload, the stated load's DC current (V(OUT)/2 kohm, from VDD through LD2 and RD2), and
+    vout, V(OUT):
+        idd_off_ua     = mean(idd - iload)   the IP's own current (rows idd_off, idd_off_hot)
+        idd_pin_off_ua = mean(idd)           the VDD pin's whole current, the load's DC path in place
+        out_off_v      = mean(vout)          OUT's DC level
+    iload must be vout / R_LOAD at every sample, and the pin's current positive: it carries at least the load's."""
     d = read(run / "off.dat")
-    return {"idd_off_ua": window_mean(d.scale, vector(d, "idd") - vector(d, "iload"), OFF_WINDOW) * 1e6}
+    idd, iload, vout = (vector(d, n) for n in ("idd", "iload", "vout"))
+    bad = np.abs(iload * R_LOAD - vout) > LOAD_TOL * np.maximum(np.abs(vout), 1e-3)
+    if bad.any():
+        k = int(np.argmax(bad))
+        raise MeasurementError(f"off: at {d.scale[k] * 1e9:.6g} ns iload = {iload[k]:.9g} A is not "
+                               f"vout / {R_LOAD:g} ohm (vout = {vout[k]:.9g} V)")
+    figs = {"idd_off_ua": window_mean(d.scale, idd - iload, OFF_WINDOW) * 1e6,
+            "idd_pin_off_ua": window_mean(d.scale, idd, OFF_WINDOW) * 1e6,
+            "out_off_v": window_mean(d.scale, vout, OFF_WINDOW)}
+    if figs["idd_pin_off_ua"] <= 0:
+        raise MeasurementError(f"off: mean VDD pin current {figs['idd_pin_off_ua']:.6g} uA is not positive: idd "
+                               "must be the current drawn from the supply")
+    return figs

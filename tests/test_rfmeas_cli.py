@@ -42,8 +42,11 @@ def power_run(run):
 
 
 def off_run(run):
+    # OUT at 0.4 V, then from 350 ns at 1.1 V: the 2 kohm load draws 0.55 mA, the IP 0.6 uA on top of it
     t = np.linspace(0, 500e-9, 501)
-    write_table(run / "off.dat", "time", t, idd=np.where(t < 350e-9, 1e-3, 0.6e-6 + 1e-3), iload=np.full(t.shape, 1e-3))
+    vout = np.where(t < 350e-9, 0.4, 1.1)
+    write_table(run / "off.dat", "time", t, idd=np.where(t < 350e-9, 1e-3, 0.6e-6 + 0.55e-3), iload=vout / 2e3,
+                vout=vout)
 
 
 def enable_run(run, restart=1.0, off_ua=0.3):
@@ -72,7 +75,7 @@ GOOD = {
     "sp": (sp_run, {"k_min": 2.125, "mu_min": 4.0}),
     "startup": (startup_run, {"settle_us": 0.2 * np.log(50), "startup_branch_pct": 5.0}),
     "power": (power_run, {"pdc_mw": 6.0}),
-    "off": (off_run, {"idd_off_ua": 0.6}),
+    "off": (off_run, {"idd_off_ua": 0.6, "idd_pin_off_ua": 550.6, "out_off_v": 1.1}),
     "tran": (tran_run, {"gain_db": 20 * np.log10(8)}),
     "enable": (enable_run, {"en_ierr_pct": 0.0, "en_idd_off_ua": 0.3, "en_settle_us": 0.0}),
 }

@@ -71,3 +71,56 @@ def test_window_longer_than_the_record_fails():
     t = np.linspace(0, 0.9e-6, 100)
     with pytest.raises(SweepError, match="shorter than the"):
         window_mean(t, np.ones_like(t), 1e-6)
+
+
+def write_off(run, t, idd, iload, vout):
+    from wrfiles import write_table
+    write_table(run / "off.dat", "time", t, idd=idd, iload=iload, vout=vout)
+
+
+def off_record(n=601, seed=2):
+    """EN low, supply steady after 1 us: OUT at 1.15 V (the 2 kohm load's 0.575 mA through LD2 and RD2) and
+    the IP's own 0.25 uA; up to 150 ns from the end both a tenth and ten times as large, which the 100 ns window
+    must leave out."""
+    t = nonuniform_time(3e-6, n, seed)
+    late = t > 3e-6 - 150e-9
+    vout = np.where(late, 1.15, 0.115)
+    own = np.where(late, 0.25e-6, 2.5e-6)
+    return t, own + vout / 2e3, vout / 2e3, vout
+
+
+def test_off_figures_of_a_known_record(tmp_path):
+    from rfmeas.timedomain import off_figures
+    write_off(tmp_path, *off_record())
+    f = off_figures(tmp_path)
+    assert list(f) == ["idd_off_ua", "idd_pin_off_ua", "out_off_v"]
+    assert f["idd_off_ua"] == pytest.approx(0.25, rel=1e-6)
+    assert f["idd_pin_off_ua"] == pytest.approx(575.25, rel=1e-6)     # the load's 575 uA and the IP's 0.25 uA
+    assert f["out_off_v"] == pytest.approx(1.15, rel=1e-9)
+
+
+def test_off_pin_current_of_the_wrong_sign_fails(tmp_path):
+    from rfmeas.timedomain import off_figures
+    t, idd, iload, vout = off_record()
+    write_off(tmp_path, t, -idd, iload, vout)
+    with pytest.raises(MeasurementError, match="not positive"):
+        off_figures(tmp_path)
+
+
+@pytest.mark.parametrize("spoil, text", [
+    ("no vout", "no vector 'vout'"),
+    ("iload and vout swapped", "is not vout / 2000 ohm"),
+    ("iload at twice vout / 2 kohm", "is not vout / 2000 ohm"),
+])
+def test_off_garbled_record_fails(tmp_path, spoil, text):
+    from rfmeas.timedomain import off_figures
+    from wrfiles import write_table
+    t, idd, iload, vout = off_record()
+    if spoil == "no vout":
+        write_table(tmp_path / "off.dat", "time", t, idd=idd, iload=iload)
+    elif spoil == "iload and vout swapped":
+        write_off(tmp_path, t, idd, vout, iload)
+    else:
+        write_off(tmp_path, t, idd, 2 * iload, vout)
+    with pytest.raises(MeasurementError, match=text):
+        off_figures(tmp_path)
