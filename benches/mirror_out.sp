@@ -1,32 +1,54 @@
-* mirror_out: the mirror's output currents (lna_mirror alone is drawn) against IREF.
-* IREF comes from the real lna_bias (schematic). Each output feeds a kit-device load like the replica that
-* it feeds in the LNA: IB1 and IB2 an NMOS diode of their replica's size (M1R 32u/0.13u, 8 fingers; M2R
-* 48u/0.13u, 12 fingers), IBC a unit diode over a 20 um rppd as MG3 and RG3 in lna_cs. The loads' currents are read from the bench's own
-* devices. IREF is read from a twin lna_bias at the same corner into an NMOS diode of MNI's size (64u/4u,
-* 8 fingers), so that the reference is measured without a meter between the blocks.
-* Prints ib1_ua, ib2_ua, ibc_ua, iref_ua, and mirror_err_pct: the worse of |IB1/(8 IREF) - 1| and
-* |IB2/(12 IREF) - 1| (MP1 is 8 MPD units, MP2 12), in percent: max(e1, e2) = (e1 + e2 + |e1 - e2|)/2.
+* mirror_out: the mirror's output currents (lna_mirror alone is drawn) against IREF, each output into its real load.
+* IREF comes from the real lna_bias (schematic). The outputs feed the IP's own cells, included from ip/ through
+* the configuration's [spice] include, so that the loads follow any resizing there: IB1 the CG replica M1R over
+* RR1 (inside lna_cg), IB2 the cascode replica M2R under M3R (inside lna_cs), IBC the cascode gate's node (MG3
+* over RG3, M3R's and M3's gates, inside lna_cs). Against the bare NMOS diodes of the replicas' sizes that this
+* bench loaded before, IB1's node sits 71 to 105 mV higher (RR1's drop; 105 mV at ss_hot_bcs) and IB2's 13 to
+* 31 mV (M2R at M2's drain voltage), which the IB1 and IB2 sources' compliance must take (signoff sim, five
+* locked corners, extracted lna_mirror); at ss_hot_bcs MP1 is left 0.32 V of source-drain voltage and IB1 falls
+* 6.2 % short of 8 IREF, beyond the row's 5 % (the same run). The RF nodes are terminated as in ip/lna.spice
+* at DC: RFIN to VSS through Ls1's model (lna_ind, 18 nH, 33.9 ohm), PK from VDD through LD2's (lna_ind, 3.0 nH),
+* D1 fed by RD1 and the EN header inside lna_cg and loaded by CC only, OUT by RD2 from PK (no load at OUT: it
+* carries no current that reaches the mirror). Ls1's and LD2's values must follow ip/lna.spice (a test checks).
+* IB1, IB2 and IBC are read at 0 V sources between the mirror's outputs and their loads. IREF is read from a twin
+* lna_bias at the same corner into an NMOS diode of MNI's size (64u/4u, 8 fingers), so that the reference is
+* measured without a meter between the blocks.
+* Prints ib1_ua, ib2_ua, ibc_ua, iref_ua, the outputs' voltages vib1_v, vib2_v, vibc_v, and mirror_err_pct: the worse of |IB1/(n_ib1 IREF) - 1| and
+* |IB2/(n_ib2 IREF) - 1| (MP1 is n_ib1 = 8 MPD units, MP2 n_ib2 = 12: the current design's ratios, which follow
+* the replicas' unit counts), in percent: max(e1, e2) = (e1 + e2 + |e1 - e2|)/2.
+.param n_ib1 = 8
+.param n_ib2 = 12
+.csparam n_ib1 = {n_ib1}
+.csparam n_ib2 = {n_ib2}
 Vdd   vdd 0 {vdd}
 Ren   vdd en 1k
 Xbias en iref vdd 0 lna_bias
 Xdut  en iref ib1 ib2 ibc enb vdd 0 lna_mirror
-XL1   ib1 ib1 0 0 sg13_lv_nmos w=32u l=0.13u ng=8
-XL2   ib2 ib2 0 0 sg13_lv_nmos w=48u l=0.13u ng=12
-XL3   ibc ibc r3 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XR3   r3 0 0 rppd w=0.5u l=20u
+* meters between the mirror's outputs and their loads
+Vm1   ib1 ib1l 0
+Vm2   ib2 ib2l 0
+Vmc   ibc ibcl 0
+* the loads: the IP's CG and CS cells, their RF nodes terminated as in ip/lna.spice at DC
+Xcg   rfin d1 ib1l enb vdd 0 lna_cg
+XLs1  rfin 0 lna_ind l=18n
+Xcs   d1 out pk ib2l ibcl enb vdd 0 lna_cs
+XLD2  vdd pk lna_ind l=3.0n
 * twin reference
 Xbref en irr vdd 0 lna_bias
 XLR   irr irr 0 0 sg13_lv_nmos w=64u l=4u ng=8
 .control
 op
-let ib1_ua = 1e6*@n.xl1.nsg13_lv_nmos[ids]
-let ib2_ua = 1e6*@n.xl2.nsg13_lv_nmos[ids]
-let ibc_ua = 1e6*@n.xl3.nsg13_lv_nmos[ids]
+let ib1_ua = 1e6*i(vm1)
+let ib2_ua = 1e6*i(vm2)
+let ibc_ua = 1e6*i(vmc)
 let iref_ua = 1e6*@n.xlr.nsg13_lv_nmos[ids]
-let e1 = abs(ib1_ua/(8*iref_ua) - 1)
-let e2 = abs(ib2_ua/(12*iref_ua) - 1)
+let e1 = abs(ib1_ua/(n_ib1*iref_ua) - 1)
+let e2 = abs(ib2_ua/(n_ib2*iref_ua) - 1)
 let mirror_err_pct = 50*(e1 + e2 + abs(e1 - e2))
-print ib1_ua ib2_ua ibc_ua iref_ua
+let vib1_v = v(ib1)
+let vib2_v = v(ib2)
+let vibc_v = v(ibc)
+print ib1_ua ib2_ua ibc_ua iref_ua vib1_v vib2_v vibc_v
 print mirror_err_pct
 .endc
 .end
