@@ -13,9 +13,10 @@
 * IB1, IB2 and IBC are read at 0 V sources between the mirror's outputs and their loads. IREF is read from a twin
 * lna_bias at the same corner into an NMOS diode of MNI's size (64u/4u, 8 fingers), so that the reference is
 * measured without a meter between the blocks.
-* Prints ib1_ua, ib2_ua, ibc_ua, iref_ua, the outputs' voltages vib1_v, vib2_v, vibc_v, and mirror_err_pct: the worse of |IB1/(n_ib1 IREF) - 1| and
-* |IB2/(n_ib2 IREF) - 1| (MP1 is n_ib1 = 8 MPD units, MP2 n_ib2 = 12: the current design's ratios, which follow
-* the replicas' unit counts), in percent: max(e1, e2) = (e1 + e2 + |e1 - e2|)/2.
+* Prints ib1_ua, ib2_ua, ibc_ua, iref_ua, the outputs' voltages vib1_v, vib2_v, vibc_v, and mirror_err_pct: the
+* worse of |IB1/(n_ib1 IREF) - 1| and |IB2/(n_ib2 IREF) - 1|, in percent: max(e1, e2) = (e1 + e2 + |e1 - e2|)/2.
+* n_ib1 = 8 and n_ib2 = 12 are the current design's ratios, MP1's and MP2's widths over MPD's in ip/lna_mirror.spice
+* (a test checks), which the replicas' unit counts follow (M1R 8 units, M2R 12).
 .param n_ib1 = 8
 .param n_ib2 = 12
 .csparam n_ib1 = {n_ib1}
