@@ -48,7 +48,10 @@ RS = 50.0
 # Single-tone sweep at 4 GHz, available power per point (dBm): from the small-signal region to past 1 dB of
 # compression at every corner; the fit keeps the leading points within 1 dB (model/fit.py).
 CMP_PINS_DBM = (-36, -33, -30, -27, -24, -22, -20, -18, -16, -14, -12)
-CMP_TSTOP, CMP_PERIODS, CMP_TMAX = 8e-9, 16, 4e-12      # 16 whole periods after 4 ns; 64 steps a period
+# 16 whole periods after 4 ns; 32 steps a period. 64 (4 ps) took twice the time: at 32, iip3 moved by 0.002 dB at
+# tt and by 0.04 to 0.08 dB at the other locked corners (under 1 % of its margin to -15 dBm), and the sweep's
+# smallest tone read 0.06 to 0.08 dB under the AC run (0.01 to 0.03 dB at 64), against the fit's 0.3 dB check.
+CMP_TSTOP, CMP_PERIODS, CMP_TMAX = 8e-9, 16, 8e-12
 F1, F2 = 4.0e9, 4.04e9
 # The model's two-tone powers per tone: far enough under the -15 dBm row that an amplifier near it still reads
 # its small-signal intercept (IM3 slope 3, no clamp), and IM3 still 70 dB over the run's numeric floor there.
