@@ -13,8 +13,10 @@ powered (VDD at the corner's supply, from the operating point) and unpowered (VD
 as in the esd_dc bench: a chip's rail is a low impedance, and a held rail takes the whole diode current).
 
 The MOS devices and the nodes their terminals sit on are read from the netlist (rfmeas.esd_tone); only those
-nodes, the pad's and rails' currents and each ESD diode's own current are saved. rfmeas.esd_tone checks that
-the last two windows of 10 ns (whole periods of the tone) agree and takes the figures from the last.
+nodes, the pad's and rails' currents and each ESD diode's own current are saved. Each transient runs the state's
+SETTLE_PERIODS of the tone, then two windows of 10 ns (whole periods); rfmeas.esd_tone checks that the two
+windows agree and takes the figures from the last. A state that is not settled runs once more with twice its
+settling periods; still not settled, the bench fails.
 
 Prints, for each state (on, off): tone_<state>_vmax_v (the largest of every MOS's |Vgs|, |Vgd|, |Vds|, |Vgb|),
 tone_<state>_vgsd_v (largest |Vgs| or |Vgd|: an extracted device may swap d and s), tone_<state>_vds_v,
@@ -34,8 +36,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rfmeas.bias import check_bias                        # noqa: E402
-from rfmeas.esd_tone import (enumerate_mos, node_names, read_record,   # noqa: E402
-                             settled_figures, worst)
+from rfmeas.esd_tone import (NotSettledError, enumerate_mos, node_names,   # noqa: E402
+                             read_record, settled_figures, worst)
 from rfmeas.errors import MeasurementError                # noqa: E402
 from rfmeas.spicerun import command_main, simulate        # noqa: E402
 from rfmeas.twotone import open_amplitude                 # noqa: E402
@@ -48,8 +50,16 @@ PIN_DBM = 5.0
 F_TONE = 3e9
 RS = 50.0
 WINDOW = 10e-9                # s, each of the two compared windows: 30 periods at 3 GHz
-T_STOP = 100e-9               # s: 300 periods; the DC block and Ls1 settle in about 1 ns, G2 behind RB2 in tens
-STEPS_PER_PERIOD = 100        # largest time step: a 0.05 % error on a sampled peak
+# Periods of the tone run before the two windows, per state: enough for rfmeas.esd_tone's check that the last two
+# windows agree, at every locked corner with 10 ns to spare. Powered, G2 behind RB2 creeps under the rectified tone
+# for tens of ns: the check passed from 65 ns of run at ss_cold (not at 60), from 50 to 60 ns at the other corners;
+# unpowered, from 40 ns at ss_cold (not at 30) and 30 ns elsewhere (a 100 ns run of each cut short, signoff sim,
+# extracted core, no mismatch). A state found not settled runs once more with twice its periods before the windows.
+SETTLE_PERIODS = {"on": 165, "off": 90}
+RETRY_FACTOR = 2
+# Largest time step: a 0.05 % error on a sampled peak. 50 a period cut the run by a tenth only (the solver's own
+# step control takes over) and moved the mean pad currents by up to 2.6 uA (tt and ss_cold): kept at 100.
+STEPS_PER_PERIOD = 100
 TOP_NODES = ("rfin", "out", "en", "vdd", "0")      # Xdut's nets, in lna's port order
 CHUNK = 24                    # node voltages per wrdata file (short command lines)
 DIODES = {"idp": "@d.xdut.xesd.xdp.diodevdd_2kv[id]", "idn": "@d.xdut.xesd.xdn.diodevss_2kv[id]"}
@@ -61,8 +71,14 @@ def amplitude(pin_dbm, rs=RS):
     return open_amplitude(pin_dbm, rs)
 
 
-def deck(header, netlist, state, vdd, nodes, dbm=PIN_DBM, f=F_TONE):
+def t_stop(f, settle_periods, window=WINDOW):
+    """End of the run: the settling periods, then the two compared windows (whole periods of f)."""
+    return (settle_periods + 2 * round(window * f)) / f
+
+
+def deck(header, netlist, state, vdd, nodes, dbm=PIN_DBM, f=F_TONE, settle_periods=None):
     name = f"esd_tone_{state}"
+    tstop = t_stop(f, SETTLE_PERIODS[state] if settle_periods is None else settle_periods)
     saves = " ".join(f"v({n})" for n in nodes)
     chunks = [nodes[k:k + CHUNK] for k in range(0, len(nodes), CHUNK)]
     writes = "\n".join(f"wrdata {name}_v{k}.dat " + " ".join(f"v({n})" for n in c) for k, c in enumerate(chunks))
@@ -84,7 +100,7 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(a) vdd#branch l.xdut.xls1.lser#branch l.xdut.xld2.lser#branch {DIODES['idp']} {DIODES['idn']}
 save {saves}
-tran {period / STEPS_PER_PERIOD:.6g} {T_STOP:.6g} 0 {period / STEPS_PER_PERIOD:.6g}
+tran {period / STEPS_PER_PERIOD:.6g} {tstop:.9g} 0 {period / STEPS_PER_PERIOD:.6g}
 let iin = (v(src) - v(a))/{RS:g}
 let idd = -i(vdd)
 let ils1 = i(l.xdut.xls1.lser)
@@ -99,11 +115,21 @@ wrdata {name}_i.dat {' '.join(CURRENTS)} ild2
 
 
 def run_state(run, header, netlist, state, vdd, devices, nodes, dbm, f):
-    simulate(run, f"esd_tone_{state}", deck(header, netlist, state, vdd, nodes, dbm, f))
-    files = [run / f"esd_tone_{state}_i.dat"] + sorted(run.glob(f"esd_tone_{state}_v*.dat"))
     periods = round(WINDOW * f)
-    t, volts, amps = read_record(files, nodes, CURRENTS, f, periods)
-    per_dev, means = settled_figures(t, volts, amps, devices, f, periods)
+    settle = SETTLE_PERIODS[state]
+    for last_try in (False, True):
+        simulate(run, f"esd_tone_{state}", deck(header, netlist, state, vdd, nodes, dbm, f, settle))
+        files = [run / f"esd_tone_{state}_i.dat"] + sorted(run.glob(f"esd_tone_{state}_v*.dat"))
+        t, volts, amps = read_record(files, nodes, CURRENTS, f, periods)
+        try:
+            per_dev, means = settled_figures(t, volts, amps, devices, f, periods)
+            break
+        except NotSettledError as e:
+            if last_try:
+                raise
+            print(f"esd_tone {state}: {e}; run again with {RETRY_FACTOR * settle} periods before the windows",
+                  file=sys.stderr)
+            settle *= RETRY_FACTOR
     v, dev, pair = worst(per_dev)
     print(f"esd_tone {state}: largest {pair} {v:.4f} V at {dev} "
           f"({len(devices)} MOS, {len(nodes)} nodes)", file=sys.stderr)

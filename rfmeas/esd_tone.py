@@ -36,6 +36,10 @@ class NetlistError(MeasurementError):
     """The netlist cannot give the devices."""
 
 
+class NotSettledError(SweepError):
+    """The last two windows of the record disagree: the run is too short to settle."""
+
+
 class Mos(NamedTuple):
     name: str            # full instance path, e.g. xdut.xcg.x2
     model: str
@@ -228,13 +232,13 @@ def settled_figures(t, volts, amps, devices, f, periods):
         for pair in PAIRS:
             a, b = s_prev[name][pair], s_last[name][pair]
             if abs(a - b) > tol:
-                raise SweepError(f"not settled: {name} {pair} {a:.4f} V then {b:.4f} V over the last two windows "
+                raise NotSettledError(f"not settled: {name} {pair} {a:.4f} V then {b:.4f} V over the last two windows "
                                  f"({tol * 1e3:g} mV allowed {'near' if near else 'under'} the worst, {top:.4f} V)")
     means, span = {}, periods / f
     for n, y in amps.items():
         a, b = mean(t, y, t[-1] - 2 * span, t[-1] - span), mean(t, y, t[-1] - span, t[-1])
         if abs(a - b) > max(SETTLE_I, SETTLE_I_REL * abs(b)):
-            raise SweepError(f"not settled: mean {n} {a * 1e3:.5g} mA then {b * 1e3:.5g} mA over the last two "
+            raise NotSettledError(f"not settled: mean {n} {a * 1e3:.5g} mA then {b * 1e3:.5g} mA over the last two "
                              "windows")
         means[n] = b
     return s_last, means

@@ -56,3 +56,60 @@ def test_bench_without_signoff_environment_gives_no_figure():
     r = subprocess.run([sys.executable, str(ROOT / "benches" / "esd_tone.py")], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert r.returncode == 1 and r.stdout == "" and "SIGNOFF_DIR" in r.stderr
+
+
+def tran_stop(text):
+    """The end time of the deck's tran line."""
+    (line,) = [ln for ln in text.splitlines() if ln.startswith("tran ")]
+    return float(line.split()[2])
+
+
+def test_run_ends_after_the_settling_periods_and_two_windows():
+    # 165 periods at 3 GHz and two windows of 30: 75 ns; at 1 GHz, 90 periods and two windows of 10: 110 ns
+    assert bench.t_stop(3e9, 165) == pytest.approx(75e-9, rel=1e-12)
+    assert bench.t_stop(1e9, 90) == pytest.approx(110e-9, rel=1e-12)
+    for state in ("on", "off"):
+        text = bench.deck("HEADER", "NETLIST", state, 1.2, ["rfin"], bench.PIN_DBM, bench.F_TONE)
+        assert tran_stop(text) == pytest.approx(bench.t_stop(bench.F_TONE, bench.SETTLE_PERIODS[state]), rel=1e-8)
+
+
+class FakeRuns:
+    """simulate, read_record, settled_figures and read of the bench, faked: the first `unsettled` runs are found
+    not settled; the end time of every deck run is kept."""
+
+    def __init__(self, monkeypatch, unsettled):
+        from rfmeas.esd_tone import NotSettledError
+        self.stops, self.unsettled, self.error = [], unsettled, NotSettledError
+        monkeypatch.setattr(bench, "simulate", lambda run, name, text: self.stops.append(tran_stop(text)))
+        monkeypatch.setattr(bench, "read_record", lambda *a: (None, {}, {}))
+        monkeypatch.setattr(bench, "settled_figures", self.settled)
+        monkeypatch.setattr(bench, "read", lambda path: type("T", (), {"vecs": {k: [1e-3] for k in
+                                                                            ("ils1", "ild2", "idd")}})())
+
+    def settled(self, *args):
+        if len(self.stops) <= self.unsettled:
+            raise self.error("not settled: faked")
+        pairs = {"vgs": 1.2, "vgd": 1.1, "vds": 1.0, "vgb": 0.5}
+        return {"xdut.m1": pairs}, {k: 1e-3 for k in bench.CURRENTS}
+
+
+def test_a_state_not_settled_runs_once_more_with_twice_its_periods(tmp_path, monkeypatch):
+    runs = FakeRuns(monkeypatch, unsettled=1)
+    figs, _ = bench.run_state(tmp_path, "H", "N", "on", 1.2, [], [], bench.PIN_DBM, bench.F_TONE)
+    settle = bench.SETTLE_PERIODS["on"]
+    assert runs.stops == pytest.approx([bench.t_stop(bench.F_TONE, settle),
+                                        bench.t_stop(bench.F_TONE, bench.RETRY_FACTOR * settle)], rel=1e-8)
+    assert figs["tone_on_vmax_v"] == 1.2
+
+
+def test_a_state_still_not_settled_fails(tmp_path, monkeypatch):
+    runs = FakeRuns(monkeypatch, unsettled=2)
+    with pytest.raises(runs.error, match="not settled"):
+        bench.run_state(tmp_path, "H", "N", "off", 0.0, [], [], bench.PIN_DBM, bench.F_TONE)
+    assert len(runs.stops) == 2
+
+
+def test_a_settled_state_runs_once(tmp_path, monkeypatch):
+    runs = FakeRuns(monkeypatch, unsettled=0)
+    bench.run_state(tmp_path, "H", "N", "off", 0.0, [], [], bench.PIN_DBM, bench.F_TONE)
+    assert runs.stops == pytest.approx([bench.t_stop(bench.F_TONE, bench.SETTLE_PERIODS["off"])], rel=1e-8)

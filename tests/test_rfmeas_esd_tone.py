@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from rfmeas import MeasurementError, SweepError
-from rfmeas.esd_tone import (Mos, NetlistError, enumerate_mos, mean, node_names, read_record,
+from rfmeas.esd_tone import (Mos, NetlistError, NotSettledError, enumerate_mos, mean, node_names, read_record,
                              settled_figures, stress, subckts, worst)
 from wrfiles import write_table
 
@@ -126,8 +126,17 @@ def test_settled_record_gives_the_last_window(tmp_path, far_drift):
 def test_unsettled_record_is_refused(tmp_path, kw, msg):
     files = record(tmp_path, **kw)
     t, volts, amps = read_record(files, NODES, ("iin", "idn"), F, 30)
-    with pytest.raises(SweepError, match=f"not settled: {msg}"):
+    with pytest.raises(NotSettledError, match=f"not settled: {msg}"):    # a SweepError, which the bench reruns
         settled_figures(t, volts, amps, [DEV_A, DEV_B, DEV_C], F, 30)
+
+
+def test_too_few_points_is_no_settling_failure(tmp_path):
+    # a record too coarse to read is refused as such, not run again for longer
+    files = record(tmp_path, n_per=3)
+    t, volts, amps = read_record(files, NODES, ("iin", "idn"), F, 30)
+    with pytest.raises(SweepError) as e:
+        settled_figures(t, volts, amps, [DEV_A, DEV_B, DEV_C], F, 30)
+    assert not isinstance(e.value, NotSettledError)
 
 
 def test_short_or_incomplete_record_is_refused(tmp_path):
