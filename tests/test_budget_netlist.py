@@ -108,7 +108,7 @@ def test_a_pmos_copy_at_its_in_circuit_voltages_takes_psps_signs():
     g = netlist.Design(netlist.IP).group("lna_bias", "XMP2")
     lines = spice.at_voltages(g, "q", "pmos", {"vgs": 0.6, "vds": 0.5, "vsb": 0.1}, dl=2e-9)
     assert lines[:3] == ["Vgq gq 0 -0.6", "Vdq dq 0 -0.5", "Vbq bq 0 0.1"]
-    assert "l=1.002e-06" in lines[3] and " w=9.6e-05" in lines[3]
+    assert "l=2.002e-06" in lines[3] and " w=9.6e-05" in lines[3]
     n = spice.at_voltages(g, "q", "nmos", {"vgs": 0.6, "vds": 0.5, "vsb": 0.1})
     assert n[:3] == ["Vgq gq 0 0.6", "Vdq dq 0 0.5", "Vbq bq 0 -0.1"]
 

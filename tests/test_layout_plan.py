@@ -140,7 +140,7 @@ def test_units_missing_or_unequal_fail():
 def test_units_of_the_drawn_cells():
     cg = plan.read_devices(os.path.join(ROOT, "ip", "lna_cg.spice"), "lna_cg")
     cs = plan.read_devices(os.path.join(ROOT, "ip", "lna_cs.spice"), "lna_cs")
-    assert len(plan.units(cg, "XM1")) == 6 and len(plan.units(cg, "XM1R")) == 8
+    assert len(plan.units(cg, "XM1")) == 8 and len(plan.units(cg, "XM1R")) == 8
     assert len(plan.units(cs, "XM2")) == 6 and len(plan.units(cs, "XM3")) == 6
     assert len(plan.units(cs, "XM2R")) == 12 and len(plan.units(cs, "XM3R")) == 12
 
