@@ -215,14 +215,14 @@ The drawn cells (``make layout-png``):
 Area
 ----
 
-Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (fifth build, revision c761158):
-``lna_cg`` 53.2 x 75.4 um (4,010 um2, with the EN header MHD), ``lna_cs`` 110.7 x 34.6 um (3,830 um2),
-``lna_mirror`` 212.6 x 71.2 um (15,140 um2: the 7.35 pF cap on PG, the 64 um / 4 um input pair and the 288 um
-IB2 source), and their drawn placement 222.6 x 152.6 um (0.034 mm2); ``lna_esd``, the pad and its two ESD
+Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (sixth build, revision f6ed0e1):
+``lna_cg`` 56.4 x 75.4 um (4,250 um2, with the EN header MHD), ``lna_cs`` 113.2 x 34.8 um (3,940 um2),
+``lna_mirror`` 196.1 x 71.2 um (13,960 um2: the 7.35 pF cap on PG, the 64 um / 4 um input pair and the 576 um
+IB2 source), and their drawn placement 206.1 x 152.6 um (0.031 mm2); ``lna_esd``, the pad and its two ESD
 diodes, 111.0 x 80.0 um (8,880 um2, signoff's area figure of the drawn cell).
-``lna_bias`` and ``lna_decap`` are not drawn: their capacitors alone take about 0.020 mm2 (CPB, 29.4 pF) and
-0.034 mm2 (51 pF), at cap_cmim's 1.5 fF/um2 (estimated by hand from the 70 x 70 um tile of 7.35 pF). Ls1 and LD2
-are not included.
+``lna_bias`` and ``lna_decap`` are not drawn (the seventh build draws them): their capacitors alone take about
+0.029 mm2 (CPB, six tiles, 44.1 pF) and 0.034 mm2 (seven tiles, 51 pF), at cap_cmim's 1.5 fF/um2 (the 70 x 70
+um tile of 7.35 pF). Ls1 and LD2 are not included.
 
 Application notes
 -----------------
@@ -261,11 +261,12 @@ is DC-coupled, and with the IP off RD2 and LD2 pull OUT to VDD, so the 2 kohm of
 current from the IP's VDD pin through them (VDD / (2 kohm + RD2 + R(LD2)), about 0.63 mA at 1.32 V), and OUT
 steps from its operating level to near VDD at each EN edge. The off bench prints the VDD pin's whole current
 with that load in place (idd_pin_off_ua) and OUT's level with EN low (out_off_v) at every corner: see
-power-down in the results. The next stage must power its own input path down with the IP (or present no DC
-path to VSS at its input), or couple OUT to it through a capacitor. Coupling OUT inside the IP was weighed and
-not taken: 4 pF against the 200 fF load costs about 0.42 dB of gain, more than the least in-band gain's margin
-over further mismatch draws (``doc/seeds.md``), and a header in the output branch would drop over 100 mV at
-ss_hot_bcs or leak into the load (design review, J1 and J2).
+power-down at the pin in the results. The next stage must power its own input path down with the IP (or
+present no DC path to VSS at its input), or couple OUT to it through a capacitor. Coupling OUT inside the IP was
+weighed and not taken: 4 pF against the 200 fF load costs about 0.42 dB of gain, which the least in-band gain's
+margin over further mismatch draws (``doc/seeds.md``) would carry with about 0.1 dB to spare, before the
+extracted wiring of the whole cell is known (design notes 42); a header in the output branch would drop over
+100 mV at ss_hot_bcs or leak into the load (design review, J1 and J2).
 
 The IP's own decoupling. ``lna_decap`` puts 22 pF directly across VDD and VSS and 29.4 pF more in four tiles, each
 damped by its own rppd of about 16.6 ohm, so that the decoupling and 1 to 4 nH of package loop do not ring

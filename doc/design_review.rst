@@ -544,8 +544,10 @@ open in ``signoff/pending`` with it.
    * - J1
      - AC-coupling OUT (4 pF into 200 fF) costs 0.42 dB, more than the least-gain margin
      - high
-     - OUT stays DC-coupled: the least in-band gain over make seeds' draws is 14.30 dB, 0.30 dB over the row
-     - ``doc/seeds.md``
+     - OUT stays DC-coupled: the least in-band gain over make seeds' draws is 14.52 dB on the sixth build,
+       0.52 dB over the row, which would carry 0.42 dB with 0.10 dB left before the seventh build's extracted
+       wiring is known (design notes 42)
+     - ``doc/seeds.md`` (at 059557c)
    * - J2
      - a header in the output branch leaks into the load or drops over 100 mV at ss_hot_bcs
      - high
@@ -602,7 +604,7 @@ open in ``signoff/pending`` with it.
    * - K1
      - with EN low the stated load's DC path draws about 0.63 mA at 1.32 V and OUT steps 0.28 V at each EN edge
      - medium
-     - as E4 and J1: stated and printed; AC coupling would take 0.42 dB of a 0.30 dB margin
+     - as E4 and J1: stated and printed; AC coupling would take 0.42 dB of the 0.52 dB margin (design notes 42)
      - as E4
    * - K2
      - the mirror sources' headroom compared on two bases; 48 um rejected against a benefit the plan's own

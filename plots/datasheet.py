@@ -25,6 +25,17 @@ BESIDE = (("voltage gain at 3 GHz (dB)", "gain_3g_model_db", "gain_3g_ext_db"),
           ("worst S11, 1-5 GHz (dB)", "s11_max_model_db", "s11_max_ext_db"),
           ("worst NF, 1-5 GHz (dB)", "nf_max_model_db", "nf_max_ext_db"),
           ("NF at 3 GHz (dB)", "nf_3g_model_db", "nf_3g_ext_db"))
+# EN low, printed by the off bench at each locked corner (its post.log): the rows take the load's share out of
+# the first; the datasheet gives the pin's whole current and OUT's level too (power-down at the pin).
+POWER_DOWN = (("VDD pin's whole current, the stated load's DC path in place (uA)", "idd_pin_off_ua"),
+              ("OUT's level (V)", "out_off_v"),
+              ("the IP's own current, the load's share taken out (uA; rows idd_off)", "idd_off_ua"))
+# The drawn gates' resistance, which the capacitance-only extraction leaves out: its NF cost by hand on the sixth
+# build (M1 32 fingers contacted at one end, 2.95 ohm at tt, 4.07 ohm at 105 C with the top of the sheet's and
+# contacts' ranges; doc/gate-resistance.md, the sixth build). Printed beside any NF row within 0.2 dB of its bar.
+RG_NOTE = ("the drawn gates' resistance, which the extraction leaves out, adds about 0.11 dB at tt and 0.14 dB at "
+           "105 C (by hand, doc/gate-resistance.md, the sixth build)")
+NF_NEAR_DB = 0.2
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 
 
@@ -77,6 +88,29 @@ def model_figures(corner):
     return figs
 
 
+def post_figures(bench, corner, names):
+    """The figures a deck bench's post printed at a corner (its post.log in the run); TableError if any is missing."""
+    path = RUN / "spec" / bench / corner / "post.log"
+    if not path.is_file():
+        raise TableError(f"{path} is missing: the {bench} bench did not run at {corner}")
+    figs = {}
+    for ln in path.read_text(errors="replace").splitlines():
+        m = FIGURE.match(ln.strip())
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    missing = [k for k in names if k not in figs]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+    return figs
+
+
+def nf_near_bar(row, vals):
+    """True for a noise row whose worst figure over every corner is within NF_NEAR_DB of its bar, or beyond it."""
+    if not row.get("figure", "").startswith("noise.") or "max" not in row:
+        return False
+    return row["max"] - max(v for vs in vals.values() for v in vs) < NF_NEAR_DB
+
+
 def worst(row, vals):
     return min(vals) if "min" in row else max(vals)
 
@@ -107,6 +141,8 @@ def build():
         about = row.get("about", row["name"]).replace("|", "\\|")      # a bar is markup in reStructuredText
         if row.get("stretch") and "stretch" not in about:
             about += " (stretch)"
+        if nf_near_bar(row, vals[row["name"]]):
+            about += "; within 0.2 dB of its bar: " + RG_NOTE
         body.append([about, limit, *cells, source])
     report = RUN / "report.json"
     if not report.is_file():
@@ -122,12 +158,14 @@ def build():
                      f"{fmt(v)} ({'met' if met else 'missed'})", *[""] * (len(corners) - 1), "extracted core"])
     model = {c: model_figures(c) for c in corners}
     beside = [[what, *[f"{fmt(model[c][a])} / {fmt(model[c][b])}" for c in corners]] for what, a, b in BESIDE]
-    return corners, body, beside
+    off = {c: post_figures("off", c, [k for _, k in POWER_DOWN]) for c in corners}
+    down = [[what, *[f"{off[c][k]:.4g}" for c in corners]] for what, k in POWER_DOWN]
+    return corners, body, beside, down
 
 
 def main():
     try:
-        corners, body, beside = build()
+        corners, body, beside, down = build()
     except (TableError, OSError, tomllib.TOMLDecodeError) as e:
         print(f"datasheet: error: {e}", file=sys.stderr)
         return 1
@@ -146,7 +184,10 @@ def main():
             + table(["row", "limit", *corners, "from"], body, [30, 9] + [7] * len(corners) + [9])
             + "\nThe model beside the transistors (model / extracted core), printed by the model bench of the same "
               "run:\n\n"
-            + table(["figure", *corners], beside, [30] + [10] * len(corners)))
+            + table(["figure", *corners], beside, [30] + [10] * len(corners))
+            + "\nPower-down at the pin: EN low, supply steady, the stated load (200 fF || 2 kohm) at OUT, printed by the "
+              "off bench of the same run at each corner (no mismatch):\n\n"
+            + table(["EN low", *corners], down, [30] + [10] * len(corners)))
     OUT.write_text(text)
     print(f"datasheet: wrote {OUT.relative_to(ROOT)}")
     return 0

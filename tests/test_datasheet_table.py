@@ -11,6 +11,7 @@ CORNERS = ["tt", "ss_hot", "ss"]                 # "ss" is the start of "ss_hot"
 GAIN_SHIFT = {"tt": 0.0, "ss_hot": -2.5, "ss": -1.25}     # dB, each corner's gain below tt's
 NF_SHIFT = {"tt": 0.0, "ss_hot": 0.75, "ss": 0.5}         # dB, each corner's NF above tt's
 IIP3_TT = (-7.5, -8.0)                                    # a model row with figures at tt only
+OFF = {"tt": (0.0149, 571.3, 1.1426), "ss_hot": (0.09, 512.25, 1.0251), "ss": (0.02, 520.5, 1.0412)}
 
 
 def model_figure(corner, name):
@@ -30,6 +31,10 @@ def write_run(run, gain_values, corners):
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     (run / "report.json").write_text(json.dumps({"figures": {"spread": 1.0}}))
     for c in corners:
+        (run / "spec" / "off" / c).mkdir(parents=True)
+        own, pin, out = OFF[c]
+        (run / "spec" / "off" / c / "post.log").write_text(
+            f"out_off_v = {out}\nidd_off_ua = {own}\nidd_pin_off_ua = {pin}\n")
         (run / "spec" / "model" / c).mkdir()
         names = [k for _, a, b in datasheet.BESIDE for k in (a, b)]
         (run / "spec" / "model" / c / "command.log").write_text(
@@ -39,7 +44,7 @@ def write_run(run, gain_values, corners):
 @pytest.fixture
 def fake(tmp_path, monkeypatch):
     rows = [{"name": "gain", "min": 14, "unit": "dB", "about": "gain"},
-            {"name": "nf", "max": 6.5, "unit": "dB", "about": "nf"},
+            {"name": "nf", "figure": "noise.nf_max_db", "max": 6.5, "unit": "dB", "about": "nf"},
             {"name": "iip3", "min": -10, "unit": "dBm", "about": "IIP3"}]
     monkeypatch.setattr(datasheet, "RUN", tmp_path)
     monkeypatch.setattr(datasheet, "rows_and_corners", lambda: (rows, CORNERS))
@@ -51,7 +56,7 @@ def fake(tmp_path, monkeypatch):
 def test_worst_of_each_corner_in_both_directions(fake, order):
     run, corners = fake
     write_run(run, order, corners)
-    got_corners, body, beside = datasheet.build()
+    got_corners, body, beside, down = datasheet.build()
     assert got_corners == CORNERS
     assert body == [
         ["gain", ">= 14 dB", "15.00", "12.50", "13.75", "extracted core"],          # the least at each corner
@@ -65,6 +70,28 @@ def test_worst_of_each_corner_in_both_directions(fake, order):
         ["worst NF, 1-5 GHz (dB)", "-20.50 / -20.25", "-21.50 / -21.25", "-22.50 / -22.25"],
         ["NF at 3 GHz (dB)", "-30.50 / -30.25", "-31.50 / -31.25", "-32.50 / -32.25"],
     ]
+    assert [r[1:] for r in down] == [["571.3", "512.2", "520.5"], ["1.143", "1.025", "1.041"],
+                                     ["0.0149", "0.09", "0.02"]]
+    assert down[0][0].startswith("VDD pin's whole current") and down[1][0] == "OUT's level (V)"
+
+
+@pytest.mark.parametrize("bar, near", [(5.19, True), (5.21, False), (4.9, True)])
+def test_gate_resistance_note_beside_an_nf_near_its_bar(fake, monkeypatch, bar, near):
+    """The worst NF is 5.00 dB (ss_hot); within 0.2 dB of the bar, or beyond it, the row carries the R_g note."""
+    run, corners = fake
+    rows = [{"name": "nf", "figure": "noise.nf_max_db", "max": bar, "unit": "dB", "about": "nf"}]
+    monkeypatch.setattr(datasheet, "rows_and_corners", lambda: (rows, CORNERS))
+    write_run(run, [15.0, 17.0, 16.0], corners)
+    body = datasheet.build()[1]
+    assert (datasheet.RG_NOTE in body[0][0]) is near
+
+
+def test_missing_power_down_figure_fails(fake):
+    run, corners = fake
+    write_run(run, [15.0], corners)
+    (run / "spec" / "off" / "ss_hot" / "post.log").write_text("idd_off_ua = 0.09\nout_off_v = 1.0\n")
+    with pytest.raises(datasheet.TableError, match="no idd_pin_off_ua"):
+        datasheet.build()
 
 
 def test_missing_values_fail(fake):

@@ -444,6 +444,18 @@ equalizer pair MA1/MA2 at four times its area (128 um / 1 um): the group bias_re
 M2R and M1R at more units (each unit of M2R 100 uA, of M1R 62.5 uA), against the 10.5 mW target with 0.1 mW to
 spare. The own rows (every sample's least in-band gain, the spread over 40 samples a corner) are met.
 
+## 42. OUT's coupling capacitor re-weighed at the sixth build's margin (power-down at the pin, review E4, J1)
+Cause: with EN low RD2 and LD2 pull OUT to VDD, and the stated 2 kohm then draws its own current from the IP's
+VDD pin (idd_pin_off_ua, about 0.57 mA at tt, off bench); J1 allowed coupling OUT inside the IP only if the least
+in-band gain over make seeds' draws carried the coupling's loss (4 pF into 200 fF: 0.42 dB). On the fifth build
+that margin was 0.26 dB; on the sixth (doc/seeds.md at 059557c) it is 0.52 dB, so the condition now holds, by
+0.10 dB. Not taken: the seventh build replaces the estimated wire loads by lna_core's extraction with the
+coupling between its wires, whose cost to the least gain is not yet known and comes from the same margin, and a
+4 pF cap_cmim (about 52 um square) moves OUT's DC level to the next stage's own bias, which the stated load
+(2 kohm to VSS) does not give. Fix: the off bench prints the pin's whole current and OUT's level with EN low at
+every corner, the datasheet states both and what the next stage must do; the coupling is weighed again on the
+seventh build's extracted lna_core.
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
@@ -455,7 +467,7 @@ spare. The own rows (every sample's least in-band gain, the spread over 40 sampl
 - **The budget's tally and sigma** read 2.59 dB and 0.230 dB at ss_cold against its 2.5 and 0.22 dB: its hand
   model; the measured spread and sigma are the own rows' over 40 samples a corner and make sigma's record.
 - **The stretch NF at 3 GHz at tt** is 4.55 dB against its 4.5 dB (note 40), before the drawn gates'
-  resistance, which doc/gate-resistance.md puts at about 0.13 dB more.
+  resistance, which doc/gate-resistance.md puts at about 0.11 dB more at tt on the sixth build (by hand).
 - **Not run**: the crossings with mismatch samples; an ESD strike simulation (the kit's ESD models can't say
   what the silicon does at strike currents); supply ramps between 5.5 and 10 us and between 10 and 100 us
   (the own row samples 2, 3 and 5.5 us, where the slope is largest).

@@ -98,3 +98,16 @@ same per-finger value (one end, typ: 94 ohm a finger), R_g is 3.93 ohm for M1, 3
 (5.42, 4.34 and 3.61 ohm at 105 C with the top of the ranges). M2's and M3's values fall with their finger count
 and M1's is the same, so the NF cost at tt should stay near the +0.13 dB found above; no run was made on the
 second build, and the extracted netlists (capacitance only) still carry no gate resistance.
+
+## The sixth build (by hand, not simulated)
+
+The sixth build draws M1 as 32 fingers (eight instances of 16 um in 4 fingers, each finger 4 um / 0.13 um) with
+each gate bar contacted at one end, as the layout script draws every RF device (a poly bar over the fingers, one
+contact a finger); M2 (30 fingers) and M3 (36) are as in the second build. With the per-finger value above (one
+end: 94.4 ohm typ, 130 ohm at 105 C with the top of the ranges), R_g is 2.95 ohm for M1 at tt and 4.07 ohm at
+105 C. M1's share of the noise factor is R_g/R_s: 0.059 at tt on F = 2.85 (the noise bench's 4.55 dB at 3 GHz,
+tt, extracted core), +0.09 dB; M2's and M3's share behind the first stage's gain was 0.02 to 0.03 dB in the first
+build's run. So the drawn gates cost about **0.11 dB at tt and 0.14 dB at 105 C** (the first build's +0.18 dB at
+ss_hot scaled by 4.07/5.42 ohm), by hand. `make datasheet-table` prints this estimate beside any NF row within
+0.2 dB of its bar (the stretch NF at 3 GHz, typical, is one). No run was made on the sixth build; the
+extracted netlists still carry no gate resistance.
