@@ -3,7 +3,8 @@
 Conventions: gm' = gm + gmb; device capacitances are the PSP103 intrinsic ones plus overlaps
 (Cgs = cgs + cgsol, Cgd = cgd + cgdol) and junctions (Cdb = cjd + cdb, Csb = cjs + csb). M1 and M2 come from
 one equivalent device each (total width and fingers), except their junctions, which are the sum over the drawn
-instances in the whole lna: six instances carry ten more outer diffusions than one device of the same fingers.
+instances in the whole lna: M1's eight instances carry fourteen more outer diffusions than one device of the same
+fingers, M2's six ten more.
 Channel noise is the model's own: sid = 4kT gamma gd0 at the corner temperature, with gd0 the gds of the
 same device at VDS = 0 and the same VGS; gamma = sid / (4kT gd0) and alpha = gm / gd0 are printed.
 The gain's mismatch per device group (mismatch_figures) takes each device's in-circuit gm/Id and a copy of it at

@@ -90,7 +90,7 @@ def match(res, lim):
             ("gds1 [mS]", "gds1", 1e3), ("1/gm1 [ohm]", "inv_gm1", 1, 1), ("1/(gm1 + gmb1) [ohm]", "inv_gm1_", 1, 1),
             ("Rout CG = ro + Rs (1 + gm' ro) [ohm]", "rout_cg", 1, 0),
             ("Cgs1 [fF]", "cgs1", 1e15, 1),
-            ("Csb1, the six instances in circuit [fF]", "csb1", 1e15, 1),
+            ("Csb1, summed over M1's drawn instances in circuit [fF]", "csb1", 1e15, 1),
             ("Csb1 of one equivalent device (information) [fF]", "csb1_eq", 1e15, 1),
             ("C_S = Cgs1 + Csb1 + wiring [fF]", "c_s", 1e15, 1),
             f"  the pin's protection (lna_esd), a shunt at RFIN beside Ls1; its metal: {PAD_SOURCE}",

@@ -162,8 +162,8 @@ def bias_deck(d, c):
     lets += [f"let i_ls1 = i(l.xdut.{ls1}.lser)", f"let i_ld2 = i(l.xdut.{ld2}.lser)"]
     lets += [f"let r_{n} = {R_TEST}/(-i(vt_{n}))" for n in ("rd1", "rd2", "rr1", "sa", "sb")]
     lets += probes("m1", x("lna_cg", "XM1"), ("ids", "vgs"))
-    # junctions of M1 and M2 as drawn (six instances: twelve outer diffusions, against two in one device of
-    # 24 or 30 fingers), summed over each group; the stand-alone runs give everything else
+    # junctions of M1 and M2 as drawn (M1 eight instances, M2 six: two outer diffusions an instance, against two
+    # in one device of 32 or 30 fingers), summed over each group; the stand-alone runs give everything else
     lets += probes("m1j", x("lna_cg", "XM1"), JUNCTIONS) + probes("m2j", x("lna_cs", "XM2"), JUNCTIONS)
     lets += probes("m1r", x("lna_cg", "XM1R"), ("vgs",))
     lets += probes("m2", x("lna_cs", "XM2"), ("ids", "vds", "vdss"))
