@@ -561,7 +561,7 @@ open in ``signoff/pending`` with it.
    * - J4
      - a DC servo at G1 forces I1 through M1 in triode while its stack is short
      - high
-     - no servo in this build; I1 against N1 IB1 in circuit stays -9.5 % at ss_hot_bcs (design notes 37)
+     - no servo in this build; I1 against N1 IB1 in circuit stays -9.8 % at ss_hot_bcs (design notes 37)
      - budget table 0; ``signoff/pending`` budget-over
    * - J5
      - lna_core in place of the leaves in ``signoff/lna.toml`` hides the locked rows' cells
@@ -627,8 +627,8 @@ open in ``signoff/pending`` with it.
    * - K5
      - M1 off the core's density; RR1 (rppd) against the fixed R(Ls1) moves I1 about 4 % over the R corners
      - medium
-     - the budget prints Re Zin at low frequency and I1 against N1 IB1 at every corner (46.7 to 55.7 ohm, all in
-       the window; I1 -9.5 % at ss_hot_bcs, listed)
+     - the budget prints Re Zin at low frequency and I1 against N1 IB1 at every corner (46.3 to 55.3 ohm, all in
+       the window; I1 -9.8 % at ss_hot_bcs, listed)
      - budget tables 0 and 1
    * - K6
      - a supply ramp between the locked 1, 10 and 100 us is worse: 5.5 us to 1.32 V predicted at the edge

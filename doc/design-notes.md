@@ -462,9 +462,9 @@ seventh build's extracted lna_core.
   cascode gate does not: the IBC source at tt, ss_hot, ss_hot_bcs and ss_cold, M2 and M2R at ss_hot and
   ss_hot_bcs, M3R at tt and ff_cold. Closing it needs a cascode bias of another topology. Every binding and own
   row is met at those corners all the same.
-- **I1 against N1 IB1 in circuit** is -9.5 % at ss_hot_bcs (5 % asked): a DC servo of D1 against its replica
+- **I1 against N1 IB1 in circuit** is -9.8 % at ss_hot_bcs on the built design (5 % asked; budget at 055c77d): a DC servo of D1 against its replica
   (the architecture's J4) is the fix, with loop rows of its own; not built.
-- **The budget's tally and sigma** read 2.59 dB and 0.230 dB at ss_cold against its 2.5 and 0.22 dB: its hand
+- **The budget's tally and sigma** read 2.53 dB and 0.220 dB at ss_cold against its 2.5 and 0.22 dB: its hand
   model; the measured spread and sigma are the own rows' over 40 samples a corner and make sigma's record.
 - **The stretch NF at 3 GHz at tt** is 4.55 dB against its 4.5 dB (note 40), before the drawn gates'
   resistance, which doc/gate-resistance.md puts at about 0.11 dB more at tt on the sixth build (by hand).
