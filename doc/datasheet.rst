@@ -170,9 +170,9 @@ rows on the highest 3 GHz gain (16.5 dB) are printed and gate nothing.
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
-``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md`` (fifth build at 21e44c0, extracted
-core with the drawn ``lna_esd``): the transistors read -3.9 to -6.4 dBm at -35 dBm per tone, and the model 1.36 dB
-lower to 0.11 dB higher (``model/README.md`` says why).
+``make twotone``, recorded with the model's figure beside it in ``doc/twotone.md`` (sixth build at ce254b4, extracted
+core with the drawn ``lna_esd``): the transistors read -4.0 to -6.5 dBm at -35 dBm per tone, and the model 1.33 dB
+lower (ss_hot_bcs) to 0.46 dB higher (ff_cold) (``model/README.md`` says why).
 
 Curves
 ------
@@ -234,11 +234,11 @@ block adds 16 ohm of reactance in series with the source, which a larger block (
 makes small. The match is 1/gm1 against Ls1 with the CG stage's drain load, the pad and ESD diodes inside it.
 
 Bond wire. The pad is bonded, so 0.5 to 1.5 nH sits in series with RFIN and forms an L-section with the pin's
-capacitance. ``make bondwire`` (``doc/bondwire.md``, curve below; fifth build at fcb718b, extracted core with the drawn ``lna_esd``) gives S11
-and NF at the package pin: 0.5 nH improves the match (S11 -15.7 dB or better over the five corners), 1 nH leaves
-it at -12.4 dB or better, and 1.5 nH (Q = 10) takes S11 over -9 dB near 5 GHz at tt (-8.9 dB) and ff_cold
-(-8.5 dB). The worst NF at the pin moves by at most 0.15 dB over 0.5 to 1.5 nH. Keep the RFIN bond wire at 1 nH or
-less, or take it into a match on the board.
+capacitance. ``make bondwire`` (``doc/bondwire.md``, curve below; sixth build at ce254b4, extracted core with the drawn ``lna_esd``) gives S11
+and NF at the package pin: 0.5 nH improves the match (S11 -15.8 dB or better over the five corners), 1 nH leaves
+it at -12.9 dB or better, and 1.5 nH (Q = 10) takes S11 over -9 dB near 5 GHz at ss_hot_bcs (-8.9 dB) and
+ff_cold (-8.9 dB), -9.1 dB at tt. The worst NF at the pin moves by at most 0.17 dB over 0.5 to 1.5 nH. Keep the RFIN
+bond wire at 1 nH or less, or take it into a match on the board.
 
 .. image:: plots/bondwire.png
    :alt: S11 and NF at the package pin with 0.5, 1 and 1.5 nH of bond wire at tt
