@@ -245,8 +245,8 @@ bond wire at 1 nH or less, or take it into a match on the board.
 
 Compression. The input-referred 1 dB compression point at 4 GHz from the transistors, in available power from
 50 ohm (``make p1db``, ``doc/p1db.md``: a single-tone power sweep, extracted core with the drawn ``lna_esd``, no
-mismatch; fifth build at a550e4f): -12.8 dBm at tt, -14.8 dBm at ss_hot, -15.8 dBm at ss_hot_bcs, -13.5 dBm at
-ss_cold and -11.1 dBm at ff_cold. The output then swings 0.32 to 0.58 V peak at OUT.
+mismatch; sixth build at ce254b4): -13.5 dBm at tt, -15.1 dBm at ss_hot, -16.3 dBm at ss_hot_bcs, -13.2 dBm at
+ss_cold and -11.5 dBm at ff_cold. The output then swings 0.35 to 0.62 V peak at OUT.
 
 EN timing. With EN tied to VDD, the bias settles within 1 us of the supply reaching 1.08 V for supply ramps of
 1 to 100 us (locked row startup at 1, 10 and 100 us; own row startup_mid_ramps at 2, 3 and 5.5 us, where a

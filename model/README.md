@@ -78,11 +78,12 @@ carries.
   reads the better match.
 - NF: within 0.32 dB of the extracted core's worst over 1-5 GHz (ss_cold) and within 0.11 dB at 3 GHz, at every
   corner (under 0.5 dB).
-- IIP3: the model gives -3.8 to -7.7 dBm; against the transistors' two-tone at -35 dBm per tone (`make twotone`
-  at 21e44c0, the fifth build, doc/twotone.md: -3.9 to -6.4 dBm) it reads 1.36 dB under at ss_hot_bcs, 1.13 dB
-  under at ss_hot, 0.10 and 0.22 dB under at tt and ss_cold and 0.11 dB over at ff_cold. The compression sweep runs 8 ns a point (about 16 periods after 4 ns), within which
-  the bias filters (time constants near 35 ns) do not settle, and the cubic is memoryless; the model errs on the
-  pessimistic side at the hot corners, where the row's margin is least.
+- IIP3: the model gives -3.5 to -7.8 dBm; against the transistors' two-tone at -35 dBm per tone (`make twotone`
+  at ce254b4, the sixth build, doc/twotone.md: -4.0 to -6.5 dBm) it reads 1.33 dB under at ss_hot_bcs, 0.87 dB
+  under at ss_hot, and 0.14, 0.32 and 0.46 dB over at tt, ss_cold and ff_cold. The compression sweep runs 8 ns a
+  point (about 16 periods after 4 ns, 32 steps a period), within which the bias filters (time constants near
+  35 ns) do not settle, and the cubic is memoryless; the model errs on the pessimistic side at the hot corners,
+  where the row's margin is least.
 
 ## What it does not hold
 
