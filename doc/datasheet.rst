@@ -245,7 +245,7 @@ bond wire at 1 nH or less, or take it into a match on the board.
 
 Compression. The input-referred 1 dB compression point at 4 GHz from the transistors, in available power from
 50 ohm (``make p1db``, ``doc/p1db.md``: a single-tone power sweep, extracted core with the drawn ``lna_esd``, no
-mismatch; sixth build at ce254b4): -13.5 dBm at tt, -15.1 dBm at ss_hot, -16.3 dBm at ss_hot_bcs, -13.2 dBm at
+mismatch; sixth build at 0739046): -13.5 dBm at tt, -15.1 dBm at ss_hot, -16.3 dBm at ss_hot_bcs, -13.2 dBm at
 ss_cold and -11.5 dBm at ff_cold. The output then swings 0.35 to 0.62 V peak at OUT.
 
 EN timing. With EN tied to VDD, the bias settles within 1 us of the supply reaching 1.08 V for supply ramps of
