@@ -30,8 +30,8 @@ calls=0
   echo "Each call's output follows as signoff printed it, failures too, with its exit status. \`--samples 0\` leaves"
   echo "the mismatch rows out. \`--corner\` replaces each row's corners, so a row that the specification asks at other"
   echo "corners only (power and nf_3g_stretch at tt, idd_off_hot at ff_cold) is judged at each crossing too, and"
-  echo "signoff's exit status counts its miss like any other. The drawn cells (lna_cg, lna_cs, lna_mirror, lna_esd)"
-  echo "are simulated from their extraction (\`make layout\`), lna_bias and lna_decap from their schematics, as the"
+  echo "signoff's exit status counts its miss like any other. The drawn cells (lna_cg, lna_cs, lna_mirror, lna_esd,"
+  echo "lna_decap) are simulated from their extraction (\`make layout\`), lna_bias from its schematic, as the"
   echo "closing line of each call says."
   while read -r c words; do
     echo

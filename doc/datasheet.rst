@@ -220,9 +220,10 @@ Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (s
 ``lna_mirror`` 196.1 x 71.2 um (13,960 um2: the 7.35 pF cap on PG, the 64 um / 4 um input pair and the 576 um
 IB2 source), and their drawn placement 206.1 x 152.6 um (0.031 mm2); ``lna_esd``, the pad and its two ESD
 diodes, 111.0 x 80.0 um (8,880 um2, signoff's area figure of the drawn cell).
-``lna_bias`` and ``lna_decap`` are not drawn (the seventh build draws them): their capacitors alone take about
-0.029 mm2 (CPB, six tiles, 44.1 pF) and 0.034 mm2 (seven tiles, 51 pF), at cap_cmim's 1.5 fF/um2 (the 70 x 70
-um tile of 7.35 pF). Ls1 and LD2 are not included.
+``lna_decap`` (seventh build, ``make layout`` at the commit that drew it) is 290.8 x 154.4 um (44,900 um2,
+signoff's area figure): two rows of 70 x 70 um tiles (7.35 pF each) on a VSS strap, each damped tile with its
+rppd beside it. ``lna_bias`` is not drawn yet: its capacitor alone takes about 0.029 mm2 (CPB, six tiles,
+44.1 pF) at cap_cmim's 1.5 fF/um2. Ls1 and LD2 are not included.
 
 Application notes
 -----------------
@@ -270,7 +271,10 @@ extracted wiring of the whole cell is known (design notes 42); a header in the o
 
 The IP's own decoupling. ``lna_decap`` puts 22 pF directly across VDD and VSS and 29.4 pF more in four tiles, each
 damped by its own rppd of about 16.6 ohm, so that the decoupling and 1 to 4 nH of package loop do not ring
-undamped. An integrator's own decoupling adds to it; an undamped external capacitor can bring the resonance back.
+undamped. With a 4 nH loop the chip's supply still peaks at 50.5 to 70.9 ohm near 0.35 GHz over the corners
+(59.2 ohm at tt; 16.7 ohm near 0.73 GHz with a 1 nH loop, schematic), out of band (row decap_zpk of ``signoff/lna_decap.toml``,
+extracted ``lna_decap``; design notes 43). An integrator's own decoupling adds to it; an undamped external
+capacitor can bring the resonance back.
 
 The package. The own bench ``pkg`` puts 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS, with OUT referred to
 the chip's VSS and the ports DC-blocked: Rollett K (row pkg_k) and the 1-5 GHz gain's difference against the

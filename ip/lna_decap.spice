@@ -6,13 +6,15 @@
 * (20 pF alone: 0.56 to 1.13 GHz, 2.6 dB of gain ripple with 0.5 nH in each). So two branches:
 *   C0 = 22 pF undamped, the low impedance at 1-5 GHz (1.4 ohm at 5 GHz);
 *   Cd = 29 pF in series with Rd = 4.2 ohm, the damping.
-* Low mode, the loop against C0 + Cd = 51 pF: 0.35 GHz (4 nH) to 0.70 GHz (1 nH), sqrt(L/C) = 8.8 to 4.4 ohm,
-* damped by Rd in series with the larger capacitor. High mode: above 1/(2 pi Rd Cd) = 1.3 GHz Cd is a short and
-* Rd lies across C0, whose own ring with the loop (0.54 GHz at 4 nH to 1.07 GHz at 1 nH, sqrt(L/C0) = 13.5 to
-* 6.7 ohm) it damps
-* to a Q of 0.3 to 0.6. A larger C0 share would lift that Q above 1 at the 1 nH loop.
+* The loop against C0 + Cd = 51 pF: one mode, 0.35 GHz (4 nH) to 0.73 GHz (1 nH), sqrt(L/C) = 8.8 to 4.4 ohm.
+* There 1/(omega Cd) is 15.5 to 7.4 ohm, several times Rd, so the damped branch is still mostly capacitive and
+* damps the mode only in part: the supply's peak |Z| is 59.2 ohm at 4 nH and 16.7 ohm at 1 nH at tt, 6.7 and
+* 3.8 times sqrt(L/C) (decap_z bench, signoff sim, schematic; extracted 59.2 at 4 nH, signoff run of
+* signoff/lna_decap.toml), 50.5 to 70.9 ohm at 4 nH over the corners. A larger Rd damps the 4 nH loop better
+* (16 ohm: 26 ohm peak, hand model) but lifts |Z| in the band (1-5 GHz: 4.3 to 7.7 ohm at 4 nH, 7.7 to 17.8 at
+* 1 nH); the LNA's package rows hold with margin as drawn (design notes 43).
 * Tiles of 70 x 70 um: 7.35 pF each, under the kit PCell's 8 pF per cmim. MIM area: 7 tiles x 4900 um^2 =
-* 34300 um^2 (C0 14700, Cd 19600). Not drawn.
+* 34300 um^2 (C0 14700, Cd 19600). Drawn by layout/draw_decap.py: 290.8 x 154.4 um.
 .subckt lna_decap vdd vss
 * C0: three tiles, 22 pF, undamped.
 XC0a  vdd vss cap_cmim w=70u l=70u

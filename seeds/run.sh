@@ -24,7 +24,7 @@ failed=()
   echo "over 50 corner-samples; the goal's bar is 2.5 dB); its least in-band gain is the lowest gain_min_db of"
   echo "the \"mismatch:\" lines (the gain row's bar is 14 dB). The gain3_high row is a stretch row whose 16.5 dB"
   echo "only carries the highest value into the goal: its \"missed\" gates nothing. The drawn cells come from"
-  echo "their extraction (\`make layout\`), lna_bias and lna_decap from their schematics."
+  echo "their extraction (\`make layout\`), lna_bias from its schematic."
   for s in $seeds; do
     cmd=(signoff sim signoff/lna.toml ac --corner "$corners" --samples 10 --seed "$s" -j "$(nproc)" --out "build/seeds/$s")
     echo "+ ${cmd[*]}" >&2

@@ -1,8 +1,8 @@
 """make sigma: the 3 GHz gain's mismatch sigma per device group, with mismatch on one group at a time.
 
 For each corner, `signoff sim signoff/lna.toml ac --samples 1` writes the ac bench's deck with the kit's
-mismatch libraries and the netlist that signoff simulates (extracted lna_cg, lna_cs, lna_mirror and lna_esd,
-schematic lna_bias and lna_decap). Each group's samples are that deck with the seed set to the sample's number
+mismatch libraries and the netlist that signoff simulates (extracted lna_cg, lna_cs, lna_mirror, lna_decap and
+lna_esd, schematic lna_bias). Each group's samples are that deck with the seed set to the sample's number
 and mm_ok=0 given to every kit device outside the group, so that only the group's devices draw their mismatch;
 the group "all" leaves every device drawing, as signoff's own samples do. One ngspice a run, single-threaded
 (.spiceinit from signoff's run), figures by rfmeas's ac measurement. Outside CI.

@@ -25,8 +25,8 @@ def write(path, *, revision, dirty, date, validate, validate_ok, results, comman
     add("")
     add("The figures come from the extracted core: `lna_cg`, `lna_cs` and `lna_mirror` simulated from their "
         "Magic extraction of `build/gds/` (`make layout`; capacitance only, no gate resistance), `lna_esd` from "
-        "the project's own extraction (`layout/extract_esd.py`), `lna_bias` and "
-        f"`lna_decap` from their schematics, as signoff reported: {'; '.join(netl) or 'not reported'}.")
+        "the project's own extraction (`layout/extract_esd.py`), `lna_decap` from its Magic extraction and "
+        f"`lna_bias` from its schematic, as signoff reported: {'; '.join(netl) or 'not reported'}.")
     add("")
     add("## What was run")
     add("")

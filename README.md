@@ -124,9 +124,9 @@ that all that fails is on the pending list; `SIGNOFF FAIL` and `SIGNOFF ERROR` f
 `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 The LNA has no clocked or synthesised logic (EN is a static CMOS input), so no OpenROAD flow, logic bench or
-reset test applies. `lna_bias` and `lna_decap` stay schematic (not drawn); `lna_cg`, `lna_cs`, `lna_mirror` and
-`lna_esd` are drawn by `layout/draw.py`. signoff's own flow does not extract the kit's ESD devices, so
-`lna_esd`'s extracted netlist is the project's own (`layout/extract_esd.py`, run by `make layout`: the devices
+reset test applies. `lna_bias` stays schematic (not drawn); `lna_cg`, `lna_cs`, `lna_mirror` and `lna_esd` are
+drawn by `layout/draw.py`, `lna_decap` by `layout/draw_decap.py`. signoff's own flow does not extract the kit's
+ESD devices, so `lna_esd`'s extracted netlist is the project's own (`layout/extract_esd.py`, run by `make layout`: the devices
 from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `extracted` in its configuration.
 
 ## Files
@@ -134,11 +134,11 @@ from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `
 | folder | holds |
 |---|---|
 | `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap`, `lna_esd` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads) |
-| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`; `extra.toml` with `ac_bond`, `noise_bond` and `p1db` (records outside CI, no row) |
+| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`, `decap_z`; `extra.toml` with `ac_bond`, `noise_bond` and `p1db` (records outside CI, no row) |
 | `model/` | `lna.va` (the Verilog-A model), `fit.py` (its fit from the schematic's runs), `README.md` (its equations, fit, agreement and limits) |
 | `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, compression, package ripple, loop gain and margins, the ESD clamps and large-tone voltages), run as `python3 -m rfmeas BENCH` after each deck |
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, headroom with each device's 3 sigma window and Friis split at every corner, the 3 GHz gain's mismatch sigma per device group beside `make sigma`'s measured one (`doc/sigma.csv`), the 3 GHz tally (corner spread plus 3 sigma at each extreme) against 2.5 dB, the power-down current per device at ff, 1.32 V, 105 C with its spread over 10 samples (`python3 -m budget`; output in `doc/budget.txt`) |
-| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `plan.py` (its pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
+| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `draw_decap.py` (lna_decap), `plan.py` and `netplan.py` (their pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
 | `sigma/` | `make sigma` (`python3 -m sigma`): signoff's ac deck with mismatch on one device group at a time |
 | `seeds/` | `make seeds` (`run.sh`: a loop of `signoff sim --seed` calls, output recorded as printed) |
 | `crossings/` | `make crossings`: `corners.toml` (the crossings, as a configuration that includes `signoff/lna.toml`) and `run.sh` (a loop of `signoff sim` calls, output recorded as printed) |

@@ -456,6 +456,22 @@ coupling between its wires, whose cost to the least gain is not yet known and co
 every corner, the datasheet states both and what the next stage must do; the coupling is weighed again on the
 seventh build's extracted lna_core.
 
+## 43. lna_decap's damping was stated as a Q of 0.3 to 0.6; the supply peaks at 6.7 times sqrt(L/C) (seventh build, decap_z bench)
+Cause: the schematic's comment took the damped branch's Cd as a short above 1/(2 pi Rd Cd) = 1.3 GHz and damped
+C0's own ring there; but the loop (1 to 4 nH) rings with C0 + Cd at 0.35 to 0.73 GHz, where 1/(omega Cd) is 15.5
+to 7.4 ohm against Rd's 4.2 ohm, so the branch is mostly capacitive and its parallel resistance is about 60 ohm
+at 4 nH. The new bench decap_z (the decap in parallel with the loop, a 1 A AC current into VDD) gives a peak
+|Z| of 59.2 ohm at 4 nH and 16.7 ohm at 1 nH at tt, 6.7 and 3.8 times sqrt(L/C) (signoff sim, schematic; the
+extracted cell reads the same within 0.1 %, signoff run of signoff/lna_decap.toml). Weighed, not changed: the
+LNA's own package rows hold with margin (pkg at tt: K 2.26 least, ripple 0.15 dB, schematic and extracted
+alike), and stay met with Rd halved and quartered (peak 136 and 259 ohm at ss_hot_bcs; K 1.94 and 1.75, ripple
+0.13 dB at ss_hot_bcs and ff_cold, schematic runs), while a larger Rd, which damps the 4 nH loop best near
+16 ohm (peak 26 ohm, hand model), lifts the in-band |Z| from 4.3 to 7.7 ohm at 4 nH and from 7.7 to 17.8 ohm at
+1 nH. Fix: the comment in ip/lna_decap.spice states the measured peak; the drawn cell's row (decap_zpk in
+signoff/lna_decap.toml) holds the peak at 4 nH to the design's 50.5 to 70.9 ohm over the corners, widened to 45
+to 75 ohm, so that a shorted or open damping resistor or a lost undamped tile fails at the extreme corners
+(94.7, 81.5 ohm at ss_hot_bcs and 43.5 ohm at ss_cold, schematic runs with the fault).
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
