@@ -14,7 +14,10 @@
 #   make seeds     the ac bench at the five locked corners with 10 mismatch samples for draws 1 to 8 (outside CI),
 #                  recorded in doc/seeds.md
 #   make layout    the drawn cells, build/gds/{lna_cg,lna_cs,lna_mirror,lna_esd,lna_decap}.gds (and the placement
-#                  of the three core cells), and lna_esd's extracted netlist (make extract-esd)
+#                  of the three core cells), lna_core (the five core leaves placed and wired, build/gds/lna_core.gds)
+#                  and lna_esd's extracted netlist (make extract-esd)
+#   make wireloads ip/lna_wires.spice (committed), the inter-block wire loads that ip/lna.spice includes, measured
+#                  on lna_core's extraction less its leaves' (layout/wireloads.py)
 #   make layout-png  the layout pictures in doc/ (committed)
 #   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
 #   make plots     the datasheet's curves in doc/plots/ (committed; fresh runs, extracted core; outside CI)
@@ -26,10 +29,10 @@ PYTHON  ?= python3
 # The layout scripts need the klayout module, which the machine's $PYTHON_EXE has.
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml signoff/lna_esd.toml \
-           signoff/lna_decap.toml
+           signoff/lna_decap.toml signoff/lna_core.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd wireloads clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -63,7 +66,13 @@ signoff: layout model
 layout:
 	$(LAYOUT_PY) layout/draw.py
 	$(LAYOUT_PY) layout/draw_decap.py
+	$(LAYOUT_PY) layout/draw_core.py
 	$(PYTHON) layout/extract_esd.py
+
+# ip/lna_wires.spice from `signoff extract` of lna_core and of each of its five leaves: each inter-cell net's
+# capacitance in the core's extraction less the leaves' (layout/wireloads.py); commit the file it writes.
+wireloads: setup layout
+	$(PYTHON) layout/wireloads.py
 
 # lna_esd's extracted netlist, build/extracted/lna_esd.spice, from its GDS (the ESD devices by the kit's KLayout
 # LVS deck, the wiring's capacitance by Magic): signoff's own extraction does not know the kit's ESD devices.

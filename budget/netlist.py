@@ -167,6 +167,23 @@ def subckt(text, cell):
     raise NetlistError(f"no complete .subckt {cell}")
 
 
+def with_includes(path, seen=()):
+    """A netlist's text with each of its .include lines replaced by the named file's text (a relative name is
+    taken from the including file's folder, as ngspice does); a missing file raises NetlistError."""
+    out = []
+    for raw in path.read_text().splitlines():
+        m = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", raw, re.I)
+        if not m:
+            out.append(raw)
+            continue
+        other = (path.parent / m.group(1)).resolve()
+        if not other.is_file():
+            raise NetlistError(f"{path}: .include of a missing file {other}")
+        if other not in seen:
+            out.append(with_includes(other, (*seen, path.resolve())))
+    return "\n".join(out) + "\n"
+
+
 class Design:
     """The netlists of ip/: cell(name) gives one subckt's instances, dev(cell, name) one instance."""
 
@@ -177,7 +194,7 @@ class Design:
             p = self.ip / f"{c}.spice"
             if not p.is_file():
                 raise NetlistError(f"missing netlist {p}")
-            self.text[c] = p.read_text()
+            self.text[c] = with_includes(p)
         self.cells = {c: subckt(self.text[c], c) for c in CELLS}
 
     def dev(self, cell, name):

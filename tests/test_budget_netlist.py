@@ -137,3 +137,22 @@ def test_supply_branches_add_up_and_refuse_a_reversed_stage():
     for key in ("i_ls1", "i_ld2", "i_vdd"):
         with pytest.raises(ValueError, match="not positive"):
             corner.supply_branches(dict(b, **{key: -b[key]}))
+
+
+def test_wire_loads_are_read_through_an_include(tmp_path):
+    """ip/lna.spice may take its wire loads from an included file (lna_wires.spice, generated): the budget reads
+    them there, and a missing included file fails."""
+    d = ip_copy(tmp_path)
+    p = d / "lna.spice"
+    lines = p.read_text().splitlines()
+    kept = [l for l in lines if not l.startswith("Cw_")]
+    assert len(kept) < len(lines)
+    at = next(i for i, l in enumerate(kept) if l.startswith(".ends lna"))
+    p.write_text("\n".join(kept[:at] + [".include lna_wires.spice"] + kept[at:]) + "\n")
+    (d / "lna_wires.spice").write_text("Cw_rfin rfin vss 4.1f ; estimate 1.5f\nCw_d1 d1 vss 1.5f\n"
+                                       "Cw_out out vss 4.6f\nCw_pk pk vss 4.6f\nCw_d1_rfin d1 rfin 0.2f\n")
+    s = netlist.sizes(netlist.Design(d))
+    assert (s["Cw_rfin"], s["Cw_d1"], s["Cw_pk"]) == pytest.approx((4.1e-15, 1.5e-15, 4.6e-15))
+    (d / "lna_wires.spice").unlink()
+    with pytest.raises(NetlistError, match="lna_wires"):
+        netlist.Design(d)

@@ -1,0 +1,5 @@
+* the made-up core's schematic
+.subckt core p x vss
+Xa p q vss a
+Xb q vss b
+.ends core

@@ -133,18 +133,18 @@ from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `
 
 | folder | holds |
 |---|---|
-| `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap`, `lna_esd` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads) |
-| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`, `decap_z`; `extra.toml` with `ac_bond`, `noise_bond` and `p1db` (records outside CI, no row) |
+| `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap`, `lna_esd` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads), `lna_core` (the drawn core's schematic: the five core leaves) |
+| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`, `decap_z`, `core_ac` (the ac bench on lna_core's extraction); `extra.toml` with `ac_bond`, `noise_bond` and `p1db` (records outside CI, no row) |
 | `model/` | `lna.va` (the Verilog-A model), `fit.py` (its fit from the schematic's runs), `README.md` (its equations, fit, agreement and limits) |
 | `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, compression, package ripple, loop gain and margins, the ESD clamps and large-tone voltages), run as `python3 -m rfmeas BENCH` after each deck |
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, headroom with each device's 3 sigma window and Friis split at every corner, the 3 GHz gain's mismatch sigma per device group beside `make sigma`'s measured one (`doc/sigma.csv`), the 3 GHz tally (corner spread plus 3 sigma at each extreme) against 2.5 dB, the power-down current per device at ff, 1.32 V, 105 C with its spread over 10 samples (`python3 -m budget`; output in `doc/budget.txt`) |
-| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `draw_decap.py` (lna_decap), `plan.py` and `netplan.py` (their pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
+| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `draw_decap.py` (lna_decap), `draw_core.py` (lna_core: the five core leaves placed and wired), `plan.py` and `netplan.py` (their pure parts), `wireloads.py` (the inter-block wire loads measured on lna_core, `make wireloads`), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
 | `sigma/` | `make sigma` (`python3 -m sigma`): signoff's ac deck with mismatch on one device group at a time |
 | `seeds/` | `make seeds` (`run.sh`: a loop of `signoff sim --seed` calls, output recorded as printed) |
 | `crossings/` | `make crossings`: `corners.toml` (the crossings, as a configuration that includes `signoff/lna.toml`) and `run.sh` (a loop of `signoff sim` calls, output recorded as printed) |
 | `twotone/` | the runner of `make twotone` (transistor two-tone, slopes, the model beside it) |
 | `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) and `make datasheet-table` (`python3 -m plots.datasheet`), `make bondwire` (`python3 -m plots.bondwire`) |
-| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
+| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml`, `lna_decap.toml` (drawn cells, kind analog), `lna_core.toml` (the five core leaves placed and wired, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
 | `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `plan-mismatch.md` (this build's plan
 change, as reviewed), `budget.txt`, `sigma.md` and `sigma.csv`, `seeds.md` and `seeds_before.md`, `crossings.md`, `bondwire.md`, `p1db.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |
