@@ -13,7 +13,7 @@
 #                  tt, ss_cold, ff_cold, extracted core; outside CI), recorded in doc/sigma.md and doc/sigma.csv
 #   make seeds     the ac bench at the five locked corners with 10 mismatch samples for draws 1 to 8 (outside CI),
 #                  recorded in doc/seeds.md
-#   make layout    the drawn cells, build/gds/{lna_cg,lna_cs,lna_mirror,lna_esd}.gds (and the placement of the
+#   make layout    the drawn cells, build/gds/{lna_cg,lna_cs,lna_mirror,lna_esd,lna_bias}.gds (and the placement of
 #                  three core cells), and lna_esd's extracted netlist (make extract-esd)
 #   make layout-png  the layout pictures in doc/ (committed)
 #   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
@@ -25,7 +25,8 @@
 PYTHON  ?= python3
 # The layout scripts need the klayout module, which the machine's $PYTHON_EXE has.
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml signoff/lna_esd.toml
+CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml signoff/lna_esd.toml \
+           signoff/lna_bias.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
 .PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd clean
@@ -61,6 +62,7 @@ signoff: layout model
 
 layout:
 	$(LAYOUT_PY) layout/draw.py
+	$(LAYOUT_PY) layout/draw_bias.py
 	$(PYTHON) layout/extract_esd.py
 
 # lna_esd's extracted netlist, build/extracted/lna_esd.spice, from its GDS (the ESD devices by the kit's KLayout
@@ -146,8 +148,8 @@ p1db: setup layout
 	  echo "lowest power, vout_p1db_mv the tone's amplitude at OUT at P1dB, settle_db the largest change of the"; \
 	  echo "gain over the last 10 ns of a transient (beyond 0.02 dB, no figure). rfmeas/p1db.py says the rest."; \
 	  echo; \
-	  echo "Netlists: the drawn cells (lna_cg, lna_cs, lna_mirror, lna_esd) from their extraction (\`make layout\`),"; \
-	  echo "lna_bias and lna_decap from their schematics, as the closing line says. The call's output"; \
+	  echo "Netlists: the drawn cells (lna_bias, lna_cg, lna_cs, lna_mirror, lna_esd) from their extraction"; \
+	  echo "(\`make layout\`), lna_decap from its schematic, as the closing line says. The call's output"; \
 	  echo "follows as printed, with its exit status."; \
 	  echo; echo "    \$$ $(P1DB_CMD)"; sed 's/^/    /' build/p1db.log; echo "    exit status $$rc"; } > doc/p1db.md; \
 	echo "p1db: record in doc/p1db.md"; exit $$rc

@@ -1,5 +1,5 @@
-"""Generates the layout pictures doc/layout_{lna_cg,lna_cs,lna_mirror,lna_esd,lna_core_place}.png from the GDS that
-layout/draw.py wrote in build/gds/ (run `make layout-png`; $PYTHON_EXE has the klayout module).
+"""Generates the layout pictures doc/layout_{lna_cg,lna_cs,lna_mirror,lna_esd,lna_bias,lna_core_place}.png from the GDS
+that layout/draw.py and layout/draw_bias.py wrote in build/gds/ (run `make layout-png`; $PYTHON_EXE has the klayout module).
 Drawn with the kit's layer properties (sg13g2.lyp), all hierarchy levels shown, on a white background.
 """
 import os
@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-CELLS = ["lna_cg", "lna_cs", "lna_mirror", "lna_esd", "lna_core_place"]
+CELLS = ["lna_cg", "lna_cs", "lna_mirror", "lna_esd", "lna_bias", "lna_core_place"]
 MAX_BYTES = 300_000
 
 

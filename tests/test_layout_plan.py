@@ -156,3 +156,27 @@ def test_an_esd_device_with_a_terminal_missing_fails(tmp_path):
     p.write_text(".subckt lna_esd rfin vdd vss\nXDP vdd rfin diodevdd_2kv\n.ends\n")
     with pytest.raises(ValueError):
         plan.read_devices(str(p), "lna_esd")
+
+
+def test_the_bias_core_row_is_common_centroid():
+    # layout/draw_bias.py: MN1's 16 units (A) and MN2's 16 instances (B) in one row, plan.cc_pair
+    d = plan.read_devices(os.path.join(ROOT, "ip", "lna_bias.spice"), "lna_bias")
+    a, b = plan.units(d, "XMN1"), plan.units(d, "XMN2")
+    assert len(a) == len(b) == 16
+    seq = plan.cc_pair(len(a), len(b), "A", "B")
+    assert seq == seq[::-1] and seq.count("A") == 16 and seq.count("B") == 16
+    _centred(seq)
+    assert "AAA" not in "".join(seq) and "BBB" not in "".join(seq)   # never more than two alike together
+
+
+def test_the_bias_pmos_rows_are_common_centroid():
+    # layout/draw_bias.py: MP1, MP2, MP3 as finger pairs, half of each in each of two rows, plan.cc_sequence with
+    # no C; MP3's pairs in the middle
+    d = plan.read_devices(os.path.join(ROOT, "ip", "lna_bias.spice"), "lna_bias")
+    pairs = {k: int(d[inst][2]["ng"]) // 4 for k, inst in (("A", "XMP1"), ("B", "XMP2"), ("P", "XMP3"))}
+    assert pairs == {"A": 16, "B": 4, "P": 2}
+    seq = plan.cc_sequence(dict(pairs, C=0))
+    assert seq == seq[::-1] and len(seq) == 22
+    assert {k: seq.count(k) for k in pairs} == pairs
+    _centred(seq)
+    assert seq[10:12] == ["P", "P"] and seq[0] == "B"
