@@ -5,8 +5,9 @@
 
 A command bench (signoff): it reads the cells from $SIGNOFF_NETLIST (schematic or extracted), and in a copy of
 them, never in the product cell, splits the gate line in two: the driving side a keeps every terminal but the
-gates of the MOS whose drain is not the line itself (ML's diode, MA2's drain, the EN pull-up and, in lna_bias,
-the start-up kick stay on a; extracted capacitance on the line stays on a too, which does not change T: a shunt
+gates of the MOS with neither drain nor source on the line itself (ML's diode, MA2's drain, the EN pull-up and, in
+lna_bias, the start-up kick stay on a; Magic writes a finger's drain and source in either order, so a diode's
+finger may come as source on the line: it stays on a too; extracted capacitance on the line stays on a too, which does not change T: a shunt
 load counts the same on either side of the break), and the driven side b takes those gates. Devices are found
 by their terminals (d g s b) and model, not by name, so an extracted cell with renamed devices splits the same
 way; a line cut into RC pieces (NET__*) is refused. Between them a series probe source, 0 V DC, and into a a shunt one, 0 A DC, so the operating point
@@ -72,7 +73,8 @@ def mos_terminals(line):
 
 
 def split_cell(netlist_text, cell, node):
-    """The netlist with CELL's line NODE split: MOS gates whose drain is not NODE go to NODE_lgb, and the probe
+    """The netlist with CELL's line NODE split: MOS gates with neither drain nor source on NODE go to NODE_lgb
+    (a MOS is symmetric: an extracted diode finger may have its source written on NODE), and the probe
     (series Vlg from NODE to NODE_lgb, shunt Ilg into NODE, both with AC magnitudes {lg_vac}, {lg_iac}) added.
     Returns the new text and the names of the moved gates' devices."""
     lines = logical_lines(netlist_text)
@@ -95,13 +97,13 @@ def split_cell(netlist_text, cell, node):
         if mos is None:
             continue
         name, (d, g, s, bulk), model = mos
-        if g.lower() == node and d.lower() != node:
+        if g.lower() == node and node not in (d.lower(), s.lower()):
             if words[2] != g:                  # terminals follow the name in the order d g s b
                 raise BenchError(f"netlist: {name}: terminals do not follow its name ({lines[k]})")
             words[2] = b
             lines[k] = " ".join(words)
             moved.append((name, model))
-        elif node in (d.lower(), g.lower()):
+        elif node in (d.lower(), g.lower(), s.lower()):
             driving.append(name)
     if node not in nets:
         raise BenchError(f"netlist: net {node} not found in .subckt {cell}")

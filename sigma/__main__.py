@@ -1,8 +1,8 @@
 """make sigma: the 3 GHz gain's mismatch sigma per device group, with mismatch on one group at a time.
 
 For each corner, `signoff sim signoff/lna.toml ac --samples 1` writes the ac bench's deck with the kit's
-mismatch libraries and the netlist that signoff simulates (extracted lna_cg, lna_cs, lna_mirror and lna_esd,
-schematic lna_bias and lna_decap). Each group's samples are that deck with the seed set to the sample's number
+mismatch libraries and the netlist that signoff simulates (extracted lna_bias, lna_cg, lna_cs, lna_mirror and
+lna_esd, schematic lna_decap). Each group's samples are that deck with the seed set to the sample's number
 and mm_ok=0 given to every kit device outside the group, so that only the group's devices draw their mismatch;
 the group "all" leaves every device drawing, as signoff's own samples do. One ngspice a run, single-threaded
 (.spiceinit from signoff's run), figures by rfmeas's ac measurement. Outside CI.
@@ -39,13 +39,14 @@ def group_of(cell, name, nets, model):
         return "passives"
     d, g, s = nets[:3]
     ds = {d, s}
-    if cell == "lna_bias":
-        n = name.lower()
-        if n.startswith("xmn1"):
+    if cell == "lna_bias":                    # by nets: the extracted cell's devices are numbered, its S/D in either order
+        if g == "nb" and ds == {"nb", "vss"}:
             return "bias_mn1"
-        if n.startswith("xmn2"):
+        if g == "nb" and ds == {"nd", "ns"}:
             return "bias_mn2"
-        return "bias_pmos" if n in ("xmp1", "xmp2", "xmp3") else "bias_rest"
+        if g == "pb" and "vdd" in ds and ds & {"nb", "nd", "iref"}:
+            return "bias_pmos"
+        return "bias_rest"
     if cell == "lna_mirror":
         if g == "pg":
             for net, grp in (("ib1", "src_ib1"), ("ib2", "src_ib2"), ("ibc", "src_ibc")):

@@ -68,6 +68,17 @@ def test_extracted_style_netlist_splits_the_same_way():
     assert inst["C1"][1] == "pg" and inst["C2"][1] == "pg"                 # wiring capacitance stays on a
 
 
+def test_a_diode_finger_written_source_first_stays_on_the_driving_side():
+    # Magic writes a finger's drain and source in either order: lna_bias's ML (4 fingers) came out as two
+    # "pb pb vdd vdd" and two "vdd pb pb vdd"; both are the diode, not a gate to drive
+    text = EXTRACTED.replace("X7 pg pg vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1",
+                             "X7 pg pg vdd vdd sg13_lv_pmos w=1.2u l=1u\nX8 vdd pg pg vdd sg13_lv_pmos w=1.2u l=1u")
+    text, moved, drivers = bench.split_cell(text, "lna_mirror", "pg")
+    assert set(moved) == {"M$3", "X1", "X2", "X3"}
+    assert set(drivers) == {"X7", "X8", "X4", "X5"}
+    assert instances(text, "lna_mirror")["X8"][1:4] == ["vdd", "pg", "pg"]
+
+
 @pytest.mark.parametrize("text, cell, node, message", [
     (EXTRACTED, "lna_bias", "pb", "0 definitions"),
     (EXTRACTED, "lna_mirror", "pq", "net pq not found"),
