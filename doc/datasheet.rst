@@ -14,6 +14,15 @@ Every figure below names the run that made it and says where it comes from: "ext
 project's own extraction (the kit's KLayout deck for its ESD devices, Magic for its metal), with ``lna_bias`` and
 ``lna_decap`` from their schematics; "model" means the Verilog-A model (``model/``) fitted at the corner from the
 schematic. The curves are from ``make plots`` and the tables from ``make datasheet-table``; each says which run.
+The seventh build draws ``lna_bias`` (its own configuration ``signoff/lna_bias.toml``, DRC and LVS clean, its row
+on gm RS of an MN1 unit fed from IREF, 0.404 to 0.435 over the locked corners on the extraction against its
+0.396 to 0.443), and ``signoff/lna.toml`` now simulates its
+extraction; the figures below were made before that, with the schematic bias, unless they say otherwise. At tt
+(``signoff sim signoff/lna.toml``, no mismatch) the extracted bias gives the same least in-band gain, 17.187 dB,
+and I1, I2 (2.055, 3.510 mA) as the schematic one; the supply ramp of 1 us settles in 0.259 us against 0.212 us
+(2 and 3 us: 0.213 and 0.305 us against 0.215 and 0.305 us); at ss_cold the bias loop's phase margin is 88.9
+against 93.3 degrees and its gain margin 22.8 against 22.4 dB (lg_bias bench): the drawn core's wiring adds
+176 fF to ND, the loop's second pole, 200 fF to NB and 265 fF to PB.
 
 Block diagram
 -------------
@@ -212,6 +221,10 @@ The drawn cells (``make layout-png``):
 .. image:: layout_lna_esd.png
    :alt: lna_esd layout: the bond pad and the two ESD diodes
 
+.. image:: layout_lna_bias.png
+   :alt: lna_bias layout: CPB's six tiles over the two PMOS rows, the channel, and the NMOS row (the MN1/MN2 core,
+         RS between its dummies, the small devices, RC standing at the right)
+
 Area
 ----
 
@@ -220,9 +233,10 @@ Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (s
 ``lna_mirror`` 196.1 x 71.2 um (13,960 um2: the 7.35 pF cap on PG, the 64 um / 4 um input pair and the 576 um
 IB2 source), and their drawn placement 206.1 x 152.6 um (0.031 mm2); ``lna_esd``, the pad and its two ESD
 diodes, 111.0 x 80.0 um (8,880 um2, signoff's area figure of the drawn cell).
-``lna_bias`` and ``lna_decap`` are not drawn (the seventh build draws them): their capacitors alone take about
-0.029 mm2 (CPB, six tiles, 44.1 pF) and 0.034 mm2 (seven tiles, 51 pF), at cap_cmim's 1.5 fF/um2 (the 70 x 70
-um tile of 7.35 pF). Ls1 and LD2 are not included.
+``lna_bias`` (seventh build, ``make layout``) 222.7 x 196.5 um (43,752 um2, signoff's area figure), of which
+CPB's six 70 um tiles (44.1 pF) take 0.031 mm2 with their gaps. ``lna_decap`` is not drawn yet: its capacitors
+alone take about 0.034 mm2 (seven tiles, 51 pF), at cap_cmim's 1.5 fF/um2 (the 70 x 70 um tile of 7.35 pF). Ls1
+and LD2 are not included.
 
 Application notes
 -----------------

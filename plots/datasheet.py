@@ -179,7 +179,8 @@ def main():
             f"Per-corner figures of `signoff run signoff/lna.toml` ({when:%Y-%m-%d}, revision "
             f"{rev.stdout.strip() or 'unknown'}), each the worst at its corner over the 10 mismatch samples and "
             "the `at` points where the row has them. \"Extracted core\": ``lna_cg``, ``lna_cs``, ``lna_mirror`` and "
-            "``lna_esd`` from their extraction, ``lna_bias`` and ``lna_decap`` from their schematics. \"Model\": the Verilog-A "
+            "``lna_esd`` from their extraction, ``lna_bias`` from its extraction where signoff/lna.toml gives its layout "
+            "(seventh build on), ``lna_decap`` from its schematic. \"Model\": the Verilog-A "
             "model fitted at the corner from the schematic.\n\n"
             + table(["row", "limit", *corners, "from"], body, [30, 9] + [7] * len(corners) + [9])
             + "\nThe model beside the transistors (model / extracted core), printed by the model bench of the same "

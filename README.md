@@ -73,6 +73,7 @@ row at every corner.
 | lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 7.75 dB (ss_cold) | | met, extracted (lna_cs.toml) |
 | lna_mirror block: IB1, IB2 against 8 and 12 IREF | <= 5 % | 2.02 % (ss_cold) | | met, extracted (lna_mirror.toml) |
 | lna_esd block: capacitance at RFIN at 5 GHz | 105 to 140 fF | 118.5 to 125.8 fF | | met, extracted (lna_esd.toml) |
+| lna_bias block (seventh build, not in the run above): gm RS of an MN1 unit fed from IREF | 0.396 to 0.443 | 0.404 (ff_cold), 0.435 (ss_hot) | 0.428 | met, extracted (`signoff run signoff/lna_bias.toml`, this build) |
 
 The gain over mismatch. The 3 GHz gain's mismatch sigma over the 40 samples of this run is 0.138, 0.081, 0.043,
 0.172 and 0.173 dB at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold (at most 0.22 dB at each corner, the plan's
@@ -124,8 +125,9 @@ that all that fails is on the pending list; `SIGNOFF FAIL` and `SIGNOFF ERROR` f
 `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 The LNA has no clocked or synthesised logic (EN is a static CMOS input), so no OpenROAD flow, logic bench or
-reset test applies. `lna_bias` and `lna_decap` stay schematic (not drawn); `lna_cg`, `lna_cs`, `lna_mirror` and
-`lna_esd` are drawn by `layout/draw.py`. signoff's own flow does not extract the kit's ESD devices, so
+reset test applies. `lna_decap` stays schematic (not drawn); `lna_cg`, `lna_cs`, `lna_mirror` and `lna_esd` are
+drawn by `layout/draw.py`, and `lna_bias` (seventh build) by `layout/draw_bias.py`, which imports its helpers;
+`signoff/lna.toml` simulates its extraction from then on. signoff's own flow does not extract the kit's ESD devices, so
 `lna_esd`'s extracted netlist is the project's own (`layout/extract_esd.py`, run by `make layout`: the devices
 from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `extracted` in its configuration.
 
@@ -134,17 +136,17 @@ from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `
 | folder | holds |
 |---|---|
 | `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap`, `lna_esd` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads) |
-| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`; `extra.toml` with `ac_bond`, `noise_bond` and `p1db` (records outside CI, no row) |
+| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`, `bias_gm`; `extra.toml` with `ac_bond`, `noise_bond` and `p1db` (records outside CI, no row) |
 | `model/` | `lna.va` (the Verilog-A model), `fit.py` (its fit from the schematic's runs), `README.md` (its equations, fit, agreement and limits) |
 | `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, compression, package ripple, loop gain and margins, the ESD clamps and large-tone voltages), run as `python3 -m rfmeas BENCH` after each deck |
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, headroom with each device's 3 sigma window and Friis split at every corner, the 3 GHz gain's mismatch sigma per device group beside `make sigma`'s measured one (`doc/sigma.csv`), the 3 GHz tally (corner spread plus 3 sigma at each extreme) against 2.5 dB, the power-down current per device at ff, 1.32 V, 105 C with its spread over 10 samples (`python3 -m budget`; output in `doc/budget.txt`) |
-| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `plan.py` (its pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
+| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `draw_bias.py` (lna_bias, with draw.py's helpers), `plan.py` (its pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
 | `sigma/` | `make sigma` (`python3 -m sigma`): signoff's ac deck with mismatch on one device group at a time |
 | `seeds/` | `make seeds` (`run.sh`: a loop of `signoff sim --seed` calls, output recorded as printed) |
 | `crossings/` | `make crossings`: `corners.toml` (the crossings, as a configuration that includes `signoff/lna.toml`) and `run.sh` (a loop of `signoff sim` calls, output recorded as printed) |
 | `twotone/` | the runner of `make twotone` (transistor two-tone, slopes, the model beside it) |
 | `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) and `make datasheet-table` (`python3 -m plots.datasheet`), `make bondwire` (`python3 -m plots.bondwire`) |
-| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
+| `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml`, `lna_bias.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
 | `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `plan-mismatch.md` (this build's plan
 change, as reviewed), `budget.txt`, `sigma.md` and `sigma.csv`, `seeds.md` and `seeds_before.md`, `crossings.md`, `bondwire.md`, `p1db.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |

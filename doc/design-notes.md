@@ -456,6 +456,30 @@ coupling between its wires, whose cost to the least gain is not yet known and co
 every corner, the datasheet states both and what the next stage must do; the coupling is weighed again on the
 seventh build's extracted lna_core.
 
+## 43. Drawing lna_bias: what broke on the way (seventh build, layout/draw_bias.py)
+- **LVS opens and a short, first drafts.** The sources' Metal1 straps stopped 0.02 um short of the rail's Metal1
+  (the tap strip's metal is inset), so nine NMOS sources were open; a PMOS gate riser (MPEN, to EN) fell over the
+  same x as an NMOS one (MS1, to SU) and shorted SU to EN. Fix: straps end inside the rail and the N-tap bars; each
+  device beside the PMOS rows is placed where its risers clear the NMOS row's (riser_spans). DRC then found RS's
+  implant 0.14 um from the rail's (pSD.b, lifted to 0.38) and the Kelvin return's stack doubling the rail's Via1.
+- **IR drop in the core's loop (by hand; Magic's capacitance-only extraction cannot show it).** The first rail,
+  0.56 um of Metal1, was about 14 ohm along the core: MN1's 0.8 to 1 mA would have put up to 7 mV between MN1's
+  sources and RS's return, against I2 RS of 82 to 122 mV, several per cent of IREF. Fix: rail and VDD bars on
+  1.4 um of Metal1 and Metal2 (about 2.5 ohm along the core), RS's VSS end returned at the core's middle, so the
+  rail's gradient cancels over the common-centroid row, and NS on Metal2 and Metal3 (about 3 ohm, 0.6 % of RS).
+- **The startup bench failed on the extracted bias** ("no such vector isu": its currents were device probes,
+  @n.xdut.xbias.xms4..., and Magic renames devices). Fix: copies of MS4, MS2 and MP2 at the bench's level, held at
+  the real nets by unit-gain sources; on the schematic they read what the probes read (isu 0.28804 against
+  0.28809 uA, MP2 197.990 uA both; tt, 10 us ramp).
+- **lg_bias read a DC loop gain 6 dB high on the extracted bias** (25.5 against 19.5 dB at ss_cold): Magic writes
+  two of ML's four fingers source first ("vdd pb pb vdd"), and the bench moved their gates to the driven side.
+  Fix: benches/loopgain.py keeps any MOS with drain or source on the line on the driving side (a test): 19.5 dB,
+  phase margin 88.9 against 93.3 degrees on the schematic bias (ND's 176 fF of wiring).
+- **The planted fault no_startup_kick escaped** once lna.toml simulated the extracted bias: the patch took MS1 out
+  of the schematic only, and the extraction kept the kick (enable_restart met, 1.3e-7 %, `signoff sim` at tt on a
+  patched copy). Fix: the patch removes MS1 from layout/draw_bias.py too, with build = "make layout"
+  (enable_restart missed, 99.9997 %, the same run).
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
