@@ -12,7 +12,7 @@
 * 3.8 times sqrt(L/C) (decap_z bench, signoff sim, schematic; extracted 59.2 at 4 nH, signoff run of
 * signoff/lna_decap.toml), 50.5 to 70.9 ohm at 4 nH over the corners. A larger Rd damps the 4 nH loop better
 * (16 ohm: 26 ohm peak, hand model) but lifts |Z| in the band (1-5 GHz: 4.3 to 7.7 ohm at 4 nH, 7.7 to 17.8 at
-* 1 nH); the LNA's package rows hold with margin as drawn (design notes 43).
+* 1 nH); the LNA's package rows hold with margin as drawn (design notes 44).
 * Tiles of 70 x 70 um: 7.35 pF each, under the kit PCell's 8 pF per cmim. MIM area: 7 tiles x 4900 um^2 =
 * 34300 um^2 (C0 14700, Cd 19600). Drawn by layout/draw_decap.py: 290.8 x 154.4 um.
 .subckt lna_decap vdd vss

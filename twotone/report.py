@@ -23,10 +23,10 @@ def write(path, *, revision, dirty, date, validate, validate_ok, results, comman
         "beside it.")
     netl = sorted({r.netlists for r in results if r.netlists})
     add("")
-    add("The figures come from the extracted core: `lna_cg`, `lna_cs` and `lna_mirror` simulated from their "
-        "Magic extraction of `build/gds/` (`make layout`; capacitance only, no gate resistance), `lna_esd` from "
-        "the project's own extraction (`layout/extract_esd.py`), `lna_decap` from its Magic extraction and "
-        f"`lna_bias` from its schematic, as signoff reported: {'; '.join(netl) or 'not reported'}.")
+    add("The figures come from the extracted core: `lna_bias`, `lna_cg`, `lna_cs`, `lna_mirror` and `lna_decap` "
+        "simulated from their Magic extraction of `build/gds/` (`make layout`; capacitance only, no gate "
+        "resistance), `lna_esd` from the project's own extraction (`layout/extract_esd.py`), as signoff reported: "
+        f"{'; '.join(netl) or 'not reported'}.")
     add("")
     add("## What was run")
     add("")
