@@ -225,6 +225,14 @@ The drawn cells (``make layout-png``):
    :alt: lna_bias layout: CPB's six tiles over the two PMOS rows, the channel, and the NMOS row (the MN1/MN2 core,
          RS between its dummies, the small devices, RC standing at the right)
 
+.. image:: layout_lna_decap.png
+   :alt: lna_decap layout: four damped tiles over the VSS strap, each with its rppd under it, three undamped tiles
+         below, VDD on the TopMetal2 straps
+
+.. image:: layout_lna_core.png
+   :alt: lna_core layout: lna_cg and lna_cs on top, the mirror, the bias (mirrored) and lna_decap below; the bias
+         nets' channel on the left, the VDD spine (TopMetal2) left and the VSS spine (Metal5) right
+
 Area
 ----
 
@@ -236,7 +244,21 @@ diodes, 111.0 x 80.0 um (8,880 um2, signoff's area figure of the drawn cell).
 ``lna_bias`` (seventh build, ``make layout``) 222.7 x 196.5 um (43,752 um2, signoff's area figure), of which
 CPB's six 70 um tiles (44.1 pF) take 0.031 mm2 with their gaps. ``lna_decap`` (seventh build) 290.8 x 154.4 um
 (44,900 um2, signoff's area figure): two rows of 70 x 70 um tiles (7.35 pF each) on a VSS strap, each damped
-tile with its rppd beside it. Ls1 and LD2 are not included.
+tile with its rppd beside it. ``lna_core``, the five core leaves placed and wired (``layout/draw_core.py``),
+300.8 x 529.4 um (159,260 um2, signoff's area figure; 0.16 mm2): lna_cg and lna_cs on top, the mirror, the bias
+and lna_decap below, a 16 um channel for the bias nets on the left and the VSS spine on the right. Ls1 and LD2
+are not included.
+
+The wiring between the leaves. ``lna_core`` passes DRC and LVS and its own row on its extraction (row core_gain of
+``signoff/lna_core.toml``: least in-band gain 15.08 dB at ss_cold, 17.19 dB at tt, with Ls1, LD2 and the extracted
+``lna_esd`` around it). ``make wireloads`` measures each inter-cell net on that extraction less the leaves' own
+and writes ``ip/lna_wires.spice``, which ``ip/lna.spice`` includes in place of the hand estimates: RFIN 4.1 fF
+(estimate 1.5), D1 1.5 (1.0), OUT 4.6 (5.4), PK 4.6 (3.8), IREF 3.9 (0.7), IB1 3.4 (3.1), IB2 7.3 (10.5), IBC 5.7
+(11.2), ENB 7.5 (10.6), EN 4.3 (none), to VSS, and couplings the estimates left out: IB2 to IBC 8.0 fF, EN to IREF
+4.8, ENB to IBC 4.2, OUT to PK 3.7 (the channel's and the gap's side-by-side tracks and the two TopMetal1 columns).
+At tt the ac bench moves from 17.187 to 17.181 dB of least in-band gain and from -13.64 to -13.55 dB of S11, and
+reads 17.186 dB and -13.55 dB on lna_core's extraction itself; at ss_cold 15.086, 15.075 and 15.080 dB (signoff
+sim, extracted leaves, estimated and measured loads, and lna_core).
 
 Application notes
 -----------------

@@ -496,6 +496,17 @@ signoff/lna_decap.toml) holds the peak at 4 nH to the design's 50.5 to 70.9 ohm 
 to 75 ohm, so that a shorted or open damping resistor or a lost undamped tile fails at the extreme corners
 (94.7, 81.5 ohm at ss_hot_bcs and 43.5 ohm at ss_cold, schematic runs with the fault).
 
+## 45. lna_cs's VDD strip floated in lna_core, and the hand wire loads missed the coupling (seventh build, lna_core's extraction)
+Cause: lna_cs labels a VDD strip that none of its devices uses, for the level above; lna_core's first wiring left
+it unjoined, and Magic's extraction of lna_core showed it as a floating net (net_90_59_15_32_m2) coupled to D1,
+PK and OUT. LVS can't see it (no device on it). The hand estimates of ip/lna.spice took each inter-block net as an
+L-shaped route over the substrate: they counted no coupling, and their routes were not the drawn ones. Fix: a
+stack from the strip to lna_core's TopMetal2 VDD strap. make wireloads measures each net on lna_core's extraction
+less the leaves' own (ip/lna_wires.spice): RFIN 4.1 fF against 1.5, IREF 3.9 against 0.7, IBC 5.7 against 11.2,
+and couplings of up to 8.0 fF (IB2 to IBC, side by side in the channel and the gap), 4.8 fF (EN to IREF) and
+3.7 fF (OUT to PK). They move the least in-band gain by under 0.01 dB (ac bench at tt and ss_cold, signoff sim);
+lna_core's own row holds the rest (nets inside the leaves, under 0.7 fF each).
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
