@@ -14,6 +14,15 @@ Every figure below names the run that made it and says where it comes from: "ext
 project's own extraction (the kit's KLayout deck for its ESD devices, Magic for its metal), with ``lna_bias`` and
 ``lna_decap`` from their schematics; "model" means the Verilog-A model (``model/``) fitted at the corner from the
 schematic. The curves are from ``make plots`` and the tables from ``make datasheet-table``; each says which run.
+The seventh build draws ``lna_bias`` (its own configuration ``signoff/lna_bias.toml``, DRC and LVS clean, its row
+on gm RS of an MN1 unit fed from IREF, 0.404 to 0.435 over the locked corners on the extraction against its
+0.396 to 0.443), and ``signoff/lna.toml`` now simulates its
+extraction; the figures below were made before that, with the schematic bias, unless they say otherwise. At tt
+(``signoff sim signoff/lna.toml``, no mismatch) the extracted bias gives the same least in-band gain, 17.187 dB,
+and I1, I2 (2.055, 3.510 mA) as the schematic one; the supply ramp of 1 us settles in 0.259 us against 0.212 us
+(2 and 3 us: 0.213 and 0.305 us against 0.215 and 0.305 us); at ss_cold the bias loop's phase margin is 88.9
+against 93.3 degrees and its gain margin 22.8 against 22.4 dB (lg_bias bench): the drawn core's wiring adds
+176 fF to ND, the loop's second pole, 200 fF to NB and 265 fF to PB.
 
 Block diagram
 -------------
@@ -212,6 +221,18 @@ The drawn cells (``make layout-png``):
 .. image:: layout_lna_esd.png
    :alt: lna_esd layout: the bond pad and the two ESD diodes
 
+.. image:: layout_lna_bias.png
+   :alt: lna_bias layout: CPB's six tiles over the two PMOS rows, the channel, and the NMOS row (the MN1/MN2 core,
+         RS between its dummies, the small devices, RC standing at the right)
+
+.. image:: layout_lna_decap.png
+   :alt: lna_decap layout: four damped tiles over the VSS strap, each with its rppd under it, three undamped tiles
+         below, VDD on the TopMetal2 straps
+
+.. image:: layout_lna_core.png
+   :alt: lna_core layout: lna_cg and lna_cs on top, the mirror, the bias (mirrored) and lna_decap below; the bias
+         nets' channel on the left, the VDD spine (TopMetal2) left and the VSS spine (Metal5) right
+
 Area
 ----
 
@@ -220,9 +241,24 @@ Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (s
 ``lna_mirror`` 196.1 x 71.2 um (13,960 um2: the 7.35 pF cap on PG, the 64 um / 4 um input pair and the 576 um
 IB2 source), and their drawn placement 206.1 x 152.6 um (0.031 mm2); ``lna_esd``, the pad and its two ESD
 diodes, 111.0 x 80.0 um (8,880 um2, signoff's area figure of the drawn cell).
-``lna_bias`` and ``lna_decap`` are not drawn (the seventh build draws them): their capacitors alone take about
-0.029 mm2 (CPB, six tiles, 44.1 pF) and 0.034 mm2 (seven tiles, 51 pF), at cap_cmim's 1.5 fF/um2 (the 70 x 70
-um tile of 7.35 pF). Ls1 and LD2 are not included.
+``lna_bias`` (seventh build, ``make layout``) 222.7 x 196.5 um (43,752 um2, signoff's area figure), of which
+CPB's six 70 um tiles (44.1 pF) take 0.031 mm2 with their gaps. ``lna_decap`` (seventh build) 290.8 x 154.4 um
+(44,900 um2, signoff's area figure): two rows of 70 x 70 um tiles (7.35 pF each) on a VSS strap, each damped
+tile with its rppd beside it. ``lna_core``, the five core leaves placed and wired (``layout/draw_core.py``),
+300.8 x 529.4 um (159,260 um2, signoff's area figure; 0.16 mm2): lna_cg and lna_cs on top, the mirror, the bias
+and lna_decap below, a 16 um channel for the bias nets on the left and the VSS spine on the right. Ls1 and LD2
+are not included.
+
+The wiring between the leaves. ``lna_core`` passes DRC and LVS and its own row on its extraction (row core_gain of
+``signoff/lna_core.toml``: least in-band gain 15.08 dB at ss_cold, 17.19 dB at tt, with Ls1, LD2 and the extracted
+``lna_esd`` around it). ``make wireloads`` measures each inter-cell net on that extraction less the leaves' own
+and writes ``ip/lna_wires.spice``, which ``ip/lna.spice`` includes in place of the hand estimates: RFIN 4.1 fF
+(estimate 1.5), D1 1.5 (1.0), OUT 4.6 (5.4), PK 4.6 (3.8), IREF 3.9 (0.7), IB1 3.4 (3.1), IB2 7.3 (10.5), IBC 5.7
+(11.2), ENB 7.5 (10.6), EN 4.3 (none), to VSS, and couplings the estimates left out: IB2 to IBC 8.0 fF, EN to IREF
+4.8, ENB to IBC 4.2, OUT to PK 3.7 (the channel's and the gap's side-by-side tracks and the two TopMetal1 columns).
+At tt the ac bench moves from 17.187 to 17.181 dB of least in-band gain and from -13.64 to -13.55 dB of S11, and
+reads 17.186 dB and -13.55 dB on lna_core's extraction itself; at ss_cold 15.086, 15.075 and 15.080 dB (signoff
+sim, extracted leaves, estimated and measured loads, and lna_core).
 
 Application notes
 -----------------
@@ -270,7 +306,10 @@ extracted wiring of the whole cell is known (design notes 42); a header in the o
 
 The IP's own decoupling. ``lna_decap`` puts 22 pF directly across VDD and VSS and 29.4 pF more in four tiles, each
 damped by its own rppd of about 16.6 ohm, so that the decoupling and 1 to 4 nH of package loop do not ring
-undamped. An integrator's own decoupling adds to it; an undamped external capacitor can bring the resonance back.
+undamped. With a 4 nH loop the chip's supply still peaks at 50.5 to 70.9 ohm near 0.35 GHz over the corners
+(59.2 ohm at tt; 16.7 ohm near 0.73 GHz with a 1 nH loop, schematic), out of band (row decap_zpk of ``signoff/lna_decap.toml``,
+extracted ``lna_decap``; design notes 44). An integrator's own decoupling adds to it; an undamped external
+capacitor can bring the resonance back.
 
 The package. The own bench ``pkg`` puts 0.5 or 2 nH in VDD and, apart, 0.5 or 2 nH in VSS, with OUT referred to
 the chip's VSS and the ports DC-blocked: Rollett K (row pkg_k) and the 1-5 GHz gain's difference against the
