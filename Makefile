@@ -18,7 +18,9 @@
 #   make layout-png  the layout pictures in doc/ (committed)
 #   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
 #   make plots     the datasheet's curves in doc/plots/ (committed; fresh runs, extracted core; outside CI)
-#   make touchstone  the IP's own two-port per corner, build/touchstone/lna_<corner>.s2p (outside CI)
+#   make touchstone  the IP's own two-port per corner, build/touchstone/lna_<corner>.s2p, with its noise
+#                  parameters (NFmin, Gamma_opt, Rn, 0.5 to 6 GHz) in the noise block, and doc/plots/noise_params.png
+#                  (outside CI)
 #   make datasheet-table  doc/datasheet_results.rst from the last `signoff run signoff/lna.toml` in this tree
 # Both main targets run `make setup` first, which installs what the project imports and checks the tools.
 
@@ -103,7 +105,10 @@ crossings: setup layout
 plots: setup layout-png model
 	$(PYTHON) -m plots
 
-# The sp bench at each locked corner, its DC blocks and load de-embedded, written with scikit-rf.
+# At each locked corner one `signoff sim benches/extra.toml sp noise noiseparams -j 2` call: the sp bench, its DC
+# blocks and load de-embedded, and the noise parameters fitted from the noise bench with its source stepped
+# (benches/noiseparams.py), written with scikit-rf; the fit's NF at the noise bench's own source must agree with
+# the noise bench within 0.1 dB at 1, 3 and 5 GHz (exit 1 if not). About 80 s a corner.
 touchstone: setup layout
 	$(PYTHON) -m plots.touchstone
 

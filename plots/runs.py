@@ -28,17 +28,19 @@ class RunError(Exception):
 
 @dataclass(frozen=True)
 class Sim:
-    """One signoff sim call: some benches at one corner, with --at sweeps (e.g. ("tramp", ("1e-6", "1e-5")))."""
+    """One signoff sim call: some benches at one corner, with --at sweeps (e.g. ("tramp", ("1e-6", "1e-5"))), of
+    the configuration config (signoff/lna.toml, or benches/extra.toml, which includes it)."""
     group: str
     benches: tuple
     corner: str
     at: tuple = ()
+    config: str = CONFIG
 
     def out(self, out_root):
         return Path(out_root) / self.group / self.corner
 
     def command(self, out_root):
-        cmd = ["signoff", "sim", CONFIG, *self.benches, "--corner", self.corner, "--samples", "0", "-j", "2",
+        cmd = ["signoff", "sim", self.config, *self.benches, "--corner", self.corner, "--samples", "0", "-j", "2",
                "--out", str(self.out(out_root))]
         for name, values in self.at:
             cmd += ["--at", f"{name}={','.join(values)}"]
@@ -145,7 +147,7 @@ def netlist_words(drawn, schematic):
 
 def git(root, *args):
     r = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
-    return r.stdout.strip() if r.returncode == 0 else ""
+    return r.stdout.rstrip() if r.returncode == 0 else ""   # rstrip: porcelain's first line may open with a space
 
 
 def provenance(root):

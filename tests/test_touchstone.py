@@ -8,7 +8,7 @@ import skrf
 from plots import touchstone
 from plots.runs import Run
 from plots.config import Corner
-from rfmeas import DataFileError
+from rfmeas import DataFileError, MeasurementError, noiseparams
 from wrfiles import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -159,3 +159,77 @@ def test_written_file_reads_back(tmp_path):
     for words in ("corner ss_hot", "supply 1.08 V", "temperature 105 C", "git abc1234", "de-embedded",
                   "2 kohm from OUT to VSS", "0.4 nF", "2 kohm || 200 fF", "I1 = 2.04 mA"):
         assert words in text, words
+
+
+# --- the noise block ------------------------------------------------------------------------------------------
+def known_noise(fn=np.linspace(0.5e9, 6e9, 23)):
+    """NoiseParams of a made-up two-port: NFmin 1 to 2.2 dB, Gamma_opt turning with frequency, Rn 20 to 30 ohm."""
+    fmin = 10 ** (np.linspace(1.0, 2.2, len(fn)) / 10)
+    g = 0.4 * np.exp(1j * np.linspace(-1.5, 2.0, len(fn)))
+    yopt = (1 - g) / (1 + g) / 50
+    return noiseparams.NoiseParams(fn, fmin, yopt, np.linspace(20, 30, len(fn)), np.full(len(fn), 1e-9),
+                                   np.full(len(fn), 9))
+
+
+# scikit-rf interpolates the noise onto the S frequencies and fills those outside the noise block with nan
+@pytest.mark.filterwarnings("ignore:invalid value encountered:RuntimeWarning")
+def test_noise_block_written_and_read_back_by_scikit_rf(tmp_path):
+    s = touchstone.deembed(F, measured(amplifier_y()), PARTS)
+    p = known_noise()
+    corner = Corner("tt", "tt", 1.2, 27.0, "typ", "typ", "typ")
+    run = Run("sp", "tt", {}, tmp_path, {"i1_ma": 2.05, "i2_ma": 3.51})
+    head = touchstone.header(corner, run, PARTS, "abc1234", "2026-01-01", "extracted core (x), schematic y", p)
+    path = touchstone.write(tmp_path / "lna_tt.s2p", F, s, 50.0, head, p)
+    # The block follows the S-parameter lines, its frequencies starting again below the last S frequency,
+    # five numbers a line, Rn normalised to 50 ohm (Touchstone 1.x).
+    rows = [ln.split() for ln in path.read_text().splitlines() if ln.strip() and ln[0] not in "!#"]
+    assert [len(r) for r in rows] == [9] * len(F) + [5] * len(p.f)
+    block = np.array(rows[len(F):], float)
+    assert block[0, 0] < F[-1]
+    np.testing.assert_allclose(block[:, 0], p.f)
+    np.testing.assert_allclose(block[:, 1], p.fmin_db, rtol=1e-12)
+    np.testing.assert_allclose(block[:, 2], np.abs(p.gamma_opt()), rtol=1e-9)
+    np.testing.assert_allclose(block[:, 3], np.degrees(np.angle(p.gamma_opt())), rtol=1e-9)
+    np.testing.assert_allclose(block[:, 4], p.rn / 50, rtol=1e-12)
+    net = touchstone.read_back(path, p, 50.0)          # raises unless nfmin, g_opt and rn come back
+    assert net.noisy
+    np.testing.assert_allclose(net.s, s, rtol=1e-9, atol=1e-12)
+    # scikit-rf's own properties at an S frequency that is also a noise frequency (1 GHz, 3 GHz, 5 GHz)
+    for f0 in (1e9, 3e9, 5e9):
+        k, j = int(np.argmin(np.abs(net.f - f0))), p.at(f0)
+        assert abs(net.f[k] - f0) < 1
+        assert net.nfmin_db[k] == pytest.approx(p.fmin_db[j], abs=1e-9)
+        assert net.g_opt[k] == pytest.approx(p.gamma_opt()[j], abs=1e-9)
+        assert net.rn[k] == pytest.approx(p.rn[j], rel=1e-9)
+    text = path.read_text()
+    for words in ("noise block", "NFmin (dB), |Gamma_opt|, angle (deg), Rn/50", "23 frequencies 0.5 to 6 GHz",
+                  "Lane's least-squares fit", "sp noise noiseparams"):
+        assert words in text, words
+
+
+def test_read_back_refuses_a_file_without_its_noise_block(tmp_path):
+    s = touchstone.deembed(F, measured(amplifier_y()), PARTS)
+    path = touchstone.write(tmp_path / "lna_tt.s2p", F, s, 50.0, "no noise")
+    with pytest.raises(touchstone.DeembedError, match="no noise block"):
+        touchstone.read_back(path, known_noise(), 50.0)
+    p = known_noise()
+    path = touchstone.write(tmp_path / "lna_tt.s2p", F, s, 50.0, "noise", p)
+    other = p._replace(rn=p.rn * 1.01)
+    with pytest.raises(touchstone.DeembedError, match="Rn"):
+        touchstone.read_back(path, other, 50.0)
+
+
+def test_agreement_fails_beyond_the_bar(capsys):
+    """The fit against the noise bench: within 0.1 dB passes, beyond fails (and is counted)."""
+    p = known_noise()
+    bench_source = lambda f: 50 + 1 / (2j * np.pi * np.asarray(f) * 10e-12)   # noqa: E731
+    fb = np.linspace(0.5e9, 6e9, 111)
+    exact = np.interp(fb, p.f, p.nf_db(bench_source(p.f)))
+    corner = Corner("tt", "tt", 1.2, 27.0, "typ", "typ", "typ")
+    ok = touchstone.agreement(p, fb, exact, bench_source)
+    assert touchstone.print_agreement([(corner, None, None, None, p, ok, [])]) == 0
+    off = touchstone.agreement(p, fb, exact + np.where(np.abs(fb - 3e9) < 1, 0.11, 0.0), bench_source)
+    assert touchstone.print_agreement([(corner, None, None, None, p, off, [])]) == 1
+    assert "FAIL" in capsys.readouterr().out
+    with pytest.raises(MeasurementError, match="no point at 3 GHz"):
+        touchstone.agreement(p, fb[np.abs(fb - 3e9) > 1], exact[np.abs(fb - 3e9) > 1], bench_source)

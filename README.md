@@ -105,7 +105,9 @@ cells into `build/gds/`, and lna_esd's extracted netlist into `build/extracted/`
 the crossings of the ranges, outside CI, recorded in `doc/crossings.md`), `make plots` (the datasheet's curves,
 S11, gain, NF and K at the five corners and the bias start-up, from fresh runs on the extracted core, and the
 model's two-tone spectrum at tt, from the model bench, in `doc/plots/` with a generated README; outside CI) and `make touchstone` (the IP's own S-parameters at each corner,
-the bench's DC blocks and load de-embedded, in `build/touchstone/lna_<corner>.s2p`; outside CI, not committed),
+the bench's DC blocks and load de-embedded, with the noise parameters NFmin, Gamma_opt and Rn from 0.5 to 6 GHz in
+the noise block, in `build/touchstone/lna_<corner>.s2p`; outside CI, not committed; their curve in
+`doc/plots/noise_params.png`, committed),
 `make sigma` (the 3 GHz gain's mismatch sigma per device group, mismatch on one group at a time, 40 samples at
 tt, ss_cold and ff_cold, extracted core; outside CI, about 20 minutes, recorded in `doc/sigma.md` and
 `doc/sigma.csv`, which the error budget reads), `make seeds` (the ac bench for mismatch draws 1 to 8, five corners,
@@ -134,16 +136,16 @@ from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `
 | folder | holds |
 |---|---|
 | `ip/` | one block a file: `lna_bias`, `lna_mirror`, `lna_cg`, `lna_cs`, `lna_decap`, `lna_esd` (the listed cells), `lna_ind` (inductor model), `lna` (top, with Ls1, LD2 and the inter-block wire loads) |
-| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`; `extra.toml` with `ac_bond`, `noise_bond` and `p1db` (records outside CI, no row) |
+| `benches/` | plain ngspice decks: `ac`, `noise`, `sp`, `startup`, `power`, `tran`, `off`, `enable`, `pkg` (package inductance in VDD and VSS), `esd_dc` (the input's clamps, without Ls1, powered and not), `twotone` (for `make twotone`); `esd_tone.py` (command bench: a large tone at RFIN, powered and not, every MOS's largest terminal voltage); `loopgain.py` (command bench: double-injection loop gain of the two drain equalizers, `lg_bias`, `lg_mirror`); `model.py` (command bench `model`: fits, runs and compares the Verilog-A model); block benches of the drawn cells `cg_rin`, `cs_gain`, `mirror_out`, `esd_cap`; `extra.toml` with `ac_bond`, `noise_bond`, `p1db` and `noiseparams` (`noiseparams.py`, command bench: the noise bench with its source stepped, for `make touchstone`) (records outside CI, no row) |
 | `model/` | `lna.va` (the Verilog-A model), `fit.py` (its fit from the schematic's runs), `README.md` (its equations, fit, agreement and limits) |
-| `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, compression, package ripple, loop gain and margins, the ESD clamps and large-tone voltages), run as `python3 -m rfmeas BENCH` after each deck |
+| `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, compression, package ripple, loop gain and margins, the ESD clamps and large-tone voltages, noise parameters by Lane's fit), run as `python3 -m rfmeas BENCH` after each deck |
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, headroom with each device's 3 sigma window and Friis split at every corner, the 3 GHz gain's mismatch sigma per device group beside `make sigma`'s measured one (`doc/sigma.csv`), the 3 GHz tally (corner spread plus 3 sigma at each extreme) against 2.5 dB, the power-down current per device at ff, 1.32 V, 105 C with its spread over 10 samples (`python3 -m budget`; output in `doc/budget.txt`) |
 | `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `plan.py` (its pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
 | `sigma/` | `make sigma` (`python3 -m sigma`): signoff's ac deck with mismatch on one device group at a time |
 | `seeds/` | `make seeds` (`run.sh`: a loop of `signoff sim --seed` calls, output recorded as printed) |
 | `crossings/` | `make crossings`: `corners.toml` (the crossings, as a configuration that includes `signoff/lna.toml`) and `run.sh` (a loop of `signoff sim` calls, output recorded as printed) |
 | `twotone/` | the runner of `make twotone` (transistor two-tone, slopes, the model beside it) |
-| `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) and `make datasheet-table` (`python3 -m plots.datasheet`), `make bondwire` (`python3 -m plots.bondwire`) |
+| `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding and the noise block) and `make datasheet-table` (`python3 -m plots.datasheet`), `make bondwire` (`python3 -m plots.bondwire`) |
 | `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
 | `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `plan-mismatch.md` (this build's plan
