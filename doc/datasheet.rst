@@ -285,6 +285,24 @@ S-parameters. ``make touchstone`` writes the IP's own two-port at each locked co
 stated load are de-embedded, so the file is the IP alone at the operating point that the load sets. The files
 are built, not committed.
 
+Noise parameters. Each file also holds the Touchstone 1.x noise block: NFmin (dB), |Gamma_opt|, its angle and
+Rn/50 at 23 frequencies from 0.5 to 6 GHz, for the IP at the pad with the stated load (noiseless, as in the
+noise bench), at the noise bench's operating point. The command bench ``noiseparams``
+(``benches/noiseparams.py``, in ``benches/extra.toml``) takes ``benches/noise.sp`` and steps its source through
+nine impedances at the pad at each frequency (Gamma 0; 0.5 at 0, 90, 180 and 270 degrees; 0.25 at 45, 135, 225
+and 315 degrees), the noiseless Rs, an ideal series inductor and the ideal DC block set for that frequency; it
+runs .noise at each, adds the source's 4 k T0 Rs at 290 K, and fits Lane's linear form by least squares
+(``rfmeas/noiseparams.py``). The form is exact for a linear noisy two-port, and the worst residual is 3e-10 dB.
+At tt (extracted core): NFmin 4.79, 4.38 and 4.79 dB, |Gamma_opt| 0.21 at -67 degrees, 0.20 at 22 degrees and
+0.25 at 60 degrees, Rn 40.9, 41.9 and 44.7 ohm at 1, 3 and 5 GHz. At every locked corner the NF that the
+fitted parameters give for the noise bench's own source agrees with the noise bench within 7e-10 dB at 1, 3
+and 5 GHz (``make touchstone`` fails beyond 0.1 dB). The NF at 50 ohm at the pad, which a simulator gives
+from the file for a 50 ohm source, is not the NF of the rows above: the bench's outside 10 pF DC block
+(-j15.9 ohm at 1 GHz) is part of its source, and at 1 GHz the pad's NF at 50 ohm is 0.14 to 0.17 dB above the
+bench's, at 3 and 5 GHz 0.03 to 0.06 dB below (design notes 43). The curves, NFmin and NF at 50 ohm with
+|Gamma_opt| and Rn/50 at tt, ss_hot and ff_cold: ``doc/plots/noise_params.png`` (``make touchstone`` at git
+REVISION, extracted core: lna_cg, lna_cs, lna_esd and lna_mirror extracted, lna_bias and lna_decap schematic).
+
 The model. ``make model`` compiles ``model/lna.va``; the model bench writes the card of each corner
 (``signoff sim signoff/lna.toml model --corner C --samples 0``, then ``model.lib`` in its run folder).
 ``model/README.md`` gives its equations, its fit and what it does not hold (the stated load only, no supply or

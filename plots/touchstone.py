@@ -240,7 +240,7 @@ def draw(params, corners, footer, path):
         axes[1].plot(g, p.rn / noiseparams.Z0, color=colour, linewidth=1.2, linestyle="--", label=f"Rn/50, {name}")
     axes[0].legend(loc="upper right", fontsize=6.5)
     axes[1].legend(loc="upper left", fontsize=6.5, ncol=2)
-    axes[1].set_ylim(0, 1.3)
+    axes[1].set_ylim(0, max(1.6, 1.45 * max(float(np.max(p.rn)) for p in params.values()) / noiseparams.Z0))
     panels.save(fig, path)
     size = path.stat().st_size
     if size > MAX_PNG_BYTES:

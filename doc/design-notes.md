@@ -456,6 +456,16 @@ coupling between its wires, whose cost to the least gain is not yet known and co
 every corner, the datasheet states both and what the next stage must do; the coupling is weighed again on the
 seventh build's extracted lna_core.
 
+## 43. The noise parameters' NF at 50 ohm missed the noise bench by 0.14 to 0.17 dB at 1 GHz (make touchstone)
+Cause: the check as first written compared the NF that the fitted noise parameters give at 50 ohm at the pad with
+the noise bench's NF; but benches/noise.sp drives RFIN through its outside 10 pF DC block, -j15.9 ohm at 1 GHz,
+so its source at the pad is 50 - j15.9 ohm, which lies nearer Gamma_opt (0.21 at -67 degrees at tt) than 50 ohm
+does. The fit at 50 ohm is 0.136 to 0.167 dB above the bench at 1 GHz and 0.03 to 0.06 dB below it at 3 and
+5 GHz, at the five locked corners: the block, not the fit. Fix: make touchstone compares the fit at the noise
+bench's own source (its Rs through its DC block, read from the deck) with the bench, within 0.1 dB (7e-10 dB
+at worst), and prints the NF at 50 ohm at the pad beside it as information; the datasheet says that the NF rows
+are the bench's, through its block, and the Touchstone noise block is the IP at the pad.
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
