@@ -301,7 +301,7 @@ from the file for a 50 ohm source, is not the NF of the rows above: the bench's 
 (-j15.9 ohm at 1 GHz) is part of its source, and at 1 GHz the pad's NF at 50 ohm is 0.14 to 0.17 dB above the
 bench's, at 3 and 5 GHz 0.03 to 0.06 dB below (design notes 43). The curves, NFmin and NF at 50 ohm with
 |Gamma_opt| and Rn/50 at tt, ss_hot and ff_cold: ``doc/plots/noise_params.png`` (``make touchstone`` at git
-REVISION, extracted core: lna_cg, lna_cs, lna_esd and lna_mirror extracted, lna_bias and lna_decap schematic).
+d8685ba, extracted core: lna_cg, lna_cs, lna_esd and lna_mirror extracted, lna_bias and lna_decap schematic).
 
 The model. ``make model`` compiles ``model/lna.va``; the model bench writes the card of each corner
 (``signoff sim signoff/lna.toml model --corner C --samples 0``, then ``model.lib`` in its run folder).
