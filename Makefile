@@ -16,6 +16,11 @@
 #   make layout    the drawn cells, build/gds/{lna_cg,lna_cs,lna_mirror,lna_esd}.gds (and the placement of the
 #                  three core cells), and lna_esd's extracted netlist (make extract-esd)
 #   make layout-png  the layout pictures in doc/ (committed)
+#   make lef       the LEF abstracts of the drawn cells, build/lef/CELL.lef (layout/lef.py; run by make layout)
+#   make views     what an integrator takes away, in build/views/: the IP's GDS, LEF, netlist and xschem symbol,
+#                  the Verilog-A model with its card at each locked corner, the Touchstone files with their
+#                  noise block, and a README listing them (python3 -m views; about 7 minutes; outside CI).
+#                  For the deliverable lna_ip; CELL=lna_esd (or another drawn cell) builds them for that cell
 #   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
 #   make plots     the datasheet's curves in doc/plots/ (committed; fresh runs, extracted core; outside CI)
 #   make touchstone  the IP's own two-port per corner, build/touchstone/lna_<corner>.s2p, with its noise
@@ -30,14 +35,14 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml signoff/lna_esd.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png lef views model plots touchstone datasheet-table extract-esd clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The machine's tools that no registry serves: a missing one stops the run here, with its name.
 tools:
-	@for t in ngspice openvaf signoff klayout magic netgen; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in ngspice openvaf signoff klayout magic netgen xschem; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: PDK_ROOT/ihp-sg13g2 (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
 	@$(LAYOUT_PY) -c "import klayout.db" 2>/dev/null || { echo "missing tool: the klayout module in $(LAYOUT_PY) (set PYTHON_EXE)" >&2; exit 1; }
 
@@ -64,6 +69,19 @@ signoff: layout model
 layout:
 	$(LAYOUT_PY) layout/draw.py
 	$(PYTHON) layout/extract_esd.py
+	$(LAYOUT_PY) layout/lef.py $(LEF_CELLS)
+
+# The abstracts that the configurations of kind analog name (lef = [...]): from each drawn cell's GDS and the
+# labels of its top cell (layout/lef.py); a missing GDS fails with its name.
+LEF_CELLS ?= lna_cg lna_cs lna_mirror lna_esd
+lef:
+	$(LAYOUT_PY) layout/lef.py $(LEF_CELLS)
+
+# The views of CELL (default lna_ip, the deliverable) in build/views/: every input is checked before any
+# simulation, and a missing one (today lna_ip's GDS and subcircuit) stops the target with its name.
+CELL ?= lna_ip
+views: setup layout model
+	$(PYTHON) -m views --cell $(CELL)
 
 # lna_esd's extracted netlist, build/extracted/lna_esd.spice, from its GDS (the ESD devices by the kit's KLayout
 # LVS deck, the wiring's capacitance by Magic): signoff's own extraction does not know the kit's ESD devices.
