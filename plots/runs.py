@@ -19,7 +19,7 @@ from plots import config, simout
 CONFIG = "signoff/lna.toml"
 CORNERS_FILE = "signoff/corners.toml"
 # Folders whose uncommitted changes would make a run differ from the revision it names.
-SOURCES = ("ip", "benches", "rfmeas", "signoff", "plots", "layout", "crossings", "model", "twotone")
+SOURCES = ("ip", "benches", "rfmeas", "signoff", "plots", "layout", "crossings", "model", "twotone", "views", "xschem")
 
 
 class RunError(Exception):

@@ -251,6 +251,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="plots.touchstone", description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=OUT, help=f"folder of the .s2p files (default {OUT})")
     ap.add_argument("--png", default=PNG, help=f"the noise parameters' curve (default {PNG})")
+    ap.add_argument("--runs", default=RUNS, help=f"folder of the signoff sim runs (default {RUNS})")
     args = ap.parse_args(argv)
     start = time.monotonic()
     try:
@@ -263,7 +264,7 @@ def main(argv=None):
         corners = runs.corners(root)
         results = []
         for c in corners:
-            got, missed = runs.simulate(root, runs.Sim("sp-noise", BENCHES, c.name, config=CONFIG), RUNS,
+            got, missed = runs.simulate(root, runs.Sim("sp-noise", BENCHES, c.name, config=CONFIG), args.runs,
                                         schematic)
             run = runs.find(got, "sp", c.name)
             f, s = read_sp(run.folder)

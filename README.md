@@ -98,7 +98,7 @@ and Netgen, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`):
     make test       # the tests: pytest, then the layout from source and signoff run on each configuration
 
 Both install the Python packages first (`requirements.txt`: numpy, scipy, scikit-rf, pytest, matplotlib, pillow)
-and stop with the tool's name if ngspice, OpenVAF, signoff or the kit is missing; both build the model
+and stop with the tool's name if ngspice, OpenVAF, signoff, xschem or the kit is missing; both build the model
 (`make model`) and the drawn cells from source. `.ci/run` runs `make test` and prints `signoff/pending`.
 Other targets: `make budget` (the error budget at every corner, kept in `doc/budget.txt`; it reads `make sigma`'s `doc/sigma.csv`, or `SIGMA_CSV=FILE`, and fails without it), `make layout` (the drawn
 cells into `build/gds/`, and lna_esd's extracted netlist into `build/extracted/`), `make layout-png` (the layout pictures in `doc/`), `make crossings` (the short benches at
@@ -131,6 +131,30 @@ reset test applies. `lna_bias` and `lna_decap` stay schematic (not drawn); `lna_
 `lna_esd`'s extracted netlist is the project's own (`layout/extract_esd.py`, run by `make layout`: the devices
 from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `extracted` in its configuration.
 
+## The views in one command
+
+    make views                # the deliverable lna_ip's views, into build/views/ (not committed)
+    make views CELL=lna_esd   # the same for a drawn leaf, while lna_ip is not drawn
+
+What an integrator takes away, each text file opening with comment lines that name what made it, its corner where
+it has one, its netlist and the git revision, and a generated `build/views/README.md` listing every file with its
+size and checksum:
+
+| file | what it is | made by |
+|---|---|---|
+| `CELL.gds` | the layout | `layout/draw.py` (`make layout`), copied |
+| `CELL.lef` | the abstract: CLASS BLOCK, SIZE from the boundary, each labelled pin on its metal with its DIRECTION and USE, OBS over all other metal | `layout/lef.py` |
+| `CELL.spice` | the netlist: CELL's subcircuit at the top with every subcircuit it uses, then the application top `lna` (with the off-core Ls1 and LD2) | `views/netlist.py`, from `ip/*.spice` |
+| `CELL.sym` | the xschem symbol (`xschem/lna_ip.sym`: pins rfin, out, pk, en, vdd, vss; it `.include`s `lna_ip.spice` from beside it) | hand-written, copied |
+| `lna.va`, `lna_<corner>.lib` | the Verilog-A model and its card at each of the five locked corners | `model/lna.va`; the model bench's fit, one `signoff sim signoff/lna.toml model --corner C --samples 0` call a corner |
+| `lna_<corner>.s2p`, `lna_noise_params.png` | S-parameters of `lna` with the Touchstone noise block at each locked corner, and the noise parameters' curve | `python3 -m plots.touchstone` |
+
+Every input is checked before any simulation: while `lna_ip` is not drawn, `make views` stops at once, naming
+`build/gds/lna_ip.gds` and the missing subcircuit `lna_ip` in `ip/`. The runs go to `build/views-runs/`; the
+whole takes about 7 minutes on two cores, almost all of it the Touchstone files' noise runs. The LEF writer also
+serves `signoff/lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` and `lna_esd.toml`, whose `lef` check reads
+`build/lef/CELL.lef` (`make lef`, run by `make layout`).
+
 ## Files
 
 | folder | holds |
@@ -140,7 +164,9 @@ from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `
 | `model/` | `lna.va` (the Verilog-A model), `fit.py` (its fit from the schematic's runs), `README.md` (its equations, fit, agreement and limits) |
 | `rfmeas/` | measurement code (S-parameters, K and mu, noise figure, settling, tone gain, intercept, compression, package ripple, loop gain and margins, the ESD clamps and large-tone voltages, noise parameters by Lane's fit), run as `python3 -m rfmeas BENCH` after each deck |
 | `budget/` | the error budget: match, noise term by term, gain with S1/S2, headroom with each device's 3 sigma window and Friis split at every corner, the 3 GHz gain's mismatch sigma per device group beside `make sigma`'s measured one (`doc/sigma.csv`), the 3 GHz tally (corner spread plus 3 sigma at each extreme) against 2.5 dB, the power-down current per device at ff, 1.32 V, 105 C with its spread over 10 samples (`python3 -m budget`; output in `doc/budget.txt`) |
-| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `plan.py` (its pure parts), `extract_esd.py` (lna_esd's extracted netlist), `png.py` (the pictures) |
+| `layout/` | `draw.py` (klayout.db, IHP PCells: the four drawn cells and the core's placement), `plan.py` (its pure parts), `extract_esd.py` (lna_esd's extracted netlist), `lef.py` (the LEF abstract of a drawn cell), `png.py` (the pictures) |
+| `views/` | `make views` (`python3 -m views`: the integrator's folder), `netlist.py` (ip/ as one netlist), `xschem.py` (reads a symbol's pins) |
+| `xschem/` | `lna_ip.sym`, the IP's xschem symbol (type subcircuit) |
 | `sigma/` | `make sigma` (`python3 -m sigma`): signoff's ac deck with mismatch on one device group at a time |
 | `seeds/` | `make seeds` (`run.sh`: a loop of `signoff sim --seed` calls, output recorded as printed) |
 | `crossings/` | `make crossings`: `corners.toml` (the crossings, as a configuration that includes `signoff/lna.toml`) and `run.sh` (a loop of `signoff sim` calls, output recorded as printed) |

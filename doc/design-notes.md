@@ -466,6 +466,17 @@ bench's own source (its Rs through its DC block, read from the deck) with the be
 at worst), and prints the NF at 50 ohm at the pad beside it as information; the datasheet says that the NF rows
 are the bench's, through its block, and the Touchstone noise block is the IP at the pad.
 
+## 44. The IP's xschem symbol netlisted as MISSING, and its netlist found no MOS model (views, integration)
+- Seen: a top level holding `xschem/lna_ip.sym` beside a kit symbol netlisted as `x1 - lna_ip IS MISSING`, though
+  the rc file appended `xschem/` to the library path; ngspice on the views' netlist with the kit's `.spiceinit`
+  stopped at `Unable to find definition of model ...sg13g2_lv_nmos_psp`.
+- Cause: this machine sets `PDK=sky130A`. The kit's `xschemrc` sources its DRC script from `$PDK_ROOT/$PDK`, fails
+  there and stops the rc file before the project's append; the kit's `.spiceinit` loads its OSDI devices from
+  `$PDK_ROOT/$PDK` too, and so loaded none.
+- Fix: the test and the netlist's header set `PDK=ihp-sg13g2`; xschem then netlists `x1 A_IN A_OUT A_PK A_EN
+  A_VDD A_VSS lna_ip` with exit status 0 (inputs driven by ipin symbols: an undriven input is status 10), and
+  ngspice finds every model (op at tt, 8.7 mA from VDD).
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
