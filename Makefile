@@ -19,9 +19,16 @@
 #   make wireloads ip/lna_wires.spice (committed), the inter-block wire loads that ip/lna.spice includes, measured
 #                  on lna_core's extraction less its leaves' (layout/wireloads.py)
 #   make layout-png  the layout pictures in doc/ (committed)
+#   make lef       the LEF abstracts of the drawn cells, build/lef/CELL.lef (layout/lef.py; run by make layout)
+#   make views     what an integrator takes away, in build/views/: the IP's GDS, LEF, netlist and xschem symbol,
+#                  the Verilog-A model with its card at each locked corner, the Touchstone files with their
+#                  noise block, and a README listing them (python3 -m views; about 7 minutes; outside CI).
+#                  For the deliverable lna_ip; CELL=lna_esd (or another drawn cell) builds them for that cell
 #   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
 #   make plots     the datasheet's curves in doc/plots/ (committed; fresh runs, extracted core; outside CI)
-#   make touchstone  the IP's own two-port per corner, build/touchstone/lna_<corner>.s2p (outside CI)
+#   make touchstone  the IP's own two-port per corner, build/touchstone/lna_<corner>.s2p, with its noise
+#                  parameters (NFmin, Gamma_opt, Rn, 0.5 to 6 GHz) in the noise block, and doc/plots/noise_params.png
+#                  (outside CI)
 #   make datasheet-table  doc/datasheet_results.rst from the last `signoff run signoff/lna.toml` in this tree
 # Both main targets run `make setup` first, which installs what the project imports and checks the tools.
 
@@ -32,14 +39,14 @@ CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_
            signoff/lna_bias.toml signoff/lna_decap.toml signoff/lna_core.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd wireloads clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png lef views model plots touchstone datasheet-table extract-esd wireloads clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The machine's tools that no registry serves: a missing one stops the run here, with its name.
 tools:
-	@for t in ngspice openvaf signoff klayout magic netgen; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in ngspice openvaf signoff klayout magic netgen xschem; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: PDK_ROOT/ihp-sg13g2 (PDK_ROOT='$$PDK_ROOT')" >&2; exit 1; }
 	@$(LAYOUT_PY) -c "import klayout.db" 2>/dev/null || { echo "missing tool: the klayout module in $(LAYOUT_PY) (set PYTHON_EXE)" >&2; exit 1; }
 
@@ -69,6 +76,19 @@ layout:
 	$(LAYOUT_PY) layout/draw_decap.py
 	$(LAYOUT_PY) layout/draw_core.py
 	$(PYTHON) layout/extract_esd.py
+	$(LAYOUT_PY) layout/lef.py $(LEF_CELLS)
+
+# The abstracts that the configurations of kind analog name (lef = [...]): from each drawn cell's GDS and the
+# labels of its top cell (layout/lef.py); a missing GDS fails with its name.
+LEF_CELLS ?= lna_cg lna_cs lna_mirror lna_esd
+lef:
+	$(LAYOUT_PY) layout/lef.py $(LEF_CELLS)
+
+# The views of CELL (default lna_ip, the deliverable) in build/views/: every input is checked before any
+# simulation, and a missing one (today lna_ip's GDS and subcircuit) stops the target with its name.
+CELL ?= lna_ip
+views: setup layout model
+	$(PYTHON) -m views --cell $(CELL)
 
 # ip/lna_wires.spice from `signoff extract` of lna_core and of each of its five leaves: each inter-cell net's
 # capacitance in the core's extraction less the leaves' (layout/wireloads.py); commit the file it writes.
@@ -115,7 +135,10 @@ crossings: setup layout
 plots: setup layout-png model
 	$(PYTHON) -m plots
 
-# The sp bench at each locked corner, its DC blocks and load de-embedded, written with scikit-rf.
+# At each locked corner one `signoff sim benches/extra.toml sp noise noiseparams -j 2` call: the sp bench, its DC
+# blocks and load de-embedded, and the noise parameters fitted from the noise bench with its source stepped
+# (benches/noiseparams.py), written with scikit-rf; the fit's NF at the noise bench's own source must agree with
+# the noise bench within 0.1 dB at 1, 3 and 5 GHz (exit 1 if not). About 80 s a corner.
 touchstone: setup layout
 	$(PYTHON) -m plots.touchstone
 

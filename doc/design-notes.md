@@ -507,6 +507,27 @@ and couplings of up to 8.0 fF (IB2 to IBC, side by side in the channel and the g
 3.7 fF (OUT to PK). They move the least in-band gain by under 0.01 dB (ac bench at tt and ss_cold, signoff sim);
 lna_core's own row holds the rest (nets inside the leaves, under 0.7 fF each).
 
+## 46. The noise parameters' NF at 50 ohm missed the noise bench by 0.14 to 0.17 dB at 1 GHz (make touchstone)
+Cause: the check as first written compared the NF that the fitted noise parameters give at 50 ohm at the pad with
+the noise bench's NF; but benches/noise.sp drives RFIN through its outside 10 pF DC block, -j15.9 ohm at 1 GHz,
+so its source at the pad is 50 - j15.9 ohm, which lies nearer Gamma_opt (0.21 at -67 degrees at tt) than 50 ohm
+does. The fit at 50 ohm is 0.136 to 0.167 dB above the bench at 1 GHz and 0.03 to 0.06 dB below it at 3 and
+5 GHz, at the five locked corners: the block, not the fit. Fix: make touchstone compares the fit at the noise
+bench's own source (its Rs through its DC block, read from the deck) with the bench, within 0.1 dB (7e-10 dB
+at worst), and prints the NF at 50 ohm at the pad beside it as information; the datasheet says that the NF rows
+are the bench's, through its block, and the Touchstone noise block is the IP at the pad.
+
+## 47. The IP's xschem symbol netlisted as MISSING, and its netlist found no MOS model (views, integration)
+- Seen: a top level holding `xschem/lna_ip.sym` beside a kit symbol netlisted as `x1 - lna_ip IS MISSING`, though
+  the rc file appended `xschem/` to the library path; ngspice on the views' netlist with the kit's `.spiceinit`
+  stopped at `Unable to find definition of model ...sg13g2_lv_nmos_psp`.
+- Cause: this machine sets `PDK=sky130A`. The kit's `xschemrc` sources its DRC script from `$PDK_ROOT/$PDK`, fails
+  there and stops the rc file before the project's append; the kit's `.spiceinit` loads its OSDI devices from
+  `$PDK_ROOT/$PDK` too, and so loaded none.
+- Fix: the test and the netlist's header set `PDK=ihp-sg13g2`; xschem then netlists `x1 A_IN A_OUT A_PK A_EN
+  A_VDD A_VSS lna_ip` with exit status 0 (inputs driven by ipin symbols: an undriven input is status 10), and
+  ngspice finds every model (op at tt, 8.7 mA from VDD).
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
