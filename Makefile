@@ -15,10 +15,14 @@
 #                  recorded in doc/seeds.md
 #   make layout    the drawn cells, build/gds/{lna_cg,lna_cs,lna_mirror,lna_esd,lna_bias,lna_decap}.gds (and the
 #                  placement of three core cells), lna_core (the five core leaves placed and wired,
-#                  build/gds/lna_core.gds) and lna_esd's extracted netlist (make extract-esd)
+#                  build/gds/lna_core.gds), lna_ip (the deliverable: lna_core beside lna_esd, the pad's link and
+#                  the supply straps, build/gds/lna_ip.gds), lna_esd's and lna_ip's extracted netlists
+#                  (make extract-esd, make extract-ip) and lna_ip's LEF abstract (make lef)
+#   make lef       the LEF abstracts of the cells in LEF_CELLS (default lna_ip), build/lef/CELL.lef (layout/lef.py)
 #   make wireloads ip/lna_wires.spice (committed), the inter-block wire loads that ip/lna.spice includes, measured
 #                  on lna_core's extraction less its leaves' (layout/wireloads.py)
-#   make layout-png  the layout pictures in doc/ (committed)
+#   make layout-png  the layout pictures in doc/ (committed) and lna_ip's pin map (make pinmap)
+#   make pinmap    doc/pinmap_lna_ip.rst (committed), the datasheet's pin map, from lna_ip's GDS labels
 #   make model     the Verilog-A model, model/lna.va compiled by OpenVAF into build/model/lna.osdi
 #   make plots     the datasheet's curves in doc/plots/ (committed; fresh runs, extracted core; outside CI)
 #   make touchstone  the IP's own two-port per corner, build/touchstone/lna_<corner>.s2p (outside CI)
@@ -29,10 +33,10 @@ PYTHON  ?= python3
 # The layout scripts need the klayout module, which the machine's $PYTHON_EXE has.
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_mirror.toml signoff/lna_esd.toml \
-           signoff/lna_bias.toml signoff/lna_decap.toml signoff/lna_core.toml
+           signoff/lna_bias.toml signoff/lna_decap.toml signoff/lna_core.toml signoff/lna_ip.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout layout-png model plots touchstone datasheet-table extract-esd wireloads clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout draw-ip layout-png pinmap lef model plots touchstone datasheet-table extract-esd extract-ip wireloads clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -68,7 +72,21 @@ layout:
 	$(LAYOUT_PY) layout/draw_bias.py
 	$(LAYOUT_PY) layout/draw_decap.py
 	$(LAYOUT_PY) layout/draw_core.py
+	$(LAYOUT_PY) layout/draw_ip.py
 	$(PYTHON) layout/extract_esd.py
+	$(PYTHON) layout/extract_ip.py
+	$(LAYOUT_PY) layout/lef.py $(LEF_CELLS)
+
+# lna_ip's GDS alone, from the GDS of its two cells that make layout wrote (the planted fault ip_link_open rebuilds
+# only this).
+draw-ip:
+	$(LAYOUT_PY) layout/draw_ip.py
+
+# The abstracts that the configurations of kind analog name (lef = [...]): from each drawn cell's GDS and the
+# labels of its top cell (layout/lef.py); a missing GDS fails with its name.
+LEF_CELLS ?= lna_ip
+lef:
+	$(LAYOUT_PY) layout/lef.py $(LEF_CELLS)
 
 # ip/lna_wires.spice from `signoff extract` of lna_core and of each of its five leaves: each inter-cell net's
 # capacitance in the core's extraction less the leaves' (layout/wireloads.py); commit the file it writes.
@@ -80,6 +98,11 @@ wireloads: setup layout
 extract-esd:
 	$(PYTHON) layout/extract_esd.py
 
+# lna_ip's extracted netlist, build/extracted/lna_ip.spice: lna_core as `signoff extract` gives it, lna_esd's own
+# (make extract-esd first), and what lna_ip's drawing adds, Magic's lna_ip less its two cells (layout/extract_ip.py).
+extract-ip:
+	$(PYTHON) layout/extract_ip.py
+
 model: build/model/lna.osdi
 
 build/model/lna.osdi: model/lna.va
@@ -88,6 +111,11 @@ build/model/lna.osdi: model/lna.va
 
 layout-png: layout
 	$(LAYOUT_PY) layout/png.py
+	$(LAYOUT_PY) layout/pinmap.py lna_ip
+
+# The datasheet's pin map of lna_ip, doc/pinmap_lna_ip.rst (committed), from its GDS labels (layout/pinmap.py).
+pinmap: layout
+	$(LAYOUT_PY) layout/pinmap.py lna_ip
 
 # The budget prints make sigma's measured sigma per device group beside its own: SIGMA_CSV (default doc/sigma.csv,
 # from make sigma); without that file it fails and says so.

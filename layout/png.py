@@ -1,5 +1,5 @@
 """Generates the layout pictures doc/layout_CELL.png (lna_cg, lna_cs, lna_mirror, lna_esd, lna_bias, lna_decap,
-lna_core_place, lna_core) from the GDS that the layout scripts wrote in build/gds/ (run `make layout-png`;
+lna_core_place, lna_core, lna_ip) from the GDS that the layout scripts wrote in build/gds/ (run `make layout-png`;
 $PYTHON_EXE has the klayout module).
 Drawn with the kit's layer properties (sg13g2.lyp), all hierarchy levels shown, on a white background.
 """
@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-CELLS = ["lna_cg", "lna_cs", "lna_mirror", "lna_esd", "lna_bias", "lna_decap", "lna_core_place", "lna_core"]
+CELLS = ["lna_cg", "lna_cs", "lna_mirror", "lna_esd", "lna_bias", "lna_decap", "lna_core_place", "lna_core", "lna_ip"]
 MAX_BYTES = 300_000
 
 

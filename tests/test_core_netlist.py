@@ -50,3 +50,28 @@ def test_core_bench_puts_back_the_top_level_around_the_core():
     assert esd[1:] == ["rfin", "vdd", "vss", "lna_esd"]
     assert "xesd rfin vdd 0 lna_esd" in deck
     assert "xdut rfin out pk en vdd 0 lna_core" in deck
+
+
+def test_ip_holds_the_core_and_the_pad_on_the_top_level_nets():
+    ports, ip = body(ROOT / "ip" / "lna_ip.spice", "lna_ip")
+    assert ports == ["rfin", "out", "pk", "en", "vdd", "vss"]
+    _, lna = body(ROOT / "ip" / "lna.spice", "lna")
+    assert instances(ip) == {"xcore": "xcore rfin out pk en vdd vss lna_core", "xesd": instances(lna)["xesd"]}
+    assert all(ln.startswith("x") for ln in ip)             # Ls1, LD2 and the wire loads stay off the cell
+
+
+def test_ip_bench_puts_back_ls1_and_ld2_and_nothing_else():
+    _, lna = body(ROOT / "ip" / "lna.spice", "lna")
+    inst = instances(lna)
+    deck = [" ".join(ln.split()).lower() for ln in (ROOT / "benches" / "ip_ac.sp").read_text().splitlines()
+            if ln.strip() and not ln.startswith("*")]
+    for name, nets in (("xls1", "rfin 0"), ("xld2", "vdd pk")):
+        w = inst[name].split()
+        assert f"{name} {nets} {' '.join(w[3:])}" in deck
+    assert "xdut rfin out pk en vdd 0 lna_ip" in deck
+    assert [ln for ln in deck if ln.startswith("x")] == ["xdut rfin out pk en vdd 0 lna_ip",
+                                                         "xls1 rfin 0 lna_ind l=18n", "xld2 vdd pk lna_ind l=3.9n"]
+    # the rest of the bench is core_ac's: the same source, load, enable and analyses
+    core = [" ".join(ln.split()).lower() for ln in (ROOT / "benches" / "core_ac.sp").read_text().splitlines()
+            if ln.strip() and not ln.startswith("*")]
+    assert [ln for ln in deck if not ln.startswith("x")] == [ln for ln in core if not ln.startswith("x")]

@@ -507,6 +507,17 @@ and couplings of up to 8.0 fF (IB2 to IBC, side by side in the channel and the g
 3.7 fF (OUT to PK). They move the least in-band gain by under 0.01 dB (ac bench at tt and ss_cold, signoff sim);
 lna_core's own row holds the rest (nets inside the leaves, under 0.7 fF each).
 
+## 46. lna_ip's first VDD strap asked for slits, and its planted fault stopped the build (seventh build, layout/draw_ip.py)
+Cause: (a) DRC, Slt.c.TM2 ("Max. TopMetal2 width without requiring a slit = 30.00", at 122.98, 77.2 um): the first
+VDD strap, 12 um of TopMetal2 from lna_esd's VDD rail to the core's edge, overlapped the core's 6 um VDD spine over
+its length, and at the bottom lna_decap's 20 um TopMetal2 strap joins the spine, so the merged shape held a 30 um
+square; (b) the planted fault ip_link_open (the link's TopVia2 cuts left out) with `build = "make layout"` stopped
+in layout/extract_ip.py (the core's RFIN became a net inside the core carrying 27.1 fF of the link, over its 1 fF
+check), and signoff counts a crash as no catch. Fix: (a) the strap kept 3 um from the spine and joined to it by
+10 um bridges every 50 um above lna_decap's straps (where the core's TopMetal2 near its edge is the spine alone),
+then widened to 24 um left of the gap; DRC clean, LVS clean (`signoff run signoff/lna_ip.toml`); (b) the fault's
+build is `make draw-ip` (lna_ip's GDS alone), and LVS catches it: M1's 128 um device on a net of its own.
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
