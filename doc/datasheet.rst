@@ -67,9 +67,10 @@ Ports
      - 1.08 to 1.32 V. The IP decouples itself (``lna_decap``); see the application notes for the package.
    * - (RFIN, PK)
      - inductor pins
-     - Ls1 = 18 nH from RFIN to VSS and LD2 = 3.9 nH from VDD to PK are outside the drawn core: in the IP's
+     - Ls1 = 18 nH from RFIN to VSS and LD2 = 3.9 nH from VDD to PK are outside the drawn cell: in the IP's
        netlist (``ip/lna.spice``) they are lumped models with Q = 10 at 3 GHz (``ip/lna_ind.spice``). The drawn
-       core labels RFIN and PK for them; their realisation (and its Q) is the integrator's.
+       IP ``lna_ip`` offers RFIN (the pad) and PK for them; their realisation (and its Q) is the integrator's.
+       Where each pin lies on the drawn cell: the pin map under "The deliverable cell".
 
 Operating conditions
 --------------------
@@ -233,6 +234,86 @@ The drawn cells (``make layout-png``):
    :alt: lna_core layout: lna_cg and lna_cs on top, the mirror, the bias (mirrored) and lna_decap below; the bias
          nets' channel on the left, the VDD spine (TopMetal2) left and the VSS spine (Metal5) right
 
+.. image:: layout_lna_ip.png
+   :alt: lna_ip layout: lna_esd (the pad and its two ESD diodes) top left, its TopMetal2 link to lna_core's RFIN,
+         the VDD (TopMetal2) and VSS (TopMetal1) straps and EN's wire down the column under the pad to the bottom
+         edge, lna_core on the right
+
+The deliverable cell
+--------------------
+
+``lna_ip`` (``ip/lna_ip.spice``, ports ``rfin out pk en vdd vss``, drawn by ``layout/draw_ip.py``; its picture
+closes the drawn cells above) is what an integrator places: ``lna_core`` beside ``lna_esd``, the pad outward on
+the left (the side that goes to the die's edge), 8 um from the core's left edge, at the height where the pad's
+centre is level with the core's RFIN wire.
+
+- RFIN is the bond pad itself (the kit's 80 um octagon on TopMetal2, its Passiv opening 75.8 um). The link to the
+  core leaves ``lna_esd``'s TopMetal2 strap over the diodes' PAD bars, runs 29.5 um on TopMetal2, 6 um wide,
+  across the diodes' Metal3 rails and the gap, and drops through nine TopVia2 onto a TopMetal1 landing that
+  joins the core's TopMetal1 RFIN wire at the core's edge. It adds 3.24 fF to RFIN: 2.64 fF to VSS and the
+  substrate, 0.60 fF to VDD where it crosses ``lna_esd``'s VDD rail (Magic's extraction of ``lna_ip`` less its
+  two cells', ``make extract-ip``), beside the 67.3 fF of the pad's and the diodes' metal, their junctions and
+  M1. S11 moves from -13.55 to -13.47 dB at tt and from -12.71 to -12.63 dB at ss_hot_bcs, the least in-band
+  gain by under 0.001 dB (``signoff sim``, benches core_ac on ``lna_core``'s extraction with the extracted
+  ``lna_esd`` beside it and ip_ac on ``lna_ip``'s, one corner each, seventh build at 2dc61fe).
+- VDD and VSS are 24 um straps at the bottom edge, in the column under the pad: VDD on TopMetal2, bridged every
+  50 um onto the core's own TopMetal2 VDD spine; VSS on TopMetal1, stacked down at the bottom onto the Metal5
+  VSS plate of ``lna_decap``'s lower left tile. Each runs up the column to a stack on ``lna_esd``'s Metal3 rail,
+  so that the ESD diodes' current reaches the cell's pins on the top metals rather than through the core. The
+  VDD strap lies partly over the VSS strap (126 fF between the two rails in the added wiring). The core's Metal5
+  VSS spine also runs up the cell's right edge; VSS is one net, labelled once.
+- EN is on Metal3 at the bottom edge (a 0.8 um wire from the core's left edge, 30 fF to VSS); OUT and PK are the
+  core's TopMetal1 wires, which end at the cell's top edge.
+- Off the cell, as in ``ip/lna.spice``: Ls1 (18 nH, RFIN to VSS, which also sets RFIN's DC level), LD2 (3.9 nH,
+  VDD to PK), and the chip's rail clamp between VDD and VSS, into which the ESD diodes discharge a strike
+  between RFIN and a rail (see input protection).
+
+The pin map below is generated from ``lna_ip``'s GDS labels by ``make pinmap`` (``layout/pinmap.py``: each
+label's metal, its pin box, the edge that its metal reaches and the metal's width there; the pad as its
+opening), not written by hand. Coordinates are the cell's, its lower left at 0 0, as in the LEF abstract
+(``build/lef/lna_ip.lef``, ``layout/lef.py``: the six pins on the metal under their labels, all other metal as
+OBS).
+
+.. include:: pinmap_lna_ip.rst
+
+Sign-off (``signoff run signoff/lna_ip.toml``, seventh build at 2dc61fe): DRC clean; LVS clean against
+``ip/lna_ip.spice`` (158 devices and 6 ports; signoff extracts the cell with the kit's KLayout deck, which knows
+the ESD devices); the LEF abstract passes signoff's lef check (size, six pins, no metal outside a PIN or OBS);
+the planted fault ip_link_open (the link's TopVia2 left out) is caught by LVS; and two rows on the whole extracted
+cell, with Ls1 and LD2 around it and nothing else (``benches/ip_ac.sp``; the extraction is the project's own,
+``layout/extract_ip.py``: ``lna_core`` as signoff extracts it, ``lna_esd`` as ``layout/extract_esd.py`` does,
+and what ``lna_ip``'s drawing adds, Magic's ``lna_ip`` less its two cells; no mismatch):
+
+.. list-table:: Rows on the extracted lna_ip (signoff/lna_ip.toml)
+   :header-rows: 1
+
+   * - row
+     - bar
+     - tt
+     - ss_hot
+     - ss_hot_bcs
+     - ss_cold
+     - ff_cold
+   * - ip_gain: least in-band gain, dB
+     - at least 14
+     - 17.19
+     - 15.64
+     - 17.43
+     - 15.08
+     - 17.54
+   * - ip_s11: S11 at the pad, worst 1 to 5 GHz, dB
+     - at most -9
+     - -13.47
+     - -12.99
+     - -12.63
+     - -14.18
+     - -14.02
+
+The gain is the same to 0.001 dB as the core_ac bench's on ``lna_core``'s extraction with the extracted
+``lna_esd`` beside it at tt, ss_hot and ss_hot_bcs (17.186, 15.639, 17.430 dB; S11 -13.55, -13.08, -12.71 dB;
+``signoff sim signoff/lna_core.toml core_ac``, one corner each): the link sits on RFIN, where the match, not the
+gain, feels it.
+
 Area
 ----
 
@@ -246,8 +327,11 @@ CPB's six 70 um tiles (44.1 pF) take 0.031 mm2 with their gaps. ``lna_decap`` (s
 (44,900 um2, signoff's area figure): two rows of 70 x 70 um tiles (7.35 pF each) on a VSS strap, each damped
 tile with its rppd beside it. ``lna_core``, the five core leaves placed and wired (``layout/draw_core.py``),
 300.8 x 529.4 um (159,260 um2, signoff's area figure; 0.16 mm2): lna_cg and lna_cs on top, the mirror, the bias
-and lna_decap below, a 16 um channel for the bias nets on the left and the VSS spine on the right. Ls1 and LD2
-are not included.
+and lna_decap below, a 16 um channel for the bias nets on the left and the VSS spine on the right. ``lna_ip``,
+the whole IP (``layout/draw_ip.py``, seventh build at 2dc61fe), 419.8 x 529.4 um: 222,250 um2 (0.222 mm2,
+signoff's area figure), of which ``lna_core`` takes 159,260 um2 (72 %) and the pad with its ESD diodes
+(``lna_esd``) 8,880 um2 (4 %); the rest, 54,110 um2 (24 %), is the column under the pad, which holds the supply
+straps and EN's wire, and the 8 um gap. Ls1 and LD2 are not included.
 
 The wiring between the leaves. ``lna_core`` passes DRC and LVS and its own row on its extraction (row core_gain of
 ``signoff/lna_core.toml``: least in-band gain 15.08 dB at ss_cold, 17.19 dB at tt, with Ls1, LD2 and the extracted
