@@ -145,7 +145,7 @@ def netlist_words(drawn, schematic):
 
 def git(root, *args):
     r = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
-    return r.stdout.strip() if r.returncode == 0 else ""
+    return r.stdout.rstrip() if r.returncode == 0 else ""   # rstrip: porcelain's first line may open with a space
 
 
 def provenance(root):

@@ -16,13 +16,13 @@ at each corner, curves, area and application notes); the behavioural model is `m
 ```
  VDD ──────────┬──────────────────────────┬───────────────┬──────────────┐
                MHD (EN header PMOS)       │               │              │
-               RD1 (rppd)                 LD2 (off-core model)           lna_decap (22 pF || 29 pF + 4.2 ohm)
+               RD1 (rppd)                 LD2 (outside the drawn core)   lna_decap (22 pF || 29 pF + 4.2 ohm)
                │                          PK                             │
  RFIN ─┬─ M1 (CG) ── D1 ── CC ── G2 ── M2 ─ M3 (cascode) ── RD2 (rppd) ── OUT ──> 200 fF || 2 kohm
-       │   G1: replica M1R (8 units) via RB1 G2: cascode replica M2R/M3R (12) via RB2     G3 = IBC node (MG3 + RG3)
+       │   M1 32 units; G1: replica M1R (8 units) via RB1   G2: cascode replica M2R/M3R (12) via RB2   G3 = IBC node (MG3 + RG3)
        ├─ lna_esd: the bond pad, DP (diodevdd_2kv) to VDD, DN (diodevss_2kv) to VSS
-      Ls1 (off-core model) to VSS         each bias node RF-grounded by a cap_cmim
- lna_bias (beta multiplier, MN1 16 units on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 IB2 IBC ENB
+      Ls1 (outside the drawn core) to VSS     each bias node RF-grounded by a cap_cmim
+ lna_bias (beta multiplier, MN1 16 units at half the RF units' density on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 (5 IREF) IB2 (12 IREF) IBC ENB
 ```
 
 ## Results
@@ -146,5 +146,5 @@ from the kit's KLayout LVS deck, the metal's capacitance from Magic), named as `
 | `plots/` | `make plots` (`python3 -m plots`: the runs each panel needs, one panel a function in `panels.py`), `make touchstone` (`python3 -m plots.touchstone`, the de-embedding) and `make datasheet-table` (`python3 -m plots.datasheet`), `make bondwire` (`python3 -m plots.bondwire`) |
 | `signoff/` | `lna.toml` (the whole amplifier: benches, own rows, planted faults), `lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml` (drawn cells, kind analog), copies of the locked limits and corners, `pending` |
 | `tests/` | pytest tests; `cases/` own inputs; `faults/` planted bugs (patches applied to a copy) |
-| `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `plan-mismatch.md` (this build's plan
-change, as reviewed), `budget.txt`, `sigma.md` and `sigma.csv`, `seeds.md` and `seeds_before.md`, `crossings.md`, `bondwire.md`, `p1db.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |
+| `doc/` | `datasheet.rst` (with its generated `datasheet_results.rst`), `twotone.md`, `design-notes.md` (each design failure with cause and fix), `design_review.rst` (each review finding, its fix and what shows it), `plan-mismatch.md` and `plan-sixth.md` (the
+fifth and sixth builds' plan changes, as reviewed), `budget.txt`, `sigma.md` and `sigma.csv`, `seeds.md` and `seeds_before.md`, `crossings.md`, `bondwire.md`, `p1db.md`, `gate-resistance.md`, layout pictures, `plots/` (the datasheet's curves, generated) |
