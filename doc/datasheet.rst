@@ -177,7 +177,7 @@ lower (ss_hot_bcs) to 0.46 dB higher (ff_cold) (``model/README.md`` says why).
 Curves
 ------
 
-From ``make plots`` (fifth build; fresh ``signoff sim`` runs on the extracted core at each locked corner, no mismatch; the run
+From ``make plots`` (sixth build; fresh ``signoff sim`` runs on the extracted core at each locked corner, no mismatch; the run
 and revision are in ``doc/plots/README.md``).
 
 .. image:: plots/s11.png
