@@ -73,26 +73,10 @@ def values():
     return out
 
 
-def model_figures(corner):
-    path = RUN / "spec" / "model" / corner / "command.log"
+def printed_figures(path, what, names):
+    """The `name = value` figures a bench printed into PATH; TableError if the file or any of NAMES is missing."""
     if not path.is_file():
-        raise TableError(f"{path} is missing: the model bench did not run at {corner}")
-    figs = {}
-    for ln in path.read_text(errors="replace").splitlines():
-        m = FIGURE.match(ln.strip())
-        if m:
-            figs[m.group(1)] = float(m.group(2))
-    missing = [k for _, a, b in BESIDE for k in (a, b) if k not in figs]
-    if missing:
-        raise TableError(f"{path}: no {', '.join(missing)}")
-    return figs
-
-
-def post_figures(bench, corner, names):
-    """The figures a deck bench's post printed at a corner (its post.log in the run); TableError if any is missing."""
-    path = RUN / "spec" / bench / corner / "post.log"
-    if not path.is_file():
-        raise TableError(f"{path} is missing: the {bench} bench did not run at {corner}")
+        raise TableError(f"{path} is missing: {what}")
     figs = {}
     for ln in path.read_text(errors="replace").splitlines():
         m = FIGURE.match(ln.strip())
@@ -102,6 +86,17 @@ def post_figures(bench, corner, names):
     if missing:
         raise TableError(f"{path}: no {', '.join(missing)}")
     return figs
+
+
+def model_figures(corner):
+    return printed_figures(RUN / "spec" / "model" / corner / "command.log",
+                           f"the model bench did not run at {corner}", [k for _, a, b in BESIDE for k in (a, b)])
+
+
+def post_figures(bench, corner, names):
+    """The figures a deck bench's post printed at a corner (its post.log in the run)."""
+    return printed_figures(RUN / "spec" / bench / corner / "post.log", f"the {bench} bench did not run at {corner}",
+                           names)
 
 
 def nf_near_bar(row, vals):

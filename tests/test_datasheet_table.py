@@ -86,11 +86,15 @@ def test_gate_resistance_note_beside_an_nf_near_its_bar(fake, monkeypatch, bar, 
     assert (datasheet.RG_NOTE in body[0][0]) is near
 
 
-def test_missing_power_down_figure_fails(fake):
+@pytest.mark.parametrize("record, text, missing", [
+    ("model/ss/command.log", "iip3_dbm = -7\n", "no gain_3g_model_db"),                         # the model bench's
+    ("off/ss_hot/post.log", "idd_off_ua = 0.09\nout_off_v = 1.0\n", "no idd_pin_off_ua"),    # power-down's
+])
+def test_missing_printed_figure_fails(fake, record, text, missing):
     run, corners = fake
     write_run(run, [15.0], corners)
-    (run / "spec" / "off" / "ss_hot" / "post.log").write_text("idd_off_ua = 0.09\nout_off_v = 1.0\n")
-    with pytest.raises(datasheet.TableError, match="no idd_pin_off_ua"):
+    (run / "spec" / record).write_text(text)
+    with pytest.raises(datasheet.TableError, match=missing):
         datasheet.build()
 
 
@@ -104,12 +108,4 @@ def test_garbled_value_fails(fake):
     write_run(run, [15.0], corners)
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt sample 1,fifteen,dB,x\n")
     with pytest.raises(datasheet.TableError, match="without a number"):
-        datasheet.build()
-
-
-def test_missing_model_figure_fails(fake):
-    run, corners = fake
-    write_run(run, [15.0], corners)
-    (run / "spec" / "model" / "ss" / "command.log").write_text("iip3_dbm = -7\n")
-    with pytest.raises(datasheet.TableError, match="no gain_3g_model_db"):
         datasheet.build()
