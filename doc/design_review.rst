@@ -515,7 +515,7 @@ open in ``signoff/pending`` with it.
      - medium
      - ``benches/mirror_out.sp`` loads each output with the real replica from ``ip/`` (M1R over RR1, M2R under
        M3R, the cascode gate node); a test ties its ratios to ``ip/``
-     - row mirror_ratio (``signoff/lna_mirror.toml``, README results)
+     - row mirror_ratio (``signoff/lna_mirror.toml``): 1.30 % at worst (tt), CI at c2e0991
    * - E3
      - datasheet figures that do not follow from the run they name (LD2, the mismatch paragraph, the stretch NF
        without the gate resistance, the DC block and S11)
@@ -621,8 +621,8 @@ open in ``signoff/pending`` with it.
    * - K4
      - IIP3 not reported after changes that lower it
      - medium
-     - model bench at every corner: -7.81 dBm at worst (ss_hot_bcs) against -15 dBm (a scratch run at
-       1d80142's successor, extracted core)
+     - model bench at every corner: -7.80 dBm at worst (ss_hot_bcs) against -15 dBm (CI at c2e0991); the
+       transistors' two-tone -4.0 to -6.5 dBm (make twotone at ce254b4)
      - row iip3 (README results)
    * - K5
      - M1 off the core's density; RR1 (rppd) against the fixed R(Ls1) moves I1 about 4 % over the R corners

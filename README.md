@@ -27,63 +27,72 @@ at each corner, curves, area and application notes); the behavioural model is `m
 
 ## Results
 
-Fifth build (the gain over mismatch), `signoff run` on each configuration in `.ci/run` on a fresh clone with an
-empty HOME, 2026-12-24 (revision 8017fa2; 487 tests passed; 16 min 13 s on this machine's 8 cores, within CI's aim
-of 30 minutes), over the five locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V
--40 C; ff 1.32 V -40 C), with 10 fixed-seed mismatch samples a corner for the locked 3 GHz gain rows, 40 a corner
-for the own gain rows and 10 for the power-down row at ff, 1.32 V, 105 C: SIGNOFF PASS on all five configurations.
-"Extracted core" means that the four drawn cells were simulated from their extraction: `lna_cg`, `lna_cs` and
-`lna_mirror` from Magic's (capacitance only; no gate resistance, see `doc/gate-resistance.md`), `lna_esd` (the
-bond pad and the kit's ESD diodes) from the project's own (the kit's KLayout deck for the devices, Magic for the
-metal), with `lna_bias` and `lna_decap` from their schematics (signoff's own table calls such a mix "schematic").
-Each drawn cell also passes DRC, LVS and its own block row in `signoff/lna_cg.toml`, `lna_cs.toml`,
-`lna_mirror.toml`, `lna_esd.toml` (SIGNOFF PASS). The two model rows come from the
-Verilog-A model fitted at each corner from the schematic (`model/`). The datasheet, `doc/datasheet.rst`, has every
-row at every corner.
+Sixth build (every device in its region, less power), `signoff run` on each configuration in `.ci/run` on a fresh
+clone with an empty HOME, 2026-12-24 (revision c2e0991; 534 tests passed; 11 min 23 s on this machine's 8 cores,
+within CI's aim of 30 minutes), over the five locked corners (tt; ss 1.08 V 105 C with high-R and with low-R
+passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10 fixed-seed mismatch samples a corner for the locked 3 GHz
+gain rows, 40 a corner for the own gain rows and 10 for the power-down row at ff, 1.32 V, 105 C: SIGNOFF PASS on
+all five configurations. "Extracted core" means that the four drawn cells were simulated from their extraction:
+`lna_cg`, `lna_cs` and `lna_mirror` from Magic's (capacitance only; no gate resistance, see
+`doc/gate-resistance.md`), `lna_esd` (the bond pad and the kit's ESD diodes) from the project's own (the kit's
+KLayout deck for the devices, Magic for the metal), with `lna_bias` and `lna_decap` from their schematics
+(signoff's own table calls such a mix "schematic"). Each drawn cell also passes DRC, LVS and its own block row in
+`signoff/lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml` (SIGNOFF PASS). The two model rows come
+from the Verilog-A model fitted at each corner from the schematic (`model/`). The datasheet, `doc/datasheet.rst`,
+has every row at every corner, and the power-down figures at the pin.
 
 | row | limit | worst (corner) | typical (tt) | status |
 |---|---|---|---|---|
-| S11, 1-5 GHz, at the pad | <= -9 dB | -13.06 dB (ss_hot_bcs) | -14.23 dB | met, extracted core |
-| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 14.94 dB (ss_cold) | 16.71 dB | met, extracted core |
-| noise figure, 1-5 GHz | <= 6.5 dB | 5.78 dB (ss_hot) | 4.84 dB | met, extracted core |
-| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.37 dB | met, extracted core |
-| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 17.45 dB (ss_hot) | | met, extracted core |
-| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.47 dB (17.45 to 18.93 dB) | | met, extracted core |
-| Rollett K, 0.1-20 GHz | > 1 | 103.9 (ss_hot_bcs) | 118 | met, extracted core |
-| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.24 us (ff_cold) | 0.18 us | met, extracted core |
-| supply power, 1.2 V, 27 C | <= 13 mW | | 12.14 mW | met, extracted core |
-| transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.39 dB (ss_hot) | 18.56 dB | met, extracted core |
-| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.71 dBm (ss_hot_bcs) | -4.40 dBm | met, model |
-| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.81 dB (ss_cold) | 0.72 dB | met, model against extracted core |
-| own: least in-band gain, every one of 40 mismatch samples a corner | >= 14 dB | 14.57 dB (ss_cold) | | met, extracted core |
-| own: 3 GHz gain spread over corners and 40 samples a corner | <= 2.5 dB | 1.70 dB (17.31 to 19.02 dB) | | met, extracted core |
-| own: IP current with EN low | <= 1 uA | 0.09 uA (ss_hot) | 0.01 uA | met, extracted core |
-| own: IP current with EN low, ff 1.32 V 105 C, 10 mismatch samples | <= 1 uA | 0.793 uA (0.784 to 0.793) | | met, extracted core |
-| own: start-up branch current once settled | <= 2 % of the bias core | 0.13 % (ff_cold) | 0.07 % | met, extracted core |
-| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.0001 % (ss_hot) | | met, extracted core |
-| own: IP current after each EN fall, supply steady | <= 1 uA | 0.08 uA (ss_hot) | 0.01 uA | met, extracted core |
-| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.82 us (ss_cold) | 0.48 us | met, extracted core |
-| own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.52 (tt) | | met, extracted core |
-| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.17 dB (ff_cold) | | met, extracted core |
-| own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 63.0 deg / 22.8 dB (ff_cold) | 74.0 deg | met, extracted core |
-| own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 57.8 deg (ff_cold) / 27.7 dB (tt) | 60.5 deg | met, extracted core |
+| S11, 1-5 GHz, at the pad | <= -9 dB | -12.78 dB (ss_hot_bcs) | -13.64 dB | met, extracted core |
+| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 15.09 dB (ss_cold) | 17.19 dB | met, extracted core |
+| noise figure, 1-5 GHz | <= 6.5 dB | 5.94 dB (ss_hot) | 5.08 dB | met, extracted core |
+| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.57 dB | missed (stretch), extracted core; drawn gates about 0.11 dB more (by hand) |
+| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 18.00 dB (ss_cold) | | met, extracted core |
+| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.89 dB (18.00 to 19.89 dB) | | met, extracted core |
+| Rollett K, 0.1-20 GHz | > 1 | 93.3 (ff_cold) | 101 | met, extracted core |
+| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.43 us (ss_hot) | 0.21 us | met, extracted core |
+| supply power, 1.2 V, 27 C | <= 13 mW | | 10.39 mW | met, extracted core |
+| transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.99 dB (ss_cold) | 19.51 dB | met, extracted core |
+| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.80 dBm (ss_hot_bcs) | -4.39 dBm | met, model |
+| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.91 dB (ss_cold) | 0.79 dB | met, model against extracted core |
+| own: least in-band gain, every one of 40 mismatch samples a corner | >= 14 dB | 14.51 dB (ss_cold) | | met, extracted core |
+| own: 3 GHz gain spread over corners and 40 samples a corner | <= 2.5 dB | 2.26 dB (17.64 to 19.91 dB) | | met, extracted core |
+| own: IP current with EN low (the stated load's DC current taken out) | <= 1 uA | 0.10 uA (ss_hot) | 0.01 uA | met, extracted core |
+| own: the same at ff, 1.32 V, 105 C, 10 mismatch samples | <= 1 uA | 0.855 uA (0.846 to 0.855) | | met, extracted core |
+| own: start-up branch current once settled | <= 2 % of the bias core | 0.27 % (ff_cold) | 0.15 % | met, extracted core |
+| own: bias settled after supply ramps of 2, 3 and 5.5 us | <= 1 us | 0.55 us (ff_cold) | 0.31 us | met, extracted core |
+| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.00004 % | | met, extracted core |
+| own: IP current after each EN fall, supply steady | <= 1 uA | 0.10 uA (ss_hot_bcs) | 0.01 uA | met, extracted core |
+| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.90 us (ss_cold) | 0.52 us | met, extracted core |
+| own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.26 (tt) | | met, extracted core |
+| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.18 dB (ss_hot_bcs) | | met, extracted core |
+| own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 88.9 deg / 21.1 dB (ff_cold) | 97.6 deg | met, extracted core |
+| own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 53.4 deg (ff_cold) / 30.8 dB (ss_hot_bcs) | 56.1 deg | met, extracted core |
 | own: ESD diodes' clamp at 1 mA beyond the rail, powered and not | 0.5 to 1.0 V | 0.74 V (ss_hot), 0.94 V (ss_cold) | 0.84 to 0.86 V | met, extracted core |
-| own: largest MOS terminal voltage, +5 dBm tone at RFIN, powered and not | <= 1.65 V | 1.44 V (ss_cold) | 1.36 V | met, extracted core |
-| lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 43.3 ohm (ff_cold) | | met, extracted (lna_cg.toml) |
-| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 7.75 dB (ss_cold) | | met, extracted (lna_cs.toml) |
-| lna_mirror block: IB1, IB2 against 8 and 12 IREF | <= 5 % | 2.02 % (ss_cold) | | met, extracted (lna_mirror.toml) |
-| lna_esd block: capacitance at RFIN at 5 GHz | 105 to 140 fF | 118.5 to 125.8 fF | | met, extracted (lna_esd.toml) |
+| own: largest MOS terminal voltage, +5 dBm tone at RFIN, powered and not | <= 1.65 V | 1.42 V (ss_cold) | 1.28 V | met, extracted core |
+| lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 43.9 ohm (ss_hot_bcs) | 44.7 ohm | met, extracted (lna_cg.toml) |
+| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 9.16 dB (ss_cold) | 10.07 dB | met, extracted (lna_cs.toml) |
+| lna_mirror block: IB1, IB2 against 5 and 12 IREF, each into its real replica | <= 5 % | 1.30 % (tt) | 1.30 % | met, extracted (lna_mirror.toml) |
+| lna_esd block: capacitance at RFIN at 5 GHz | 105 to 140 fF | 118.5 to 125.8 fF | 122.0 fF | met, extracted (lna_esd.toml) |
 
-The gain over mismatch. The 3 GHz gain's mismatch sigma over the 40 samples of this run is 0.138, 0.081, 0.043,
-0.172 and 0.173 dB at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold (at most 0.22 dB at each corner, the plan's
-target); `make sigma` (`doc/sigma.md`) gives it per device group, and the error budget sets its own per-group terms
-beside it. Eight further draws of 10 samples a corner (`make seeds`, `doc/seeds.md`) give spreads of 1.46 to 2.06
-dB and a least in-band gain of 14.26 dB; the fourth build gave 1.73 to 2.58 dB and 13.58 dB on the same draws
-(`doc/seeds_before.md`). The change (design notes 32 to 36, the plan change `doc/plan-mismatch.md` and its two
-reviews): the bias core's MN1 at 16 units on a 4:1 PMOS pair, the mirror's input pair at 64 um / 4 um, the
-replicas M1R and M2R at 8 and 12 units, an EN header over RD1 that halves M1's power-down leakage, LD2 at 3.0 nH;
-it costs 2.8 mW at tt (9.37 to 12.14 mW). The input's pad and ESD diodes sit inside every figure above; its
-absolute maximum is +5 dBm available from 50 ohm (design notes 29, 30; the datasheet has the protection).
+Power-down at the pin (off bench, same run): with EN low the VDD pin still carries the stated load's DC path
+through RD2 and LD2, 512 to 631 uA, and OUT rests at 1.02 to 1.26 V (near VDD); the datasheet's power-down table
+gives both at each corner and what the next stage must do (design notes 42).
+
+The sixth build (design notes 37 to 42; the plan change `doc/plan-sixth.md` and its review, K1 to K6): M1 at 32
+units with I1 = 20 IREF and RD1 6 % lower, which gives M1's stack its headroom at 1.08 V; the bias core at half
+its current (its PMOS pair, MP3 and ML at L = 2 um; the mirror's equalizer MA1 at 40 um); the mirror's PMOS unit
+at 48 um / 1 um a 100 uA (IB1 = 5 IREF, IB2 = 12 IREF); CPB on VDD and RB2 at 4.7 kohm for supply ramps between
+the locked ones (own row startup_mid_ramps); LD2 at 3.9 nH and CC at 28.5 um. Supply power fell from 12.14 to
+10.39 mW at tt (the error budget's table 0 gives it branch by branch, `doc/budget.txt`), with every locked and own
+row kept. The 3 GHz gain's mismatch sigma over this run's 40 samples is 0.156, 0.113, 0.085, 0.204 and 0.190 dB at
+tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold; `make sigma`'s own 40 samples (other seeds, `doc/sigma.md`) read 0.230
+dB at ss_cold, over the 0.22 dB target (design notes 41, `signoff/pending`). Eight further draws of 10 samples a
+corner (`make seeds`, `doc/seeds.md` at 059557c) give a least in-band gain of 14.52 dB (14.26 dB on the fifth
+build) and spreads of 1.88 to 2.23 dB (1.46 to 2.06 dB). The input's pad and ESD diodes sit inside every figure
+above; its absolute maximum is +5 dBm available from 50 ohm (design notes 29, 30; the datasheet has the
+protection). `make typical` on a fresh clone took 5 min 4 s (10 min 9 s of CPU on 8 cores; 5 min 36 s before the
+large-tone and model benches counted settled periods).
 
 Everything not yet met or built is listed in `signoff/pending`, which CI prints. The crossings of the ranges
 (slow and cold, fast and hot, passives against transistors, at 1.08 and 1.32 V) are recorded in

@@ -62,21 +62,22 @@ of a corner: `signoff sim signoff/lna.toml model --corner ss_hot --samples 0`, t
 `tests/test_model_va.py` compiles `lna.va` and holds its AC, .noise and DC transfer to the fit's own equations;
 `tests/test_model_fit.py` and `tests/test_rfmeas_twotone.py` hold the fit and the intercept to known answers.
 
-## How it compares (model bench in `.ci/run`'s `signoff run` at revision 8017fa2, 2026-12-24: the fifth build, refitted at each corner from its schematic)
+## How it compares (model bench in `.ci/run`'s `signoff run` at revision c2e0991, 2026-12-24: the sixth build, refitted at each corner from its schematic)
 
 Model against the extracted core at each locked corner; the datasheet's generated tables carry the figures of
 the run named there. The model is fitted from the schematic, which holds the ESD diodes' junctions at RFIN (the
 fit's input admittance takes them in) but not the drawn lna_esd's 67.3 fF of metal, which only its extraction
 carries.
 
-- Gain at 3 GHz: the model is 0.57 to 0.81 dB above the extracted core (row model_gain, at most 1 dB; 0.56 to 0.79
-  dB in the fourth build): the input's capacitance does not move V(OUT)/V(RFIN). Almost all of it is the drawn cells'
-  parasitics, which the schematic the model is fitted from does not have (the fit's own error is under 0.25 dB
-  at 3 GHz): the margin follows the layout, not the fit.
-- S11: within 1.68 dB of the extracted core's worst over 1-5 GHz (ss_cold: -16.9 against -15.2 dB; 0.68 to 1.43 dB
-  at the other corners), under the 2 dB at which a reason would be owed here; the model, without the pad's metal,
-  reads the better match.
-- NF: within 0.32 dB of the extracted core's worst over 1-5 GHz (ss_cold) and within 0.11 dB at 3 GHz, at every
+- Gain at 3 GHz: the model is 0.64 to 0.91 dB above the extracted core (row model_gain, at most 1 dB; 0.57 to 0.81
+  dB in the fifth build, whose M1 was drawn in six instances, not eight): the input's capacitance does not move
+  V(OUT)/V(RFIN). Almost all of it is the drawn cells' parasitics, which the schematic the model is fitted from
+  does not have (the fit's own worst gain error over its band is 0.08 to 0.29 dB): the margin follows the
+  layout, not the fit.
+- S11: within 1.66 dB of the extracted core's worst over 1-5 GHz (ss_cold: -16.05 against -14.39 dB; 0.88 to 1.36
+  dB at the other corners), under the 2 dB at which a reason would be owed here; the model, without the pad's
+  metal, reads the better match.
+- NF: within 0.41 dB of the extracted core's worst over 1-5 GHz (ss_cold) and within 0.13 dB at 3 GHz, at every
   corner (under 0.5 dB).
 - IIP3: the model gives -3.5 to -7.8 dBm; against the transistors' two-tone at -35 dBm per tone (`make twotone`
   at ce254b4, the sixth build, doc/twotone.md: -4.0 to -6.5 dBm) it reads 1.33 dB under at ss_hot_bcs, 0.87 dB
