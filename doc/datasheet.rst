@@ -135,24 +135,24 @@ Design equations
 ----------------
 
 The technique is that of the 1-5 GHz common-gate and cascode UWB LNA with two inductors (0.18 um CMOS), its
-section II. The numbers are this design's at tt, from the error budget (``doc/budget.txt``, tables 1 to 3,
-schematic ``.op`` of ``ip/``); the corners are in its tables.
+section II. The numbers are this design's at tt, from the error budget (``doc/budget.txt`` at 055c77d, tables
+1 to 3, schematic ``.op`` of ``ip/``); the corners are in its tables.
 
 - Input (CG stage): Zin = (RS1 + s Ls1) / (1 + (gm1 + s Cgs1)(RS1 + s Ls1)), with RS1 the loss of Ls1
   (33.9 ohm at 18 nH, Q = 10 at 3 GHz). In band Zin is about 1/gm1 in parallel with Ls1 and the input
   capacitance; with M1's output resistance ro and body transconductance gmb the low-frequency input
-  resistance is (ro + RD1) / (1 + (gm1 + gmb1) ro): gm1 = 22.3 mS, gmb1 = 2.4 mS, RD1 = 234 ohm (rppd and the
-  EN header MHD) give 49.6 ohm. The pin's capacitance (M1's Cgs1 and Csb1 137 fF, the pad and ESD diodes about
+  resistance is (ro + RD1) / (1 + (gm1 + gmb1) ro): gm1 = 22.4 mS, gmb1 = 2.45 mS, RD1 = 234 ohm (rppd and the
+  EN header MHD) give 49.3 ohm. The pin's capacitance (M1's Cgs1 and Csb1 137 fF, the pad and ESD diodes about
   121 fF) is tuned out by Ls1 near the middle of the band.
 - First stage's gain: Av1 = (gm1 + gmb1 + gds1) |Z_D1|, Z_D1 = RD1 || ro1 || 1/(s C_D1): 10.7 dB at 3 GHz
   with |Z_D1| = 138 ohm and G1's residual impedance through CB1.
 - Second stage: CC / (CC + C_G2) divides D1's swing onto G2 (-1.3 dB); Av2 = gm2 beta3 |Z_out|, Z_out =
-  (RD2 + s LD2) || 2 kohm || 1/(s C_out), with beta3 the cascode's share: gm2 = 29.5 mS, |Z_out| = 143 ohm,
+  (RD2 + s LD2) || 2 kohm || 1/(s C_out), with beta3 the cascode's share: gm2 = 29.7 mS, |Z_out| = 143 ohm,
   11.8 dB at 3 GHz. The series R-L load (RD2 93 ohm, LD2 3.9 nH) lifts the top of the band against D1's pole.
 - Noise: F = 1 + gamma/alpha for the matched CG device alone (gamma1/alpha1 = 0.84 from the kit's channel
   noise); with the drain load, the inductor's loss and the second stage, F = 1 + F_M1 + F_RD1 + F_Ls1 + F_ESD +
-  F_stage2, where F_RD1 = (T/T0)(Rs/RD1)(1 + 1/(gm1 Rs))^2 in the matched limit: at 3 GHz 0.62 + 0.72 + 0.01 +
-  0.00 + 0.38, NF 4.4 dB (the budget's hand model; the noise bench's figures are in the results).
+  F_stage2, where F_RD1 = (T/T0)(Rs/RD1)(1 + 1/(gm1 Rs))^2 in the matched limit: at 3 GHz 0.62 + 0.71 + 0.02 +
+  0.00 + 0.38, NF 4.35 dB (the budget's hand model; the noise bench's figures are in the results).
 
 Results
 -------

@@ -11,7 +11,9 @@ bond pad, protected to both rails by the kit's 2 kV ESD diodes (`lna_esd`), whos
 match. Ls1 and LD2 are lumped models (Q = 10 at 3 GHz) outside the
 drawn core. The technique follows the 1-5 GHz common-gate and cascode UWB LNA with two inductors (0.18 um CMOS).
 The datasheet, for choosing and integrating the IP, is `doc/datasheet.rst` (ports, operating conditions, results
-at each corner, curves, area and application notes); the behavioural model is `model/` (`model/README.md`).
+at each corner, curves, area and application notes) and gives each stage's governing equations once, with this
+design's numbers (its design equations: Zin, the two stages' gain, F = 1 + gamma/alpha and the RD1 and second-stage
+terms, from the error budget at tt); the behavioural model is `model/` (`model/README.md`).
 
 ```
  VDD ──────────┬──────────────────────────┬───────────────┬──────────────┐
