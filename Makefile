@@ -42,7 +42,7 @@ CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_
            signoff/lna_bias.toml signoff/lna_decap.toml signoff/lna_core.toml signoff/lna_ip.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout draw-ip layout-png pinmap lef model plots touchstone datasheet-table extract-esd extract-ip wireloads views clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout draw-ip layout-png pinmap lef model plots touchstone datasheet-table extract-esd extract-ip wireloads wireloads-check views clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -65,7 +65,7 @@ typical: setup layout model
 	  --out build/typical/all; rc=$$?; \
 	wait $$su || rc=1; cat build/typical/startup.log; exit $$rc
 
-test: setup model pytest signoff
+test: setup model pytest wireloads-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -104,6 +104,11 @@ views: setup layout model
 # capacitance in the core's extraction less the leaves' (layout/wireloads.py); commit the file it writes.
 wireloads: setup layout
 	$(PYTHON) layout/wireloads.py
+
+# The committed ip/lna_wires.spice against a fresh extraction (into build/): fails, naming each element that moved by
+# more than 1 % (or 0.02 fF), when the layout changed and make wireloads was not run and committed (make test runs it).
+wireloads-check: layout
+	$(PYTHON) layout/wireloads.py --check
 
 # lna_esd's extracted netlist, build/extracted/lna_esd.spice, from its GDS (the ESD devices by the kit's KLayout
 # LVS deck, the wiring's capacitance by Magic): signoff's own extraction does not know the kit's ESD devices.

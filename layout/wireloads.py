@@ -199,7 +199,35 @@ def extract(config, cell):
     return path
 
 
+def body(path):
+    """The element lines of a wire-load file (its comment header left out), each split into its words."""
+    with open(path) as f:
+        return [ln.split(";")[0].split() for ln in f if ln.strip() and not ln.startswith("*")]
+
+
+def check(fresh, committed):
+    """Exit 1 unless the fresh file holds the committed one's elements, with values within 1 % or 0.02 fF."""
+    a, b = body(fresh), body(committed)
+    bad = [] if len(a) == len(b) else ["%d elements fresh, %d committed" % (len(a), len(b))]
+    for x, y in zip(a, b):
+        same = x[:3] == y[:3]
+        if same:
+            vx, vy = (float(w.rstrip("f")) for w in (x[3], y[3]))
+            same = abs(vx - vy) <= max(0.01 * abs(vy), 0.02)
+        if not same:
+            bad.append("fresh %s, committed %s" % (" ".join(x), " ".join(y)))
+    if bad:
+        raise SystemExit("wireloads: %s is not what lna_core's extraction gives now (make wireloads, then commit):\n  %s"
+                         % (os.path.relpath(committed, ROOT), "\n  ".join(bad)))
+    print("wireloads: %s matches lna_core's extraction (%d elements)" % (os.path.relpath(committed, ROOT), len(a)))
+
+
 def main():
+    out = OUT
+    if sys.argv[1:] == ["--check"]:
+        out = os.path.join(ROOT, "build", "lna_wires.fresh.spice")
+    elif sys.argv[1:]:
+        raise SystemExit("usage: python3 layout/wireloads.py [--check]")
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     core_path = extract("signoff/lna_core.toml", CORE)
     core, ports = read_caps(core_path, CORE)
@@ -213,7 +241,9 @@ def main():
     est = est or estimates(old, False)
     src = "From `signoff extract` of lna_core and its five leaves, %s, at git revision %s." % (
         datetime.date.today().isoformat(), rev.stdout.strip() or "unknown")
-    write(OUT, to_vss, coupling, est, src, inner(core, leaves))
+    write(out, to_vss, coupling, est, src, inner(core, leaves))
+    if out != OUT:
+        return check(out, OUT)
     print("wrote %s" % os.path.relpath(OUT, ROOT))
     print("  net    measured_fF  estimate_fF")
     for n in TOP:

@@ -98,3 +98,26 @@ def test_the_project_file_is_generated_and_complete():
     lna = open(os.path.join(ROOT, "ip", "lna.spice")).read()
     body = lna[lna.index(".subckt lna "):lna.index(".ends lna")]
     assert ".include lna_wires.spice" in body
+
+
+WIRES = """* a header the check leaves out
+Cw_rfin  rfin  vss 4.102f   ; estimate 1.5f
+Cw_ib2_ibc ib2 ibc 8.0f
+"""
+
+
+@pytest.mark.parametrize("fresh, ok", [
+    (WIRES.replace("* a header", "* another header"), True),
+    (WIRES.replace("4.102f", "4.12f"), True),              # within 1 %
+    (WIRES.replace("4.102f", "4.2f"), False),              # 2.4 % off
+    (WIRES.replace("ib2 ibc", "ib1 ibc"), False),          # another net
+    (WIRES.replace("Cw_ib2_ibc ib2 ibc 8.0f\n", ""), False),  # an element gone
+])
+def test_check_against_the_committed_file(tmp_path, fresh, ok):
+    (tmp_path / "fresh.spice").write_text(fresh)
+    (tmp_path / "committed.spice").write_text(WIRES)
+    if ok:
+        wl.check(str(tmp_path / "fresh.spice"), str(tmp_path / "committed.spice"))
+    else:
+        with pytest.raises(SystemExit, match="is not what lna_core's extraction gives now"):
+            wl.check(str(tmp_path / "fresh.spice"), str(tmp_path / "committed.spice"))
