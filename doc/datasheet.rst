@@ -9,20 +9,19 @@ and so the match, over supply and temperature, and its reference falls slightly 
 does not rise with it; mirrors with an enable distribute it, and EN low powers every branch down. RFIN is the IP's own bond pad, protected to VDD and to VSS by the kit's
 2 kV ESD diodes, whose capacitance sits inside the match.
 
-Every figure below names the run that made it and says where it comes from: "extracted core" means
-``lna_cg``, ``lna_cs`` and ``lna_mirror`` from their Magic extraction (capacitance only) and ``lna_esd`` from the
-project's own extraction (the kit's KLayout deck for its ESD devices, Magic for its metal), with ``lna_bias`` and
-``lna_decap`` from their schematics; "model" means the Verilog-A model (``model/``) fitted at the corner from the
-schematic. The curves are from ``make plots`` and the tables from ``make datasheet-table``; each says which run.
-The seventh build draws ``lna_bias`` (its own configuration ``signoff/lna_bias.toml``, DRC and LVS clean, its row
-on gm RS of an MN1 unit fed from IREF, 0.404 to 0.435 over the locked corners on the extraction against its
-0.396 to 0.443), and ``signoff/lna.toml`` now simulates its
-extraction; the figures below were made before that, with the schematic bias, unless they say otherwise. At tt
-(``signoff sim signoff/lna.toml``, no mismatch) the extracted bias gives the same least in-band gain, 17.187 dB,
-and I1, I2 (2.055, 3.510 mA) as the schematic one; the supply ramp of 1 us settles in 0.259 us against 0.212 us
-(2 and 3 us: 0.213 and 0.305 us against 0.215 and 0.305 us); at ss_cold the bias loop's phase margin is 88.9
-against 93.3 degrees and its gain margin 22.8 against 22.4 dB (lg_bias bench): the drawn core's wiring adds
-176 fF to ND, the loop's second pole, 200 fF to NB and 265 fF to PB.
+Every figure below names the run that made it and says where it comes from. "Extracted" (the seventh build
+onward) means every leaf of the IP simulated from its extraction: ``lna_bias``, ``lna_mirror``, ``lna_cg``,
+``lna_cs`` and ``lna_decap`` from Magic's (capacitance only, no gate resistance), ``lna_esd`` from the project's
+own (the kit's KLayout deck for its ESD devices, Magic for its metal), joined by the wire loads measured on the
+drawn ``lna_core`` (``ip/lna_wires.spice``); "extracted core" (the sixth build's records, which name their
+revision) means the same with ``lna_bias`` and ``lna_decap`` from their schematics and hand-estimated wire
+loads; "model" means the Verilog-A model (``model/``) fitted at the corner from the schematic. The curves are
+from ``make plots`` and the tables from ``make datasheet-table``; each says which run. The drawn bias against
+its schematic at tt (``signoff sim signoff/lna.toml``, no mismatch, at revision 914cdeb, before the measured wire
+loads): the same least in-band gain, 17.187 dB, and I1, I2 (2.055, 3.510 mA); the supply ramp of 1 us settles
+in 0.259 us against 0.212 us (2 and 3 us: 0.213 and 0.305 us against 0.215 and 0.305 us); at ss_cold the bias
+loop's phase margin is 88.9 against 93.3 degrees and its gain margin 22.8 against 22.4 dB (lg_bias bench): the
+drawn cell's wiring adds 176 fF to ND, the loop's second pole, 200 fF to NB and 265 fF to PB.
 
 Block diagram
 -------------

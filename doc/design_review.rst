@@ -496,8 +496,8 @@ The review of the fifth build (E1 to E6), the review of the plan for the sixth a
 audit of the fifth build's tests (T1 to T5 and the model fit's round trip, T6 here) and the fresh review of the
 project's own plan change for the sixth build (``doc/plan-sixth.md``: K1 to K6) follow. Unless a row says
 otherwise, results are from the sixth build's CI run named in the README's results; "budget" is
-``doc/budget.txt`` of that build. J5 belongs to the seventh build (the whole IP as one drawn cell) and stays
-open in ``signoff/pending`` with it.
+``doc/budget.txt`` of that build. J5 belongs to the seventh build (the whole IP as one drawn cell), whose CI
+run its row names.
 
 .. list-table::
    :header-rows: 1
@@ -566,8 +566,12 @@ open in ``signoff/pending`` with it.
    * - J5
      - lna_core in place of the leaves in ``signoff/lna.toml`` hides the locked rows' cells
      - high
-     - for the seventh build: the leaves stay listed, lna_core in its own configuration
-     - ``signoff/pending`` (the seventh build's cells)
+     - built (seventh build): the six leaves stay listed in ``signoff/lna.toml``, each simulated from its
+       extraction; ``lna_core`` (Magic's extraction, row core_gain) and ``lna_ip`` (the project's own extraction
+       with the ESD devices, rows ip_gain and ip_s11; its LEF) in configurations of their own; the estimated wire
+       loads replaced by ``ip/lna_wires.spice``, generated from ``lna_core``'s extraction and checked against a
+       fresh one by ``make test`` (wireloads-check)
+     - ``tests/test_signoff_configs.py`` (the arrangement); the seventh build's CI run (README results)
    * - T1
      - a failed ngspice run (exit 0 with an error line, or a data file with exit 1) would still give figures
      - high

@@ -91,7 +91,10 @@ def check_output(text, stderr, returncode, sim, schematic_cells):
         problems.append(f"signoff sim exited with {returncode} but printed no missed row and no failure")
     if out.netlists:
         listed = out.netlists.removeprefix("Schematic of ")
-        got = {c.strip() for c in listed.split(",")} if listed != out.netlists else None
+        if listed != out.netlists:
+            got = {c.strip() for c in listed.split(",")}
+        else:                      # every leaf from its layout: signoff names no schematic cell
+            got = set() if out.netlists in ("Extracted netlists", "Configured netlists") else None
         if got != set(schematic_cells):
             problems.append(f"signoff simulated '{out.netlists}', not the configured netlists "
                             f"(schematic of {', '.join(schematic_cells)} only, the rest extracted)")
@@ -140,8 +143,13 @@ def cells(root):
 
 
 def netlist_words(drawn, schematic):
+    """How a figure's netlist is named: every leaf extracted, or the extracted ones and the schematic rest."""
     def both(xs):
         return xs[0] if len(xs) == 1 else ", ".join(xs[:-1]) + " and " + xs[-1]
+    if not drawn:
+        raise RunError("no leaf of signoff/lna.toml is drawn")
+    if not schematic:
+        return f"extracted, every leaf ({', '.join(drawn)})"
     return f"extracted core ({', '.join(drawn)}), schematic {both(schematic)}"
 
 

@@ -17,7 +17,7 @@ RUN = re.compile(r"^(?P<bench>[A-Za-z_][\w-]*) (?P<corner>\S+)(?P<at>(?: [\w.]+=
 FIG = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
 ROW = re.compile(r"^row (?P<name>[\w.-]+), (?P<rest>.*)$")
 VERDICT = re.compile(
-    r"^(?P<status>met|missed) on the (?P<netlist>[\w ]+?)(?: \(stretch\))?: (?P<value>\S+)(?: (?P<unit>[^\s(]+))?"
+    r"^(?P<status>met|missed)(?: on the (?P<netlist>[\w ]+?))?(?: \(stretch\))?: (?P<value>\S+)(?: (?P<unit>[^\s(]+))?"
     r" \((?P<sense>at most|at least) (?P<limit>\S+)\) at (?P<corner>\S+)(?P<at>(?: [\w.]+=\S+)*)(?:; .*)?$")
 NOT_MEASURED = re.compile(r"^not measured: (?P<reason>.+)$")
 TRAILER = re.compile(r"^Not a sign-off\. (?P<netlists>.*?); runs in (?P<folder>\S+)$")

@@ -239,3 +239,13 @@ def test_model_twotone_png_is_small(tmp_path):
     data = (tmp_path / "model_twotone.png").read_bytes()
     w, h = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
     assert (w, h) == (800, 500) and len(data) < 80_000
+
+
+def test_every_leaf_extracted_reads_as_no_schematic_cell():
+    allx = GOOD.replace("Schematic of lna_bias, lna_decap", "Configured netlists").replace(" on the schematic", "")
+    got, _ = runs.check_output(allx, "", 0, SIM, [])
+    assert len(got) == 2
+    with pytest.raises(runs.RunError, match="not the configured netlists"):
+        runs.check_output(allx, "", 0, SIM, SCHEMATIC)        # schematic cells expected, none simulated
+    with pytest.raises(runs.RunError, match="not the configured netlists"):
+        runs.check_output(GOOD, "", 0, SIM, [])                # every leaf drawn, two simulated as schematics

@@ -539,6 +539,20 @@ check), and signoff counts a crash as no catch. Fix: (a) the strap kept 3 um fro
 then widened to 24 um left of the gap; DRC clean, LVS clean (`signoff run signoff/lna_ip.toml`); (b) the fault's
 build is `make draw-ip` (lna_ip's GDS alone), and LVS catches it: M1's 128 um device on a net of its own.
 
+## 49. The seventh build's mismatch records read wider than the sixth's on the same seeds (make sigma, make seeds)
+Cause: with every leaf extracted and the measured wire loads, make sigma (at 5598d15) reads the 3 GHz gain's
+sigma over every device at 0.187, 0.238 and 0.230 dB at tt, ss_cold and ff_cold (0.178, 0.230 and 0.213 dB on
+the sixth build at f6ed0e1), and make seeds (at ad47323) a least in-band gain of 14.41 dB and spreads of 1.89 to
+2.40 dB over draws 1 to 8 (14.52 dB and 1.88 to 2.23 dB). The circuit is the same and the extracted lna_bias
+holds the schematic's devices one for one (16 MN1 units, MN2's 64 fingers as 64 devices), so each device's
+mismatch has the same distribution; but the extracted netlist names and orders the devices otherwise, so the same
+seed gives each device another draw, and a draw-by-draw comparison says nothing. A 40-sample sigma carries about
+11 % of its own error (0.128 against 0.156 dB for MN1's group at ss_cold is 1.3 standard errors apart). The
+error budget, which counts lna_bias's devices per finger, puts the sigma at 0.213 dB at ss_cold and its tally at
+2.50 dB. Fix: none in this build; the rows on the gain over mismatch are met in CI (README results), and the
+least gain over the seeds' draws, 0.41 dB over its row, is the binding margin for the next change (gain-sigma in
+signoff/pending).
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
