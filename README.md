@@ -154,7 +154,7 @@ and so is `lna_ip`'s (`layout/extract_ip.py`: `lna_core` as signoff extracts it,
 ## The views in one command
 
     make views                # the deliverable lna_ip's views, into build/views/ (not committed)
-    make views CELL=lna_esd   # the same for a drawn leaf, while lna_ip is not drawn
+    make views CELL=lna_esd   # the same for another drawn cell
 
 What an integrator takes away, each text file opening with comment lines that name what made it, its corner where
 it has one, its netlist and the git revision, and a generated `build/views/README.md` listing every file with its
@@ -169,11 +169,11 @@ size and checksum:
 | `lna.va`, `lna_<corner>.lib` | the Verilog-A model and its card at each of the five locked corners | `model/lna.va`; the model bench's fit, one `signoff sim signoff/lna.toml model --corner C --samples 0` call a corner |
 | `lna_<corner>.s2p`, `lna_noise_params.png` | S-parameters of `lna` with the Touchstone noise block at each locked corner, and the noise parameters' curve | `python3 -m plots.touchstone` |
 
-Every input is checked before any simulation: while `lna_ip` is not drawn, `make views` stops at once, naming
-`build/gds/lna_ip.gds` and the missing subcircuit `lna_ip` in `ip/`. The runs go to `build/views-runs/`; the
-whole takes about 7 minutes on two cores, almost all of it the Touchstone files' noise runs. The LEF writer also
-serves `signoff/lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml` and `lna_esd.toml`, whose `lef` check reads
-`build/lef/CELL.lef` (`make lef`, run by `make layout`).
+Every input is checked before any simulation: a missing GDS or subcircuit stops `make views` at once, naming it.
+The runs go to `build/views-runs/`; the whole took 17 min (1017 s, two cores, at 3e857b9), almost all of it the model cards' and the
+Touchstone files' runs. The LEF writer also serves `signoff/lna_ip.toml`, `lna_cg.toml`, `lna_cs.toml`,
+`lna_mirror.toml` and `lna_esd.toml`, whose `lef` check reads `build/lef/CELL.lef` (`make lef`, run by
+`make layout`).
 
 ## Files
 
