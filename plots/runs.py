@@ -149,7 +149,7 @@ def netlist_words(drawn, schematic):
     if not drawn:
         raise RunError("no leaf of signoff/lna.toml is drawn")
     if not schematic:
-        return f"every leaf extracted ({', '.join(drawn)})"
+        return f"extracted leaves, all of them ({', '.join(drawn)})"
     return f"extracted core ({', '.join(drawn)}), schematic {both(schematic)}"
 
 

@@ -5,7 +5,7 @@ from plots import runs
 
 
 def test_every_leaf_extracted():
-    assert runs.netlist_words(["lna_bias", "lna_cg"], []) == "every leaf extracted (lna_bias, lna_cg)"
+    assert runs.netlist_words(["lna_bias", "lna_cg"], []) == "extracted leaves, all of them (lna_bias, lna_cg)"
 
 
 def test_extracted_and_schematic_rest():
