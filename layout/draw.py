@@ -1053,6 +1053,18 @@ def draw_place(ly):
     return top, table
 
 
+def write_cell(name, draw_fn):
+    """Draw one top cell with draw_fn(layout) into OUT/NAME.gds and print its size; returns draw_fn's result."""
+    os.makedirs(OUT, exist_ok=True)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    got = draw_fn(ly)
+    ly.write(os.path.join(OUT, name + ".gds"))
+    b = (got[0] if isinstance(got, tuple) else got).c.dbbox()
+    print("%s: %.2f x %.2f um" % (name, b.width(), b.height()), end="")
+    return got
+
+
 def main(argv):
     os.makedirs(OUT, exist_ok=True)
     draw = {"lna_cg": draw_cg, "lna_cs": draw_cs, "lna_mirror": draw_mirror, "lna_esd": draw_esd}

@@ -456,13 +456,8 @@ def draw_bias(ly):
 
 
 def main():
-    os.makedirs(draw.OUT, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    c = draw_bias(ly)
-    ly.write(os.path.join(draw.OUT, "lna_bias.gds"))
-    b = c.c.dbbox()
-    print("lna_bias: %.2f x %.2f um" % (b.width(), b.height()))
+    draw.write_cell("lna_bias", draw_bias)
+    print()
 
 
 if __name__ == "__main__":

@@ -309,13 +309,8 @@ def vss_plate(leaf):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    c = draw_core(ly)
-    ly.write(os.path.join(OUT, "lna_core.gds"))
-    b = c.c.dbbox()
-    print("lna_core: %.2f x %.2f um" % (b.width(), b.height()))
+    draw.write_cell("lna_core", draw_core)
+    print()
 
 
 if __name__ == "__main__":

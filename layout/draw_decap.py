@@ -23,7 +23,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402  (puts the kit's PCell library on the path)
-from draw import Cell, db, ptap, term, snap, OUT  # noqa: E402
+from draw import Cell, db, ptap, term, snap  # noqa: E402
 import netplan  # noqa: E402
 
 TILE_GAP = 2.0     # between the tiles' Metal5 plates (MIM.b asks 0.6 between the MIM layers, 1.2 more here)
@@ -89,13 +89,8 @@ def draw_decap(ly):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    c = draw_decap(ly)
-    ly.write(os.path.join(OUT, "lna_decap.gds"))
-    b = c.c.dbbox()
-    print("lna_decap: %.2f x %.2f um" % (b.width(), b.height()))
+    draw.write_cell("lna_decap", draw_decap)
+    print()
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw_core  # noqa: E402  (imports draw, which puts the kit's PCell library on the path)
-from draw import LAYER, OUT, db, snap  # noqa: E402
+from draw import LAYER, db, snap  # noqa: E402
 from draw_core import Core, Leaf  # noqa: E402
 
 GAP = 8.0           # lna_esd's right edge (its VDD rail) to lna_core's left edge (its VDD spine)
@@ -184,16 +184,11 @@ def draw_ip(ly):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    c, parts = draw_ip(ly)
-    ly.write(os.path.join(OUT, "lna_ip.gds"))
-    b = c.c.dbbox()
+    c, parts = draw_core.draw.write_cell("lna_ip", draw_ip)
     link = parts["link"]
-    print("lna_ip: %.2f x %.2f um (lna_core %.2f x %.2f, lna_esd %.2f x %.2f); RFIN link TopMetal2 %.2f x %.2f um"
-          % (b.width(), b.height(), parts["core"].width(), parts["core"].height(), parts["esd"].width(),
-             parts["esd"].height(), link.width(), link.height()))
+    print(" (lna_core %.2f x %.2f, lna_esd %.2f x %.2f); RFIN link TopMetal2 %.2f x %.2f um"
+          % (parts["core"].width(), parts["core"].height(), parts["esd"].width(), parts["esd"].height(),
+             link.width(), link.height()))
 
 
 if __name__ == "__main__":

@@ -32,10 +32,10 @@ MIN_FF = 0.05       # couplings under this many fF between two top-level nets go
 OUT = os.path.join(ROOT, "ip", "lna_wires.spice")
 
 
-def read_caps(path, cell):
-    """{(a, b): farads} of the capacitors in subcircuit CELL of an extracted netlist, a < b, lower-case names,
-    parallel capacitors summed, none from a net to itself; and the subcircuit's ports."""
-    caps, ports, inside = {}, None, False
+def subckt(path, cell):
+    """(ports, [(words, line)] of the element lines) of subcircuit CELL in a netlist, lower-case names; comments
+    and blank lines left out. ValueError if the subcircuit is missing or not closed by .ends."""
+    ports, body = None, []
     with open(path) as f:
         for line in f:
             w = line.split()
@@ -43,17 +43,26 @@ def read_caps(path, cell):
                 continue
             key = w[0].lower()
             if key == ".subckt" and len(w) > 1 and w[1].lower() == cell:
-                inside, ports = True, [x.lower() for x in w[2:] if "=" not in x]
-            elif key == ".ends" and inside:
-                break
-            elif inside and key.startswith("c"):
-                if len(w) < 4:
-                    raise ValueError("%s: garbled capacitor: %s" % (path, line.strip()))
-                a, b = sorted((w[1].lower(), w[2].lower()))
-                if a != b:
-                    caps[(a, b)] = caps.get((a, b), 0.0) + plan_value(w[3], path)
-    if ports is None:
-        raise ValueError("%s: no subcircuit %s" % (path, cell))
+                ports = [x.lower() for x in w[2:] if "=" not in x]
+            elif key == ".ends" and ports is not None:
+                return ports, body
+            elif ports is not None:
+                body.append((w, line))
+    raise ValueError("%s: no complete subcircuit %s" % (path, cell))
+
+
+def read_caps(path, cell):
+    """{(a, b): farads} of the capacitors in subcircuit CELL of an extracted netlist, a < b, lower-case names,
+    parallel capacitors summed, none from a net to itself; and the subcircuit's ports."""
+    ports, body = subckt(path, cell)
+    caps = {}
+    for w, line in body:
+        if w[0].lower().startswith("c"):
+            if len(w) < 4:
+                raise ValueError("%s: garbled capacitor: %s" % (path, line.strip()))
+            a, b = sorted((w[1].lower(), w[2].lower()))
+            if a != b:
+                caps[(a, b)] = caps.get((a, b), 0.0) + plan_value(w[3], path)
     return caps, ports
 
 
@@ -66,21 +75,12 @@ def plan_value(text, path):
 
 def instances(path, cell):
     """[(instance, [nets], subcircuit)] of subcircuit CELL in a schematic (its X lines), lower-case."""
-    out, inside = [], False
-    with open(path) as f:
-        for line in f:
-            w = line.split()
-            if not w or w[0].startswith("*"):
-                continue
-            key = w[0].lower()
-            if key == ".subckt" and len(w) > 1 and w[1].lower() == cell:
-                inside = True
-            elif key == ".ends" and inside:
-                return out
-            elif inside and key.startswith("x"):
-                pos = [x.lower() for x in w if "=" not in x]
-                out.append((pos[0], pos[1:-1], pos[-1]))
-    raise ValueError("%s: no complete subcircuit %s" % (path, cell))
+    out = []
+    for w, _ in subckt(path, cell)[1]:
+        if w[0].lower().startswith("x"):
+            pos = [x.lower() for x in w if "=" not in x]
+            out.append((pos[0], pos[1:-1], pos[-1]))
+    return out
 
 
 def renamed(caps, ports, inst, nets):

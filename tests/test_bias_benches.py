@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+import decklines
+
 ROOT = Path(__file__).resolve().parents[1]
 BIAS = ROOT / "ip" / "lna_bias.spice"
 MIRROR = ROOT / "ip" / "lna_mirror.spice"
@@ -13,20 +15,8 @@ GM = ROOT / "benches" / "bias_gm.sp"
 STARTUP = ROOT / "benches" / "startup.sp"
 
 
-def lines(path):
-    """Non-comment lines, single-spaced and lower case."""
-    out = []
-    for raw in path.read_text().splitlines():
-        words = raw.split()
-        if words and not words[0].startswith("*"):
-            out.append(" ".join(words).lower())
-    return out
-
-
 def instance(path, name):
-    found = [ln for ln in lines(path) if ln.split()[0] == name]
-    assert len(found) == 1, f"{path.name}: {len(found)} instances named {name}"
-    return found[0].split()
+    return decklines.instance(path, name).split()
 
 
 def size(path, name):
@@ -50,7 +40,7 @@ def test_the_replica_is_two_mn1_units_fed_one_to_one():
     assert rep == {"w": pytest.approx(2 * unit["w"]), "l": unit["l"], "ng": 2}
     assert instance(GM, "xgr")[1:5] == ["gr", "gr", "0", "0"]
     assert instance(GM, "fcp")[1:5] == ["0", "gr", "vm", "1"]                       # the meter's current, 1:1
-    assert re.search(r"gm_unit_ms = .*\[gm\]/2\b", "\n".join(lines(GM)))               # per unit: over two
+    assert re.search(r"gm_unit_ms = .*\[gm\]/2\b", "\n".join(decklines.lines(GM)))               # per unit: over two
 
 
 def test_the_resistor_replica_is_rs():

@@ -5,24 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from decklines import instance, lines
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror_out.sp"
-
-
-def lines(path):
-    """Non-comment lines, single-spaced and lower case."""
-    out = []
-    for raw in path.read_text().splitlines():
-        words = raw.split()
-        if words and not words[0].startswith("*"):
-            out.append(" ".join(words).lower())
-    return out
-
-
-def instance(path, name):
-    found = [ln for ln in lines(path) if ln.split()[0] == name]
-    assert len(found) == 1, f"{path.name}: {len(found)} instances named {name}"
-    return found[0]
 
 
 def size_um(path, name, key):
