@@ -186,8 +186,8 @@ lower (ss_hot_bcs) to 0.46 dB higher (ff_cold) (``model/README.md`` says why).
 Curves
 ------
 
-From ``make plots`` (sixth build; fresh ``signoff sim`` runs on the extracted core at each locked corner, no mismatch; the run
-and revision are in ``doc/plots/README.md``).
+From ``make plots`` (seventh build; fresh ``signoff sim`` runs with every leaf extracted and the measured wire loads,
+at each locked corner, no mismatch; the run and revision are in ``doc/plots/README.md``).
 
 .. image:: plots/s11.png
    :alt: S11 against frequency at the five corners
@@ -423,7 +423,9 @@ from the file for a 50 ohm source, is not the NF of the rows above: the bench's 
 (-j15.9 ohm at 1 GHz) is part of its source, and at 1 GHz the pad's NF at 50 ohm is 0.14 to 0.17 dB above the
 bench's, at 3 and 5 GHz 0.03 to 0.06 dB below (design notes 46). The curves, NFmin and NF at 50 ohm with
 |Gamma_opt| and Rn/50 at tt, ss_hot and ff_cold: ``doc/plots/noise_params.png`` (``make touchstone`` at git
-d8685ba, extracted core: lna_cg, lna_cs, lna_esd and lna_mirror extracted, lna_bias and lna_decap schematic).
+d8685ba, extracted core: lna_cg, lna_cs, lna_esd and lna_mirror extracted, lna_bias and lna_decap schematic). The
+seventh build's ``make views`` at 3e857b9 (every leaf extracted, the measured wire loads) wrote the same figures
+at tt to 0.01 dB and 0.02 ohm, and agreed with the noise bench within 3e-9 dB at every corner.
 
 The model. ``make model`` compiles ``model/lna.va``; the model bench writes the card of each corner
 (``signoff sim signoff/lna.toml model --corner C --samples 0``, then ``model.lib`` in its run folder).

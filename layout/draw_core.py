@@ -245,6 +245,12 @@ def draw_core(ly):
     # lna_cs's VDD strip (no device of the cell is on it): a stack between CC and OUT's column, tied to the strap
     m, b = cs.p("vdd")
     xs = cs.at(cs.local.left + 45.0, 0).x
+    room = (plate.right + 1.1 + 1.0, o.left - 1.1 - 1.0)    # 1 um clear of CC's plate and of OUT's column
+    if not room[0] <= xs <= room[1]:             # CC resized: the middle between them
+        xs = snap((plate.right + o.left) / 2)
+        if room[0] > room[1]:
+            raise SystemExit("lna_core: no room for lna_cs's VDD stack between CC (right %.2f) and OUT (left %.2f)"
+                             % (plate.right, o.left))
     c.stack(db.DBox(xs - 1.1, b.center().y - 1.1, xs + 1.1, b.center().y + 1.1), "M2", "TM2", space=0.29)
     c.box("TM2", xs - 1.1, s.bottom, xs + 1.1, b.center().y + 1.1)
     strap = c.box("TM2", x_left, s.bottom, xs + 1.1, s.bottom + 4.0)

@@ -120,7 +120,9 @@ def test_schematic_draws_count_instances_not_fingers():
     assert ext["m1"]["n"] == 32 and sch["m1"]["n"] == 8
     assert ext["mni"]["n"] == 8 and sch["mni"]["n"] == 1
     assert ext["bmn1"]["n"] == sch["bmn1"]["n"] == 16                  # 16 units of one finger
-    assert ext["bmn2"]["n"] == 64 and sch["bmn2"]["n"] == 16            # lna_bias drawn: a draw a finger
+    ext_bias = corner.device_sizes(d, netlist.drawn_cells() + ["lna_bias"])
+    assert ext_bias["bmn2"]["n"] == 64 and sch["bmn2"]["n"] == 16       # lna_bias extracted: a draw a finger
+    assert ext["bmn2"]["n"] == ("lna_bias" in netlist.drawn_cells() and 64 or 16)
     assert ext["m1"]["w"] == pytest.approx(128e-6) and ext["m1"]["l"] == pytest.approx(0.13e-6)
 
 

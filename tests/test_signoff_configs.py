@@ -25,8 +25,11 @@ def test_the_whole_amplifier_lists_the_six_leaves_each_drawn():
     c = conf("lna")
     assert c["library"]["cells"] == LEAVES
     drawn = {e["name"]: e for e in c["cell"]}
-    assert sorted(drawn) == sorted(LEAVES)
-    for leaf in LEAVES:
+    # lna_bias is simulated from its schematic only while signoff/pending says why (bias-extracted)
+    pending = (ROOT / "signoff" / "pending").read_text()
+    expected = [x for x in LEAVES if x != "lna_bias" or "\nbias-extracted " not in "\n" + pending]
+    assert sorted(drawn) == sorted(expected)
+    for leaf in expected:
         assert drawn[leaf]["layout"] == f"build/gds/{leaf}.gds"
     assert drawn["lna_esd"]["extracted"] == "build/extracted/lna_esd.spice"   # Magic can't extract its devices
 

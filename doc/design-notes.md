@@ -561,8 +561,14 @@ signoff/pending).
   row is met at those corners all the same.
 - **I1 against N1 IB1 in circuit** is -9.8 % at ss_hot_bcs on the built design (5 % asked; budget at 055c77d): a DC servo of D1 against its replica
   (the architecture's J4) is the fix, with loop rows of its own; not built.
-- **The budget's tally and sigma** read 2.53 dB and 0.220 dB at ss_cold against its 2.5 and 0.22 dB: its hand
-  model; the measured spread and sigma are the own rows' over 40 samples a corner and make sigma's record.
+- **The gain's mismatch** (note 49): make sigma reads 0.238 and 0.230 dB at ss_cold and ff_cold against the 0.22
+  dB target, the budget 0.213 dB and a tally of 2.50 dB at its bar; make seeds' eight draws keep the least
+  in-band gain 0.41 dB over its row, with one draw's spread at 2.40 dB: the binding margin of the next change.
+- **lna_decap's damping** (note 44): with a 4 nH package loop the supply peaks at 50.5 to 70.9 ohm near
+  0.35 GHz; a damping resistance near 16 ohm would damp the loop best but raises the in-band impedance; the
+  package rows hold as drawn. Not changed.
+- **The whole IP's rows** (ip_gain, ip_s11 on the extracted lna_ip) run without mismatch samples; the mismatch
+  rows stand on signoff/lna.toml's extracted leaves with the measured wire loads.
 - **The stretch NF at 3 GHz at tt** is 4.55 dB against its 4.5 dB (note 40), before the drawn gates'
   resistance, which doc/gate-resistance.md puts at about 0.11 dB more at tt on the sixth build (by hand).
 - **Not run**: the crossings with mismatch samples; an ESD strike simulation (the kit's ESD models can't say
