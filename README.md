@@ -29,6 +29,17 @@ terms, from the error budget at tt); the behavioural model is `model/` (`model/R
 
 ## Results
 
+The seventh build (issue 18) draws every leaf and the whole IP: `lna_bias` and `lna_decap` drawn, `lna_core`
+(the five core leaves placed and wired, its own configuration and row on Magic's extraction), `lna_ip` (the
+deliverable: `lna_core` beside `lna_esd`, DRC, LVS, its LEF abstract and two rows on its own extraction), the
+inter-cell wire loads measured on `lna_core` (`ip/lna_wires.spice`, checked by `make test`), the noise block in
+the Touchstone files and `make views`. `signoff/lna.toml` simulates every leaf from its extraction except
+`lna_bias`, whose extraction slows the start-up at ss_hot so that the locked row function misses (13.996 dB;
+`signoff/pending`, bias-extracted; design notes 50). Its `.ci/run` on a clean clone at 82608a3 was started at the
+end of the session and had not finished when this was written; the table below is the sixth build's CI run.
+Records on the seventh build: make sigma (0.187, 0.238, 0.230 dB), make seeds (least in-band gain 14.41 dB,
+spreads 1.89 to 2.40 dB), make crossings, make plots, all with every leaf extracted (design notes 49).
+
 Sixth build (every device in its region, less power), `signoff run` on each configuration in `.ci/run` on a fresh
 clone with an empty HOME, 2026-12-24 (revision c2e0991; 534 tests passed; 11 min 23 s on this machine's 8 cores,
 within CI's aim of 30 minutes), over the five locked corners (tt; ss 1.08 V 105 C with high-R and with low-R
