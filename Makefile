@@ -73,6 +73,12 @@ pytest:
 signoff: layout model
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
+# The drawn leaves alone (the planted layout faults of a leaf rebuild only these: lna_core's LVS would refuse them).
+leaves:
+	$(LAYOUT_PY) layout/draw.py
+	$(LAYOUT_PY) layout/draw_bias.py
+	$(LAYOUT_PY) layout/draw_decap.py
+
 layout:
 	$(LAYOUT_PY) layout/draw.py
 	$(LAYOUT_PY) layout/draw_bias.py
