@@ -42,7 +42,7 @@ CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_
            signoff/lna_bias.toml signoff/lna_decap.toml signoff/lna_core.toml signoff/lna_ip.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db layout draw-ip layout-png pinmap lef model plots touchstone datasheet-table extract-esd extract-ip wireloads wireloads-check views clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db leaves layout draw-ip layout-png pinmap lef model plots touchstone datasheet-table extract-esd extract-ip wireloads wireloads-check views clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -79,10 +79,7 @@ leaves:
 	$(LAYOUT_PY) layout/draw_bias.py
 	$(LAYOUT_PY) layout/draw_decap.py
 
-layout:
-	$(LAYOUT_PY) layout/draw.py
-	$(LAYOUT_PY) layout/draw_bias.py
-	$(LAYOUT_PY) layout/draw_decap.py
+layout: leaves
 	$(LAYOUT_PY) layout/draw_core.py
 	$(LAYOUT_PY) layout/draw_ip.py
 	$(PYTHON) layout/extract_esd.py
