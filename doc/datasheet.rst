@@ -356,8 +356,12 @@ Bond wire. The pad is bonded, so 0.5 to 1.5 nH sits in series with RFIN and form
 capacitance. ``make bondwire`` (``doc/bondwire.md``, curve below; sixth build at ce254b4, extracted core with the drawn ``lna_esd``) gives S11
 and NF at the package pin: 0.5 nH improves the match (S11 -15.8 dB or better over the five corners), 1 nH leaves
 it at -12.9 dB or better, and 1.5 nH (Q = 10) takes S11 over -9 dB near 5 GHz at ss_hot_bcs (-8.9 dB) and
-ff_cold (-8.9 dB), -9.1 dB at tt. The worst NF at the pin moves by at most 0.17 dB over 0.5 to 1.5 nH. Keep the RFIN
-bond wire at 1 nH or less, or take it into a match on the board.
+ff_cold (-8.9 dB), -9.1 dB at tt. The worst NF at the pin moves by at most 0.17 dB over 0.5 to 1.5 nH. These
+figures are with an ideal supply and ground: the bond wire is the only inductance in them. The ground return's
+inductance sits inside the match too (Ls1's return and the CG stage's source current flow through VSS), so it
+counts with the bond wire's; with 1 nH in VDD and 1 nH in VSS as well as 1 nH at RFIN, S11 at the pin fails
+-9 dB. Keep the RFIN bond wire at 1 nH or less with the VDD and VSS returns as short as the package allows (their
+inductance counted with it), or take them into a match on the board.
 
 .. image:: plots/bondwire.png
    :alt: S11 and NF at the package pin with 0.5, 1 and 1.5 nH of bond wire at tt
@@ -367,8 +371,8 @@ Compression. The input-referred 1 dB compression point at 4 GHz from the transis
 mismatch; sixth build at 0739046): -13.5 dBm at tt, -15.1 dBm at ss_hot, -16.3 dBm at ss_hot_bcs, -13.2 dBm at
 ss_cold and -11.5 dBm at ff_cold. The output then swings 0.35 to 0.62 V peak at OUT.
 
-EN timing. With EN tied to VDD, the bias settles within 1 us of the supply reaching 1.08 V for supply ramps of
-1 to 100 us (locked row startup at 1, 10 and 100 us; own row startup_mid_ramps at 2, 3 and 5.5 us, where a
+EN timing. With EN tied to VDD, the bias settles (I1 and I2 within 2 % of their static values at the supply)
+within 1 us of the supply reaching 1.08 V for supply ramps of 1 to 100 us (locked row startup at 1, 10 and 100 us; own row startup_mid_ramps at 2, 3 and 5.5 us, where a
 ramp's slope through CC and RB2 is largest, design notes 39). With the supply steady, I1 and I2 come within 2 %
 of their final values within the time of row enable_settle after EN rises (enable bench: EN edges of 1 ns
 through 1 kohm) and stay within row enable_restart's distance of them. Allow 1 us after EN rises before the

@@ -63,7 +63,7 @@ has every row at every corner, and the power-down figures at the pin.
 | gain at 3 GHz, least over corners and mismatch | >= 14 dB | 18.00 dB (ss_cold) | | met, extracted core |
 | gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.89 dB (18.00 to 19.89 dB) | | met, extracted core |
 | Rollett K, 0.1-20 GHz | > 1 | 93.3 (ff_cold) | 101 | met, extracted core |
-| bias settled after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.43 us (ss_hot) | 0.21 us | met, extracted core |
+| bias settled (I1 and I2 within 2 % of their static values at the supply) after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.43 us (ss_hot) | 0.21 us | met, extracted core |
 | supply power, 1.2 V, 27 C | <= 13 mW | | 10.39 mW | met, extracted core |
 | transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.99 dB (ss_cold) | 19.51 dB | met, extracted core |
 | IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.80 dBm (ss_hot_bcs) | -4.39 dBm | met, model |
