@@ -22,12 +22,25 @@ about 0.15 fF a finger. CC's bottom plate is on G2, as the netlist orders it (XC
 14.826 dB; 14.526 with it on D1, 14.531 on G2), since G2 is seen from D1 through CC's divider.
 """
 import os
+import shutil
 import sys
+import tempfile
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [PDK, PDK + "/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+# The kit's PCell library, on import, writes each of its modules preprocessed to a fixed name in the temporary
+# folder ({module}_pre.py), loads it and deletes it: two drawings at once (signoff's planted-fault builds run side by
+# side) removed each other's files, and the import failed with FileNotFoundError. Each import gets a folder of
+# its own.
+_KIT_TMP, _TMP = tempfile.mkdtemp(prefix="sg13g2_pycells_"), tempfile.tempdir
+tempfile.tempdir = _KIT_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+finally:
+    tempfile.tempdir = _TMP
+    shutil.rmtree(_KIT_TMP, ignore_errors=True)
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import plan  # noqa: E402
@@ -135,8 +148,8 @@ class Cell:
         nets, model, p = self.devs[inst]
         if model.startswith("sg13_lv_"):
             pc = self.ly.create_cell(model[8:12], "SG13_dev", {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
-        elif model == "rppd":
-            pc = self.ly.create_cell("rppd", "SG13_dev", {"w": p["w"], "l": p["l"], "b": "0"})
+        elif model in ("rppd", "rhigh"):
+            pc = self.ly.create_cell(model, "SG13_dev", {"w": p["w"], "l": p["l"], "b": "0"})
         elif model == "cap_cmim":
             pc = self.ly.create_cell("cmim", "SG13_dev", {"w": p["w"], "l": p["l"]})
         elif model in plan.UNSIZED:
@@ -302,7 +315,7 @@ def term(dev):
 
 
 def pads(dev):
-    """The two Metal1 terminal pads of an rppd, lower (or, laid flat, left) first."""
+    """The two Metal1 terminal pads of an rppd or rhigh, lower (or, laid flat, left) first."""
     p = dev.shapes("M1")
     flat = dev.bb.width() > dev.bb.height()
     return sorted(p, key=lambda b: b.center().x if flat else b.center().y)
