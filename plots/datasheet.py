@@ -57,6 +57,27 @@ def goals():
     return [g for name in CONFIGS for g in tomllib.loads((ROOT / name).read_text()).get("goal", [])]
 
 
+def netlists():
+    """The sentence that says which listed cells signoff/lna.toml simulates from their extraction (a [[cell]] with
+    a layout) and which from their schematics."""
+    conf = tomllib.loads((ROOT / "signoff/lna.toml").read_text())
+    cells = conf.get("library", {}).get("cells", [])
+    if not cells:
+        raise TableError("signoff/lna.toml lists no cells")
+    drawn = {c["name"] for c in conf.get("cell", []) if c.get("layout")}
+    ext, sch = [c for c in cells if c in drawn], [c for c in cells if c not in drawn]
+
+    def names(xs):
+        xs = [f"``{x}``" for x in xs]
+        return xs[0] if len(xs) == 1 else ", ".join(xs[:-1]) + " and " + xs[-1]
+    words = []
+    if ext:
+        words.append(f"{names(ext)} from {'its' if len(ext) == 1 else 'their'} extraction")
+    if sch:
+        words.append(f"{names(sch)} from {'its schematic' if len(sch) == 1 else 'their schematics'}")
+    return ", ".join(words)
+
+
 def values():
     path = RUN / "spec" / "values.csv"
     if not path.is_file():
@@ -161,6 +182,7 @@ def build():
 def main():
     try:
         corners, body, beside, down = build()
+        nets = netlists()
     except (TableError, OSError, tomllib.TOMLDecodeError) as e:
         print(f"datasheet: error: {e}", file=sys.stderr)
         return 1
@@ -173,9 +195,8 @@ def main():
             f"{' with uncommitted changes' if dirty else ''}; do not edit.\n\n"
             f"Per-corner figures of `signoff run signoff/lna.toml` ({when:%Y-%m-%d}, revision "
             f"{rev.stdout.strip() or 'unknown'}), each the worst at its corner over the 10 mismatch samples and "
-            "the `at` points where the row has them. \"Extracted core\": ``lna_bias``, ``lna_cg``, ``lna_cs``, "
-            "``lna_mirror``, ``lna_decap`` and ``lna_esd`` from their extraction. \"Model\": the Verilog-A "
-            "model fitted at the corner from the schematic.\n\n"
+            "the `at` points where the row has them. \"Extracted core\": "
+            f"{nets}. \"Model\": the Verilog-A model fitted at the corner from the schematic.\n\n"
             + table(["row", "limit", *corners, "from"], body, [30, 9] + [7] * len(corners) + [9])
             + "\nThe model beside the transistors (model / extracted core), printed by the model bench of the same "
               "run:\n\n"

@@ -109,3 +109,19 @@ def test_garbled_value_fails(fake):
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt sample 1,fifteen,dB,x\n")
     with pytest.raises(datasheet.TableError, match="without a number"):
         datasheet.build()
+
+
+def test_netlists_sentence_follows_the_configuration(monkeypatch, tmp_path):
+    """The table's words on the netlists come from signoff/lna.toml: a listed cell with a layout is extracted, one
+    without is simulated from its schematic; a configuration with no cells fails."""
+    (tmp_path / "signoff").mkdir()
+    conf = tmp_path / "signoff" / "lna.toml"
+    conf.write_text('[library]\ncells = ["a", "b", "c"]\n[[cell]]\nname = "a"\nlayout = "a.gds"\n'
+                    '[[cell]]\nname = "c"\nlayout = "c.gds"\n')
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    assert datasheet.netlists() == "``a`` and ``c`` from their extraction, ``b`` from its schematic"
+    conf.write_text('[library]\ncells = ["a", "b"]\n')
+    assert datasheet.netlists() == "``a`` and ``b`` from their schematics"
+    conf.write_text('[library]\ncells = []\n')
+    with pytest.raises(datasheet.TableError):
+        datasheet.netlists()
