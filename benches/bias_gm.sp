@@ -5,8 +5,8 @@
 * The bench loads IREF with a diode of the mirror input MNI's size (64 um / 4 um, 8 fingers, ip/lna_mirror.spice:
 * a test checks), so that the bias sees its real load, and copies the current through the meter Vm 1:1 (F source)
 * into a replica of two MN1 units (20.92 um / 0.17 um, 2 fingers, a test checks): at tt IREF is twice an MN1 unit's
-* current (99.5 against 49.4 uA, error budget table 0), so the replica sits at MN1's density and its gm per unit is
-* what the core sets, less the supply compensation IC that MP3's copy hands on (by design, 6 % at 1.32 V). A
+* current (97.4 against 49.4 uA at tt, schematic), so the replica sits at MN1's density and its gm per unit is
+* what the core sets, less the compensation IC that MP3's copy hands on (by design, ip/lna_bias.spice). A
 * replica of RS (rppd 8 um x 16 um, a test checks) at 0.1 V, RS's own drop within 25 mV at every corner, gives RS
 * at the corner. Figures: iref_ua, gm_unit_ms (the replica's gm over its two units), rs_ohm, and gm_rs = gm_unit RS
 * (dimensionless), the row's figure. A core left in its zero-current state (an operating point that missed the

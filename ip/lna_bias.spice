@@ -12,9 +12,13 @@
 * follow 1/RS of the same rppd, so the match 1/gm1 holds.
 * The equalizer MA1/MA2 holds MN2's drain at MN1's, so both PMOS and both NMOS see the same VDS at any supply
 * (a plain beta multiplier at L = 0.13 um drifts with VDD through DIBL and channel-length modulation).
-* The compensation branch (MCS, RC, MC2, MC1, MCO) takes IC = (VDD - 2 VGS)/RC out of IREF's node, so the IREF
-* that reaches the mirror falls about 6 % as VDD rises: it cancels the RF stages' own rise of gain with VDD
-* (M1's drain and the cascode gate follow the supply).
+* The compensation branch (MCS, RCH, RCP, MC2, MC1, MCO) takes IC = (VDD - 2 VGS)/RC out of IREF's node, so the
+* IREF that reaches the mirror leaves the constant-gm value by design, in three ways that hold the gain at 3 GHz
+* level: it falls about 5 % as VDD rises (the RF stages' own gain rises with VDD: M1's drain and the cascode gate
+* follow the supply); it rises less with temperature (+30 % from -40 to 105 C at tt, +39 % without the branch),
+* as the diodes' VGS and the rhigh part of RC fall when hot (the stages' gain at a constant gm rises with
+* temperature); and it is lower at low sheet resistance, as rhigh moves +-25 % to rppd's +-10 % (with LD2 and Ls1
+* fixed, the gain at a constant gm is highest with low-R passives).
 .subckt lna_bias en iref vdd vss
 * --- beta multiplier -------------------------------------------------------------------------------------------
 * The loop's current follows I*RS = VGS1 - VGS2, so MN1's threshold error moves it directly: 2 dVT / (I RS) of
@@ -60,11 +64,11 @@ XRS   ns  vss vss rppd w=8u l=16u
 * PMOS 4:1 pair, 96 um / 2 um for MN2's 0.2 mA (0.3 V over its Vdsat at ss_hot_bcs, error budget). L = 2 um:
 * twice the area of 1 um at the same width halves the pair's term in the gain's mismatch (error budget, table 6:
 * 0.070 to 0.037 dB at ss_cold) and leaks less with EN low (0.93 to 0.86 uA at ff, 1.32 V, 105 C); twice the
-* width as well would halve it again but leak 0.98 uA. IREF output MP3 at 54.4/96 of MP2 (IREF plus the
-* compensation current IC at 1.2 V, 27 C), so about 100 uA reaches the mirror. ML at MP2's length.
+* width as well would halve it again but leak 0.98 uA. IREF output MP3 at 58.44/96 of MP2 (IREF plus the
+* compensation current IC at 1.2 V, 27 C), so about 97 uA reaches the mirror. ML at MP2's length.
 XMP1  nb  pb  vdd vdd sg13_lv_pmos w=384u l=2u ng=64
 XMP2  nd  pb  vdd vdd sg13_lv_pmos w=96u l=2u ng=16
-XMP3  iref pb vdd vdd sg13_lv_pmos w=54.4u l=2u ng=8
+XMP3  iref pb vdd vdd sg13_lv_pmos w=58.44u l=2u ng=8
 * --- drain equalizer: a differential pair whose one diode load ML sets the PMOS gates PB ----------------
 * If ND rises above NB, MA1 takes more of the tail, ML and so the PMOS pair carry less, and MN2 pulls ND down.
 * MA1/MA2: 64 um / 0.5 um in weak inversion, so the tail node stays near 0.15 V above VSS; MA1 40 um, so that it
@@ -113,13 +117,22 @@ XMPEN pb  en   vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNEN nb  enbl vss vss sg13_lv_nmos w=1u l=0.13u
 XMNED nd  enbl vss vss sg13_lv_nmos w=1u l=0.13u
 * --- supply compensation of IREF ---------------------------------------------------------------------------
-* MC2 over MC1: two 4 um / 4 um NMOS diodes, 2 VGS from 0.90 to 1.13 V over the corners and supplies, under RC
-* (rppd 15 kohm, the material of RS, so IC follows 1/R as IREF does). MCO copies IC 1:1 out of IREF's node;
-* 16 um^2 each, so their mismatch moves IC by about 1 %, a fraction of a percent of IREF. MCS: EN switch (enbl
-* low with EN high), 0.5 um long for low leakage with EN low; it drops 9 to 19 mV when on, under a tenth of RC's.
+* IC = (VDD - 2 VGS)/(RCH + RCP): 22 uA at tt, 1.2 V, 27 C, from 11 uA (ss, high-R, 1.08 V, -40 C) to 40 uA (ff,
+* low-R, 1.32 V, 105 C). MC2 over MC1: two 40 um / 1 um NMOS diodes in weak inversion (about 0.5 uA a square at
+* tt), 2 VGS from 0.35 to 0.69 V, about -1.1 mV/K: IC grows when hot (4 um / 4 um diodes, near their
+* zero-temperature-coefficient point, gave a flat IC and 2.2 dB of spread at the crossings with RCH alone, no
+* mismatch).
+* RCH: rhigh 1 um x 12 um, 16 kohm at tt (10 to 24 kohm over the corners and temperatures), -2300 ppm/K and
+* +-25 % at the passive corners. RCP: rppd 0.5 um x 30 um, 14 kohm, the part of RC that follows RS. RCH alone
+* (16 um) lowered the gain's spread at the crossings further but took IREF out of bias_gm_rs's window at ss_cold
+* and ff_cold, where the core's own gm RS is held (signoff/lna_bias.toml); with RCP the schematic reads gm RS
+* 0.4030 to 0.4411 against 0.396 to 0.443. MCO copies IC 1:1 out of IREF's node: 40 um^2 each, so their threshold
+* mismatch (0.62 mV) moves IC about 2.6 % in weak inversion, 0.4 to 0.6 % of IREF. MCS: EN switch (enbl low with
+* EN high), 0.5 um long for low leakage with EN low; it drops 12 to 44 mV when on, under a tenth of RC's.
 XMCS  rct  enbl vdd vdd sg13_lv_pmos w=6u l=0.5u
-XRC   rct  c2   vss rppd w=0.5u l=28.8u
-XMC2  c2   c2   c1  vss sg13_lv_nmos w=4u l=4u
-XMC1  c1   c1   vss vss sg13_lv_nmos w=4u l=4u
-XMCO  iref c1   vss vss sg13_lv_nmos w=4u l=4u
+XRCH  rct  rcm  vss rhigh w=1u l=12u
+XRCP  rcm  c2   vss rppd w=0.5u l=30u
+XMC2  c2   c2   c1  vss sg13_lv_nmos w=40u l=1u ng=4
+XMC1  c1   c1   vss vss sg13_lv_nmos w=40u l=1u ng=4
+XMCO  iref c1   vss vss sg13_lv_nmos w=40u l=1u ng=4
 .ends lna_bias

@@ -20,12 +20,13 @@ Arrangement, bottom to top:
 - Two PMOS rows in one N-well: MP1 (32 finger pairs), MP2 (8) and MP3 (4) as 2-finger PCells, 22 in each row,
   common centroid in each row (plan.cc_sequence: MP1 and MP2 interleaved outside, MP3 in the middle) and the two
   rows alike, so that each device's centroid is the array's; a dummy pair at each row end, all terminals on VDD.
-  MP3's fingers are 6.8 um to MP1's and MP2's 6 um, so every pair is a PCell of its own, their Activ tops in
+  MP3's fingers are 7.3 um to MP1's and MP2's 6 um, so every pair is a PCell of its own, their Activ tops in
   line (one gate bar, PB, over the row). Drains on Metal2 tracks across each row (NB, ND, IREF), taken down to
   the channel on Metal4 at the rows' left; each row's VDD bar an N-tap on 1.4 um of Metal1 and Metal2. Beside the
   first row: ML (the equalizer's diode load, its gate up to the row's PB bar; it sets only the equalizer's split,
-  not a current ratio, so it is not in the array), MPEN, MIP, MS2 and MCS. RC stands right of both rows, from
-  MC2 (C2) up to MCS (RCT). RPB over the second row's left end, on PB's column.
+  not a current ratio, so it is not in the array), MPEN, MIP, MS2 and MCS. RC (the rppd RCP and the rhigh RCH
+  in series) stands right of both rows, from MC2 (C2) up to MCS (RCT). RPB over the second row's left end, on
+  PB's column.
 - CPB: six 70 um MIM tiles in two rows of three over it all, one Metal5 plate (VDD) under all six, TopMetal1
   plates (PBC) joined and fed from RPB.
 Ports: en, iref (Metal3, the channel's left end), vdd (Metal1, the first PMOS row's N-tap), vss (Metal1, the rail).
@@ -354,8 +355,10 @@ def draw_bias(ly):
     xj = r2["right"] + 0.3
     c.box("M2", xj - 0.5, vbars[0].bottom, xj, vbars[1].top)
 
-    # RC standing right of both rows: its lower pad (C2) level with MC2's drain pad, its upper one (RCT) with MCS's
-    rc = c.pcell("XRC", 0, 0)
+    # RC, the rppd RCP and the rhigh RCH in series, standing right of both rows: RCP's lower pad (C2) level with
+    # MC2's drain pad, its upper one (RCM) joined on Metal1 to RCH's upper pad beside it; RCH's lower pad (RCT) up
+    # a Metal2 column right of RCH and over the top of both to MCS's drain
+    rc = c.pcell("XRCP", 0, 0)
     lo, hi = pads(rc)
     rc.move(max(x_nend, xend1) + 2.0 - rc.bb.left, mc2.b.center().y - lo.center().y)
     lo, hi = pads(rc)
@@ -363,12 +366,22 @@ def draw_bias(ly):
     c.box("M2", mc2.b.left, mc2.b.bottom, e.left + 0.5, mc2.b.top)
     c.box("M2", e.left, min(mc2.b.bottom, e.bottom), e.left + 0.5, max(mc2.b.top, e.top))
     c.vias("V1", db.DBox(e.left, e.bottom, e.left + 0.5, e.top))
+    rh = c.pcell("XRCH", 0, 0)
+    hlo, hhi = pads(rh)
+    rh.move(rc.bb.right + 1.0 - rh.bb.left, hi.top - hhi.top)
+    hlo, hhi = pads(rh)
+    c.box("M1", hi.left, min(hi.bottom, hhi.bottom), hhi.right, max(hi.top, hhi.top))
     mcs = p["XMCS"]
-    e = pad_ext(c, hi, "up", 0.6)
+    e = pad_ext(c, hlo, "down", 0.6)
+    v = db.DBox(e.left, e.bottom, e.right, e.bottom + 0.5)
+    c.vias("V1", v)
+    xcol = snap(rh.bb.right + 0.6)
+    ytop = max(hhi.top, hi.top, mcs.b.top) + 0.8        # over RCP's and RCH's upper pads, clear of their Metal1
+    c.box("M2", v.left, v.bottom, xcol + 0.5, v.top)
+    c.box("M2", xcol, v.bottom, xcol + 0.5, ytop)
     s = mcs.strips[1]
-    c.box("M2", s.center().x - 0.145, mcs.b.bottom, e.right, mcs.b.top)
-    c.box("M2", e.left, min(e.bottom, mcs.b.bottom), e.right, max(e.top, mcs.b.top))
-    c.vias("V1", db.DBox(e.left, e.top - 0.5, e.right, e.top))
+    c.box("M2", s.center().x - 0.145, ytop - 0.5, xcol + 0.5, ytop)
+    c.box("M2", s.center().x - 0.145, mcs.b.bottom, s.center().x + 0.145, ytop)
 
     # --- channel tracks -----------------------------------------------------------------------------------------
     xl, xr_ch = -1.0, rc.bb.left - 1.0

@@ -4,7 +4,7 @@ mirror's finger pairs (its PMOS row and its NMOS pair), and the inter-block wire
 import os
 import re
 
-MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2,   # model: number of nets
+MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "rhigh": 3, "cap_cmim": 2,   # model: number of nets
           "diodevdd_2kv": 3, "diodevss_2kv": 3}
 UNSIZED = {"diodevdd_2kv", "diodevss_2kv"}   # the kit's ESD devices: one fixed size each, no w or l
 
