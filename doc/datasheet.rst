@@ -5,8 +5,8 @@ A wideband low-noise amplifier as hard IP for a multi-band radio receiver in IHP
 MOS, 1.08 to 1.32 V, -40 to 105 C. A common-gate input stage, matched to 50 ohm by 1/gm1 with the source
 inductor Ls1, feeds a cascode common-source stage with a series R-L peaking load (RD2, LD2), which drives the
 next stage on chip, 200 fF in parallel with 2 kohm. A constant-gm beta-multiplier bias with start-up holds gm1,
-and so the match, over supply and temperature, and its reference falls slightly with the supply so that the gain
-does not rise with it; mirrors with an enable distribute it, and EN low powers every branch down. RFIN is the IP's own bond pad, protected to VDD and to VSS by the kit's
+and so the match, over supply and temperature; a branch takes a current out of its reference that grows with the
+supply, with temperature and at low sheet resistance, so that the gain at 3 GHz does not rise with them; mirrors with an enable distribute it, and EN low powers every branch down. RFIN is the IP's own bond pad, protected to VDD and to VSS by the kit's
 2 kV ESD diodes, whose capacitance sits inside the match.
 
 Every figure below names the run that made it and says where it comes from. "Extracted" (the seventh build
@@ -36,7 +36,7 @@ Block diagram
         │   M1 32 units; G1: replica M1R (8 units) via RB1   G2: cascode replica M2R/M3R (12) via RB2   G3 = IBC node (MG3 + RG3)
         ├─ lna_esd: the bond pad, DP (diodevdd_2kv) to VDD, DN (diodevss_2kv) to VSS
        Ls1 (outside the drawn core) to VSS     each bias node RF-grounded by a cap_cmim
-  lna_bias (beta multiplier, MN1 16 units at half the RF units' density on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 (5 IREF) IB2 (12 IREF) IBC ENB
+  lna_bias (beta multiplier, MN1 16 units at half the RF units' density on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD, T, R), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 (5 IREF) IB2 (12 IREF) IBC ENB
 
 Ports
 -----
@@ -173,9 +173,16 @@ mismatch samples each; the project's own rows take 40 samples a corner (extracte
 rows gain_mc (every sample's least in-band gain) and the goal ``gain3_spread_mc_db`` in the tables above, from
 the run they name. Per device group the 3 GHz gain's sigma is in ``doc/sigma.md`` (``make sigma``, its run named
 there). Eight further mismatch draws of 10 samples a corner that no row was tuned on are ``doc/seeds.md``
-(``make seeds``; each draw's least in-band gain and 3 GHz spread as printed, with the revision). The bias's
-reference falls slightly with the supply so that the gain does not rise with it (design notes 26). The stretch
-rows on the highest 3 GHz gain (16.5 dB) are printed and gate nothing.
+(``make seeds``; each draw's least in-band gain and 3 GHz spread as printed, with the revision). The
+specification's spread covers every supply and temperature, not only the locked corners' pairs: the own rows
+gain3_low_x and gain3_high_x take each locked corner's process and passives at 1.08, 1.2 and 1.32 V and -40, 27 and
+105 C with 10 samples each, and the goal ``gain3_spread_x_db`` joins them with the rows above (in the tables; the
+gain peaks near 27 C and 1.2 V, at ff with low-R passives). The bias's reference leaves the constant-gm current by
+design so that the gain holds: its compensation current IC = (VDD - 2 VGS)/RC, from two weakly inverted diodes
+under an rhigh and an rppd resistor in series, grows with the supply, with temperature and at low sheet
+resistance, where the stages' own gain rises (design notes 51); gm1 then moves a little more than a constant-gm
+bias would move it, within what the S11 rows hold. The stretch rows on the highest 3 GHz gain (16.5 dB) are
+printed and gate nothing.
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at
 4.0 and 4.04 GHz); the transistors' own two-tone at the same tones, at tt and the four extreme corners, is
@@ -275,7 +282,7 @@ OBS).
 
 .. include:: pinmap_lna_ip.rst
 
-Sign-off (``signoff run signoff/lna_ip.toml``, seventh build at 2dc61fe): DRC clean; LVS clean against
+Sign-off (``signoff run signoff/lna_ip.toml`` in the tree at 367c2f5): DRC clean; LVS clean against
 ``ip/lna_ip.spice`` (158 devices and 6 ports; signoff extracts the cell with the kit's KLayout deck, which knows
 the ESD devices); the LEF abstract passes signoff's lef check (size, six pins, no metal outside a PIN or OBS);
 the planted fault ip_link_open (the link's TopVia2 left out) is caught by LVS; and two rows on the whole extracted
@@ -295,23 +302,22 @@ and what ``lna_ip``'s drawing adds, Magic's ``lna_ip`` less its two cells; no mi
      - ff_cold
    * - ip_gain: least in-band gain, dB
      - at least 14
-     - 17.19
-     - 15.64
-     - 17.43
-     - 15.08
-     - 17.54
+     - 16.98
+     - 15.36
+     - 17.08
+     - 15.33
+     - 17.51
    * - ip_s11: S11 at the pad, worst 1 to 5 GHz, dB
      - at most -9
-     - -13.47
-     - -12.99
-     - -12.63
-     - -14.18
-     - -14.02
+     - -13.55
+     - -13.09
+     - -12.85
+     - -14.14
+     - -14.03
 
-The gain is the same to 0.001 dB as the core_ac bench's on ``lna_core``'s extraction with the extracted
-``lna_esd`` beside it at tt, ss_hot and ss_hot_bcs (17.186, 15.639, 17.430 dB; S11 -13.55, -13.08, -12.71 dB;
-``signoff sim signoff/lna_core.toml core_ac``, one corner each): the link sits on RFIN, where the match, not the
-gain, feels it.
+The gain is the same to 0.001 dB as row core_gain's on ``lna_core``'s extraction with the extracted ``lna_esd``
+beside it at every corner (``signoff run signoff/lna_core.toml``, same tree): the link sits on RFIN, where the
+match, not the gain, feels it.
 
 Area
 ----
@@ -321,27 +327,27 @@ Reported from the layout; it binds nothing. Bounding boxes of ``make layout`` (s
 ``lna_mirror`` 196.1 x 71.2 um (13,960 um2: the 7.35 pF cap on PG, the 64 um / 4 um input pair and the 576 um
 IB2 source), and their drawn placement 206.1 x 152.6 um (0.031 mm2); ``lna_esd``, the pad and its two ESD
 diodes, 111.0 x 80.0 um (8,880 um2, signoff's area figure of the drawn cell).
-``lna_bias`` (seventh build, ``make layout``) 222.7 x 196.5 um (43,752 um2, signoff's area figure), of which
+``lna_bias`` (``make layout`` at 367c2f5) 222.7 x 197.5 um (43,977 um2, signoff's area figure), of which
 CPB's six 70 um tiles (44.1 pF) take 0.031 mm2 with their gaps. ``lna_decap`` (seventh build) 290.8 x 154.4 um
 (44,900 um2, signoff's area figure): two rows of 70 x 70 um tiles (7.35 pF each) on a VSS strap, each damped
 tile with its rppd beside it. ``lna_core``, the five core leaves placed and wired (``layout/draw_core.py``),
-300.8 x 529.4 um (159,260 um2, signoff's area figure; 0.16 mm2): lna_cg and lna_cs on top, the mirror, the bias
+300.8 x 530.4 um (159,559 um2, signoff's area figure at 367c2f5; 0.16 mm2): lna_cg and lna_cs on top, the mirror, the bias
 and lna_decap below, a 16 um channel for the bias nets on the left and the VSS spine on the right. ``lna_ip``,
-the whole IP (``layout/draw_ip.py``, seventh build at 2dc61fe), 419.8 x 529.4 um: 222,250 um2 (0.222 mm2,
-signoff's area figure), of which ``lna_core`` takes 159,260 um2 (72 %) and the pad with its ESD diodes
-(``lna_esd``) 8,880 um2 (4 %); the rest, 54,110 um2 (24 %), is the column under the pad, which holds the supply
+the whole IP (``layout/draw_ip.py``, at 367c2f5), 419.8 x 530.4 um: 222,672 um2 (0.223 mm2,
+signoff's area figure), of which ``lna_core`` takes 159,559 um2 (72 %) and the pad with its ESD diodes
+(``lna_esd``) 8,880 um2 (4 %); the rest, 54,233 um2 (24 %), is the column under the pad, which holds the supply
 straps and EN's wire, and the 8 um gap. Ls1 and LD2 are not included.
 
 The wiring between the leaves. ``lna_core`` passes DRC and LVS and its own row on its extraction (row core_gain of
-``signoff/lna_core.toml``: least in-band gain 15.08 dB at ss_cold, 17.19 dB at tt, with Ls1, LD2 and the extracted
-``lna_esd`` around it). ``make wireloads`` measures each inter-cell net on that extraction less the leaves' own
+``signoff/lna_core.toml`` at 367c2f5: least in-band gain 15.33 dB at ss_cold, 16.98 dB at tt, with Ls1, LD2 and
+the extracted ``lna_esd`` around it). ``make wireloads`` measures each inter-cell net on that extraction less the leaves' own
 and writes ``ip/lna_wires.spice``, which ``ip/lna.spice`` includes in place of the hand estimates: RFIN 4.1 fF
 (estimate 1.5), D1 1.5 (1.0), OUT 4.6 (5.4), PK 4.6 (3.8), IREF 3.9 (0.7), IB1 3.4 (3.1), IB2 7.3 (10.5), IBC 5.7
 (11.2), ENB 7.5 (10.6), EN 4.3 (none), to VSS, and couplings the estimates left out: IB2 to IBC 8.0 fF, EN to IREF
 4.8, ENB to IBC 4.2, OUT to PK 3.7 (the channel's and the gap's side-by-side tracks and the two TopMetal1 columns).
-At tt the ac bench moves from 17.187 to 17.181 dB of least in-band gain and from -13.64 to -13.55 dB of S11, and
-reads 17.186 dB and -13.55 dB on lna_core's extraction itself; at ss_cold 15.086, 15.075 and 15.080 dB (signoff
-sim, extracted leaves, estimated and measured loads, and lna_core).
+On the seventh build, at tt the ac bench moved from 17.187 to 17.181 dB of least in-band gain and from -13.64 to
+-13.55 dB of S11, and read 17.186 dB and -13.55 dB on lna_core's extraction itself; at ss_cold 15.086, 15.075 and
+15.080 dB (signoff sim, extracted leaves, estimated and measured loads, and lna_core).
 
 Application notes
 -----------------

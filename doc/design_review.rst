@@ -639,3 +639,8 @@ run its row names.
      - high
      - confirmed: 1.009 us at ff_cold; RB2 4.7 kohm (design notes 39); CPB on VDD; own row on 2, 3, 5.5 us
      - row startup_mid_ramps (README results)
+   * - G1
+     - 3 GHz gain spread 3.09 dB at supply-temperature crossings the locked corners skip
+     - medium
+     - IC from weakly inverted diodes under rhigh and rppd (design notes 51)
+     - goal gain3_spread_x_db: 2.17 dB (README results)

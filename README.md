@@ -5,8 +5,8 @@ MOS, 1.08 to 1.32 V, -40 to 105 C). A common-gate input stage is matched to 50 o
 inductor Ls1; a cascode common-source second stage with a series R-L peaking load (RD2, LD2) restores gain at the
 top of the band and drives the next stage on chip, 200 fF in parallel with 2 kohm. A constant-gm bias (beta
 multiplier with a drain equalizer and a start-up branch) holds gm1, and so the match, over supply and
-temperature; a small branch takes a current that grows with VDD out of its reference, which cancels the stages'
-own rise of gain with the supply; mirrors with an enable and a drain equalizer of their own distribute it. RFIN is the IP's own
+temperature; a small branch takes a current out of its reference that grows with VDD, with temperature and at
+low sheet resistance, which cancels the stages' own rise of gain with each; mirrors with an enable and a drain equalizer of their own distribute it. RFIN is the IP's own
 bond pad, protected to both rails by the kit's 2 kV ESD diodes (`lna_esd`), whose capacitance sits inside the
 match. Ls1 and LD2 are lumped models (Q = 10 at 3 GHz) outside the
 drawn core. The technique follows the 1-5 GHz common-gate and cascode UWB LNA with two inductors (0.18 um CMOS).
@@ -24,91 +24,84 @@ terms, from the error budget at tt); the behavioural model is `model/` (`model/R
        │   M1 32 units; G1: replica M1R (8 units) via RB1   G2: cascode replica M2R/M3R (12) via RB2   G3 = IBC node (MG3 + RG3)
        ├─ lna_esd: the bond pad, DP (diodevdd_2kv) to VDD, DN (diodevss_2kv) to VSS
       Ls1 (outside the drawn core) to VSS     each bias node RF-grounded by a cap_cmim
- lna_bias (beta multiplier, MN1 16 units at half the RF units' density on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 (5 IREF) IB2 (12 IREF) IBC ENB
+ lna_bias (beta multiplier, MN1 16 units at half the RF units' density on a 4:1 PMOS pair, drain equalizer, start-up, IREF less IC(VDD, T, R), EN) ─ IREF ─> lna_mirror (equalizer, EN inverter) ─ IB1 (5 IREF) IB2 (12 IREF) IBC ENB
 ```
 
 ## Results
 
-The seventh build (issue 18) draws every leaf and the whole IP: `lna_bias` and `lna_decap` drawn, `lna_core`
-(the five core leaves placed and wired, its own configuration and row on Magic's extraction), `lna_ip` (the
-deliverable: `lna_core` beside `lna_esd`, DRC, LVS, its LEF abstract and two rows on its own extraction), the
-inter-cell wire loads measured on `lna_core` (`ip/lna_wires.spice`, checked by `make test`), the noise block in
-the Touchstone files and `make views`. `signoff/lna.toml` simulates every leaf from its extraction except
-`lna_bias`, whose extraction slows the start-up at ss_hot so that the locked row function misses (13.996 dB;
-`signoff/pending`, bias-extracted; design notes 50). Its `.ci/run` on a clean clone at 82608a3 was started at the
-end of the session and had not finished when this was written; the table below is the sixth build's CI run.
-Records on the seventh build: make sigma (0.187, 0.238, 0.230 dB), make seeds (least in-band gain 14.41 dB,
-spreads 1.89 to 2.40 dB), make crossings, make plots, all with every leaf extracted (design notes 49).
+Every leaf is drawn, and so is the whole IP: `lna_core` (the five core leaves placed and wired, its own
+configuration and row on Magic's extraction) and `lna_ip` (the deliverable: `lna_core` beside `lna_esd`, DRC,
+LVS, its LEF abstract and two rows on its own extraction), with the inter-cell wire loads measured on `lna_core`
+(`ip/lna_wires.spice`, checked by `make test`). `signoff/lna.toml` simulates every leaf from its extraction except
+`lna_bias`, whose extraction slows the start-up at ss_hot so that the locked row function misses
+(`signoff/pending`, bias-extracted; design notes 50, 51).
 
-Sixth build (every device in its region, less power), `signoff run` on each configuration in `.ci/run` on a fresh
-clone with an empty HOME, 2026-12-24 (revision c2e0991; 534 tests passed; 11 min 23 s on this machine's 8 cores,
-within CI's aim of 30 minutes), over the five locked corners (tt; ss 1.08 V 105 C with high-R and with low-R
-passives; ss 1.08 V -40 C; ff 1.32 V -40 C), with 10 fixed-seed mismatch samples a corner for the locked 3 GHz
-gain rows, 40 a corner for the own gain rows and 10 for the power-down row at ff, 1.32 V, 105 C: SIGNOFF PASS on
-all five configurations. "Extracted core" means that the four drawn cells were simulated from their extraction:
-`lna_cg`, `lna_cs` and `lna_mirror` from Magic's (capacitance only; no gate resistance, see
-`doc/gate-resistance.md`), `lna_esd` (the bond pad and the kit's ESD diodes) from the project's own (the kit's
-KLayout deck for the devices, Magic for the metal), with `lna_bias` and `lna_decap` from their schematics
-(signoff's own table calls such a mix "schematic"). Each drawn cell also passes DRC, LVS and its own block row in
-`signoff/lna_cg.toml`, `lna_cs.toml`, `lna_mirror.toml`, `lna_esd.toml` (SIGNOFF PASS). The two model rows come
-from the Verilog-A model fitted at each corner from the schematic (`model/`). The datasheet, `doc/datasheet.rst`,
-has every row at every corner, and the power-down figures at the pin.
+The table is `signoff run signoff/lna.toml` in this tree on 2026-12-24 (22:29 UTC, the netlists of revision
+367c2f5), over the five locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C;
+ff 1.32 V -40 C), with 10 fixed-seed mismatch samples a corner for the locked 3 GHz gain rows, 40 a corner for
+the own gain rows, the own crossing rows at 1.08, 1.2 and 1.32 V and -40, 27 and 105 C with each locked corner's
+process and passives (10 samples each), and 10 samples for the power-down row at ff, 1.32 V, 105 C: every row and
+goal met. Its planted faults did not run through: one fault's build stopped on the kit's PCell library, which
+two drawings at once broke (fixed at 37d9ec6). "Extracted" means `lna_cg`, `lna_cs`, `lna_mirror` and `lna_decap`
+from Magic's extraction (capacitance only; no gate resistance, see `doc/gate-resistance.md`) and `lna_esd` from
+the project's own (the kit's KLayout deck for the devices, Magic for the metal), with `lna_bias` from its schematic
+(signoff's own table calls such a mix "schematic"). The two model rows come from the Verilog-A model fitted at
+each corner from the schematic (`model/`). The block rows of `lna_cg`, `lna_cs`, `lna_mirror` and `lna_esd` are the
+sixth build's CI run (revision c2e0991; those cells have not changed since); `lna_bias`, `lna_core` and `lna_ip`
+are `signoff run` of their configurations in this tree on the same netlists (SIGNOFF PASS each). The datasheet,
+`doc/datasheet.rst`, has every row at every corner, and the power-down figures at the pin.
 
 | row | limit | worst (corner) | typical (tt) | status |
 |---|---|---|---|---|
-| S11, 1-5 GHz, at the pad | <= -9 dB | -12.78 dB (ss_hot_bcs) | -13.64 dB | met, extracted core |
-| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 15.09 dB (ss_cold) | 17.19 dB | met, extracted core |
-| noise figure, 1-5 GHz | <= 6.5 dB | 5.94 dB (ss_hot) | 5.08 dB | met, extracted core |
-| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.57 dB | missed (stretch), extracted core; drawn gates about 0.11 dB more (by hand) |
-| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 18.00 dB (ss_cold) | | met, extracted core |
-| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.89 dB (18.00 to 19.89 dB) | | met, extracted core |
-| Rollett K, 0.1-20 GHz | > 1 | 93.3 (ff_cold) | 101 | met, extracted core |
-| bias settled (I1 and I2 within 2 % of their static values at the supply) after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.43 us (ss_hot) | 0.21 us | met, extracted core |
-| supply power, 1.2 V, 27 C | <= 13 mW | | 10.39 mW | met, extracted core |
-| transient gain of a 3 GHz tone after power-up | >= 14 dB | 17.99 dB (ss_cold) | 19.51 dB | met, extracted core |
-| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.80 dBm (ss_hot_bcs) | -4.39 dBm | met, model |
-| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.91 dB (ss_cold) | 0.79 dB | met, model against extracted core |
-| own: least in-band gain, every one of 40 mismatch samples a corner | >= 14 dB | 14.51 dB (ss_cold) | | met, extracted core |
-| own: 3 GHz gain spread over corners and 40 samples a corner | <= 2.5 dB | 2.26 dB (17.64 to 19.91 dB) | | met, extracted core |
-| own: IP current with EN low (the stated load's DC current taken out) | <= 1 uA | 0.10 uA (ss_hot) | 0.01 uA | met, extracted core |
-| own: the same at ff, 1.32 V, 105 C, 10 mismatch samples | <= 1 uA | 0.855 uA (0.846 to 0.855) | | met, extracted core |
-| own: start-up branch current once settled | <= 2 % of the bias core | 0.27 % (ff_cold) | 0.15 % | met, extracted core |
-| own: bias settled after supply ramps of 2, 3 and 5.5 us | <= 1 us | 0.55 us (ff_cold) | 0.31 us | met, extracted core |
-| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.00004 % | | met, extracted core |
-| own: IP current after each EN fall, supply steady | <= 1 uA | 0.10 uA (ss_hot_bcs) | 0.01 uA | met, extracted core |
-| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.90 us (ss_cold) | 0.52 us | met, extracted core |
-| own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.26 (tt) | | met, extracted core |
-| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.18 dB (ss_hot_bcs) | | met, extracted core |
-| own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 88.9 deg / 21.1 dB (ff_cold) | 97.6 deg | met, extracted core |
-| own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 53.4 deg (ff_cold) / 30.8 dB (ss_hot_bcs) | 56.1 deg | met, extracted core |
-| own: ESD diodes' clamp at 1 mA beyond the rail, powered and not | 0.5 to 1.0 V | 0.74 V (ss_hot), 0.94 V (ss_cold) | 0.84 to 0.86 V | met, extracted core |
-| own: largest MOS terminal voltage, +5 dBm tone at RFIN, powered and not | <= 1.65 V | 1.42 V (ss_cold) | 1.28 V | met, extracted core |
-| lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 43.9 ohm (ss_hot_bcs) | 44.7 ohm | met, extracted (lna_cg.toml) |
-| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 9.16 dB (ss_cold) | 10.07 dB | met, extracted (lna_cs.toml) |
-| lna_mirror block: IB1, IB2 against 5 and 12 IREF, each into its real replica | <= 5 % | 1.30 % (tt) | 1.30 % | met, extracted (lna_mirror.toml) |
-| lna_esd block: capacitance at RFIN at 5 GHz | 105 to 140 fF | 118.5 to 125.8 fF | 122.0 fF | met, extracted (lna_esd.toml) |
-| lna_bias block (seventh build, not in the run above): gm RS of an MN1 unit fed from IREF | 0.396 to 0.443 | 0.404 (ff_cold), 0.435 (ss_hot) | 0.428 | met, extracted (`signoff run signoff/lna_bias.toml`, this build) |
-| lna_ip, the whole IP (seventh build at 2dc61fe, not in the run above): least in-band gain, Ls1 and LD2 around it | >= 14 dB | 15.08 dB (ss_cold) | 17.19 dB | met, extracted (`signoff run signoff/lna_ip.toml`: DRC, LVS, LEF, SIGNOFF PASS) |
-| lna_ip: S11 at the pad | <= -9 dB | -12.63 dB (ss_hot_bcs) | -13.47 dB | met, extracted (lna_ip.toml) |
+| S11, 1-5 GHz, at the pad | <= -9 dB | -12.92 dB (ss_hot_bcs) | -13.64 dB | met, extracted |
+| voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 15.33 dB (ss_cold) | 16.98 dB | met, extracted |
+| noise figure, 1-5 GHz | <= 6.5 dB | 6.03 dB (ss_hot) | 5.14 dB | met, extracted |
+| noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.62 dB | missed (stretch), extracted; drawn gates about 0.11 dB more (by hand) |
+| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 18.17 dB (ss_cold) | | met, extracted |
+| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.56 dB (18.17 to 19.73 dB) | | met, extracted |
+| Rollett K, 0.1-20 GHz | > 1 | 91.8 (ff_cold) | 101 | met, extracted |
+| bias settled (I1 and I2 within 2 % of their static values at the supply) after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.43 us (ss_hot) | 0.22 us | met, extracted |
+| supply power, 1.2 V, 27 C | <= 13 mW | | 10.24 mW | met, extracted |
+| transient gain of a 3 GHz tone after power-up | >= 14 dB | 18.12 dB (ss_hot) | 19.27 dB | met, extracted |
+| IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.17 dBm (ss_hot_bcs) | -4.21 dBm | met, model |
+| model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.90 dB (ss_cold) | 0.79 dB | met, model against extracted |
+| own: least in-band gain, every one of 40 mismatch samples a corner | >= 14 dB | 14.93 dB (ss_cold) | | met, extracted |
+| own: 3 GHz gain spread over corners and 40 samples a corner | <= 2.5 dB | 1.74 dB (17.99 to 19.73 dB) | | met, extracted |
+| own: 3 GHz gain at 1.08, 1.2 and 1.32 V and -40, 27 and 105 C, each locked corner's process and passives, 10 samples each: least | >= 14 dB | 18.15 dB (ss, high-R, 1.32 V, -40 C) | | met, extracted |
+| own: 3 GHz gain spread over those crossings, the locked corners' rows and the 40-sample rows | <= 2.5 dB | 2.17 dB (17.99 to 20.17 dB; high at ff, low-R, 1.2 V, 27 C) | | met, extracted |
+| own: IP current with EN low (the stated load's DC current taken out) | <= 1 uA | 0.10 uA (ss_hot) | 0.015 uA | met, extracted |
+| own: the same at ff, 1.32 V, 105 C, 10 mismatch samples | <= 1 uA | 0.857 uA (0.850 to 0.857) | | met, extracted |
+| own: start-up branch current once settled | <= 2 % of the bias core | 0.27 % (ff_cold) | 0.15 % | met, extracted |
+| own: bias settled after supply ramps of 2, 3 and 5.5 us | <= 1 us | 0.55 us (ff_cold) | 0.31 us | met, extracted |
+| own: I1, I2 after each EN rise, supply steady | within 2 % | 0.00006 % | | met, extracted |
+| own: IP current after each EN fall, supply steady | <= 1 uA | 0.10 uA (ss_hot_bcs) | 0.013 uA | met, extracted |
+| own: I1, I2 within 2 % after each EN rise, supply steady | <= 1 us | 0.89 us (ss_cold) | 0.53 us | met, extracted |
+| own: K with 0.5 or 2 nH in VDD and in VSS (package) | > 1 | 2.26 (ff_cold) | | met, extracted |
+| own: gain ripple against the ideal supply, package, 1-5 GHz | <= 0.5 dB | 0.18 dB (ff_cold) | | met, extracted |
+| own: bias equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 88.9 deg / 21.1 dB (ff_cold) | 97.5 deg | met, extracted |
+| own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 53.5 deg (ff_cold) / 31.0 dB (ss_hot_bcs) | 56.1 deg | met, extracted |
+| own: ESD diodes' clamp at 1 mA beyond the rail, powered and not | 0.5 to 1.0 V | 0.74 V (ss_hot), 0.94 V (ss_cold) | 0.84 to 0.86 V | met, extracted |
+| own: largest MOS terminal voltage, +5 dBm tone at RFIN, powered and not | <= 1.65 V | 1.42 V (ss_cold) | 1.28 V | met, extracted |
+| lna_cg block: Re Zin at 3 GHz (sixth build's CI) | 40 to 60 ohm | 43.9 ohm (ss_hot_bcs) | 44.7 ohm | met, extracted (lna_cg.toml) |
+| lna_cs block: gain at 3 GHz into the load (sixth build's CI) | >= 6.5 dB | 9.16 dB (ss_cold) | 10.07 dB | met, extracted (lna_cs.toml) |
+| lna_mirror block: IB1, IB2 against 5 and 12 IREF, each into its real replica (sixth build's CI) | <= 5 % | 1.30 % (tt) | 1.30 % | met, extracted (lna_mirror.toml) |
+| lna_esd block: capacitance at RFIN at 5 GHz (sixth build's CI) | 105 to 140 fF | 118.5 to 125.8 fF | 122.0 fF | met, extracted (lna_esd.toml) |
+| lna_bias block: gm RS of an MN1 unit fed from IREF | 0.396 to 0.443 | 0.403 (ff_cold), 0.441 (ss_cold) | 0.422 | met, extracted (lna_bias.toml) |
+| lna_core: least in-band gain on its own extraction, Ls1, LD2 and the extracted lna_esd around it | >= 14 dB | 15.33 dB (ss_cold) | | met, extracted (lna_core.toml) |
+| lna_ip, the whole IP: least in-band gain, Ls1 and LD2 around it | >= 14 dB | 15.33 dB (ss_cold) | 16.98 dB | met, extracted (lna_ip.toml: DRC, LVS, LEF) |
+| lna_ip: S11 at the pad | <= -9 dB | -12.85 dB (ss_hot_bcs) | -13.55 dB | met, extracted (lna_ip.toml) |
 
 Power-down at the pin (off bench, same run): with EN low the VDD pin still carries the stated load's DC path
 through RD2 and LD2, 512 to 631 uA, and OUT rests at 1.02 to 1.26 V (near VDD); the datasheet's power-down table
 gives both at each corner and what the next stage must do (design notes 42).
 
-The sixth build (design notes 37 to 42; the plan change `doc/plan-sixth.md` and its review, K1 to K6): M1 at 32
-units with I1 = 20 IREF and RD1 6 % lower, which gives M1's stack its headroom at 1.08 V; the bias core at half
-its current (its PMOS pair, MP3 and ML at L = 2 um; the mirror's equalizer MA1 at 40 um); the mirror's PMOS unit
-at 48 um / 1 um a 100 uA (IB1 = 5 IREF, IB2 = 12 IREF); CPB on VDD and RB2 at 4.7 kohm for supply ramps between
-the locked ones (own row startup_mid_ramps); LD2 at 3.9 nH and CC at 28.5 um. Supply power fell from 12.14 to
-10.39 mW at tt (the error budget's table 0 gives it branch by branch, `doc/budget.txt`), with every locked and own
-row kept. The 3 GHz gain's mismatch sigma over this run's 40 samples is 0.156, 0.113, 0.085, 0.204 and 0.190 dB at
-tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold; `make sigma`'s own 40 samples (other seeds, `doc/sigma.md`) read 0.230
-dB at ss_cold, over the 0.22 dB target (design notes 41, `signoff/pending`). Eight further draws of 10 samples a
-corner (`make seeds`, `doc/seeds.md` at 059557c) give a least in-band gain of 14.52 dB (14.26 dB on the fifth
-build) and spreads of 1.88 to 2.23 dB (1.46 to 2.06 dB). The input's pad and ESD diodes sit inside every figure
-above; its absolute maximum is +5 dBm available from 50 ohm (design notes 29, 30; the datasheet has the
-protection). `make typical` on a fresh clone took 5 min 4 s (10 min 9 s of CPU on 8 cores; 5 min 36 s before the
-large-tone and model benches counted settled periods).
+The bias's reference leaves the constant-gm current by design: a branch takes IC = (VDD - 2 VGS)/RC out of it,
+from two weakly inverted diodes under an rhigh and an rppd resistor in series, so that IREF falls about 5 % with
+the supply, rises less with temperature and is lower at low sheet resistance; each cancels a rise of the stages'
+own gain (design notes 51). Without it the 3 GHz gain spread 3.09 dB at the crossings of supply and temperature.
+The 3 GHz gain's mismatch sigma over this run's 40 samples is 0.169, 0.131, 0.107, 0.207 and 0.199 dB at tt,
+ss_hot, ss_hot_bcs, ss_cold and ff_cold. The input's pad and ESD diodes sit inside every figure above; its
+absolute maximum is +5 dBm available from 50 ohm (design notes 29, 30; the datasheet has the protection).
 
 Everything not yet met or built is listed in `signoff/pending`, which CI prints. The crossings of the ranges
 (slow and cold, fast and hot, passives against transistors, at 1.08 and 1.32 V) are recorded in

@@ -567,6 +567,45 @@ stands in signoff/pending (bias-extracted). The planted fault cc_side_halved als
 lna_core put lna_cs's VDD stack at a fixed place, on OUT's column once CC shrank; it now sits between CC and
 OUT.
 
+## 51. The 3 GHz gain spread 3.09 dB at the crossings of supply and temperature (own rows gain3_*_x, signoff sim)
+Found: the locked corners pair slow MOS with 1.08 V and fast MOS with 1.32 V at -40 C, and the specification's
+spread covers every supply and temperature. Own rows at each locked corner's process and passives at 1.08 and
+1.32 V and -40 and 105 C, 10 samples each, joined with the locked and 40-sample rows, read 3.09 dB (17.60 dB at
+ss_cold to 20.69 dB at ff, low-R, 1.32 V, 105 C; `signoff sim signoff/lna.toml ac` at 7752435, lna_bias from its
+schematic, every other leaf extracted); 2.55 dB without mismatch (17.95 dB at ss, high-R, 1.32 V, -40 C).
+Cause (an .op and ac at each crossing, same netlists): IREF's compensation IC = (VDD - 2 VGS)/RC came from
+4 um / 4 um diodes near their zero-temperature-coefficient point under an rppd, so IC was flat in temperature
+and followed 1/R as IREF does; its rise from 1.08 to 1.32 V took 8 % of IREF out at ss, -40 C and 4 % at ss,
+105 C, where IREF is 40 % larger. At 1.32 V the gain rose
+1.2 dB from -40 to 105 C (tt), and the res corner alone moved it -0.84 / +0.90 dB at ss, 1.32 V, -40 C (the cap
+corner +0.14 / -0.17 dB), mostly in stage 2: with LD2 and Ls1 fixed, gm2 |RD2 + j w LD2| rises as R falls.
+Fix (kept, the first of the attempts below to hold every row): MC1, MC2 and MCO at 40 um / 1 um in weak inversion
+(2 VGS falls about 1.1 mV/K, so IC grows hot), RC as RCH (rhigh 1 x 12 um: -2300 ppm/K and +-25 % at the corners,
+so IC grows at low R) in series with RCP (rppd 0.5 x 30 um), MP3 58.44 um; IC 22 uA at tt (11 to 40 uA), IREF
+97.4 uA at tt (99.5 before). Without mismatch the crossings (now 1.08, 1.2 and 1.32 V and -40, 27 and 105 C: the
+gain peaks near 27 C and 1.2 V) span 1.49 dB, 18.35 to 19.84 dB. `signoff run signoff/lna.toml` (this tree,
+netlists of 367c2f5): gain3_spread_x_db 2.17 dB (17.99 to 20.17 dB), every row met; least in-band gain over 40
+samples 14.93 dB (14.50 dB before); the 40-sample sigma of the 3 GHz gain 0.169, 0.131, 0.107, 0.207, 0.199 dB at
+tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold (0.156, 0.113, 0.085, 0.204, 0.190 dB before, signoff's seeds): the copy MCO
+and its diode MC1 in weak inversion, and RCH, add their mismatch to IC. Costs: NF at ss_hot 6.03 dB (5.95 before), stretch NF
+at tt 4.62 dB (4.57), power at tt 10.24 mW (10.39; both before at 7752435, signoff sim, same netlists). On the drawn lna_bias's extraction (a copy of
+signoff/lna.toml with its layout, ss_hot): start-up 0.659 us (0.651), row function 12.91 dB (13.996): I1 dips
+after the ramp to 1.15 mA at 1.4 us in both and recovers through the tran bench's window at about 7 mA/us, 15 ns
+later now (pending bias-extracted). The cell is 1 um taller (MP3's fingers 7.3 um); lna_core's wire loads stay
+within make wireloads-check's tolerance.
+Tried, not kept (the same .op and ac, schematic lna_bias, spread over the crossings without mismatch):
+- RCH alone, 0.5 or 1 um wide and 10 to 16 um long, with 40 or 80 um / 1 um diodes: 1.1 to 1.3 dB, but IREF
+  left the window of row bias_gm_rs (gm RS 0.4555 at ss_cold, 0.3985 at ff_cold, against 0.443 and 0.396): that
+  row holds the core's constant-gm current, and the extra rise at ss_cold (IREF +7.5 %) broke it. RCP takes part
+  of RC back to rppd and MP3 sets IREF at tt 2 % lower; gm RS now reads 0.4030 to 0.4411.
+- RC of rppd alone (60 um) with 40 um / 1 um diodes: 2.11 dB (1.08 and 1.32 V, -40 and 105 C only).
+- RCH with the 4 um / 4 um diodes: 2.17 to 2.24 dB.
+- More IC (RCH 12 um of 1 um with 80 um / 1 um diodes, 40 uA at tt): 1.50 dB, the hot, 1.08 V crossings over-
+  compensated.
+- MCS's gate on PB (24 um / 0.5 um) in place of the EN switch, so that IC would grow with the core in a start-up
+  and not take IREF's first microamperes: on the drawn cell's extraction at ss_hot I1 at the tran window read
+  1.208 mA against 1.211 mA with the switch; reverted.
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
@@ -585,7 +624,7 @@ OUT.
   rows stand on signoff/lna.toml's extracted leaves with the measured wire loads.
 - **The stretch NF at 3 GHz at tt** is 4.55 dB against its 4.5 dB (note 40), before the drawn gates'
   resistance, which doc/gate-resistance.md puts at about 0.11 dB more at tt on the sixth build (by hand).
-- **Not run**: the crossings with mismatch samples; an ESD strike simulation (the kit's ESD models can't say
+- **Not run**: an ESD strike simulation (the kit's ESD models can't say
   what the silicon does at strike currents); supply ramps between 5.5 and 10 us and between 10 and 100 us
   (the own row samples 2, 3 and 5.5 us, where the slope is largest).
 - **I(LD2) at turn-on** overshoots for some tens of ns (the stage charging its cascode and coupling nodes), as in
