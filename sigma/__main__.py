@@ -28,7 +28,7 @@ from rfmeas.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sigma"   # default of --out
-KIT = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+KIT = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
 MOS = KIT[:2]
 FIRST_SEED = 1001           # sample k of every group is drawn with seed FIRST_SEED + k
 
@@ -79,7 +79,7 @@ ABOUT = {"bias_mn1": "lna_bias MN1 (the 1x diode)", "bias_mn2": "lna_bias MN2 (K
          "src_ib2": "lna_mirror IB2 source", "src_ibc": "lna_mirror IBC source", "m1r": "lna_cg replica M1R",
          "m1": "lna_cg M1", "m2r": "lna_cs replica M2R", "m3r": "lna_cs replica cascode M3R",
          "mg3": "lna_cs cascode gate diode MG3", "m2": "lna_cs M2", "m3": "lna_cs cascode M3",
-         "passives": "every rppd and cap_cmim", "switches": "EN switches and inverters", "all": "every device"}
+         "passives": "every rppd, rhigh and cap_cmim", "switches": "EN switches and inverters", "all": "every device"}
 
 
 def masked(cells_text, group):

@@ -28,7 +28,7 @@ def drawing(text):
     ("mg3", {("lna_cs", "X4")}),
     ("switches", {("lna_cs", "X5")}),
     ("bias_rest", {("lna_bias", "XMPEN"), ("lna_bias", "X23")}),
-    ("passives", {("lna_cs", "X6"), ("lna_cs", "X7")}),
+    ("passives", {("lna_cs", "X6"), ("lna_cs", "X7"), ("lna_bias", "XRCH")}),
     ("bias_mn1", {("lna_bias", "XMN1a"), ("lna_bias", "X20")}),
     ("bias_mn2", {("lna_bias", "XMN2a"), ("lna_bias", "X21")}),
     ("bias_pmos", {("lna_bias", "XMP1"), ("lna_bias", "X22")}),
@@ -45,7 +45,7 @@ def test_all_draws_every_device_and_keeps_other_lines():
 
 def test_every_other_kit_device_is_masked_once():
     out = masked(CELLS, "m2r")
-    assert out.count("mm_ok=0") == 15          # 16 kit devices, one of them the group's
+    assert out.count("mm_ok=0") == 16          # 17 kit devices, one of them the group's
     assert "C0 out vss 1f mm_ok=0" not in out
 
 
