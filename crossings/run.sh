@@ -30,9 +30,9 @@ calls=0
   echo "Each call's output follows as signoff printed it, failures too, with its exit status. \`--samples 0\` leaves"
   echo "the mismatch rows out. \`--corner\` replaces each row's corners, so a row that the specification asks at other"
   echo "corners only (power and nf_3g_stretch at tt, idd_off_hot at ff_cold) is judged at each crossing too, and"
-  echo "signoff's exit status counts its miss like any other. The drawn cells (lna_bias, lna_cg, lna_cs, lna_mirror,"
-  echo "lna_esd, lna_decap) are simulated from their extraction (\`make layout\`), as the closing line of each call"
-  echo "says."
+  echo "signoff's exit status counts its miss like any other. The cells are simulated as signoff/lna.toml lists them"
+  echo "(from their extraction where it gives a layout, \`make layout\`; the others from their schematics): the"
+  echo "closing line of each call says which."
   while read -r c words; do
     echo
     echo "## $c: $words"

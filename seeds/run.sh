@@ -23,8 +23,10 @@ failed=()
   echo "with its exit status. A draw's 3 GHz spread is the gain3_low row's range (\"values from A to B\": B - A"
   echo "over 50 corner-samples; the goal's bar is 2.5 dB); its least in-band gain is the lowest gain_min_db of"
   echo "the \"mismatch:\" lines (the gain row's bar is 14 dB). The gain3_high row is a stretch row whose 16.5 dB"
-  echo "only carries the highest value into the goal: its \"missed\" gates nothing. The drawn cells come from"
-  echo "their extraction (\`make layout\`), all six leaves."
+  echo "only carries the highest value into the goal: its \"missed\" gates nothing. The own crossing rows"
+  echo "(gain3_low_x, gain3_high_x) run in each call too, at their nine supply and temperature points at each of the"
+  echo "five corners. The cells are simulated as signoff/lna.toml lists them (from their extraction where it gives"
+  echo "a layout, \`make layout\`; the others from their schematics): the closing line of each call says which."
   for s in $seeds; do
     cmd=(signoff sim signoff/lna.toml ac --corner "$corners" --samples 10 --seed "$s" -j "$(nproc)" --out "build/seeds/$s")
     echo "+ ${cmd[*]}" >&2
