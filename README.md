@@ -103,6 +103,13 @@ The 3 GHz gain's mismatch sigma over this run's 40 samples is 0.169, 0.131, 0.10
 ss_hot, ss_hot_bcs, ss_cold and ff_cold. The input's pad and ESD diodes sit inside every figure above; its
 absolute maximum is +5 dBm available from 50 ohm (design notes 29, 30; the datasheet has the protection).
 
+Records outside CI on this design: `make sigma` at e35131c (`doc/sigma.md`: the 3 GHz gain's sigma over every
+device 0.183, 0.228 and 0.216 dB at tt, ss_cold and ff_cold; 0.228 dB is over the 0.22 dB target, pending
+gain-sigma) and `make budget-record` at a161e9c (`doc/budget.txt`). `doc/seeds.md` and `doc/crossings.md` are the
+seventh build's, before the compensation change (revisions named in them); `make seeds` now also runs the crossing
+rows in each draw (the ac bench at 50 points a corner), about 9 minutes a draw on 8 cores, and was not run on
+this design.
+
 Everything not yet met or built is listed in `signoff/pending`, which CI prints. The crossings of the ranges
 (slow and cold, fast and hot, passives against transistors, at 1.08 and 1.32 V) are recorded in
 `doc/crossings.md` (`make crossings`, outside CI); the error budget in `doc/budget.txt` (`make budget`).

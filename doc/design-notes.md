@@ -592,7 +592,10 @@ at tt 4.62 dB (4.57), power at tt 10.24 mW (10.39; both before at 7752435, signo
 signoff/lna.toml with its layout, ss_hot): start-up 0.659 us (0.651), row function 12.91 dB (13.996): I1 dips
 after the ramp to 1.15 mA at 1.4 us in both and recovers through the tran bench's window at about 7 mA/us, 15 ns
 later now (pending bias-extracted). The cell is 1 um taller (MP3's fingers 7.3 um); lna_core's wire loads stay
-within make wireloads-check's tolerance.
+within make wireloads-check's tolerance. make sigma at e35131c: 0.183, 0.228, 0.216 dB over every device at tt,
+ss_cold, ff_cold (0.187, 0.238, 0.230 at 5598d15), lna_bias's equalizer, compensation and start-up group 0.072 dB at
+ss_cold (0.046); make budget-record at a161e9c: 11 OVER BUDGET lines (12), I1 against N1 IB1 -8.9 % at
+ss_hot_bcs (-9.8 %). make seeds not run on it (its draws now run the crossing rows too, about 9 minutes each).
 Tried, not kept (the same .op and ac, schematic lna_bias, spread over the crossings without mismatch):
 - RCH alone, 0.5 or 1 um wide and 10 to 16 um long, with 40 or 80 um / 1 um diodes: 1.1 to 1.3 dB, but IREF
   left the window of row bias_gm_rs (gm RS 0.4555 at ss_cold, 0.3985 at ff_cold, against 0.443 and 0.396): that
