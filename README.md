@@ -36,19 +36,19 @@ LVS, its LEF abstract and two rows on its own extraction), with the inter-cell w
 `lna_bias`, whose extraction slows the start-up at ss_hot so that the locked row function misses
 (`signoff/pending`, bias-extracted; design notes 50, 51).
 
-The table is `signoff run signoff/lna.toml` in this tree on 2026-12-24 (22:29 UTC, the netlists of revision
-367c2f5), over the five locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C;
+The table is `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone with an empty HOME at revision 0fe1811
+(2026-12-24; 667 tests passed; SIGNOFF PASS on all nine configurations, planted faults included; 30 min 13 s on
+this machine's 8 cores, at CI's aim of 30 minutes, 22.5 min of it this configuration's benches), over the five
+locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C;
 ff 1.32 V -40 C), with 10 fixed-seed mismatch samples a corner for the locked 3 GHz gain rows, 40 a corner for
 the own gain rows, the own crossing rows at 1.08, 1.2 and 1.32 V and -40, 27 and 105 C with each locked corner's
 process and passives (10 samples each), and 10 samples for the power-down row at ff, 1.32 V, 105 C: every row and
-goal met. Its planted faults did not run through: one fault's build stopped on the kit's PCell library, which
-two drawings at once broke (fixed at 37d9ec6). "Extracted" means `lna_cg`, `lna_cs`, `lna_mirror` and `lna_decap`
+goal met. "Extracted" means `lna_cg`, `lna_cs`, `lna_mirror` and `lna_decap`
 from Magic's extraction (capacitance only; no gate resistance, see `doc/gate-resistance.md`) and `lna_esd` from
 the project's own (the kit's KLayout deck for the devices, Magic for the metal), with `lna_bias` from its schematic
 (signoff's own table calls such a mix "schematic"). The two model rows come from the Verilog-A model fitted at
-each corner from the schematic (`model/`). The block rows of `lna_cg`, `lna_cs`, `lna_mirror` and `lna_esd` are the
-sixth build's CI run (revision c2e0991; those cells have not changed since); `lna_bias`, `lna_core` and `lna_ip`
-are `signoff run` of their configurations in this tree on the same netlists (SIGNOFF PASS each). The datasheet,
+each corner from the schematic (`model/`). The block rows are the same `.ci/run`'s
+`signoff run` of each cell's own configuration. The datasheet,
 `doc/datasheet.rst`, has every row at every corner, and the power-down figures at the pin.
 
 | row | limit | worst (corner) | typical (tt) | status |
@@ -82,10 +82,10 @@ are `signoff run` of their configurations in this tree on the same netlists (SIG
 | own: mirror equalizer loop, phase / gain margin | >= 45 deg / 10 dB | 53.5 deg (ff_cold) / 31.0 dB (ss_hot_bcs) | 56.1 deg | met, extracted |
 | own: ESD diodes' clamp at 1 mA beyond the rail, powered and not | 0.5 to 1.0 V | 0.74 V (ss_hot), 0.94 V (ss_cold) | 0.84 to 0.86 V | met, extracted |
 | own: largest MOS terminal voltage, +5 dBm tone at RFIN, powered and not | <= 1.65 V | 1.42 V (ss_cold) | 1.28 V | met, extracted |
-| lna_cg block: Re Zin at 3 GHz (sixth build's CI) | 40 to 60 ohm | 43.9 ohm (ss_hot_bcs) | 44.7 ohm | met, extracted (lna_cg.toml) |
-| lna_cs block: gain at 3 GHz into the load (sixth build's CI) | >= 6.5 dB | 9.16 dB (ss_cold) | 10.07 dB | met, extracted (lna_cs.toml) |
-| lna_mirror block: IB1, IB2 against 5 and 12 IREF, each into its real replica (sixth build's CI) | <= 5 % | 1.30 % (tt) | 1.30 % | met, extracted (lna_mirror.toml) |
-| lna_esd block: capacitance at RFIN at 5 GHz (sixth build's CI) | 105 to 140 fF | 118.5 to 125.8 fF | 122.0 fF | met, extracted (lna_esd.toml) |
+| lna_cg block: Re Zin at 3 GHz | 40 to 60 ohm | 44.0 ohm (ff_cold) | 45.2 ohm | met, extracted (lna_cg.toml) |
+| lna_cs block: gain at 3 GHz into the load | >= 6.5 dB | 9.20 dB (ss_hot) | 9.96 dB | met, extracted (lna_cs.toml) |
+| lna_mirror block: IB1, IB2 against 5 and 12 IREF, each into its real replica | <= 5 % | 1.31 % (tt) | 1.31 % | met, extracted (lna_mirror.toml) |
+| lna_esd block: capacitance at RFIN at 5 GHz | 105 to 140 fF | 118.5 to 125.8 fF | 122.0 fF | met, extracted (lna_esd.toml) |
 | lna_bias block: gm RS of an MN1 unit fed from IREF | 0.396 to 0.443 | 0.403 (ff_cold), 0.441 (ss_cold) | 0.422 | met, extracted (lna_bias.toml) |
 | lna_core: least in-band gain on its own extraction, Ls1, LD2 and the extracted lna_esd around it | >= 14 dB | 15.33 dB (ss_cold) | | met, extracted (lna_core.toml) |
 | lna_ip, the whole IP: least in-band gain, Ls1 and LD2 around it | >= 14 dB | 15.33 dB (ss_cold) | 16.98 dB | met, extracted (lna_ip.toml: DRC, LVS, LEF) |
