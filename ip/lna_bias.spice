@@ -15,8 +15,8 @@
 * The compensation branch (MCS, RCH, RCP, MC2, MC1, MCO) takes IC = (VDD - 2 VGS)/RC out of IREF's node, so the
 * IREF that reaches the mirror leaves the constant-gm value by design, in three ways that hold the gain at 3 GHz
 * level: it falls about 5 % as VDD rises (the RF stages' own gain rises with VDD: M1's drain and the cascode gate
-* follow the supply); it rises less with temperature (+30 % from -40 to 105 C at tt, +39 % without the branch),
-* as the diodes' VGS and the rhigh part of RC fall when hot (the stages' gain at a constant gm rises with
+* follow the supply); it rises less with temperature (+30 % from -40 to 105 C at tt), as the diodes' VGS and the
+* rhigh part of RC fall when hot (the stages' gain at a constant gm rises with
 * temperature); and it is lower at low sheet resistance, as rhigh moves +-25 % to rppd's +-10 % (with LD2 and Ls1
 * fixed, the gain at a constant gm is highest with low-R passives).
 .subckt lna_bias en iref vdd vss
@@ -119,16 +119,14 @@ XMNED nd  enbl vss vss sg13_lv_nmos w=1u l=0.13u
 * --- supply compensation of IREF ---------------------------------------------------------------------------
 * IC = (VDD - 2 VGS)/(RCH + RCP): 22 uA at tt, 1.2 V, 27 C, from 11 uA (ss, high-R, 1.08 V, -40 C) to 40 uA (ff,
 * low-R, 1.32 V, 105 C). MC2 over MC1: two 40 um / 1 um NMOS diodes in weak inversion (about 0.5 uA a square at
-* tt), 2 VGS from 0.35 to 0.69 V, about -1.1 mV/K: IC grows when hot (4 um / 4 um diodes, near their
-* zero-temperature-coefficient point, gave a flat IC and 2.2 dB of spread at the crossings with RCH alone, no
-* mismatch).
+* tt), 2 VGS from 0.35 to 0.69 V, about -1.1 mV/K: IC grows when hot.
 * RCH: rhigh 1 um x 12 um, 16 kohm at tt (10 to 24 kohm over the corners and temperatures), -2300 ppm/K and
-* +-25 % at the passive corners. RCP: rppd 0.5 um x 30 um, 14 kohm, the part of RC that follows RS. RCH alone
-* (16 um) lowered the gain's spread at the crossings further but took IREF out of bias_gm_rs's window at ss_cold
-* and ff_cold, where the core's own gm RS is held (signoff/lna_bias.toml); with RCP the schematic reads gm RS
-* 0.4030 to 0.4411 against 0.396 to 0.443. MCO copies IC 1:1 out of IREF's node: 40 um^2 each, so their threshold
-* mismatch (0.62 mV) moves IC about 2.6 % in weak inversion, 0.4 to 0.6 % of IREF. MCS: EN switch (enbl low with
-* EN high), 0.5 um long for low leakage with EN low; it drops 12 to 44 mV when on, under a tenth of RC's.
+* +-25 % at the passive corners: IC grows when hot and at low sheet resistance. RCP: rppd 0.5 um x 30 um,
+* 14 kohm, the part of RC that follows RS: with it IREF stays within row bias_gm_rs's window at ss_cold and
+* ff_cold, where the core's own gm RS is held (gm RS 0.4030 to 0.4411 against 0.396 to 0.443, schematic).
+* MCO copies IC 1:1 out of IREF's node: 40 um^2 each, so their threshold mismatch (0.62 mV) moves IC about 2.6 %
+* in weak inversion, 0.4 to 0.9 % of IREF. MCS: EN switch (enbl low with EN high), 0.5 um long for low leakage
+* with EN low; it drops 12 to 44 mV when on, under a tenth of RC's.
 XMCS  rct  enbl vdd vdd sg13_lv_pmos w=6u l=0.5u
 XRCH  rct  rcm  vss rhigh w=1u l=12u
 XRCP  rcm  c2   vss rppd w=0.5u l=30u
