@@ -10,7 +10,8 @@ corners, 10 fixed-seed mismatch samples for the 3 GHz gain, the drawn cells ``ln
 "Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second
 build's changes (W1 to W6) follows, the findings met building the model (M1 to M5), the review of the plan's changes
 for the model (X1 to X3) and the review of the third build's change, the supply compensation of IREF (Y1 to Y4),
-close the table.
+close the table, with G1 (the spread at the crossings) and the fresh review of its fix (N1 to N6: one
+reviewer read the specification, the changed lna_bias netlist and design notes 51, after the fix was built).
 
 .. list-table::
    :header-rows: 1
@@ -644,3 +645,33 @@ run its row names.
      - medium
      - IC from weakly inverted diodes under rhigh and rppd (design notes 51)
      - goal gain3_spread_x_db: 2.17 dB (README results)
+   * - N1
+     - rhigh and rppd share the kit's corners, but their sheets need not move together in silicon
+     - high
+     - none yet: open (``signoff/pending``, rhigh-vs-rppd)
+     - scratch ``.op``/ac, schematic bias, no mismatch: 2.59 dB over the crossings with rhigh's corner against rppd's
+   * - N2
+     - IC starts with the supply while IREF lags: the bias's extracted start-up
+     - high
+     - none yet: the start-up's speed is pending bias-extracted
+     - startup and enable rows met on the schematic bias (CI); extracted: 12.91 dB at ss_hot (pending)
+   * - N3
+     - the crossing goal's margin (2.17 against 2.5 dB) rests on 10 samples a point
+     - medium
+     - none yet: make seeds not run on this design
+     - goal gain3_spread_x_db (CI); doc/seeds.md is the seventh build's
+   * - N4
+     - bias_gm_rs at ss_cold is 0.002 under its bar
+     - medium
+     - none: the row holds the schematic's nominal core, which meets it
+     - row bias_gm_rs 0.4411 (CI)
+   * - N5
+     - gm1 leaves its constant-gm value by design; S11 and NF at the crossings unchecked
+     - medium
+     - none yet
+     - scratch ac at 36 crossings: S11 -12.82 dB worst, least gain 15.32 dB; NF there not run
+   * - N6
+     - the branch's noise and supply ripple reach IREF
+     - low
+     - none
+     - NF at ss_hot 6.03 against 5.95 dB (signoff sim); row pkg_ripple met (CI)

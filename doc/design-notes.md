@@ -609,6 +609,12 @@ Tried, not kept (the same .op and ac, schematic lna_bias, spread over the crossi
   and not take IREF's first microamperes: on the drawn cell's extraction at ss_hot I1 at the tran window read
   1.208 mA against 1.211 mA with the switch; reverted.
 
+Open, found by the fix's fresh review (design review N1 to N6): the kit's corners move rhigh's sheet with rppd's,
+and in silicon they need not; with RCH at rhigh's high-R corner against rppd's low-R one (and the reverse) the
+crossings span 2.59 dB with no mismatch (17.77 dB at ss, rppd high-R, rhigh low-R, 1.32 V, -40 C; 20.37 dB at ff,
+rppd low-R, rhigh high-R, 1.32 V, 27 C; scratch .op/ac, schematic lna_bias, every other leaf extracted). No
+attempt at it is recorded yet (signoff/pending, rhigh-vs-rppd).
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
