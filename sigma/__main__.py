@@ -23,13 +23,14 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from layout.plan import MODELS, UNSIZED
 from rfmeas.cli import measure
 from rfmeas.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sigma"   # default of --out
-KIT = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
-MOS = KIT[:2]
+KIT = tuple(m for m in MODELS if m not in UNSIZED)   # the sized kit devices the drawing knows: each draws mismatch
+MOS = tuple(m for m in KIT if m.startswith("sg13_lv_"))
 FIRST_SEED = 1001           # sample k of every group is drawn with seed FIRST_SEED + k
 
 
