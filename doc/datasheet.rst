@@ -181,7 +181,9 @@ gain peaks near 27 C and 1.2 V, at ff with low-R passives). The bias's reference
 design so that the gain holds: its compensation current IC = (VDD - 2 VGS)/RC, from two weakly inverted diodes
 under an rhigh and an rppd resistor in series, grows with the supply, with temperature and at low sheet
 resistance, where the stages' own gain rises (design notes 51); gm1 then moves a little more than a constant-gm
-bias would move it, within what the S11 rows hold. The stretch rows on the highest 3 GHz gain (16.5 dB) are
+bias would move it, within what the S11 rows hold. The kit's corners move the rhigh sheet with rppd's;
+with rhigh at one corner and rppd at the other, the 3 GHz gain over the crossings spans 2.59 dB with no mismatch
+(scratch .op/ac, schematic bias, design review N1): the spread figures above hold for the kit's corners only. The stretch rows on the highest 3 GHz gain (16.5 dB) are
 printed and gate nothing.
 
 Linearity. The specification judges IIP3 on the model (at least -15 dBm in available source power, tones at

@@ -99,6 +99,8 @@ The bias's reference leaves the constant-gm current by design: a branch takes IC
 from two weakly inverted diodes under an rhigh and an rppd resistor in series, so that IREF falls about 5 % with
 the supply, rises less with temperature and is lower at low sheet resistance; each cancels a rise of the stages'
 own gain (design notes 51). Without it the 3 GHz gain spread 3.09 dB at the crossings of supply and temperature.
+The kit's corners move the rhigh sheet with rppd's; with the two crossed, the crossings span 2.59 dB with no
+mismatch (scratch .op/ac, design review N1): open, in `signoff/pending` (rhigh-vs-rppd).
 The 3 GHz gain's mismatch sigma over this run's 40 samples is 0.169, 0.131, 0.107, 0.207 and 0.199 dB at tt,
 ss_hot, ss_hot_bcs, ss_cold and ff_cold. The input's pad and ESD diodes sit inside every figure above; its
 absolute maximum is +5 dBm available from 50 ohm (design notes 29, 30; the datasheet has the protection).
