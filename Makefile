@@ -1,6 +1,7 @@
 # 1-5 GHz wideband LNA in IHP SG13G2: set-up, the amplifier at typical, the tests and the sign-off.
 #   make typical   the whole amplifier at typical (tt, 1.2 V, 27 C, extracted core): every bench in one call
-#   make test      measurement and budget tests (pytest), then `signoff run` on each configuration
+#   make test      measurement and budget tests (pytest), the wire-load and layout-rule checks, then `signoff run`
+#                  on each configuration
 #   make budget    the error budget at every locked corner
 #   make crossings the short benches at the crossings of the ranges (outside CI), recorded in doc/crossings.md
 #   make twotone   the transistor two-tone at 4.0/4.04 GHz, extracted core, tt and the four extreme corners
@@ -23,6 +24,7 @@
 #                  on lna_core's extraction less its leaves' (layout/wireloads.py)
 #   make layout-png  the layout pictures in doc/ (committed) and lna_ip's pin map (make pinmap)
 #   make pinmap    doc/pinmap_lna_ip.rst (committed), the datasheet's pin map, from lna_ip's GDS labels
+#   make rules-check  LU.b and TM2.bR as the kit's rule table words them, on every drawn cell (layout/rules.py)
 #   make views     what an integrator takes away, in build/views/: the IP's GDS, LEF, netlist and xschem symbol,
 #                  the Verilog-A model with its card at each locked corner, the Touchstone files with their
 #                  noise block, and a README listing them (python3 -m views; about 7 minutes; outside CI).
@@ -42,7 +44,7 @@ CONFIGS := signoff/lna.toml signoff/lna_cg.toml signoff/lna_cs.toml signoff/lna_
            signoff/lna_bias.toml signoff/lna_decap.toml signoff/lna_core.toml signoff/lna_ip.toml
 BENCHES := ac noise sp startup power tran off enable pkg lg_bias lg_mirror model esd_dc esd_tone
 
-.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db leaves layout draw-ip layout-png pinmap lef model plots touchstone datasheet-table extract-esd extract-ip wireloads wireloads-check views clean
+.PHONY: setup tools typical test pytest signoff budget budget-record crossings seeds sigma twotone bondwire p1db leaves layout draw-ip layout-png pinmap lef model plots touchstone datasheet-table extract-esd extract-ip wireloads wireloads-check rules-check views clean
 
 setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -65,7 +67,7 @@ typical: setup layout model
 	  --out build/typical/all; rc=$$?; \
 	wait $$su || rc=1; cat build/typical/startup.log; exit $$rc
 
-test: setup model pytest wireloads-check signoff
+test: setup model pytest wireloads-check rules-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -112,6 +114,12 @@ wireloads: setup layout
 # more than 1 % (or 0.02 fF), when the layout changed and make wireloads was not run and committed (make test runs it).
 wireloads-check: layout
 	$(PYTHON) layout/wireloads.py --check
+
+# LU.b and TM2.bR as the kit's rule table words them, on every drawn cell (layout/rules.py): the kit's KLayout deck,
+# which signoff's DRC runs, checks both more loosely (LU.b by whole Activ polygons, TM2.bR not within one polygon).
+# Prints each finding as CELL:drc:CELL/RULE and fails on any, or on a missing GDS (make test runs it).
+rules-check: layout
+	$(LAYOUT_PY) layout/rules.py
 
 # lna_esd's extracted netlist, build/extracted/lna_esd.spice, from its GDS (the ESD devices by the kit's KLayout
 # LVS deck, the wiring's capacitance by Magic): signoff's own extraction does not know the kit's ESD devices.

@@ -264,9 +264,9 @@ centre is level with the core's RFIN wire.
   M1. S11 moves from -13.55 to -13.47 dB at tt and from -12.71 to -12.63 dB at ss_hot_bcs, the least in-band
   gain by under 0.001 dB (``signoff sim``, benches core_ac on ``lna_core``'s extraction with the extracted
   ``lna_esd`` beside it and ip_ac on ``lna_ip``'s, one corner each, seventh build at 2dc61fe).
-- VDD and VSS are 24 um straps at the bottom edge, in the column under the pad: VDD on TopMetal2, bridged every
-  50 um onto the core's own TopMetal2 VDD spine; VSS on TopMetal1, stacked down at the bottom onto the Metal5
-  VSS plate of ``lna_decap``'s lower left tile. Each runs up the column to a stack on ``lna_esd``'s Metal3 rail,
+- VDD and VSS are straps at the bottom edge, in the column under the pad: VDD on TopMetal2, 22 um wide, 5 um
+  from the core's own TopMetal2 VDD spine (TM2.bR) and bridged onto it every 50 um; VSS on TopMetal1, 24 um wide,
+  stacked down at the bottom onto the Metal5 VSS plate of ``lna_decap``'s lower left tile. Each runs up the column to a stack on ``lna_esd``'s Metal3 rail,
   so that the ESD diodes' current reaches the cell's pins on the top metals rather than through the core. The
   VDD strap lies partly over the VSS strap (126 fF between the two rails in the added wiring). The core's Metal5
   VSS spine also runs up the cell's right edge; VSS is one net, labelled once.

@@ -10,8 +10,9 @@ corners, 10 fixed-seed mismatch samples for the 3 GHz gain, the drawn cells ``ln
 "Budget" is ``python3 -m budget`` (its output is committed as ``doc/budget.txt``). The review of the second
 build's changes (W1 to W6) follows, the findings met building the model (M1 to M5), the review of the plan's changes
 for the model (X1 to X3) and the review of the third build's change, the supply compensation of IREF (Y1 to Y4),
-close the table, with G1 (the spread at the crossings) and the fresh review of its fix (N1 to N6: one
-reviewer read the specification, the changed lna_bias netlist and design notes 51, after the fix was built).
+close the table, with G1 (the spread at the crossings), the fresh review of its fix (N1 to N6: one
+reviewer read the specification, the changed lna_bias netlist and design notes 51, after the fix was built) and
+L1 to L4, the kit rules LU.b and TM2.bR read as worded (issue 27).
 
 .. list-table::
    :header-rows: 1
@@ -675,3 +676,23 @@ run its row names.
      - low
      - none
      - NF at ss_hot 6.03 against 5.95 dB (signoff sim); row pkg_ripple met (CI)
+   * - L1
+     - lna_core:drc:lna_core/LU.b: 7.2 x 8 um of the mirror's input pair beyond 20 um of a substrate tie
+     - medium
+     - the mirror's VSS tie runs the pair's whole length (design notes 52)
+     - ``make rules-check`` (``layout/rules.py``, in ``make test``): clean
+   * - L2
+     - lna_ip:drc:lna_ip/TM2.bR: the VDD strap 3 um from the core's VDD spine over a 124 um run
+     - low
+     - the strap 5 um from the spine, 22 um wide (design notes 52)
+     - ``make rules-check``: clean; rows ip_gain and ip_s11 on the extracted lna_ip met
+   * - L3
+     - lna_ip:drc:lna_ip/LU.b: the same part of the mirror as L1, placed in lna_ip
+     - medium
+     - as L1
+     - ``make rules-check``: clean
+   * - L4
+     - lna_mirror:drc:lna_mirror/LU.b: the same part as L1, in the cell itself
+     - medium
+     - as L1
+     - ``make rules-check``: clean; signoff's DRC, LVS and row mirror_ratio on lna_mirror met

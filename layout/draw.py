@@ -807,15 +807,16 @@ def draw_mirror(ly):
     c.box("M2", sm.center().x - 0.145, mt.a.bottom, sm.center().x + 0.145, mts.b.top)
     c.box("M2", sm.center().x - 0.145, mt.a.bottom, mt.a.left + 0.6, mt.a.top)
     c.vias("V1", db.DBox(mt.a.left + 0.05, mt.a.bottom, mt.a.left + 0.6, mt.a.top))
-    # VSS rail; every other NMOS source onto it
-    vss = ptap(c, -2.0, ybot - RAIL, x + 1.0, ybot)
+    # the input pair under the rail, its gate bar 0.6 um clear of it
+    w, l, pairs = sizes(c, {"I": "XMNI", "O": "XMNO"})
+    nin = nmos_pair(c, {"I": "XMNI", "O": "XMNO"}, 2.0, ybot - RAIL - 1.1 - w)
+    # VSS rail, the substrate tie of both rows, over the pair's whole length: its far end within LU.b's 20 um of
+    # the tie; every other NMOS source onto it, the pair's sources up to it at the pair's right end
+    vss = ptap(c, -2.0, ybot - RAIL, max(x, nin["act"].right) + 1.0, ybot)
     c.label("M1", vss, "vss")
     for k, m in n.items():
         if k not in ("XMA2", "XMA1", "XMT"):
             c.box("M1", m.a.left, vss.top, m.a.right, m.a.bottom)
-    # the input pair under the rail, its gate bar 0.6 um clear of it; its sources up to the rail at the right end
-    w, l, pairs = sizes(c, {"I": "XMNI", "O": "XMNO"})
-    nin = nmos_pair(c, {"I": "XMNI", "O": "XMNO"}, 2.0, vss.bottom - 1.1 - w)
     se = nin["strips"][-1]
     c.box("M1", se.left, se.bottom, se.right + 0.3, vss.bottom + 0.1)
     # channel: Metal3 tracks

@@ -38,12 +38,13 @@ GAP = 8.0           # lna_esd's right edge (its VDD rail) to lna_core's left edg
 LINK_W = 6.0        # the TopMetal2 link: three TopVia2 across its landing
 LAND = 6.0          # the TopMetal1 landing's length, left of the core's edge
 STACK_H = 20.0      # the supply stacks on lna_esd's rails, from its bottom up
-VDD_W = 24.0        # the TopMetal2 VDD strap, partly over the TopMetal1 VSS strap
+VDD_W = 22.0        # the TopMetal2 VDD strap, partly over the TopMetal1 VSS strap; 33 um across with the gap and spine
 VSS_W = 24.0        # the TopMetal1 VSS strap, left of lna_esd's VSS rail's right edge
 PIN_H = 4.0         # pin boxes at the bottom edge
 EN_W = 0.8          # EN's Metal3 wire (the core's own width at its edge)
 EN_X = 50.0         # EN's drop to the bottom edge, left of the supply straps
-VDD_SEP = 3.0       # the VDD strap to the core's spine (TM2.b 2.0 um); bridges join them
+VDD_SEP = 5.0       # the VDD strap to the core's spine; bridges join them. TM2.bR: 5 um beside a line over 5 um wide
+                    # on a run over 50 um (the gap runs 124 um from the spine's foot to the first bridge)
 BRIDGE_FROM = 150.0  # the bridges' first, above lna_decap's TopMetal2 straps, and their height and pitch
 BRIDGE_H = 10.0
 BRIDGE_PITCH = 50.0

@@ -152,6 +152,13 @@ DRC, LVS and extraction. Its last line is the verdict: only `SIGNOFF PASS` is si
 that all that fails is on the pending list; `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI. While designing,
 `signoff sim signoff/lna.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
+Two of the kit's layout rules are checked a second time, as the kit's rule table words them, by `make rules-check`
+(`layout/rules.py`, part of `make test`) on every drawn cell: LU.b (every part of N+Activ in PWell within 20 um of
+a substrate tie) and TM2.bR (5 um beside a TopMetal2 line over 5 um wide on a run over 50 um, a gap within one
+merged polygon included). The kit's KLayout deck, which signoff's DRC runs, checks both more loosely: LU.b only
+flags an N+Activ polygon that no tie comes within 20 um of, and TM2.bR does not measure between two arms of one
+polygon. Each finding is printed as `CELL:drc:CELL/RULE` and fails the target.
+
 The LNA has no clocked or synthesised logic (EN is a static CMOS input), so no OpenROAD flow, logic bench or
 reset test applies. `lna_cg`, `lna_cs`, `lna_mirror` and `lna_esd` are drawn by `layout/draw.py`, `lna_bias`
 (seventh build) by `layout/draw_bias.py` and `lna_decap` by `layout/draw_decap.py`, which import its helpers;

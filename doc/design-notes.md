@@ -615,6 +615,17 @@ crossings span 2.59 dB with no mismatch (17.77 dB at ss, rppd high-R, rhigh low-
 rppd low-R, rhigh high-R, 1.32 V, 27 C; scratch .op/ac, schematic lna_bias, every other leaf extracted). No
 attempt at it is recorded yet (signoff/pending, rhigh-vs-rppd).
 
+## 52. LU.b and TM2.bR as the rule table words them (issue 27; layout/rules.py)
+The kit's KLayout deck, which signoff's DRC runs, checks LU.b by whole N+Activ polygons (one that some tie comes
+within 20 um of passes) and TM2.bR between TopMetal2 and its own wide part as two layers (a gap between two arms
+of one merged polygon passes). Read as worded, the drawing broke both: in lna_mirror the input pair's Activ runs
+to x = 81.1 um while the VSS tie over it ended at 54.0 um, so its last 7.2 um (8 um tall) lay beyond 20 um of any
+tie (in lna_core and lna_ip too, where the mirror is placed); in lna_ip the VDD strap stood 3 um from the core's
+VDD spine, one net with it, over the 124 um from the spine's foot to the first bridge. Fix: the mirror's VSS tie
+runs the pair's whole length; the VDD strap stands 5 um from the spine and is 22 um wide, so that strap, gap and
+spine keep the column's 33 um and the bridges hold no 30 um square (note 48). `make rules-check` checks both rules as worded on every drawn cell, in
+`make test`; signoff's DRC, LVS and rows on lna_mirror, lna_core and lna_ip pass on the new drawing.
+
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
   the bias cell's devices now keep 0.1 V over Vdsat with 3 sigma at every locked corner; the output stack's
