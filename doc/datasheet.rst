@@ -284,7 +284,8 @@ OBS).
 
 .. include:: pinmap_lna_ip.rst
 
-Sign-off (``signoff run signoff/lna_ip.toml`` in the tree at 367c2f5): DRC clean; LVS clean against
+Sign-off (``signoff run signoff/lna_ip.toml`` in the tree at 136f72d): DRC clean, and LU.b and TM2.bR as the
+rule table words them (``make rules-check``, same tree); LVS clean against
 ``ip/lna_ip.spice`` (158 devices and 6 ports; signoff extracts the cell with the kit's KLayout deck, which knows
 the ESD devices); the LEF abstract passes signoff's lef check (size, six pins, no metal outside a PIN or OBS);
 the planted fault ip_link_open (the link's TopVia2 left out) is caught by LVS; and two rows on the whole extracted
