@@ -645,7 +645,7 @@ run its row names.
      - 3 GHz gain spread 3.09 dB at supply-temperature crossings the locked corners skip
      - medium
      - IC from weakly inverted diodes under rhigh and rppd (design notes 51)
-     - goal gain3_spread_x_db: 2.17 dB (README results)
+     - goal gain3_spread_x_db: 2.20 dB (README results)
    * - N1
      - rhigh and rppd share the kit's corners, but their sheets need not move together in silicon
      - high
@@ -657,7 +657,7 @@ run its row names.
      - none yet: the start-up's speed is pending bias-extracted
      - startup and enable rows met on the schematic bias (CI); extracted: 12.91 dB at ss_hot (pending)
    * - N3
-     - the crossing goal's margin (2.17 against 2.5 dB) rests on 10 samples a point
+     - the crossing goal's margin (2.20 against 2.5 dB) rests on 10 samples a point
      - medium
      - none yet: make seeds not run on this design
      - goal gain3_spread_x_db (CI); doc/seeds.md is the seventh build's

@@ -36,9 +36,10 @@ LVS, its LEF abstract and two rows on its own extraction), with the inter-cell w
 `lna_bias`, whose extraction slows the start-up at ss_hot so that the locked row function misses
 (`signoff/pending`, bias-extracted; design notes 50, 51).
 
-The table is `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone with an empty HOME at revision 0fe1811
-(2026-12-24; 667 tests passed; SIGNOFF PASS on all nine configurations, planted faults included; 30 min 13 s on
-this machine's 8 cores, at CI's aim of 30 minutes, 22.5 min of it this configuration's benches), over the five
+The table is `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone with an empty HOME at revision 8ebd94a
+(2026-12-25; 670 tests passed; SIGNOFF PASS on all nine configurations, planted faults included; 18 min 35 s on
+this machine's 8 cores, 13.4 min of it this configuration's benches; earlier runs of the same benches took up to
+33 min), over the five
 locked corners (tt; ss 1.08 V 105 C with high-R and with low-R passives; ss 1.08 V -40 C;
 ff 1.32 V -40 C), with 10 fixed-seed mismatch samples a corner for the locked 3 GHz gain rows, 40 a corner for
 the own gain rows, the own crossing rows at 1.08, 1.2 and 1.32 V and -40, 27 and 105 C with each locked corner's
@@ -57,20 +58,20 @@ each corner from the schematic (`model/`). The block rows are the same `.ci/run`
 | voltage gain RFIN to OUT, 1-5 GHz | >= 14 dB | 15.33 dB (ss_cold) | 16.98 dB | met, extracted |
 | noise figure, 1-5 GHz | <= 6.5 dB | 6.03 dB (ss_hot) | 5.14 dB | met, extracted |
 | noise figure at 3 GHz (stretch) | <= 4.5 dB | | 4.62 dB | missed (stretch), extracted; drawn gates about 0.11 dB more (by hand) |
-| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 18.17 dB (ss_cold) | | met, extracted |
-| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.56 dB (18.17 to 19.73 dB) | | met, extracted |
+| gain at 3 GHz, least over corners and mismatch | >= 14 dB | 18.16 dB (ss_cold) | | met, extracted |
+| gain at 3 GHz, spread over corners and mismatch | <= 2.5 dB | 1.54 dB (18.16 to 19.70 dB) | | met, extracted |
 | Rollett K, 0.1-20 GHz | > 1 | 91.8 (ff_cold) | 101 | met, extracted |
 | bias settled (I1 and I2 within 2 % of their static values at the supply) after VDD reaches 1.08 V, ramps 1/10/100 us | <= 1 us | 0.43 us (ss_hot) | 0.22 us | met, extracted |
 | supply power, 1.2 V, 27 C | <= 13 mW | | 10.24 mW | met, extracted |
 | transient gain of a 3 GHz tone after power-up | >= 14 dB | 18.12 dB (ss_hot) | 19.27 dB | met, extracted |
 | IIP3, 4.0/4.04 GHz tones, model | >= -15 dBm | -7.17 dBm (ss_hot_bcs) | -4.21 dBm | met, model |
 | model against extracted transistors, gain at 3 GHz | <= 1 dB | 0.90 dB (ss_cold) | 0.79 dB | met, model against extracted |
-| own: least in-band gain, every one of 40 mismatch samples a corner | >= 14 dB | 14.93 dB (ss_cold) | | met, extracted |
-| own: 3 GHz gain spread over corners and 40 samples a corner | <= 2.5 dB | 1.74 dB (17.99 to 19.73 dB) | | met, extracted |
-| own: 3 GHz gain at 1.08, 1.2 and 1.32 V and -40, 27 and 105 C, each locked corner's process and passives, 10 samples each: least | >= 14 dB | 18.15 dB (ss, high-R, 1.32 V, -40 C) | | met, extracted |
-| own: 3 GHz gain spread over those crossings, the locked corners' rows and the 40-sample rows | <= 2.5 dB | 2.17 dB (17.99 to 20.17 dB; high at ff, low-R, 1.2 V, 27 C) | | met, extracted |
+| own: least in-band gain, every one of 40 mismatch samples a corner | >= 14 dB | 14.87 dB (ss_cold) | | met, extracted |
+| own: 3 GHz gain spread over corners and 40 samples a corner | <= 2.5 dB | 1.76 dB (17.94 to 19.70 dB) | | met, extracted |
+| own: 3 GHz gain at 1.08, 1.2 and 1.32 V and -40, 27 and 105 C, each locked corner's process and passives, 10 samples each: least | >= 14 dB | 18.14 dB (ss, high-R, 1.32 V, -40 C) | | met, extracted |
+| own: 3 GHz gain spread over those crossings, the locked corners' rows and the 40-sample rows | <= 2.5 dB | 2.20 dB (17.94 to 20.14 dB; high at ff, low-R, 1.2 V, 27 C) | | met, extracted |
 | own: IP current with EN low (the stated load's DC current taken out) | <= 1 uA | 0.10 uA (ss_hot) | 0.015 uA | met, extracted |
-| own: the same at ff, 1.32 V, 105 C, 10 mismatch samples | <= 1 uA | 0.857 uA (0.850 to 0.857) | | met, extracted |
+| own: the same at ff, 1.32 V, 105 C, 10 mismatch samples | <= 1 uA | 0.859 uA (0.849 to 0.859) | | met, extracted |
 | own: start-up branch current once settled | <= 2 % of the bias core | 0.27 % (ff_cold) | 0.15 % | met, extracted |
 | own: bias settled after supply ramps of 2, 3 and 5.5 us | <= 1 us | 0.55 us (ff_cold) | 0.31 us | met, extracted |
 | own: I1, I2 after each EN rise, supply steady | within 2 % | 0.00006 % | | met, extracted |
@@ -122,7 +123,7 @@ On a fresh machine of this project's kind (ngspice 45, OpenVAF, KLayout's Python
 and Netgen, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`):
 
     make typical    # the whole amplifier at typical (tt, 1.2 V, 27 C), every bench, its figures printed
-    make test       # the tests: pytest, then the layout from source and signoff run on each configuration
+    make test       # the tests: pytest, the layout from source, its wire-load and rule checks, signoff run on each configuration
 
 Both install the Python packages first (`requirements.txt`: numpy, scipy, scikit-rf, pytest, matplotlib, pillow)
 and stop with the tool's name if ngspice, OpenVAF, signoff, xschem or the kit is missing; both build the model

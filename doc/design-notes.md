@@ -624,7 +624,12 @@ tie (in lna_core and lna_ip too, where the mirror is placed); in lna_ip the VDD 
 VDD spine, one net with it, over the 124 um from the spine's foot to the first bridge. Fix: the mirror's VSS tie
 runs the pair's whole length; the VDD strap stands 5 um from the spine and is 22 um wide, so that strap, gap and
 spine keep the column's 33 um and the bridges hold no 30 um square (note 48). `make rules-check` checks both rules as worded on every drawn cell, in
-`make test`; signoff's DRC, LVS and rows on lna_mirror, lna_core and lna_ip pass on the new drawing.
+`make test`; signoff's DRC, LVS and rows on lna_mirror, lna_core and lna_ip pass on the new drawing. The circuit
+is the same: `signoff sim signoff/lna.toml ac noise` at the five locked corners, no mismatch, gives the same
+figures to the printed digit at 5844baa and at 8ebd94a. Magic numbers the mirror's devices in another order on
+the new drawing, so each mismatch sample falls on other devices: in `.ci/run` at 8ebd94a the least in-band gain
+over 40 samples reads 14.87 dB at ss_cold (14.93 dB at 0fe1811) and gain3_spread_x_db 2.20 dB (2.17 dB);
+make seeds was not run on it.
 
 ## Open
 - **Headroom at 1.08 V** (doc/budget.txt, table 4; note 37): M1's stack, the replicas' IB1 and IB2 sources and
