@@ -40,39 +40,34 @@ def region(ly, top, layer):
     return db.Region(top.begin_shapes_rec(ly.layer(*layer))).merged()
 
 
+def um(ly, v):
+    """v um in the layout's database units."""
+    return int(round(v / ly.dbu))
+
+
 def lu_b(ly, top):
     """The parts of N+Activ in PWell farther than LU_B from every substrate tie, as a Region."""
-    um = lambda v: int(round(v / ly.dbu))
     activ, psd, nsdb = region(ly, top, ACTIV), region(ly, top, PSD), region(ly, top, NSD_BLOCK)
     nwell, pwb, digi = region(ly, top, NWELL), region(ly, top, PWELL_BLOCK), region(ly, top, DIGISUB)
-    pwell = db.Region(top.bbox().enlarged(um(30.0))) - pwb - nwell - (digi - digi.sized(-1))
+    pwell = db.Region(top.bbox().enlarged(um(ly, 30.0))) - pwb - nwell - (digi - digi.sized(-1))
     nact = (activ - (psd + nsdb)) & pwell
     reach = (activ & psd) & pwell
     steps = int(round(LU_B / 0.5))
     for _ in range(steps):
-        reach = reach.sized(um(0.5), 2)
+        reach = reach.sized(um(ly, 0.5), 2)
     return nact - reach
 
 
 def tm2_br(ly, top):
     """The facing TopMetal2 edge pairs closer than TM2_BR over a run of more than TM2_BR_RUN, one side on a part
-    wider than TM2_BR_W outside IND, as a list of EdgePairs."""
-    um = lambda v: int(round(v / ly.dbu))
+    wider than TM2_BR_W outside IND, as a list of EdgePairs. KLayout's space check of the merged region measures
+    between polygons and within one (its notches) alike."""
     tm2 = region(ly, top, TOPMETAL2)
-    wide = (tm2 - region(ly, top, IND)).sized(-um(TM2_BR_W / 2)).sized(um(TM2_BR_W / 2))
+    wide = (tm2 - region(ly, top, IND)).sized(-um(ly, TM2_BR_W / 2)).sized(um(ly, TM2_BR_W / 2))
     if wide.is_empty():
         return []
-    args = (um(TM2_BR), False, db.Metrics.Projection, None, um(TM2_BR_RUN) + 1, None)
-    pairs = list(tm2.space_check(*args).each()) + list(tm2.notch_check(*args).each())
-    found, seen = [], set()
-    for ep in pairs:
-        key = tuple(sorted((str(ep.first), str(ep.second))))
-        if key in seen:
-            continue
-        seen.add(key)
-        if not db.Region(ep.polygon(0)).interacting(wide).is_empty():
-            found.append(ep)
-    return found
+    pairs = tm2.space_check(um(ly, TM2_BR), False, db.Metrics.Projection, None, um(ly, TM2_BR_RUN) + 1, None)
+    return [ep for ep in pairs.each() if not db.Region(ep.polygon(0)).interacting(wide).is_empty()]
 
 
 def check(path, cell):
